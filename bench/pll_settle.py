@@ -1,0 +1,332 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# pll_settle.py    Loop settling with the Verilog-A QVCO model
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tools import measure  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+
+F_REF = 160e6
+RATIO = 32
+F_TARGET = F_REF * RATIO
+MAX_STEP = 1.0 / (F_TARGET * 50)
+
+BAND = {"tt": 3, "ss": 2, "ff": 4}      # preset band, the neighbours are tried if it misses
+VB_CODE = 5
+ICP_CODE = 4
+CTRL_LOW = 0.30                         # usable control range, vdd less this at the top
+CTRL_CAP = 0.45e-12                     # varactor load on vctrl
+
+REF_LEAD = 100e-12                      # reference edge ahead of the divided clock's
+REF_EDGE = 40e-12
+REF_RESISTANCE = 100
+T_RELEASE = 2e-9
+T_STOP = 700e-9
+CYCLES = 20
+
+PROBE_SPLIT = 16e-9                     # transistor QVCO, first control voltage until here
+PROBE_RUN = 22e-9
+PROBE_WINDOWS = [(11e-9, 16e-9), (18e-9, 22e-9)]
+PROBE_OFFSET = 0.1                      # control voltages mid -+ this
+MODEL_RUN = 20e-9
+BUFFER_RUN = 1.5e-9
+
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def defines(text, cell):
+    return re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.M | re.I) is not None
+
+
+def kit_cell(cell):
+    text = KIT_CELLS.read_text()
+    found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise BenchError(f"{cell} is not in the kit's cell library")
+    return found.group(0)
+
+
+def head(title, blocks=(), cells=()):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    text = Path(netlist).read_text()
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / 'spice' / (name + '.sp')}" for name in blocks
+              if not defines(text, name)]
+    lines += [kit_cell(name) for name in cells if not defines(text, name)]
+    return lines
+
+
+def bits(code, width):
+    return [(code >> k) & 1 for k in range(width)]
+
+
+def code_sources(vdd, band=None):
+    codes = [("icp", ICP_CODE, 4), ("vb", VB_CODE, 3)]
+    if band is not None:
+        codes.append(("band", band, 3))
+    lines = []
+    for name, code, width in codes:
+        for k, bit in enumerate(bits(code, width)):
+            lines.append(f"v{name}{k} {name}{k} 0 {vdd if bit else 0}")
+    return lines
+
+
+def control(t_stop, waves):
+    return [".control",
+            "set num_threads=1",
+            "save " + " ".join(waves),
+            f"tran {MAX_STEP:.4e} {t_stop:.4e} 0 {MAX_STEP:.4e}",
+            "wrdata waves.txt " + " ".join(waves),
+            ".endc",
+            ".end"]
+
+
+def run(name, lines, names):
+    folder = Path(os.environ["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+    start = time.time()
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    wall = time.time() - start
+    log = (folder / "run.log").read_text()
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|aborted|"
+                                           r"timestep too small", log, re.M | re.I):
+        raise BenchError(f"ngspice failed in {folder}")
+    data = measure.read_wrdata(folder / "waves.txt", names)
+    steps = next(iter(data.values()))[0].size
+    return data, steps, wall
+
+
+def rising(data, name, level):
+    t, v = data[name]
+    return measure.crossings(t, v, level, "rise")
+
+
+# ----------------------------------------------------------------------------
+# Transistor QVCO
+# ----------------------------------------------------------------------------
+# The whole top level runs with the PFD held in reset and vctrl forced, so the
+# QVCO carries its product loads. One run holds both control voltages, because
+# the core's bias takes about 12 ns to settle from power-up.
+
+def probe(band, low, high, vdd):
+    lines = head("pll_settle probe", ["coil", "qvco", "pll"], ["sg13g2_dfrbpq_1"])
+
+    # The TSPC stages leave nodes without a DC path, and at ff the operating
+    # point fails without a shunt on every node.
+    lines.append(".option rshunt=1e12")
+    lines += ["vsup vdd 0 {vdd}", "vload vddl 0 {vdd}", "vref ref 0 0", "ven en 0 0",
+              "vosc osc_en 0 {vdd}", "vp0 p0 0 0", "vp1 p1 0 0",
+              f"vctl vctrl 0 pwl(0 {low:.4f} {PROBE_SPLIT:.4e} {low:.4f} "
+              f"{PROBE_SPLIT + 200e-12:.4e} {high:.4f})"]
+    lines += code_sources(vdd, band)
+
+    # The tanks and both dividers are symmetric, so one short current pulse
+    # each leaves the balanced state.
+    lines += [f"ikick{k} {node} 0 pulse(0 200u {0.2 + 0.1 * k:.1f}n 20p 20p 100p)"
+              for k, node in enumerate(["xpll.ip", "xpll.d2p", "xpll.dq2p"])]
+
+    lines.append("xpll vdd 0 ref en osc_en band0 band1 band2 vb0 vb1 vb2 "
+                 "icp0 icp1 icp2 icp3 p0 p1 clk_i clk_q clk_ib clk_qb div_clk vctrl pll")
+    lines += [f"xff_{name} ff_{name} clk_{name} vddl vddl vddl 0 sg13g2_dfrbpq_1"
+              for name in ["i", "q", "ib", "qb"]]
+    lines += control(PROBE_RUN, ["v(clk_i)"])
+    data, steps, wall = run(f"probe_band{band}", lines, ["clk_i"])
+    t, v = data["clk_i"]
+    f_low, f_high = (measure.frequency(t, v, vdd / 2, *window) for window in PROBE_WINDOWS)
+    return f_low, f_high, steps, wall
+
+
+def fit_qvco(corner, vdd):
+    mid = vdd / 2
+    low, high = mid - PROBE_OFFSET, mid + PROBE_OFFSET
+    band = BAND[corner]
+    tried = []
+    while 0 <= band <= 7 and band not in tried:
+        tried.append(band)
+        f_low, f_high, steps, wall = probe(band, low, high, vdd)
+        kvco = (f_high - f_low) / (high - low)
+        print(f"pll_settle: band {band}, {f_low / 1e9:.5f} GHz at {low:.3f} V, "
+              f"{f_high / 1e9:.5f} GHz at {high:.3f} V ({wall:.0f} s, {steps} steps)")
+        if kvco >= 0:
+            raise BenchError(f"band {band} tunes upward ({kvco / 1e6:.0f} MHz/V)")
+        f0 = (f_low + f_high) / 2
+        vlock = mid + (F_TARGET - f0) / kvco
+        if CTRL_LOW <= vlock <= vdd - CTRL_LOW:
+            return band, f0, kvco, mid, vlock
+
+        # higher codes add bank capacitance, and a lock below the range wants more frequency
+        band += -1 if vlock < CTRL_LOW else 1
+    raise BenchError(f"no band of {tried} reaches {F_TARGET / 1e9:.2f} GHz in the control range")
+
+
+# ----------------------------------------------------------------------------
+# Model QVCO, divider and reference
+# ----------------------------------------------------------------------------
+
+def model_lines(f0, kvco, v0):
+    return ["nvco vdd 0 ip in qp qn vctrl fine qvco_model",
+            f".model qvco_model qvco_va f0={f0:.6e} kvco={kvco:.6e} v0={v0:.6f} "
+            f"cctrl={CTRL_CAP:.3e} amp=0.4 rout=300"]
+
+
+def divider_lines(vdd):
+    # Five toggle stages ripple to /32. Every XSPICE delay is set, because the
+    # default of 1 ns would shift the divided edge by nanoseconds. In the cycle
+    # before the divided clock rises, fine asks the model for short steps at the
+    # crossing that the first stage samples.
+    lines = ["aosc [%vd(ip in)] [clk0] osc_bridge",
+             ".model osc_bridge adc_bridge (in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)",
+             "aone one one_source",
+             ".model one_source d_pullup (load=0)"]
+    for k in range(1, 6):
+        clock = "clk0" if k == 1 else f"q{k - 1}b"
+        lines.append(f"atff{k} one {clock} NULL NULL q{k} q{k}b toggle")
+    lines += [".model toggle d_tff (clk_delay=10e-12 set_delay=10e-12 reset_delay=10e-12 "
+              "ic=0 rise_delay=1e-12 fall_delay=1e-12)",
+              "aarm [q1 q2 q3 q4 q5b] armed all_high",
+              ".model all_high d_and (rise_delay=1e-12 fall_delay=1e-12 input_load=0)",
+              "afine [armed] [fine] fine_bridge",
+              ".model fine_bridge dac_bridge (out_low=0 out_high=1 out_undef=0.5 "
+              "t_rise=10e-12 t_fall=10e-12)",
+              "adiv [q5] [div] div_bridge",
+              f".model div_bridge dac_bridge (out_low=0 out_high={vdd:.4f} "
+              f"out_undef={vdd / 2:.4f} t_rise=30e-12 t_fall=30e-12)"]
+    return lines
+
+
+def model_run(name, f0, kvco, v0, vctrl, vdd):
+    lines = head("pll_settle model")
+    lines += ["vsup vdd 0 {vdd}", f"vctl vctrl 0 {vctrl:.6f}"]
+    lines += model_lines(f0, kvco, v0)
+    lines += divider_lines(vdd)
+    lines += control(MODEL_RUN, ["v(ip)", "v(in)", "v(div)"])
+    data, _, _ = run(name, lines, ["ip", "in", "div"])
+    t, vp = data["ip"]
+    _, vn = data["in"]
+    return measure.frequency(t, vp - vn, 0.0, MODEL_RUN / 4, MODEL_RUN), rising(data, "div", vdd / 2)
+
+
+def reference_lines(delay):
+    period = 1.0 / F_REF
+    return [f"vrefsrc refsrc 0 pulse(0 {{vdd}} {delay:.6e} {REF_EDGE:.1e} {REF_EDGE:.1e} "
+            f"{period / 2 - REF_EDGE:.6e} {period:.6e})",
+            f"rref refsrc refin {REF_RESISTANCE}",
+            "xrefbuf ref refin vddr 0 sg13g2_buf_1",
+            "xcw_ref ref 0 cparasitic c=8f"]
+
+
+def buffer_delay(vdd):
+    lines = head("pll_settle reference", ["pfd"], ["sg13g2_buf_1"])
+    lines += ["vsup vdd 0 {vdd}", "vrefs vddr 0 {vdd}", "ven en 0 0", "vdiv div 0 0"]
+    lines += reference_lines(0.5e-9)
+    lines += ["xpfd vdd 0 ref div en up upb dn dnb pfd"]
+    lines += control(BUFFER_RUN, ["v(ref)"])
+    data, _, _ = run("reference", lines, ["ref"])
+    edges = rising(data, "ref", vdd / 2)
+    if edges.size < 1:
+        raise BenchError("the reference buffer did not switch")
+    return edges[0] - 0.5e-9
+
+
+# ----------------------------------------------------------------------------
+# Closed loop
+# ----------------------------------------------------------------------------
+
+def loop(f0, kvco, v0, vlock, ref_delay, vdd):
+    lines = head("pll_settle loop", ["bias", "pfd", "cp", "opamp", "lpf"], ["sg13g2_buf_1"])
+    lines += ["vsup vdd 0 {vdd}", "vrefs vddr 0 {vdd}", "vosc osc_en 0 {vdd}",
+              "vp0 p0 0 0", "vp1 p1 0 0",
+              f"ven en 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 50e-12:.4e} {{vdd}})"]
+    lines += code_sources(vdd)
+
+    lines.append("xbias vdd 0 osc_en vb0 vb1 vb2 vb ibias iref bias")
+    lines += model_lines(f0, kvco, v0)
+    lines += divider_lines(vdd)
+    lines += reference_lines(ref_delay)
+
+    lines += ["xpfd vdd 0 ref div en up upb dn dnb pfd",
+              "xcp vdd 0 up upb dn dnb cpout iref icp0 icp1 icp2 icp3 cp",
+              "xlpf 0 cpout vctrl p0 p1 vdd lpf",
+              "xcw_div div 0 cparasitic c=8f",
+              "xcw_cp cpout 0 cparasitic c=6f",
+              "xcw_ctl vctrl 0 cparasitic c=10f"]
+
+    # filter preset at the lock voltage
+    lines.append(f".ic v(vctrl)={vlock:.5f} v(cpout)={vlock:.5f} v(xlpf.zero)={vlock:.5f}")
+    lines += control(T_STOP, ["v(ref)", "v(div)", "v(vctrl)"])
+    return run("loop", lines, ["ref", "div", "vctrl"])
+
+
+def main():
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    start = time.time()
+
+    band, f0, kvco, v0, vlock = fit_qvco(corner, vdd)
+    print(f"pll_settle: model f0 {f0 / 1e9:.5f} GHz at {v0:.3f} V, kvco {kvco / 1e6:.1f} MHz/V, "
+          f"lock at {vlock:.4f} V")
+
+    # The model's own integration error lowers its frequency by about 0.15% at
+    # 50 steps a cycle, so f0 is raised by the error found at the lock voltage.
+    f_model, _ = model_run("model", f0, kvco, v0, vlock, vdd)
+    f0 *= F_TARGET / f_model
+    f_model, div_edges = model_run("model_trimmed", f0, kvco, v0, vlock, vdd)
+    print(f"pll_settle: model f0 trimmed to {f0 / 1e9:.5f} GHz, "
+          f"{1e6 * (f_model / F_TARGET - 1):.1f} ppm at the lock voltage")
+
+    # reference placed ahead of a divided-clock edge after the release
+    period = 1.0 / F_REF
+    target = div_edges[div_edges > T_RELEASE + 1e-9][0] - REF_LEAD
+    ref_delay = target - buffer_delay(vdd)
+    while ref_delay - period > T_RELEASE + 0.5e-9:
+        ref_delay -= period
+
+    data, steps, wall = loop(f0, kvco, v0, vlock, ref_delay, vdd)
+    ref_edges = rising(data, "ref", vdd / 2)
+    div_edges = rising(data, "div", vdd / 2)
+    ref_edges = ref_edges[ref_edges > T_RELEASE]
+    div_edges = div_edges[div_edges > T_RELEASE]
+    first = measure.phase_errors(ref_edges[:1], div_edges)[0]
+    phase = measure.peak_phase_error_ps(ref_edges, div_edges, CYCLES)
+    freq = measure.freq_error_ppm(div_edges, F_TARGET, CYCLES, RATIO)
+    _, vctrl = data["vctrl"]
+    print(f"pll_settle: divided clock {first * 1e12:.0f} ps after the first reference edge, "
+          f"vctrl ends at {vctrl[-1]:.4f} V")
+    print(f"pll_settle: loop {wall:.0f} s for {steps} steps ({1e3 * wall / steps:.2f} ms a step), "
+          f"bench {time.time() - start:.0f} s")
+    print(f"phase_error_ps = {phase:.2f}")
+    print(f"freq_error_ppm = {freq:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        print(f"pll_settle failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,207 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    Faults found in the plan, and their cover
+.. ---------------------------------------------------------------------------
+
+=====================================
+eurus-quadra design review
+=====================================
+
+1. Method
+=========
+
+The plan was read against the specification before any circuit existed. Each
+finding below is a concrete case worked through the plan that breaks it. A
+finding is *covered* when the test or run in its last column exists and runs
+in CI, and *open* while that test does not exist yet. Open items are also
+listed in ``signoff/pending``.
+
+2. First review
+===============
+
+The table gives each finding of the first review with its severity, the fix
+taken into the plan and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-1
+     - Both MOS varactor types add capacitance as vctrl rises, so Kvco is
+       negative. A pump that sources on UP drives vctrl to a rail.
+     - serious
+     - Kvco is negative by design. UP drives the pump's sink. The logic
+       takes either order of counts.
+     - qvco_tune prints the signed slope. The loop bench locks with UP on
+       the sink. pll_ten at +-40 ps and the negative-slope logic case are
+       not built.
+     - partly open
+   * - DR-2
+     - The first filter lost phase margin inside the bandwidth window, and
+       its C3 was below the varactors' own control-line capacitance.
+     - serious
+     - R1 7.5 kOhm, C1 21.6 pF, C2 0.3 pF, R3 2 kOhm, C3 from the
+       simulated vctrl capacitance plus cap_cmim.
+     - lpf.sp sizes its cap_cmim from an .ac run of the loaded vctrl node.
+       The model rows that recompute bandwidth and margin per band are not
+       built.
+     - partly open
+   * - DR-3
+     - A static CML divider free-runs with the core off and passes the
+       25% window, so the bias search accepts a dead core.
+     - serious
+     - A code is accepted only when band 0 counts at least 50 more than
+       band 7.
+     - qvco_tune records the divider's count with the core off. The logic
+       case of a free-running divider is not built.
+     - partly open
+   * - DR-4
+     - The bias search has no exit and code + 2 wraps to 0.
+     - serious
+     - The code saturates at 7, code 7 without a start raises cal_fail, and
+       the sequencer ends within 24 windows.
+     - Logic cases "never starts" and "starts only at code 6". Not built.
+     - open
+   * - DR-5
+     - The start margin found at band 0 is too small at band 7.
+     - serious
+     - The search runs at band 7, DAC steps are x1.25, three codes of
+       margin give at least 1.9 times the start current.
+     - qvco_tune runs the trim codes 3 to 7 for stress. The band-dependent
+       start model of the logic bench is not built.
+     - partly open
+   * - DR-6
+     - The watchdog samples the reference with the divided clock and fires
+       in lock. lock stays high when the reference stops.
+     - serious
+     - Toggle flop of the logic domain through a two-flop synchroniser,
+       lol forces lock low, restart from the band search.
+     - Logic case with lock held 200 cycles, then the reference removed.
+       Not built.
+     - open
+   * - DR-7
+     - The gain was set from the whole-range average slope, so the
+       bandwidth leaves the window where the local slope is low.
+     - serious
+     - Nearest band at mid preset, half-range slope in 2048-cycle windows,
+       4-bit pump code, local slope within 25% over mid +-0.2 V.
+     - qvco_tune prints the local slope at three voltages per band. The
+       model rows per band are not built.
+     - partly open
+   * - DR-8
+     - The published core settles with its iVCO lagging its qVCO, the
+       sense counted as wrong here.
+     - serious
+     - The published qVCO is the I core, and Q rises a quarter period
+       after I.
+     - The sense is stated in qvco_core.sp and printed by qvco_tune. The
+       wrong_sense row of qvco_start is not built.
+     - partly open
+   * - DR-9
+     - A bare input pair loads the Q core less than the divider loads the
+       I core (about 1 deg).
+     - serious
+     - A full dummy divider with its own converter and load on the Q core.
+     - qvco_tune and loop hold the dummy. The quadrature_error row is not
+       built.
+     - partly open
+   * - DR-10
+     - The jitter budget integrated to 1.27 to 1.68 ps.
+     - serious
+     - In-band noise allocated at -110 dBc/Hz or lower.
+     - The model's jitter row. Not built.
+     - open
+   * - DR-11
+     - Eight equal bank steps cannot hold both the step and the width.
+     - minor
+     - Step and width set per band, the top band sets the unit.
+     - qvco_tune prints overlap_pct at every corner (row band_overlap).
+     - covered
+   * - DR-12
+     - The CPU time of the longest run was not shown.
+     - minor
+     - The cost per step of the whole transistor loop is measured.
+     - The loop bench prints loop_steps, loop_wall_s and loop_ms_per_step,
+       and the datasheet records them.
+     - covered
+
+3. Second review
+================
+
+The second review worked six cases through the plan and the specification.
+Each held for the plan as written. The table gives the rule now taken into
+the design, and the run that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Rule
+     - Covered by
+     - Status
+   * - DR-13
+     - With the output pinned 0.3% low, each window counts 1021, inside
+       the four-count window, so lock stays high while the PFD slips three
+       cycles a window.
+     - serious
+     - The count error is accumulated over back-to-back windows for both
+       lock and loss of lock. In lock the sum stays within one count, and
+       lol is raised beyond two.
+     - Logic-bench cases with the output pinned 0.05% and 0.3% off. Not
+       built.
+     - open
+   * - DR-14
+     - A band chosen at -40 C leaves vctrl near 0.23 V at 125 C, outside
+       the pump's range, and nothing recalibrates.
+     - serious
+     - Band width and overlap are sized so that a code frozen at one end of
+       the temperature range keeps vctrl inside 0.30 V to vdd - 0.30 V at
+       the other, at both supply ends.
+     - A frozen-code run of qvco_tune (select at -40 C, run at 125 C, and
+       the reverse). Not built.
+     - open
+   * - DR-15
+     - Measured from I to Q alone, the quadrature error misses a late Qb
+       buffer (4.6 deg).
+     - serious
+     - quad_error_deg is the largest deviation from 90 deg among the four
+       rising-edge spacings I-Q, Q-Ib, Ib-Qb and Qb-I at the loaded buffer
+       outputs.
+     - qvco_start. Not built.
+     - open
+   * - DR-16
+     - The start bench biases the core before the supply ramp, while the
+       product starts at the threshold code with osc_en low, where the
+       quadrature sense can differ.
+     - serious
+     - qvco_start applies the logic's own sequence after the ramp (band 7,
+       vb stepped through the start code, then the final bias and band)
+       and judges the sense at the end.
+     - qvco_start. Not built.
+     - open
+   * - DR-17
+     - A reference gap during the bias search restarts from the band search
+       with the start margin not yet added.
+     - serious
+     - The sequencer restarts from the bias search unless it has finished
+       and its margin is applied.
+     - Logic-bench cases removing the reference during each step. Not
+       built.
+     - open
+   * - DR-18
+     - The register port is synchronous to the internal ref/2 clock, which
+       no port brings out, so a write from ref_clk can be lost.
+     - serious
+     - The logic clock is brought out as a port, the register timing is
+       defined against it, and the logic bench drives the registers only
+       through the external ports.
+     - Logic bench. Not built.
+     - open

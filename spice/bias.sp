@@ -1,0 +1,53 @@
+* ----------------------------------------------------------------------------
+* bias.sp    beta-multiplier bias, pump reference, QVCO bias DAC
+* ----------------------------------------------------------------------------
+.subckt bias vdd vss en vb0 vb1 vb2 vb ibias iref
+
+* ---------------------------------------------------------------- enable
+xinv_en  enb   en    vdd vss sg13g2_inv_1
+xm_offp  pg    en    vdd vdd sg13_lv_pmos w=1u     l=0.13u ng=1   $ lifts the mirror gate, so every branch stops
+xm_offv  vb    enb   vss vss sg13_lv_nmos w=4u     l=0.13u ng=2   $ holds the QVCO gates at vss
+
+* ---------------------------------------------------------------- beta multiplier, 25 uA
+xm_ref   ibias ibias vss vss sg13_lv_nmos w=1u     l=0.5u  ng=1   $ the 25 uA reference diode of every tail
+xm_big   pg    ibias ns2 vss sg13_lv_nmos w=4u     l=0.5u  ng=4   $ K = 4
+xr_beta  ns2   vss   vss rppd w=1u l=21.1u b=0                     $ 25 uA at tt
+xm_mir   pg    pg    vdd vdd sg13_lv_pmos w=8u     l=1u    ng=4   $ long, for output resistance
+xm_src   ibias pg    vdd vdd sg13_lv_pmos w=8u     l=1u    ng=4   $ equal to xm_mir
+
+* The start-up device leaks about 0.3 uA from en into ibias, enough to leave
+* the zero-current state, and nothing once en is low.
+xm_start ibias vss   en  vdd sg13_lv_pmos w=0.15u  l=20u   ng=1   $ long and narrow, about 1% of ibias
+
+* ---------------------------------------------------------------- pump reference, Iu = (vdd - Vgs) / r_pump
+xm_pon   ipu   enb   vdd vdd sg13_lv_pmos w=4u     l=0.13u ng=2   $ series switch, a few mV at 31 uA
+xr_pump  ipu   iref  vss rppd w=0.5u l=39.5u b=0                   $ rppd, so Icp x R1 holds over R corners
+xm_iref  iref  iref  vss vss sg13_lv_nmos w=2u     l=1u    ng=1   $ the pump's reference diode
+
+* ---------------------------------------------------------------- DAC stage x1.25 on vb0
+xm_afix  na    pg    vdd vdd sg13_lv_pmos w=7.4u   l=1u    ng=4   $ 23 uA, trims code 0 to 100 uA
+xm_asw   sa    pg    vdd vdd sg13_lv_pmos w=2.02u  l=1u    ng=1   $ a quarter of xm_afix, 9% wide for the later stages' Vds loss
+xm_sa    na    vb0   sa  vss sg13_lv_nmos w=4u     l=0.13u ng=1   $ wide, since body effect starves it at ss
+
+* ---------------------------------------------------------------- DAC stage x1.5625 on vb1
+xm_na    na    na    vss vss sg13_lv_nmos w=4.8u   l=2u    ng=16  $ narrow fingers lift Vgs toward the outputs' Vds
+xm_bfix  pc    na    vss vss sg13_lv_nmos w=4.8u   l=2u    ng=16  $ 16/16
+xm_bsw   sb    na    vss vss sg13_lv_nmos w=2.915u l=2u    ng=9   $ 9/16, 8% wide as above
+xm_sb    pc    vb1   sb  vss sg13_lv_nmos w=2u     l=0.13u ng=1   $ series switch
+
+* ---------------------------------------------------------------- DAC stage x2.441 on vb2, x4 into the core replica
+xm_pc    pc    pc    vdd vdd sg13_lv_pmos w=64u    l=0.5u  ng=8   $ low overdrive, so the outputs keep their headroom
+xm_cfix  vb    pc    vdd vdd sg13_lv_pmos w=256u   l=0.5u  ng=32  $ 4 x xm_pc
+xm_csw   vb    gc    vdd vdd sg13_lv_pmos w=387.7u l=0.5u  ng=46  $ 5.76 x xm_pc, 5% wide as above
+xm_con   pc    vb2   gc  vss sg13_lv_nmos w=0.5u   l=0.13u ng=1   $ gate switch, because vb leaves no room for a series one
+xm_coff  gc    vb2   vdd vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1   $ parks the gate at vdd
+xm_rep   vb    vb    vss vss sg13_lv_nmos w=2u     l=0.13u ng=1   $ replica of one core finger
+
+* ---------------------------------------------------------------- wire loads
+xcw_pg    pg    vss cparasitic c=5f
+xcw_ibias ibias vss cparasitic c=10f
+xcw_iref  iref  vss cparasitic c=10f
+xcw_vb    vb    vss cparasitic c=10f
+xcw_na    na    vss cparasitic c=3f
+xcw_pc    pc    vss cparasitic c=3f
+.ends

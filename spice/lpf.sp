@@ -1,0 +1,45 @@
+* ----------------------------------------------------------------------------
+* lpf.sp    third-order passive loop filter with preset ladder
+* ----------------------------------------------------------------------------
+.subckt lpf vss in vctrl p0 p1 vdd
+
+* ---------------------------------------------------------------- filter
+* rppd is 257 ohm/sq plus 35 ohm a contact at tt, cap_cmim 1.5 fF/um2 plus
+* 40 aF/um of edge. C1 is split in three because the kit's cmim stops at 8 pF.
+xr1   in    zero  vss rppd w=1u l=28.92u b=0               $ 7.5 kOhm
+xc1a  zero  vss   cap_cmim w=69.25u l=69.25u               $ 7.2 pF
+xc1b  zero  vss   cap_cmim w=69.25u l=69.25u               $ 7.2 pF
+xc1c  zero  vss   cap_cmim w=69.25u l=69.25u               $ 7.2 pF
+xc2   in    vss   cap_cmim w=14.1u  l=14.1u                $ 0.3 pF
+xr3   in    vctrl vss rppd w=1u l=7.51u b=0                $ 2 kOhm
+xc3   vctrl vss   cap_cmim w=14.1u  l=14.1u                $ 0.3 pF, 0.75 pF with 0.45 pF of varactor
+
+* ---------------------------------------------------------------- preset ladder, 7:3:3:7
+xrl_top  vdd      tap_high vss rppd w=1u l=26.98u b=0      $ 7 kOhm, 60 uA in 20 kOhm
+xrl_hm   tap_high tap_mid  vss rppd w=1u l=11.40u b=0      $ 3 kOhm
+xrl_ml   tap_mid  tap_low  vss rppd w=1u l=11.40u b=0      $ 3 kOhm
+xrl_bot  tap_low  vss      vss rppd w=1u l=26.98u b=0      $ 7 kOhm
+
+* ---------------------------------------------------------------- preset switches
+* Each tap has two switches in series, one per bit, so the decode needs only
+* the two inverters.
+xinv0  p0b p0 vdd vss sg13g2_inv_1
+xinv1  p1b p1 vdd vss sg13g2_inv_1
+
+xm_low1  in    p0  low_s  vss sg13_lv_nmos w=2u l=0.13u ng=1  $ 0.35 vdd, nmos has the drive
+xm_low2  low_s p1b tap_low vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+xm_mid1  in    p1  mid_s  vss sg13_lv_nmos w=4u l=0.13u ng=1  $ 0.5 vdd, wider for the body effect at ff
+xm_mid2  mid_s p0b tap_mid vss sg13_lv_nmos w=4u l=0.13u ng=1
+
+xm_high1 in     p1b high_s  vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ 0.65 vdd, pmos has the drive
+xm_high2 high_s p0b tap_high vdd sg13_lv_pmos w=4u l=0.13u ng=1
+
+* ---------------------------------------------------------------- wire loads
+xcw_in    in     vss cparasitic c=10f
+xcw_zero  zero   vss cparasitic c=5f
+xcw_vctrl vctrl  vss cparasitic c=5f
+xcw_low   low_s  vss cparasitic c=1f
+xcw_mid   mid_s  vss cparasitic c=1f
+xcw_high  high_s vss cparasitic c=1f
+.ends lpf

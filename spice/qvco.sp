@@ -1,0 +1,24 @@
+* ----------------------------------------------------------------------------
+* qvco.sp    quadrature VCO, core with its eight coils
+* ----------------------------------------------------------------------------
+.subckt qvco vdd vss ip in qp qn vctrl vb b0 b1 b2
+xcore vdd vss ip in qp qn sip sin sqp sqn vctrl vb b0 b1 b2 qvco_core
+
+* load coils
+xlip  ip  vdd coil l=2.1n
+xlin  in  vdd coil l=2.1n
+xlqp  qp  vdd coil l=2.1n
+xlqn  qn  vdd coil l=2.1n
+
+* source coils
+xlsip sip vss coil l=3n
+xlsin sin vss coil l=3n
+xlsqp sqp vss coil l=3n
+xlsqn sqn vss coil l=3n
+
+* routes to the divider and buffers
+xcw_ip ip vss cparasitic c=12f
+xcw_in in vss cparasitic c=12f
+xcw_qp qp vss cparasitic c=12f
+xcw_qn qn vss cparasitic c=12f
+.ends qvco

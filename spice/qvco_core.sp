@@ -1,0 +1,141 @@
+* ----------------------------------------------------------------------------
+* qvco_core.sp    capacitively coupled Colpitts quadrature VCO core
+* ----------------------------------------------------------------------------
+.subckt qvco_core vdd vss dip din dqp dqn sip sin sqp sqn vctrl vb b0 b1 b2
+
+* ---------------------------------------------------------------- I core
+xmip  dip gip tip vss sg13_lv_nmos w=80u l=0.13u ng=40   $ 40 x the vb replica, starts band 7 near code 2 at tt
+xmin  din gin tin vss sg13_lv_nmos w=80u l=0.13u ng=40   $ same
+xc1ip dip sip cap_cmim w=17.3u l=17.3u                   $ 0.45 pF drain to source, feedback near 0.5
+xc1in din sin cap_cmim w=17.3u l=17.3u                   $ same
+xc2ip sip vss cap_cmim w=8.1u  l=8.1u                    $ 0.1 pF, centres the bands
+xc2in sin vss cap_cmim w=8.1u  l=8.1u                    $ same
+xccip sin gip cap_cmim w=12.9u l=12.9u                   $ 0.25 pF gm enhancement from the opposite source
+xccin sip gin cap_cmim w=12.9u l=12.9u                   $ same
+xrgip vb  gip vss rppd w=0.5u l=20u b=0                  $ 10 kohm, a few percent of the tank loss
+xrgin vb  gin vss rppd w=0.5u l=20u b=0                  $ same
+
+* Each device source sits on a resistor to its coil node, bypassed at RF.
+* The rectified current lifts the source and closes a class-C bias loop,
+* because a fixed gate bias with grounded sources has no amplitude limit.
+xrsip tip sip vss rppd w=1u l=1u b=0                     $ about 330 ohm, sets the swing
+xrsin tin sin vss rppd w=1u l=1u b=0                     $ same
+xcbip tip sip cap_cmim w=25.8u l=25.8u                   $ 1 pF bypass, 30 ohm at 5 GHz, RC well below the envelope time
+xcbin tin sin cap_cmim w=25.8u l=25.8u                   $ same
+
+* ---------------------------------------------------------------- Q core
+xmqp  dqp gqp tqp vss sg13_lv_nmos w=80u l=0.13u ng=40   $ as the I core
+xmqn  dqn gqn tqn vss sg13_lv_nmos w=80u l=0.13u ng=40   $ as the I core
+xc1qp dqp sqp cap_cmim w=17.3u l=17.3u                   $ as the I core
+xc1qn dqn sqn cap_cmim w=17.3u l=17.3u                   $ as the I core
+xc2qp sqp vss cap_cmim w=8.1u  l=8.1u                    $ as the I core
+xc2qn sqn vss cap_cmim w=8.1u  l=8.1u                    $ as the I core
+xccqp sqn gqp cap_cmim w=12.9u l=12.9u                   $ as the I core
+xccqn sqp gqn cap_cmim w=12.9u l=12.9u                   $ as the I core
+xrgqp vb  gqp vss rppd w=0.5u l=20u b=0                  $ as the I core
+xrgqn vb  gqn vss rppd w=0.5u l=20u b=0                  $ as the I core
+xrsqp tqp sqp vss rppd w=1u l=1u b=0                     $ as the I core
+xrsqn tqn sqn vss rppd w=1u l=1u b=0                     $ as the I core
+xcbqp tqp sqp cap_cmim w=25.8u l=25.8u                   $ as the I core
+xcbqn tqn sqn cap_cmim w=25.8u l=25.8u                   $ as the I core
+
+* ---------------------------------------------------------------- quadrature coupling
+* The I gates take the Q sources crossed and the Q gates take the I sources
+* straight, so the coupling phase settles with Q a quarter period behind I.
+xcqip sqn gip cap_cmim w=8.1u  l=8.1u                    $ 0.17 pF, m = Cq/(Cq+Cc) = 0.4
+xcqin sqp gin cap_cmim w=8.1u  l=8.1u                    $ same
+xcqqp sip gqp cap_cmim w=8.1u  l=8.1u                    $ same
+xcqqn sin gqn cap_cmim w=8.1u  l=8.1u                    $ same
+
+* ---------------------------------------------------------------- varactors
+* pmos in their own well, well and diffusions on vctrl, so no junction sits on
+* the tank. Half hang on the coil node (0 V) and half on the device source
+* (about 0.3 V), which spreads the C-V step over the control range. The kit
+* multiplier is used because the rf model puts a fixed gate resistance on
+* every instance; one wide instance would have a Q near 5.
+xvsip vctrl sip vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=20 rfmode=1   $ 2 um fingers, best C range per loss
+xvsin vctrl sin vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=20 rfmode=1   $ same
+xvtip vctrl tip vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=20 rfmode=1   $ same
+xvtin vctrl tin vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=20 rfmode=1   $ same
+xvsqp vctrl sqp vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=20 rfmode=1   $ same
+xvsqn vctrl sqn vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=20 rfmode=1   $ same
+xvtqp vctrl tqp vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=20 rfmode=1   $ same
+xvtqn vctrl tqn vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=20 rfmode=1   $ same
+
+* ---------------------------------------------------------------- band bank
+* An off bit holds its plates at vdd through the resistors, which keeps the
+* switch junctions reverse biased under the swing. The resistors are kept low
+* on purpose: through an off unit they load the tank, so the upper bands,
+* which have the most gain, lose some of their excess swing.
+xinvb0 b0n b0 vdd vss sg13g2_inv_1
+xinvb1 b1n b1 vdd vss sg13g2_inv_1
+xinvb2 b2n b2 vdd vss sg13g2_inv_1
+
+xcuip0 dip cip0 cap_cmim w=3.7u l=3.7u                   $ 21 fF unit, sets the top band's step at ss
+xcuin0 din cin0 cap_cmim w=3.7u l=3.7u                   $ same
+xswi0  cip0 b0 cin0 vss sg13_lv_nmos w=10u l=0.13u ng=5  $ Q about 30 on, off capacitance 40% of the unit
+xrpip0 cip0 b0n vss rppd w=0.5u l=10u b=0                $ 5 kohm, also damps the upper bands, see above
+xrpin0 cin0 b0n vss rppd w=0.5u l=10u b=0                $ same
+xcuqp0 dqp cqp0 cap_cmim w=3.7u l=3.7u                   $ as the I core
+xcuqn0 dqn cqn0 cap_cmim w=3.7u l=3.7u                   $ as the I core
+xswq0  cqp0 b0 cqn0 vss sg13_lv_nmos w=10u l=0.13u ng=5  $ as the I core
+xrpqp0 cqp0 b0n vss rppd w=0.5u l=10u b=0                $ as the I core
+xrpqn0 cqn0 b0n vss rppd w=0.5u l=10u b=0                $ as the I core
+
+xcuip1 dip cip1 cap_cmim w=5.1u l=5.1u                   $ 40 fF, two units once the switch residue is counted
+xcuin1 din cin1 cap_cmim w=5.1u l=5.1u                   $ same
+xswi1  cip1 b1 cin1 vss sg13_lv_nmos w=20u l=0.13u ng=10 $ scaled with its capacitor
+xrpip1 cip1 b1n vss rppd w=0.5u l=10u b=0                $ as bit 0
+xrpin1 cin1 b1n vss rppd w=0.5u l=10u b=0                $ as bit 0
+xcuqp1 dqp cqp1 cap_cmim w=5.1u l=5.1u                   $ as the I core
+xcuqn1 dqn cqn1 cap_cmim w=5.1u l=5.1u                   $ as the I core
+xswq1  cqp1 b1 cqn1 vss sg13_lv_nmos w=20u l=0.13u ng=10 $ as the I core
+xrpqp1 cqp1 b1n vss rppd w=0.5u l=10u b=0                $ as the I core
+xrpqn1 cqn1 b1n vss rppd w=0.5u l=10u b=0                $ as the I core
+
+xcuip2 dip cip2 cap_cmim w=7.1u l=7.1u                   $ 78 fF, four units once the switch residue is counted
+xcuin2 din cin2 cap_cmim w=7.1u l=7.1u                   $ same
+xswi2  cip2 b2 cin2 vss sg13_lv_nmos w=36u l=0.13u ng=18 $ scaled with its capacitor
+xrpip2 cip2 b2n vss rppd w=0.5u l=10u b=0                $ as bit 0
+xrpin2 cin2 b2n vss rppd w=0.5u l=10u b=0                $ as bit 0
+xcuqp2 dqp cqp2 cap_cmim w=7.1u l=7.1u                   $ as the I core
+xcuqn2 dqn cqn2 cap_cmim w=7.1u l=7.1u                   $ as the I core
+xswq2  cqp2 b2 cqn2 vss sg13_lv_nmos w=36u l=0.13u ng=18 $ as the I core
+xrpqp2 cqp2 b2n vss rppd w=0.5u l=10u b=0                $ as the I core
+xrpqn2 cqn2 b2n vss rppd w=0.5u l=10u b=0                $ as the I core
+
+* ---------------------------------------------------------------- wire loads
+xcw_dip  dip  vss cparasitic c=4f
+xcw_din  din  vss cparasitic c=4f
+xcw_dqp  dqp  vss cparasitic c=4f
+xcw_dqn  dqn  vss cparasitic c=4f
+xcw_sip  sip  vss cparasitic c=4f
+xcw_sin  sin  vss cparasitic c=4f
+xcw_sqp  sqp  vss cparasitic c=4f
+xcw_sqn  sqn  vss cparasitic c=4f
+xcw_tip  tip  vss cparasitic c=2f
+xcw_tin  tin  vss cparasitic c=2f
+xcw_tqp  tqp  vss cparasitic c=2f
+xcw_tqn  tqn  vss cparasitic c=2f
+xcw_gip  gip  vss cparasitic c=3f
+xcw_gin  gin  vss cparasitic c=3f
+xcw_gqp  gqp  vss cparasitic c=3f
+xcw_gqn  gqn  vss cparasitic c=3f
+xcw_ctl  vctrl vss cparasitic c=6f
+xcw_vb   vb   vss cparasitic c=4f
+xcw_b0n  b0n  vss cparasitic c=2f
+xcw_b1n  b1n  vss cparasitic c=2f
+xcw_b2n  b2n  vss cparasitic c=2f
+xcw_cip0 cip0 vss cparasitic c=1f
+xcw_cin0 cin0 vss cparasitic c=1f
+xcw_cqp0 cqp0 vss cparasitic c=1f
+xcw_cqn0 cqn0 vss cparasitic c=1f
+xcw_cip1 cip1 vss cparasitic c=1f
+xcw_cin1 cin1 vss cparasitic c=1f
+xcw_cqp1 cqp1 vss cparasitic c=1f
+xcw_cqn1 cqn1 vss cparasitic c=1f
+xcw_cip2 cip2 vss cparasitic c=2f
+xcw_cin2 cin2 vss cparasitic c=2f
+xcw_cqp2 cqp2 vss cparasitic c=2f
+xcw_cqn2 cqn2 vss cparasitic c=2f
+.ends qvco_core

@@ -1,0 +1,233 @@
+# ----------------------------------------------------------------------------
+# test_measure.py    Known-answer tests of the bench measurements
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tools import measure
+from tools.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+NAMES = ["out", "supply"]
+
+
+def sine(frequency, stop, step=1e-12):
+    t = np.arange(0, stop, step)
+    return t, np.sin(2 * np.pi * frequency * t)
+
+
+# ----------------------------------------------------------------------------
+# wrdata files
+# ----------------------------------------------------------------------------
+
+def test_read_wrdata_columns():
+    data = measure.read_wrdata(CASES / "wrdata_valid.txt", NAMES)
+    t, out = data["out"]
+    assert t[1] == pytest.approx(0.125e-9)
+    assert out.max() == pytest.approx(1.0)
+    assert np.all(data["supply"][1] == 1.2)
+    assert measure.frequency(t, out, 0.5) == pytest.approx(1e9, rel=1e-6)
+
+
+def test_read_wrdata_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt", NAMES)
+
+
+def test_read_wrdata_empty(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, NAMES)
+
+
+def test_read_wrdata_text(tmp_path):
+    path = tmp_path / "text.txt"
+    lines = (CASES / "wrdata_valid.txt").read_text().splitlines()
+    path.write_text("\n".join(lines[:5] + ["Error: no such vector v(out)"] + lines[5:]))
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, NAMES)
+
+
+def test_read_wrdata_column_count():
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / "wrdata_valid.txt", NAMES + ["extra"])
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / "wrdata_truncated.txt", NAMES)
+
+
+def test_read_wrdata_nan(tmp_path):
+    path = tmp_path / "nan.txt"
+    lines = (CASES / "wrdata_valid.txt").read_text().splitlines()
+    lines[7] = " 8.75000000e-10  nan  8.75000000e-10  1.20000000e+00 "
+    path.write_text("\n".join(lines))
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, NAMES)
+
+
+# ----------------------------------------------------------------------------
+# Edges and frequency
+# ----------------------------------------------------------------------------
+
+def test_crossings_square_wave():
+    # 1 ns period, 30% high, 20 ps edges
+    corners = np.array([0.0, 0.02, 0.30, 0.32])
+    t = np.concatenate([corners + k for k in range(3)]) * 1e-9
+    v = np.tile([0.0, 1.2, 1.2, 0.0], 3)
+    rises = measure.crossings(t, v, 0.6, "rise")
+    falls = measure.crossings(t, v, 0.6, "fall")
+    assert rises == pytest.approx(np.array([0.01, 1.01, 2.01]) * 1e-9, abs=1e-16)
+    assert falls == pytest.approx(np.array([0.31, 1.31, 2.31]) * 1e-9, abs=1e-16)
+
+
+def test_crossings_unknown_edge():
+    t, v = sine(1e9, 3e-9)
+    with pytest.raises(MeasureError):
+        measure.crossings(t, v, 0.0, "rising")
+
+
+def test_frequency_window():
+    # 1 GHz up to 10 ns, then 2 GHz
+    t = np.arange(0, 20e-9, 1e-12)
+    phase = np.where(t < 10e-9, 1e9 * t, 10 + 2e9 * (t - 10e-9))
+    v = 0.3 + 0.4 * np.sin(2 * np.pi * phase)
+    assert measure.frequency(t, v, 0.3, t_to=9.9e-9) == pytest.approx(1e9, rel=1e-5)
+    assert measure.frequency(t, v, 0.3, t_from=10.1e-9) == pytest.approx(2e9, rel=1e-5)
+
+
+def test_frequency_too_few_crossings():
+    t, v = sine(1e9, 5e-9)
+    with pytest.raises(MeasureError):
+        measure.frequency(t, v, 0.0, 0.5e-9, 2.4e-9)
+
+
+def test_frequency_empty_window():
+    t, v = sine(1e9, 5e-9)
+    with pytest.raises(MeasureError):
+        measure.frequency(t, v, 0.0, t_from=6e-9)
+    with pytest.raises(MeasureError):
+        measure.frequency(t, v, 0.0, 3e-9, 2e-9)
+
+
+def test_local_slope_signed():
+    x = np.array([0.30, 0.35, 0.50, 0.62, 0.80, 0.84])
+    f = 5.3e9 - 280e6 * x - 40e6 * x**2
+    expected = -280e6 - 80e6 * x
+    assert measure.local_slope(x, f) == pytest.approx(expected, rel=1e-9)
+    assert measure.local_slope(x[::-1], f[::-1]) == pytest.approx(expected[::-1], rel=1e-9)
+
+
+def test_local_slope_unsorted():
+    with pytest.raises(MeasureError):
+        measure.local_slope([0.3, 0.5, 0.4], [1.0, 2.0, 3.0])
+
+
+# ----------------------------------------------------------------------------
+# Loop figures
+# ----------------------------------------------------------------------------
+
+REF_PERIOD = 6.25e-9
+
+
+def ref_edges(count):
+    return 1e-9 + REF_PERIOD * np.arange(count)
+
+
+@pytest.mark.parametrize("offset", [20e-12, -20e-12])
+def test_phase_errors_lead_and_lag(offset):
+    ref = ref_edges(10)
+    errors = measure.phase_errors(ref, ref + offset)
+    assert errors == pytest.approx(np.full(10, offset), abs=1e-16)
+
+
+@pytest.mark.parametrize("early_at, late_at, early, late", [
+    (12, 25, -50e-12, 35e-12),
+    (25, 12, -50e-12, 35e-12),
+    (12, 25, -35e-12, 50e-12),
+    (25, 12, -35e-12, 50e-12),
+])
+def test_peak_phase_error_worst(early_at, late_at, early, late):
+    ref = ref_edges(30)
+    offsets = np.where(np.arange(30) % 2, 5e-12, -5e-12)
+    offsets[5] = 200e-12
+    offsets[early_at] = early
+    offsets[late_at] = late
+    assert measure.peak_phase_error_ps(ref, ref + offsets, 20) == pytest.approx(50.0, abs=1e-3)
+
+
+def test_peak_phase_error_run_ends_before_div_edge():
+    ref = ref_edges(25)
+    div = (ref + 20e-12)[:-1]
+    assert measure.peak_phase_error_ps(ref, div, 20) == pytest.approx(20.0, abs=1e-3)
+
+
+def test_peak_phase_error_too_few_edges():
+    ref = ref_edges(10)
+    with pytest.raises(MeasureError):
+        measure.peak_phase_error_ps(ref, ref, 20)
+
+
+def test_freq_error_ppm_divided_clock():
+    f_oscillator = 5.12e9 * (1 - 50e-6)
+    settling = np.cumsum(np.full(10, 33 / f_oscillator))
+    locked = settling[-1] + np.cumsum(np.full(25, 32 / f_oscillator))
+    edges = np.concatenate([settling, locked])
+    assert measure.freq_error_ppm(edges, 5.12e9, 20, 32) == pytest.approx(50.0, rel=1e-6)
+    assert measure.freq_error_ppm(edges, 160e6, 20) == pytest.approx(50.0, rel=1e-6)
+
+
+def test_freq_error_ppm_too_few_edges():
+    with pytest.raises(MeasureError):
+        measure.freq_error_ppm(ref_edges(20), 160e6, 20)
+
+
+def test_average_power_time_weighted():
+    t = np.array([0.0, 1.0, 1.5, 4.0]) * 1e-9
+    i = np.array([10e-3, 10e-3, 20e-3, 20e-3])
+    v = np.full(4, 1.2)
+    assert measure.average_power(t, i, v, 0.5e-9, 3e-9) == pytest.approx(20.4e-3, rel=1e-9)
+
+
+def test_average_power_reversed_current():
+    t = np.array([0.0, 1.0, 1.5, 4.0]) * 1e-9
+    with pytest.raises(MeasureError):
+        measure.average_power(t, np.full(4, -10e-3), np.full(4, 1.2), 0.5e-9, 3e-9)
+
+
+def test_average_power_empty_window():
+    t = np.array([0.0, 1.0, 1.5, 4.0]) * 1e-9
+    i, v = np.full(4, 10e-3), np.full(4, 1.2)
+    with pytest.raises(MeasureError):
+        measure.average_power(t, i, v, 3e-9, 3e-9)
+    with pytest.raises(MeasureError):
+        measure.average_power(t, i, v, 3e-9, 5e-9)
+
+
+# ----------------------------------------------------------------------------
+# Tuning bands
+# ----------------------------------------------------------------------------
+
+def bands(edges):
+    return [(4.75e9 + 1e7 * low, 4.75e9 + 1e7 * high) for low, high in edges]
+
+
+@pytest.mark.parametrize("edges", [
+    [(0, 10), (8, 18), (14, 24)],
+    [(0, 10), (6, 16), (14, 24)],
+])
+def test_band_overlap_smallest_pair(edges):
+    assert measure.band_overlap_pct(bands(edges)) == pytest.approx(25.0)
+    assert measure.band_overlap_pct(bands(edges)[::-1]) == pytest.approx(25.0)
+
+
+def test_band_overlap_gap():
+    assert measure.band_overlap_pct(bands([(0, 10), (12, 22)])) == pytest.approx(-100 * 2 / 12)
+
+
+def test_band_overlap_garbled():
+    for garbled in ([(4.8e9, 4.9e9)], [(4.9e9, 4.8e9), (5.0e9, 5.1e9)], [(4.8e9, 4.9e9, 5.0e9)]):
+        with pytest.raises(MeasureError):
+            measure.band_overlap_pct(garbled)

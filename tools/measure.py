@@ -1,0 +1,255 @@
+# ----------------------------------------------------------------------------
+# measure.py    Waveform measurements for the benches
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Input checks
+# ----------------------------------------------------------------------------
+
+def _finite(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number: {value!r}") from None
+    if not np.isfinite(value):
+        raise MeasureError(f"{name} is not finite: {value}")
+    return value
+
+
+def _array(values, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not numeric") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _waveform(t, v, name="v"):
+    t = _array(t, "t")
+    v = _array(v, name)
+    if t.size != v.size:
+        raise MeasureError(f"t has {t.size} points but {name} has {v.size}")
+    if t.size < 2:
+        raise MeasureError(f"waveform has {t.size} points, at least 2 needed")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("t is not in increasing order")
+    return t, v
+
+
+def _edges(edges, name, minimum):
+    edges = _array(edges, name)
+    if edges.size < minimum:
+        raise MeasureError(f"{name} has {edges.size} edges, at least {minimum} needed")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{name} is not in strictly increasing order")
+    return edges
+
+
+def _cycles(cycles):
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise MeasureError(f"cycles must be a positive integer, not {cycles!r}")
+    return int(cycles)
+
+
+def _positive(value, name):
+    value = _finite(value, name)
+    if value <= 0:
+        raise MeasureError(f"{name} must be positive, not {value}")
+    return value
+
+
+# ----------------------------------------------------------------------------
+# ngspice wrdata files
+# ----------------------------------------------------------------------------
+
+def read_wrdata(path, names):
+    names = list(names)
+    if not names or len(set(names)) != len(names):
+        raise MeasureError(f"vector names must be given once each: {names}")
+    columns = 2 * len(names)
+
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number} has {len(fields)} columns, {columns} expected")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number} is not numeric: {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds {len(rows)} rows, at least 2 needed")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds NaN or infinite values")
+
+    # every vector repeats the time column
+    t = data[:, 0]
+    if np.any(data[:, 0::2] != t[:, None]):
+        raise MeasureError(f"{path} has time columns that differ")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError(f"{path} has time out of order")
+
+    return {name: (t.copy(), data[:, 2 * k + 1].copy()) for k, name in enumerate(names)}
+
+
+# ----------------------------------------------------------------------------
+# Edges and frequency
+# ----------------------------------------------------------------------------
+
+def crossings(t, v, level, edge="rise"):
+    t, v = _waveform(t, v)
+    level = _finite(level, "level")
+
+    before, after = v[:-1], v[1:]
+    if edge == "rise":
+        found = (before < level) & (after >= level)
+    elif edge == "fall":
+        found = (before > level) & (after <= level)
+    else:
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+
+    k = np.flatnonzero(found)
+    share = (level - v[k]) / (v[k + 1] - v[k])
+    return t[k] + share * (t[k + 1] - t[k])
+
+
+def frequency(t, v, level, t_from=None, t_to=None):
+    t, v = _waveform(t, v)
+    start = t[0] if t_from is None else _finite(t_from, "t_from")
+    stop = t[-1] if t_to is None else _finite(t_to, "t_to")
+    if stop <= start:
+        raise MeasureError(f"empty window from {start} to {stop}")
+
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"empty window from {start} to {stop}")
+
+    edges = crossings(t[inside], v[inside], level, "rise")
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} rising crossings of {level} in the window, at least 3 needed")
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def local_slope(x, f):
+    x = _array(x, "x")
+    f = _array(f, "f")
+    if x.size != f.size or x.size < 2:
+        raise MeasureError(f"x and f need the same length of at least 2, not {x.size} and {f.size}")
+    step = np.diff(x)
+    if not (np.all(step > 0) or np.all(step < 0)):
+        raise MeasureError("x must be strictly monotonic")
+    return np.gradient(f, x, edge_order=2 if x.size > 2 else 1)
+
+
+# ----------------------------------------------------------------------------
+# Loop figures
+# ----------------------------------------------------------------------------
+
+def phase_errors(ref_edges, div_edges):
+    ref = _edges(ref_edges, "ref_edges", 1)
+    div = _edges(div_edges, "div_edges", 1)
+
+    after = np.clip(np.searchsorted(div, ref), 0, div.size - 1)
+    before = np.clip(after - 1, 0, div.size - 1)
+    late = div[after] - ref
+    early = div[before] - ref
+    return np.where(np.abs(late) <= np.abs(early), late, early)
+
+
+def peak_phase_error_ps(ref_edges, div_edges, cycles=20):
+    cycles = _cycles(cycles)
+    ref = _edges(ref_edges, "ref_edges", 2)
+    div = _edges(div_edges, "div_edges", 1)
+    errors = phase_errors(ref, div)
+
+    # A run can stop between a reference edge and its late divided edge.
+    # Such trailing edges pair with the previous divided edge, so drop them.
+    half_period = 0.5 * np.median(np.diff(ref))
+    keep = ref.size
+    while keep > 0 and ref[keep - 1] > div[-1] and abs(errors[keep - 1]) > half_period:
+        keep -= 1
+
+    if keep < cycles:
+        raise MeasureError(f"{keep} paired reference edges, {cycles} needed")
+    return float(1e12 * np.max(np.abs(errors[keep - cycles:keep])))
+
+
+def freq_error_ppm(edges, f_target, cycles=20, ratio=1):
+    cycles = _cycles(cycles)
+    edges = _edges(edges, "edges", cycles + 1)
+    f_target = _positive(f_target, "f_target")
+    ratio = _positive(ratio, "ratio")
+
+    period = (edges[-1] - edges[-1 - cycles]) / cycles
+    f = ratio / period
+    return float(abs(f - f_target) / f_target * 1e6)
+
+
+def average_power(t, i, v, t_from, t_to):
+    t, i = _waveform(t, i, "i")
+    t, v = _waveform(t, v, "v")
+    start = _finite(t_from, "t_from")
+    stop = _finite(t_to, "t_to")
+    if stop <= start:
+        raise MeasureError(f"empty window from {start} to {stop}")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"window {start} to {stop} lies outside the data ({t[0]} to {t[-1]})")
+
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    power = np.interp(grid, t, i * v)
+    energy = np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid))
+    mean = energy / (stop - start)
+
+    # Supplies only deliver power here, so a negative mean is a reversed current.
+    if mean <= 0:
+        raise MeasureError(f"mean power {mean} W is not positive, check the current sign")
+    return float(mean)
+
+
+# ----------------------------------------------------------------------------
+# Tuning bands
+# ----------------------------------------------------------------------------
+
+def band_overlap_pct(bands):
+    try:
+        bands = np.array([[_finite(low, "f_lo"), _finite(high, "f_hi")] for low, high in bands])
+    except (TypeError, ValueError):
+        raise MeasureError("bands must be (f_lo, f_hi) pairs") from None
+    if len(bands) < 2:
+        raise MeasureError(f"{len(bands)} bands, at least 2 needed")
+    if np.any(bands[:, 0] >= bands[:, 1]):
+        raise MeasureError("every band needs f_lo below f_hi")
+
+    centre = bands.mean(axis=1)
+    bands = bands[np.argsort(centre)]
+    centre = np.sort(centre)
+
+    step = np.diff(centre)
+    if np.any(step <= 0):
+        raise MeasureError("two bands share a centre")
+    overlap = bands[:-1, 1] - bands[1:, 0]
+    return float(np.min(100 * overlap / step))

@@ -1,0 +1,106 @@
+# ----------------------------------------------------------------------------
+# spicerun.py    Deck pieces and ngspice runs for command benches
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from tools import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+FAILED = re.compile(r"^\s*error|simulation interrupted|aborted|timestep too small",
+                    re.M | re.I)
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Result:
+    waves: dict
+    steps: int
+    seconds: float
+
+
+# ----------------------------------------------------------------------------
+# Deck pieces
+# ----------------------------------------------------------------------------
+
+def defines(text, cell):
+    return re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.M | re.I) is not None
+
+
+def head(title, blocks):
+    """Title, corner, the signed-off cells, then the project's other blocks."""
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    cells = Path(netlist).read_text()
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / 'spice' / (name + '.sp')}" for name in blocks
+              if not defines(cells, name)]
+
+    # ngspice keeps the first definition, so the signed-off cells win
+    lines.append(f".include {KIT_CELLS}")
+    return lines
+
+
+def code_sources(name, code, width):
+    if not 0 <= code < 2 ** width:
+        raise BenchError(f"{name} code {code} does not fit {width} bits")
+    return [f"v{name}{k} {name}{k} 0 {'{vdd}' if (code >> k) & 1 else '0'}"
+            for k in range(width)]
+
+
+def transient(max_step, t_stop, waves):
+    return [".control",
+            "set num_threads=1",
+            "save " + " ".join(waves),
+            f"tran {max_step:.4e} {t_stop:.4e} 0 {max_step:.4e}",
+            "wrdata waves.txt " + " ".join(waves),
+            "rusage all",
+            ".endc",
+            ".end"]
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def run(name, lines, names):
+    folder = Path(os.environ["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    log = (folder / "run.log").read_text()
+    if result.returncode != 0 or FAILED.search(log):
+        raise BenchError(f"ngspice failed in {folder}")
+    steps = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
+    if not steps:
+        raise BenchError(f"no transient step count in {folder / 'run.log'}")
+
+    waves = measure.read_wrdata(folder / "waves.txt", names)
+    return Result(waves, int(steps.group(1)), seconds)
+
+
+def main(function):
+    try:
+        function()
+    except (BenchError, measure.MeasureError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
