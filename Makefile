@@ -10,7 +10,7 @@ BUILD   := build
 VA_SOURCES := $(wildcard veriloga/*.va)
 VA_MODELS  := $(patsubst veriloga/%.va,$(BUILD)/osdi/%.osdi,$(VA_SOURCES))
 
-.PHONY: all build test signoff check loop pll_settle qvco_tune block lock clean
+.PHONY: all build test signoff check loop pll_settle qvco_tune div_chain cp_check bias_check lock clean
 
 all: build
 
@@ -40,8 +40,8 @@ lock:
 loop pll_settle qvco_tune: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-block: build
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+div_chain cp_check bias_check: build
+	signoff sim bench/blocks.toml $@ --corner $(CORNER)
 
 clean:
 	rm -rf $(BUILD)

@@ -13,12 +13,14 @@ cp_check: PFD, charge pump and loop filter block bench
 .param t_first    = 3n
 .param c_varactor = 0.45p
 .param hold       = 0.6
-.param t_up       = 100n
-.param t_dn       = 100n
+.param sink_on    = 0
+.param source_on  = 0
 .param bit0       = 0
 .param bit1       = 0
 .param bit2       = 1
 .param bit3       = 0
+.param lead       = 0
+.param n_lead     = 1
 
 * ---------------------------------------------------------------- supplies and references
 vsup  vdd  0 {vdd}
@@ -26,12 +28,13 @@ iiref vdd  iref {31u*vdd/1.2}
 xm_iref iref iref 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 * ---------------------------------------------------------------- pump alone, output held
-* One steering pulse of 1 ns (UP at t_up or DN at t_dn) from the settled
-* state, with both currents in the off branch before it.
-vup_s   up_s   0 pwl(0 0      {t_up} 0      {t_up+30p} {vdd} {t_up+1n} {vdd} {t_up+1.03n} 0)
-vupb_s  upb_s  0 pwl(0 {vdd}  {t_up} {vdd}  {t_up+30p} 0     {t_up+1n} 0     {t_up+1.03n} {vdd})
-vdn_s   dn_s   0 pwl(0 0      {t_dn} 0      {t_dn+30p} {vdd} {t_dn+1n} {vdd} {t_dn+1.03n} 0)
-vdnb_s  dnb_s  0 pwl(0 {vdd}  {t_dn} {vdd}  {t_dn+30p} 0     {t_dn+1n} 0     {t_dn+1.03n} {vdd})
+* Static steering. A lone pulse sends the idle current into the off branch,
+* more than the buffer can return, and the buffer's input capacitance then
+* couples that swing into out, so a pulsed reading is not the pump current.
+vup_s   up_s   0 {sink_on*vdd}
+vupb_s  upb_s  0 {(1-sink_on)*vdd}
+vdn_s   dn_s   0 {source_on*vdd}
+vdnb_s  dnb_s  0 {(1-source_on)*vdd}
 vcode0  code0  0 {bit0*vdd}
 vcode1  code1  0 {bit1*vdd}
 vcode2  code2  0 {bit2*vdd}
@@ -41,8 +44,10 @@ xcp_s   vdd 0 up_s upb_s dn_s dnb_s out_s iref code0 code1 code2 code3 cp
 
 * ---------------------------------------------------------------- PFD, pump and filter
 * The divided clock trails the reference by offset, so a positive offset is
-* a reference lead.
-vref  ref_src 0 pulse(0 {vdd} {t_first}          {edge} {edge} {period/2-edge} {period})
+* a reference lead. The reference is two trains in series, the first n_lead
+* edges advanced by lead and the rest on the divided clock's grid.
+vref_a ref_a   0     pulse(0 {vdd} {t_first-lead}           {edge} {edge} {period/2-edge} {period} {n_lead})
+vref_b ref_src ref_a pulse(0 {vdd} {t_first+n_lead*period} {edge} {edge} {period/2-edge} {period})
 vdiv  div_src 0 pulse(0 {vdd} {t_first+offset}   {edge} {edge} {period/2-edge} {period})
 rref  ref_src ref 200
 rdiv  div_src div 200
@@ -68,10 +73,12 @@ set high = "$&high"
 destroy all
 
 * ---------------------------------------------------------------- pump current against output voltage
-* Up and down currents at 0.3 V, vdd/2 and vdd - 0.3 V for codes 0, 4 and
-* 15, read 0.9 ns into a 1 ns pulse.
+* Up and down currents at five points from 0.35 V to vdd - 0.35 V for codes
+* 0, 4 and 15. The off branch error is read with both currents in the off
+* branch.
 set worst4 = 0
 set worst_all = 0
+set off_worst = 0
 foreach code 0 4 15
   let code = $code
   let bit = code - 2*floor(code/2)
@@ -83,29 +90,34 @@ foreach code 0 4 15
   let bit = floor(code/8)
   alterparam bit3 = $&bit
   let worst = 0
-  foreach point 0 1 2
-    let level = 0.3 + $point*($high - 0.6)/2
+  foreach point 0 1 2 3 4
+    let level = 0.35 + $point*($high - 0.7)/4
     alterparam hold = $&level
-    alterparam t_up = 1n
-    alterparam t_dn = 100n
+    alterparam sink_on = 0
+    alterparam source_on = 0
     reset
-    tran 2p 2n 0 20p
-    meas tran sink find i(vhold) at=1.9n > /dev/null
-    let sink = -sink*1e6
+    op
+    let off_error = abs(v(xcp_s.off) - $&level)*1e3
+    if off_error > $off_worst
+      set off_worst = "$&off_error"
+    end
+    alterparam sink_on = 1
+    reset
+    op
+    let sink = -i(vhold)*1e6
     set sink = "$&sink"
-    alterparam t_up = 100n
-    alterparam t_dn = 1n
+    alterparam sink_on = 0
+    alterparam source_on = 1
     reset
-    tran 2p 2n 0 20p
-    meas tran source find i(vhold) at=1.9n > /dev/null
-    let source = source*1e6
+    op
+    let source = i(vhold)*1e6
     let sink = $sink
     let mismatch = 100*(source - sink)/(0.5*(source + sink))
     echo "code $code  out $&level V  up $&sink uA  dn $&source uA  mismatch $&mismatch %"
     if abs(mismatch) > worst
       let worst = abs(mismatch)
     end
-    if $point = 1
+    if $point = 2
       let middle = 0.5*(sink + source)
       set middle = "$&middle"
       set sink_mid = "$&sink"
@@ -136,14 +148,15 @@ alterparam bit1 = 0
 alterparam bit2 = 1
 alterparam bit3 = 0
 alterparam hold = 0.6
-alterparam t_up = 100n
-alterparam t_dn = 100n
+alterparam sink_on = 0
+alterparam source_on = 0
 echo "icp_up_ua = $icp_up"
 echo "icp_dn_ua = $icp_dn"
 echo "mismatch_pct = $worst4"
 echo "mismatch_all_pct = $worst_all"
 echo "icp_code0_ua = $icp_code0"
 echo "icp_code15_ua = $icp_code15"
+echo "off_error_mv = $off_worst"
 
 * ---------------------------------------------------------------- PFD, pump and filter
 * Runs 1 to 3: reference 40 ps early, level, 40 ps late. Four reference
@@ -189,5 +202,38 @@ echo "q_lag_fc = $q_lag"
 echo "q_zero_fc = $q_zero"
 echo "reset_ps = $reset_up"
 echo "reset_dn_ps = $reset_dn"
+
+* ---------------------------------------------------------------- slow tail
+* Run 4 has 20 reference cycles 60 ps early, then 20 aligned cycles. Run 5
+* is aligned throughout. vctrl is read 1 ns before each reference edge. The
+* filter's own settling (R1 against C2 and C3, about 8 ns) is over by the
+* eighth aligned cycle, so the drift is taken from there to the end, and the
+* aligned run's drift over the same cycles (the static offset) is removed.
+alterparam offset = 0
+alterparam n_lead = 20
+let t_from = 3e-9 + 27*6.25e-9 - 1e-9
+let t_to   = 3e-9 + 40*6.25e-9 - 1e-9
+let t_stop = t_to + 1.5e-9
+set t_from = "$&t_from"
+set t_to   = "$&t_to"
+set t_stop = "$&t_stop"
+foreach lead 60e-12 0
+  alterparam lead = $lead
+  reset
+  tran 2p $t_stop 0 5p
+  meas tran v_from find v(vctrl) at=$t_from > /dev/null
+  meas tran v_to   find v(vctrl) at=$t_to > /dev/null
+  let drift = (v_to - v_from)*1e3
+  if $lead > 0
+    set drift_step = "$&drift"
+  else
+    set drift_level = "$&drift"
+  end
+  destroy all
+end
+let tail = $drift_step - $drift_level
+echo "tail_mv = $&tail"
+echo "tail_raw_mv = $drift_step"
+echo "tail_static_mv = $drift_level"
 .endc
 .end

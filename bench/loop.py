@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -21,23 +23,27 @@ RATIO = 32
 F_TARGET = F_REF * RATIO
 CYCLES = 20
 
-ICP_CODE = 4
+ICP_CODE = 8
 VB_CODE = 5
 PHASE_STEP = 50e-12            # divided clock late at the first comparison
-T_RELEASE = 12e-9              # PFD enable
-T_STOP = 220e-9
+T_RELEASE = 48e-9              # PFD enable
+T_STOP = 208e-9
 
 # Trap at 40 steps a cycle shifts every oscillator run by the same 0.2%,
 # which the probes see too, and keeps the run inside its CPU budget.
 STEPS_PER_CYCLE = 40
 MAX_STEP = 1.0 / (F_TARGET * STEPS_PER_CYCLE)
 
-# Probes hold vctrl with a source, since the varactors' start-up charge
-# moves a floating filter for some 20 ns.
-PROBE_SPLIT = 12e-9
-PROBE_RUN = 20e-9
-PROBE_WINDOWS = [(5e-9, 12e-9), (14e-9, 20e-9)]
-PHASE_RUN = 16e-9              # divided-clock phase before the release
+# Probes hold the filter's input with a source, since the varactors' start-up
+# charge moves a floating filter for some 20 ns.
+PROBE_SPLIT = 8e-9
+PROBE_RUN = 12e-9
+PROBE_WINDOWS = [(5e-9, 8e-9), (9.5e-9, 12e-9)]
+# The oscillator's frequency creeps up by about 370 ppm over the first 100 ns
+# at a fixed vctrl (tt), most of it before 40 ns, so the loop is released late
+# and the lock voltage is taken from the end of the open run.
+PHASE_RUN = 56e-9              # lock voltage and divided-clock phase
+PHASE_WINDOW = (40e-9, 56e-9)
 SLOPE_STEP = 0.1
 FIRST_BANDS = (3, 4)
 
@@ -75,10 +81,13 @@ def kick(instance, vdd):
 
 
 def clock_deck(title, band, control, t_stop, waves, vdd):
-    """The oscillator side alone, its control voltage from a source."""
+    """The oscillator side and the filter, its control voltage from a source."""
     lines = spicerun.head(title, BLOCKS)
     lines += stimulus(band, 0.0, vdd)
-    lines.append(f"vctl vctrl 0 {control}")
+    # The source drives the filter's input, so that vctrl keeps the filter's
+    # impedance at the tank's frequencies, as it has in the loop.
+    lines.append(f"vctl ctlin 0 {control}")
+    lines.append("xlpf 0 ctlin vctrl p0 p1 vdd lpf")
     lines.append("xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
                  "clk_i clk_q clk_ib clk_qb div_clk iref clockgen")
     lines.append(kick("xclock", vdd))
@@ -86,18 +95,22 @@ def clock_deck(title, band, control, t_stop, waves, vdd):
     return lines
 
 
-def loop_deck(band, vctrl, ref_delay, vdd):
+def loop_deck(band, preset, ref_delay, release, t_stop, waves, vdd):
+    """The whole PLL. preset gives the filter's start: (vctrl and C2, C1)."""
     lines = spicerun.head("loop", BLOCKS)
     lines += stimulus(band, ref_delay, vdd)
-    lines.append(f"ven en 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 50e-12:.4e} {{vdd}})")
+    if release:
+        lines.append(f"ven en 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 50e-12:.4e} {{vdd}})")
+    else:
+        lines.append("ven en 0 0")
     lines.append("xpll vdd 0 ref en osc_en band0 band1 band2 vb0 vb1 vb2 "
                  "icp0 icp1 icp2 icp3 p0 p1 clk_i clk_q clk_ib clk_qb div_clk vctrl pll")
 
-    # preset filter state, and the same kick as the probes
-    lines.append(f".ic v(vctrl)={vctrl:.4f} v(xpll.cpout)={vctrl:.4f} "
-                 f"v(xpll.xlpf.zero)={vctrl:.4f}")
+    small, large = preset
+    lines.append(f".ic v(vctrl)={small:.5f} v(xpll.cpout)={small:.5f} "
+                 f"v(xpll.xlpf.zero)={large:.5f}")
     lines.append(kick("xpll.xclock", vdd))
-    lines += spicerun.transient(MAX_STEP, T_STOP, ["v(ref)", "v(div_clk)", "v(vctrl)", "i(vsup)"])
+    lines += spicerun.transient(MAX_STEP, t_stop, waves)
     return lines
 
 
@@ -132,25 +145,50 @@ def preset(vdd):
     return band, vctrl, kvco
 
 
-def reference_delay(band, vctrl, vdd):
-    """Reference start that puts the first comparison PHASE_STEP early."""
-    lines = clock_deck("loop phase", band, f"{vctrl:.4f}", PHASE_RUN,
-                       ["v(div_clk)", "v(ref)"], vdd)
-    waves = spicerun.run("phase", lines, ["div_clk", "ref"]).waves
-    t, div = waves["div_clk"]
+def refine(band, vctrl, kvco, vdd):
+    """Filter preset and reference start, from the loop held open.
+
+    When the tanks start, the varactors hand charge to the small filter
+    capacitors, which lifts vctrl by some 20 mV and then bleeds into C1 over
+    tens of ns. The loop would see that as a frequency step. This run holds the
+    PFD in reset up to the release time, so its filter voltages there show the
+    charge that start-up moved. The closed run starts that much lower, so that
+    vctrl and C1 meet at the lock voltage at the release. The run also gives
+    the frequency for a last correction of the lock voltage, and the divided
+    clock's phase.
+    """
+    waves = ["v(div_clk)", "v(ref)", "v(clk_i)", "v(vctrl)", "v(xpll.xlpf.zero)"]
+    names = ["div_clk", "ref", "clk_i", "vctrl", "zero"]
+    lines = loop_deck(band, (vctrl, vctrl), 0.0, False, PHASE_RUN, waves, vdd)
+    result = spicerun.run("phase", lines, names).waves
+    t, div = result["div_clk"]
     edges = measure.crossings(t, div, vdd / 2, "rise")
     if edges.size < 1:
         raise spicerun.BenchError("no divided-clock edge before the release")
 
-    # the kit buffer's delay from the pulse's start, on the second edge
-    _, buffered = waves["ref"]
+    # lock voltage from the frequency at the mean vctrl of the window
+    _, clock = result["clk_i"]
+    _, control = result["vctrl"]
+    _, zero = result["zero"]
+    window = (t >= PHASE_WINDOW[0]) & (t <= PHASE_WINDOW[1])
+    f_run = measure.frequency(t, clock, vdd / 2, *PHASE_WINDOW)
+    v_run = float(control[window].mean())
+    lock = min(max(v_run + (F_TARGET - f_run) / kvco, 0.30), vdd - 0.30)
+
+    # start-up charge at the release, taken off the preset
+    at = np.searchsorted(t, T_RELEASE)
+    preset = (lock - (control[at] - vctrl), lock - (zero[at] - vctrl))
+
+    # kit buffer delay from the pulse's start, on the second edge
+    _, buffered = result["ref"]
     period = 1.0 / F_REF
     delay = measure.crossings(t, buffered, vdd / 2, "rise")[1] - period
 
-    first = edges[-1]
+    # the closed run's oscillator runs at the lock frequency until the release
+    first = edges[-1] * f_run / (f_run + kvco * (lock - v_run))
     while first < T_RELEASE + 1e-9:
         first += period
-    return first - PHASE_STEP - delay
+    return lock, preset, first - PHASE_STEP - delay
 
 
 # ----------------------------------------------------------------------------
@@ -160,9 +198,10 @@ def reference_delay(band, vctrl, vdd):
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     band, vctrl, kvco = preset(vdd)
-    ref_delay = reference_delay(band, vctrl, vdd)
+    vctrl, start, ref_delay = refine(band, vctrl, kvco, vdd)
 
-    lines = loop_deck(band, vctrl, ref_delay, vdd)
+    waves = ["v(ref)", "v(div_clk)", "v(vctrl)", "i(vsup)"]
+    lines = loop_deck(band, start, ref_delay, True, T_STOP, waves, vdd)
     result = spicerun.run("loop", lines, ["ref", "div_clk", "vctrl", "isup"])
 
     t, ref = result.waves["ref"]

@@ -4,8 +4,6 @@
 # ----------------------------------------------------------------------------
 
 import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -13,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import measure  # noqa: E402
+from tools import measure, spicerun  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Operating point
@@ -26,100 +24,45 @@ MAX_STEP = 1.0 / (F_TARGET * 50)
 
 BAND = {"tt": 3, "ss": 2, "ff": 4}      # preset band, the neighbours are tried if it misses
 VB_CODE = 5
-ICP_CODE = 4
+ICP_CODE = 8
 CTRL_LOW = 0.30                         # usable control range, vdd less this at the top
-CTRL_CAP = 0.45e-12                     # varactor load on vctrl
+CTRL_CAP = 2.0e-12                      # varactor load on vctrl, qvco_tune's .ac run
 
-REF_LEAD = 100e-12                      # reference edge ahead of the divided clock's
+REF_LEAD = 105e-12                      # reference edge ahead of the divided clock's
 REF_EDGE = 40e-12
 REF_RESISTANCE = 100
 T_RELEASE = 2e-9
-T_STOP = 700e-9
+T_STOP = 900e-9
 CYCLES = 20
 
 PROBE_SPLIT = 16e-9                     # transistor QVCO, first control voltage until here
 PROBE_RUN = 22e-9
 PROBE_WINDOWS = [(11e-9, 16e-9), (18e-9, 22e-9)]
 PROBE_OFFSET = 0.1                      # control voltages mid -+ this
+LOCK_SPAN = 0.2                         # lock this close to mid ends the band search
 MODEL_RUN = 20e-9
 BUFFER_RUN = 1.5e-9
 
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-    "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
-
-class BenchError(Exception):
-    pass
+BenchError = spicerun.BenchError
+CLOCK_BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div16_tspc", "bias", "clockgen"]
+LOOP_BLOCKS = ["bias", "pfd", "opamp", "cp", "lpf"]
 
 
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
 
-def defines(text, cell):
-    return re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.M | re.I) is not None
-
-
-def kit_cell(cell):
-    text = KIT_CELLS.read_text()
-    found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
-    if not found:
-        raise BenchError(f"{cell} is not in the kit's cell library")
-    return found.group(0)
-
-
-def head(title, blocks=(), cells=()):
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    text = Path(netlist).read_text()
-    lines = [title, f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / 'spice' / (name + '.sp')}" for name in blocks
-              if not defines(text, name)]
-    lines += [kit_cell(name) for name in cells if not defines(text, name)]
-    return lines
-
-
-def bits(code, width):
-    return [(code >> k) & 1 for k in range(width)]
-
-
-def code_sources(vdd, band=None):
-    codes = [("icp", ICP_CODE, 4), ("vb", VB_CODE, 3)]
-    if band is not None:
-        codes.append(("band", band, 3))
-    lines = []
-    for name, code, width in codes:
-        for k, bit in enumerate(bits(code, width)):
-            lines.append(f"v{name}{k} {name}{k} 0 {vdd if bit else 0}")
-    return lines
+def code_sources():
+    return spicerun.code_sources("icp", ICP_CODE, 4) + spicerun.code_sources("vb", VB_CODE, 3)
 
 
 def control(t_stop, waves):
-    return [".control",
-            "set num_threads=1",
-            "save " + " ".join(waves),
-            f"tran {MAX_STEP:.4e} {t_stop:.4e} 0 {MAX_STEP:.4e}",
-            "wrdata waves.txt " + " ".join(waves),
-            ".endc",
-            ".end"]
+    return spicerun.transient(MAX_STEP, t_stop, waves)
 
 
 def run(name, lines, names):
-    folder = Path(os.environ["SIGNOFF_DIR"]) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text("\n".join(lines) + "\n")
-    start = time.time()
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    wall = time.time() - start
-    log = (folder / "run.log").read_text()
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|aborted|"
-                                           r"timestep too small", log, re.M | re.I):
-        raise BenchError(f"ngspice failed in {folder}")
-    data = measure.read_wrdata(folder / "waves.txt", names)
-    steps = next(iter(data.values()))[0].size
-    return data, steps, wall
+    result = spicerun.run(name, lines, names)
+    return result.waves, result.steps, result.seconds
 
 
 def rising(data, name, level):
@@ -130,29 +73,25 @@ def rising(data, name, level):
 # ----------------------------------------------------------------------------
 # Transistor QVCO
 # ----------------------------------------------------------------------------
-# The whole top level runs with the PFD held in reset and vctrl forced, so the
-# QVCO carries its product loads. One run holds both control voltages, because
-# the core's bias takes about 12 ns to settle from power-up.
+# The oscillator side of the top level runs with vctrl forced, so the QVCO
+# carries its product loads. One run holds both control voltages, because the
+# core's bias takes about 12 ns to settle from power-up.
 
 def probe(band, low, high, vdd):
-    lines = head("pll_settle probe", ["coil", "qvco", "pll"], ["sg13g2_dfrbpq_1"])
+    lines = spicerun.head("pll_settle probe", CLOCK_BLOCKS)
 
-    # The TSPC stages leave nodes without a DC path, and at ff the operating
-    # point fails without a shunt on every node.
-    lines.append(".option rshunt=1e12")
-    lines += ["vsup vdd 0 {vdd}", "vload vddl 0 {vdd}", "vref ref 0 0", "ven en 0 0",
-              "vosc osc_en 0 {vdd}", "vp0 p0 0 0", "vp1 p1 0 0",
+    lines += ["vsup vdd 0 {vdd}", "vload vddl 0 {vdd}", "vosc osc_en 0 {vdd}",
               f"vctl vctrl 0 pwl(0 {low:.4f} {PROBE_SPLIT:.4e} {low:.4f} "
               f"{PROBE_SPLIT + 200e-12:.4e} {high:.4f})"]
-    lines += code_sources(vdd, band)
+    lines += spicerun.code_sources("band", band, 3) + spicerun.code_sources("vb", VB_CODE, 3)
 
     # The tanks and both dividers are symmetric, so one short current pulse
     # each leaves the balanced state.
     lines += [f"ikick{k} {node} 0 pulse(0 200u {0.2 + 0.1 * k:.1f}n 20p 20p 100p)"
-              for k, node in enumerate(["xpll.ip", "xpll.d2p", "xpll.dq2p"])]
+              for k, node in enumerate(["xclock.ip", "xclock.d2p", "xclock.dq2p"])]
 
-    lines.append("xpll vdd 0 ref en osc_en band0 band1 band2 vb0 vb1 vb2 "
-                 "icp0 icp1 icp2 icp3 p0 p1 clk_i clk_q clk_ib clk_qb div_clk vctrl pll")
+    lines.append("xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
+                 "clk_i clk_q clk_ib clk_qb div_clk iref clockgen")
     lines += [f"xff_{name} ff_{name} clk_{name} vddl vddl vddl 0 sg13g2_dfrbpq_1"
               for name in ["i", "q", "ib", "qb"]]
     lines += control(PROBE_RUN, ["v(clk_i)"])
@@ -165,10 +104,9 @@ def probe(band, low, high, vdd):
 def fit_qvco(corner, vdd):
     mid = vdd / 2
     low, high = mid - PROBE_OFFSET, mid + PROBE_OFFSET
+    fits = {}
     band = BAND[corner]
-    tried = []
-    while 0 <= band <= 7 and band not in tried:
-        tried.append(band)
+    while 0 <= band <= 7 and band not in fits:
         f_low, f_high, steps, wall = probe(band, low, high, vdd)
         kvco = (f_high - f_low) / (high - low)
         print(f"pll_settle: band {band}, {f_low / 1e9:.5f} GHz at {low:.3f} V, "
@@ -176,13 +114,20 @@ def fit_qvco(corner, vdd):
         if kvco >= 0:
             raise BenchError(f"band {band} tunes upward ({kvco / 1e6:.0f} MHz/V)")
         f0 = (f_low + f_high) / 2
-        vlock = mid + (F_TARGET - f0) / kvco
-        if CTRL_LOW <= vlock <= vdd - CTRL_LOW:
-            return band, f0, kvco, mid, vlock
+        fits[band] = (band, f0, kvco, mid, mid + (F_TARGET - f0) / kvco)
+        if abs(fits[band][4] - mid) <= LOCK_SPAN:
+            break
 
-        # higher codes add bank capacitance, and a lock below the range wants more frequency
-        band += -1 if vlock < CTRL_LOW else 1
-    raise BenchError(f"no band of {tried} reaches {F_TARGET / 1e9:.2f} GHz in the control range")
+        # higher codes add bank capacitance, and a lock below mid wants more frequency
+        band += -1 if fits[band][4] < mid else 1
+
+    # As the calibration does, the band whose mid-control frequency is nearest
+    # the target is taken.
+    usable = [fit for fit in fits.values() if CTRL_LOW <= fit[4] <= vdd - CTRL_LOW]
+    if not usable:
+        raise BenchError(f"no band of {sorted(fits)} reaches {F_TARGET / 1e9:.2f} GHz "
+                         "in the control range")
+    return min(usable, key=lambda fit: abs(fit[4] - mid))
 
 
 # ----------------------------------------------------------------------------
@@ -199,7 +144,9 @@ def divider_lines(vdd):
     # Five toggle stages ripple to /32. Every XSPICE delay is set, because the
     # default of 1 ns would shift the divided edge by nanoseconds. In the cycle
     # before the divided clock rises, fine asks the model for short steps at the
-    # crossing that the first stage samples.
+    # crossing that the first stage samples. The divided clock reaches the PFD
+    # through the same kit buffer as the reference, since the flops' clock delay
+    # depends on the edge rate (18 ps between 30 and 100 ps edges).
     lines = ["aosc [%vd(ip in)] [clk0] osc_bridge",
              ".model osc_bridge adc_bridge (in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)",
              "aone one one_source",
@@ -214,14 +161,16 @@ def divider_lines(vdd):
               "afine [armed] [fine] fine_bridge",
               ".model fine_bridge dac_bridge (out_low=0 out_high=1 out_undef=0.5 "
               "t_rise=10e-12 t_fall=10e-12)",
-              "adiv [q5] [div] div_bridge",
+              "adiv [q5] [divout] div_bridge",
+              "xdivbuf div divout vdd 0 sg13g2_buf_2",
+              "xcw_div div 0 cparasitic c=8f",
               f".model div_bridge dac_bridge (out_low=0 out_high={vdd:.4f} "
               f"out_undef={vdd / 2:.4f} t_rise=30e-12 t_fall=30e-12)"]
     return lines
 
 
 def model_run(name, f0, kvco, v0, vctrl, vdd):
-    lines = head("pll_settle model")
+    lines = spicerun.head("pll_settle model", [])
     lines += ["vsup vdd 0 {vdd}", f"vctl vctrl 0 {vctrl:.6f}"]
     lines += model_lines(f0, kvco, v0)
     lines += divider_lines(vdd)
@@ -237,12 +186,12 @@ def reference_lines(delay):
     return [f"vrefsrc refsrc 0 pulse(0 {{vdd}} {delay:.6e} {REF_EDGE:.1e} {REF_EDGE:.1e} "
             f"{period / 2 - REF_EDGE:.6e} {period:.6e})",
             f"rref refsrc refin {REF_RESISTANCE}",
-            "xrefbuf ref refin vddr 0 sg13g2_buf_1",
+            "xrefbuf ref refin vddr 0 sg13g2_buf_2",
             "xcw_ref ref 0 cparasitic c=8f"]
 
 
 def buffer_delay(vdd):
-    lines = head("pll_settle reference", ["pfd"], ["sg13g2_buf_1"])
+    lines = spicerun.head("pll_settle reference", ["pfd"])
     lines += ["vsup vdd 0 {vdd}", "vrefs vddr 0 {vdd}", "ven en 0 0", "vdiv div 0 0"]
     lines += reference_lines(0.5e-9)
     lines += ["xpfd vdd 0 ref div en up upb dn dnb pfd"]
@@ -259,11 +208,11 @@ def buffer_delay(vdd):
 # ----------------------------------------------------------------------------
 
 def loop(f0, kvco, v0, vlock, ref_delay, vdd):
-    lines = head("pll_settle loop", ["bias", "pfd", "cp", "opamp", "lpf"], ["sg13g2_buf_1"])
+    lines = spicerun.head("pll_settle loop", LOOP_BLOCKS)
     lines += ["vsup vdd 0 {vdd}", "vrefs vddr 0 {vdd}", "vosc osc_en 0 {vdd}",
               "vp0 p0 0 0", "vp1 p1 0 0",
               f"ven en 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 50e-12:.4e} {{vdd}})"]
-    lines += code_sources(vdd)
+    lines += code_sources()
 
     lines.append("xbias vdd 0 osc_en vb0 vb1 vb2 vb ibias iref bias")
     lines += model_lines(f0, kvco, v0)
@@ -273,7 +222,6 @@ def loop(f0, kvco, v0, vlock, ref_delay, vdd):
     lines += ["xpfd vdd 0 ref div en up upb dn dnb pfd",
               "xcp vdd 0 up upb dn dnb cpout iref icp0 icp1 icp2 icp3 cp",
               "xlpf 0 cpout vctrl p0 p1 vdd lpf",
-              "xcw_div div 0 cparasitic c=8f",
               "xcw_cp cpout 0 cparasitic c=6f",
               "xcw_ctl vctrl 0 cparasitic c=10f"]
 
@@ -295,7 +243,7 @@ def main():
     # The model's own integration error lowers its frequency by about 0.15% at
     # 50 steps a cycle, so f0 is raised by the error found at the lock voltage.
     f_model, _ = model_run("model", f0, kvco, v0, vlock, vdd)
-    f0 *= F_TARGET / f_model
+    f0 += F_TARGET * (F_TARGET / f_model - 1)
     f_model, div_edges = model_run("model_trimmed", f0, kvco, v0, vlock, vdd)
     print(f"pll_settle: model f0 trimmed to {f0 / 1e9:.5f} GHz, "
           f"{1e6 * (f_model / F_TARGET - 1):.1f} ppm at the lock voltage")
@@ -303,6 +251,9 @@ def main():
     # reference placed ahead of a divided-clock edge after the release
     period = 1.0 / F_REF
     target = div_edges[div_edges > T_RELEASE + 1e-9][0] - REF_LEAD
+
+    # The model run leaves the divider's buffer without the PFD's clock pin,
+    # so the first pair lands about 5 ps beyond REF_LEAD.
     ref_delay = target - buffer_delay(vdd)
     while ref_delay - period > T_RELEASE + 0.5e-9:
         ref_delay -= period
@@ -313,6 +264,8 @@ def main():
     ref_edges = ref_edges[ref_edges > T_RELEASE]
     div_edges = div_edges[div_edges > T_RELEASE]
     first = measure.phase_errors(ref_edges[:1], div_edges)[0]
+    if not 100e-12 <= first <= 200e-12:
+        raise BenchError(f"the first edge pair is {first * 1e12:.0f} ps apart, not 100 to 200 ps")
     phase = measure.peak_phase_error_ps(ref_edges, div_edges, CYCLES)
     freq = measure.freq_error_ppm(div_edges, F_TARGET, CYCLES, RATIO)
     _, vctrl = data["vctrl"]
@@ -325,8 +278,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, measure.MeasureError) as error:
-        print(f"pll_settle failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spicerun.main(main)

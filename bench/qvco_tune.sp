@@ -11,7 +11,7 @@ qvco_tune: QVCO bands, control range, core stress and divider free run
 * ---------------------------------------------------------------- settings
 * trim is the bias code that the trim leaves (start + 3); the stress runs
 * switch to scode. ctlmid holds the control at mid range for the .ac runs.
-.param trim=5 stress=0 scode=3 dac_on=1 bit0=0 bit1=0 bit2=0 ctlmid=0 acshort=0
+.param trim=4 stress=0 scode=3 dac_on=1 bit0=0 bit1=0 bit2=0 ctlmid=0 acshort=0
 .param code={stress ? scode : trim}
 .param vlo=0.30 vhi={vdd-0.30} vmid={vdd/2}
 .param vc1={ctlmid ? vmid : vlo} vc2={ctlmid ? vmid : vlo+0.25*(vhi-vlo)}

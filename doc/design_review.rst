@@ -47,9 +47,10 @@ taken into the plan and the test or run that covers it.
      - serious
      - R1 7.5 kOhm, C1 21.6 pF, C2 0.3 pF, R3 2 kOhm, C3 from the
        simulated vctrl capacitance plus cap_cmim.
-     - lpf.sp sizes its cap_cmim from an .ac run of the loaded vctrl node.
-       The model rows that recompute bandwidth and margin per band are not
-       built.
+     - qvco_tune's .ac run finds about 2 pF of varactor on vctrl, so lpf.sp
+       has no capacitor at vctrl and was resized (C1 40 pF, R3 250 Ohm, pump
+       code 8). The model rows that recompute bandwidth and margin per band
+       are not built.
      - partly open
    * - DR-3
      - A static CML divider free-runs with the core off and passes the
@@ -72,8 +73,10 @@ taken into the plan and the test or run that covers it.
      - serious
      - The search runs at band 7, DAC steps are x1.25, three codes of
        margin give at least 1.9 times the start current.
-     - qvco_tune runs the trim codes 3 to 7 for stress. The band-dependent
-       start model of the logic bench is not built.
+     - qvco_tune runs the trim codes 3 to 7 for stress. The self-biased
+       core gives only 1.36 times the current for three codes (pending
+       start_margin), and the band-dependent start model of the logic bench
+       is not built.
      - partly open
    * - DR-6
      - The watchdog samples the reference with the divided clock and fires
@@ -90,8 +93,9 @@ taken into the plan and the test or run that covers it.
      - serious
      - Nearest band at mid preset, half-range slope in 2048-cycle windows,
        4-bit pump code, local slope within 25% over mid +-0.2 V.
-     - qvco_tune prints the local slope at three voltages per band. The
-       model rows per band are not built.
+     - qvco_tune prints the local slope at three voltages per band, which
+       misses the 25% rule at ff (pending varactor_slope). The model rows
+       per band are not built.
      - partly open
    * - DR-8
      - The published core settles with its iVCO lagging its qVCO, the
@@ -126,7 +130,7 @@ taken into the plan and the test or run that covers it.
      - The CPU time of the longest run was not shown.
      - minor
      - The cost per step of the whole transistor loop is measured.
-     - The loop bench prints loop_steps, loop_wall_s and loop_ms_per_step,
+     - The loop bench prints loop_steps, loop_cpu_s and loop_ms_per_step,
        and the datasheet records them.
      - covered
 

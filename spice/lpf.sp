@@ -5,14 +5,17 @@
 
 * ---------------------------------------------------------------- filter
 * rppd is 257 ohm/sq plus 35 ohm a contact at tt, cap_cmim 1.5 fF/um2 plus
-* 40 aF/um of edge. C1 is split in three because the kit's cmim stops at 8 pF.
-xr1   in    zero  vss rppd w=1u l=28.92u b=0               $ 7.5 kOhm
-xc1a  zero  vss   cap_cmim w=69.25u l=69.25u               $ 7.2 pF
-xc1b  zero  vss   cap_cmim w=69.25u l=69.25u               $ 7.2 pF
-xc1c  zero  vss   cap_cmim w=69.25u l=69.25u               $ 7.2 pF
+* 40 aF/um of edge. C1 is split in five because the kit's cmim stops at 8 pF.
+* C3 is the varactors' own control-line capacitance (about 2 pF at mid
+* control, from qvco_tune's .ac run), so no capacitor is placed at vctrl.
+xr1   in    zero  vss rppd w=1u l=28.92u b=0               $ 7.5 kOhm, sets the zero with C1
+xc1a  zero  vss   cap_cmim w=72.9u l=72.9u                 $ 8 pF
+xc1b  zero  vss   cap_cmim w=72.9u l=72.9u                 $ 8 pF
+xc1c  zero  vss   cap_cmim w=72.9u l=72.9u                 $ 8 pF
+xc1d  zero  vss   cap_cmim w=72.9u l=72.9u                 $ 8 pF
+xc1e  zero  vss   cap_cmim w=72.9u l=72.9u                 $ 8 pF, 40 pF in all for C1 / (C2 + C3) near 17
 xc2   in    vss   cap_cmim w=14.1u  l=14.1u                $ 0.3 pF
-xr3   in    vctrl vss rppd w=1u l=7.51u b=0                $ 2 kOhm
-xc3   vctrl vss   cap_cmim w=14.1u  l=14.1u                $ 0.3 pF, 0.75 pF with 0.45 pF of varactor
+xr3   in    vctrl vss rppd w=2u l=1.4u b=0                 $ 250 Ohm, keeps pump edges off the varactors
 
 * ---------------------------------------------------------------- preset ladder, 7:3:3:7
 xrl_top  vdd      tap_high vss rppd w=1u l=26.98u b=0      $ 7 kOhm, 60 uA in 20 kOhm

@@ -1,43 +1,36 @@
 * ----------------------------------------------------------------------------
-* opamp.sp    complementary-input symmetrical OTA, low power
+* opamp.sp    rail-to-rail input OTA, pump off-branch buffer
 * ----------------------------------------------------------------------------
 .subckt opamp vdd vss inp inn out ibias
 
-* In the pump, ibias comes from a 1u/0.5u diode at about 0.1 uA, so every
-* device runs in weak inversion and the tails carry about 0.2 uA. The low
-* transconductance is what keeps the pump's matching loop stable. Both pairs
-* work into diodes and reach out through mirrors, so out can sit anywhere
-* from 0.3 V to vdd - 0.3 V whatever the input level.
+* Two single-stage OTAs share the output, an nmos pair for the upper half of
+* the input range and a pmos pair for the lower half. Both are on near vdd/2.
+* Used as a follower, the output pole is the load capacitance. The input
+* devices are kept small, because their gate-bulk capacitance in weak
+* inversion adds to the loop filter (80 um2 a side put 0.43 pF on out).
 
 * ---------------------------------------------------------------- pmos tail bias
-xm_bn    bp    ibias vss   vss sg13_lv_nmos w=1u l=0.5u ng=1   $ 1 x the ibias reference
-xm_bp    bp    bp    vdd   vdd sg13_lv_pmos w=1u l=1u   ng=1   $ diode for the pmos tail
+xm_bn    bp    ibias vss   vss sg13_lv_nmos w=1u  l=0.5u ng=1   $ 1 x the ibias reference
+xm_bp    bp    bp    vdd   vdd sg13_lv_pmos w=4u  l=0.5u ng=1   $ diode for the pmos tail
 
 * ---------------------------------------------------------------- nmos pair, vdd/2 to vdd - 0.3 V
-xm_nt    ntail ibias vss   vss sg13_lv_nmos w=2u l=0.5u ng=1   $ 2 x the ibias reference
-xm_n1    src   inp   ntail vss sg13_lv_nmos w=2u l=1u   ng=1   $ weak inversion
-xm_n2    snk_p inn   ntail vss sg13_lv_nmos w=2u l=1u   ng=1   $ equal to xm_n1
+xm_nt    ntail ibias vss   vss sg13_lv_nmos w=4u  l=0.5u ng=4   $ 4 x the ibias reference
+xm_n1    na    inp   ntail vss sg13_lv_nmos w=10u l=1u   ng=2   $ small, inp loads the filter node
+xm_n2    out   inn   ntail vss sg13_lv_nmos w=10u l=1u   ng=2   $ equal to xm_n1
+xm_la    na    na    vdd   vdd sg13_lv_pmos w=40u l=1u   ng=8   $ wide, so na stays high for xm_n1
+xm_lb    out   na    vdd   vdd sg13_lv_pmos w=40u l=1u   ng=8   $ 1:1
 
 * ---------------------------------------------------------------- pmos pair, 0.3 V to vdd/2
-xm_pt    ptail bp    vdd   vdd sg13_lv_pmos w=2u l=1u   ng=1   $ 2 x the ibias reference
-xm_p1    snk   inp   ptail vdd sg13_lv_pmos w=4u l=1u   ng=1   $ weak inversion
-xm_p2    src_n inn   ptail vdd sg13_lv_pmos w=4u l=1u   ng=1   $ equal to xm_p1
-
-* ---------------------------------------------------------------- mirrors
-* The source side sums xm_n1 and xm_p2, the sink side xm_n2 and xm_p1.
-xm_dsrc  src   src   vdd   vdd sg13_lv_pmos w=1u l=2u   ng=1   $ long, for output resistance
-xm_osrc  out   src   vdd   vdd sg13_lv_pmos w=1u l=2u   ng=1   $ 1:1
-xm_dsp   snk_p snk_p vdd   vdd sg13_lv_pmos w=1u l=2u   ng=1
-xm_osp   snk   snk_p vdd   vdd sg13_lv_pmos w=1u l=2u   ng=1   $ xm_n2 into the sink diode
-xm_dsn   src_n src_n vss   vss sg13_lv_nmos w=1u l=2u   ng=1
-xm_osn   src   src_n vss   vss sg13_lv_nmos w=1u l=2u   ng=1   $ xm_p2 out of the source diode
-xm_dsnk  snk   snk   vss   vss sg13_lv_nmos w=1u l=2u   ng=1
-xm_osnk  out   snk   vss   vss sg13_lv_nmos w=1u l=2u   ng=1   $ 1:1
+xm_pt    ptail bp    vdd   vdd sg13_lv_pmos w=16u l=0.5u ng=4   $ 4 x xm_bp
+xm_p1    pa    inp   ptail vdd sg13_lv_pmos w=20u l=1u   ng=4   $ small, inp loads the filter node
+xm_p2    out   inn   ptail vdd sg13_lv_pmos w=20u l=1u   ng=4   $ equal to xm_p1
+xm_ka    pa    pa    vss   vss sg13_lv_nmos w=16u l=1u   ng=4   $ wide, so pa stays low for xm_p1
+xm_kb    out   pa    vss   vss sg13_lv_nmos w=16u l=1u   ng=4   $ 1:1
 
 * ---------------------------------------------------------------- wire loads
 xcw_bp    bp    vss cparasitic c=1f
-xcw_ntail ntail vss cparasitic c=1f
-xcw_ptail ptail vss cparasitic c=1f
-xcw_src   src   vss cparasitic c=1f
-xcw_snk   snk   vss cparasitic c=1f
+xcw_ntail ntail vss cparasitic c=2f
+xcw_ptail ptail vss cparasitic c=2f
+xcw_na    na    vss cparasitic c=2f
+xcw_pa    pa    vss cparasitic c=2f
 .ends opamp

@@ -5,10 +5,10 @@
 xcore vdd vss ip in qp qn sip sin sqp sqn vctrl vb b0 b1 b2 qvco_core
 
 * load coils
-xlip  ip  vdd coil l=2.1n
-xlin  in  vdd coil l=2.1n
-xlqp  qp  vdd coil l=2.1n
-xlqn  qn  vdd coil l=2.1n
+xlip  ip  vdd coil l=2.07n
+xlin  in  vdd coil l=2.07n
+xlqp  qp  vdd coil l=2.07n
+xlqn  qn  vdd coil l=2.07n
 
 * source coils
 xlsip sip vss coil l=3n

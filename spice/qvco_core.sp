@@ -4,7 +4,7 @@
 .subckt qvco_core vdd vss dip din dqp dqn sip sin sqp sqn vctrl vb b0 b1 b2
 
 * ---------------------------------------------------------------- I core
-xmip  dip gip tip vss sg13_lv_nmos w=80u l=0.13u ng=40   $ 40 x the vb replica, starts band 7 near code 2 at tt
+xmip  dip gip tip vss sg13_lv_nmos w=80u l=0.13u ng=40   $ 40 x the vb replica, band 7 starts at code 0 to 1
 xmin  din gin tin vss sg13_lv_nmos w=80u l=0.13u ng=40   $ same
 xc1ip dip sip cap_cmim w=17.3u l=17.3u                   $ 0.45 pF drain to source, feedback near 0.5
 xc1in din sin cap_cmim w=17.3u l=17.3u                   $ same
@@ -20,7 +20,7 @@ xrgin vb  gin vss rppd w=0.5u l=20u b=0                  $ same
 * because a fixed gate bias with grounded sources has no amplitude limit.
 xrsip tip sip vss rppd w=1u l=1u b=0                     $ about 330 ohm, sets the swing
 xrsin tin sin vss rppd w=1u l=1u b=0                     $ same
-xcbip tip sip cap_cmim w=25.8u l=25.8u                   $ 1 pF bypass, 30 ohm at 5 GHz, RC well below the envelope time
+xcbip tip sip cap_cmim w=25.8u l=25.8u                   $ 1 pF bypass, 30 ohm at 5 GHz, RC of 0.33 ns
 xcbin tin sin cap_cmim w=25.8u l=25.8u                   $ same
 
 * ---------------------------------------------------------------- Q core
@@ -42,25 +42,25 @@ xcbqn tqn sqn cap_cmim w=25.8u l=25.8u                   $ as the I core
 * ---------------------------------------------------------------- quadrature coupling
 * The I gates take the Q sources crossed and the Q gates take the I sources
 * straight, so the coupling phase settles with Q a quarter period behind I.
-xcqip sqn gip cap_cmim w=8.1u  l=8.1u                    $ 0.17 pF, m = Cq/(Cq+Cc) = 0.4
-xcqin sqp gin cap_cmim w=8.1u  l=8.1u                    $ same
-xcqqp sip gqp cap_cmim w=8.1u  l=8.1u                    $ same
-xcqqn sin gqn cap_cmim w=8.1u  l=8.1u                    $ same
+xcqip sqn gip cap_cmim w=10.5u l=10.5u                   $ 0.17 pF, m = Cq/(Cq+Cc) = 0.4
+xcqin sqp gin cap_cmim w=10.5u l=10.5u                   $ same
+xcqqp sip gqp cap_cmim w=10.5u l=10.5u                   $ same
+xcqqn sin gqn cap_cmim w=10.5u l=10.5u                   $ same
 
 * ---------------------------------------------------------------- varactors
 * pmos in their own well, well and diffusions on vctrl, so no junction sits on
-* the tank. Half hang on the coil node (0 V) and half on the device source
-* (about 0.3 V), which spreads the C-V step over the control range. The kit
-* multiplier is used because the rf model puts a fixed gate resistance on
-* every instance; one wide instance would have a Q near 5.
-xvsip vctrl sip vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=20 rfmode=1   $ 2 um fingers, best C range per loss
-xvsin vctrl sin vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=20 rfmode=1   $ same
-xvtip vctrl tip vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=20 rfmode=1   $ same
-xvtin vctrl tin vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=20 rfmode=1   $ same
-xvsqp vctrl sqp vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=20 rfmode=1   $ same
-xvsqn vctrl sqn vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=20 rfmode=1   $ same
-xvtqp vctrl tqp vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=20 rfmode=1   $ same
-xvtqn vctrl tqn vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=20 rfmode=1   $ same
+* the tank. Two fifths hang on the coil node (0 V) and three fifths on the
+* device source (about 0.3 V), which spreads the C-V step over the control
+* range. The kit multiplier is used because the rf model puts a fixed gate
+* resistance on every instance; one wide instance would have a Q near 5.
+xvsip vctrl sip vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=16 rfmode=1   $ 2 um fingers, best C range per loss
+xvsin vctrl sin vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=16 rfmode=1   $ same
+xvtip vctrl tip vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ same
+xvtin vctrl tin vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ same
+xvsqp vctrl sqp vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=16 rfmode=1   $ same
+xvsqn vctrl sqn vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=16 rfmode=1   $ same
+xvtqp vctrl tqp vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ same
+xvtqn vctrl tqn vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ same
 
 * ---------------------------------------------------------------- band bank
 * An off bit holds its plates at vdd through the resistors, which keeps the
@@ -73,7 +73,7 @@ xinvb2 b2n b2 vdd vss sg13g2_inv_1
 
 xcuip0 dip cip0 cap_cmim w=3.7u l=3.7u                   $ 21 fF unit, sets the top band's step at ss
 xcuin0 din cin0 cap_cmim w=3.7u l=3.7u                   $ same
-xswi0  cip0 b0 cin0 vss sg13_lv_nmos w=10u l=0.13u ng=5  $ Q about 30 on, off capacitance 40% of the unit
+xswi0  cip0 b0 cin0 vss sg13_lv_nmos w=10u l=0.13u ng=5  $ Q about 45 on, off leaves a quarter of the unit
 xrpip0 cip0 b0n vss rppd w=0.5u l=10u b=0                $ 5 kohm, also damps the upper bands, see above
 xrpin0 cin0 b0n vss rppd w=0.5u l=10u b=0                $ same
 xcuqp0 dqp cqp0 cap_cmim w=3.7u l=3.7u                   $ as the I core

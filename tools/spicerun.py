@@ -50,6 +50,10 @@ def head(title, blocks):
 
     # ngspice keeps the first definition, so the signed-off cells win
     lines.append(f".include {KIT_CELLS}")
+
+    # The TSPC stages leave nodes without a DC path, and at ff the operating
+    # point fails without a shunt on every node.
+    lines.append(".option rshunt=1e12")
     return lines
 
 

@@ -2,7 +2,33 @@
 
 Each entry gives the failure as it was seen in simulation, its cause and the fix. Entries are grouped by block.
 
-## 1. Charge pump and PFD
+## 1. QVCO
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The core ran to 1.3 to 1.8 V of drain swing and 16 to 19 mA at every bias code, with 2.1 to 2.6 V across the devices and sources at -0.8 V (qvco_tune, tt). | With the gates held at vb and the sources grounded through the coils, nothing limits the current, which rises with the swing. | Each device source sits on 330 Ohm of rppd to its coil node, bypassed by 1 pF, which gives a class-C self-bias. The sources now stay above +0.13 V. |
+| A single wide varactor had a Q of about 5 in transient, and the core did not start. | The RF model puts a fixed gate resistance on every instance. | A small unit repeated with the kit's multiplier, for a Q of about 35. |
+| The first cut oscillated at 9.1 GHz. | The source-node capacitance was too small for the source coil at 5 GHz. | The source-node capacitance was raised to about 0.9 pF. |
+| The tuning slope collapsed above 0.7 V. | The varactors' C-V step sat at about 0.45 V. | Three fifths of the varactors moved to the device-source node (about 0.3 V). |
+| Band 0 swung 2 to 3 times more than band 7. | The upper bands had less loss in the tank. | 5 kOhm bank bias resistors damp the upper bands through the off units. |
+| Adjacent bands overlapped by 9% at ss. | The bank unit was too large for the top band's step. | A 21 fF unit, bits weighted for the switch residue, and a 2.07 nH load coil. |
+| The first tuning point of each band was not settled. | A weak start kick. | 3 mA kicks on both tanks, a quarter period apart. |
+| An ngspice error voided a whole bench run. | `$b0.txt` in a file name is read as a variable named b0.txt. | `{$b0}`. |
+| For three runs the coupling factor was 0.29 instead of 0.4. | An edit meant for the centring capacitor also shrank the coupling capacitors. | Restored to m = 0.4. Every figure in the datasheet is from after the fix. |
+
+## 2. Dividers and converter
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The /2 never toggled. | The slave latch had no inversion, so the ring was non-inverting. | The slave's track-pair drains were swapped. |
+| The /2 sat with outp = outn in a symmetric bench. | A symmetric circuit and stimulus never excite the differential mode. | Benches kick the divider once with a short current pulse. |
+| The /2 failed at ss even at 2.5 GHz. | The latch source nodes were too low and the hold gain too small. | Wider track and hold pairs (24 and 16 um), loads near 420 Ohm. |
+| The /2 needed about 0.5 V peak of clock. | Driven at the vdd common mode, the clock pair stayed in triode and the off side never turned off. | The clock is AC-coupled through 150 fF and the pair biased at 0.75 vdd, after which it divides from 0.2 V. |
+| The first converter gave 43% duty at tt and no full swing at ss. | Its mirror and feedback resistor turned current imbalance into duty error and loaded the output. | A resistor-loaded pair and an AC-coupled slicer biased at its own threshold, then a driver. |
+| The converter gave 55% duty at ss and -40 C. | The pair output clipped with about 0.9 V of swing. | A 710 Ohm load and a 2.5/5 um driver. |
+| One result was read from a stale file. | A wrdata line named a net that no longer existed, so the run failed and an older output stayed. | The probe list was fixed and old outputs are deleted before a run. |
+
+## 3. Charge pump and PFD
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -12,11 +38,32 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | A five-transistor buffer had an offset of -48 mV at 0.9 V. | The input device entered triode, because the load diode's Vsg was large. | Replaced by a symmetrical OTA whose output reaches 0.3 V to vdd - 0.3 V. |
 | The matching loop was unstable at the contract's 25 uA bias, and rang with 1 pF on the off branch. | Its crossover sat at or above the off-branch pole. | The amplifier runs from about 0.2 uA tails, and the off branch carries 0.5 pF. |
 | The first pump and PFD had 71 and 114 devices. | Separate source DAC, replica loop and gated outputs. | One source device for every code, the sink DAC with series code switches, and no output gating (33 and 80 devices). |
+| The matching loop of the first pump added a slow tail to the whole loop, which undershot a 60 ps step to -66 ps and recovered over hundreds of ns (loop, tt). | After an unbalanced pulse train the source gate took about 300 ns to settle, a slow pole and zero inside the PLL. | The pump was rebuilt as the specification has it: source and sink from fixed mirrors and a unity-gain buffer holding the off branch at out. |
+| The rebuilt sink varied 13% with output voltage. | The unshielded 2u/1u finger changes its current strongly with drain voltage. | A cascode on the sink and on the copy that feeds the source. |
+| Icp was 26% low at code 0. | The cascode bias came from the code-dependent source mirror, so at low codes the fingers went into triode. | The cascode bias comes from one fixed Iu finger. |
+| The buffer had 10 to 20 mV of systematic offset. | The nmos input pair sees unequal drain voltages. | Wider loads helped in part. The off branch is still 27 to 44 mV off at the ends of the range (open). |
+| 0.43 pF appeared on the pump output. | Large weak-inversion input devices add their gate capacitance to the filter node. | Smaller input devices, 0.16 pF. |
+| The 1 ns pulse bench read the pump current 7% low. | A lone pulse drives the off branch beyond the buffer's current, and the buffer couples it into out. | Currents are read with static steering. |
 
-## 2. Loop bench
+## 4. Bias and settling run
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The bias DAC's steps were x1.08 to x1.10 at ss and 125 C (bias_check). | A series nmos switch after a pmos branch starved from body effect. | The pmos stage is switched at its gate, and the remaining series switch was widened. |
+| iref was 14% low at ss (bias_check). | An nmos series switch dropped 140 mV. | A pmos switch driven by the inverted enable. |
+| The bias block had 30 devices against a budget of 24. | Separate start-up and DAC feed branches. | The DAC is fed from the mirror gate and one leaker starts the beta multiplier. |
+| The settling run's frequency error read 31 ppm from quantisation alone (pll_settle, tt). | The adc_bridge placed the divided edge only to one 3.9 ps step. | The Verilog-A model bounds the step near the crossing that the divider samples, for 4% more steps. |
+| The settling run showed 51 ps, then 25 ps, of static phase error (pll_settle, tt). | First the 555 ps reset pulse of the early PFD with pump mismatch, then an 85 ps reference edge against a 25 ps divided edge, which moves the flops' clock delay by about 18 ps. | The PFD and pump were reworked, and both PFD inputs pass through a kit buffer. |
+| The model ran 1413 ppm slow (pll_settle, tt). | Trap integration error of the state pair at 50 steps a cycle. | f0 is trimmed from a model-only run at the lock voltage. |
+| The operating point failed at ff. | The TSPC stages leave nodes without a DC path. | `.option rshunt=1e12` in every command-bench deck. |
+| A probe did not oscillate. | The tanks and dividers are symmetric. | Initial conditions or short current kicks break the symmetry. |
+
+## 5. Loop bench
 
 | Failure | Cause | Fix |
 |---|---|---|
 | The whole loop took 20 ms a step, so 500 ns would take 43 minutes (loop, tt, first assembly). | About 560 PSP devices at 7.6 to 14 us a device and Newton iteration, 3.3 iterations a step. | Device budgets per block (420 devices with the four load flops), 40 steps a cycle, and a shorter settling run. |
 | The first comparison came 40 ps late instead of 60 ps (loop, tt). | The phase alignment took the reference's crossing from its 40 ps rise, not from the pulse's start. | The kit buffer's delay is measured from the pulse's start on a later edge. |
 | The preset control voltage left the oscillator about 1400 ppm off (loop, tt). | When the tanks start, the varactors' mean charge changes and lifts vctrl for some 20 ns before it spreads into C1, so the probes measured frequency at a higher vctrl than their preset. | Each probe frequency is paired with the mean vctrl of its window. |
+| The whole loop again undershot to -50 ps with the preset from held-vctrl probes (loop, tt). | The open run showed vctrl 20 to 28 mV above its preset for tens of ns while the tanks started, and the frequency at a held vctrl creeps up by about 370 ppm over 100 ns. | The preset is taken from an open run of the whole PLL with the PFD in reset, the start-up charge is taken off the filter's initial state, and the PFD is released at 48 ns. The loop still settles too slowly (40 ps at tt), and the cause is open. |
+| The filter's phase margin fell to about 50 deg. | The varactors put about 2 pF on vctrl, where the plan had assumed 0.45 pF for C3. | C1 40 pF, R3 250 Ohm, no capacitor at vctrl, pump code 8. |
