@@ -7,201 +7,29 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import measure, spicerun  # noqa: E402
+from tools import measure, pll_deck, spicerun  # noqa: E402
 
-# ----------------------------------------------------------------------------
-# Operating point
-# ----------------------------------------------------------------------------
-
-F_REF = 160e6
-RATIO = 32
-F_TARGET = F_REF * RATIO
+PHASE_STEP = 50e-12            # reference ahead of the first divided edge
 CYCLES = 20
 
-ICP_CODE = 8
-VB_CODE = 5
-PHASE_STEP = 50e-12            # divided clock late at the first comparison
-T_RELEASE = 48e-9              # PFD enable
-T_STOP = 208e-9
+# The row judges the last 20 reference cycles, so the run goes on 41 cycles
+# past the release. With 32 the linear network alone still held 26 ps there.
+T_STOP = pll_deck.T_RELEASE + 41 * pll_deck.PERIOD
 
-# Trap at 40 steps a cycle shifts every oscillator run by the same 0.2%,
-# which the probes see too, and keeps the run inside its CPU budget.
-STEPS_PER_CYCLE = 40
-MAX_STEP = 1.0 / (F_TARGET * STEPS_PER_CYCLE)
-
-# Probes hold the filter's input with a source, since the varactors' start-up
-# charge moves a floating filter for some 20 ns.
-PROBE_SPLIT = 8e-9
-PROBE_RUN = 12e-9
-PROBE_WINDOWS = [(5e-9, 8e-9), (9.5e-9, 12e-9)]
-# The oscillator's frequency creeps up by about 370 ppm over the first 100 ns
-# at a fixed vctrl (tt), most of it before 40 ns, so the loop is released late
-# and the lock voltage is taken from the end of the open run.
-PHASE_RUN = 56e-9              # lock voltage and divided-clock phase
-PHASE_WINDOW = (40e-9, 56e-9)
-SLOPE_STEP = 0.1
-FIRST_BANDS = (3, 4)
-
-BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div16_tspc",
-          "pfd", "opamp", "cp", "lpf", "bias", "clockgen", "pll"]
-
-
-# ----------------------------------------------------------------------------
-# Decks
-# ----------------------------------------------------------------------------
-
-def stimulus(band, ref_delay, vdd):
-    """Supplies, preset codes, the reference and the serializer flops."""
-    lines = ["vsup  vdd  0 {vdd}", "vload vddl 0 {vdd}", "vref  vddr 0 {vdd}"]
-    lines += spicerun.code_sources("band", band, 3)
-    lines += spicerun.code_sources("vb", VB_CODE, 3)
-    lines += spicerun.code_sources("icp", ICP_CODE, 4)
-    lines += ["vp0 p0 0 0", "vp1 p1 0 0", "vosc osc_en 0 {vdd}"]
-
-    # reference through a source resistance and a kit buffer
-    period = 1.0 / F_REF
-    lines.append(f"vrefsrc refsrc 0 pulse(0 {{vdd}} {ref_delay:.6e} 40p 40p "
-                 f"{period / 2 - 40e-12:.6e} {period:.6e})")
-    lines.append("rref refsrc refbuf 100")
-    lines.append("xrefbuf ref refbuf vddr 0 sg13g2_buf_1")
-
-    for name in ["i", "q", "ib", "qb"]:
-        lines.append(f"xff_{name} ff_{name} clk_{name} vddl vddl vddl 0 sg13g2_dfrbpq_1")
-    return lines
-
-
-def kick(instance, vdd):
-    return (f".ic v({instance}.ip)={vdd - 0.1:.3f} v({instance}.in)={vdd:.3f} "
-            f"v({instance}.qp)={vdd:.3f} v({instance}.qn)={vdd - 0.05:.3f}")
-
-
-def clock_deck(title, band, control, t_stop, waves, vdd):
-    """The oscillator side and the filter, its control voltage from a source."""
-    lines = spicerun.head(title, BLOCKS)
-    lines += stimulus(band, 0.0, vdd)
-    # The source drives the filter's input, so that vctrl keeps the filter's
-    # impedance at the tank's frequencies, as it has in the loop.
-    lines.append(f"vctl ctlin 0 {control}")
-    lines.append("xlpf 0 ctlin vctrl p0 p1 vdd lpf")
-    lines.append("xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
-                 "clk_i clk_q clk_ib clk_qb div_clk iref clockgen")
-    lines.append(kick("xclock", vdd))
-    lines += spicerun.transient(MAX_STEP, t_stop, waves)
-    return lines
-
-
-def loop_deck(band, preset, ref_delay, release, t_stop, waves, vdd):
-    """The whole PLL. preset gives the filter's start: (vctrl and C2, C1)."""
-    lines = spicerun.head("loop", BLOCKS)
-    lines += stimulus(band, ref_delay, vdd)
-    if release:
-        lines.append(f"ven en 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 50e-12:.4e} {{vdd}})")
-    else:
-        lines.append("ven en 0 0")
-    lines.append("xpll vdd 0 ref en osc_en band0 band1 band2 vb0 vb1 vb2 "
-                 "icp0 icp1 icp2 icp3 p0 p1 clk_i clk_q clk_ib clk_qb div_clk vctrl pll")
-
-    small, large = preset
-    lines.append(f".ic v(vctrl)={small:.5f} v(xpll.cpout)={small:.5f} "
-                 f"v(xpll.xlpf.zero)={large:.5f}")
-    lines.append(kick("xpll.xclock", vdd))
-    lines += spicerun.transient(MAX_STEP, t_stop, waves)
-    return lines
-
-
-# ----------------------------------------------------------------------------
-# Preset search
-# ----------------------------------------------------------------------------
-
-def probe(band, vdd):
-    """Frequency at two control voltages about mid, held by a source."""
-    low, high = vdd / 2 - SLOPE_STEP / 2, vdd / 2 + SLOPE_STEP / 2
-    control = (f"pwl(0 {low:.4f} {PROBE_SPLIT:.4e} {low:.4f} "
-               f"{PROBE_SPLIT + 100e-12:.4e} {high:.4f})")
-    lines = clock_deck("loop probe", band, control, PROBE_RUN, ["v(clk_i)"], vdd)
-    t, v = spicerun.run(f"probe_b{band}", lines, ["clk_i"]).waves["clk_i"]
-    f_low = measure.frequency(t, v, vdd / 2, *PROBE_WINDOWS[0])
-    f_high = measure.frequency(t, v, vdd / 2, *PROBE_WINDOWS[1])
-    return (f_low + f_high) / 2, (f_high - f_low) / SLOPE_STEP
-
-
-def preset(vdd):
-    # nearest band at the mid preset, from two probes and the bank's step
-    seen = {band: probe(band, vdd) for band in FIRST_BANDS}
-    low, high = (seen[band][0] for band in FIRST_BANDS)
-    step = (low - high) / (FIRST_BANDS[1] - FIRST_BANDS[0])
-    guess = min(max(FIRST_BANDS[0] + round((low - F_TARGET) / step), 0), 7)
-    if guess not in seen:
-        seen[guess] = probe(guess, vdd)
-    band = min(seen, key=lambda b: abs(seen[b][0] - F_TARGET))
-
-    f_mid, kvco = seen[band]
-    vctrl = min(max(vdd / 2 + (F_TARGET - f_mid) / kvco, 0.30), vdd - 0.30)
-    return band, vctrl, kvco
-
-
-def refine(band, vctrl, kvco, vdd):
-    """Filter preset and reference start, from the loop held open.
-
-    When the tanks start, the varactors hand charge to the small filter
-    capacitors, which lifts vctrl by some 20 mV and then bleeds into C1 over
-    tens of ns. The loop would see that as a frequency step. This run holds the
-    PFD in reset up to the release time, so its filter voltages there show the
-    charge that start-up moved. The closed run starts that much lower, so that
-    vctrl and C1 meet at the lock voltage at the release. The run also gives
-    the frequency for a last correction of the lock voltage, and the divided
-    clock's phase.
-    """
-    waves = ["v(div_clk)", "v(ref)", "v(clk_i)", "v(vctrl)", "v(xpll.xlpf.zero)"]
-    names = ["div_clk", "ref", "clk_i", "vctrl", "zero"]
-    lines = loop_deck(band, (vctrl, vctrl), 0.0, False, PHASE_RUN, waves, vdd)
-    result = spicerun.run("phase", lines, names).waves
-    t, div = result["div_clk"]
-    edges = measure.crossings(t, div, vdd / 2, "rise")
-    if edges.size < 1:
-        raise spicerun.BenchError("no divided-clock edge before the release")
-
-    # lock voltage from the frequency at the mean vctrl of the window
-    _, clock = result["clk_i"]
-    _, control = result["vctrl"]
-    _, zero = result["zero"]
-    window = (t >= PHASE_WINDOW[0]) & (t <= PHASE_WINDOW[1])
-    f_run = measure.frequency(t, clock, vdd / 2, *PHASE_WINDOW)
-    v_run = float(control[window].mean())
-    lock = min(max(v_run + (F_TARGET - f_run) / kvco, 0.30), vdd - 0.30)
-
-    # start-up charge at the release, taken off the preset
-    at = np.searchsorted(t, T_RELEASE)
-    preset = (lock - (control[at] - vctrl), lock - (zero[at] - vctrl))
-
-    # kit buffer delay from the pulse's start, on the second edge
-    _, buffered = result["ref"]
-    period = 1.0 / F_REF
-    delay = measure.crossings(t, buffered, vdd / 2, "rise")[1] - period
-
-    # the closed run's oscillator runs at the lock frequency until the release
-    first = edges[-1] * f_run / (f_run + kvco * (lock - v_run))
-    while first < T_RELEASE + 1e-9:
-        first += period
-    return lock, preset, first - PHASE_STEP - delay
-
-
-# ----------------------------------------------------------------------------
-# Main
-# ----------------------------------------------------------------------------
 
 def main():
+    corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    band, vctrl, kvco = preset(vdd)
-    vctrl, start, ref_delay = refine(band, vctrl, kvco, vdd)
+    setting = pll_deck.Setting(corner, vdd)
+
+    vctrl, kvco = pll_deck.preset(setting)
+    vctrl, start, ref_delay = pll_deck.refine(setting, vctrl, kvco, PHASE_STEP)
 
     waves = ["v(ref)", "v(div_clk)", "v(vctrl)", "i(vsup)"]
-    lines = loop_deck(band, start, ref_delay, True, T_STOP, waves, vdd)
+    lines = pll_deck.loop_deck("loop", setting, start, ref_delay, True, T_STOP, waves)
     result = spicerun.run("loop", lines, ["ref", "div_clk", "vctrl", "isup"])
 
     t, ref = result.waves["ref"]
@@ -209,19 +37,21 @@ def main():
     _, isup = result.waves["isup"]
     ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
     div_edges = measure.crossings(t, div, vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges > T_RELEASE]
-    div_edges = div_edges[div_edges > T_RELEASE - 1e-9]
+    ref_edges = ref_edges[ref_edges > pll_deck.T_RELEASE]
+    div_edges = div_edges[div_edges > pll_deck.T_RELEASE - 1e-9]
 
-    step = measure.phase_errors(ref_edges[:1], div_edges)[0]
+    errors = measure.phase_errors(ref_edges, div_edges)
     phase = measure.peak_phase_error_ps(ref_edges, div_edges, CYCLES)
-    freq = measure.freq_error_ppm(div_edges, F_TARGET, CYCLES, RATIO)
+    freq = measure.freq_error_ppm(div_edges, pll_deck.F_TARGET, CYCLES, pll_deck.RATIO)
     power = measure.average_power(t, -isup, vdd * (t * 0 + 1),
                                   ref_edges[-1 - CYCLES], ref_edges[-1])
 
-    print(f"loop_band = {band}")
+    print(f"loop_band = {setting.band}")
+    print(f"loop_vb_code = {setting.vb}")
     print(f"loop_kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"loop_vctrl_preset_v = {vctrl:.4f}")
-    print(f"loop_step_ps = {step * 1e12:.1f}")
+    print(f"loop_step_ps = {errors[0] * 1e12:.1f}")
+    print("loop_error_ps: " + " ".join(f"{1e12 * e:.1f}" for e in errors))
     print(f"phase_error_ps = {phase:.2f}")
     print(f"freq_error_ppm = {freq:.2f}")
     print(f"power_mw = {power * 1e3:.2f}")

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import measure, spicerun  # noqa: E402
+from tools import calibration, measure, spicerun  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Operating point
@@ -22,8 +22,6 @@ RATIO = 32
 F_TARGET = F_REF * RATIO
 MAX_STEP = 1.0 / (F_TARGET * 50)
 
-BAND = {"tt": 3, "ss": 2, "ff": 4}      # preset band, the neighbours are tried if it misses
-VB_CODE = 5
 ICP_CODE = 8
 CTRL_LOW = 0.30                         # usable control range, vdd less this at the top
 CTRL_CAP = 2.0e-12                      # varactor load on vctrl, qvco_tune's .ac run
@@ -52,8 +50,9 @@ LOOP_BLOCKS = ["bias", "pfd", "opamp", "cp", "lpf"]
 # Decks
 # ----------------------------------------------------------------------------
 
-def code_sources():
-    return spicerun.code_sources("icp", ICP_CODE, 4) + spicerun.code_sources("vb", VB_CODE, 3)
+def code_sources(corner):
+    return (spicerun.code_sources("icp", ICP_CODE, 4)
+            + spicerun.code_sources("vb", calibration.trim_code(corner), 3))
 
 
 def control(t_stop, waves):
@@ -77,13 +76,14 @@ def rising(data, name, level):
 # carries its product loads. One run holds both control voltages, because the
 # core's bias takes about 12 ns to settle from power-up.
 
-def probe(band, low, high, vdd):
+def probe(corner, band, low, high, vdd):
     lines = spicerun.head("pll_settle probe", CLOCK_BLOCKS)
 
     lines += ["vsup vdd 0 {vdd}", "vload vddl 0 {vdd}", "vosc osc_en 0 {vdd}",
               f"vctl vctrl 0 pwl(0 {low:.4f} {PROBE_SPLIT:.4e} {low:.4f} "
               f"{PROBE_SPLIT + 200e-12:.4e} {high:.4f})"]
-    lines += spicerun.code_sources("band", band, 3) + spicerun.code_sources("vb", VB_CODE, 3)
+    lines += spicerun.code_sources("band", band, 3)
+    lines += spicerun.code_sources("vb", calibration.trim_code(corner), 3)
 
     # The tanks and both dividers are symmetric, so one short current pulse
     # each leaves the balanced state.
@@ -105,9 +105,9 @@ def fit_qvco(corner, vdd):
     mid = vdd / 2
     low, high = mid - PROBE_OFFSET, mid + PROBE_OFFSET
     fits = {}
-    band = BAND[corner]
+    band = calibration.LOCK_BAND[corner]
     while 0 <= band <= 7 and band not in fits:
-        f_low, f_high, steps, wall = probe(band, low, high, vdd)
+        f_low, f_high, steps, wall = probe(corner, band, low, high, vdd)
         kvco = (f_high - f_low) / (high - low)
         print(f"pll_settle: band {band}, {f_low / 1e9:.5f} GHz at {low:.3f} V, "
               f"{f_high / 1e9:.5f} GHz at {high:.3f} V ({wall:.0f} s, {steps} steps)")
@@ -207,12 +207,12 @@ def buffer_delay(vdd):
 # Closed loop
 # ----------------------------------------------------------------------------
 
-def loop(f0, kvco, v0, vlock, ref_delay, vdd):
+def loop(corner, f0, kvco, v0, vlock, ref_delay, vdd):
     lines = spicerun.head("pll_settle loop", LOOP_BLOCKS)
     lines += ["vsup vdd 0 {vdd}", "vrefs vddr 0 {vdd}", "vosc osc_en 0 {vdd}",
               "vp0 p0 0 0", "vp1 p1 0 0",
               f"ven en 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 50e-12:.4e} {{vdd}})"]
-    lines += code_sources()
+    lines += code_sources(corner)
 
     lines.append("xbias vdd 0 osc_en vb0 vb1 vb2 vb ibias iref bias")
     lines += model_lines(f0, kvco, v0)
@@ -258,7 +258,7 @@ def main():
     while ref_delay - period > T_RELEASE + 0.5e-9:
         ref_delay -= period
 
-    data, steps, wall = loop(f0, kvco, v0, vlock, ref_delay, vdd)
+    data, steps, wall = loop(corner, f0, kvco, v0, vlock, ref_delay, vdd)
     ref_edges = rising(data, "ref", vdd / 2)
     div_edges = rising(data, "div", vdd / 2)
     ref_edges = ref_edges[ref_edges > T_RELEASE]

@@ -1,34 +1,59 @@
 * ----------------------------------------------------------------------------
-* pfd.sp    tristate phase-frequency detector, NAND reset
+* pfd.sp    tristate PFD, precharged flip-flops, NAND reset
 * ----------------------------------------------------------------------------
 .subckt pfd vdd vss ref div en up upb dn dnb
 
-* ---------------------------------------------------------------- flip-flops
-* The _2 flop has the device count of the _1 and twice its output drive,
-* which the dn pair needs because it drives the source switches directly.
-xff_up   upq upqn ref vdd reset_n vdd vss sg13g2_dfrbp_2
-xff_dn   dn  dnb  div vdd reset_n vdd vss sg13g2_dfrbp_2
+* ---------------------------------------------------------------- input stages
+* ref and div pass identical buffers, so both flops see one edge rate
+* whatever drives the pins.
+xin_r1  refb   ref    vdd vss sg13g2_inv_1
+xin_r2  ckr    refb   vdd vss sg13g2_inv_2
+xin_d1  divb   div    vdd vss sg13g2_inv_1
+xin_d2  ckd    divb   vdd vss sg13g2_inv_2
+
+* ---------------------------------------------------------------- up flop, D tied high
+* Precharged when the clock is low, so the clock's rising edge pulls qbu low.
+* rst discharges pu, which lifts qbu and holds it until the next rising edge.
+xm_pu   pu   ckr  vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   $ precharge, weak against xm_ru
+xm_ru   pu   rst  vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1   $ wins against the precharge when ckr is low
+xm_lu   qbu  pu   vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1   $ resets qbu within one gate delay
+xm_eu   qbu  pu   eu   vss sg13_lv_nmos w=2u   l=0.13u ng=1   $ evaluate stack, sets the clock-to-up delay
+xm_cu   eu   ckr  vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
+xm_qun  qu   qbu  vss  vss sg13_lv_nmos w=1.5u l=0.13u ng=1   $ drives the reset gate and an inv_4
+xm_qup  qu   qbu  vdd  vdd sg13_lv_pmos w=3u   l=0.13u ng=1
+
+* ---------------------------------------------------------------- down flop, as the up flop
+xm_pd   pd   ckd  vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xm_rd   pd   rst  vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+xm_ld   qbd  pd   vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xm_ed   qbd  pd   ed   vss sg13_lv_nmos w=2u   l=0.13u ng=1
+xm_cd   ed   ckd  vss  vss sg13_lv_nmos w=2u   l=0.13u ng=1
+xm_qdn  qd   qbd  vss  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xm_qdp  qd   qbd  vdd  vdd sg13_lv_pmos w=3u   l=0.13u ng=1
 
 * ---------------------------------------------------------------- reset
-* RESET_B = not (UP and DN) and en. The flop's own RESET_B to Q path (about
-* 200 ps) sets most of the 415 ps reset pulse at tt, so no chain is added.
-xinv_en  en_n    en              vdd vss sg13g2_inv_1
-xrst     reset_n upq dn en_n     vdd vss sg13g2_a21oi_2
+* rst = (qu and qd) or not en. Two inverters of delay keep both pump
+* switches on long enough to avoid a dead zone.
+xnand   both   qu qd    vdd vss sg13g2_nand2_1
+xrst    rst    both en  vdd vss sg13g2_nand2_2
 
-* ---------------------------------------------------------------- up pair
-* up and upb pass one stage more than dn and dnb, so up leads upb and dnb
-* leads dn. Both pump pairs then turn the output switch on before the off
-* switch opens. The other order strands the pump node for 50 ps at the start
-* of a pulse, which cost about 15 fC a cycle at out = 0.9 V in simulation.
-xo_up    up      upqn            vdd vss sg13g2_inv_4
-xo_upb   upb     upq             vdd vss sg13g2_inv_4
+* ---------------------------------------------------------------- pump drivers
+* The output switch of each pump pair must close before its off switch opens,
+* so up leads upb and dnb leads dn by one stage.
+xo_up   up     qbu      vdd vss sg13g2_inv_4
+xo_upb  upb    qu       vdd vss sg13g2_inv_4
+xo_dnb  dnb    qd       vdd vss sg13g2_inv_4
+xo_dnx  qdb    qd       vdd vss sg13g2_inv_1
+xo_dn   dn     qdb      vdd vss sg13g2_inv_4
 
 * ---------------------------------------------------------------- wire loads
-xcw_upq     upq     vss cparasitic c=3f
-xcw_upqn    upqn    vss cparasitic c=3f
-xcw_reset_n reset_n vss cparasitic c=4f
-xcw_up      up      vss cparasitic c=5f
-xcw_upb     upb     vss cparasitic c=5f
-xcw_dn      dn      vss cparasitic c=5f
-xcw_dnb     dnb     vss cparasitic c=5f
+xcw_pu    pu    vss cparasitic c=1f
+xcw_pd    pd    vss cparasitic c=1f
+xcw_qbu   qbu   vss cparasitic c=2f
+xcw_qbd   qbd   vss cparasitic c=2f
+xcw_rst   rst   vss cparasitic c=3f
+xcw_up    up    vss cparasitic c=5f
+xcw_upb   upb   vss cparasitic c=5f
+xcw_dn    dn    vss cparasitic c=5f
+xcw_dnb   dnb   vss cparasitic c=5f
 .ends pfd

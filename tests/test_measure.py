@@ -231,3 +231,48 @@ def test_band_overlap_garbled():
     for garbled in ([(4.8e9, 4.9e9)], [(4.9e9, 4.8e9), (5.0e9, 5.1e9)], [(4.8e9, 4.9e9, 5.0e9)]):
         with pytest.raises(MeasureError):
             measure.band_overlap_pct(garbled)
+
+
+# ----------------------------------------------------------------------------
+# Ten-cycle run
+# ----------------------------------------------------------------------------
+
+def test_cycles_per_period_counts():
+    osc = np.arange(0, 200) * 0.2e-9 + 0.05e-9
+    div = np.array([1.0, 7.4, 13.8]) * 1e-9
+    assert list(measure.cycles_per_period(osc, div)) == [32, 32]
+
+
+def test_cycles_per_period_catches_slip():
+    osc = np.arange(0, 200) * 0.2e-9 + 0.05e-9
+    div = np.array([1.0, 7.2, 13.8]) * 1e-9
+    assert list(measure.cycles_per_period(osc, div)) == [31, 33]
+
+
+def test_cycles_per_period_short_span():
+    osc = np.arange(0, 20) * 0.2e-9
+    with pytest.raises(MeasureError):
+        measure.cycles_per_period(osc, [1e-9, 7.4e-9])
+
+
+def test_cycles_per_period_garbled():
+    with pytest.raises(MeasureError):
+        measure.cycles_per_period([0, 1e-9, float("nan")], [0.5e-9, 0.7e-9])
+
+
+@pytest.mark.parametrize("lead, moved, kvco, right", [
+    (40e-12, -2e-3, -250e6, 1),
+    (40e-12, 2e-3, -250e6, 0),
+    (-40e-12, 2e-3, -250e6, 1),
+    (-40e-12, -2e-3, -250e6, 0),
+    (40e-12, 2e-3, 250e6, 1),
+])
+def test_correction_sign(lead, moved, kvco, right):
+    assert measure.correction_sign_right(lead, moved, kvco) == right
+
+
+def test_correction_sign_needs_lead():
+    with pytest.raises(MeasureError):
+        measure.correction_sign_right(0, 1e-3, -250e6)
+    with pytest.raises(MeasureError):
+        measure.correction_sign_right("x", 1e-3, -250e6)

@@ -197,6 +197,30 @@ def peak_phase_error_ps(ref_edges, div_edges, cycles=20):
     return float(1e12 * np.max(np.abs(errors[keep - cycles:keep])))
 
 
+def cycles_per_period(osc_edges, div_edges):
+    """Oscillator edges in each period between consecutive divided edges."""
+    osc = _edges(osc_edges, "osc_edges", 2)
+    div = _edges(div_edges, "div_edges", 2)
+    if osc[0] > div[0] or osc[-1] < div[-1]:
+        raise MeasureError("the oscillator edges do not span the divided periods")
+    starts = np.searchsorted(osc, div)
+    return np.diff(starts)
+
+
+def correction_sign_right(lead, moved, kvco):
+    """1 when the control voltage moved so as to cancel a reference lead.
+
+    A reference that leads (lead > 0) wants a higher frequency, which is a
+    control move of the sign of the tuning slope.
+    """
+    lead = _finite(lead, "lead")
+    moved = _finite(moved, "moved")
+    kvco = _finite(kvco, "kvco")
+    if lead == 0 or kvco == 0:
+        raise MeasureError("lead and kvco must be non-zero")
+    return int(moved * kvco * lead > 0)
+
+
 def freq_error_ppm(edges, f_target, cycles=20, ratio=1):
     cycles = _cycles(cycles)
     edges = _edges(edges, "edges", cycles + 1)

@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# pll_ten.py    Ten reference cycles on transistors, started in lock
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tools import measure, pll_deck, spicerun  # noqa: E402
+
+CYCLES = 10
+LEAD_PS = "40"                 # the count row sets no lead of its own
+T_STOP = pll_deck.T_RELEASE + (CYCLES + 0.5) * pll_deck.PERIOD
+
+
+def main():
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    lead = float(os.environ.get("SIGNOFF_LEAD_PS", LEAD_PS)) * 1e-12
+    if lead == 0:
+        raise spicerun.BenchError("a lead of 0 ps gives no correction to judge")
+    setting = pll_deck.Setting(corner, vdd)
+
+    vctrl, kvco = pll_deck.preset(setting)
+    vctrl, start, ref_delay = pll_deck.refine(setting, vctrl, kvco, lead)
+
+    waves = ["v(ref)", "v(div_clk)", "v(clk_i)", "v(vctrl)"]
+    lines = pll_deck.loop_deck("pll_ten", setting, start, ref_delay, True, T_STOP, waves)
+    result = spicerun.run("ten", lines, ["ref", "div_clk", "clk_i", "vctrl"])
+
+    t, ref = result.waves["ref"]
+    _, div = result.waves["div_clk"]
+    _, clock = result.waves["clk_i"]
+    _, control = result.waves["vctrl"]
+    ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
+    div_edges = measure.crossings(t, div, vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > pll_deck.T_RELEASE]
+    div_edges = div_edges[div_edges > pll_deck.T_RELEASE - 1e-9]
+    if ref_edges.size < CYCLES:
+        raise spicerun.BenchError(f"{ref_edges.size} reference edges after the release")
+
+    # oscillator cycles in every divided-clock period of the run
+    counts = measure.cycles_per_period(measure.crossings(t, clock, vdd / 2, "rise"),
+                                       div_edges)
+    ratio = counts[np.argmax(np.abs(counts - pll_deck.RATIO))]
+
+    # vctrl over the last reference cycle against the release
+    at_release = float(np.interp(pll_deck.T_RELEASE, t, control))
+    end = t >= ref_edges[CYCLES - 1]
+    moved = float(control[end].mean()) - at_release
+    right = measure.correction_sign_right(lead, moved, kvco)
+
+    errors = measure.phase_errors(ref_edges[:CYCLES], div_edges)
+    print(f"pll_ten_band = {setting.band}")
+    print(f"pll_ten_kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"pll_ten_vctrl_moved_mv = {1e3 * moved:.2f}")
+    print(f"pll_ten_first_error_ps = {1e12 * errors[0]:.1f}")
+    print(f"pll_ten_last_error_ps = {1e12 * errors[-1]:.1f}")
+    print(f"pll_ten_periods = {counts.size}")
+    print(f"div_ratio = {ratio}")
+    print(f"sign_right = {right}")
+    print(f"pll_ten_cpu_s = {result.seconds:.0f}")
+
+
+if __name__ == "__main__":
+    spicerun.main(main)

@@ -1,0 +1,196 @@
+# ----------------------------------------------------------------------------
+# pll_deck.py    Whole-PLL decks, band probes and lock preset
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+from tools import calibration, measure, spicerun
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+
+F_REF = 160e6
+PERIOD = 1.0 / F_REF
+RATIO = 32
+F_TARGET = F_REF * RATIO
+ICP_CODE = 8
+T_RELEASE = 48e-9              # PFD enable
+
+# Trap at 40 steps a cycle shifts every oscillator run by the same 0.2%,
+# which the probes see too, and keeps the runs inside their CPU budget.
+STEPS_PER_CYCLE = 40
+MAX_STEP = 1.0 / (F_TARGET * STEPS_PER_CYCLE)
+
+# Probes hold the filter's input with a source, since the varactors' start-up
+# charge moves a floating filter for some 20 ns.
+PROBE_SPLIT = 8e-9
+PROBE_RUN = 12e-9
+PROBE_WINDOWS = [(5e-9, 8e-9), (9.5e-9, 12e-9)]
+# The oscillator's frequency creeps up by about 370 ppm over the first 100 ns
+# at a fixed vctrl (tt), most of it before 40 ns, so the loop is released late
+# and the lock voltage is taken from the end of the open run.
+PHASE_RUN = 56e-9
+PHASE_WINDOW = (40e-9, 56e-9)
+SLOPE_STEP = 0.1
+FIRST_BANDS = (3, 4)
+
+BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div16_tspc",
+          "pfd", "opamp", "cp", "lpf", "bias", "clockgen", "pll"]
+
+
+class Setting:
+    """Codes, supply and reference timing of one whole-PLL run."""
+
+    def __init__(self, corner, vdd, band=None, icp=ICP_CODE):
+        self.corner = corner
+        self.vdd = vdd
+        self.band = band
+        self.vb = calibration.trim_code(corner)
+        self.icp = icp
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def stimulus(setting, ref_delay):
+    """Supplies, preset codes, the reference and the serializer flops."""
+    lines = ["vsup  vdd  0 {vdd}", "vload vddl 0 {vdd}", "vref  vddr 0 {vdd}"]
+    lines += spicerun.code_sources("band", setting.band, 3)
+    lines += spicerun.code_sources("vb", setting.vb, 3)
+    lines += spicerun.code_sources("icp", setting.icp, 4)
+    lines += ["vp0 p0 0 0", "vp1 p1 0 0", "vosc osc_en 0 {vdd}"]
+
+    # reference through a source resistance and a kit buffer
+    lines.append(f"vrefsrc refsrc 0 pulse(0 {{vdd}} {ref_delay:.6e} 40p 40p "
+                 f"{PERIOD / 2 - 40e-12:.6e} {PERIOD:.6e})")
+    lines.append("rref refsrc refbuf 100")
+    lines.append("xrefbuf ref refbuf vddr 0 sg13g2_buf_1")
+
+    for name in ["i", "q", "ib", "qb"]:
+        lines.append(f"xff_{name} ff_{name} clk_{name} vddl vddl vddl 0 sg13g2_dfrbpq_1")
+    return lines
+
+
+def kick(instance, vdd):
+    return (f".ic v({instance}.ip)={vdd - 0.1:.3f} v({instance}.in)={vdd:.3f} "
+            f"v({instance}.qp)={vdd:.3f} v({instance}.qn)={vdd - 0.05:.3f}")
+
+
+def clock_deck(title, setting, control, t_stop, waves):
+    """The oscillator side and the filter, its control voltage from a source."""
+    lines = spicerun.head(title, BLOCKS)
+    lines += stimulus(setting, 0.0)
+    # The source drives the filter's input, so that vctrl keeps the filter's
+    # impedance at the tank's frequencies, as it has in the loop.
+    lines.append(f"vctl ctlin 0 {control}")
+    lines.append("xlpf 0 ctlin vctrl p0 p1 vdd lpf")
+    lines.append("xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
+                 "clk_i clk_q clk_ib clk_qb div_clk iref clockgen")
+    lines.append(kick("xclock", setting.vdd))
+    lines += spicerun.transient(MAX_STEP, t_stop, waves)
+    return lines
+
+
+def loop_deck(title, setting, preset, ref_delay, release, t_stop, waves):
+    """The whole PLL. preset gives the filter's start: (vctrl and C2, C1)."""
+    lines = spicerun.head(title, BLOCKS)
+    lines += stimulus(setting, ref_delay)
+    if release:
+        lines.append(f"ven en 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 50e-12:.4e} {{vdd}})")
+    else:
+        lines.append("ven en 0 0")
+    lines.append("xpll vdd 0 ref en osc_en band0 band1 band2 vb0 vb1 vb2 "
+                 "icp0 icp1 icp2 icp3 p0 p1 clk_i clk_q clk_ib clk_qb div_clk vctrl pll")
+
+    small, large = preset
+    lines.append(f".ic v(vctrl)={small:.5f} v(xpll.cpout)={small:.5f} "
+                 f"v(xpll.xlpf.zero)={large:.5f}")
+    lines.append(kick("xpll.xclock", setting.vdd))
+    lines += spicerun.transient(MAX_STEP, t_stop, waves)
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Preset search
+# ----------------------------------------------------------------------------
+
+def probe(setting, band):
+    """Frequency at two control voltages about mid, held by a source."""
+    vdd = setting.vdd
+    low, high = vdd / 2 - SLOPE_STEP / 2, vdd / 2 + SLOPE_STEP / 2
+    control = (f"pwl(0 {low:.4f} {PROBE_SPLIT:.4e} {low:.4f} "
+               f"{PROBE_SPLIT + 100e-12:.4e} {high:.4f})")
+    trial = Setting(setting.corner, vdd, band, setting.icp)
+    lines = clock_deck("pll probe", trial, control, PROBE_RUN, ["v(clk_i)"])
+    t, v = spicerun.run(f"probe_b{band}", lines, ["clk_i"]).waves["clk_i"]
+    f_low = measure.frequency(t, v, vdd / 2, *PROBE_WINDOWS[0])
+    f_high = measure.frequency(t, v, vdd / 2, *PROBE_WINDOWS[1])
+    return (f_low + f_high) / 2, (f_high - f_low) / SLOPE_STEP
+
+
+def preset(setting):
+    """Band nearest the target at mid control, its slope and lock voltage."""
+    vdd = setting.vdd
+    seen = {band: probe(setting, band) for band in FIRST_BANDS}
+    low, high = (seen[band][0] for band in FIRST_BANDS)
+    step = (low - high) / (FIRST_BANDS[1] - FIRST_BANDS[0])
+    guess = min(max(FIRST_BANDS[0] + round((low - F_TARGET) / step), 0), 7)
+    if guess not in seen:
+        seen[guess] = probe(setting, guess)
+    band = min(seen, key=lambda b: abs(seen[b][0] - F_TARGET))
+
+    f_mid, kvco = seen[band]
+    if kvco >= 0:
+        raise spicerun.BenchError(f"band {band} tunes upward ({kvco / 1e6:.0f} MHz/V)")
+    vctrl = min(max(vdd / 2 + (F_TARGET - f_mid) / kvco, 0.30), vdd - 0.30)
+    setting.band = band
+    return vctrl, kvco
+
+
+def refine(setting, vctrl, kvco, lead):
+    """Filter preset and reference start, from the loop held open.
+
+    When the tanks start, the varactors hand charge to the small filter
+    capacitors, which lifts vctrl by some 20 mV and then bleeds into C1 over
+    tens of ns. The loop would see that as a frequency step. This run holds the
+    PFD in reset up to the release time, so its filter voltages there show the
+    charge that start-up moved. The closed run starts that much lower, so that
+    vctrl and C1 meet at the lock voltage at the release. The run also gives
+    the frequency for a last correction of the lock voltage, and the divided
+    clock's phase. The reference is placed lead ahead of the first divided
+    edge after the release, as the edges reach the PFD.
+    """
+    vdd = setting.vdd
+    waves = ["v(div_clk)", "v(ref)", "v(clk_i)", "v(vctrl)", "v(xpll.xlpf.zero)"]
+    names = ["div_clk", "ref", "clk_i", "vctrl", "zero"]
+    lines = loop_deck("pll open", setting, (vctrl, vctrl), 0.0, False, PHASE_RUN, waves)
+    result = spicerun.run("open", lines, names).waves
+    t, div = result["div_clk"]
+    edges = measure.crossings(t, div, vdd / 2, "rise")
+    if edges.size < 1:
+        raise spicerun.BenchError("no divided-clock edge before the release")
+
+    # lock voltage from the frequency at the mean vctrl of the window
+    _, clock = result["clk_i"]
+    _, control = result["vctrl"]
+    _, zero = result["zero"]
+    window = (t >= PHASE_WINDOW[0]) & (t <= PHASE_WINDOW[1])
+    f_run = measure.frequency(t, clock, vdd / 2, *PHASE_WINDOW)
+    v_run = float(control[window].mean())
+    lock = min(max(v_run + (F_TARGET - f_run) / kvco, 0.30), vdd - 0.30)
+
+    # start-up charge at the release, taken off the preset
+    at = np.searchsorted(t, T_RELEASE)
+    start = (lock - (control[at] - vctrl), lock - (zero[at] - vctrl))
+
+    # kit buffer delay from the pulse's start, on the second edge
+    _, buffered = result["ref"]
+    delay = measure.crossings(t, buffered, vdd / 2, "rise")[1] - PERIOD
+
+    # the closed run's oscillator runs at the lock frequency until the release
+    first = edges[-1] * f_run / (f_run + kvco * (lock - v_run))
+    while first < T_RELEASE + 1e-9:
+        first += PERIOD
+    return lock, start, first - lead - delay
