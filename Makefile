@@ -4,13 +4,14 @@
 
 CONFIG  := signoff/eurus_quadra.toml
 CORNER  ?= tt
+LEAD_PS ?= 40
 PYTHON  ?= python3
 BUILD   := build
 
 VA_SOURCES := $(wildcard veriloga/*.va)
 VA_MODELS  := $(patsubst veriloga/%.va,$(BUILD)/osdi/%.osdi,$(VA_SOURCES))
 
-.PHONY: all build test signoff check loop pll_settle qvco_tune div_chain cp_check bias_check lock clean
+.PHONY: all build test signoff check loop pll_ten pll_settle qvco_tune model div_chain cp_check bias_check cp_spur crossings lock clean
 
 all: build
 
@@ -26,10 +27,12 @@ test: build
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # ---------------------------------------------------------------- sign-off
+# The logic bench's fits are rebuilt first, since the run holds the committed
+# ones equal to them.
 signoff: build
 	signoff run $(CONFIG)
 
-check: test signoff
+check: test fit signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -40,8 +43,71 @@ lock:
 loop pll_settle qvco_tune: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+pll_ten: build
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --at lead_ps=$(LEAD_PS)
+
+model: build
+	signoff sim $(CONFIG) $@ --corner $(CORNER) -j 1 --out $(BUILD)/sim/model/model-$(CORNER)
+
 div_chain cp_check bias_check: build
 	signoff sim bench/blocks.toml $@ --corner $(CORNER)
+
+# ---------------------------------------------------------------- reference spur
+cp_spur: build
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ---------------------------------------------------------------- crossings, outside CI
+# Block benches first, the QVCO last, each at every crossing of the ranges.
+crossings: build
+	$(PYTHON) bench/crossings.py
+
+# ---------------------------------------------------------------- logic
+# The fits run at the three corners side by side, one ngspice thread each,
+# and land in build/fit. fit_install copies them to the bench's committed set.
+.PHONY: fit fit_install gain_table logic
+
+FIT_CORNERS := tt ss ff
+
+fit:
+	$(MAKE) -j3 $(addprefix $(BUILD)/fit/qvco_fit_,$(addsuffix .svh,$(FIT_CORNERS)))
+
+$(BUILD)/fit/qvco_fit_%.svh: bench/fit.py bench/fit.toml FORCE
+	@mkdir -p $(@D)
+	signoff sim bench/fit.toml fit --corner $* -j 1 --out $(BUILD)/sim/logic/fit-$* \
+		> $(BUILD)/fit/fit-$*.log 2>&1 || { cat $(BUILD)/fit/fit-$*.log; exit 1; }
+	cp $(BUILD)/sim/logic/fit-$*/spec/fit/$*/qvco_fit_$*.svh $@
+
+fit_install:
+	cp $(addprefix $(BUILD)/fit/qvco_fit_,$(addsuffix .svh,$(FIT_CORNERS))) tb/fit/
+
+gain_table:
+	$(PYTHON) tools/gain_table_svh.py
+
+logic:
+	$(PYTHON) bench/logic.py
+
+# ---------------------------------------------------------------- QVCO start-up and frozen codes
+# qvco_start runs the five mismatch seeds of its rows. frozen chooses band and
+# bias at one end of the temperature range and runs them at the other, at both
+# supply ends side by side. Neither folder is the default one, which every
+# signoff run empties.
+.PHONY: qvco_start frozen frozen_low frozen_high
+
+qvco_start: build
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 5 -j 1 --out $(BUILD)/sim/qvco_start/$@-$(CORNER)
+
+frozen:
+	$(MAKE) -j2 frozen_low frozen_high
+
+frozen_low frozen_high: build
+	signoff sim bench/qvco_start.toml $@ --corner $(CORNER) -j 1 --out $(BUILD)/sim/frozen/$@-$(CORNER)
+
+# ---------------------------------------------------------------- noise estimate, outside CI
+.PHONY: noise
+noise: build
+	signoff sim bench/noise.toml noise --corner $(CORNER) -j 1 --out $(BUILD)/sim/noise/noise-$(CORNER)
+
+FORCE:
 
 clean:
 	rm -rf $(BUILD)

@@ -209,3 +209,83 @@ the design, and the run that will cover it.
        through the external ports.
      - Logic bench. Not built.
      - open
+
+4. Review of the first loop
+===========================
+
+The first whole transistor loop was reviewed from its netlists, its pending
+list and the waveforms of a CI run of bench loop at tt, ss and ff. The table
+gives each finding, the repair and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-19
+     - The closed run ended 160 ns after the release, so the last 20
+       reference cycles began 35 ns after the step and even the linear
+       network left 26 ps there.
+     - serious
+     - The closed run lasts 41 reference cycles (256 ns) past the release.
+     - Bench loop, rows lock_transistor_typical and lock_transistor. The
+       run's cost is in the datasheet.
+     - covered
+   * - DR-20
+     - The loop locked about 40 ps off. The divided clock reached the PFD
+       with a 60 ps edge and the reference with 22 ps, and the kit flops'
+       reset pulse was 415 ps.
+     - serious
+     - The PFD was rebuilt with identical two-inverter input stages and
+       precharged flip-flops whose reset pulse is 220 to 310 ps (tt to ss).
+       The charge per cycle of the loop's own waveforms, fitted against the
+       phase error, put the old PFD's zero-charge point at -23.7 ps in the
+       loop. The new one settles near -9 ps at tt.
+     - Bench loop (rows above). cp_spur prints static_offset_ps.
+     - covered
+   * - DR-21
+     - stress_v judged the core devices alone, while the dividers' clock
+       pairs and the converters' input pairs hang on the tank.
+     - serious
+     - stress_v is the worst voltage across any two terminals of every
+       device on the tank nodes, at every trim code from 3 to 7.
+     - qvco_tune, row core_stress.
+     - covered
+   * - DR-22
+     - The transistor loop answered about half as fast as the network of
+       lpf.sp.
+     - serious
+     - The per-cycle charge of the loop's waveforms gave 0.37 fC per ps of
+       phase error (0.75 of the static pump current), and the probes' slope
+       over the first settling cycles was -222 MHz/V against -251 MHz/V at
+       mid control. With both and the static offset, the linear network
+       follows the transistor trajectory within 0.6 ps rms. The model takes
+       the pump current under pulses and the local slope from its own block
+       runs.
+     - Bench loop, row model_agreement.
+     - open until step_error_pct is printed
+   * - DR-23
+     - The QVCO's frequency follows its bias current (14 to 21 MHz a code),
+       and qvco_tune took vb from an ideal source at code 4 at every corner.
+     - serious
+     - Every bench with the QVCO takes vb from bias.sp at the trim code of
+       its corner (tools/calibration.py: 4 at tt, 5 at ss, 3 at ff).
+       qvco_tune prints the sensitivity to bias current and to vdd.
+     - qvco_tune (rows range_low, range_high), model (rows jitter,
+       phase_noise_stretch).
+     - covered
+   * - DR-24
+     - At ss the highest band reaches 5.284 GHz, 1.6% above 5.20 GHz, with
+       4 fF of estimated wire a drain node, so drawn wiring can take the
+       margin.
+     - serious
+     - Before the core is drawn, its wire estimates come from the layout
+       script's floorplan and the bands are re-centred and widened for 2%
+       of margin at every corner.
+     - qvco_tune and core_tune on the extracted core.
+     - open (the core is not drawn)

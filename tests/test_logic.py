@@ -112,9 +112,9 @@ def test_divided_frequency_garbled_fails():
 def test_preset_control_holds_the_three_taps():
     text = fit.preset_control(1.2)
     values = [float(v) for v in text[4:-1].split()][1::2]
-    assert values[0] == pytest.approx(0.42)
-    assert values[-1] == pytest.approx(0.78)
-    assert sorted(set(values)) == pytest.approx([0.42, 0.60, 0.78])
+    assert values[0] == pytest.approx(0.33)
+    assert values[-1] == pytest.approx(0.87)
+    assert sorted(set(values)) == pytest.approx([0.33, 0.60, 0.87])
 
 
 def test_write_fit_slots_and_header(tmp_path):

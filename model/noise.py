@@ -1,0 +1,582 @@
+# ----------------------------------------------------------------------------
+# noise.py    QVCO, pump and bias noise from ngspice runs
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from model import noise_math as nm
+from tools import calibration, measure, spicerun
+from tools.measure import MeasureError
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+
+OFFSETS = np.logspace(4, 8, 41)
+F_REF = 160e6
+REFERENCE_FLOOR_DBC = -150.0
+
+# used where tools/calibration.py lists no trim code for the corner
+DEFAULT_BIAS_CODE = 5
+DEFAULT_PUMP_CODE = 8
+
+BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div16_tspc",
+          "lpf", "bias", "clockgen"]
+PUMP_BLOCKS = ["bias", "opamp", "cp", "pfd"]
+
+# frequency runs
+FREQ_STEPS = 50
+FREQ_RUN = 26e-9
+FREQ_WINDOW = (5e-9, 8e-9)
+STEP_AT = 4e-9
+BIAS_STEP = 0.05                 # of the contract DAC current, 100 uA x 1.25^code
+
+# kick runs
+PHASE_STEPS = 200
+KICKS = 24
+KICK_START = 4e-9
+KICK_SPACING = 4.382             # cycles, so the kick phases do not repeat
+KICK_CHARGE = 4e-15
+KICK_WIDTH = 10e-12
+KICK_TAIL = 16                   # cycles after the last kick, for its tail
+HARMONICS = 2
+
+# cyclostationary noise
+INSTANTS = 16
+FLICKER_POINTS = "dec 2 1e4 1e8"
+GAIN_SCALE = 1e-12               # CCVS gains in rad/pC keep the sum near 1 V/sqrt(Hz)
+
+FAMILIES = {"drain":  ["ip", "in", "qp", "qn"],
+            "source": ["sip", "sin", "sqp", "sqn"],
+            "gate":   ["gip", "gin", "gqp", "gqn"]}
+BYPASS = {"tip": "sip", "tin": "sin", "tqp": "sqp", "tqn": "sqn"}
+
+CATEGORIES = [("core_thermal", r"xcore\.xm[iq][pn]\."),
+              ("coil_loss",    r"xvco\.xl"),
+              ("tank_loss",    r"xcore\."),
+              ("bias",         r"xbias\."),
+              ("filter",       r"xlpf\.")]
+
+
+def node_path(name, prefix="xclock."):
+    if name in FAMILIES["drain"]:
+        return f"{prefix}{name}"
+    if name in FAMILIES["source"]:
+        return f"{prefix}xvco.{name}"
+    return f"{prefix}xvco.xcore.{name}"
+
+
+def category(device):
+    for name, pattern in CATEGORIES:
+        if re.search(pattern, device):
+            return name
+    return "other"
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+class Runs:
+    """ngspice runs of one call, with their CPU time."""
+
+    def __init__(self, prefix):
+        self.prefix = prefix
+        self.record = []
+
+    def transient(self, name, lines, names):
+        result = spicerun.run(f"{self.prefix}_{name}", lines, names)
+        self.record.append((name, result.steps, result.seconds))
+        return result
+
+    def analysis(self, name, lines):
+        """A run without a transient; returns its folder."""
+        folder = Path(os.environ["SIGNOFF_DIR"]) / f"{self.prefix}_{name}"
+        folder.mkdir(parents=True, exist_ok=True)
+        for old in folder.glob("*.raw"):
+            old.unlink()
+        (folder / "run.sp").write_text("\n".join(lines) + "\n")
+
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(folder / "run.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                                    stdout=log, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+        log = (folder / "run.log").read_text()
+        if result.returncode != 0 or spicerun.FAILED.search(log):
+            raise spicerun.BenchError(f"ngspice failed in {folder}")
+        self.record.append((name, 0, seconds))
+        return folder
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def clock_lines(title, band, code, vctrl):
+    """The QVCO with its product loads, bias from the bias block."""
+    lines = spicerun.head(title, BLOCKS)
+    lines += ["vsup  vdd  0 {vdd}", "vload vddl 0 {vdd}", "vosc osc_en 0 {vdd}"]
+    lines += spicerun.code_sources("band", band, 3)
+    lines += spicerun.code_sources("vb", code, 3)
+    lines += ["vp0 p0 0 0", "vp1 p1 0 0"]
+
+    # The source drives the filter's input, so that vctrl keeps the
+    # filter's impedance at the tank's frequencies.
+    lines.append(f"vctl ctlin 0 {vctrl:.5f}")
+    lines.append("xlpf 0 ctlin vctrl p0 p1 vdd lpf")
+    lines.append("xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
+                 "clk_i clk_q clk_ib clk_qb div_clk iref clockgen")
+    for name in ["i", "q", "ib", "qb"]:
+        lines.append(f"xff_{name} ff_{name} clk_{name} vddl vddl vddl 0 sg13g2_dfrbpq_1")
+    return lines
+
+
+def core_lines(title, band, code, vctrl):
+    """The QVCO and its bias alone, for analyses that force every tank node.
+
+    The loads hang on forced nodes there, so they change nothing but add
+    their latches to every operating point.
+    """
+    lines = spicerun.head(title, ["qvco_core", "coil", "qvco", "lpf", "bias"])
+    lines += ["vsup  vdd  0 {vdd}", "vosc osc_en 0 {vdd}"]
+    lines += spicerun.code_sources("band", band, 3)
+    lines += spicerun.code_sources("vb", code, 3)
+    lines += ["vp0 p0 0 0", "vp1 p1 0 0"]
+    lines.append(f"vctl ctlin 0 {vctrl:.5f}")
+    lines.append("xlpf 0 ctlin vctrl p0 p1 vdd lpf")
+    lines.append("xbias vdd 0 osc_en vb0 vb1 vb2 vb ibias iref bias")
+    lines.append("xvco vdd 0 ip in qp qn vctrl vb band0 band1 band2 qvco")
+    return lines
+
+
+def start(vdd):
+    return (f".ic v(xclock.ip)={vdd - 0.1:.3f} v(xclock.in)={vdd:.3f} "
+            f"v(xclock.qp)={vdd:.3f} v(xclock.qn)={vdd - 0.05:.3f}")
+
+
+def frequency_deck(band, code, vctrl, vdd, step_current):
+    lines = clock_lines("noise bias sensitivity", band, code, vctrl)
+    lines.append(f"ibstep 0 xclock.vb pwl(0 0 {STEP_AT:.4e} 0 {STEP_AT + 10e-12:.4e} "
+                 f"{step_current:.6e})")
+    lines.append(start(vdd))
+    max_step = 1.0 / (5.12e9 * FREQ_STEPS)
+    lines += spicerun.transient(max_step, FREQ_RUN, ["v(xclock.ip)", "v(xclock.in)", "v(xclock.vb)"])
+    return lines
+
+
+def kick_plan(period):
+    """Kick times and nodes: families in turn, each family's four nodes in turn."""
+    order = list(FAMILIES)
+    plan = []
+    for j in range(KICKS):
+        family = order[j % len(order)]
+        node = FAMILIES[family][(j // len(order)) % 4]
+        plan.append((KICK_START + j * KICK_SPACING * period, family, node))
+    return plan
+
+
+def kick_deck(band, code, vctrl, vdd, period, scale, waves):
+    lines = clock_lines("noise kicks", band, code, vctrl)
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    by_node = {}
+    for time, _, node in kick_plan(period):
+        by_node.setdefault(node, []).append(time)
+
+    # The run without kicks keeps the same sources at zero, so that both runs
+    # take the same breakpoints and time steps.
+    lines.append(f".param kicks={scale}")
+    for node, times in by_node.items():
+        points = ["0 0"]
+        for time in times:
+            points += [f"{time - KICK_WIDTH / 2:.6e} 0", f"{time:.6e} {{kicks*{peak:.6e}}}",
+                       f"{time + KICK_WIDTH / 2:.6e} 0"]
+        lines.append(f"ik_{node} 0 {node_path(node)} pwl({' '.join(points)})")
+    lines.append(start(vdd))
+
+    stop = KICK_START + ((KICKS - 1) * KICK_SPACING + KICK_TAIL) * period
+    lines += spicerun.transient(period / PHASE_STEPS, stop, waves)
+    return lines, stop
+
+
+def forced_nodes():
+    return [node for family in FAMILIES.values() for node in family] + list(BYPASS)
+
+
+def cycle_noise_deck(band, code, vctrl, f0, levels, weights):
+    """Core nodes forced to each instant's voltages, then .noise.
+
+    The weighted sum of the forcing currents is the ISF-weighted noise at the
+    carrier. The probe is the drain current of the I core's positive device
+    alone, for its flicker.
+    """
+    nodes = forced_nodes()
+    lines = core_lines("noise cycle points", band, code, vctrl)
+    for node in nodes:
+        lines.append(f"vf_{node} {node_path(node, '')} 0 dc {levels[0][node]:.6f}")
+    previous = "0"
+    for number, node in enumerate(nodes):
+        out = "wsum" if number == len(nodes) - 1 else f"w{number}"
+        lines.append(f"hw_{node} {out} {previous} vf_{node} {weights[0][node] * GAIN_SCALE:.6e}")
+        previous = out
+    lines += ["hprobe probe 0 vf_ip 1", "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"]
+
+    lines += [".control", "set num_threads=1", "set filetype=ascii"]
+    for k, (level, weight) in enumerate(zip(levels, weights)):
+        for node in nodes:
+            lines.append(f"alter vf_{node} dc = {level[node]:.6f}")
+            lines.append(f"alter hw_{node} gain = {weight[node] * GAIN_SCALE:.6e}")
+        lines.append(f"noise v(wsum) vnin lin 1 {f0:.6e} {f0:.6e} 1")
+        lines.append(f"write white_{k}.raw")
+        lines.append(f"noise v(probe) vnin {FLICKER_POINTS} 1")
+        lines.append("setplot previous")
+        lines.append(f"write flicker_{k}.raw")
+    lines += ["rusage all", ".endc", ".end"]
+    return lines
+
+
+def gate_noise_deck(band, code, vctrl):
+    lines = core_lines("noise gate bias", band, code, vctrl)
+    lines += ["vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"]
+    lines += [".control", "set num_threads=1", "set filetype=ascii",
+              f"noise v({node_path('gip', '')}) vnin dec 10 {OFFSETS[0]:.4e} {OFFSETS[-1]:.4e} 1",
+              "setplot previous", "write gate.raw", "rusage all", ".endc", ".end"]
+    return lines
+
+
+def pump_lines(title, code, pump_code, vctrl):
+    lines = spicerun.head(title, PUMP_BLOCKS)
+    lines += ["vsup vdd 0 {vdd}", "ven_bias osc_en 0 {vdd}"]
+    lines += spicerun.code_sources("vb", code, 3)
+    lines += spicerun.code_sources("icp", pump_code, 4)
+    lines.append("xbias vdd 0 osc_en vb0 vb1 vb2 vb ibias iref bias")
+
+    # The pump output is held at the lock voltage, and its current is read
+    # through the sense source.
+    lines.append(f"vhold hold 0 {vctrl:.5f}")
+    lines.append("vsense cpout hold 0")
+    lines.append("xcp vdd 0 up upb dn dnb cpout iref icp0 icp1 icp2 icp3 cp")
+    lines.append("xcw_cp cpout 0 cparasitic c=6f")
+    return lines
+
+
+def pump_on_deck(code, pump_code, vctrl):
+    """PFD and pump in lock: ref and div from kit buffers at the same instant."""
+    lines = pump_lines("noise pump on-time", code, pump_code, vctrl)
+    period = 1.0 / F_REF
+    lines += ["vclk vddc 0 {vdd}", "ven en 0 {vdd}"]
+    for name in ["ref", "div"]:
+        lines.append(f"v{name}src {name}src 0 pulse(0 {{vdd}} 1n 40p 40p "
+                     f"{period / 2 - 40e-12:.6e} {period:.6e})")
+        lines.append(f"r{name} {name}src {name}buf 100")
+        lines.append(f"x{name}buf {name} {name}buf vddc 0 sg13g2_buf_1")
+    lines.append("xpfd vdd 0 ref div en up upb dn dnb pfd")
+    lines += spicerun.transient(5e-12, 1e-9 + 4 * period, ["v(up)", "v(dn)", "v(ref)"])
+    return lines, period
+
+
+def pump_noise_deck(code, pump_code, vctrl):
+    """Both branches on, the state that the PFD holds for its reset time."""
+    lines = pump_lines("noise pump", code, pump_code, vctrl)
+    lines += ["vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 {vdd}", "vdnb dnb 0 0",
+              "hsense pn 0 vsense 1", "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"]
+    lines += [".control", "set num_threads=1", "set filetype=ascii",
+              f"noise v(pn) vnin dec 10 {OFFSETS[0]:.4e} {OFFSETS[-1]:.4e} 1",
+              "setplot previous", "write pump.raw", "rusage all", ".endc", ".end"]
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Steps
+# ----------------------------------------------------------------------------
+
+def differential_edges(waves, positive, negative):
+    t, first = waves[positive]
+    _, second = waves[negative]
+    return t, measure.crossings(t, first - second, 0.0, "rise")
+
+
+def bias_sensitivity(runs, band, code, vctrl, vdd):
+    """df/dI and df/dvb from a bias step, and the gate network's time constant.
+
+    The step enters vb 4 ns into the run, and the stepped run's phase against
+    the run without it gives the final frequency change and the time constant
+    with which the gates follow vb. The kicks' slow tails share it.
+    """
+    step = BIAS_STEP * 100e-6 * 1.25 ** code
+    seen = []
+    for name, current in [("freq_nominal", 0.0), ("freq_step", step)]:
+        lines = frequency_deck(band, code, vctrl, vdd, current)
+        seen.append(runs.transient(name, lines, ["ip", "in", "vb"]).waves)
+    nominal, stepped = seen
+
+    t, edges_nominal = differential_edges(nominal, "ip", "in")
+    _, edges_step = differential_edges(stepped, "ip", "in")
+    period = 1.0 / measure.frequency(t, nominal["ip"][1] - nominal["in"][1], 0.0, *FREQ_WINDOW)
+    edges, phase = nm.edge_offsets(edges_nominal[edges_nominal > STEP_AT / 2],
+                                   edges_step[edges_step > STEP_AT / 2], period)
+    frequency_step, tau = nm.step_response(edges, phase, STEP_AT, period)
+
+    late = t >= FREQ_RUN - 4e-9
+    vb_step = float(np.mean(stepped["vb"][1][late]) - np.mean(nominal["vb"][1][late]))
+    if vb_step <= 0:
+        raise MeasureError("the bias step did not raise vb")
+    return {"f_hz": 1.0 / period, "step_a": step, "tail_s": tau,
+            "df_di_hz_per_a": frequency_step / step,
+            "df_dvb_hz_per_v": frequency_step / vb_step}
+
+
+def impulse_sensitivity(runs, band, code, vctrl, vdd, period, tail):
+    nodes = forced_nodes()
+    waves_ref = [f"v({node_path(node)})" for node in nodes]
+    lines, stop = kick_deck(band, code, vctrl, vdd, period, 0, waves_ref)
+    reference = runs.transient("kick_reference", lines, nodes).waves
+    lines, _ = kick_deck(band, code, vctrl, vdd, period, 1, waves_ref[:2])
+    kicked = runs.transient("kick_run", lines, nodes[:2]).waves
+
+    t, edges_ref = differential_edges(reference, "ip", "in")
+    _, edges_kick = differential_edges(kicked, "ip", "in")
+    edges_ref = edges_ref[edges_ref > KICK_START / 2]
+    edges_kick = edges_kick[edges_kick > KICK_START / 2]
+    plan = kick_plan(period)
+    times = np.array([time for time, _, _ in plan])
+    settled, fast, tau, residual = nm.kick_phase_shifts(edges_ref, edges_kick, times, period,
+                                                        tau=tail)
+    phases = nm.cycle_phase(edges_ref, times)
+
+    # lag of every node behind its family's first node, over the last cycles
+    last = edges_ref[-12:]
+    lags = {}
+    for family, members in FAMILIES.items():
+        for node in members:
+            lags[node] = nm.node_lag(t, reference[members[0]][1], reference[node][1], last)
+    for node, source in BYPASS.items():
+        lags[node] = lags[source]
+
+    isf = {"fast": {}, "settled": {}}
+    for family in FAMILIES:
+        mine = [j for j, (_, name, _) in enumerate(plan) if name == family]
+        folded = [phases[j] - lags[plan[j][2]] for j in mine]
+        isf["fast"][family] = nm.fit_isf(folded, fast[mine] / KICK_CHARGE, HARMONICS)
+        isf["settled"][family] = nm.fit_isf(folded, settled[mine] / KICK_CHARGE, HARMONICS)
+    fit = {"tail_s": tau, "residual_rad": residual,
+           "kicks": [(plan[j][2], float(phases[j]), float(fast[j]), float(settled[j]))
+                     for j in range(len(plan))]}
+    return isf, lags, reference, edges_ref, fit
+
+
+def node_weights(isf, lags, phase):
+    weights = {}
+    for family, members in FAMILIES.items():
+        for node in members:
+            weights[node] = float(nm.isf_value(isf[family], [phase - lags[node]])[0])
+    for node, source in BYPASS.items():
+        weights[node] = weights[source]
+    return weights
+
+
+def cycle_noise(runs, name, band, code, vctrl, f0, isf, lags, reference, edges):
+    first, last = edges[-2], edges[-1]
+    nodes = forced_nodes()
+    t = reference[nodes[0]][0]
+    levels, weights = [], []
+    for k in range(INSTANTS):
+        time = first + (last - first) * k / INSTANTS
+        levels.append({node: float(np.interp(time, t, reference[node][1])) for node in nodes})
+        weights.append(node_weights(isf, lags, 2 * np.pi * k / INSTANTS))
+
+    folder = runs.analysis(name, cycle_noise_deck(band, code, vctrl, f0, levels, weights))
+    white = {}
+    flicker, frequencies = [], None
+    for k in range(INSTANTS):
+        totals, _ = nm.device_densities(nm.read_raw(folder / f"white_{k}.raw"))
+        for device, density in totals.items():
+            white.setdefault(category(device), np.zeros(INSTANTS))[k] += \
+                float(density[0]) / GAIN_SCALE ** 2
+
+        vectors = nm.read_raw(folder / f"flicker_{k}.raw")
+        _, parts = nm.device_densities(vectors)
+        core = [density for device, density in parts.items()
+                if re.search(r"xcore\.xmip\.", device)]
+        if len(core) != 1:
+            raise MeasureError(f"no flicker vector of the I core's positive device at instant {k}")
+        flicker.append(core[0])
+        frequencies = dict(vectors)["frequency"]
+
+    # The device's current leaves the drain and enters the bypass node, which
+    # carries the source node's ISF.
+    device = np.array([w["ip"] - w["tip"] for w in weights])
+
+    # A device that is off at an instant has no flicker, and the floor keeps
+    # the log interpolation finite.
+    flicker_psd = np.column_stack([nm.log_interpolate(frequencies, np.maximum(psd, 1e-40), OFFSETS)
+                                   for psd in flicker])
+    # four equal devices, independent
+    core_flicker = 4 * nm.flicker_phase_noise(OFFSETS, device, flicker_psd)
+    parts = {part: nm.white_phase_noise(OFFSETS, psd) for part, psd in white.items()
+             if np.any(psd > 0)}
+    parts["core_flicker"] = core_flicker
+    return parts
+
+
+def gate_bias_noise(runs, band, code, vctrl, sensitivity):
+    """Frequency noise (Hz^2/Hz) from vb and the gate resistors, at offsets.
+
+    vb is common to the four gates, while each gate resistor moves one gate,
+    which by symmetry carries a quarter of the measured sensitivity.
+    """
+    folder = runs.analysis("gate_noise", gate_noise_deck(band, code, vctrl))
+    vectors = nm.read_raw(folder / "gate.raw")
+    totals, _ = nm.device_densities(vectors)
+    frequencies = dict(vectors)["frequency"]
+    common = sum((d for name, d in totals.items() if ".xbias." in name), np.zeros(frequencies.size))
+    own = sum((d for name, d in totals.items() if re.search(r"xcore\.xrgip\.", name)),
+              np.zeros(frequencies.size))
+    if not np.any(common > 0) or not np.any(own > 0):
+        raise MeasureError("the gate noise run lacks the bias block or the gate resistor")
+    return sensitivity ** 2 * nm.log_interpolate(frequencies, common + own / 4, OFFSETS)
+
+
+def pump_noise(runs, code, pump_code, vctrl, vdd):
+    lines, period = pump_on_deck(code, pump_code, vctrl)
+    waves = runs.transient("pump_on", lines, ["up", "dn", "ref"]).waves
+    t, up = waves["up"]
+    _, dn = waves["dn"]
+    both = ((up > vdd / 2) & (dn > vdd / 2)).astype(float)
+    window = t >= t[-1] - 2 * period
+    on_time = float(np.trapezoid(both[window], t[window])) / 2
+    if on_time <= 0:
+        raise MeasureError("the PFD never turned both branches on in lock")
+
+    folder = runs.analysis("pump_noise", pump_noise_deck(code, pump_code, vctrl))
+    vectors = dict(nm.read_raw(folder / "pump.raw"))
+    if "onoise_spectrum" not in vectors:
+        raise MeasureError("the pump noise run has no output spectrum")
+    on_psd = nm.log_interpolate(vectors["frequency"], vectors["onoise_spectrum"] ** 2, OFFSETS)
+    return on_time, on_psd
+
+
+# ----------------------------------------------------------------------------
+# Entry
+# ----------------------------------------------------------------------------
+
+def bias_code(corner):
+    try:
+        return calibration.trim_code(corner), "calibration"
+    except KeyError:
+        return DEFAULT_BIAS_CODE, "default"
+
+
+def sources(vdd, corner, band, vctrl, pump_code=DEFAULT_PUMP_CODE):
+    """Noise sources of the loop at one corner, estimated from ngspice runs.
+
+    Call from a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST and
+    SIGNOFF_DIR set). vdd in V, corner its name (tt, ss, ff), band the bank
+    code 0 to 7, vctrl the control voltage in V, pump_code the 4-bit pump
+    code. The runs are sequential, one ngspice thread each, and took 750 to
+    950 s of CPU a corner on a machine loaded with other benches.
+
+    ngspice has no periodic noise analysis and its devices are silent in a
+    transient, so every figure is an estimate from the simulated impulse
+    sensitivity (charge kicks in one transient against a run without them)
+    and from .noise at forced points of the cycle, after Hajimiri and Lee,
+    "A general theory of phase noise in electrical oscillators".
+
+    Returns a dict:
+      offset_hz          offsets, 10 kHz to 100 MHz (array)
+      qvco_dbc           free-running QVCO L(f), dBc/Hz (array)
+      qvco_parts_dbc     L(f) of each contributor, dBc/Hz (dict of arrays):
+                         core_thermal and core_flicker (the four core
+                         devices), tank_loss (gate and source resistors,
+                         varactors, bank), coil_loss, bias (the bias block's
+                         noise at the carrier), filter, and bias_path (vb
+                         and gate-resistor noise through df/dvb)
+      pn_1mhz_dbc        QVCO L(f) at 1 MHz, dBc/Hz
+      parts_1mhz_dbc     each contributor at 1 MHz, dBc/Hz
+      largest_1mhz       name of the largest contributor at 1 MHz
+      pump_a2            pump output noise current in lock, A^2/Hz (array)
+      pump_on_a2         the same with both branches on, A^2/Hz (array)
+      pump_on_time_s     time with both branches on per reference cycle
+      pump_duty          that time times the 160 MHz reference
+      reference_dbc      assumed reference floor at the reference, dBc/Hz
+                         (array of -150), not simulated
+      f0_hz              oscillation frequency of the kick runs
+      df_dibias_hz_per_a frequency sensitivity to the bias DAC current
+      df_dvb_hz_per_v    frequency sensitivity to vb
+      settled_dbc        L(f) with the settled ISF (fast step plus the gate
+                         network's tail, rolled off above 1 / (2 pi tau)),
+                         for the record, dBc/Hz (array)
+      pn_1mhz_settled_dbc  the same at 1 MHz
+      isf                Fourier coefficients [dc, cos1, sin1, cos2, sin2] of
+                         each node family (drain, source, gate), rad/C, under
+                         "fast" and "settled"
+      isf_tail_s         time constant of the kicks' slow tail, from the
+                         bias step
+      isf_residual_rad   rms residual of the kick fit
+      kicks              (node, phase rad, fast and settled shift rad) of
+                         each kick
+      bias_code          QVCO bias code, and bias_code_from (calibration
+                         or default)
+      runs               (name, transient steps, CPU seconds) of each run
+    """
+    code, code_from = bias_code(corner)
+    runs = Runs(f"noise_{corner}_b{band}")
+
+    bias = bias_sensitivity(runs, band, code, vctrl, vdd)
+    period = 1.0 / bias["f_hz"]
+    isf, lags, reference, edges, fit = impulse_sensitivity(runs, band, code, vctrl, vdd, period,
+                                                           bias["tail_s"])
+    f0 = 1.0 / float(np.mean(np.diff(edges[-12:])))
+
+    # The estimate takes the kicks' fast steps. The settled ISF, rolled off
+    # above 1 / (2 pi tau), is kept for the record only, because its dc term
+    # gives the core devices' current more than ten times the frequency
+    # sensitivity that the bias step measures, which points at the fit of
+    # overlapping tails rather than at the circuit.
+    fast = cycle_noise(runs, "cycle_noise_fast", band, code, vctrl, f0, isf["fast"],
+                       lags, reference, edges)
+    settled = cycle_noise(runs, "cycle_noise", band, code, vctrl, f0, isf["settled"],
+                          lags, reference, edges)
+    frequency_psd = gate_bias_noise(runs, band, code, vctrl, bias["df_dvb_hz_per_v"])
+    bias_path = nm.frequency_noise_phase_noise(OFFSETS, frequency_psd)
+    parts = dict(fast, bias_path=bias_path)
+    rolled = nm.tail_rolloff(OFFSETS, fast, settled, bias["tail_s"])
+
+    parts_dbc = {name: nm.to_dbc(np.maximum(value, 1e-30)) for name, value in parts.items()}
+    total_dbc = nm.to_dbc(sum(parts.values()))
+    settled_dbc = nm.to_dbc(sum(rolled.values()) + bias_path)
+    at_1mhz = {name: nm.at_offset(OFFSETS, value, 1e6) for name, value in parts_dbc.items()}
+
+    on_time, on_psd = pump_noise(runs, code, pump_code, vctrl, vdd)
+
+    return {"offset_hz": OFFSETS.copy(),
+            "qvco_dbc": total_dbc,
+            "qvco_parts_dbc": parts_dbc,
+            "pn_1mhz_dbc": nm.at_offset(OFFSETS, total_dbc, 1e6),
+            "settled_dbc": settled_dbc,
+            "pn_1mhz_settled_dbc": nm.at_offset(OFFSETS, settled_dbc, 1e6),
+            "parts_1mhz_dbc": at_1mhz,
+            "largest_1mhz": nm.largest({name: 10 ** (value / 10) for name, value in at_1mhz.items()}),
+            "pump_a2": on_psd * on_time * F_REF,
+            "pump_on_a2": on_psd,
+            "pump_on_time_s": on_time,
+            "pump_duty": on_time * F_REF,
+            "reference_dbc": np.full(OFFSETS.size, REFERENCE_FLOOR_DBC),
+            "f0_hz": f0,
+            "df_dibias_hz_per_a": bias["df_di_hz_per_a"],
+            "df_dvb_hz_per_v": bias["df_dvb_hz_per_v"],
+            "isf": isf,
+            "isf_tail_s": fit["tail_s"],
+            "isf_residual_rad": fit["residual_rad"],
+            "kicks": fit["kicks"],
+            "bias_code": code,
+            "bias_code_from": code_from,
+            "runs": list(runs.record)}
