@@ -3,6 +3,7 @@
 # loop.py    Whole transistor loop settling from a phase step
 # ----------------------------------------------------------------------------
 
+import importlib.util
 import os
 import sys
 from pathlib import Path
@@ -10,7 +11,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import loop as network  # noqa: E402
 from tools import measure, pll_deck, spicerun  # noqa: E402
+
+# The block measurements of bench model serve the comparison too.
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
+blocks = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(blocks)
 
 PHASE_STEP = 50e-12            # reference ahead of the first divided edge
 CYCLES = 20
@@ -28,9 +35,9 @@ def main():
     vctrl, kvco = pll_deck.preset(setting)
     vctrl, start, ref_delay = pll_deck.refine(setting, vctrl, kvco, PHASE_STEP)
 
-    waves = ["v(ref)", "v(div_clk)", "v(vctrl)", "i(vsup)"]
+    waves = ["v(ref)", "v(div_clk)", "v(vctrl)", "i(vsup)", "v(xpll.cpout)", "v(xpll.xlpf.zero)"]
     lines = pll_deck.loop_deck("loop", setting, start, ref_delay, True, T_STOP, waves)
-    result = spicerun.run("loop", lines, ["ref", "div_clk", "vctrl", "isup"])
+    result = spicerun.run("loop", lines, ["ref", "div_clk", "vctrl", "isup", "cpout", "zero"])
 
     t, ref = result.waves["ref"]
     _, div = result.waves["div_clk"]
@@ -41,6 +48,33 @@ def main():
     div_edges = div_edges[div_edges > pll_deck.T_RELEASE - 1e-9]
 
     errors = measure.phase_errors(ref_edges, div_edges)
+    while errors.size and abs(errors[-1]) > pll_deck.PERIOD / 2:
+        errors = errors[:-1]
+
+    # model from block runs at this corner and lock point
+    kvco_local, c_var = pll_deck.local(setting, vctrl)
+    filter_ = blocks.filter_values(vdd)
+    _, c_out = blocks.pump_static(vdd)
+    pump, offset = blocks.pump_pulsed(vdd, setting.icp, vctrl, c_var)
+    model = network.Loop(r1=filter_["r1"], c1=filter_["c1"], c2=filter_["c2"] + c_out,
+                         r3=filter_["r3"], c3=c_var + filter_["c_ctl"], pump=pump,
+                         kvco=kvco_local, f_ref=pll_deck.F_REF, ratio=pll_deck.RATIO)
+    times = ref_edges[:errors.size] - ref_edges[0]
+    modelled = network.trajectory(model, errors[0] - offset, times) + 1e12 * offset
+    agreement = measure.trajectory_error_pct(1e12 * errors, modelled, 1e12 * (errors[0] - offset))
+
+    # For the record, the loop's own zero-charge point from the charge that
+    # each cycle leaves on the filter, and the model's agreement with it.
+    # The row is judged on the block run's offset above.
+    _, cpout = result.waves["cpout"]
+    _, zero = result.waves["zero"]
+    _, control = result.waves["vctrl"]
+    marks = ref_edges[:errors.size] - 1e-9
+    charges = measure.cycle_charges(t, [(zero, filter_["c1"]), (cpout, filter_["c2"] + c_out),
+                                        (control, c_var + filter_["c_ctl"])], marks)
+    in_loop = 1e-12 * measure.zero_charge_offset(1e12 * errors[:-1], charges)
+    shape = network.trajectory(model, errors[0] - in_loop, times) + 1e12 * in_loop
+    shape_error = measure.trajectory_error_pct(1e12 * errors, shape, 1e12 * (errors[0] - in_loop))
     phase = measure.peak_phase_error_ps(ref_edges, div_edges, CYCLES)
     freq = measure.freq_error_ppm(div_edges, pll_deck.F_TARGET, CYCLES, pll_deck.RATIO)
     power = measure.average_power(t, -isup, vdd * (t * 0 + 1),
@@ -52,7 +86,16 @@ def main():
     print(f"loop_vctrl_preset_v = {vctrl:.4f}")
     print(f"loop_step_ps = {errors[0] * 1e12:.1f}")
     print("loop_error_ps: " + " ".join(f"{1e12 * e:.1f}" for e in errors))
+    print("loop_model_ps: " + " ".join(f"{e:.1f}" for e in modelled))
+    print(f"loop_model_kvco_mhz_per_v = {kvco_local / 1e6:.1f}")
+    print(f"loop_model_c3_pf = {1e12 * (c_var + filter_['c_ctl']):.3f}")
+    print(f"loop_model_pump_ua = {1e6 * pump:.1f}")
+    print(f"loop_model_offset_ps = {1e12 * offset:.1f}")
+    print(f"loop_own_offset_ps = {1e12 * in_loop:.1f}")
+    print(f"loop_step_error_own_offset_pct = {shape_error:.1f}")
+    print(f"model_bandwidth_mhz = {network.bandwidth(model) / 1e6:.3f}")
     print(f"phase_error_ps = {phase:.2f}")
+    print(f"step_error_pct = {agreement:.1f}")
     print(f"freq_error_ppm = {freq:.2f}")
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"loop_steps = {result.steps}")

@@ -276,3 +276,74 @@ def test_correction_sign_needs_lead():
         measure.correction_sign_right(0, 1e-3, -250e6)
     with pytest.raises(MeasureError):
         measure.correction_sign_right("x", 1e-3, -250e6)
+
+
+# ----------------------------------------------------------------------------
+# Loop against model
+# ----------------------------------------------------------------------------
+
+def test_step_charge_of_a_capacitor():
+    t = np.linspace(0, 20e-9, 20001)
+    v = np.where(t < 10e-9, 0.5, 0.53)
+    i = 2e-12 * np.gradient(v, t) + 1e-6        # 2 pF and a 1 uA leak
+    assert measure.step_charge(t, i, 10e-9, 4e-9) == pytest.approx(2e-12 * 0.03, rel=1e-3)
+
+
+def test_step_charge_sign():
+    t = np.linspace(0, 20e-9, 20001)
+    v = np.where(t < 10e-9, 0.53, 0.5)
+    i = 2e-12 * np.gradient(v, t)
+    assert measure.step_charge(t, i, 10e-9, 4e-9) == pytest.approx(-6e-14, rel=1e-3)
+
+
+def test_step_charge_outside():
+    t = np.linspace(0, 20e-9, 201)
+    with pytest.raises(MeasureError):
+        measure.step_charge(t, t * 0, 18e-9, 4e-9)
+
+
+def test_trajectory_error_both_orders():
+    measured = np.array([50.0, 30.0, 10.0, 0.0])
+    modelled = np.array([50.0, 25.0, 10.0, 2.0])
+    assert measure.trajectory_error_pct(measured, modelled, 50.0) == pytest.approx(10.0)
+    assert measure.trajectory_error_pct(modelled, measured, 50.0) == pytest.approx(10.0)
+    assert measure.trajectory_error_pct(measured, modelled, -25.0) == pytest.approx(20.0)
+
+
+def test_trajectory_error_garbled():
+    with pytest.raises(MeasureError):
+        measure.trajectory_error_pct([1.0, 2.0], [1.0], 1.0)
+    with pytest.raises(MeasureError):
+        measure.trajectory_error_pct([1.0, float("nan")], [1.0, 2.0], 1.0)
+    with pytest.raises(MeasureError):
+        measure.trajectory_error_pct([1.0, 2.0], [1.0, 2.0], 0.0)
+
+
+def test_cycle_charges_two_nodes():
+    t = np.linspace(0, 10e-9, 1001)
+    v1 = 0.5 + 1e6 * t                          # 1 mV/ns
+    v2 = 0.6 - 2e6 * t
+    times = np.array([1e-9, 3e-9, 7e-9])
+    q = measure.cycle_charges(t, [(v1, 40e-12), (v2, 2e-12)], times)
+    assert q == pytest.approx([40e-12 * 2e-3 - 2e-12 * 4e-3, 40e-12 * 4e-3 - 2e-12 * 8e-3])
+
+
+def test_cycle_charges_outside():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.cycle_charges(t, [(t * 0, 1e-12)], [1e-9, 12e-9])
+
+
+@pytest.mark.parametrize("offset", [-9.0, 7.5])
+def test_zero_charge_offset(offset):
+    errors = np.array([50.0, 30.0, 10.0, -5.0, -15.0, -20.0])
+    charges = -0.37 * (errors - offset)
+    assert measure.zero_charge_offset(errors, charges) == pytest.approx(offset)
+    assert measure.zero_charge_offset(errors[::-1], charges[::-1]) == pytest.approx(offset)
+
+
+def test_zero_charge_offset_flat():
+    with pytest.raises(MeasureError):
+        measure.zero_charge_offset([1.0] * 6, [0.0, 1, 2, 3, 4, 5])
+    with pytest.raises(MeasureError):
+        measure.zero_charge_offset([1.0, 2.0], [0.0, 1.0])

@@ -19,9 +19,9 @@ bandwidth window.
 
 # Raised 15% above code 8 at the typical slope, because the pump delivers
 # about 0.8 of its static current under pulses and its unit sits below
-# 31 uA x vdd / 1.2 (27 uA at tt, 21 uA at ss). The model bench then gave
-# 2.5 to 4.1 MHz over the corners. Above 1.15 the ss codes saturate at 15
-# and only the ff bandwidth and margin move.
+# 31 uA x vdd / 1.2 (27 uA at tt, 21 uA at ss), which left ss near 2.45 MHz.
+# The model bench now gives 2.7 to 4.6 MHz over the corners. Above 1.15 the
+# ss codes saturate at 15 and only the ff bandwidth and margin move.
 PRODUCT = 1.15 * 496e-6 * 251e6  # A/V/s
 F_REF = 160e6
 TAPS = (0.275, 0.50, 0.725)     # preset ladder of lpf.sp, shares of vdd

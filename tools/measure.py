@@ -221,6 +221,65 @@ def correction_sign_right(lead, moved, kvco):
     return int(moved * kvco * lead > 0)
 
 
+def step_charge(t, i, t_step, window):
+    """Charge over window after t_step, less that over window before it."""
+    t, i = _waveform(t, i, "i")
+    t_step = _finite(t_step, "t_step")
+    window = _positive(window, "window")
+    if t_step - window < t[0] or t_step + window > t[-1]:
+        raise MeasureError("the windows about the step lie outside the data")
+
+    def charge(start, stop):
+        inside = (t > start) & (t < stop)
+        grid = np.concatenate(([start], t[inside], [stop]))
+        current = np.interp(grid, t, i)
+        return np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(grid))
+
+    return float(charge(t_step, t_step + window) - charge(t_step - window, t_step))
+
+
+def cycle_charges(t, nodes, times):
+    """Charge stored between consecutive times on capacitors at nodes.
+
+    nodes holds (voltage waveform, capacitance) pairs on the time base t.
+    """
+    times = _edges(times, "times", 2)
+    total = np.zeros(times.size - 1)
+    for v, capacitance in nodes:
+        t_checked, v = _waveform(t, v)
+        capacitance = _positive(capacitance, "capacitance")
+        if times[0] < t_checked[0] or times[-1] > t_checked[-1]:
+            raise MeasureError("the times lie outside the data")
+        total += capacitance * np.diff(np.interp(times, t_checked, v))
+    return total
+
+
+def zero_charge_offset(errors, charges):
+    """Phase error at which a straight-line fit of charge against error is zero."""
+    errors = _array(errors, "errors")
+    charges = _array(charges, "charges")
+    if errors.size != charges.size or errors.size < 5:
+        raise MeasureError("errors and charges need the same length of at least 5")
+    if np.ptp(errors) == 0:
+        raise MeasureError("the errors do not vary, so no slope can be fitted")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if slope == 0:
+        raise MeasureError("the charge does not follow the error")
+    return float(-intercept / slope)
+
+
+def trajectory_error_pct(measured, modelled, step):
+    """Largest difference of two phase-error trajectories, % of the step."""
+    measured = _array(measured, "measured")
+    modelled = _array(modelled, "modelled")
+    step = _finite(step, "step")
+    if measured.size != modelled.size or measured.size < 2:
+        raise MeasureError("the trajectories need the same length of at least 2")
+    if step == 0:
+        raise MeasureError("the step must be non-zero")
+    return float(100 * np.max(np.abs(measured - modelled)) / abs(step))
+
+
 def freq_error_ppm(edges, f_target, cycles=20, ratio=1):
     cycles = _cycles(cycles)
     edges = _edges(edges, "edges", cycles + 1)

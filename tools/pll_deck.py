@@ -194,3 +194,30 @@ def refine(setting, vctrl, kvco, lead):
     while first < T_RELEASE + 1e-9:
         first += PERIOD
     return lock, start, first - lead - delay
+
+
+def local(setting, level, span=0.03):
+    """Local slope and control-line capacitance of the QVCO at level.
+
+    vctrl is driven straight from a source, stepped by span about level,
+    and the charge that the source delivers over the step, less that of an
+    equal window before it, gives the varactors' capacitance.
+    """
+    vdd = setting.vdd
+    low, high = level - span / 2, level + span / 2
+    lines = spicerun.head("pll local", BLOCKS)
+    lines += stimulus(setting, 0.0)
+    lines.append(f"vctl vctrl 0 pwl(0 {low:.5f} {PROBE_SPLIT:.4e} {low:.5f} "
+                 f"{PROBE_SPLIT + 100e-12:.4e} {high:.5f})")
+    lines.append("xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
+                 "clk_i clk_q clk_ib clk_qb div_clk iref clockgen")
+    lines.append(kick("xclock", vdd))
+    lines += spicerun.transient(MAX_STEP, PROBE_RUN, ["v(clk_i)", "i(vctl)"])
+    waves = spicerun.run("local", lines, ["clk_i", "ictl"]).waves
+    t, clock = waves["clk_i"]
+    _, current = waves["ictl"]
+    f_low = measure.frequency(t, clock, vdd / 2, *PROBE_WINDOWS[0])
+    f_high = measure.frequency(t, clock, vdd / 2, *PROBE_WINDOWS[1])
+    window = PROBE_RUN - PROBE_SPLIT
+    charge = measure.step_charge(t, -current, PROBE_SPLIT, window)
+    return (f_high - f_low) / span, charge / span

@@ -1,0 +1,576 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model.py    Block measurements and the linear loop model
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import gainset, jitter, loop as network  # noqa: E402
+from tools import calibration, gain_table, measure, spicerun  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+
+RATIO = 32
+TARGETS = np.linspace(5.00e9, 5.20e9, 21)
+FIRST_BANDS = (3, 4)
+
+# Tuning runs: the control steps through the presets and two points between
+# them, each held until the varactors' charge has settled through R3.
+LEVELS = (gainset.PRESETS[0], 0.5 * (gainset.PRESETS[0] + gainset.PRESETS[1]), gainset.PRESETS[1],
+          0.5 * (gainset.PRESETS[1] + gainset.PRESETS[2]), gainset.PRESETS[2])
+STEPS_PER_CYCLE = 40
+MAX_STEP = 1.0 / (5.12e9 * STEPS_PER_CYCLE)
+START = 5.0e-9
+SEGMENT = 3.0e-9
+WINDOW = 1.5e-9
+RAMP = 100e-12
+
+# Pulsed pump runs: reference edges with the divided clock level, then late
+# and early by OFFSET. The first cycles of each group are dropped.
+F_PULSE = 160e6
+OFFSET = 40e-12
+PULSE_PLAN = (0, 0, 1, 1, 1, -1, -1, -1)
+PULSE_KEEP = {0: (1,), 1: (3, 4), -1: (6, 7)}
+FIRST_EDGE = 2.0e-9
+CLOCK_EDGE = 40e-12
+
+# Filter fit
+AC_FROM, AC_TO = 1e3, 2e9
+FIT_TOLERANCE = 0.03
+
+CLOCK_BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div16_tspc",
+                "bias", "lpf", "clockgen"]
+PUMP_BLOCKS = ["pfd", "opamp", "cp", "lpf", "bias"]
+
+
+# ----------------------------------------------------------------------------
+# Runs without a transient
+# ----------------------------------------------------------------------------
+
+def simulate(name, lines):
+    folder = Path(os.environ["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    log = (folder / "run.log").read_text()
+    if result.returncode != 0 or spicerun.FAILED.search(log):
+        raise spicerun.BenchError(f"ngspice failed in {folder}")
+    return folder
+
+
+def transient(name, lines, names):
+    result = spicerun.run(name, lines, names)
+    CPU[name] = result.seconds
+    return result.waves
+
+
+CPU = {}
+
+
+def bias_code():
+    """QVCO bias code that the calibration leaves at this corner."""
+    return calibration.trim_code(os.environ["SIGNOFF_CORNER"])
+
+
+def control_block(commands):
+    return [".control", "set num_threads=1"] + commands + [".endc", ".end"]
+
+
+def top_wires(node):
+    """The top level's estimated wire loads on one of its nets."""
+    text = (ROOT / "spice" / "pll.sp").read_text()
+    pattern = re.compile(rf"^\s*(x\w+)\s+{node}\s+vss\s+(cparasitic\s+.*)$", re.M | re.I)
+    return [f"{name}_top {node} 0 {rest}" for name, rest in pattern.findall(text)]
+
+
+# ----------------------------------------------------------------------------
+# Loop filter
+# ----------------------------------------------------------------------------
+
+def filter_values(vdd):
+    """R1, C1, C2, R3 and the filter's own load on vctrl, from two .ac runs."""
+    level = 0.5 * vdd
+    lines = spicerun.head("model filter", PUMP_BLOCKS)
+    lines += [".param drive_in=1 drive_ctl=0",
+              "vsup vdd 0 {vdd}", "vp0 p0 0 0", "vp1 p1 0 0",
+              f"vin  in    0 dc {level:.4f} ac {{drive_in}}",
+              f"vctl vctrl 0 dc {level:.4f} ac {{drive_ctl}}",
+              "xlpf 0 in vctrl p0 p1 vdd lpf"]
+    lines += control_block([
+        f"ac dec 20 {AC_FROM:.3g} {AC_TO:.3g}",
+        "let yr = -real(i(vin))", "let yi = -imag(i(vin))",
+        "wrdata input.txt yr yi",
+        "alterparam drive_in=0", "alterparam drive_ctl=1", "reset",
+        f"ac dec 20 {AC_FROM:.3g} {AC_TO:.3g}",
+        "let yr = -real(i(vctl))", "let yi = -imag(i(vctl))",
+        "wrdata control.txt yr yi"])
+    folder = simulate("filter", lines)
+
+    data = measure.read_wrdata(folder / "input.txt", ["yr", "yi"])
+    f, real = data["yr"]
+    y_in = real + 1j * data["yi"][1]
+    data = measure.read_wrdata(folder / "control.txt", ["yr", "yi"])
+    return fit_filter(f, y_in, data["yr"][1] + 1j * data["yi"][1])
+
+
+def fit_filter(f, y_in, y_ctl):
+    """R1 C1 C2 from the input admittance with vctrl held, R3 from vctrl."""
+    f = np.asarray(f, dtype=float)
+    y_in = np.asarray(y_in, dtype=complex)
+    y_ctl = np.asarray(y_ctl, dtype=complex)
+    if not (f.shape == y_in.shape == y_ctl.shape) or f.size < 10:
+        raise spicerun.BenchError("filter sweeps differ in length or are too short")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(y_in)) and np.all(np.isfinite(y_ctl))):
+        raise spicerun.BenchError("filter sweeps hold NaN or infinite values")
+    if np.any(np.diff(f) <= 0) or f[0] > 1e5 or f[-1] < 1e8:
+        raise spicerun.BenchError("filter sweep must rise from below 100 kHz to above 100 MHz")
+    if y_ctl.real[0] <= 0:
+        raise spicerun.BenchError("no conductance from vctrl to the held input")
+    omega = 2 * np.pi * f
+
+    # R3 from the control side at the lowest frequency, its shunt load at 100 MHz
+    r3 = 1.0 / y_ctl.real[0]
+    near = int(np.argmin(np.abs(f - 100e6)))
+    c_ctl = y_ctl.imag[near] / omega[near]
+    branches = y_in - 1.0 / r3
+
+    def model(params):
+        r1, c1, c2 = np.exp(params)
+        return 1j * omega * c2 + 1.0 / (r1 + 1.0 / (1j * omega * c1))
+
+    def residual(params):
+        error = (model(params) - branches) / np.abs(branches)
+        return np.concatenate([error.real, error.imag])
+
+    start = np.array([1.0 / branches.real[-1], branches.imag[0] / omega[0],
+                      branches.imag[-1] / omega[-1]])
+    if np.any(start <= 0):
+        raise spicerun.BenchError("filter admittance has no R1 C1 C2 shape")
+    fit = least_squares(residual, np.log(start), method="lm")
+    worst = float(np.max(np.abs(model(fit.x) - branches) / np.abs(branches)))
+    if not fit.success or worst > FIT_TOLERANCE:
+        raise spicerun.BenchError(f"filter admittance departs {100 * worst:.1f}% from R1 C1 C2")
+    r1, c1, c2 = np.exp(fit.x)
+    return {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c_ctl": c_ctl, "fit_pct": 100 * worst}
+
+
+# ----------------------------------------------------------------------------
+# Oscillator tuning and control-line charge
+# ----------------------------------------------------------------------------
+
+def segments(vdd):
+    """Control voltages and their windows."""
+    levels = [share * vdd for share in LEVELS]
+    ends = [START + k * SEGMENT for k in range(len(levels))]
+    windows = [(end - WINDOW, end) for end in ends]
+    points = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        step = ends[k - 1]
+        points += [(step, levels[k - 1]), (step + RAMP, levels[k])]
+    points.append((ends[-1], levels[-1]))
+    pwl = " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
+    return levels, windows, f"pwl({pwl})", ends[-1]
+
+
+def tuning_deck(band, vdd):
+    levels, windows, control, stop = segments(vdd)
+    lines = spicerun.head(f"model tuning band {band}", CLOCK_BLOCKS)
+    lines += ["vsup vdd 0 {vdd}", "vload vddl 0 {vdd}", "vosc osc_en 0 {vdd}",
+              "vp0 p0 0 0", "vp1 p1 0 0"]
+    lines += spicerun.code_sources("band", band, 3)
+    lines += spicerun.code_sources("vb", bias_code(), 3)
+    for name in ["i", "q", "ib", "qb"]:
+        lines.append(f"xff_{name} ff_{name} clk_{name} vddl vddl vddl 0 sg13g2_dfrbpq_1")
+
+    # Control held through the filter, and the varactors' current sensed
+    # behind it so that the filter's own capacitors stay out of the charge.
+    lines += [f"vctl ctlin 0 {control}",
+              "xlpf 0 ctlin ctlf p0 p1 vdd lpf",
+              "vsense ctlf vctrl 0"]
+    lines += top_wires("vctrl")
+    lines.append("xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
+                 "clk_i clk_q clk_ib clk_qb div_clk iref clockgen")
+    lines.append(f".ic v(xclock.ip)={vdd - 0.1:.3f} v(xclock.in)={vdd:.3f} "
+                 f"v(xclock.qp)={vdd:.3f} v(xclock.qn)={vdd - 0.05:.3f}")
+    lines += spicerun.transient(MAX_STEP, stop, ["v(clk_i)", "v(vctrl)", "i(vsense)"])
+    return lines, levels, windows
+
+
+def tune(band, vdd):
+    """Frequency and control-line capacitance of one band."""
+    lines, levels, windows = tuning_deck(band, vdd)
+    waves = transient(f"tune_b{band}", lines, ["clk_i", "vctrl", "isense"])
+    t, clock = waves["clk_i"]
+    figures = tuning_figures(t, clock, waves["vctrl"][1], waves["isense"][1], windows, vdd)
+    figures["band"] = band
+    return figures
+
+
+def tuning_figures(t, clock, control, current, windows, vdd):
+    """Frequency, mean vctrl and charge over voltage between windows."""
+    t, clock = measure._waveform(t, clock, "clock")
+    _, control = measure._waveform(t, control, "vctrl")
+    _, current = measure._waveform(t, current, "current")
+    if len(windows) < 3:
+        raise measure.MeasureError(f"{len(windows)} windows, at least 3 needed")
+
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))))
+    volts, freqs, charges = [], [], []
+    for start, stop in windows:
+        inside = (t >= start) & (t <= stop)
+        freqs.append(measure.frequency(t, clock, vdd / 2, start, stop))
+        span = t[inside][-1] - t[inside][0]
+        volts.append(np.trapezoid(control[inside], t[inside]) / span)
+        charges.append(np.trapezoid(charge[inside], t[inside]) / span)
+
+    # Window means of charge and voltage, so that what is left of the
+    # settling through R3 enters both alike.
+    capacitance, between = [], []
+    for k in range(1, len(windows)):
+        moved = volts[k] - volts[k - 1]
+        if abs(moved) < 1e-3:
+            raise measure.MeasureError(f"vctrl moved {1e3 * moved:.2f} mV between windows")
+        capacitance.append((charges[k] - charges[k - 1]) / moved)
+        between.append(0.5 * (volts[k] + volts[k - 1]))
+    return {"control": np.array(volts), "freq": np.array(freqs),
+            "c_level": np.array(between), "c_var": np.array(capacitance)}
+
+
+def survey(vdd):
+    """Tune bands until every target's band and its rival are known.
+
+    The rival is the next band on the target's side, which the search may
+    prefer and the coverage check may fall back to.
+    """
+    seen = {band: tune(band, vdd) for band in FIRST_BANDS}
+    while True:
+        tunings = [gainset.Tuning(b, s["control"], s["freq"]) for b, s in seen.items()]
+        mid = {t.band: t.frequency(0.5 * vdd) for t in tunings}
+        codes = sorted(mid)
+        if any(mid[a] <= mid[b] for a, b in zip(codes, codes[1:])):
+            raise spicerun.BenchError("band frequency does not fall with the band code")
+        step = (mid[codes[0]] - mid[codes[-1]]) / (codes[-1] - codes[0])
+
+        wanted = set()
+        for target in TARGETS:
+            nearest = min(mid, key=lambda band: abs(mid[band] - target))
+            rival = nearest - 1 if target > mid[nearest] else nearest + 1
+            guess = nearest + round((mid[nearest] - target) / step)
+            wanted |= {band for band in (nearest, rival, guess) if 0 <= band <= 7}
+        missing = sorted(wanted - set(seen))
+        if not missing:
+            return seen
+        seen[missing[0]] = tune(missing[0], vdd)
+
+
+# ----------------------------------------------------------------------------
+# Charge pump
+# ----------------------------------------------------------------------------
+
+def pump_supply(vdd):
+    lines = ["vsup vdd 0 {vdd}", "ven_bias ben 0 {vdd}",
+             "xbias vdd 0 ben vb0 vb1 vb2 vb ibias iref bias"]
+    lines += spicerun.code_sources("vb", bias_code(), 3)
+    return lines
+
+
+def pump_static(vdd):
+    """Sink and source current against output level for all 16 codes."""
+    low, high = 0.30, vdd - 0.30
+    lines = spicerun.head("model pump static", PUMP_BLOCKS)
+    lines += pump_supply(vdd)
+    lines += [".param bit0=0 bit1=0 bit2=0 bit3=0 sink=0 source=0",
+              "vicp0 icp0 0 {bit0*vdd}", "vicp1 icp1 0 {bit1*vdd}",
+              "vicp2 icp2 0 {bit2*vdd}", "vicp3 icp3 0 {bit3*vdd}",
+              "vup  up  0 {sink*vdd}", "vupb upb 0 {(1-sink)*vdd}",
+              "vdn  dn  0 {source*vdd}", "vdnb dnb 0 {(1-source)*vdd}",
+              f"vhold out 0 dc {0.5 * vdd:.4f} ac 1",
+              "xcp vdd 0 up upb dn dnb out iref icp0 icp1 icp2 icp3 cp"]
+    lines += [line.replace(" cpout ", " out ") for line in top_wires("cpout")]
+
+    commands = []
+    for code in range(16):
+        bits = [(code >> k) & 1 for k in range(4)]
+        commands += [f"alterparam bit{k}={bit}" for k, bit in enumerate(bits)]
+        for state, (sink, source) in (("sink", (1, 0)), ("source", (0, 1))):
+            commands += [f"alterparam sink={sink}", f"alterparam source={source}", "reset",
+                         f"dc vhold {low:.4f} {high:.4f} 0.02",
+                         "let current = i(vhold)",
+                         f"wrdata {state}_{code}.txt current"]
+    commands += ["alterparam sink=0", "alterparam source=0",
+                 "alterparam bit0=0", "alterparam bit1=0", "alterparam bit2=0", "alterparam bit3=0",
+                 "reset", "ac dec 10 10meg 100meg",
+                 "let cout = -imag(i(vhold))/(2*pi*real(frequency))",
+                 "wrdata output.txt cout"]
+    lines += control_block(commands)
+    folder = simulate("pump_static", lines)
+
+    table = {}
+    for code in range(16):
+        sink = measure.read_wrdata(folder / f"sink_{code}.txt", ["current"])["current"]
+        source = measure.read_wrdata(folder / f"source_{code}.txt", ["current"])["current"]
+        # the sink draws from the holding source, the source feeds it
+        table[code] = (sink[0], -sink[1], source[1])
+    output = measure.read_wrdata(folder / "output.txt", ["cout"])["cout"][1]
+    return table, float(np.mean(output))
+
+
+def static_current(table, code, level):
+    levels, sink, source = table[code]
+    if not levels[0] <= level <= levels[-1]:
+        raise spicerun.BenchError(f"lock level {level:.3f} V outside the pump sweep")
+    return 0.5 * (np.interp(level, levels, sink) + np.interp(level, levels, source))
+
+
+def pulse_sources(vdd):
+    period = 1.0 / F_PULSE
+    lines = [f"vrefsrc refsrc 0 pulse(0 {{vdd}} {FIRST_EDGE:.4e} {CLOCK_EDGE:.3e} "
+             f"{CLOCK_EDGE:.3e} {period / 2 - CLOCK_EDGE:.4e} {period:.4e})"]
+
+    points = [(0.0, 0.0)]
+    for k, sign in enumerate(PULSE_PLAN):
+        rise = FIRST_EDGE + k * period + sign * OFFSET
+        fall = rise + period / 2
+        points += [(rise, 0.0), (rise + CLOCK_EDGE, vdd), (fall, vdd), (fall + CLOCK_EDGE, 0.0)]
+    pwl = " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
+    lines.append(f"vdivsrc divsrc 0 pwl({pwl})")
+
+    # both clocks through a source resistance and a kit buffer
+    lines += ["rref refsrc refbuf 100", "xrefbuf ref refbuf vdd 0 sg13g2_buf_1",
+              "rdiv divsrc divbuf 100", "xdivbuf div divbuf vdd 0 sg13g2_buf_1"]
+    return lines, FIRST_EDGE + len(PULSE_PLAN) * period
+
+
+def pump_pulsed(vdd, code, level, c_load):
+    """Signed charge per second of reference lead, and the static offset."""
+    lines = spicerun.head(f"model pump pulsed code {code}", PUMP_BLOCKS)
+    lines += pump_supply(vdd)
+    lines += spicerun.code_sources("icp", code, 4)
+    clocks, stop = pulse_sources(vdd)
+    lines += clocks
+    lines += ["vp0 p0 0 0", "vp1 p1 0 0",
+              "ven en 0 pwl(0 0 1n 0 1.05n {vdd})",
+              "xpfd vdd 0 ref div en up upb dn dnb pfd",
+              "xcp vdd 0 up upb dn dnb cpout iref icp0 icp1 icp2 icp3 cp",
+              "vq cpout fin 0",
+              "xlpf 0 fin vctrl p0 p1 vdd lpf"]
+    lines += top_wires("cpout") + top_wires("vctrl")
+
+    # The varactors' measured control-line capacitance stands for the QVCO,
+    # which would cost a minute a run and adds nothing else to the filter.
+    lines.append(f"cvaractor vctrl 0 {c_load:.4e}")
+    lines.append(f".ic v(cpout)={level:.4f} v(fin)={level:.4f} v(vctrl)={level:.4f} "
+                 f"v(xlpf.zero)={level:.4f}")
+    lines += spicerun.transient(MAX_STEP, stop, ["i(vq)", "v(vctrl)"])
+    waves = transient(f"pump_c{code}", lines, ["iq", "vctrl"])
+    t, current = waves["iq"]
+    return pulse_gain(t, current)
+
+
+def pulse_gain(t, current):
+    """Signed charge per second of reference lead, and the static offset.
+
+    Each cycle's charge is taken over one reference period centred on its
+    edge, so that the whole pulse and its reset fall inside.
+    """
+    t, current = measure._waveform(t, current, "current")
+    period = 1.0 / F_PULSE
+    charges = {}
+    for k in sorted(sum(PULSE_KEEP.values(), ())):
+        centre = FIRST_EDGE + k * period
+        if t[0] > centre - period / 2 or t[-1] < centre + period / 2:
+            raise measure.MeasureError(f"pump run does not cover cycle {k}")
+        inside = (t >= centre - period / 2) & (t <= centre + period / 2)
+        charges[k] = np.trapezoid(current[inside], t[inside])
+    mean = {sign: np.mean([charges[k] for k in keep]) for sign, keep in PULSE_KEEP.items()}
+    pump = (mean[1] - mean[-1]) / (2 * OFFSET)
+    if pump == 0:
+        raise measure.MeasureError("the pump moved no charge for a phase offset")
+    return pump, -mean[0] / pump
+
+
+# ----------------------------------------------------------------------------
+# Lock points
+# ----------------------------------------------------------------------------
+
+def lock_points(seen, vdd):
+    tunings = {b: gainset.Tuning(b, s["control"], s["freq"]) for b, s in seen.items()}
+    points, uncovered = [], []
+    for target in TARGETS:
+        f_ref = target / RATIO
+        try:
+            band = gainset.search(list(tunings.values()), target, vdd)
+        except gainset.CoverageError:
+            uncovered.append(target)
+            continue
+        tuning = tunings[band]
+        level = tuning.control_at(target)
+        exact, readings = gainset.count_difference(tuning, target, f_ref, vdd)
+        survey_c = seen[band]
+        c_var = float(np.interp(level, survey_c["c_level"], survey_c["c_var"]))
+        for difference in readings:
+            points.append({"target": target, "f_ref": f_ref, "band": band, "level": level,
+                           "kvco": tuning.slope(level), "c_var": c_var, "count": exact,
+                           "difference": difference,
+                           "code": gain_table.pump_code(difference)})
+    if not points:
+        raise spicerun.BenchError("no target is covered by any band")
+    return points, uncovered
+
+
+def evaluate(points, filter_, pump_table, c_out, pulsed):
+    for point in points:
+        static = static_current(pump_table, point["code"], point["level"])
+        ratio = pulsed[point["code"]]["ratio"]
+        point["static"] = static
+        point["pump"] = static * ratio * np.sign(pulsed[point["code"]]["pump"])
+        point["c3"] = point["c_var"] + filter_["c_ctl"]
+        figures = {"r1": filter_["r1"], "c1": filter_["c1"], "c2": filter_["c2"] + c_out,
+                   "r3": filter_["r3"], "c3": point["c3"], "pump": point["pump"],
+                   "kvco": point["kvco"], "f_ref": point["f_ref"], "ratio": RATIO}
+        model = network.Loop.from_figures(figures)
+        point["loop"] = model
+        point["bandwidth"] = network.bandwidth(model)
+        point["margin"] = network.sampled_phase_margin(model)
+        point["margin_continuous"] = network.phase_margin(model)
+    return points
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def measure_blocks(vdd):
+    filter_ = filter_values(vdd)
+    seen = survey(vdd)
+    points, uncovered = lock_points(seen, vdd)
+    table, c_out = pump_static(vdd)
+
+    # pulsed pump at each code in use, at the middle of its lock levels
+    pulsed = {}
+    for code in sorted({point["code"] for point in points}):
+        mine = [point for point in points if point["code"] == code]
+        level = float(np.median([point["level"] for point in mine]))
+        c_load = float(np.median([point["c_var"] for point in mine]))
+        pump, offset = pump_pulsed(vdd, code, level, c_load)
+        static = static_current(table, code, level)
+        pulsed[code] = {"pump": pump, "offset": offset, "level": level,
+                        "static": static, "ratio": abs(pump) / static}
+    return filter_, seen, points, uncovered, table, c_out, pulsed
+
+
+def report(filter_, seen, points, uncovered, c_out, pulsed):
+    print(f"filter_r1_kohm = {filter_['r1'] / 1e3:.3f}")
+    print(f"filter_c1_pf = {filter_['c1'] * 1e12:.3f}")
+    print(f"filter_c2_pf = {filter_['c2'] * 1e12:.4f}")
+    print(f"filter_r3_kohm = {filter_['r3'] / 1e3:.4f}")
+    print(f"filter_vctrl_ff = {filter_['c_ctl'] * 1e15:.1f}")
+    print(f"filter_fit_pct = {filter_['fit_pct']:.2f}")
+    print(f"pump_output_ff = {c_out * 1e15:.1f}")
+    for band in sorted(seen):
+        data = seen[band]
+        volts = " ".join(f"{v:.3f}" for v in data["control"])
+        freqs = " ".join(f"{f / 1e9:.4f}" for f in data["freq"])
+        caps = " ".join(f"{c * 1e15:.0f}" for c in data["c_var"])
+        print(f"band {band}: vctrl {volts} V, f {freqs} GHz, varactors {caps} fF")
+    for code, data in sorted(pulsed.items()):
+        print(f"pump code {code} at {data['level']:.3f} V: static {data['static'] * 1e6:.1f} uA, "
+              f"pulsed {data['pump'] * 1e6:.1f} uA (x{data['ratio']:.3f}), "
+              f"static offset {data['offset'] * 1e12:.1f} ps")
+
+    for band in sorted({point["band"] for point in points}):
+        mine = [point for point in points if point["band"] == band]
+        bw_low, bw_high, margin = gainset.extremes(mine)
+        kvco = [point["kvco"] / 1e6 for point in mine]
+        codes = sorted({point["code"] for point in mine})
+        c3 = [point["c3"] * 1e15 for point in mine]
+        print(f"band {band}: targets {min(p['target'] for p in mine) / 1e9:.3f} to "
+              f"{max(p['target'] for p in mine) / 1e9:.3f} GHz, "
+              f"vctrl {min(p['level'] for p in mine):.3f} to {max(p['level'] for p in mine):.3f} V, "
+              f"kvco {min(kvco):.0f} to {max(kvco):.0f} MHz/V, codes {codes}, "
+              f"C3 {min(c3):.0f} to {max(c3):.0f} fF, bandwidth {bw_low / 1e6:.2f} to "
+              f"{bw_high / 1e6:.2f} MHz, margin {margin:.1f} deg")
+        print(f"model_b{band}_bw_min_mhz = {bw_low / 1e6:.3f}")
+        print(f"model_b{band}_bw_max_mhz = {bw_high / 1e6:.3f}")
+        print(f"model_b{band}_pm_min_deg = {margin:.2f}")
+
+    # A target that no band covers between its presets ends in cal_fail, so
+    # it has no lock point. It is listed here and judged by no model row.
+    for target in uncovered:
+        print(f"uncovered: {target / 1e9:.3f} GHz lies outside the presets of its band and neighbour")
+    print(f"model_uncovered_targets = {len(uncovered)}")
+
+    bw_low, bw_high, margin = gainset.extremes(points)
+    continuous = min(point["margin_continuous"] for point in points)
+    print(f"pm_continuous_min_deg = {continuous:.2f}")
+    print(f"bw_min_mhz = {bw_low / 1e6:.3f}")
+    print(f"bw_max_mhz = {bw_high / 1e6:.3f}")
+    print(f"pm_min_deg = {margin:.2f}")
+
+
+def noise_figures(points, vdd):
+    """Jitter at the highest-gain lock point, through the closed loop."""
+    try:
+        from model import noise
+    except ImportError:
+        noise = None
+    if noise is None or not hasattr(noise, "sources"):
+        print("jitter: model/noise.py offers no sources(), so jitter_ps and pn_1mhz_dbc are not printed")
+        return
+
+    point = max(points, key=lambda item: item["bandwidth"])
+    found = noise.sources(vdd, os.environ["SIGNOFF_CORNER"], point["band"], point["level"],
+                          point["code"])
+    for key in ("offset_hz", "qvco_dbc", "pump_a2", "reference_dbc", "pn_1mhz_dbc"):
+        if key not in found:
+            raise spicerun.BenchError(f"noise sources give no {key}")
+    for name, steps, seconds in found.get("runs", []):
+        CPU[f"noise {name}"] = seconds
+
+    offsets = found["offset_hz"]
+    model = point["loop"]
+    parts = jitter.output_noise(offsets, network.transfers(model, offsets), found["qvco_dbc"],
+                                found["pump_a2"], found["reference_dbc"])
+    total = sum(parts.values())
+    for name, psd in parts.items():
+        print(f"jitter from {name} {1e12 * jitter.integrate(offsets, psd, model.f_out):.3f} ps")
+    print(f"jitter at band {point['band']}, {point['target'] / 1e9:.3f} GHz, vctrl "
+          f"{point['level']:.3f} V, code {point['code']}, {point['bandwidth'] / 1e6:.2f} MHz")
+    print(f"jitter_ps = {1e12 * jitter.integrate(offsets, total, model.f_out):.3f}")
+    print(f"pn_1mhz_dbc = {found['pn_1mhz_dbc']:.1f}")
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    filter_, seen, points, uncovered, table, c_out, pulsed = measure_blocks(vdd)
+    points = evaluate(points, filter_, table, c_out, pulsed)
+    report(filter_, seen, points, uncovered, c_out, pulsed)
+    noise_figures(points, vdd)
+
+    for name, seconds in CPU.items():
+        print(f"cpu {name} {seconds:.0f} s")
+    print(f"model_cpu_s = {sum(CPU.values()):.0f}")
+
+
+if __name__ == "__main__":
+    spicerun.main(main)

@@ -1,0 +1,397 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# qvco_start.py    QVCO start-up sense, quadrature and bias search
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tools import calibration, measure, quadrature, spicerun  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+
+F_REF = 160e6
+RATIO = 32
+WINDOW_EDGES = 1024            # divided-clock edges in one count window at the target
+COUNT_TOLERANCE = 0.25
+BAND_SPREAD = 50               # band 0 must count this much more than band 7
+TRIM_MARGIN = 3
+
+MAX_STEP = 4e-12               # 50 steps a cycle at 5 GHz
+
+# Bias search. A core near its start code grows for some hundreds of ns from
+# a small kick, where the logic's window is 6.4 us, so each code is judged in
+# two parts: the swing must grow from a small kick, and the count is taken
+# from a run that a large kick brings to its final swing within a few ns.
+GROWTH_RUN = 12e-9
+GROWTH_WINDOWS = ((4e-9, 6e-9), (10e-9, 12e-9))
+SMALL_KICK = 0.02
+COUNT_RUN = 12e-9
+COUNT_WINDOW = (6e-9, 12e-9)
+LARGE_KICK = 3e-3
+
+# Start sequence: supply ramp with osc_en low, bias start-up at code 0, the
+# codes up to the start code at band 7, then the trim code and the lock band.
+# Each code is held for ns where the logic holds it for a 6.4 us window, and
+# the swing must have settled over the measured cycles.
+#
+# The whole run keeps 4 ps steps although the bias takes some 300 ns to start.
+# Longer steps damp this oscillator numerically: at 20 ps the core settled at
+# a third of its swing, and breakpoints that held the steps to 8 ps still
+# slowed its growth several times.
+T_RAMP = 2e-9
+T_ENABLE = 2.5e-9
+T_FIRST_STEP = 400e-9          # the bias starts some 300 ns after osc_en (tt)
+BIAS_SETTLED = 0.005           # largest move of vb over the 20 ns before the first step
+T_CODE = 2e-9
+T_START_HOLD = 15e-9
+T_SETTLE = 90e-9               # the swing grows by about 9% a ns at the trim code (tt)
+SETTLED = 0.02                 # largest change of swing between the last two spans
+MEASURE_SPAN = 5e-9
+LOGIC_EDGE = 50e-12
+
+# Frozen codes: chosen at one end of the temperature range, run at the other
+FROZEN_TEMPS = ((-40, 125), (125, -40))
+FROZEN_STEP = 4e-9             # each control level held this long
+FROZEN_SPAN = 1.5e-9           # and measured over its end
+CTRL_LOW = 0.30
+
+BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div16_tspc",
+          "bias", "lpf", "clockgen"]
+PHASES = ["i", "q", "ib", "qb"]
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def head(title, vdd=None, temp=None):
+    """Corner header, then the supply and temperature of a frozen-code run."""
+    lines = spicerun.head(title, BLOCKS)
+
+    # Newton and gmin stepping fail on this netlist, and source stepping
+    # alone finds the same point in a fifth of the time.
+    lines.append(".option noopiter gminsteps=0")
+
+    # A later .param or .temp replaces the header's.
+    if vdd is not None:
+        lines.append(f".param vdd={vdd:.4f}")
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    return lines
+
+
+def product(vdd, supply="{vdd}", enable="{vdd}", control=None):
+    """Clock generator, its filter and its flops.
+
+    The filter is held at the mid preset, or its input is driven by a source
+    at control. The preset ladder would take some 500 ns to charge C1, so the
+    filter starts at the mid tap.
+    """
+    lines = [f"vsup vdd 0 {supply}", f"vosc osc_en 0 {enable}"]
+    if control is None:
+        mid = vdd / 2
+        lines += ["vp0 p0 0 0", "vp1 p1 0 {vdd}",
+                  f".ic v(fin)={mid:.4f} v(vctrl)={mid:.4f} v(xlpf.zero)={mid:.4f}"]
+    else:
+        lines += ["vp0 p0 0 0", "vp1 p1 0 0", f"vctl fin 0 {control}"]
+    lines += ["xlpf 0 fin vctrl p0 p1 vdd lpf",
+              "xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
+              "clk_i clk_q clk_ib clk_qb div_clk iref clockgen"]
+    lines += [f"xff_{name} ff_{name} clk_{name} vdd vdd vdd 0 sg13g2_dfrbpq_1"
+              for name in PHASES]
+    return lines
+
+
+def kicks(settled, vdd):
+    # Both dividers get a kick, because a balanced divider never toggles.
+    lines = [f"ikick{k} {node} 0 pulse(0 200u {0.2 + 0.1 * k:.1f}n 20p 20p 100p)"
+             for k, node in enumerate(["xclock.d2p", "xclock.dq2p"])]
+    if settled:
+        lines += [f"ikicki xclock.ip xclock.in pulse(0 {LARGE_KICK} 10p 10p 10p 60p 1)",
+                  f"ikickq xclock.qp xclock.qn pulse(0 {LARGE_KICK} 60p 10p 10p 60p 1)"]
+    else:
+        lines.append(f".ic v(xclock.ip)={vdd - SMALL_KICK:.4f} v(xclock.in)={vdd:.4f} "
+                     f"v(xclock.qp)={vdd:.4f} v(xclock.qn)={vdd - SMALL_KICK / 2:.4f}")
+    return lines
+
+
+def count(t, clock, vdd, window):
+    """Count of one logic window from the converter output (the /2 clock)."""
+    edges = measure.crossings(t, clock, vdd / 2, "rise")
+    edges = edges[(edges >= window[0]) & (edges <= window[1])]
+    if edges.size < 3:
+        return 0.0
+    f_half = (edges.size - 1) / (edges[-1] - edges[0])
+    return 2 * f_half / RATIO * WINDOW_EDGES / F_REF
+
+
+def swing(result, window):
+    t, positive = result.waves["ip"]
+    _, negative = result.waves["in"]
+    inside = (t >= window[0]) & (t <= window[1])
+    return float(np.ptp((positive - negative)[inside]) / 2)
+
+
+# ----------------------------------------------------------------------------
+# Bias and band search
+# ----------------------------------------------------------------------------
+
+def search_run(name, code, band, vdd, settled, temp=None):
+    lines = head(f"qvco_start {name}", vdd if temp is not None else None, temp)
+    lines += spicerun.code_sources("band", band, 3)
+    lines += spicerun.code_sources("vb", code, 3)
+    lines += product(vdd)
+    lines += kicks(settled, vdd)
+
+    waves = ["v(xclock.ip)", "v(xclock.in)", "v(xclock.d2c)"]
+    t_stop = COUNT_RUN if settled else GROWTH_RUN
+    lines += spicerun.transient(MAX_STEP, t_stop, waves)
+    return spicerun.run(name, lines, ["ip", "in", "d2c"])
+
+
+def bias_search(vdd, temp=None, label=""):
+    """The logic's bias search at band 7, returning the start code and CPU time."""
+    low, high = (1 - COUNT_TOLERANCE) * WINDOW_EDGES, (1 + COUNT_TOLERANCE) * WINDOW_EDGES
+    cpu = 0.0
+    for code in range(8):
+        result = search_run(f"{label}growth_c{code}", code, 7, vdd, False, temp)
+        cpu += result.seconds
+        early, late = (swing(result, window) for window in GROWTH_WINDOWS)
+        print(f"{label}code {code} band 7: differential swing {early:.4f} V at 5 ns, "
+              f"{late:.4f} V at 11 ns")
+        if late <= early:
+            continue
+
+        counts = {}
+        for band in (7, 0):
+            result = search_run(f"{label}count_c{code}_b{band}", code, band, vdd, True, temp)
+            cpu += result.seconds
+            t, clock = result.waves["d2c"]
+            counts[band] = count(t, clock, vdd, COUNT_WINDOW)
+            print(f"{label}code {code} band {band}: count {counts[band]:.0f}, "
+                  f"differential swing {swing(result, COUNT_WINDOW):.3f} V")
+        if low <= counts[7] <= high and counts[0] - counts[7] >= BAND_SPREAD:
+            return code, cpu
+    raise spicerun.BenchError(f"{label}no bias code starts the core at band 7")
+
+
+def band_search(code, vdd, temp, label):
+    """Band whose mid-preset count is nearest the target, by stepping from band 3."""
+    counts = {}
+    cpu = 0.0
+    band = 3
+    while 0 <= band <= 7 and band not in counts:
+        result = search_run(f"{label}band{band}", code, band, vdd, True, temp)
+        cpu += result.seconds
+        t, clock = result.waves["d2c"]
+        counts[band] = count(t, clock, vdd, COUNT_WINDOW)
+        print(f"{label}band {band} at code {code}: count {counts[band]:.0f}")
+        # higher bands add capacitance, so a count above the target wants a higher band
+        band += 1 if counts[band] > WINDOW_EDGES else -1
+    return min(counts, key=lambda b: abs(counts[b] - WINDOW_EDGES)), cpu
+
+
+def search(vdd):
+    start, cpu = bias_search(vdd)
+    print(f"start_code = {start}")
+    print(f"trim_code = {min(start + TRIM_MARGIN, 7)}")
+    print(f"search_cpu_s = {cpu:.0f}")
+
+
+# ----------------------------------------------------------------------------
+# Start from a supply ramp
+# ----------------------------------------------------------------------------
+
+def steps(levels):
+    """PWL of logic levels [(time, level)] that rise with the supply ramp."""
+    points = ["0 0", f"{T_RAMP:.4e} {levels[0][1]}"]
+    held = levels[0][1]
+    for time, level in levels[1:]:
+        points += [f"{time:.4e} {held}", f"{time + LOGIC_EDGE:.4e} {level}"]
+        held = level
+    return f"pwl({' '.join(points)})"
+
+
+def code_steps(name, timeline, width, vdd):
+    """One source a bit, following [(time, code)]."""
+    lines = []
+    for k in range(width):
+        levels = [(time, f"{vdd:.4f}" if (code >> k) & 1 else "0") for time, code in timeline]
+        lines.append(f"v{name}{k} {name}{k} 0 {steps(levels)}")
+    return lines
+
+
+def sequence(start, trim, band):
+    """Times of the start sequence, and the bias and band timelines."""
+    bias = [(0.0, 0)]
+    time = T_FIRST_STEP
+    for code in range(1, start + 1):
+        bias.append((time, code))
+        time += T_CODE
+    time += T_START_HOLD
+    bias.append((time, trim))
+    bands = [(0.0, 7), (time, band)]
+    return bias, bands, time + T_SETTLE
+
+
+def start_up(vdd, corner):
+    start, trim = calibration.CODES[corner]
+    band = calibration.LOCK_BAND[corner]
+    bias, bands, t_stop = sequence(start, trim, band)
+    window = (t_stop - MEASURE_SPAN, t_stop)
+
+    lines = head("qvco_start")
+    lines += code_steps("vb", bias, 3, vdd)
+    lines += code_steps("band", bands, 3, vdd)
+    supply = f"pwl(0 0 {T_RAMP:.4e} {vdd:.4f})"
+    enable = steps([(0.0, "0"), (T_ENABLE, f"{vdd:.4f}")])
+    lines += product(vdd, supply, enable)
+
+    tanks = ["ip", "in", "qp", "qn"]
+    names = [f"clk_{name}" for name in PHASES] + tanks + ["vb"]
+    waves = [f"v(clk_{name})" for name in PHASES] + \
+        [f"v(xclock.{node})" for node in tanks + ["vb"]]
+    lines += spicerun.transient(MAX_STEP, t_stop, waves)
+    result = spicerun.run("start", lines, names)
+    t = result.waves["clk_i"][0]
+
+    # the bias must have settled before the first code step
+    _, vb = result.waves["vb"]
+    moved = abs(np.interp(T_FIRST_STEP, t, vb) - np.interp(T_FIRST_STEP - 20e-9, t, vb))
+    if moved > BIAS_SETTLED:
+        raise spicerun.BenchError(f"vb still moves by {1e3 * moved:.1f} mV before the first code step")
+
+    outputs = {name: result.waves[f"clk_{name}"][1] for name in PHASES}
+    spaced = quadrature.spacings(quadrature.rising_edges(t, outputs, vdd / 2, *window))
+
+    differential = {"i": result.waves["ip"][1] - result.waves["in"][1],
+                    "q": result.waves["qp"][1] - result.waves["qn"][1]}
+    differential["ib"], differential["qb"] = -differential["i"], -differential["q"]
+    tank_spaced = quadrature.spacings(quadrature.rising_edges(t, differential, 0.0, *window))
+    frequency = measure.frequency(t, outputs["i"], vdd / 2, *window)
+    held = (bias[-1][0] - MEASURE_SPAN, bias[-1][0])
+    before = {name: differential[name][(t >= held[0]) & (t <= held[1])] for name in differential}
+    start_swing = np.ptp(before["i"]) / 2
+    early, late = (np.ptp(differential["i"][(t >= a) & (t <= a + MEASURE_SPAN)]) / 2
+                   for a in (window[0] - 2 * MEASURE_SPAN, window[0]))
+
+    print(f"start {start}, trim {trim}, band {band}, vb {np.interp(T_FIRST_STEP, t, vb):.3f} V "
+          f"at the first step, trim applied at {1e9 * bias[-1][0]:.1f} ns, run to {1e9 * t_stop:.1f} ns")
+    print(f"differential swing {start_swing:.3f} V at the end of the start code, "
+          f"{early:.3f} V 10 ns before the measured cycles and {late:.3f} V over them")
+    try:
+        edges = quadrature.rising_edges(t, differential, 0.0, *held)
+        print(f"tank I to Q at the end of the start code: {quadrature.spacings(edges)['i_q']:.1f} deg")
+    except measure.MeasureError as error:
+        print(f"tank I to Q at the end of the start code: not measured ({error})")
+    print(f"quad_error_deg = {quadrature.quad_error_deg(spaced):.3f}")
+    print(f"wrong_sense = {quadrature.wrong_sense(spaced)}")
+    print(f"iq_spacing_deg = {spaced['i_q']:.3f}")
+    print(f"qib_spacing_deg = {spaced['q_ib']:.3f}")
+    print(f"ibqb_spacing_deg = {spaced['ib_qb']:.3f}")
+    print(f"qbi_spacing_deg = {spaced['qb_i']:.3f}")
+    print(f"tank_iq_spacing_deg = {tank_spaced['i_q']:.3f}")
+    print(f"start_freq_ghz = {frequency / 1e9:.4f}")
+    print(f"start_steps = {result.steps}")
+    print(f"start_cpu_s = {result.seconds:.0f}")
+    if abs(late - early) > SETTLED * late:
+        raise spicerun.BenchError(f"the swing still moves from {early:.3f} V to {late:.3f} V")
+
+
+# ----------------------------------------------------------------------------
+# Frozen codes
+# ----------------------------------------------------------------------------
+
+def frozen_run(name, band, code, vdd, temp):
+    """Frequency at the ends and middle of the control range, from one run."""
+    levels = [CTRL_LOW, vdd / 2, vdd - CTRL_LOW]
+    points = [f"0 {levels[0]:.4f}"]
+    for k in range(1, 3):
+        points += [f"{k * FROZEN_STEP:.4e} {levels[k - 1]:.4f}",
+                   f"{k * FROZEN_STEP + 0.1e-9:.4e} {levels[k]:.4f}"]
+    lines = head(f"qvco_start {name}", vdd, temp)
+    lines += spicerun.code_sources("band", band, 3)
+    lines += spicerun.code_sources("vb", code, 3)
+    lines += product(vdd, control=f"pwl({' '.join(points)})")
+    lines += kicks(True, vdd)
+
+    waves = ["v(xclock.ip)", "v(xclock.in)", "v(xclock.d2c)"]
+    lines += spicerun.transient(MAX_STEP, 3 * FROZEN_STEP, waves)
+    result = spicerun.run(name, lines, ["ip", "in", "d2c"])
+
+    t, positive = result.waves["ip"]
+    _, negative = result.waves["in"]
+    _, clock = result.waves["d2c"]
+    found = []
+    for k in range(3):
+        window = ((k + 1) * FROZEN_STEP - FROZEN_SPAN, (k + 1) * FROZEN_STEP)
+        tank = measure.frequency(t, positive - negative, 0.0, *window)
+        counted = count(t, clock, vdd, window) * F_REF * RATIO / WINDOW_EDGES
+        found.append((levels[k], tank, counted, swing(result, window)))
+    return found, result.seconds
+
+
+def frozen(vdd):
+    cpu = 0.0
+    failures = 0
+    target = F_REF * RATIO
+    for chosen, used in FROZEN_TEMPS:
+        label = f"v{vdd:.2f}_t{chosen}_"
+        start, spent = bias_search(vdd, chosen, label)
+        cpu += spent
+        trim = min(start + TRIM_MARGIN, 7)
+        band, spent = band_search(trim, vdd, chosen, label)
+        cpu += spent
+
+        points, spent = frozen_run(f"{label}run_t{used}", band, trim, vdd, used)
+        cpu += spent
+        levels = np.array([point[0] for point in points])
+        tank = np.array([point[1] for point in points])
+        oscillating = all(abs(point[2] / point[1] - 1) < 0.01 for point in points)
+        inside = tank[-1] <= target <= tank[0]
+        lock = float(np.interp(target, tank[::-1], levels[::-1])) if inside else float("nan")
+        failures += int(not (oscillating and inside))
+
+        case = f"vdd {vdd:.2f} V, chosen at {chosen} C, run at {used} C"
+        print(f"{case}: start {start}, trim {trim}, band {band}")
+        for level, f_tank, f_count, amplitude in points:
+            print(f"  vctrl {level:.3f} V: {f_tank / 1e9:.4f} GHz, divider "
+                  f"{f_count / 1e9:.4f} GHz, differential swing {amplitude:.3f} V")
+        print(f"  {'oscillating' if oscillating else 'not oscillating'}, 5.12 GHz "
+              + (f"at vctrl {lock:.3f} V" if inside else "outside the control range"))
+        if inside:
+            name = "cold_to_hot" if chosen < used else "hot_to_cold"
+            print(f"frozen_{name}_vctrl_v = {lock:.3f}")
+
+    print(f"frozen_failures = {failures}")
+    print(f"frozen_cpu_s = {cpu:.0f}")
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    mode = sys.argv[1] if len(sys.argv) > 1 else "start"
+    if mode == "search":
+        search(vdd)
+    elif mode == "start":
+        start_up(vdd, os.environ["SIGNOFF_CORNER"])
+    elif mode == "frozen":
+        frozen(float(sys.argv[2]))
+    else:
+        raise spicerun.BenchError(f"unknown mode {mode}")
+
+
+if __name__ == "__main__":
+    spicerun.main(main)

@@ -1,0 +1,184 @@
+# ----------------------------------------------------------------------------
+# test_quadrature.py    Known-answer tests of the quadrature measurements
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from tools import quadrature
+from tools.measure import MeasureError
+
+FREQUENCY = 5.12e9
+PERIOD = 1 / FREQUENCY
+CYCLES = 20
+
+
+def ideal(shift=None, order=("i", "q", "ib", "qb")):
+    """Edges of four phases a quarter period apart, some moved by degrees."""
+    shift = shift or {}
+    start = np.arange(CYCLES) * PERIOD + 1e-9
+    return {name: start + (k / 4 + shift.get(name, 0.0) / 360) * PERIOD
+            for k, name in enumerate(order)}
+
+
+def sines(lead_q):
+    """Sampled sine outputs, Q a quarter period after I or before it."""
+    t = np.arange(0, CYCLES * PERIOD, PERIOD / 200)
+    sign = -1 if lead_q else 1
+    phase = {"i": 0.0, "q": sign * 90.0, "ib": 180.0, "qb": 180.0 + sign * 90.0}
+    waves = {name: 0.6 + 0.5 * np.sin(2 * np.pi * FREQUENCY * t - np.radians(angle))
+             for name, angle in phase.items()}
+    return t, waves
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+def test_ideal_phases():
+    spaced = quadrature.spacings(ideal())
+    for value in spaced.values():
+        assert value == pytest.approx(90.0, abs=1e-6)
+    assert quadrature.quad_error_deg(spaced) == pytest.approx(0.0, abs=1e-6)
+    assert quadrature.wrong_sense(spaced) == 0
+
+
+def test_late_q_edge():
+    spaced = quadrature.spacings(ideal({"q": 3.0}))
+    assert spaced["i_q"] == pytest.approx(93.0, abs=1e-6)
+    assert spaced["q_ib"] == pytest.approx(87.0, abs=1e-6)
+    assert spaced["ib_qb"] == pytest.approx(90.0, abs=1e-6)
+    assert quadrature.quad_error_deg(spaced) == pytest.approx(3.0, abs=1e-6)
+
+
+def test_early_ib_edge():
+    spaced = quadrature.spacings(ideal({"ib": -2.0}))
+    assert spaced["q_ib"] == pytest.approx(88.0, abs=1e-6)
+    assert spaced["ib_qb"] == pytest.approx(92.0, abs=1e-6)
+    assert quadrature.quad_error_deg(spaced) == pytest.approx(2.0, abs=1e-6)
+
+
+def test_late_i_edge():
+    # I is the reference of every phase, so moving it moves all three others
+    spaced = quadrature.spacings(ideal({"i": 5.0}))
+    assert spaced["i_q"] == pytest.approx(85.0, abs=1e-6)
+    assert spaced["qb_i"] == pytest.approx(95.0, abs=1e-6)
+    assert quadrature.quad_error_deg(spaced) == pytest.approx(5.0, abs=1e-6)
+
+
+def test_worst_pick_both_orders():
+    first = quadrature.spacings(ideal({"q": 4.0, "qb": -2.5}))
+    second = quadrature.spacings(ideal({"q": 2.5, "qb": -4.0}))
+    assert quadrature.quad_error_deg(first) == pytest.approx(4.0, abs=1e-6)
+    assert quadrature.quad_error_deg(second) == pytest.approx(4.0, abs=1e-6)
+    assert first["i_q"] == pytest.approx(94.0, abs=1e-6)
+    assert second["qb_i"] == pytest.approx(94.0, abs=1e-6)
+
+
+def test_worst_of_unequal_spacings():
+    spaced = {"i_q": 91.0, "q_ib": 87.5, "ib_qb": 90.0, "qb_i": 91.5}
+    assert quadrature.quad_error_deg(spaced) == pytest.approx(2.5)
+    spaced = {"i_q": 87.5, "q_ib": 91.0, "ib_qb": 91.5, "qb_i": 90.0}
+    assert quadrature.quad_error_deg(spaced) == pytest.approx(2.5)
+
+
+def test_phase_near_wrap():
+    # Qb edges that straddle the I edge average to 360 rather than 180
+    edges = ideal({"qb": 90.0 + np.array([0.4, -0.4] * (CYCLES // 2))})
+    angle = quadrature.phases(edges)["qb"]
+    assert min(angle, 360.0 - angle) == pytest.approx(0.0, abs=0.5)
+
+
+# ----------------------------------------------------------------------------
+# Sense on sources of known sign
+# ----------------------------------------------------------------------------
+
+def test_sense_q_after_i():
+    t, waves = sines(lead_q=False)
+    spaced = quadrature.spacings(quadrature.rising_edges(t, waves, 0.6))
+    assert spaced["i_q"] == pytest.approx(90.0, abs=0.1)
+    assert quadrature.wrong_sense(spaced) == 0
+
+
+def test_sense_q_before_i():
+    t, waves = sines(lead_q=True)
+    spaced = quadrature.spacings(quadrature.rising_edges(t, waves, 0.6))
+    assert spaced["i_q"] == pytest.approx(270.0, abs=0.1)
+    assert quadrature.wrong_sense(spaced) == 1
+    assert quadrature.quad_error_deg(spaced) == pytest.approx(180.0, abs=0.1)
+
+
+def test_sense_swapped_edges():
+    spaced = quadrature.spacings(ideal(order=("i", "qb", "ib", "q")))
+    assert spaced["i_q"] == pytest.approx(270.0, abs=1e-6)
+    assert quadrature.wrong_sense(spaced) == 1
+
+
+# ----------------------------------------------------------------------------
+# Missing or garbled input
+# ----------------------------------------------------------------------------
+
+def test_missing_phase():
+    edges = ideal()
+    del edges["qb"]
+    with pytest.raises(MeasureError):
+        quadrature.spacings(edges)
+
+
+def test_missing_waveform():
+    t, waves = sines(lead_q=False)
+    del waves["ib"]
+    with pytest.raises(MeasureError):
+        quadrature.rising_edges(t, waves, 0.6)
+
+
+def test_no_edges():
+    edges = ideal()
+    edges["q"] = np.array([])
+    with pytest.raises(MeasureError):
+        quadrature.spacings(edges)
+
+
+def test_too_few_cycles():
+    edges = {name: value[:3] for name, value in ideal().items()}
+    with pytest.raises(MeasureError):
+        quadrature.spacings(edges)
+
+
+def test_wrong_frequency():
+    edges = ideal()
+    edges["q"] = edges["q"][0] + np.arange(2 * CYCLES) * PERIOD / 2
+    with pytest.raises(MeasureError):
+        quadrature.spacings(edges)
+
+
+def test_garbled_edges():
+    edges = ideal()
+    edges["ib"] = edges["ib"].copy()
+    edges["ib"][5] = np.nan
+    with pytest.raises(MeasureError):
+        quadrature.spacings(edges)
+    edges = ideal()
+    edges["i"] = edges["i"][::-1]
+    with pytest.raises(MeasureError):
+        quadrature.spacings(edges)
+    with pytest.raises(MeasureError):
+        quadrature.spacings({name: "late" for name in quadrature.PHASES})
+
+
+def test_flat_waveform():
+    t, waves = sines(lead_q=False)
+    waves["q"] = np.full_like(t, 0.6 - 0.1)
+    with pytest.raises(MeasureError):
+        quadrature.spacings(quadrature.rising_edges(t, waves, 0.6))
+
+
+def test_garbled_spacings():
+    with pytest.raises(MeasureError):
+        quadrature.quad_error_deg({"i_q": 90.0, "q_ib": 90.0, "ib_qb": 90.0})
+    with pytest.raises(MeasureError):
+        quadrature.quad_error_deg({"i_q": 90.0, "q_ib": float("nan"), "ib_qb": 90.0, "qb_i": 90.0})
+    with pytest.raises(MeasureError):
+        quadrature.wrong_sense({"i_q": "ninety"})
+    with pytest.raises(MeasureError):
+        quadrature.wrong_sense({"i_q": 400.0})

@@ -1,0 +1,108 @@
+# ----------------------------------------------------------------------------
+# quadrature.py    Edge spacings, quadrature error and sense
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+from tools import measure
+from tools.measure import MeasureError
+
+PHASES = ("i", "q", "ib", "qb")
+SPACINGS = (("i", "q"), ("q", "ib"), ("ib", "qb"), ("qb", "i"))
+MIN_CYCLES = 4
+
+
+def _finite(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number: {value!r}") from None
+    if not np.isfinite(value):
+        raise MeasureError(f"{name} is not finite: {value}")
+    return value
+
+
+def _edges(edges, name):
+    try:
+        edges = np.asarray(edges, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"edges of {name} are not numeric") from None
+    if edges.ndim != 1:
+        raise MeasureError(f"edges of {name} must be one-dimensional")
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError(f"edges of {name} hold NaN or infinite values")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"edges of {name} are not in strictly increasing order")
+    return edges
+
+
+def rising_edges(t, waves, level, t_from=None, t_to=None):
+    """Rising crossings of level for each of the four phases."""
+    missing = [name for name in PHASES if name not in waves]
+    if missing:
+        raise MeasureError(f"no waveform for {', '.join(missing)}")
+    start = -np.inf if t_from is None else float(t_from)
+    stop = np.inf if t_to is None else float(t_to)
+    found = {}
+    for name in PHASES:
+        edges = measure.crossings(t, waves[name], level, "rise")
+        found[name] = edges[(edges >= start) & (edges <= stop)]
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Phases and spacings
+# ----------------------------------------------------------------------------
+
+def phases(edges):
+    """Mean phase of each output after the I edge before it, in degrees.
+
+    Every edge of a phase between the first and last I edge is placed in its
+    own I cycle, so a phase near 0 or 360 degrees is handled by the circular
+    mean rather than by the window.
+    """
+    missing = [name for name in PHASES if name not in edges]
+    if missing:
+        raise MeasureError(f"no edges for {', '.join(missing)}")
+    clock = _edges(edges["i"], "i")
+    if clock.size < MIN_CYCLES + 1:
+        raise MeasureError(f"i has {clock.size} edges, at least {MIN_CYCLES + 1} needed")
+    cycles = clock.size - 1
+
+    found = {"i": 0.0}
+    for name in PHASES[1:]:
+        other = _edges(edges[name], name)
+        inside = other[(other >= clock[0]) & (other < clock[-1])]
+        if abs(inside.size - cycles) > 1 or inside.size < MIN_CYCLES:
+            raise MeasureError(f"{name} has {inside.size} edges in {cycles} cycles of i")
+        k = np.searchsorted(clock, inside, side="right") - 1
+        share = (inside - clock[k]) / (clock[k + 1] - clock[k])
+        angle = np.angle(np.mean(np.exp(2j * np.pi * share)))
+        found[name] = float(np.degrees(angle) % 360.0)
+    return found
+
+
+def spacings(edges):
+    """Degrees from each rising edge to the next in the order I, Q, Ib, Qb."""
+    angle = phases(edges)
+    return {f"{a}_{b}": float((angle[b] - angle[a]) % 360.0) for a, b in SPACINGS}
+
+
+def quad_error_deg(spaced):
+    """Largest deviation of the four spacings from 90 degrees."""
+    names = [f"{a}_{b}" for a, b in SPACINGS]
+    missing = [name for name in names if name not in spaced]
+    if missing:
+        raise MeasureError(f"no spacing for {', '.join(missing)}")
+    values = [_finite(spaced[name], name) for name in names]
+    return float(max(abs(value - 90.0) for value in values))
+
+
+def wrong_sense(spaced):
+    """1 when Q rises a quarter period before I, 0 when after."""
+    if "i_q" not in spaced:
+        raise MeasureError("no spacing for i_q")
+    lag = _finite(spaced["i_q"], "i_q")
+    if not 0.0 < lag < 360.0:
+        raise MeasureError(f"i_q spacing {lag} lies outside 0 to 360 degrees")
+    return int(lag > 180.0)
