@@ -37,46 +37,45 @@ taken into the plan and the test or run that covers it.
      - serious
      - Kvco is negative by design. UP drives the pump's sink. The logic
        takes either order of counts.
-     - qvco_tune prints the signed slope. The loop bench locks with UP on
-       the sink. pll_ten at +-40 ps and the negative-slope logic case are
-       not built.
-     - partly open
+     - qvco_tune prints the signed slope, the loop bench locks with UP on
+       the sink, pll_ten judges the correction's sign at +-40 ps (row
+       lock_ten_sign), and the logic bench has both slope signs.
+     - covered
    * - DR-2
      - The first filter lost phase margin inside the bandwidth window, and
        its C3 was below the varactors' own control-line capacitance.
      - serious
      - R1 7.5 kOhm, C1 21.6 pF, C2 0.3 pF, R3 2 kOhm, C3 from the
        simulated vctrl capacitance plus cap_cmim.
-     - qvco_tune's .ac run finds about 2 pF of varactor on vctrl, so lpf.sp
-       has no capacitor at vctrl and was resized (C1 40 pF, R3 250 Ohm, pump
-       code 8). The model rows that recompute bandwidth and margin per band
-       are not built.
-     - partly open
+     - The model bench measures C3 from the running QVCO at every band in
+       use and corner, and computes bandwidth and margin on the full
+       network (rows bandwidth_min, bandwidth_max, phase_margin).
+     - covered
    * - DR-3
      - A static CML divider free-runs with the core off and passes the
        25% window, so the bias search accepts a dead core.
      - serious
      - A code is accepted only when band 0 counts at least 50 more than
        band 7.
-     - qvco_tune records the divider's count with the core off. The logic
-       case of a free-running divider is not built.
-     - partly open
+     - qvco_tune records the divider's count with the core off, and the
+       logic bench has a divider that free-runs below the start code.
+     - covered
    * - DR-4
      - The bias search has no exit and code + 2 wraps to 0.
      - serious
      - The code saturates at 7, code 7 without a start raises cal_fail, and
        the sequencer ends within 24 windows.
-     - Logic cases "never starts" and "starts only at code 6". Not built.
-     - open
+     - Logic cases "never starts" and "starts only at code 6", and an
+       assertion on the number of windows.
+     - covered
    * - DR-5
      - The start margin found at band 0 is too small at band 7.
      - serious
      - The search runs at band 7, DAC steps are x1.25, three codes of
        margin give at least 1.9 times the start current.
-     - qvco_tune runs the trim codes 3 to 7 for stress. The self-biased
-       core gives only 1.36 times the current for three codes (pending
-       start_margin), and the band-dependent start model of the logic bench
-       is not built.
+     - The bias search runs at band 7 in the logic and its fits, whose
+       oscillator model starts by band. The self-biased core gives only
+       1.36 times the current for three codes (pending start_margin).
      - partly open
    * - DR-6
      - The watchdog samples the reference with the divided clock and fires
@@ -84,18 +83,19 @@ taken into the plan and the test or run that covers it.
      - serious
      - Toggle flop of the logic domain through a two-flop synchroniser,
        lol forces lock low, restart from the band search.
-     - Logic case with lock held 200 cycles, then the reference removed.
-       Not built.
-     - open
+     - Logic cases holding lock for 1200 cycles at 0 and 20 ps, then the
+       reference removed and restored, at every corner.
+     - covered
    * - DR-7
      - The gain was set from the whole-range average slope, so the
        bandwidth leaves the window where the local slope is low.
      - serious
      - Nearest band at mid preset, half-range slope in 2048-cycle windows,
        4-bit pump code, local slope within 25% over mid +-0.2 V.
-     - qvco_tune prints the local slope at three voltages per band, which
-       misses the 25% rule at ff (pending varactor_slope). The model rows
-       per band are not built.
+     - The model bench evaluates every band in use at its lock voltage for
+       targets from 5.00 to 5.20 GHz at both reference ends. At ff the
+       high preset averages 0.7 of the local slope (pending
+       varactor_slope).
      - partly open
    * - DR-8
      - The published core settles with its iVCO lagging its qVCO, the
@@ -103,23 +103,25 @@ taken into the plan and the test or run that covers it.
      - serious
      - The published qVCO is the I core, and Q rises a quarter period
        after I.
-     - The sense is stated in qvco_core.sp and printed by qvco_tune. The
-       wrong_sense row of qvco_start is not built.
+     - The sense is stated in qvco_core.sp and printed by qvco_tune.
+       qvco_start and its sense measurement (tested on sources of known
+       sign) are built, but its samples are not run (pending wrong_sense).
      - partly open
    * - DR-9
      - A bare input pair loads the Q core less than the divider loads the
        I core (about 1 deg).
      - serious
      - A full dummy divider with its own converter and load on the Q core.
-     - qvco_tune and loop hold the dummy. The quadrature_error row is not
-       built.
+     - qvco_tune, qvco_start and loop hold the dummy. The quadrature_error
+       row is not measured yet.
      - partly open
    * - DR-10
      - The jitter budget integrated to 1.27 to 1.68 ps.
      - serious
      - In-band noise allocated at -110 dBc/Hz or lower.
-     - The model's jitter row. Not built.
-     - open
+     - The model's jitter row at the highest-gain lock point of each
+       corner, with each contributor printed.
+     - covered
    * - DR-11
      - Eight equal bank steps cannot hold both the step and the width.
      - minor
@@ -159,9 +161,8 @@ the design, and the run that will cover it.
      - The count error is accumulated over back-to-back windows for both
        lock and loss of lock. In lock the sum stays within one count, and
        lol is raised beyond two.
-     - Logic-bench cases with the output pinned 0.05% and 0.3% off. Not
-       built.
-     - open
+     - Logic-bench cases with the output pinned 0.05% and 0.3% off.
+     - covered
    * - DR-14
      - A band chosen at -40 C leaves vctrl near 0.23 V at 125 C, outside
        the pump's range, and nothing recalibrates.
@@ -169,8 +170,8 @@ the design, and the run that will cover it.
      - Band width and overlap are sized so that a code frozen at one end of
        the temperature range keeps vctrl inside 0.30 V to vdd - 0.30 V at
        the other, at both supply ends.
-     - A frozen-code run of qvco_tune (select at -40 C, run at 125 C, and
-       the reverse). Not built.
+     - make frozen (select at -40 C, run at 125 C, and the reverse, at both
+       supply ends) is built but has not been run.
      - open
    * - DR-15
      - Measured from I to Q alone, the quadrature error misses a late Qb
@@ -179,7 +180,8 @@ the design, and the run that will cover it.
      - quad_error_deg is the largest deviation from 90 deg among the four
        rising-edge spacings I-Q, Q-Ib, Ib-Qb and Qb-I at the loaded buffer
        outputs.
-     - qvco_start. Not built.
+     - qvco_start and tools/quadrature.py are built and tested, but the
+       samples are not run.
      - open
    * - DR-16
      - The start bench biases the core before the supply ramp, while the
@@ -189,7 +191,7 @@ the design, and the run that will cover it.
      - qvco_start applies the logic's own sequence after the ramp (band 7,
        vb stepped through the start code, then the final bias and band)
        and judges the sense at the end.
-     - qvco_start. Not built.
+     - qvco_start applies the sequence, but its samples are not run.
      - open
    * - DR-17
      - A reference gap during the bias search restarts from the band search
@@ -197,9 +199,8 @@ the design, and the run that will cover it.
      - serious
      - The sequencer restarts from the bias search unless it has finished
        and its margin is applied.
-     - Logic-bench cases removing the reference during each step. Not
-       built.
-     - open
+     - Logic-bench cases removing the reference during each step.
+     - covered
    * - DR-18
      - The register port is synchronous to the internal ref/2 clock, which
        no port brings out, so a write from ref_clk can be lost.
@@ -207,8 +208,9 @@ the design, and the run that will cover it.
      - The logic clock is brought out as a port, the register timing is
        defined against it, and the logic bench drives the registers only
        through the external ports.
-     - Logic bench. Not built.
-     - open
+     - The logic brings out logic_clk and the bench drives the registers
+       only through the ports.
+     - covered
 
 4. Review of the first loop
 ===========================
@@ -242,10 +244,13 @@ gives each finding, the repair and the run that covers it.
        reset pulse was 415 ps.
      - serious
      - The PFD was rebuilt with identical two-inverter input stages and
-       precharged flip-flops whose reset pulse is 220 to 310 ps (tt to ss).
+       precharged flip-flops whose reset pulse is 160 to 310 ps (ff to ss).
        The charge per cycle of the loop's own waveforms, fitted against the
        phase error, put the old PFD's zero-charge point at -23.7 ps in the
-       loop. The new one settles near -9 ps at tt.
+       loop. The new one settles near -9 ps at tt, and the loop meets
+       18.3, 22.4 and 3.2 ps at tt, ss and ff. Block runs of the PFD and
+       pump put the offset between -5.7 and +9.3 ps at tt, so its cause in
+       the loop is still open (static_offset_sources).
      - Bench loop (rows above). cp_spur prints static_offset_ps.
      - covered
    * - DR-21
@@ -268,7 +273,8 @@ gives each finding, the repair and the run that covers it.
        the pump current under pulses and the local slope from its own block
        runs.
      - Bench loop, row model_agreement.
-     - open until step_error_pct is printed
+     - open: step_error_pct is 47% at tt with the block run's offset, and
+       7% with the loop's own
    * - DR-23
      - The QVCO's frequency follows its bias current (14 to 21 MHz a code),
        and qvco_tune took vb from an ideal source at code 4 at every corner.

@@ -12,28 +12,8 @@ SPACINGS = (("i", "q"), ("q", "ib"), ("ib", "qb"), ("qb", "i"))
 MIN_CYCLES = 4
 
 
-def _finite(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{name} is not a number: {value!r}") from None
-    if not np.isfinite(value):
-        raise MeasureError(f"{name} is not finite: {value}")
-    return value
-
-
 def _edges(edges, name):
-    try:
-        edges = np.asarray(edges, dtype=float)
-    except (TypeError, ValueError):
-        raise MeasureError(f"edges of {name} are not numeric") from None
-    if edges.ndim != 1:
-        raise MeasureError(f"edges of {name} must be one-dimensional")
-    if not np.all(np.isfinite(edges)):
-        raise MeasureError(f"edges of {name} hold NaN or infinite values")
-    if np.any(np.diff(edges) <= 0):
-        raise MeasureError(f"edges of {name} are not in strictly increasing order")
-    return edges
+    return measure._edges(edges, f"edges of {name}", 0)
 
 
 def rising_edges(t, waves, level, t_from=None, t_to=None):
@@ -94,7 +74,7 @@ def quad_error_deg(spaced):
     missing = [name for name in names if name not in spaced]
     if missing:
         raise MeasureError(f"no spacing for {', '.join(missing)}")
-    values = [_finite(spaced[name], name) for name in names]
+    values = [measure._finite(spaced[name], name) for name in names]
     return float(max(abs(value - 90.0) for value in values))
 
 
@@ -102,7 +82,7 @@ def wrong_sense(spaced):
     """1 when Q rises a quarter period before I, 0 when after."""
     if "i_q" not in spaced:
         raise MeasureError("no spacing for i_q")
-    lag = _finite(spaced["i_q"], "i_q")
+    lag = measure._finite(spaced["i_q"], "i_q")
     if not 0.0 < lag < 360.0:
         raise MeasureError(f"i_q spacing {lag} lies outside 0 to 360 degrees")
     return int(lag > 180.0)

@@ -9,48 +9,56 @@ eurus-quadra is a 5.00 to 5.20 GHz quadrature LC PLL on IHP SG13G2 with the 1.2 
        │    ▲                         │            │         vb[2:0]   ►   │ I± drives the divider,
        │  TSPC /16 ◄─ C2C ◄─ CML /2 ◄─┼────────────┼───────────────────────┤ Q± an identical dummy
        │                              │            │                       ▼
-       └─► logic (ref/2, not built) ──┴────────────┘         4 x CML-to-CMOS buffer ► I Q Ib Qb
+       └─► logic (ref/2) ─────────────┴────────────┘         4 x CML-to-CMOS buffer ► I Q Ib Qb
+           sequencer, band search, gain set, lock, LOL, registers
  beta-multiplier bias ► tails, QVCO bias DAC, pump reference
 ```
 
 ## Results
 
-The table gives the figures of the last whole sign-off run at each corner (`signoff run signoff/eurus_quadra.toml`). Every figure comes from schematic simulation of the SPICE blocks in spice/ with estimated wire loads, because no block is drawn yet. A figure marked open is not met or not built, and is listed in signoff/pending.
+The table gives the figure of each row at each corner from the last run of its bench (`signoff sim` of the project's benches, the same benches that `signoff run signoff/eurus_quadra.toml` runs in CI). Transistor figures come from schematic simulation of the SPICE blocks in spice/ with estimated wire loads, because no block is drawn yet. Loop figures marked model come from the Python model in model/, fed by schematic block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities and device noise. A figure marked open is not met or not built, and is listed in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| Lowest frequency of the lowest band | at most 5.00 GHz | 4.769 | 4.658 | 4.904 | qvco_tune | met |
-| Highest frequency of the highest band | at least 5.20 GHz | 5.403 | 5.284 | 5.532 | qvco_tune | met |
-| Band overlap | at least 30% of a step | 101.6 | 60.3 | 125.1 | qvco_tune | met |
-| Core device stress | at most 1.65 V | 1.252 | 1.105 | 1.397 | qvco_tune | met |
-| Settling run, phase error | at most 25 ps | 9.80 | 11.02 | 1.70 | pll_settle | met |
-| Settling run, frequency error | at most 20 ppm | 5.46 | 9.05 | 1.64 | pll_settle | met |
-| Whole transistor loop, phase error | at most 25 ps | 40.0 | 47.6 | 33.4 | loop | open |
-| Whole transistor loop, frequency error | at most 20 ppm | 543 | 612 | 428 | loop | open |
-| Power, buffers loaded | at most 36 mW | 21.9 | | | loop | met |
-| Quadrature error, wrong sense, reference spur, ten-cycle run | | | | | not built | open |
-| Bandwidth, phase margin, jitter, model agreement | | | | | model not built | open |
-| Logic bench, reset test, flow | | | | | not built | open |
+| Lowest frequency of the lowest band | at most 5.00 GHz | 4.768 | 4.677 | 4.895 | qvco_tune, schematic | met |
+| Highest frequency of the highest band | at least 5.20 GHz | 5.403 | 5.286 | 5.523 | qvco_tune, schematic | met |
+| Band overlap | at least 30% of a step | 102.3 | 39.3 | 128.6 | qvco_tune, schematic | met |
+| Device stress on the tank nodes | at most 1.65 V | 1.943 | 1.788 | 2.089 | qvco_tune, schematic | open |
+| Whole transistor loop, phase error | at most 25 ps | 18.32 | 22.40 | 3.20 | loop, schematic | met |
+| Whole transistor loop, frequency error | at most 20 ppm | 29.6 | 29.3 | 41.3 | loop, schematic | open |
+| Ten-cycle run, count and sign (+40 ps) | 32, right sign | 32, 1 | | | pll_ten, schematic | met at tt |
+| Reference spur | at most -40 dBc | -72.1 | -67.0 | -72.4 | cp_spur, schematic | met |
+| Bandwidth over the bands in use | 2.5 to 6 MHz | 3.17 to 3.85 | 2.59 to 3.13 | 3.72 to 5.36 | model | met |
+| Phase margin | at least 50 deg | 56.8 | 59.4 | 51.5 | model | met |
+| Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 0.333 | 0.352 | 0.568 | model | met |
+| QVCO phase noise at 1 MHz (estimate, stretch) | at most -110 dBc/Hz | -99.0 | -100.4 | -91.9 | model | open |
+| Model against the transistor loop | at most 20% | 46.9 | | | loop | open |
+| Power, buffers loaded | at most 36 mW | 21.07 | | | loop, schematic | met |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus | met |
+| Settling run, quadrature, wrong sense, logic flow | | | | | see below | |
 
-The QVCO's signed tuning slope at the 5.12 GHz lock point is -251 MHz/V at tt, -254 MHz/V at ss and -247 MHz/V at ff (qvco_tune), and Q trails I by 89.6 to 90.0 degrees. The settling run uses the Verilog-A QVCO fitted at each corner to a transistor probe, with the PFD, pump, filter and bias on transistors. The whole transistor loop runs 46,000 steps at tt in about 8 to 13 minutes of CPU time (10.9 to 13.8 ms a step), depending on the load of the machine.
+The settling run with the Verilog-A QVCO (pll_settle) and the ten-cycle run at ss and ff have their figures in the CI run of this version, not yet in this table. The quadrature start bench (qvco_start) is built but its 15 samples are not run, because the bias takes about 300 ns to start and each sample costs about 25 CPU minutes. The logic's OpenROAD flow, the drawn QVCO core and the coupling sweep are not built. doc/datasheet.md gives every figure with its run.
 
 ## Use
 
-Two commands serve a fresh machine. The first runs the main job, the whole transistor loop at the typical corner. The second runs the tests and the whole sign-off, which is what CI does.
+Two commands serve a fresh machine. The first runs the main job, the whole transistor loop at the typical corner. The second runs the tests, rebuilds the logic bench's fits and runs the whole sign-off, which is what CI does.
 
 ```
 python3 -m pip install -r requirements.txt && make loop CORNER=tt
 python3 -m pip install -r requirements.txt && make check
 ```
 
-The project needs these tools on the PATH: ngspice 45, OpenVAF, and `signoff`, the sign-off command of this machine. `signoff run` prints one verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The PDK is taken from $PDK_ROOT (ihp-sg13g2).
+The project needs these tools on the PATH: ngspice 45, OpenVAF, Icarus Verilog, Yosys, and `signoff`, the sign-off command of this machine. `signoff run` prints one verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The PDK is taken from $PDK_ROOT (ihp-sg13g2).
 
 | Path | Contents |
 |---|---|
 | spice/ | One subcircuit a file: the leaf blocks, then clockgen.sp and pll.sp above them |
-| bench/ | Sign-off benches (qvco_tune, pll_settle, loop) and block benches |
+| rtl/ | Calibration logic (SystemVerilog) and its generated pump table |
+| tb/ | Logic bench with real-number block models and their generated fits |
+| model/ | Loop model, gain set, noise estimate and jitter integration (Python) |
+| bench/ | Sign-off benches, block benches and the fit and crossing runs |
 | veriloga/ | The behavioural QVCO of the settling run |
-| tools/ | Waveform measurements and ngspice runs for the command benches |
-| tests/ | Tests of the measurements, with their inputs in tests/cases/ |
+| tools/ | Waveform measurements, deck pieces, calibration codes and the pump table |
+| tests/ | Tests of the measurements, the model and the logic, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | The locked limits, the configuration and the pending list |
 | doc/ | Datasheet, design review and design failures |

@@ -76,3 +76,36 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | The first precharged PFD gave a 320 ps reset and a zero-charge point 25 ps late (PFD, pump and filter run at tt, offsets of -42 to +18 ps). | The small inverter after each dynamic node drove an inv_4 and the reset gate, and two extra inverters sat in the reset path. | Those inverters were widened to 1.5/3 um and the delay pair was removed (reset 220 ps at tt, zero-charge point +6 ps in the same run). |
 | The frequency at a held control voltage still moved after a 20 mV step of vctrl: 88% at once and 12% over about 25 ns (transistor QVCO with loads at tt). | A slow part of the core's amplitude and bias settling. | None needed: the lag adds about 3 deg of phase at the crossover. It is recorded here because it looked like a drift of the loop. |
 | No band bracketed 5.00 GHz between the low and high presets at ss, so the logic bench's lock case at 5.00 GHz and ss ended in cal_fail (logic). | The ladder's outer taps sat at 0.35 and 0.65 vdd, well inside the 0.30 V to vdd - 0.30 V over which the bands overlap. | The taps moved to 0.275 and 0.725 vdd (5.5:4.5:4.5:5.5), the gain table's half range with them, and the fits were rebuilt. The logic bench then passed every case. |
+
+## 7. Calibration logic and its fits
+
+| Failure | Cause | Fix |
+|---|---|---|
+| lol rose 65 divided-clock edges after the last reference edge, against 64 (logic). | The synchroniser and edge detector add 3 edges, and the toggle moves on every other reference edge. | 4 edges are taken off the quiet count, and lol now rises at 63. |
+| The fit called the ss core started at code 0 (0.22 V at 6 to 8 ns). | The swing was still falling after the kick. | A code starts when the swing at 13 to 16 ns exceeds 0.15 V and lies within 10% of that at 8 to 11 ns. ss starts at code 1 in the fit. |
+| The divider seemed to free-run at 10.26 GHz at tt with the core off. | The converter behind a still core swings 0.24 to 0.80 V, which a crossing count reads, while the TSPC chain does not toggle. | The fit counts div_clk itself. |
+| Register reads returned 0 just after reset. | The logic domain leaves reset two cycles after the release. | Access is defined from the fourth logic_clk cycle, and the bench waits for it. |
+
+## 8. Loop model, noise estimate and spur bench
+
+| Failure | Cause | Fix |
+|---|---|---|
+| With the first gain table the ss bandwidth came to about 2.45 MHz (model, ss). | At ss the pump unit is 21 uA rather than 29.5 uA, and the pump delivers 0.8 of its static current under pulses. | PRODUCT of tools/gain_table.py raised 1.15 times. ss now saturates at code 15 at 2.59 MHz (open as pump_range_ss). |
+| At ff the gain set picks codes 12 and 13 where 5 and 6 suit the local slope (model, ff: 5.36 MHz, 51.5 deg). | The varactors flatten above 0.77 V, so the high preset's half range averages about 0.7 of the local slope. | Open (varactor_slope). |
+| The pulsed pump run stopped with "timestep too small" at the reference's falling edge (model). | A 2 ps maximum step. | The loop bench's 4.9 ps step. |
+| .noise at forced points of the cycle with the whole clock generator took 22 s a point (noise). | The divider latches, TSPC stages and flops had to find a DC state at every point. | The forced analysis holds only the QVCO, its bias and the filter (0.3 s a point). |
+| The flicker output files held no per-device noise (noise). | A .noise sweep over several frequencies leaves the integrated-noise plot current. | `setplot previous` before each write. |
+| Kick phase shifts kept moving after the next kick (noise, tt). | The gate bias network holds part of each kick's charge (about 6.7 ns). | A global fit of steps and tails, with the time constant from a bias-step run. The tail is still open (isf_slow_tail). |
+| The QVCO phase-noise estimate is -99.4 dBc/Hz at tt and -92.5 at ff at 1 MHz (noise). | vb noise reaches the output through 144 to 564 MHz/V of sensitivity to vb. | Open (qvco_bias_noise). |
+| cp_spur with the running QVCO on vctrl took 284 s for one 44 ns run at tt. | The 5 GHz oscillator set every spur run's time step. | A probe measures the QVCO's control-line capacitance and the spur runs load vctrl with it (18 to 30 s a run). |
+| Gross pump faults (buffer inputs swapped, source mirror 1:2) stopped cp_spur with an error at any offset (cp_spur). | The off-branch buffer cannot absorb a large source and sink difference, so no lock exists. | The planted pump fault is a one-unit leak that still locks. |
+
+## 9. QVCO benches
+
+| Failure | Cause | Fix |
+|---|---|---|
+| core_stress, met at 1.25 V at tt with the core devices alone, reads 1.94 V once every terminal pair of every device on the tank nodes counts (qvco_tune, tt). | The converters' input gates and the core drains sit at vdd plus the drain swing against the substrate. | Open (row core_stress). The converters' inputs need AC coupling, or the swing at the upper trim codes must fall. |
+| qvco_start's core never started in a 38 ns run (tt). | spice/bias.sp takes about 300 ns after osc_en to start. | Open (bias_startup). The bench holds code 0 until 400 ns. |
+| At 20 ps steps the core settled at 0.35 V and 5.02 GHz, against 1.09 V and 5.10 GHz at 4 ps (qvco_start, tt). | Trap at 10 steps a cycle damps the class-C core. | 4 ps steps over the whole run. |
+| The bias search counted 660 to 710 at code 0 (tt). | Near the start code the swing is too small for the divider and grows too slowly to count. | Growth is judged from a small kick and the count from a large-kick run. |
+| Each qvco_tune run spent 11 of 16 s in its operating point. | Newton and gmin stepping fail on the clockgen netlist. | `.option noopiter gminsteps=0`. |
