@@ -45,9 +45,10 @@ def main():
     if ref_edges.size < CYCLES:
         raise spicerun.BenchError(f"{ref_edges.size} reference edges after the release")
 
-    # oscillator cycles in every divided-clock period of the run
-    counts = measure.cycles_per_period(measure.crossings(t, clock, vdd / 2, "rise"),
-                                       div_edges)
+    # oscillator cycles in every divided-clock period that the run spans
+    osc_edges = measure.crossings(t, clock, vdd / 2, "rise")
+    spanned = div_edges[(div_edges >= osc_edges[0]) & (div_edges <= osc_edges[-1])]
+    counts = measure.cycles_per_period(osc_edges, spanned)
     ratio = counts[np.argmax(np.abs(counts - pll_deck.RATIO))]
 
     # vctrl over the last reference cycle against the release
