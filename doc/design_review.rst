@@ -247,10 +247,10 @@ gives each finding, the repair and the run that covers it.
        precharged flip-flops whose reset pulse is 160 to 310 ps (ff to ss).
        The charge per cycle of the loop's own waveforms, fitted against the
        phase error, put the old PFD's zero-charge point at -23.7 ps in the
-       loop. The new one settles near -9 ps at tt, and the loop meets
-       18.3, 22.4 and 3.2 ps at tt, ss and ff. Block runs of the PFD and
-       pump put the offset between -5.7 and +9.3 ps at tt, so its cause in
-       the loop is still open (static_offset_sources).
+       loop. The new one settles at -5.7 ps at tt, as cp_spur finds with
+       the divided clock from a TSPC, and the loop meets 18.3, 22.4 and
+       3.2 ps at tt, ss and ff. With the divided clock from a kit buffer the
+       offset is +9.3 ps, so the edge still matters (static_offset_sources).
      - Bench loop (rows above). cp_spur prints static_offset_ps.
      - covered
    * - DR-21
@@ -273,8 +273,8 @@ gives each finding, the repair and the run that covers it.
        the pump current under pulses and the local slope from its own block
        runs.
      - Bench loop, row model_agreement.
-     - open: step_error_pct is 47% at tt with the block run's offset, and
-       7% with the loop's own
+     - open: step_error_pct is 46.9% at tt with the offset of bench model's
+       pulsed run, and 7.0% with the loop's own
    * - DR-23
      - The QVCO's frequency follows its bias current (14 to 21 MHz a code),
        and qvco_tune took vb from an ideal source at code 4 at every corner.

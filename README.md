@@ -26,18 +26,21 @@ The table gives the figure of each row at each corner from the last run of its b
 | Device stress on the tank nodes | at most 1.65 V | 1.943 | 1.788 | 2.089 | qvco_tune, schematic | open |
 | Whole transistor loop, phase error | at most 25 ps | 18.32 | 22.40 | 3.20 | loop, schematic | met |
 | Whole transistor loop, frequency error | at most 20 ppm | 29.6 | 29.3 | 41.3 | loop, schematic | open |
-| Ten-cycle run, count and sign (+40 ps) | 32, right sign | 32, 1 | | | pll_ten, schematic | met at tt |
+| Settling run, phase error | at most 25 ps | 8.91 | 13.63 | 15.32 | pll_settle, schematic and Verilog-A QVCO | met |
+| Settling run, frequency error | at most 20 ppm | 3.62 | 7.64 | 1.43 | pll_settle, schematic and Verilog-A QVCO | met |
+| Ten-cycle run, cycles per divided period (-40, +40 ps) | exactly 32 | 32, 32 | 32, 32 | 32, 32 | pll_ten, schematic | met |
+| Ten-cycle run, correction sign (-40, +40 ps) | right | 1, 1 | 1, 1 | 1, 1 | pll_ten, schematic | met |
 | Reference spur | at most -40 dBc | -72.1 | -67.0 | -72.4 | cp_spur, schematic | met |
 | Bandwidth over the bands in use | 2.5 to 6 MHz | 3.17 to 3.85 | 2.59 to 3.13 | 3.72 to 5.36 | model | met |
 | Phase margin | at least 50 deg | 56.8 | 59.4 | 51.5 | model | met |
 | Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 0.333 | 0.352 | 0.568 | model | met |
 | QVCO phase noise at 1 MHz (estimate, stretch) | at most -110 dBc/Hz | -99.0 | -100.4 | -91.9 | model | open |
-| Model against the transistor loop | at most 20% | 46.9 | | | loop | open |
+| Model against the transistor loop | at most 20% | 46.9 | 86.7 | 37.6 | loop | open |
 | Power, buffers loaded | at most 36 mW | 21.07 | | | loop, schematic | met |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus | met |
-| Settling run, quadrature, wrong sense, logic flow | | | | | see below | |
+| Quadrature error, wrong sense, logic flow | | | | | see below | open |
 
-The settling run with the Verilog-A QVCO (pll_settle) and the ten-cycle run at ss and ff have their figures in the CI run of this version, not yet in this table. The quadrature start bench (qvco_start) is built but its 15 samples are not run, because the bias takes about 300 ns to start and each sample costs about 25 CPU minutes. The logic's OpenROAD flow, the drawn QVCO core and the coupling sweep are not built. doc/datasheet.md gives every figure with its run.
+The settling run and the ten-cycle run figures come from the clean-clone CI run of this version (`bash .ci/run`), the others from the benches' last runs named in doc/datasheet.md. The quadrature start bench (qvco_start) is built but its 15 samples are not run, because the bias takes about 300 ns to start and each sample costs about 25 CPU minutes. The logic's OpenROAD flow, the drawn QVCO core and the coupling sweep are not built. doc/datasheet.md gives every figure with its run.
 
 ## Use
 

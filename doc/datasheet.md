@@ -111,7 +111,7 @@ The table gives, for each band in use, the range over its targets (bench model, 
 
 Kvco is negative, because the varactors add capacitance as vctrl rises. UP (reference early) therefore makes the pump sink, and vctrl falls to raise the frequency. The preset ladder's outer taps sit at 0.275 and 0.725 vdd, because at 0.35 and 0.65 vdd no band bracketed 5.00 GHz at ss. The gain table of tools/gain_table.py holds Icp |Kvco| near 1.15 x 496 uA x 251 MHz/V, since the pump delivers about 0.8 of its static current under pulses. At ss it saturates at code 15, which leaves the lowest bandwidth 3.7% above 2.5 MHz. At ff the high preset's half range averages about 0.7 of the local slope where the varactors flatten, which gives the highest bandwidth and the lowest margin.
 
-The whole transistor loop (bench loop) starts from the trim bias code, pump code 8 and the band nearest 5.12 GHz at mid control, found by two short probes. An open run with the PFD held in reset gives the lock voltage, the charge that the tanks' start-up hands to the filter, and the divided clock's phase. The PFD is released 48 ns into the run with the reference about 53 ps ahead of the divided clock, and the run ends 41 reference cycles (256 ns) later. The loop settles to a static offset of about -9 ps at tt, found from the charge that each cycle leaves on the filter, and the PFD, pump and filter runs put the same offset at +9.3 ps (bench model's pulsed run) and -5.7 ps (cp_spur). With the loop's own offset the model's trajectory follows the transistors within 7% of the step (loop_step_error_own_offset_pct), and with the block run's offset the difference is 47% at tt, so the row model_agreement is open. The last 20 cycles still lie on the loop's slow settling tail, so the frequency row of the whole loop is open although its phase rows are met.
+The whole transistor loop (bench loop) starts from the trim bias code, pump code 8 and the band nearest 5.12 GHz at mid control, found by two short probes. An open run with the PFD held in reset gives the lock voltage, the charge that the tanks' start-up hands to the filter, and the divided clock's phase. The PFD is released 48 ns into the run with the reference about 53 ps ahead of the divided clock, and the run ends 41 reference cycles (256 ns) later. The loop settles to a static offset of -5.7 ps at tt, found from the charge that each cycle leaves on the filter (loop_own_offset_ps in the CI run), which is the offset that cp_spur finds with the divided clock from a TSPC. bench model's pulsed run feeds the divided clock through a kit buffer and finds +9.3 ps, so the PFD's zero-charge point still follows the divided clock's edge despite the identical input stages. With the loop's own offset (-5.7, -7.4 and +5.4 ps at tt, ss and ff) the model's trajectory follows the transistors within 7.0, 11.9 and 10.5% of the step (loop_step_error_own_offset_pct), and with the block run's offset the difference is 46.9, 86.7 and 37.6%, so the row model_agreement is open. The last 20 cycles still lie on the loop's slow settling tail, so the frequency row of the whole loop is open although its phase rows are met.
 
 ## 6. Calibration logic
 
@@ -213,8 +213,10 @@ The table gives each row of the specification with the figure of the last run of
 | range_high | at least 5.20 GHz | 5.403 | 5.286 | 5.523 | qvco_tune | met |
 | band_overlap | at least 30% | 102.3 | 39.3 | 128.6 | qvco_tune | met |
 | core_stress | at most 1.65 V | 1.943 | 1.788 | 2.089 | qvco_tune | not met |
-| lock_settle_phase, lock_settle_freq | at most 25 ps, 20 ppm | | | | pll_settle | in the CI run |
-| lock_ten_count, lock_ten_sign (tt, +40 ps) | 32, 1 | 32, 1 | | | pll_ten | met at tt |
+| lock_settle_phase | at most 25 ps | 8.91 | 13.63 | 15.32 | pll_settle | met |
+| lock_settle_freq | at most 20 ppm | 3.62 | 7.64 | 1.43 | pll_settle | met |
+| lock_ten_count (-40, +40 ps) | exactly 32 | 32, 32 | 32, 32 | 32, 32 | pll_ten | met |
+| lock_ten_sign (-40, +40 ps) | 1 | 1, 1 | 1, 1 | 1, 1 | pll_ten | met |
 | lock_transistor_typical, lock_transistor | at most 25 ps | 18.32 | 22.40 | 3.20 | loop | met |
 | lock_transistor_freq | at most 20 ppm | 29.6 | 29.3 | 41.3 | loop | not met |
 | power | at most 36 mW | 21.07 | | | loop | met |
@@ -223,13 +225,15 @@ The table gives each row of the specification with the figure of the last run of
 | phase_margin | at least 50 deg | 56.8 | 59.4 | 51.5 | model | met |
 | jitter (estimate) | at most 1.5 ps | 0.333 | 0.352 | 0.568 | model | met |
 | phase_noise_stretch (estimate) | at most -110 dBc/Hz | -99.0 | -100.4 | -91.9 | model | not met, stretch |
-| model_agreement | at most 20% | 46.9 | | | loop | not met |
+| model_agreement | at most 20% | 46.9 | 86.7 | 37.6 | loop | not met |
 | quadrature_error, wrong_sense | 3 deg, 0 | | | | qvco_start | not measured |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic | met |
 
 The reference spur comes from the PFD, pump and filter in lock with real edges (bench cp_spur). The QVCO is probed with its product loads at the trim code, the gain set picks the pump code, and a second probe at the lock voltage gives the local Kvco and the QVCO's control-line capacitance, which then loads the filter. The reference reaches the PFD through 100 Ohm and a kit buffer and the divided clock comes from a TSPC /16. The bench finds the offset of zero net pump charge (static_offset_ps: -5.7 ps at tt, -13.8 ps at ss, +5.1 ps at ff) and measures the control-line ripple there. A ripple A_k at harmonic k gives a sideband of 20 log10(|Kvco| A_k / (2 k f_ref)), and spur_dbc is the largest for k = 1 to 3.
 
-The ten-cycle run (bench pll_ten) starts the whole transistor loop in lock, as the loop bench does, with the reference 40 ps early or late, and runs ten reference cycles. At tt with the reference 40 ps early it counted 32 oscillator cycles in every divided period, and vctrl fell 13.8 mV, which raises the frequency (sign_right = 1).
+The ten-cycle run (bench pll_ten) starts the whole transistor loop in lock, as the loop bench does, with the reference 40 ps early or late, and runs ten reference cycles. The row of the count sets no lead, and the bench then takes the reference 40 ps early. In the CI run of this version every divided period held 32 oscillator cycles at every corner and lead. With the reference 40 ps early vctrl fell 13.8, 14.3 and 6.8 mV at tt, ss and ff, which raises the frequency, and with it 40 ps late vctrl rose 6.2, 5.5 and 5.8 mV. The error fell from 43.9 to 6.7 ps at tt over the ten cycles.
+
+The settling run (bench pll_settle) holds the Verilog-A QVCO fitted at each corner to a transistor probe at the trim code, a digital /32, and the transistor PFD, pump, filter and bias, and starts from the preset codes with the reference 105 ps ahead. In the CI run it settled to 8.9, 13.6 and 15.3 ps and 3.6, 7.6 and 1.4 ppm at tt, ss and ff.
 
 ## 9. Crossings
 

@@ -72,7 +72,7 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The whole loop locked about 40 ps off at tt, 48 ps at ss and 33 ps at ff, and the last 20 cycles of the 208 ns run could not meet 25 ps (loop). | The divided clock reached the kit flip-flop straight from the TSPC with a 60 ps edge, the reference through a kit buffer with 22 ps, and the flops' reset pulse was 415 ps. The per-cycle charge of the loop's own waveforms against the phase error put the zero-charge point at -23.7 ps, so a 54 ps step was a 77 ps step from equilibrium. | The PFD was rebuilt: identical two-inverter input stages and precharged flip-flops with a NAND reset, 40 devices against 80. The loop then settles near -9 ps and met 18.3 ps at tt (loop, tt, 256 ns past the release). |
+| The whole loop locked about 40 ps off at tt, 48 ps at ss and 33 ps at ff, and the last 20 cycles of the 208 ns run could not meet 25 ps (loop). | The divided clock reached the kit flip-flop straight from the TSPC with a 60 ps edge, the reference through a kit buffer with 22 ps, and the flops' reset pulse was 415 ps. The per-cycle charge of the loop's own waveforms against the phase error put the zero-charge point at -23.7 ps, so a 54 ps step was a 77 ps step from equilibrium. | The PFD was rebuilt: identical two-inverter input stages and precharged flip-flops with a NAND reset, 40 devices against 80. The loop then settles at -5.7 ps (its own per-cycle filter charge) and met 18.3 ps at tt (loop, tt, 256 ns past the release). |
 | The first precharged PFD gave a 320 ps reset and a zero-charge point 25 ps late (PFD, pump and filter run at tt, offsets of -42 to +18 ps). | The small inverter after each dynamic node drove an inv_4 and the reset gate, and two extra inverters sat in the reset path. | Those inverters were widened to 1.5/3 um and the delay pair was removed (reset 220 ps at tt, zero-charge point +6 ps in the same run). |
 | The frequency at a held control voltage still moved after a 20 mV step of vctrl: 88% at once and 12% over about 25 ns (transistor QVCO with loads at tt). | A slow part of the core's amplitude and bias settling. | None needed: the lag adds about 3 deg of phase at the crossover. It is recorded here because it looked like a drift of the loop. |
 | No band bracketed 5.00 GHz between the low and high presets at ss, so the logic bench's lock case at 5.00 GHz and ss ended in cal_fail (logic). | The ladder's outer taps sat at 0.35 and 0.65 vdd, well inside the 0.30 V to vdd - 0.30 V over which the bands overlap. | The taps moved to 0.275 and 0.725 vdd (5.5:4.5:4.5:5.5), the gain table's half range with them, and the fits were rebuilt. The logic bench then passed every case. |
