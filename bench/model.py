@@ -5,8 +5,6 @@
 
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -61,20 +59,7 @@ PUMP_BLOCKS = ["pfd", "opamp", "cp", "lpf", "bias"]
 # ----------------------------------------------------------------------------
 
 def simulate(name, lines):
-    folder = Path(os.environ["SIGNOFF_DIR"]) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text("\n".join(lines) + "\n")
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    CPU[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-    log = (folder / "run.log").read_text()
-    if result.returncode != 0 or spicerun.FAILED.search(log):
-        raise spicerun.BenchError(f"ngspice failed in {folder}")
+    folder, CPU[name], _ = spicerun.simulate(name, lines)
     return folder
 
 

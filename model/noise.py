@@ -4,8 +4,6 @@
 
 import os
 import re
-import resource
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -97,22 +95,9 @@ class Runs:
 
     def analysis(self, name, lines):
         """A run without a transient; returns its folder."""
-        folder = Path(os.environ["SIGNOFF_DIR"]) / f"{self.prefix}_{name}"
-        folder.mkdir(parents=True, exist_ok=True)
-        for old in folder.glob("*.raw"):
+        for old in (Path(os.environ["SIGNOFF_DIR"]) / f"{self.prefix}_{name}").glob("*.raw"):
             old.unlink()
-        (folder / "run.sp").write_text("\n".join(lines) + "\n")
-
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(folder / "run.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                    stdout=log, stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-        log = (folder / "run.log").read_text()
-        if result.returncode != 0 or spicerun.FAILED.search(log):
-            raise spicerun.BenchError(f"ngspice failed in {folder}")
+        folder, seconds, _ = spicerun.simulate(f"{self.prefix}_{name}", lines)
         self.record.append((name, 0, seconds))
         return folder
 

@@ -79,7 +79,8 @@ def transient(max_step, t_stop, waves):
 # Runs
 # ----------------------------------------------------------------------------
 
-def run(name, lines, names):
+def simulate(name, lines):
+    """Run a deck in its own folder; returns the folder, CPU seconds and log."""
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
@@ -94,6 +95,11 @@ def run(name, lines, names):
     log = (folder / "run.log").read_text()
     if result.returncode != 0 or FAILED.search(log):
         raise BenchError(f"ngspice failed in {folder}")
+    return folder, seconds, log
+
+
+def run(name, lines, names):
+    folder, seconds, log = simulate(name, lines)
     steps = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
     if not steps:
         raise BenchError(f"no transient step count in {folder / 'run.log'}")
