@@ -3,7 +3,6 @@
 # loop.py    Whole transistor loop settling from a phase step
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import os
 import sys
 from pathlib import Path
@@ -12,12 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import loop as network  # noqa: E402
-from tools import measure, pll_deck, spicerun  # noqa: E402
-
-# The block measurements of bench model serve the comparison too.
-_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
-blocks = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(blocks)
+from tools import loop_blocks as blocks, measure, pll_deck, spicerun  # noqa: E402
 
 PHASE_STEP = 50e-12            # reference ahead of the first divided edge
 CYCLES = 20
@@ -55,7 +49,8 @@ def main():
     kvco_local, c_var = pll_deck.local(setting, vctrl)
     filter_ = blocks.filter_values(vdd)
     _, c_out = blocks.pump_static(vdd)
-    pump, offset = blocks.pump_pulsed(vdd, setting.icp, vctrl, c_var)
+    timing = blocks.clock_timing(vdd)
+    pump, offset = blocks.pump_pulsed(vdd, setting.icp, vctrl, c_var, timing)
     model = network.Loop(r1=filter_["r1"], c1=filter_["c1"], c2=filter_["c2"] + c_out,
                          r3=filter_["r3"], c3=c_var + filter_["c_ctl"], pump=pump,
                          kvco=kvco_local, f_ref=pll_deck.F_REF, ratio=pll_deck.RATIO)

@@ -4,18 +4,16 @@
 # ----------------------------------------------------------------------------
 
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import gainset, jitter, loop as network  # noqa: E402
-from tools import calibration, gain_table, measure, spicerun  # noqa: E402
+from tools import gain_table, loop_blocks as blocks, measure, spicerun  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Operating point
@@ -36,127 +34,8 @@ SEGMENT = 3.0e-9
 WINDOW = 1.5e-9
 RAMP = 100e-12
 
-# Pulsed pump runs: reference edges with the divided clock level, then late
-# and early by OFFSET. The first cycles of each group are dropped.
-F_PULSE = 160e6
-OFFSET = 40e-12
-PULSE_PLAN = (0, 0, 1, 1, 1, -1, -1, -1)
-PULSE_KEEP = {0: (1,), 1: (3, 4), -1: (6, 7)}
-FIRST_EDGE = 2.0e-9
-CLOCK_EDGE = 40e-12
-
-# Filter fit
-AC_FROM, AC_TO = 1e3, 2e9
-FIT_TOLERANCE = 0.03
-
 CLOCK_BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div16_tspc",
                 "bias", "lpf", "clockgen"]
-PUMP_BLOCKS = ["pfd", "opamp", "cp", "lpf", "bias"]
-
-
-# ----------------------------------------------------------------------------
-# Runs without a transient
-# ----------------------------------------------------------------------------
-
-def simulate(name, lines):
-    folder, CPU[name], _ = spicerun.simulate(name, lines)
-    return folder
-
-
-def transient(name, lines, names):
-    result = spicerun.run(name, lines, names)
-    CPU[name] = result.seconds
-    return result.waves
-
-
-CPU = {}
-
-
-def bias_code():
-    """QVCO bias code that the calibration leaves at this corner."""
-    return calibration.trim_code(os.environ["SIGNOFF_CORNER"])
-
-
-def control_block(commands):
-    return [".control", "set num_threads=1"] + commands + [".endc", ".end"]
-
-
-def top_wires(node):
-    """The top level's estimated wire loads on one of its nets."""
-    text = (ROOT / "spice" / "pll.sp").read_text()
-    pattern = re.compile(rf"^\s*(x\w+)\s+{node}\s+vss\s+(cparasitic\s+.*)$", re.M | re.I)
-    return [f"{name}_top {node} 0 {rest}" for name, rest in pattern.findall(text)]
-
-
-# ----------------------------------------------------------------------------
-# Loop filter
-# ----------------------------------------------------------------------------
-
-def filter_values(vdd):
-    """R1, C1, C2, R3 and the filter's own load on vctrl, from two .ac runs."""
-    level = 0.5 * vdd
-    lines = spicerun.head("model filter", PUMP_BLOCKS)
-    lines += [".param drive_in=1 drive_ctl=0",
-              "vsup vdd 0 {vdd}", "vp0 p0 0 0", "vp1 p1 0 0",
-              f"vin  in    0 dc {level:.4f} ac {{drive_in}}",
-              f"vctl vctrl 0 dc {level:.4f} ac {{drive_ctl}}",
-              "xlpf 0 in vctrl p0 p1 vdd lpf"]
-    lines += control_block([
-        f"ac dec 20 {AC_FROM:.3g} {AC_TO:.3g}",
-        "let yr = -real(i(vin))", "let yi = -imag(i(vin))",
-        "wrdata input.txt yr yi",
-        "alterparam drive_in=0", "alterparam drive_ctl=1", "reset",
-        f"ac dec 20 {AC_FROM:.3g} {AC_TO:.3g}",
-        "let yr = -real(i(vctl))", "let yi = -imag(i(vctl))",
-        "wrdata control.txt yr yi"])
-    folder = simulate("filter", lines)
-
-    data = measure.read_wrdata(folder / "input.txt", ["yr", "yi"])
-    f, real = data["yr"]
-    y_in = real + 1j * data["yi"][1]
-    data = measure.read_wrdata(folder / "control.txt", ["yr", "yi"])
-    return fit_filter(f, y_in, data["yr"][1] + 1j * data["yi"][1])
-
-
-def fit_filter(f, y_in, y_ctl):
-    """R1 C1 C2 from the input admittance with vctrl held, R3 from vctrl."""
-    f = np.asarray(f, dtype=float)
-    y_in = np.asarray(y_in, dtype=complex)
-    y_ctl = np.asarray(y_ctl, dtype=complex)
-    if not (f.shape == y_in.shape == y_ctl.shape) or f.size < 10:
-        raise spicerun.BenchError("filter sweeps differ in length or are too short")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(y_in)) and np.all(np.isfinite(y_ctl))):
-        raise spicerun.BenchError("filter sweeps hold NaN or infinite values")
-    if np.any(np.diff(f) <= 0) or f[0] > 1e5 or f[-1] < 1e8:
-        raise spicerun.BenchError("filter sweep must rise from below 100 kHz to above 100 MHz")
-    if y_ctl.real[0] <= 0:
-        raise spicerun.BenchError("no conductance from vctrl to the held input")
-    omega = 2 * np.pi * f
-
-    # R3 from the control side at the lowest frequency, its shunt load at 100 MHz
-    r3 = 1.0 / y_ctl.real[0]
-    near = int(np.argmin(np.abs(f - 100e6)))
-    c_ctl = y_ctl.imag[near] / omega[near]
-    branches = y_in - 1.0 / r3
-
-    def model(params):
-        r1, c1, c2 = np.exp(params)
-        return 1j * omega * c2 + 1.0 / (r1 + 1.0 / (1j * omega * c1))
-
-    def residual(params):
-        error = (model(params) - branches) / np.abs(branches)
-        return np.concatenate([error.real, error.imag])
-
-    start = np.array([1.0 / branches.real[-1], branches.imag[0] / omega[0],
-                      branches.imag[-1] / omega[-1]])
-    if np.any(start <= 0):
-        raise spicerun.BenchError("filter admittance has no R1 C1 C2 shape")
-    fit = least_squares(residual, np.log(start), method="lm")
-    worst = float(np.max(np.abs(model(fit.x) - branches) / np.abs(branches)))
-    if not fit.success or worst > FIT_TOLERANCE:
-        raise spicerun.BenchError(f"filter admittance departs {100 * worst:.1f}% from R1 C1 C2")
-    r1, c1, c2 = np.exp(fit.x)
-    return {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c_ctl": c_ctl, "fit_pct": 100 * worst}
 
 
 # ----------------------------------------------------------------------------
@@ -183,7 +62,7 @@ def tuning_deck(band, vdd):
     lines += ["vsup vdd 0 {vdd}", "vload vddl 0 {vdd}", "vosc osc_en 0 {vdd}",
               "vp0 p0 0 0", "vp1 p1 0 0"]
     lines += spicerun.code_sources("band", band, 3)
-    lines += spicerun.code_sources("vb", bias_code(), 3)
+    lines += spicerun.code_sources("vb", blocks.bias_code(), 3)
     for name in ["i", "q", "ib", "qb"]:
         lines.append(f"xff_{name} ff_{name} clk_{name} vddl vddl vddl 0 sg13g2_dfrbpq_1")
 
@@ -192,7 +71,7 @@ def tuning_deck(band, vdd):
     lines += [f"vctl ctlin 0 {control}",
               "xlpf 0 ctlin ctlf p0 p1 vdd lpf",
               "vsense ctlf vctrl 0"]
-    lines += top_wires("vctrl")
+    lines += blocks.top_wires("vctrl")
     lines.append("xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
                  "clk_i clk_q clk_ib clk_qb div_clk iref clockgen")
     lines.append(f".ic v(xclock.ip)={vdd - 0.1:.3f} v(xclock.in)={vdd:.3f} "
@@ -204,7 +83,7 @@ def tuning_deck(band, vdd):
 def tune(band, vdd):
     """Frequency and control-line capacitance of one band."""
     lines, levels, windows = tuning_deck(band, vdd)
-    waves = transient(f"tune_b{band}", lines, ["clk_i", "vctrl", "isense"])
+    waves = blocks.transient(f"tune_b{band}", lines, ["clk_i", "vctrl", "isense"])
     t, clock = waves["clk_i"]
     figures = tuning_figures(t, clock, waves["vctrl"][1], waves["isense"][1], windows, vdd)
     figures["band"] = band
@@ -269,132 +148,6 @@ def survey(vdd):
 
 
 # ----------------------------------------------------------------------------
-# Charge pump
-# ----------------------------------------------------------------------------
-
-def pump_supply(vdd):
-    lines = ["vsup vdd 0 {vdd}", "ven_bias ben 0 {vdd}",
-             "xbias vdd 0 ben vb0 vb1 vb2 vb ibias iref bias"]
-    lines += spicerun.code_sources("vb", bias_code(), 3)
-    return lines
-
-
-def pump_static(vdd):
-    """Sink and source current against output level for all 16 codes."""
-    low, high = 0.30, vdd - 0.30
-    lines = spicerun.head("model pump static", PUMP_BLOCKS)
-    lines += pump_supply(vdd)
-    lines += [".param bit0=0 bit1=0 bit2=0 bit3=0 sink=0 source=0",
-              "vicp0 icp0 0 {bit0*vdd}", "vicp1 icp1 0 {bit1*vdd}",
-              "vicp2 icp2 0 {bit2*vdd}", "vicp3 icp3 0 {bit3*vdd}",
-              "vup  up  0 {sink*vdd}", "vupb upb 0 {(1-sink)*vdd}",
-              "vdn  dn  0 {source*vdd}", "vdnb dnb 0 {(1-source)*vdd}",
-              f"vhold out 0 dc {0.5 * vdd:.4f} ac 1",
-              "xcp vdd 0 up upb dn dnb out iref icp0 icp1 icp2 icp3 cp"]
-    lines += [line.replace(" cpout ", " out ") for line in top_wires("cpout")]
-
-    commands = []
-    for code in range(16):
-        bits = [(code >> k) & 1 for k in range(4)]
-        commands += [f"alterparam bit{k}={bit}" for k, bit in enumerate(bits)]
-        for state, (sink, source) in (("sink", (1, 0)), ("source", (0, 1))):
-            commands += [f"alterparam sink={sink}", f"alterparam source={source}", "reset",
-                         f"dc vhold {low:.4f} {high:.4f} 0.02",
-                         "let current = i(vhold)",
-                         f"wrdata {state}_{code}.txt current"]
-    commands += ["alterparam sink=0", "alterparam source=0",
-                 "alterparam bit0=0", "alterparam bit1=0", "alterparam bit2=0", "alterparam bit3=0",
-                 "reset", "ac dec 10 10meg 100meg",
-                 "let cout = -imag(i(vhold))/(2*pi*real(frequency))",
-                 "wrdata output.txt cout"]
-    lines += control_block(commands)
-    folder = simulate("pump_static", lines)
-
-    table = {}
-    for code in range(16):
-        sink = measure.read_wrdata(folder / f"sink_{code}.txt", ["current"])["current"]
-        source = measure.read_wrdata(folder / f"source_{code}.txt", ["current"])["current"]
-        # the sink draws from the holding source, the source feeds it
-        table[code] = (sink[0], -sink[1], source[1])
-    output = measure.read_wrdata(folder / "output.txt", ["cout"])["cout"][1]
-    return table, float(np.mean(output))
-
-
-def static_current(table, code, level):
-    levels, sink, source = table[code]
-    if not levels[0] <= level <= levels[-1]:
-        raise spicerun.BenchError(f"lock level {level:.3f} V outside the pump sweep")
-    return 0.5 * (np.interp(level, levels, sink) + np.interp(level, levels, source))
-
-
-def pulse_sources(vdd):
-    period = 1.0 / F_PULSE
-    lines = [f"vrefsrc refsrc 0 pulse(0 {{vdd}} {FIRST_EDGE:.4e} {CLOCK_EDGE:.3e} "
-             f"{CLOCK_EDGE:.3e} {period / 2 - CLOCK_EDGE:.4e} {period:.4e})"]
-
-    points = [(0.0, 0.0)]
-    for k, sign in enumerate(PULSE_PLAN):
-        rise = FIRST_EDGE + k * period + sign * OFFSET
-        fall = rise + period / 2
-        points += [(rise, 0.0), (rise + CLOCK_EDGE, vdd), (fall, vdd), (fall + CLOCK_EDGE, 0.0)]
-    pwl = " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
-    lines.append(f"vdivsrc divsrc 0 pwl({pwl})")
-
-    # both clocks through a source resistance and a kit buffer
-    lines += ["rref refsrc refbuf 100", "xrefbuf ref refbuf vdd 0 sg13g2_buf_1",
-              "rdiv divsrc divbuf 100", "xdivbuf div divbuf vdd 0 sg13g2_buf_1"]
-    return lines, FIRST_EDGE + len(PULSE_PLAN) * period
-
-
-def pump_pulsed(vdd, code, level, c_load):
-    """Signed charge per second of reference lead, and the static offset."""
-    lines = spicerun.head(f"model pump pulsed code {code}", PUMP_BLOCKS)
-    lines += pump_supply(vdd)
-    lines += spicerun.code_sources("icp", code, 4)
-    clocks, stop = pulse_sources(vdd)
-    lines += clocks
-    lines += ["vp0 p0 0 0", "vp1 p1 0 0",
-              "ven en 0 pwl(0 0 1n 0 1.05n {vdd})",
-              "xpfd vdd 0 ref div en up upb dn dnb pfd",
-              "xcp vdd 0 up upb dn dnb cpout iref icp0 icp1 icp2 icp3 cp",
-              "vq cpout fin 0",
-              "xlpf 0 fin vctrl p0 p1 vdd lpf"]
-    lines += top_wires("cpout") + top_wires("vctrl")
-
-    # The varactors' measured control-line capacitance stands for the QVCO,
-    # which would cost a minute a run and adds nothing else to the filter.
-    lines.append(f"cvaractor vctrl 0 {c_load:.4e}")
-    lines.append(f".ic v(cpout)={level:.4f} v(fin)={level:.4f} v(vctrl)={level:.4f} "
-                 f"v(xlpf.zero)={level:.4f}")
-    lines += spicerun.transient(MAX_STEP, stop, ["i(vq)", "v(vctrl)"])
-    waves = transient(f"pump_c{code}", lines, ["iq", "vctrl"])
-    t, current = waves["iq"]
-    return pulse_gain(t, current)
-
-
-def pulse_gain(t, current):
-    """Signed charge per second of reference lead, and the static offset.
-
-    Each cycle's charge is taken over one reference period centred on its
-    edge, so that the whole pulse and its reset fall inside.
-    """
-    t, current = measure._waveform(t, current, "current")
-    period = 1.0 / F_PULSE
-    charges = {}
-    for k in sorted(sum(PULSE_KEEP.values(), ())):
-        centre = FIRST_EDGE + k * period
-        if t[0] > centre - period / 2 or t[-1] < centre + period / 2:
-            raise measure.MeasureError(f"pump run does not cover cycle {k}")
-        inside = (t >= centre - period / 2) & (t <= centre + period / 2)
-        charges[k] = np.trapezoid(current[inside], t[inside])
-    mean = {sign: np.mean([charges[k] for k in keep]) for sign, keep in PULSE_KEEP.items()}
-    pump = (mean[1] - mean[-1]) / (2 * OFFSET)
-    if pump == 0:
-        raise measure.MeasureError("the pump moved no charge for a phase offset")
-    return pump, -mean[0] / pump
-
-
-# ----------------------------------------------------------------------------
 # Lock points
 # ----------------------------------------------------------------------------
 
@@ -425,7 +178,7 @@ def lock_points(seen, vdd):
 
 def evaluate(points, filter_, pump_table, c_out, pulsed):
     for point in points:
-        static = static_current(pump_table, point["code"], point["level"])
+        static = blocks.static_current(pump_table, point["code"], point["level"])
         ratio = pulsed[point["code"]]["ratio"]
         point["static"] = static
         point["pump"] = static * ratio * np.sign(pulsed[point["code"]]["pump"])
@@ -446,10 +199,11 @@ def evaluate(points, filter_, pump_table, c_out, pulsed):
 # ----------------------------------------------------------------------------
 
 def measure_blocks(vdd):
-    filter_ = filter_values(vdd)
+    filter_ = blocks.filter_values(vdd)
     seen = survey(vdd)
     points, uncovered = lock_points(seen, vdd)
-    table, c_out = pump_static(vdd)
+    table, c_out = blocks.pump_static(vdd)
+    timing = blocks.clock_timing(vdd)
 
     # pulsed pump at each code in use, at the middle of its lock levels
     pulsed = {}
@@ -457,8 +211,8 @@ def measure_blocks(vdd):
         mine = [point for point in points if point["code"] == code]
         level = float(np.median([point["level"] for point in mine]))
         c_load = float(np.median([point["c_var"] for point in mine]))
-        pump, offset = pump_pulsed(vdd, code, level, c_load)
-        static = static_current(table, code, level)
+        pump, offset = blocks.pump_pulsed(vdd, code, level, c_load, timing)
+        static = blocks.static_current(table, code, level)
         pulsed[code] = {"pump": pump, "offset": offset, "level": level,
                         "static": static, "ratio": abs(pump) / static}
     return filter_, seen, points, uncovered, table, c_out, pulsed
@@ -530,7 +284,7 @@ def noise_figures(points, vdd):
         if key not in found:
             raise spicerun.BenchError(f"noise sources give no {key}")
     for name, steps, seconds in found.get("runs", []):
-        CPU[f"noise {name}"] = seconds
+        blocks.CPU[f"noise {name}"] = seconds
 
     offsets = found["offset_hz"]
     model = point["loop"]
@@ -552,9 +306,9 @@ def main():
     report(filter_, seen, points, uncovered, c_out, pulsed)
     noise_figures(points, vdd)
 
-    for name, seconds in CPU.items():
+    for name, seconds in blocks.CPU.items():
         print(f"cpu {name} {seconds:.0f} s")
-    print(f"model_cpu_s = {sum(CPU.values()):.0f}")
+    print(f"model_cpu_s = {sum(blocks.CPU.values()):.0f}")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -43,17 +44,21 @@ LARGE_KICK = 3e-3
 # Each code is held for ns where the logic holds it for a 6.4 us window, and
 # the swing must have settled over the measured cycles.
 #
-# The whole run keeps 4 ps steps although the bias takes some 300 ns to start.
-# Longer steps damp this oscillator numerically: at 20 ps the core settled at
-# a third of its swing, and breakpoints that held the steps to 8 ps still
-# slowed its growth several times.
+# The whole run keeps 4 ps steps. Longer steps damp this oscillator
+# numerically: at 20 ps the core settled at a third of its swing, and
+# breakpoints that held the steps to 8 ps still slowed its growth several times.
+#
+# vb charges about 4 pF of core gates and DAC drains from the code 0 current,
+# so it settles some 60 ns after osc_en at ss. The core does not grow at the
+# start code within any hold that a run can afford, so the hold is short and
+# the swing grows at the trim code, settling within 60 ns at tt, ss and ff.
 T_RAMP = 2e-9
 T_ENABLE = 2.5e-9
-T_FIRST_STEP = 400e-9          # the bias starts some 300 ns after osc_en (tt)
+T_FIRST_STEP = 75e-9
 BIAS_SETTLED = 0.005           # largest move of vb over the 20 ns before the first step
 T_CODE = 2e-9
-T_START_HOLD = 15e-9
-T_SETTLE = 90e-9               # the swing grows by about 9% a ns at the trim code (tt)
+T_START_HOLD = 5e-9
+T_SETTLE = 80e-9
 SETTLED = 0.02                 # largest change of swing between the last two spans
 MEASURE_SPAN = 5e-9
 LOGIC_EDGE = 50e-12
@@ -62,6 +67,7 @@ LOGIC_EDGE = 50e-12
 FROZEN_TEMPS = ((-40, 125), (125, -40))
 FROZEN_STEP = 4e-9             # each control level held this long
 FROZEN_SPAN = 1.5e-9           # and measured over its end
+FROZEN_SWING = 0.05            # least differential swing of a running core
 CTRL_LOW = 0.30
 
 BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div16_tspc",
@@ -145,6 +151,28 @@ def swing(result, window):
 # Bias and band search
 # ----------------------------------------------------------------------------
 
+def run_with_fallback(name, lines, names):
+    """Run a deck, and again with ngspice's own operating-point sequence where
+    source stepping alone fails (ss at -40 C and 1.14 V).
+
+    The CPU time counts both attempts.
+    """
+    stepping = ".option noopiter gminsteps=0"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        result = spicerun.run(name, lines, names)
+    except spicerun.BenchError:
+        log = Path(os.environ["SIGNOFF_DIR"]) / name / "run.log"
+        failed = log.exists() and "operating point could not be simulated" in log.read_text()
+        if not failed or stepping not in lines:
+            raise
+        print(f"{name}: source stepping failed, rerun with Newton and gmin stepping")
+        result = spicerun.run(f"{name}_op", [line for line in lines if line != stepping], names)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result.seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return result
+
+
 def search_run(name, code, band, vdd, settled, temp=None):
     lines = head(f"qvco_start {name}", vdd if temp is not None else None, temp)
     lines += spicerun.code_sources("band", band, 3)
@@ -155,7 +183,7 @@ def search_run(name, code, band, vdd, settled, temp=None):
     waves = ["v(xclock.ip)", "v(xclock.in)", "v(xclock.d2c)"]
     t_stop = COUNT_RUN if settled else GROWTH_RUN
     lines += spicerun.transient(MAX_STEP, t_stop, waves)
-    return spicerun.run(name, lines, ["ip", "in", "d2c"])
+    return run_with_fallback(name, lines, ["ip", "in", "d2c"])
 
 
 def bias_search(vdd, temp=None, label=""):
@@ -184,20 +212,38 @@ def bias_search(vdd, temp=None, label=""):
     raise spicerun.BenchError(f"{label}no bias code starts the core at band 7")
 
 
+def band_count(code, band, vdd, temp, label):
+    """Mid-preset count of one band, and the CPU time of its run."""
+    result = search_run(f"{label}band{band}", code, band, vdd, True, temp)
+    t, clock = result.waves["d2c"]
+    found = count(t, clock, vdd, COUNT_WINDOW)
+    print(f"{label}band {band} at code {code}: count {found:.1f}")
+    return found, result.seconds
+
+
 def band_search(code, vdd, temp, label):
-    """Band whose mid-preset count is nearest the target, by stepping from band 3."""
+    """Band whose mid-preset count is nearest the target, by stepping from band 3.
+
+    Returns the band, the counts of every band run and the CPU time.
+    """
     counts = {}
     cpu = 0.0
     band = 3
     while 0 <= band <= 7 and band not in counts:
-        result = search_run(f"{label}band{band}", code, band, vdd, True, temp)
-        cpu += result.seconds
-        t, clock = result.waves["d2c"]
-        counts[band] = count(t, clock, vdd, COUNT_WINDOW)
-        print(f"{label}band {band} at code {code}: count {counts[band]:.0f}")
+        counts[band], spent = band_count(code, band, vdd, temp, label)
+        cpu += spent
         # higher bands add capacitance, so a count above the target wants a higher band
         band += 1 if counts[band] > WINDOW_EDGES else -1
-    return min(counts, key=lambda b: abs(counts[b] - WINDOW_EDGES)), cpu
+    return min(counts, key=lambda b: abs(counts[b] - WINDOW_EDGES)), counts, cpu
+
+
+def band_edges(counts, band):
+    """Targets (Hz) at which the band search turns from band to each neighbour run."""
+    if band not in counts:
+        raise measure.MeasureError(f"no count for band {band}")
+    scale = F_REF * RATIO / WINDOW_EDGES
+    return {neighbour: (counts[band] + counts[neighbour]) / 2 * scale
+            for neighbour in (band - 1, band + 1) if neighbour in counts}
 
 
 def search(vdd):
@@ -301,6 +347,8 @@ def start_up(vdd, corner):
     print(f"qbi_spacing_deg = {spaced['qb_i']:.3f}")
     print(f"tank_iq_spacing_deg = {tank_spaced['i_q']:.3f}")
     print(f"start_freq_ghz = {frequency / 1e9:.4f}")
+    print(f"start_swing_v = {late:.4f}")
+    print(f"vb_off_mv = {1e3 * np.max(np.abs(vb[t <= T_ENABLE])):.3f}")
     print(f"start_steps = {result.steps}")
     print(f"start_cpu_s = {result.seconds:.0f}")
     if abs(late - early) > SETTLED * late:
@@ -326,7 +374,7 @@ def frozen_run(name, band, code, vdd, temp):
 
     waves = ["v(xclock.ip)", "v(xclock.in)", "v(xclock.d2c)"]
     lines += spicerun.transient(MAX_STEP, 3 * FROZEN_STEP, waves)
-    result = spicerun.run(name, lines, ["ip", "in", "d2c"])
+    result = run_with_fallback(name, lines, ["ip", "in", "d2c"])
 
     t, positive = result.waves["ip"]
     _, negative = result.waves["in"]
@@ -334,31 +382,65 @@ def frozen_run(name, band, code, vdd, temp):
     found = []
     for k in range(3):
         window = ((k + 1) * FROZEN_STEP - FROZEN_SPAN, (k + 1) * FROZEN_STEP)
-        tank = measure.frequency(t, positive - negative, 0.0, *window)
+        # A stopped core leaves too few crossings, and that is a result, not a crash
+        try:
+            tank = measure.frequency(t, positive - negative, 0.0, *window)
+        except measure.MeasureError:
+            tank = float("nan")
         counted = count(t, clock, vdd, window) * F_REF * RATIO / WINDOW_EDGES
         found.append((levels[k], tank, counted, swing(result, window)))
     return found, result.seconds
 
 
+def frozen_verdict(points, target):
+    """Whether the core runs at every level, and vctrl at the target (NaN outside).
+
+    points holds (vctrl, tank frequency, divider frequency, swing) with vctrl
+    rising. The tuning must fall with vctrl over the whole range.
+    """
+    if len(points) < 2:
+        raise measure.MeasureError(f"{len(points)} control levels, at least 2 needed")
+    try:
+        levels, tank, counted, amplitude = (np.array(column, dtype=float) for column in zip(*points))
+    except (TypeError, ValueError):
+        raise measure.MeasureError(f"points are not numeric: {points!r}") from None
+    if np.any(np.diff(levels) <= 0):
+        raise measure.MeasureError("control levels must rise")
+
+    # A free-running divider ripples the tank at twice its own rate, so the
+    # divider agreeing with the tank needs the swing floor beside it.
+    with np.errstate(invalid="ignore", divide="ignore"):
+        agree = np.abs(counted / tank - 1) < 0.01
+    oscillating = bool(np.all(np.isfinite(tank) & agree & (amplitude >= FROZEN_SWING)))
+    falling = bool(np.all(np.diff(tank) < 0))
+    if not (oscillating and falling and tank[-1] <= target <= tank[0]):
+        return oscillating, float("nan")
+    return oscillating, float(np.interp(target, tank[::-1], levels[::-1]))
+
+
 def frozen(vdd):
     cpu = 0.0
     failures = 0
+    edge_failures = 0
     target = F_REF * RATIO
     for chosen, used in FROZEN_TEMPS:
         label = f"v{vdd:.2f}_t{chosen}_"
         start, spent = bias_search(vdd, chosen, label)
         cpu += spent
         trim = min(start + TRIM_MARGIN, 7)
-        band, spent = band_search(trim, vdd, chosen, label)
+        band, counts, spent = band_search(trim, vdd, chosen, label)
         cpu += spent
+
+        # Both neighbours bound the targets that choose this band
+        for neighbour in (band - 1, band + 1):
+            if 0 <= neighbour <= 7 and neighbour not in counts:
+                counts[neighbour], spent = band_count(trim, neighbour, vdd, chosen, label)
+                cpu += spent
 
         points, spent = frozen_run(f"{label}run_t{used}", band, trim, vdd, used)
         cpu += spent
-        levels = np.array([point[0] for point in points])
-        tank = np.array([point[1] for point in points])
-        oscillating = all(abs(point[2] / point[1] - 1) < 0.01 for point in points)
-        inside = tank[-1] <= target <= tank[0]
-        lock = float(np.interp(target, tank[::-1], levels[::-1])) if inside else float("nan")
+        oscillating, lock = frozen_verdict(points, target)
+        inside = np.isfinite(lock)
         failures += int(not (oscillating and inside))
 
         case = f"vdd {vdd:.2f} V, chosen at {chosen} C, run at {used} C"
@@ -372,7 +454,15 @@ def frozen(vdd):
             name = "cold_to_hot" if chosen < used else "hot_to_cold"
             print(f"frozen_{name}_vctrl_v = {lock:.3f}")
 
+        # Targets at the ends of the band's share, from the same tuning run
+        for neighbour, edge in sorted(band_edges(counts, band).items()):
+            _, reached = frozen_verdict(points, edge)
+            edge_failures += int(not (oscillating and np.isfinite(reached)))
+            print(f"  {edge / 1e9:.4f} GHz, halfway to band {neighbour}: "
+                  + (f"vctrl {reached:.3f} V" if np.isfinite(reached) else "outside the control range"))
+
     print(f"frozen_failures = {failures}")
+    print(f"frozen_edge_failures = {edge_failures}")
     print(f"frozen_cpu_s = {cpu:.0f}")
 
 

@@ -171,7 +171,9 @@ the design, and the run that will cover it.
        the temperature range keeps vctrl inside 0.30 V to vdd - 0.30 V at
        the other, at both supply ends.
      - make frozen (select at -40 C, run at 125 C, and the reverse, at both
-       supply ends) is built but has not been run.
+       supply ends) at tt, ss and ff: the core runs in every case and
+       every target of the chosen band locks inside the control range,
+       at worst 3 mV inside it (ff, 1.26 V, chosen at -40 C). Outside CI.
      - open
    * - DR-15
      - Measured from I to Q alone, the quadrature error misses a late Qb

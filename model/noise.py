@@ -29,7 +29,7 @@ BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div16_tspc",
 PUMP_BLOCKS = ["bias", "opamp", "cp", "pfd"]
 
 # frequency runs
-FREQ_STEPS = 50
+FREQ_STEPS = 40
 FREQ_RUN = 26e-9
 FREQ_WINDOW = (5e-9, 8e-9)
 STEP_AT = 4e-9

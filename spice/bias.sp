@@ -9,15 +9,27 @@ xm_offp  pg    en    vdd vdd sg13_lv_pmos w=1u     l=0.13u ng=1   $ lifts the mi
 xm_offv  vb    enb   vss vss sg13_lv_nmos w=4u     l=0.13u ng=2   $ holds the QVCO gates at vss
 
 * ---------------------------------------------------------------- beta multiplier, 25 uA
-xm_ref   ibias ibias vss vss sg13_lv_nmos w=1u     l=0.5u  ng=1   $ the 25 uA reference diode of every tail
-xm_big   pg    ibias ns2 vss sg13_lv_nmos w=4u     l=0.5u  ng=4   $ K = 4
-xr_beta  ns2   vss   vss rppd w=1u l=21.1u b=0                     $ 25 uA at tt
+xm_ref   nref  nref  vss vss sg13_lv_nmos w=1u     l=0.5u  ng=1   $ 25 uA
+xm_big   pg    nref  ns2 vss sg13_lv_nmos w=4u     l=0.5u  ng=4   $ K = 4
+xr_beta  ns2   vss   vss rppd w=1u l=20.85u b=0                    $ 25 uA at tt
 xm_mir   pg    pg    vdd vdd sg13_lv_pmos w=8u     l=1u    ng=4   $ long, for output resistance
-xm_src   ibias pg    vdd vdd sg13_lv_pmos w=8u     l=1u    ng=4   $ equal to xm_mir
+xm_src   nref  pg    vdd vdd sg13_lv_pmos w=8u     l=1u    ng=4   $ equal to xm_mir
 
-* The start-up device leaks about 0.3 uA from en into ibias, enough to leave
-* the zero-current state, and nothing once en is low.
-xm_start ibias vss   en  vdd sg13_lv_pmos w=0.15u  l=20u   ng=1   $ long and narrow, about 1% of ibias
+* ---------------------------------------------------------------- ibias output
+* The tails hang about 2 pF on ibias. Inside the loop that load held the
+* multiplier, and vb with it, some 100 ns from its final value.
+xm_osrc  ibias pg    vdd vdd sg13_lv_pmos w=8u     l=1u    ng=4   $ equal to xm_src
+xm_out   ibias ibias vss vss sg13_lv_nmos w=1u     l=0.5u  ng=1   $ the 25 uA reference diode of every tail
+
+* ---------------------------------------------------------------- start-up
+* While pg sits near vdd, xm_stop holds sx at nref and the three kickers
+* drive the diode and the DAC's slow pmos gate. Once the mirror conducts,
+* xm_sense lifts sx to vdd and every kicker is off with no static current.
+xm_sense sx    pg    vdd vdd sg13_lv_pmos w=0.15u  l=1u    ng=1   $ 1/50 of xm_mir, so sx trips late in the start
+xm_stop  sx    pg    nref vss sg13_lv_nmos w=0.15u l=2u    ng=1   $ source on nref, so it is cut off once pg falls
+xm_kick  nref  sx    en  vdd sg13_lv_pmos w=1u     l=0.13u ng=1   $ 20 to 70 uA into the diode, from en so it is dead when off
+xm_kps   pc    sx    enb vdd sg13_lv_pmos w=1u     l=0.13u ng=1   $ pulls pc toward sx + Vt while the mirror starts
+xm_kpc   pc    vb    enb vdd sg13_lv_pmos w=2u     l=0.13u ng=1   $ pulls pc until vb follows, because 1.5 pF on pc slews for 15 ns
 
 * ---------------------------------------------------------------- pump reference, Iu = (vdd - Vgs) / r_pump
 xm_pon   ipu   enb   vdd vdd sg13_lv_pmos w=4u     l=0.13u ng=2   $ series switch, a few mV at 31 uA
@@ -39,13 +51,17 @@ xm_sb    pc    vb1   sb  vss sg13_lv_nmos w=2u     l=0.13u ng=1   $ series switc
 xm_pc    pc    pc    vdd vdd sg13_lv_pmos w=64u    l=0.5u  ng=8   $ low overdrive, so the outputs keep their headroom
 xm_cfix  vb    pc    vdd vdd sg13_lv_pmos w=256u   l=0.5u  ng=32  $ 4 x xm_pc
 xm_csw   vb    gc    vdd vdd sg13_lv_pmos w=387.7u l=0.5u  ng=46  $ 5.76 x xm_pc, 5% wide as above
+xinv_b2  vb2n  vb2   vdd vss sg13g2_inv_1
 xm_con   pc    vb2   gc  vss sg13_lv_nmos w=0.5u   l=0.13u ng=1   $ gate switch, because vb leaves no room for a series one
+xm_conp  pc    vb2n  gc  vdd sg13_lv_pmos w=4u     l=0.13u ng=1   $ xm_con alone stalls near its Vt, with pc at 0.7 to 0.8 V
 xm_coff  gc    vb2   vdd vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1   $ parks the gate at vdd
+xm_offg  gc    en    vdd vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1   $ pc drifts when off, so gc is held at vdd
 xm_rep   vb    vb    vss vss sg13_lv_nmos w=2u     l=0.13u ng=1   $ replica of one core finger
 
 * ---------------------------------------------------------------- wire loads
 xcw_pg    pg    vss cparasitic c=5f
 xcw_ibias ibias vss cparasitic c=10f
+xcw_nref  nref  vss cparasitic c=5f
 xcw_iref  iref  vss cparasitic c=10f
 xcw_vb    vb    vss cparasitic c=10f
 xcw_na    na    vss cparasitic c=3f

@@ -41,9 +41,21 @@ The blocks are one subcircuit a file in spice/. The table gives each block's dev
 | Charge pump | cp.sp | 32 and its op-amp | Icp once, 0.33 mA at code 4 | cp_check, cp_spur |
 | Op-amp | opamp.sp | 12 | | cp_check |
 | Loop filter | lpf.sp | 10 (preset switches) | 60 uA in the preset ladder | cp_check |
-| Bias | bias.sp | 24 | 0.23 to 0.62 mA over the vb codes | bias_check |
+| Bias | bias.sp | 30 (with 2 kit inverters) | 0.25 to 0.65 mA over the vb codes | bias_check |
 
-The whole PLL holds 250 MOS devices, and the loop bench adds the four serializer flops (sg13g2_dfrbpq_1) and the reference buffer.
+The whole PLL holds 258 MOS devices, and the loop bench adds the four serializer flops (sg13g2_dfrbpq_1) and the reference buffer.
+
+The beta multiplier starts from a sense-and-kick circuit. While its mirror gate sits near vdd, xm_stop holds the sense node low and xm_kick injects 20 to 70 uA from en into the loop's diode, while two further devices pull the DAC's pmos gate down until vb follows. Once the mirror conducts, a 1/50 copy lifts the sense node to vdd and every kicker turns off, leaving only leakage (8.7 nA at most, ff at 1.14 V and 125 C). The tails take ibias from their own 25 uA branch outside the loop, so their 2 pF of gates does not slow the loop's start. Supply sweeps up and down give the same currents at every corner, so the wanted state is the only one. The DAC's largest stage is switched at its gate by an nmos and a pmos in parallel, because the nmos alone stalled near its threshold in transient runs and left codes 4 to 7 short of their current. The table gives the time to 1% of the final value after osc_en rises on a settled supply, and from a 2 ns supply ramp with en high (bias_check, schematic).
+
+| Case | tt | ss | ff | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C |
+|---|---|---|---|---|---|
+| osc_en step, ibias (ns) | 9.6 | 12.7 | 11.7 | 18.4 | 14.6 |
+| osc_en step, vb (ns) | 16.5 | 19.4 | 14.2 | 23.9 | 15.9 |
+| supply ramp, vb (ns) | 20.0 | 25.7 | 14.7 | 33.1 | 18.5 |
+| osc_en step with the tails on ibias (ns) | 65.5 | 77.2 | 57.0 | 76.0 | 65.9 |
+| vb code 3 to 4 (ns) | 33.0 | 36.5 | 28.8 | 50.6 | 26.4 |
+
+The previous circuit, started by a 0.3 uA leak, took 64 to 126 ns for ibias after osc_en in the same bench. The DAC currents moved by at most 1.3% with the new circuit.
 
 The PFD passes ref and div through identical two-inverter stages, so both flip-flops see the same edge whatever drives the pins. Each flip-flop has its D input tied high: a node precharged while its clock is low is read by an evaluate stack on the rising edge, and the reset discharges that node, which holds the output low until the next rising edge. The reset is NAND(NAND(up, dn), en). Its pulse is 220 ps at tt, 310 ps at ss and 160 ps at ff (cp_check and the crossings), against 415 to 600 ps of the kit flip-flops that it replaces.
 
@@ -65,7 +77,7 @@ The bias search of the logic, run on transistors at band 7 with the bias from bi
 
 | Corner | Start code | Trim code | Lock band at 5.12 GHz |
 |---|---|---|---|
-| tt | 1 | 4 | 3 |
+| tt | 0 | 3 | 2 |
 | ss | 2 | 5 | 1 |
 | ff | 0 | 3 | 4 |
 
@@ -80,6 +92,25 @@ qvco_tune runs the QVCO inside clockgen.sp, so its tanks carry both dividers, th
 | stress_v, every terminal pair (V) | 1.94 | 1.79 | 2.09 |
 
 stress_v counts every terminal pair of every device on the tank nodes (the core, both dividers' clock pairs and every converter input pair) at trim codes 3 to 7. It exceeds 1.65 V gate to bulk at the converters' input pairs and drain to bulk at the core, at code 7 and band 0, so the row core_stress is open.
+
+The calibration chooses the bias and band codes once and does not repeat the search when the temperature changes. The frozen-code benches (`make frozen`, benches frozen_low and frozen_high of bench/qvco_start.toml) run the logic's bias search and a nearest-count band search at one end of the temperature range, then hold those codes at the other end with the filter input at 0.30 V, vdd/2 and vdd - 0.30 V. The table gives the chosen codes, the frequencies at the other temperature and the lock point at 5.12 GHz (make frozen at tt, ss and ff, schematic). The last column covers every target that the band search gives to the band, interpolated on the same tuning run.
+
+| Corner | vdd (V) | Chosen, run (C) | Start, trim, band | f at 0.30 V, vdd/2, vdd - 0.30 V (GHz) | vctrl at 5.12 GHz (V) | vctrl over the band's targets (V) |
+|---|---|---|---|---|---|---|
+| tt | 1.14 | -40, 125 | 1, 4, 3 | 5.1605, 5.1065, 5.0430 | 0.502 | 0.486 to 0.799 |
+| tt | 1.14 | 125, -40 | 1, 4, 3 | 5.1600, 5.0909, 5.0057 | 0.456 | 0.377 to 0.632 |
+| tt | 1.26 | -40, 125 | 1, 4, 2 | 5.2425, 5.1774, 5.1075 | 0.901 | 0.551 to 0.903 |
+| tt | 1.26 | 125, -40 | 0, 3, 3 | 5.1618, 5.0696, 4.9937 | 0.450 | 0.443 to 0.704 |
+| ss | 1.14 | -40, 125 | 2, 5, 1 | 5.2001, 5.1492, 5.0879 | 0.699 | 0.456 to 0.830 |
+| ss | 1.14 | 125, -40 | 2, 5, 1 | 5.1974, 5.1350, 5.0454 | 0.615 | 0.343 to 0.654 |
+| ss | 1.26 | -40, 125 | 2, 5, 1 | 5.2066, 5.1489, 5.0784 | 0.765 | 0.513 to 0.914 |
+| ss | 1.26 | 125, -40 | 1, 4, 1 | 5.2001, 5.1184, 5.0233 | 0.623 | 0.400 to 0.713 |
+| ff | 1.14 | -40, 125 | 1, 4, 5 | 5.1652, 5.1101, 5.0507 | 0.521 | 0.501 to 0.790 |
+| ff | 1.14 | 125, -40 | 1, 4, 5 | 5.1659, 5.0960, 5.0212 | 0.477 | 0.401 to 0.635 |
+| ff | 1.26 | -40, 125 | 0, 3, 4 | 5.2328, 5.1583, 5.1004 | 0.849 | 0.593 to 0.957 |
+| ff | 1.26 | 125, -40 | 1, 4, 5 | 5.1758, 5.0920, 5.0240 | 0.520 | 0.448 to 0.712 |
+
+The core runs in every case, with 0.71 to 1.39 V of differential swing. A band runs 17 to 27 MHz faster at 125 C than at -40 C at mid control, so a band chosen cold locks at a higher vctrl when hot. The tuning flattens towards vdd - 0.30 V, and the narrowest case is ff at 1.26 V, where a band chosen at -40 C serves targets down to 5.101 GHz that lock at 0.957 V at 125 C, 3 mV inside the control range. The pair of benches costs 1,465 to 1,905 CPU s a corner, so it is a make target outside CI.
 
 ## 5. Loop
 

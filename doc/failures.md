@@ -57,6 +57,10 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | The model ran 1413 ppm slow (pll_settle, tt). | Trap integration error of the state pair at 50 steps a cycle. | f0 is trimmed from a model-only run at the lock voltage. |
 | The operating point failed at ff. | The TSPC stages leave nodes without a DC path. | `.option rshunt=1e12` in every command-bench deck. |
 | A probe did not oscillate. | The tanks and dividers are symmetric. | Initial conditions or short current kicks break the symmetry. |
+| The bias took 64 to 126 ns after osc_en to reach 1% of ibias (bias_check). | The only start-up aid was a 0.3 uA leak from en into the diode. | A sense-and-kick start-up that turns itself off once the mirror conducts (10 to 19 ns). |
+| With trim code 4 the core grew at 3.4% a ns and vb fell from 0.69 to 0.67 V (qvco_start, tt). Codes 4 to 7 never reached their current inside a transient. | The nmos gate switch of the DAC's largest stage passed pc (0.7 to 0.8 V) below its threshold, so the stage stayed off. The dc benches found the gate at pc and hid it. | A pmos in parallel, driven from vb2 through a kit inverter. The bias search then moved the start and trim codes at tt from 1 and 4 to 0 and 3, and at ff kept 0 and 3. |
+| The bias drew 1.7 to 10.6 uA with en low at codes 4 to 7 (bias_check). | The same switch parked the gate at vdd - Vt, so the stage leaked. | The pmos switch, and a pmos holding the gate at vdd while en is low. |
+| vb still moved 15 to 132 mV before the first code step (qvco_start, ss and ff), while the bias alone settled in 20 ns. | About 2 pF of tail gates on ibias sat inside the beta multiplier's loop. | ibias comes from its own 25 uA branch outside the loop. |
 
 ## 5. Loop bench
 
@@ -75,6 +79,7 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | The whole loop locked about 40 ps off at tt, 48 ps at ss and 33 ps at ff, and the last 20 cycles of the 208 ns run could not meet 25 ps (loop). | The divided clock reached the kit flip-flop straight from the TSPC with a 60 ps edge, the reference through a kit buffer with 22 ps, and the flops' reset pulse was 415 ps. The per-cycle charge of the loop's own waveforms against the phase error put the zero-charge point at -23.7 ps, so a 54 ps step was a 77 ps step from equilibrium. | The PFD was rebuilt: identical two-inverter input stages and precharged flip-flops with a NAND reset, 40 devices against 80. The loop then settles at -5.7 ps (its own per-cycle filter charge) and met 18.3 ps at tt (loop, tt, 256 ns past the release). |
 | The first precharged PFD gave a 320 ps reset and a zero-charge point 25 ps late (PFD, pump and filter run at tt, offsets of -42 to +18 ps). | The small inverter after each dynamic node drove an inv_4 and the reset gate, and two extra inverters sat in the reset path. | Those inverters were widened to 1.5/3 um and the delay pair was removed (reset 220 ps at tt, zero-charge point +6 ps in the same run). |
 | The frequency at a held control voltage still moved after a 20 mV step of vctrl: 88% at once and 12% over about 25 ns (transistor QVCO with loads at tt). | A slow part of the core's amplitude and bias settling. | None needed: the lag adds about 3 deg of phase at the crossover. It is recorded here because it looked like a drift of the loop. |
+| The whole loop missed 20 ppm over its last 20 cycles at every corner (29.6, 29.3 and 41.3 ppm, loop, 256 ns past the release). | The window of cycles 21 to 41 lies on the loop's slow settling. At tt the error still moves about 0.29 ps a cycle at the end of the run, toward its zero-charge point, with a time constant of about 175 ns that follows the filter's zero (R1 C1 = 300 ns). The linear model with the figures of that run (tt, pump -379 uA, Kvco -243 MHz/V) gives 13 ppm for the same window, and its figure swings between 5 and 60 ppm as R1 moves from 6.5 to 8.5 kOhm and C1 from 40 to 100 pF, because the window also catches the end of the main response. | Not mended. At the tt rate the run would have to reach about 80 cycles past the release, about 2000 CPU s for the closed run alone, over the 30 minutes that a run may take. |
 | No band bracketed 5.00 GHz between the low and high presets at ss, so the logic bench's lock case at 5.00 GHz and ss ended in cal_fail (logic). | The ladder's outer taps sat at 0.35 and 0.65 vdd, well inside the 0.30 V to vdd - 0.30 V over which the bands overlap. | The taps moved to 0.275 and 0.725 vdd (5.5:4.5:4.5:5.5), the gain table's half range with them, and the fits were rebuilt. The logic bench then passed every case. |
 
 ## 7. Calibration logic and its fits
@@ -99,6 +104,12 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | The QVCO phase-noise estimate is -99.4 dBc/Hz at tt and -92.5 at ff at 1 MHz (noise). | vb noise reaches the output through 144 to 564 MHz/V of sensitivity to vb. | Open (qvco_bias_noise). |
 | cp_spur with the running QVCO on vctrl took 284 s for one 44 ns run at tt. | The 5 GHz oscillator set every spur run's time step. | A probe measures the QVCO's control-line capacitance and the spur runs load vctrl with it (18 to 30 s a run). |
 | Gross pump faults (buffer inputs swapped, source mirror 1:2) stopped cp_spur with an error at any offset (cp_spur). | The off-branch buffer cannot absorb a large source and sink difference, so no lock exists. | The planted pump fault is a one-unit leak that still locks. |
+| The model's static offset was +9.3 ps at tt where the loop settles at -5.7 ps, which left model_agreement at 46.9% (loop, tt). | The pulsed run fed the divided clock through a kit buffer, and the PFD's zero-charge point follows the divided clock's edge. | The pulsed run takes div from a TSPC /16 with its product load and reads each cycle's lag at the PFD's inputs (3.6, 4.9 and 11.4% at tt, ss and ff, loop). |
+| A loop run gave 16.2% with matching offsets of -5.7 ps (loop, tt), and two kick runs drifted 8.7 to 15 mrad apart before the first kick (noise, tt). | spice/bias.sp changed while the runs went on, and every ngspice run reads the block files when it starts. | Both were repeated from a copy of the tree. Runs that are compared must not span an edit of spice/. |
+| At 150 and 100 steps a cycle the fast ISF's family rms moved 7 to 30%, and the core flicker at 1 MHz moved from -117.6 to -103 and -105 dBc/Hz (noise, tt). | About six mid-run kicks' shifts move by 1 to 2 mrad with the time step at 4 fC kicks. | The kicks stay at 200 steps a cycle. Open (isf_step_convergence). |
+| A 10-cycle kick tail moved the last kick's shift by 41% (noise, tt). | Its 7.1 ns slow tail cannot be separated from the step in 10 cycles. | The tail stays at 16 cycles. |
+| A 20 ps step in the pulsed pump run lost 5% of the pump gain (model, tt). | The step is too coarse for the pump pulses. | A 10 ps step, which moves the gain by 0.2% and the offset by 0.03 ps against 4.9 ps. |
+| 30 steps a cycle in pll_ten gave 24,497 to 25,841 closed-run time points against 23,450 at 40 (pll_ten, tt). | The truncation error at the PFD's and dividers' edges, not the step limit, sets the step there. | Kept at 40 steps a cycle. |
 
 ## 9. QVCO benches
 
@@ -109,3 +120,6 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | At 20 ps steps the core settled at 0.35 V and 5.02 GHz, against 1.09 V and 5.10 GHz at 4 ps (qvco_start, tt). | Trap at 10 steps a cycle damps the class-C core. | 4 ps steps over the whole run. |
 | The bias search counted 660 to 710 at code 0 (tt). | Near the start code the swing is too small for the divider and grows too slowly to count. | Growth is judged from a small kick and the count from a large-kick run. |
 | Each qvco_tune run spent 11 of 16 s in its operating point. | Newton and gmin stepping fail on the clockgen netlist. | `.option noopiter gminsteps=0`. |
+| At the start code the divided-clock count was wrong while the core ran: 1887 at tt, 1.14 V, 125 C, code 0, band 7 (0.41 V swing), 1965 to 2149 at ff, 125 C, code 0, and 722 to 922 at the cold ends (qvco_start frozen runs). | The /2 stops toggling and its output carries the tank's feedthrough at the tank rate, so the count about doubles, or it misses cycles at a small swing. Why this happens at code 0 was not found. | Open. The logic's count window and band-spread rule reject most of these. Code 0 was accepted with a wrong band-0 count at tt, 1.26 V, 125 C (1424) and ff, 1.26 V, -40 C (1167), and was right there only because band 7 counted correctly. |
+| The frozen-code bias search stopped at ss, 1.14 V, -40 C with a failed operating point (trouble with node fin). | Source stepping alone does not find the operating point of that netlist there. | The run is repeated once with ngspice's default operating-point steps when the first attempt fails, and both CPU times count. |
+| Quadrature error of 3.1 to 5.3 deg in 7 of 15 mismatch samples (qvco_start). | The four CML-to-CMOS converters add up to 3.2 ps of delay skew between them to a tank error of 0.2 to 3.3 deg. | Open (quadrature_error). |
