@@ -94,7 +94,7 @@ logic:
 .PHONY: qvco_start frozen frozen_low frozen_high
 
 qvco_start: build
-	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 5 -j 1 --out $(BUILD)/sim/qvco_start/$@-$(CORNER)
+	signoff sim bench/qvco_start.toml $@ --corner $(CORNER) --samples 5 -j 2 --out $(BUILD)/sim/qvco_start/$@-$(CORNER)
 
 frozen:
 	$(MAKE) -j2 frozen_low frozen_high

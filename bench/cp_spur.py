@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tools import calibration, gain_table, measure, spicerun, spur  # noqa: E402
+from tools.loop_blocks import divider  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Operating point
@@ -94,20 +95,6 @@ def reference(segments):
     lines += [f"rref {node} refin {SOURCE_RESISTANCE}",
               "xrefbuf ref refin vddr 0 sg13g2_buf_1"]
     return lines
-
-
-def divider():
-    """Divided clock from a TSPC /16 driven at its input, as the C2C drives it.
-
-    Its four state nodes start low, so that every run divides in one phase.
-    """
-    period = PERIOD * 2 / RATIO
-    return [f"vdivsrc divsrc 0 pulse(0 {{vdd}} 0.2n {EDGE:.1e} {EDGE:.1e} "
-            f"{period / 2 - EDGE:.6e} {period:.6e})",
-            f"rdiv divsrc divin {SOURCE_RESISTANCE}",
-            "xdivp vdd 0 divin div div16_tspc",
-            "xcw_div div 0 cparasitic c=8f",
-            ".ic v(xdivp.q1)=0 v(xdivp.q2)=0 v(xdivp.q3)=0 v(xdivp.q4)=0"]
 
 
 def pump(code):

@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -82,10 +81,7 @@ PHASES = ["i", "q", "ib", "qb"]
 def head(title, vdd=None, temp=None):
     """Corner header, then the supply and temperature of a frozen-code run."""
     lines = spicerun.head(title, BLOCKS)
-
-    # Newton and gmin stepping fail on this netlist, and source stepping
-    # alone finds the same point in a fifth of the time.
-    lines.append(".option noopiter gminsteps=0")
+    lines.append(spicerun.SOURCE_STEPPING)
 
     # A later .param or .temp replaces the header's.
     if vdd is not None:
@@ -151,28 +147,6 @@ def swing(result, window):
 # Bias and band search
 # ----------------------------------------------------------------------------
 
-def run_with_fallback(name, lines, names):
-    """Run a deck, and again with ngspice's own operating-point sequence where
-    source stepping alone fails (ss at -40 C and 1.14 V).
-
-    The CPU time counts both attempts.
-    """
-    stepping = ".option noopiter gminsteps=0"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        result = spicerun.run(name, lines, names)
-    except spicerun.BenchError:
-        log = Path(os.environ["SIGNOFF_DIR"]) / name / "run.log"
-        failed = log.exists() and "operating point could not be simulated" in log.read_text()
-        if not failed or stepping not in lines:
-            raise
-        print(f"{name}: source stepping failed, rerun with Newton and gmin stepping")
-        result = spicerun.run(f"{name}_op", [line for line in lines if line != stepping], names)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result.seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return result
-
-
 def search_run(name, code, band, vdd, settled, temp=None):
     lines = head(f"qvco_start {name}", vdd if temp is not None else None, temp)
     lines += spicerun.code_sources("band", band, 3)
@@ -183,7 +157,7 @@ def search_run(name, code, band, vdd, settled, temp=None):
     waves = ["v(xclock.ip)", "v(xclock.in)", "v(xclock.d2c)"]
     t_stop = COUNT_RUN if settled else GROWTH_RUN
     lines += spicerun.transient(MAX_STEP, t_stop, waves)
-    return run_with_fallback(name, lines, ["ip", "in", "d2c"])
+    return spicerun.run_stepped(name, lines, ["ip", "in", "d2c"])
 
 
 def bias_search(vdd, temp=None, label=""):
@@ -374,7 +348,7 @@ def frozen_run(name, band, code, vdd, temp):
 
     waves = ["v(xclock.ip)", "v(xclock.in)", "v(xclock.d2c)"]
     lines += spicerun.transient(MAX_STEP, 3 * FROZEN_STEP, waves)
-    result = run_with_fallback(name, lines, ["ip", "in", "d2c"])
+    result = spicerun.run_stepped(name, lines, ["ip", "in", "d2c"])
 
     t, positive = result.waves["ip"]
     _, negative = result.waves["in"]

@@ -115,9 +115,7 @@ def control_source(vdd, held=None, ac=False):
 def deck(title, band, code, vdd, control, core_on=True, supply_step=0.0):
     lines = spicerun.head(title, BLOCKS)
 
-    # Newton and gmin stepping fail on this netlist, and source stepping
-    # alone finds the same point in a fifth of the time.
-    lines.append(".option noopiter gminsteps=0")
+    lines.append(spicerun.SOURCE_STEPPING)
     if not core_on:
         lines += clockgen_core_off()
     supply = f"{{vdd + {supply_step}}}" if supply_step else "{vdd}"
@@ -149,7 +147,7 @@ def oscillate(name, band, code, vdd, t_stop, control=None, supply_step=0.0):
                  control or control_source(vdd), supply_step=supply_step)
     lines += tank_kick()
     lines += spicerun.transient(MAX_STEP, t_stop, SIGNALS)
-    result = spicerun.run(name, lines, SIGNALS)
+    result = spicerun.run_stepped(name, lines, SIGNALS)
     t = result.waves[SIGNALS[0]][0]
     return t, {key: value[1] for key, value in result.waves.items()}, result
 
@@ -182,7 +180,7 @@ def free_run(vdd):
     lines = deck("qvco_tune free run", 7, 0, vdd, control_source(vdd, vdd / 2), core_on=False)
     waves = ["v(xclock.d2c)", "v(xclock.ip)", "v(xclock.in)"]
     lines += spicerun.transient(MAX_STEP, FREE_RUN, waves)
-    result = spicerun.run("free", lines, ["d2c", "ip", "in"])
+    result = spicerun.run_stepped("free", lines, ["d2c", "ip", "in"])
     return result
 
 

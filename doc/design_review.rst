@@ -182,8 +182,10 @@ the design, and the run that will cover it.
      - quad_error_deg is the largest deviation from 90 deg among the four
        rising-edge spacings I-Q, Q-Ib, Ib-Qb and Qb-I at the loaded buffer
        outputs.
-     - qvco_start and tools/quadrature.py are built and tested, but the
-       samples are not run.
+     - qvco_start, row quadrature_error, 15 mismatch samples (CI run of
+       4a0388e, now make qvco_start outside CI). The row is not met
+       (4.9 deg at tt, 5.1 deg at ss), because the four converters add up
+       to 3.2 ps of delay skew to the tank's error.
      - open
    * - DR-16
      - The start bench biases the core before the supply ramp, while the
@@ -193,8 +195,9 @@ the design, and the run that will cover it.
      - qvco_start applies the logic's own sequence after the ramp (band 7,
        vb stepped through the start code, then the final bias and band)
        and judges the sense at the end.
-     - qvco_start applies the sequence, but its samples are not run.
-     - open
+     - qvco_start, row wrong_sense: 0 of 15 starts with I lagging Q (CI
+       run of 4a0388e, now make qvco_start outside CI).
+     - covered
    * - DR-17
      - A reference gap during the bias search restarts from the band search
        with the start margin not yet added.
@@ -251,8 +254,10 @@ gives each finding, the repair and the run that covers it.
        phase error, put the old PFD's zero-charge point at -23.7 ps in the
        loop. The new one settles at -5.7 ps at tt, as cp_spur finds with
        the divided clock from a TSPC, and the loop meets 18.3, 22.4 and
-       3.2 ps at tt, ss and ff. With the divided clock from a kit buffer the
-       offset is +9.3 ps, so the edge still matters (static_offset_sources).
+       3.2 ps at tt, ss and ff (10.3, 20.0 and 3.1 ps after the bias change,
+       CI run of 4a0388e). With the divided clock from a kit buffer the
+       offset is +9.3 ps, so the edge still matters. bench model's pulsed
+       run now takes the divided clock from a TSPC as the product does.
      - Bench loop (rows above). cp_spur prints static_offset_ps.
      - covered
    * - DR-21
@@ -275,14 +280,15 @@ gives each finding, the repair and the run that covers it.
        the pump current under pulses and the local slope from its own block
        runs.
      - Bench loop, row model_agreement.
-     - open: step_error_pct is 46.9% at tt with the offset of bench model's
-       pulsed run, and 7.0% with the loop's own
+     - covered: step_error_pct 9.5, 7.2 and 9.6% at tt, ss and ff (loop,
+       CI run of 4a0388e), with the model's offset from a pulsed run whose
+       divided clock comes from a TSPC.
    * - DR-23
      - The QVCO's frequency follows its bias current (14 to 21 MHz a code),
        and qvco_tune took vb from an ideal source at code 4 at every corner.
      - serious
      - Every bench with the QVCO takes vb from bias.sp at the trim code of
-       its corner (tools/calibration.py: 4 at tt, 5 at ss, 3 at ff).
+       its corner (tools/calibration.py: 3 at tt, 5 at ss, 3 at ff).
        qvco_tune prints the sensitivity to bias current and to vdd.
      - qvco_tune (rows range_low, range_high), model (rows jitter,
        phase_noise_stretch).

@@ -35,6 +35,11 @@ class Result:
 # Deck pieces
 # ----------------------------------------------------------------------------
 
+# Newton and gmin stepping fail on the clockgen netlist, and source stepping
+# alone finds the same point in a fifth of the time.
+SOURCE_STEPPING = ".option noopiter gminsteps=0"
+
+
 def defines(text, cell):
     return re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.M | re.I) is not None
 
@@ -106,6 +111,27 @@ def run(name, lines, names):
 
     waves = measure.read_wrdata(folder / "waves.txt", names)
     return Result(waves, int(steps.group(1)), seconds)
+
+
+def run_stepped(name, lines, names):
+    """run(), repeated once with ngspice's own operating-point steps where
+    source stepping alone fails (clockgen at some corners and crossings).
+
+    The CPU time counts both attempts.
+    """
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        result = run(name, lines, names)
+    except BenchError:
+        log = Path(os.environ["SIGNOFF_DIR"]) / name / "run.log"
+        failed = log.exists() and "operating point could not be simulated" in log.read_text()
+        if not failed or SOURCE_STEPPING not in lines:
+            raise
+        print(f"{name}: source stepping failed, rerun with Newton and gmin stepping")
+        result = run(f"{name}_op", [line for line in lines if line != SOURCE_STEPPING], names)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result.seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return result
 
 
 def main(function):

@@ -16,31 +16,33 @@ eurus-quadra is a 5.00 to 5.20 GHz quadrature LC PLL on IHP SG13G2 with the 1.2 
 
 ## Results
 
-The table gives the figure of each row at each corner from the last run of its bench (`signoff sim` of the project's benches, the same benches that `signoff run signoff/eurus_quadra.toml` runs in CI). Transistor figures come from schematic simulation of the SPICE blocks in spice/ with estimated wire loads, because no block is drawn yet. Loop figures marked model come from the Python model in model/, fed by schematic block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities and device noise. A figure marked open is not met or not built, and is listed in signoff/pending.
+The table gives the figure of each row at each corner from a clean-clone CI run (`signoff run signoff/eurus_quadra.toml` through `make check`) of commit 4a0388e, whose circuits and benches this version keeps. Transistor figures come from schematic simulation of the SPICE blocks in spice/ with estimated wire loads, because no block is drawn yet. Loop figures marked model come from the Python model in model/, fed by schematic block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities and device noise. A figure marked open is not met or not built, and is listed in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| Lowest frequency of the lowest band | at most 5.00 GHz | 4.768 | 4.677 | 4.895 | qvco_tune, schematic | met |
-| Highest frequency of the highest band | at least 5.20 GHz | 5.403 | 5.286 | 5.523 | qvco_tune, schematic | met |
-| Band overlap | at least 30% of a step | 102.3 | 39.3 | 128.6 | qvco_tune, schematic | met |
-| Device stress on the tank nodes | at most 1.65 V | 1.943 | 1.788 | 2.089 | qvco_tune, schematic | open |
-| Whole transistor loop, phase error | at most 25 ps | 18.32 | 22.40 | 3.20 | loop, schematic | met |
-| Whole transistor loop, frequency error | at most 20 ppm | 29.6 | 29.3 | 41.3 | loop, schematic | open |
-| Settling run, phase error | at most 25 ps | 8.91 | 13.63 | 15.32 | pll_settle, schematic and Verilog-A QVCO | met |
-| Settling run, frequency error | at most 20 ppm | 3.62 | 7.64 | 1.43 | pll_settle, schematic and Verilog-A QVCO | met |
+| Lowest frequency of the lowest band | at most 5.00 GHz | 4.756 | 4.678 | 4.896 | qvco_tune, schematic | met |
+| Highest frequency of the highest band | at least 5.20 GHz | 5.395 | 5.286 | 5.525 | qvco_tune, schematic | met |
+| Band overlap | at least 30% of a step | 112.7 | 38.4 | 128.5 | qvco_tune, schematic | met |
+| Device stress on the tank nodes | at most 1.65 V | 1.944 | 1.788 | 2.090 | qvco_tune, schematic | open |
+| Whole transistor loop, phase error | at most 25 ps | 10.30 | 20.02 | 3.10 | loop, schematic | met |
+| Whole transistor loop, frequency error | at most 20 ppm | 58.4 | 32.0 | 43.9 | loop, schematic | open |
+| Settling run, phase error | at most 25 ps | 14.76 | 13.43 | 15.49 | pll_settle, schematic and Verilog-A QVCO | met |
+| Settling run, frequency error | at most 20 ppm | 4.54 | 7.79 | 1.39 | pll_settle, schematic and Verilog-A QVCO | met |
 | Ten-cycle run, cycles per divided period (-40, +40 ps) | exactly 32 | 32, 32 | 32, 32 | 32, 32 | pll_ten, schematic | met |
 | Ten-cycle run, correction sign (-40, +40 ps) | right | 1, 1 | 1, 1 | 1, 1 | pll_ten, schematic | met |
-| Reference spur | at most -40 dBc | -72.1 | -67.0 | -72.4 | cp_spur, schematic | met |
-| Bandwidth over the bands in use | 2.5 to 6 MHz | 3.17 to 3.85 | 2.59 to 3.13 | 3.72 to 5.36 | model | met |
-| Phase margin | at least 50 deg | 56.8 | 59.4 | 51.5 | model | met |
-| Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 0.333 | 0.352 | 0.568 | model | met |
-| QVCO phase noise at 1 MHz (estimate, stretch) | at most -110 dBc/Hz | -99.0 | -100.4 | -91.9 | model | open |
-| Model against the transistor loop | at most 20% | 46.9 | 86.7 | 37.6 | loop | open |
-| Power, buffers loaded | at most 36 mW | 21.07 | | | loop, schematic | met |
+| Quadrature error, worst of 5 mismatch samples | at most 3 deg | 4.92 | 5.11 | 4.75 | qvco_start, schematic | open, outside CI |
+| Wrong quadrature sense, of 5 mismatch samples | 0 | 0 | 0 | 0 | qvco_start, schematic | met, outside CI |
+| Reference spur | at most -40 dBc | -69.7 | -67.1 | -71.8 | cp_spur, schematic | met |
+| Bandwidth over the bands in use | 2.5 to 6 MHz | 3.26 to 4.24 | 2.59 to 3.13 | 3.74 to 5.36 | model | met |
+| Phase margin | at least 50 deg | 55.0 | 59.5 | 51.5 | model | met |
+| Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 0.716 | 0.527 | 0.512 | model | met |
+| QVCO phase noise at 1 MHz (estimate, stretch) | at most -110 dBc/Hz | -90.7 | -95.4 | -92.7 | model | open |
+| Model against the transistor loop | at most 20% | 9.5 | 7.2 | 9.6 | loop | met |
+| Power, buffers loaded | at most 36 mW | 19.93 | | | loop, schematic | met |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus | met |
-| Quadrature error, wrong sense, logic flow | | | | | see below | open |
+| Logic setup, hold and route after the OpenROAD flow | 0 ns, 0 ns, 0 | | | | not built | open |
 
-The settling run and the ten-cycle run figures come from the clean-clone CI run of this version (`bash .ci/run`), the others from the benches' last runs named in doc/datasheet.md. The quadrature start bench (qvco_start) is built but its 15 samples are not run, because the bias takes about 300 ns to start and each sample costs about 25 CPU minutes. The logic's OpenROAD flow, the drawn QVCO core and the coupling sweep are not built. doc/datasheet.md gives every figure with its run.
+The quadrature rows come from qvco_start in that run. It now runs outside the sign-off run (`make qvco_start CORNER=tt`, and ss and ff), because its 15 samples took the whole CI run to two hours, so CI lists both rows as open. The logic's OpenROAD flow, the drawn QVCO core and the coupling sweep are not built. doc/datasheet.md gives every figure with its run.
 
 ## Use
 

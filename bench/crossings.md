@@ -40,10 +40,10 @@ A block works here when it shows reference current present and the bias DAC mono
 
 | Crossing | Result | ibias_ua | iref_ua | idac_code0_ua | idac_code7_ua |
 |---|---|---|---|---|---|
-| ss_cold | works | 16.448 | 25.215 | 62.51 | 288.06 |
-| ff_hot_low | works | 39.543 | 31.952 | 158.84 | 633.83 |
-| ff_rc_slow | works | 22.839 | 30.674 | 94.609 | 441.68 |
-| ss_rc_fast | works | 28.065 | 31.509 | 107.4 | 476.02 |
+| ss_cold | works | 16.114 | 25.215 | 62.25 | 288.21 |
+| ff_hot_low | works | 39.74 | 31.952 | 160.71 | 638.28 |
+| ff_rc_slow | works | 22.513 | 30.674 | 94.72 | 443.9 |
+| ss_rc_fast | works | 28 | 31.509 | 107.98 | 478.23 |
 
 ## 4. QVCO (qvco_tune)
 
@@ -51,7 +51,7 @@ A block works here when it shows the range, overlap and stress rows of the speci
 
 | Crossing | Result | f_min_ghz | f_max_ghz | overlap_pct | stress_v |
 |---|---|---|---|---|---|
-| ss_cold | fails | 4.633 | 5.28 | 91.3 | 1.686 |
-| ff_hot_low | fails | 4.923 | 5.511 | 78.04 | 1.862 |
-| ff_rc_slow | fails | 4.583 | 5.22 | 97.01 | 1.847 |
-| ss_rc_fast | fails, the bench stopped (ngspice failed in build/crossings/qvco_tune_1/spec/qvco_tune/ss/stress_c4) | | | | |
+| ss_cold | fails | 4.635 | 5.282 | 90.35 | 1.687 |
+| ff_hot_low | fails | 4.923 | 5.511 | 77.75 | 1.862 |
+| ff_rc_slow | fails | 4.584 | 5.221 | 97.14 | 1.849 |
+| ss_rc_fast | fails | 4.988 | 5.597 | 78.14 | 2.016 |

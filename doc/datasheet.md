@@ -81,14 +81,14 @@ The bias search of the logic, run on transistors at band 7 with the bias from bi
 | ss | 2 | 5 | 1 |
 | ff | 0 | 3 | 4 |
 
-qvco_tune runs the QVCO inside clockgen.sp, so its tanks carry both dividers, the TSPC chain, the dummy load and four buffers with their flip-flops. The table gives its figures for the record (qvco_tune, schematic).
+qvco_tune runs the QVCO inside clockgen.sp, so its tanks carry both dividers, the TSPC chain, the dummy load and four buffers with their flip-flops. The table gives its figures for the record (qvco_tune in the CI run of 4a0388e, schematic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Kvco at the 5.12 GHz lock point (MHz/V) | -251.7 | -229 | -282.6 |
-| df/f for 1% of core current (ppm) | 134 | 190 | 263 |
-| Supply sensitivity (MHz per 10 mV) | 0.77 | 1.15 | 1.37 |
-| Worst of Vgs, Vgd, Vds on the tank nodes (V) | 1.42 | 1.40 | 1.47 |
+| Kvco at the 5.12 GHz lock point (MHz/V) | -279.2 | -228.2 | -280.9 |
+| df/f for 1% of core current (ppm) | 274 | 188 | 260 |
+| Supply sensitivity (MHz per 10 mV) | 1.38 | 1.23 | 1.38 |
+| Worst of Vgs, Vgd, Vds on the tank nodes (V) | 1.41 | 1.40 | 1.46 |
 | stress_v, every terminal pair (V) | 1.94 | 1.79 | 2.09 |
 
 stress_v counts every terminal pair of every device on the tank nodes (the core, both dividers' clock pairs and every converter input pair) at trim codes 3 to 7. It exceeds 1.65 V gate to bulk at the converters' input pairs and drain to bulk at the core, at code 7 and band 0, so the row core_stress is open.
@@ -114,35 +114,36 @@ The core runs in every case, with 0.71 to 1.39 V of differential swing. A band r
 
 ## 5. Loop
 
-The loop figures are recomputed by bench model at each corner from schematic block runs at that corner. Each band's tuning and the varactors' control-line capacitance come from transistor runs of clockgen.sp with its product loads, the control held through lpf.sp and stepped over the three presets and two points between them. R1, C1, C2 and R3 are fitted to two .ac runs of lpf.sp. The pump's static current comes from .dc runs of cp.sp, and its charge per picosecond of phase offset from the PFD, pump and filter at 0 and +-40 ps. For every target from 5.00 to 5.20 GHz in 10 MHz steps the logic's band search, coverage check and gain set are run on these figures. The unity-gain frequency comes from the full third-order network, and the phase margin from the sampled loop, within 0.3 deg of the continuous figure.
+The loop figures are recomputed by bench model at each corner from schematic block runs at that corner. Each band's tuning and the varactors' control-line capacitance come from transistor runs of clockgen.sp with its product loads, the control held through lpf.sp and stepped over the three presets and two points between them. R1, C1, C2 and R3 are fitted to two .ac runs of lpf.sp. The pump's static current comes from .dc runs of cp.sp, and its charge per picosecond of phase offset from the PFD, pump and filter at 0 and +-40 ps. In that run the divided clock comes from a TSPC /16 driven at its input, the reference through 100 Ohm and a kit buffer, and each cycle's lag is read at the PFD's inputs. For every target from 5.00 to 5.20 GHz in 10 MHz steps the logic's band search, coverage check and gain set are run on these figures. The unity-gain frequency comes from the full third-order network, and the phase margin from the sampled loop, within 0.3 deg of the continuous figure.
 
 The table gives the filter as measured at each corner (bench model).
 
 | Corner | R1 | C1 | C2 + pump output | R3 | Pulsed/static pump |
 |---|---|---|---|---|---|
 | tt | 7.50 kOhm | 39.9 pF | 0.32 + 0.17 pF | 216 Ohm | 0.84 to 0.87 |
-| ss | 8.40 kOhm | 43.9 pF | 0.35 + 0.18 pF | 235 Ohm | 0.79 to 0.84 |
-| ff | 6.70 kOhm | 35.9 pF | 0.29 + 0.17 pF | 199 Ohm | 0.82 to 0.86 |
+| ss | 8.40 kOhm | 43.9 pF | 0.35 + 0.18 pF | 235 Ohm | 0.77 to 0.82 |
+| ff | 6.70 kOhm | 35.9 pF | 0.29 + 0.17 pF | 199 Ohm | 0.81 to 0.86 |
 
-The table gives, for each band in use, the range over its targets (bench model, model figures from schematic block runs).
+The table gives, for each band in use, the range over its targets (bench model in the CI run of 4a0388e, model figures from schematic block runs).
 
 | Corner | Band | Targets (GHz) | vctrl (V) | Kvco (MHz/V) | Pump codes | C3 (fF) | Bandwidth (MHz) | Margin (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2 | 5.14 to 5.20 | 0.470 to 0.687 | -311 to -249 | 9, 10 | 1895 to 2194 | 3.48 to 3.85 | 56.8 |
-| tt | 3 | 5.07 to 5.13 | 0.459 to 0.686 | -299 to -239 | 9, 10 | 1883 to 2188 | 3.35 to 3.73 | 57.3 |
-| tt | 4 | 5.00 to 5.06 | 0.462 to 0.684 | -305 to -243 | 9, 10 | 1880 to 2193 | 3.16 to 3.79 | 57.0 |
-| ss | 0 | 5.19 to 5.20 | 0.699 to 0.741 | -245 to -232 | 13 | 2016 to 2070 | 2.95 to 3.07 | 59.7 |
-| ss | 1 | 5.11 to 5.18 | 0.390 to 0.732 | -233 to -194 | 13, 14, 15 | 1746 to 2056 | 2.64 to 3.12 | 59.6 |
-| ss | 2 | 5.03 to 5.10 | 0.402 to 0.748 | -234 to -193 | 13, 14, 15 | 1750 to 2078 | 2.59 to 3.13 | 59.4 |
-| ss | 3 | 5.00 to 5.02 | 0.420 to 0.527 | -189 to -187 | 15 | 1757 to 1830 | 2.80 to 2.82 | 62.3 |
-| ff | 3 | 5.17 to 5.20 | 0.635 to 0.726 | -344 to -301 | 12 | 2295 to 2455 | 4.60 to 5.19 | 52.4 |
-| ff | 4 | 5.10 to 5.16 | 0.539 to 0.719 | -345 to -317 | 5, 6, 12, 13 | 2119 to 2460 | 3.72 to 5.36 | 51.5 |
-| ff | 5 | 5.04 to 5.09 | 0.566 to 0.721 | -330 to -301 | 6, 13 | 2160 to 2454 | 3.85 to 5.18 | 52.2 |
-| ff | 6 | 5.00 to 5.03 | 0.557 to 0.651 | -325 to -309 | 6, 13 | 2141 to 2330 | 3.78 to 5.13 | 52.5 |
+| tt | 1 | 5.19 to 5.20 | 0.676 to 0.705 | -353 to -342 | 9 | 2232 to 2275 | 4.11 to 4.24 | 55.0 |
+| tt | 2 | 5.12 to 5.18 | 0.501 to 0.688 | -351 to -282 | 8, 9 | 1944 to 2251 | 3.53 to 4.23 | 55.2 |
+| tt | 3 | 5.05 to 5.11 | 0.496 to 0.690 | -334 to -273 | 8, 9, 10 | 1936 to 2249 | 3.43 to 4.23 | 55.2 |
+| tt | 4 | 5.00 to 5.04 | 0.494 to 0.628 | -343 to -272 | 7, 9 | 1931 to 2150 | 3.26 to 4.16 | 56.0 |
+| ss | 0 | 5.19 to 5.20 | 0.701 to 0.743 | -244 to -231 | 13 | 2019 to 2073 | 2.89 to 3.01 | 59.9 |
+| ss | 1 | 5.11 to 5.18 | 0.391 to 0.734 | -233 to -193 | 13, 14, 15 | 1749 to 2059 | 2.59 to 3.13 | 59.5 |
+| ss | 2 | 5.04 to 5.10 | 0.404 to 0.707 | -219 to -192 | 13, 14, 15 | 1752 to 2025 | 2.63 to 2.97 | 60.4 |
+| ss | 3 | 5.00 to 5.03 | 0.368 to 0.529 | -191 to -185 | 15 | 1733 to 1833 | 2.71 to 2.77 | 62.6 |
+| ff | 3 | 5.17 to 5.20 | 0.636 to 0.728 | -345 to -299 | 12, 13 | 2308 to 2464 | 4.53 to 5.36 | 51.8 |
+| ff | 4 | 5.11 to 5.16 | 0.542 to 0.689 | -346 to -327 | 5, 6, 13 | 2132 to 2422 | 3.74 to 5.36 | 51.5 |
+| ff | 5 | 5.04 to 5.10 | 0.536 to 0.722 | -330 to -298 | 6, 13 | 2122 to 2463 | 3.83 to 5.16 | 52.2 |
+| ff | 6 | 5.00 to 5.03 | 0.559 to 0.652 | -326 to -315 | 6, 13, 14 | 2155 to 2340 | 3.82 to 5.31 | 51.8 |
 
-Kvco is negative, because the varactors add capacitance as vctrl rises. UP (reference early) therefore makes the pump sink, and vctrl falls to raise the frequency. The preset ladder's outer taps sit at 0.275 and 0.725 vdd, because at 0.35 and 0.65 vdd no band bracketed 5.00 GHz at ss. The gain table of tools/gain_table.py holds Icp |Kvco| near 1.15 x 496 uA x 251 MHz/V, since the pump delivers about 0.8 of its static current under pulses. At ss it saturates at code 15, which leaves the lowest bandwidth 3.7% above 2.5 MHz. At ff the high preset's half range averages about 0.7 of the local slope where the varactors flatten, which gives the highest bandwidth and the lowest margin.
+Kvco is negative, because the varactors add capacitance as vctrl rises. UP (reference early) therefore makes the pump sink, and vctrl falls to raise the frequency. The preset ladder's outer taps sit at 0.275 and 0.725 vdd, because at 0.35 and 0.65 vdd no band bracketed 5.00 GHz at ss. The gain table of tools/gain_table.py holds Icp |Kvco| near 1.15 x 496 uA x 251 MHz/V, since the pump delivers about 0.8 of its static current under pulses. At ss it saturates at code 15, which leaves the lowest bandwidth 3.4% above 2.5 MHz. At ff the high preset's half range averages about 0.7 of the local slope where the varactors flatten, which gives the highest bandwidth and the lowest margin.
 
-The whole transistor loop (bench loop) starts from the trim bias code, pump code 8 and the band nearest 5.12 GHz at mid control, found by two short probes. An open run with the PFD held in reset gives the lock voltage, the charge that the tanks' start-up hands to the filter, and the divided clock's phase. The PFD is released 48 ns into the run with the reference about 53 ps ahead of the divided clock, and the run ends 41 reference cycles (256 ns) later. The loop settles to a static offset of -5.7 ps at tt, found from the charge that each cycle leaves on the filter (loop_own_offset_ps in the CI run), which is the offset that cp_spur finds with the divided clock from a TSPC. bench model's pulsed run feeds the divided clock through a kit buffer and finds +9.3 ps, so the PFD's zero-charge point still follows the divided clock's edge despite the identical input stages. With the loop's own offset (-5.7, -7.4 and +5.4 ps at tt, ss and ff) the model's trajectory follows the transistors within 7.0, 11.9 and 10.5% of the step (loop_step_error_own_offset_pct), and with the block run's offset the difference is 46.9, 86.7 and 37.6%, so the row model_agreement is open. The last 20 cycles still lie on the loop's slow settling tail, so the frequency row of the whole loop is open although its phase rows are met.
+The whole transistor loop (bench loop) starts from the trim bias code, pump code 8 and the band nearest 5.12 GHz at mid control, found by short probes. An open run with the PFD held in reset gives the lock voltage, the charge that the tanks' start-up hands to the filter, and the divided clock's phase. The PFD is released 48 ns into the run with the reference about 53 ps ahead of the divided clock, and the run ends 41 reference cycles (256 ns) later. bench model's pulsed run takes the divided clock from a TSPC /16 driven at its input, as the product delivers it, and the reference through 100 Ohm and a kit buffer, and reads each cycle's lag at the PFD's inputs. It predicts static offsets of -0.1, -8.6 and +5.6 ps at tt, ss and ff (loop_model_offset_ps), against -0.1, -7.4 and +5.5 ps that the loop's own per-cycle filter charge gives (loop_own_offset_ps). The model's trajectory then follows the transistors within 9.5, 7.2 and 9.6% of the step, so the row model_agreement is met (loop, CI run of 4a0388e). With a kit buffer in place of the TSPC the pulsed run had put the offset at +9.3 ps at tt, so the PFD's zero-charge point still follows the divided clock's edge. The last 20 cycles still lie on the loop's slow settling, so the frequency row of the whole loop is open although its phase rows are met.
 
 ## 6. Calibration logic
 
@@ -219,7 +220,7 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 
 The impulse sensitivity function comes from one transient of the QVCO with its product loads and the bias block, at the trim code and 200 steps a cycle. Twenty-four charge kicks of 4 fC go to the drain, source-tank and gate nodes and are read from the zero crossings of ip - in against a run with zero-amplitude kicks. Device noise comes from .noise at 16 points of one cycle, with the core's nodes forced to their transient voltages. Flicker of the core devices is upconverted by the ISF's dc term. Two runs with the bias DAC current raised 5% give the sensitivity to the bias, and .noise at a core gate gives the noise of vb. The pump noise is .noise of the pump and bias with both branches on, times the PFD's on-time share in lock. The reference floor of -150 dBc/Hz is assumed, not simulated.
 
-The table gives the contributors at 1 MHz offset (bench noise, estimates from schematic runs).
+The table gives the contributors at 1 MHz offset (bench noise with the bias block as it was before commit 4a0388e, estimates from schematic runs). The figures of bench model in Section 8 come from the present bias block.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -232,67 +233,80 @@ The table gives the contributors at 1 MHz offset (bench noise, estimates from sc
 | Bias path (dBc/Hz) | -101.2 | -106.9 | -92.5 |
 | QVCO total (dBc/Hz) | -99.4 | -105.2 | -92.5 |
 
-The bias path leads at every corner, because three fifths of the varactors sit on the device-source node, whose dc follows the core current. Most of the noise on vb is flicker of the replica and beta-multiplier devices. The QVCO therefore misses the stretch row of -110 dBc/Hz. Each kick also leaves a slow tail through the gate bias network (about 7 ns), whose fit is not trusted, and the estimate uses the fast steps only, so it may be optimistic.
+The bias path leads at every corner, because three fifths of the varactors sit on the device-source node, whose dc follows the core current. Most of the noise on vb is flicker of the replica and beta-multiplier devices. The QVCO therefore misses the stretch row of -110 dBc/Hz. Each kick also leaves a slow tail through the gate bias network (about 7 ns), whose fit is not trusted, and the estimate uses the fast steps only, so it may be optimistic. The kicks are not converged in the time step either: at 150 and 100 steps a cycle each family's rms moved 7 to 30% and the core flicker at 1 MHz moved from -117.6 to -103 and -105 dBc/Hz (bench noise at tt), so the kick runs keep 200 steps a cycle and their dc term is not trusted.
 
 ## 8. Results
 
-The table gives each row of the specification with the figure of the last run of its bench at each corner (`signoff sim` with the project's benches, schematic netlists, model figures from bench model). The same benches run in CI through `signoff run`.
+The table gives each row of the specification with its figure at each corner from the clean-clone CI run of commit 4a0388e (`bash .ci/run`, schematic netlists, model figures from bench model).
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 5.00 GHz | 4.768 | 4.677 | 4.895 | qvco_tune | met |
-| range_high | at least 5.20 GHz | 5.403 | 5.286 | 5.523 | qvco_tune | met |
-| band_overlap | at least 30% | 102.3 | 39.3 | 128.6 | qvco_tune | met |
-| core_stress | at most 1.65 V | 1.943 | 1.788 | 2.089 | qvco_tune | not met |
-| lock_settle_phase | at most 25 ps | 8.91 | 13.63 | 15.32 | pll_settle | met |
-| lock_settle_freq | at most 20 ppm | 3.62 | 7.64 | 1.43 | pll_settle | met |
+| range_low | at most 5.00 GHz | 4.756 | 4.678 | 4.896 | qvco_tune | met |
+| range_high | at least 5.20 GHz | 5.395 | 5.286 | 5.525 | qvco_tune | met |
+| band_overlap | at least 30% | 112.7 | 38.4 | 128.5 | qvco_tune | met |
+| core_stress | at most 1.65 V | 1.944 | 1.788 | 2.090 | qvco_tune | not met |
+| lock_settle_phase | at most 25 ps | 14.76 | 13.43 | 15.49 | pll_settle | met |
+| lock_settle_freq | at most 20 ppm | 4.54 | 7.79 | 1.39 | pll_settle | met |
 | lock_ten_count (-40, +40 ps) | exactly 32 | 32, 32 | 32, 32 | 32, 32 | pll_ten | met |
 | lock_ten_sign (-40, +40 ps) | 1 | 1, 1 | 1, 1 | 1, 1 | pll_ten | met |
-| lock_transistor_typical, lock_transistor | at most 25 ps | 18.32 | 22.40 | 3.20 | loop | met |
-| lock_transistor_freq | at most 20 ppm | 29.6 | 29.3 | 41.3 | loop | not met |
-| power | at most 36 mW | 21.07 | | | loop | met |
-| ref_spur (stretch -45 dBc) | at most -40 dBc | -72.1 | -67.0 | -72.4 | cp_spur | met |
-| bandwidth_min, bandwidth_max | 2.5 to 6 MHz | 3.17 to 3.85 | 2.59 to 3.13 | 3.72 to 5.36 | model | met |
-| phase_margin | at least 50 deg | 56.8 | 59.4 | 51.5 | model | met |
-| jitter (estimate) | at most 1.5 ps | 0.333 | 0.352 | 0.568 | model | met |
-| phase_noise_stretch (estimate) | at most -110 dBc/Hz | -99.0 | -100.4 | -91.9 | model | not met, stretch |
-| model_agreement | at most 20% | 46.9 | 86.7 | 37.6 | loop | not met |
-| quadrature_error, wrong_sense | 3 deg, 0 | | | | qvco_start | not measured |
+| lock_transistor_typical, lock_transistor | at most 25 ps | 10.30 | 20.02 | 3.10 | loop | met |
+| lock_transistor_freq | at most 20 ppm | 58.4 | 32.0 | 43.9 | loop | not met |
+| quadrature_error (worst of 5 samples) | at most 3 deg | 4.92 | 5.11 | 4.75 | qvco_start | not met, outside CI |
+| wrong_sense (of 5 samples) | 0 | 0 | 0 | 0 | qvco_start | met, outside CI |
+| power | at most 36 mW | 19.93 | | | loop | met |
+| ref_spur (stretch -45 dBc) | at most -40 dBc | -69.7 | -67.1 | -71.8 | cp_spur | met |
+| bandwidth_min, bandwidth_max | 2.5 to 6 MHz | 3.26 to 4.24 | 2.59 to 3.13 | 3.74 to 5.36 | model | met |
+| phase_margin | at least 50 deg | 55.0 | 59.5 | 51.5 | model | met |
+| jitter (estimate) | at most 1.5 ps | 0.716 | 0.527 | 0.512 | model | met |
+| phase_noise_stretch (estimate) | at most -110 dBc/Hz | -90.7 | -95.4 | -92.7 | model | not met, stretch |
+| model_agreement | at most 20% | 9.5 | 7.2 | 9.6 | loop | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic | met |
+| logic_setup, logic_hold, logic_route | 0 ns, 0 ns, 0 | | | | flow | not built |
 
-The reference spur comes from the PFD, pump and filter in lock with real edges (bench cp_spur). The QVCO is probed with its product loads at the trim code, the gain set picks the pump code, and a second probe at the lock voltage gives the local Kvco and the QVCO's control-line capacitance, which then loads the filter. The reference reaches the PFD through 100 Ohm and a kit buffer and the divided clock comes from a TSPC /16. The bench finds the offset of zero net pump charge (static_offset_ps: -5.7 ps at tt, -13.8 ps at ss, +5.1 ps at ff) and measures the control-line ripple there. A ripple A_k at harmonic k gives a sideband of 20 log10(|Kvco| A_k / (2 k f_ref)), and spur_dbc is the largest for k = 1 to 3.
+The quadrature start bench (qvco_start) runs the QVCO inside clockgen.sp, with four kit flip-flops on its buffers and the filter at the mid preset, from a 2 ns supply ramp with osc_en low. osc_en then rises, vb is held at code 0 for 75 ns and stepped through the codes up to the start code at band 7, and the trim code and the lock band follow. After 80 ns at the trim code the four rising-edge spacings at the loaded buffer outputs are averaged over the last 5 ns, and the swing must have moved less than 2% over the last 10 ns. Each of the five samples at a corner takes the kit's mismatch with its own fixed seed. The table gives the spacings of the worst sample at each corner (qvco_start in the CI run, schematic).
 
-The ten-cycle run (bench pll_ten) starts the whole transistor loop in lock, as the loop bench does, with the reference 40 ps early or late, and runs ten reference cycles. The row of the count sets no lead, and the bench then takes the reference 40 ps early. In the CI run of this version every divided period held 32 oscillator cycles at every corner and lead. With the reference 40 ps early vctrl fell 13.8, 14.3 and 6.8 mV at tt, ss and ff, which raises the frequency, and with it 40 ps late vctrl rose 6.2, 5.5 and 5.8 mV. The error fell from 43.9 to 6.7 ps at tt over the ten cycles.
+| Corner | quad_error_deg | I to Q | Q to Ib | Ib to Qb | Qb to I | Tank I to Q |
+|---|---|---|---|---|---|---|
+| tt | 4.92 | 92.76 | 85.08 | 94.77 | 87.39 | 91.99 |
+| ss | 5.11 | 93.38 | 84.89 | 94.46 | 87.28 | 92.07 |
+| ff | 4.75 | 92.33 | 85.39 | 94.75 | 87.53 | 91.80 |
 
-The settling run (bench pll_settle) holds the Verilog-A QVCO fitted at each corner to a transistor probe at the trim code, a digital /32, and the transistor PFD, pump, filter and bias, and starts from the preset codes with the reference 105 ps ahead. In the CI run it settled to 8.9, 13.6 and 15.3 ps and 3.6, 7.6 and 1.4 ppm at tt, ss and ff.
+No start came up with I lagging Q. qvco_start ran in the sign-off configuration for that CI run and now runs outside it (`make qvco_start`, bench/qvco_start.toml), because its 15 samples took the whole CI run to two hours. The tanks alone stay within 0.3 to 3.2 deg of quadrature in the CI run, and the four CML-to-CMOS converters add up to 3.2 ps of delay skew between them, which takes 7 of the 15 samples over 3 deg.
+
+The reference spur comes from the PFD, pump and filter in lock with real edges (bench cp_spur). The QVCO is probed with its product loads at the trim code, the gain set picks the pump code, and a second probe at the lock voltage gives the local Kvco and the QVCO's control-line capacitance, which then loads the filter. The reference reaches the PFD through 100 Ohm and a kit buffer and the divided clock comes from a TSPC /16. The bench finds the offset of zero net pump charge (static_offset_ps: +0.9 ps at tt, -13.9 ps at ss, +5.5 ps at ff) and measures the control-line ripple there. A ripple A_k at harmonic k gives a sideband of 20 log10(|Kvco| A_k / (2 k f_ref)), and spur_dbc is the largest for k = 1 to 3.
+
+The ten-cycle run (bench pll_ten) starts the whole transistor loop in lock, as the loop bench does, with the reference 40 ps early or late, and runs ten reference cycles. The row of the count sets no lead, and the bench then takes the reference 40 ps early. In the CI run every divided period held 32 oscillator cycles at every corner and lead. With the reference 40 ps early vctrl fell 9.5, 14.4 and 6.9 mV at tt, ss and ff, which raises the frequency, and with it 40 ps late vctrl rose 5.5, 5.4 and 5.8 mV. The error fell from 43.5 to 5.3 ps at tt over the ten cycles.
+
+The settling run (bench pll_settle) holds the Verilog-A QVCO fitted at each corner to a transistor probe at the trim code, a digital /32, and the transistor PFD, pump, filter and bias, and starts from the preset codes with the reference 105 ps ahead. In the CI run it settled to 14.8, 13.4 and 15.5 ps and 4.5, 7.8 and 1.4 ppm at tt, ss and ff.
 
 ## 9. Crossings
 
-Each block's shortest bench ran once at the crossings of the ranges, outside CI (`make crossings`, record in bench/crossings.md, schematic). The divider chain, the pump with its PFD and filter, and the bias work at all four. qvco_tune keeps the range and overlap rows where it completes, but misses core_stress at every crossing (1.69 to 1.86 V), and at ss with the passives at bcs its code-4 stress run stops in the operating point. The crossings take the process corner's trim code. The table gives the key figures.
+Each block's shortest bench ran once at the crossings of the ranges, outside CI (`make crossings`, record in bench/crossings.md, schematic). The divider chain, the pump with its PFD and filter, and the bias work at all four. qvco_tune keeps the range and overlap rows at every crossing, but misses core_stress at all four (1.69 to 2.02 V). The crossings take the process corner's trim code. Source stepping alone did not find the operating point of some qvco_tune runs at ss, 1.14 V and -40 C, and those runs were repeated with ngspice's default operating-point steps. The bias and QVCO rows are from runs with the present bias.sp, the divider and pump rows from the earlier runs of the same record. The table gives the key figures.
 
 | Block | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C | ff, R and C wcs | ss, R and C bcs |
 |---|---|---|---|---|
 | div_chain | ratio 32.004, /2 to 13 GHz | 32.001, 12 GHz | 32.001, 13 GHz | 32.003, 14 GHz |
 | cp_check | 298/297 uA, 1.7%, reset 310 ps | 326/330 uA, 4.8%, 202 ps | 334/337 uA, 2.6%, 182 ps | 325/325 uA, 1.5%, 271 ps |
-| bias_check | ibias 16.4 uA, iref 25.2 uA | 39.5, 32.0 uA | 22.8, 30.7 uA | 28.1, 31.5 uA |
-| qvco_tune | 4.633 to 5.280 GHz, 91%, stress 1.686 V | 4.923 to 5.511 GHz, 78%, 1.862 V | 4.583 to 5.220 GHz, 97%, 1.847 V | stopped |
+| bias_check | ibias 16.1 uA, iref 25.2 uA | 39.7, 32.0 uA | 22.5, 30.7 uA | 28.0, 31.5 uA |
+| qvco_tune | 4.635 to 5.282 GHz, 90%, stress 1.687 V | 4.923 to 5.511 GHz, 78%, 1.862 V | 4.584 to 5.221 GHz, 97%, 1.849 V | 4.988 to 5.597 GHz, 78%, 2.016 V |
 
 ## 10. Simulation cost
 
-ngspice's PSP devices cost about 8 to 14 us each per Newton iteration on this machine, at about three iterations a step, so the run time of the whole loop follows its device count. The table gives the CPU time of each bench at one corner, measured with the machine loaded by other runs (the benches' own cpu lines).
+ngspice's PSP devices cost about 8 to 14 us each per Newton iteration on this machine, at about three iterations a step, so the run time of the whole loop follows its device count. The table gives the CPU time of each bench at one corner in the clean-clone CI run of this version, with eight runs on eight cores (the benches' own cpu lines). The same runs cost 20 to 40% less on an idle machine.
 
-| Bench | Runs | CPU time a corner |
+| Bench | Runs | CPU time a corner or sample |
 |---|---|---|
-| loop | two probes, the open run, 304 ns closed (62,800 steps at 16 to 17 ms), the model's block runs | about 1,400 s |
-| pll_ten | two probes, the open run, 112 ns closed | about 700 s a lead |
-| model | five tuning runs, pump runs, the noise kicks and .noise | 1,100 to 1,140 s |
-| pll_settle | probes and 900 ns with the Verilog-A QVCO | about 800 s |
-| qvco_tune | 8 bands and the stress runs at codes 3 to 7 | about 400 s |
-| cp_spur | two probes and the spur runs | about 160 s |
-| logic | Icarus, every case once | 80 s |
+| loop | two or three probes, the open run, 304 ns closed, the model's block runs | 1,320 to 1,386 s for the closed run, 2,060 to 2,140 s in all |
+| pll_ten | two or three probes, the open run, 112 ns closed | 490 to 510 s for the closed run, about 950 to 980 s in all, at each of 9 leads and corners |
+| model | five tuning runs, the TSPC pulsed pump runs, the noise kicks and .noise | 1,452 to 1,557 s |
+| pll_settle | probes and 900 ns with the Verilog-A QVCO | 896 to 931 s |
+| qvco_start (outside CI since) | 161 to 164 ns at 4 ps steps from the supply ramp, for each of 15 samples | 489 to 562 s |
+| qvco_tune | 8 bands and the stress runs at codes 3 to 7 | 461 to 476 s |
+| cp_spur | two probes and the spur runs | 247 to 257 s |
+| logic | Icarus, every case once | about 80 s |
 | make fit | 8 bands at three presets, the bias search, the free-run count | 270 to 360 s |
 
-The plan's 650 ns of whole loop at 50 steps a cycle would take about 45 minutes, so the loop runs 304 ns at 40 steps a cycle, which lowers every oscillator run by the same 0.2%. qvco_start, which needs 4 ps steps over the 300 ns that the bias takes to start, would take about 25 minutes a sample, so its 15 samples are not run yet.
+The whole CI run of 4a0388e took two hours, 87 minutes of it in the sign-off run's benches, so qvco_start was moved out of the sign-off configuration, which brings CI back to about 90 minutes. signoff starts the benches in the order of the rows of the locked limits, so the model bench, whose rows come last, starts once the others have freed their cores, and the faults follow the whole sign-off run, one after another. The fault on R1 reruns the model bench at three corners. The plan's 650 ns of whole loop at 50 steps a cycle would take about 45 minutes, so the loop runs 304 ns at 40 steps a cycle, which lowers every oscillator run by the same 0.2%. Fewer steps a cycle do not help the ten-cycle run, whose step is set by the truncation error at the digital edges: 30 steps a cycle gave 24,497 to 25,841 closed-run time points against 23,450 at 40.
 
 ## 11. Open items
 
