@@ -310,4 +310,4 @@ The whole CI run of 4a0388e took two hours, 87 minutes of it in the sign-off run
 
 ## 11. Open items
 
-Everything that the specification asks for and that is not met or not built is listed in signoff/pending, which CI prints. The main open parts are the quadrature start bench's samples, the whole loop's frequency row and the model's static offset, the stress of the tank's loads, the QVCO's bias-path noise, the drawn QVCO core and its layout fault, the logic's OpenROAD flow and the coupling sweep.
+Everything that the specification asks for and that is not met or not built is listed in signoff/pending, which CI prints. The main open parts are the quadrature error at the buffers (and the start bench's place in CI), the whole loop's frequency row, the stress of the tank's loads, the QVCO's bias-path noise, the drawn QVCO core and its layout fault, the logic's OpenROAD flow and the coupling sweep.

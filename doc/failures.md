@@ -103,6 +103,7 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | Kick phase shifts kept moving after the next kick (noise, tt). | The gate bias network holds part of each kick's charge (about 6.7 ns). | A global fit of steps and tails, with the time constant from a bias-step run. The tail is still open (isf_slow_tail). |
 | The QVCO phase-noise estimate is -99.4 dBc/Hz at tt and -92.5 at ff at 1 MHz (noise). | vb noise reaches the output through 144 to 564 MHz/V of sensitivity to vb. | Open (qvco_bias_noise). |
 | cp_spur with the running QVCO on vctrl took 284 s for one 44 ns run at tt. | The 5 GHz oscillator set every spur run's time step. | A probe measures the QVCO's control-line capacitance and the spur runs load vctrl with it (18 to 30 s a run). |
+| The planted pump fault (the code-0 sink switch's drain on the pump output) was no longer caught: ref_spur stayed at -69.7, -67.1 and -72.5 dBc (faults, CI run of 4a0388e). | It acts only at odd pump codes, and after the bias change the gain set picks codes 8, 14 and 12 at tt, ss and ff. With the code-2 switch's drain on the output instead, four units leak and cp_spur stops with no zero-charge point at ss and ff, which is no catch. | The planted switch is the code-1 one, set at ss (code 14): ref_spur reads -32.3 dBc there (cp_spur with the patch on a copy, ss). |
 | Gross pump faults (buffer inputs swapped, source mirror 1:2) stopped cp_spur with an error at any offset (cp_spur). | The off-branch buffer cannot absorb a large source and sink difference, so no lock exists. | The planted pump fault is a one-unit leak that still locks. |
 | The model's static offset was +9.3 ps at tt where the loop settles at -5.7 ps, which left model_agreement at 46.9% (loop, tt). | The pulsed run fed the divided clock through a kit buffer, and the PFD's zero-charge point follows the divided clock's edge. | The pulsed run takes div from a TSPC /16 with its product load and reads each cycle's lag at the PFD's inputs (3.6, 4.9 and 11.4% at tt, ss and ff, loop). |
 | A loop run gave 16.2% with matching offsets of -5.7 ps (loop, tt), and two kick runs drifted 8.7 to 15 mrad apart before the first kick (noise, tt). | spice/bias.sp changed while the runs went on, and every ngspice run reads the block files when it starts. | Both were repeated from a copy of the tree. Runs that are compared must not span an edit of spice/. |
