@@ -78,25 +78,15 @@ def test_band_edges_missing_band():
 # A core that stops
 # ----------------------------------------------------------------------------
 
-def test_divider_at_half_rate():
+# a divider at half rate, a small swing, and no tank crossings
+@pytest.mark.parametrize("index, point", [
+    (2, (0.90, 5.00e9, 2.50e9, 0.4)),
+    (0, (0.30, 5.30e9, 5.30e9, 0.02)),
+    (1, (0.60, float("nan"), 0.0, 0.001)),
+])
+def test_stopped_core(index, point):
     points = running([5.30e9, 5.20e9, 5.00e9])
-    points[2] = (0.90, 5.00e9, 2.50e9, 0.4)
-    oscillating, lock = bench.frozen_verdict(points, TARGET)
-    assert not oscillating
-    assert math.isnan(lock)
-
-
-def test_small_swing():
-    points = running([5.30e9, 5.20e9, 5.00e9])
-    points[0] = (0.30, 5.30e9, 5.30e9, 0.02)
-    oscillating, lock = bench.frozen_verdict(points, TARGET)
-    assert not oscillating
-    assert math.isnan(lock)
-
-
-def test_no_tank_crossings():
-    points = running([5.30e9, 5.20e9, 5.00e9])
-    points[1] = (0.60, float("nan"), 0.0, 0.001)
+    points[index] = point
     oscillating, lock = bench.frozen_verdict(points, TARGET)
     assert not oscillating
     assert math.isnan(lock)
