@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tools import calibration, gain_table, measure, spicerun, spur  # noqa: E402
-from tools.loop_blocks import divider  # noqa: E402
+from tools.loop_blocks import divider, reference  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Operating point
@@ -27,8 +27,6 @@ LOW, MID, HIGH = gain_table.TAPS        # preset ladder taps as shares of vdd
 PRESETS = (MID, LOW, HIGH)
 WINDOW = 4096                           # gain-set window in reference periods
 CTRL_LOW = 0.30
-EDGE = 40e-12
-SOURCE_RESISTANCE = 100
 
 # QVCO probes at 40 steps a cycle. The first level holds the start-up.
 PROBE_STEP = 1.0 / (F_TARGET * 40)
@@ -75,25 +73,6 @@ def oscillator(vdd):
               for name in ["i", "q", "ib", "qb"]]
     lines.append(f".ic v(xclock.ip)={vdd - 0.1:.3f} v(xclock.in)={vdd:.3f} "
                  f"v(xclock.qp)={vdd:.3f} v(xclock.qn)={vdd - 0.05:.3f}")
-    return lines
-
-
-def reference(segments):
-    """Reference through a source resistance and a kit buffer.
-
-    segments holds (delay, count) pairs, count 0 for a train without end.
-    The trains are in series and each is low outside its own pulses.
-    """
-    lines = []
-    node = "0"
-    for k, (delay, count) in enumerate(segments):
-        top = f"refsrc{k}"
-        tail = f" {count}" if count else ""
-        lines.append(f"vref{k} {top} {node} pulse(0 {{vdd}} {delay:.6e} {EDGE:.1e} {EDGE:.1e} "
-                     f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e}{tail})")
-        node = top
-    lines += [f"rref {node} refin {SOURCE_RESISTANCE}",
-              "xrefbuf ref refin vddr 0 sg13g2_buf_1"]
     return lines
 
 
@@ -205,7 +184,7 @@ def local_gain(band, trim, lock, vdd):
 def edge_run(vdd):
     """Divided-clock edges and the reference path's delay, PFD held in reset."""
     lines = spicerun.head("cp_spur edges", ["div16_tspc", "pfd"])
-    lines += ["vsup vdd 0 {vdd}", "vrefs vddr 0 {vdd}", "ven en 0 0"]
+    lines += ["vsup vdd 0 {vdd}", "ven en 0 0"]
     lines += reference([(1e-9, 0)])
     lines += divider()
     lines += ["xpfd vdd 0 ref div en up upb dn dnb pfd"]
@@ -238,7 +217,7 @@ def spur_run(name, trim, code, lock, cap, first, delay, segments, vdd):
     stop = first + cycle * PERIOD + max(0.0, -min(offset for offset, _ in segments)) - 0.5e-9
 
     lines = spicerun.head(f"cp_spur {name}", SPUR_BLOCKS)
-    lines += ["vsup  vdd  0 {vdd}", "vrefs vddr 0 {vdd}", "vosc  osc_en 0 {vdd}",
+    lines += ["vsup  vdd  0 {vdd}", "vosc  osc_en 0 {vdd}",
               "vp0 p0 0 0", "vp1 p1 0 0"]
     lines += spicerun.code_sources("vb", trim, 3)
     lines.append(f"ven en 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 50e-12:.4e} {{vdd}})")

@@ -83,7 +83,7 @@ def tuning_deck(band, vdd):
 def tune(band, vdd):
     """Frequency and control-line capacitance of one band."""
     lines, levels, windows = tuning_deck(band, vdd)
-    waves = blocks.transient(f"tune_b{band}", lines, ["clk_i", "vctrl", "isense"])
+    waves = spicerun.run(f"tune_b{band}", lines, ["clk_i", "vctrl", "isense"]).waves
     t, clock = waves["clk_i"]
     figures = tuning_figures(t, clock, waves["vctrl"][1], waves["isense"][1], windows, vdd)
     figures["band"] = band
@@ -283,8 +283,6 @@ def noise_figures(points, vdd):
     for key in ("offset_hz", "qvco_dbc", "pump_a2", "reference_dbc", "pn_1mhz_dbc"):
         if key not in found:
             raise spicerun.BenchError(f"noise sources give no {key}")
-    for name, steps, seconds in found.get("runs", []):
-        blocks.CPU[f"noise {name}"] = seconds
 
     offsets = found["offset_hz"]
     model = point["loop"]
@@ -306,9 +304,9 @@ def main():
     report(filter_, seen, points, uncovered, c_out, pulsed)
     noise_figures(points, vdd)
 
-    for name, seconds in blocks.CPU.items():
+    for name, seconds in spicerun.CPU.items():
         print(f"cpu {name} {seconds:.0f} s")
-    print(f"model_cpu_s = {sum(blocks.CPU.values()):.0f}")
+    print(f"model_cpu_s = {sum(spicerun.CPU.values()):.0f}")
 
 
 if __name__ == "__main__":

@@ -44,24 +44,10 @@ EDGE_TOLERANCE = 1e-12
 PUMP_BLOCKS = ["pfd", "opamp", "cp", "lpf", "bias"]
 PULSE_BLOCKS = ["div16_tspc"] + PUMP_BLOCKS
 
-# CPU seconds of every run, by name
-CPU = {}
-
 
 # ----------------------------------------------------------------------------
-# Runs and deck pieces
+# Deck pieces
 # ----------------------------------------------------------------------------
-
-def simulate(name, lines):
-    folder, CPU[name], _ = spicerun.simulate(name, lines)
-    return folder
-
-
-def transient(name, lines, names):
-    result = spicerun.run(name, lines, names)
-    CPU[name] = result.seconds
-    return result.waves
-
 
 def bias_code():
     """QVCO bias code that the calibration leaves at this corner."""
@@ -100,7 +86,7 @@ def filter_values(vdd):
         f"ac dec 20 {AC_FROM:.3g} {AC_TO:.3g}",
         "let yr = -real(i(vctl))", "let yi = -imag(i(vctl))",
         "wrdata control.txt yr yi"])
-    folder = simulate("filter", lines)
+    folder, _, _ = spicerun.simulate("filter", lines)
 
     data = measure.read_wrdata(folder / "input.txt", ["yr", "yi"])
     f, real = data["yr"]
@@ -190,7 +176,7 @@ def pump_static(vdd):
                  "let cout = -imag(i(vhold))/(2*pi*real(frequency))",
                  "wrdata output.txt cout"]
     lines += control_block(commands)
-    folder = simulate("pump_static", lines)
+    folder, _, _ = spicerun.simulate("pump_static", lines)
 
     table = {}
     for code in range(16):
@@ -216,15 +202,16 @@ def static_current(table, code, level):
 def reference(trains):
     """Reference through a source resistance and a kit buffer.
 
-    trains holds (start, count) pairs. The trains are in series and each is
-    low outside its own pulses.
+    trains holds (start, count) pairs, count 0 for a train without end. The
+    trains are in series and each is low outside its own pulses.
     """
     lines = []
     node = "0"
     for k, (start, count) in enumerate(trains):
         top = f"refsrc{k}"
+        tail = f" {count}" if count else ""
         lines.append(f"vref{k} {top} {node} pulse(0 {{vdd}} {start:.6e} {CLOCK_EDGE:.1e} "
-                     f"{CLOCK_EDGE:.1e} {PERIOD / 2 - CLOCK_EDGE:.6e} {PERIOD:.6e} {count})")
+                     f"{CLOCK_EDGE:.1e} {PERIOD / 2 - CLOCK_EDGE:.6e} {PERIOD:.6e}{tail})")
         node = top
     lines += [f"rref {node} refin {SOURCE_RESISTANCE}",
               "vrefs vddr 0 {vdd}",
@@ -265,7 +252,7 @@ def clock_timing(vdd):
     lines.append("xpfd vdd 0 ref div en up upb dn dnb pfd")
     stop = RELEASE + PERIOD / 2 + 2 * PERIOD
     lines += spicerun.transient(PULSE_STEP, stop, ["v(ref)", "v(div)"])
-    waves = transient("clock_timing", lines, ["ref", "div"])
+    waves = spicerun.run("clock_timing", lines, ["ref", "div"]).waves
     return divider_timing(rising(waves, "ref", vdd), rising(waves, "div", vdd))
 
 
@@ -327,7 +314,7 @@ def pump_pulsed(vdd, code, level, c_load, timing):
                  f"v(xlpf.zero)={level:.4f}")
     stop = first + len(PULSE_PLAN) * PERIOD
     lines += spicerun.transient(PULSE_STEP, stop, ["v(ref)", "v(div)", "i(vq)"])
-    waves = transient(f"pump_c{code}", lines, ["ref", "div", "iq"])
+    waves = spicerun.run(f"pump_c{code}", lines, ["ref", "div", "iq"]).waves
     t, current = waves["iq"]
     return pulse_gain(t, current, rising(waves, "ref", vdd), rising(waves, "div", vdd), first)
 

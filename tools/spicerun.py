@@ -24,6 +24,10 @@ class BenchError(Exception):
     pass
 
 
+# CPU seconds of every run of this process, by run name
+CPU = {}
+
+
 @dataclass
 class Result:
     waves: dict
@@ -96,6 +100,7 @@ def simulate(name, lines):
                                 stdout=log, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    CPU[name] = seconds
 
     log = (folder / "run.log").read_text()
     if result.returncode != 0 or FAILED.search(log):
