@@ -11,7 +11,7 @@ BUILD   := build
 VA_SOURCES := $(wildcard veriloga/*.va)
 VA_MODELS  := $(patsubst veriloga/%.va,$(BUILD)/osdi/%.osdi,$(VA_SOURCES))
 
-.PHONY: all build test signoff check loop pll_ten pll_settle qvco_tune model div_chain cp_check bias_check cp_spur crossings lock clean
+.PHONY: all build test signoff check loop pll_ten pll_settle qvco_tune model div_chain cp_check bias_check cp_spur crossings lock clean filter_sweep
 
 all: build
 
@@ -48,6 +48,10 @@ pll_ten: build
 
 model: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j 1 --out $(BUILD)/sim/model/model-$(CORNER)
+
+# The loop filter against the whole loop's frequency window, in the model
+filter_sweep:
+	$(PYTHON) model/filter_sweep.py
 
 div_chain cp_check bias_check: build
 	signoff sim bench/blocks.toml $@ --corner $(CORNER)
@@ -94,7 +98,7 @@ logic:
 .PHONY: qvco_start frozen frozen_low frozen_high
 
 qvco_start: build
-	signoff sim bench/qvco_start.toml $@ --corner $(CORNER) --samples 5 -j 2 --out $(BUILD)/sim/qvco_start/$@-$(CORNER)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 5 -j 2 --out $(BUILD)/sim/qvco_start/$@-$(CORNER)
 
 frozen:
 	$(MAKE) -j2 frozen_low frozen_high

@@ -79,7 +79,7 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | The whole loop locked about 40 ps off at tt, 48 ps at ss and 33 ps at ff, and the last 20 cycles of the 208 ns run could not meet 25 ps (loop). | The divided clock reached the kit flip-flop straight from the TSPC with a 60 ps edge, the reference through a kit buffer with 22 ps, and the flops' reset pulse was 415 ps. The per-cycle charge of the loop's own waveforms against the phase error put the zero-charge point at -23.7 ps, so a 54 ps step was a 77 ps step from equilibrium. | The PFD was rebuilt: identical two-inverter input stages and precharged flip-flops with a NAND reset, 40 devices against 80. The loop then settles at -5.7 ps (its own per-cycle filter charge) and met 18.3 ps at tt (loop, tt, 256 ns past the release). |
 | The first precharged PFD gave a 320 ps reset and a zero-charge point 25 ps late (PFD, pump and filter run at tt, offsets of -42 to +18 ps). | The small inverter after each dynamic node drove an inv_4 and the reset gate, and two extra inverters sat in the reset path. | Those inverters were widened to 1.5/3 um and the delay pair was removed (reset 220 ps at tt, zero-charge point +6 ps in the same run). |
 | The frequency at a held control voltage still moved after a 20 mV step of vctrl: 88% at once and 12% over about 25 ns (transistor QVCO with loads at tt). | A slow part of the core's amplitude and bias settling. | None needed: the lag adds about 3 deg of phase at the crossover. It is recorded here because it looked like a drift of the loop. |
-| The whole loop missed 20 ppm over its last 20 cycles at every corner (29.6, 29.3 and 41.3 ppm, loop, 256 ns past the release; 58.4, 32.0 and 43.9 ppm after the bias change, CI run of 4a0388e). | The window of cycles 21 to 41 lies on the loop's slow settling. At tt the error still moves about 0.29 ps a cycle at the end of the run, toward its zero-charge point, with a time constant of about 175 ns that follows the filter's zero (R1 C1 = 300 ns). The linear model with the figures of that run (tt, pump -379 uA, Kvco -243 MHz/V) gives 13 ppm for the same window, and its figure swings between 5 and 60 ppm as R1 moves from 6.5 to 8.5 kOhm and C1 from 40 to 100 pF, because the window also catches the end of the main response. | Not mended. At the tt rate the run would have to reach about 80 cycles past the release, about 2000 CPU s for the closed run alone, over the 30 minutes that a run may take. |
+| The whole loop missed 20 ppm over its last 20 cycles at every corner (29.6, 29.3 and 41.3 ppm, loop, 256 ns past the release; 58.4, 32.0 and 43.9 ppm after the bias change, CI run of 4a0388e). | The window of cycles 21 to 41 lies on the loop's step response, not on a fault. The error undershoots by about a fifth of the 50 ps step near cycle 17 and returns with a time constant that follows the filter's zero (R1 C1 = 300 ns), so it still moves 0.3 to 0.4 ps a cycle in the window. The linear model with the loop bench's own block figures draws the same trajectory (42.7, 71.6 and 51.5 ppm for tt, ss and ff). A sweep of the filter in that model (`python3 model/filter_sweep.py`: R1 at 0.8 to 1.2 times, C1 at 1 to 6 times and C2 at 0.3 to 1 times their values, 97 of 120 filters keeping 50 deg at all three corners) finds no filter under 35.7 ppm at its worst corner, because a faster zero makes the tail larger and a slower one leaves the main response in the window. | Not mended. The row has three recorded runs (the first loop, the rebuilt PFD and the bias change) and the sweep above. Settling to 20 ppm within the window needs about 80 cycles past the release, about 2000 CPU s for the closed run alone, over the 30 minutes that a run may take. |
 | No band bracketed 5.00 GHz between the low and high presets at ss, so the logic bench's lock case at 5.00 GHz and ss ended in cal_fail (logic). | The ladder's outer taps sat at 0.35 and 0.65 vdd, well inside the 0.30 V to vdd - 0.30 V over which the bands overlap. | The taps moved to 0.275 and 0.725 vdd (5.5:4.5:4.5:5.5), the gain table's half range with them, and the fits were rebuilt. The logic bench then passed every case. |
 
 ## 7. Calibration logic and its fits
