@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -12,11 +13,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import measure, pll_deck, spicerun  # noqa: E402
+from tools import measure, pll_deck, spicerun, ten_run  # noqa: E402
 
 CYCLES = 10
 LEAD_PS = "40"                 # the count row sets no lead of its own
-T_STOP = pll_deck.T_RELEASE + (CYCLES + 0.5) * pll_deck.PERIOD
+T_STOP = ten_run.T_RELEASE + (CYCLES + 0.5) * pll_deck.PERIOD
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -26,22 +32,23 @@ def main():
     if lead == 0:
         raise spicerun.BenchError("a lead of 0 ps gives no correction to judge")
     setting = pll_deck.Setting(corner, vdd)
+    before = cpu_seconds()
 
-    vctrl, kvco = pll_deck.preset(setting)
-    vctrl, start, ref_delay = pll_deck.refine(setting, vctrl, kvco, lead)
+    vectors = ["v(ref)", "v(div_clk)", "v(clk_i)", "v(vctrl)"]
+    names = ["ref", "div_clk", "clk_i", "vctrl"]
+    held = ten_run.locked_run(setting, lead, T_STOP, vectors, names)
+    waves, kvco = held.waves, held.kvco
 
-    waves = ["v(ref)", "v(div_clk)", "v(clk_i)", "v(vctrl)"]
-    lines = pll_deck.loop_deck("pll_ten", setting, start, ref_delay, True, T_STOP, waves)
-    result = spicerun.run("ten", lines, ["ref", "div_clk", "clk_i", "vctrl"])
-
-    t, ref = result.waves["ref"]
-    _, div = result.waves["div_clk"]
-    _, clock = result.waves["clk_i"]
-    _, control = result.waves["vctrl"]
+    t, ref = waves["ref"]
+    _, div = waves["div_clk"]
+    _, clock = waves["clk_i"]
+    _, control = waves["vctrl"]
+    if t[-1] < T_STOP * (1 - 1e-6):
+        raise spicerun.BenchError(f"the run ended at {t[-1]:.4e} s, before {T_STOP:.4e} s")
     ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
     div_edges = measure.crossings(t, div, vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges > pll_deck.T_RELEASE]
-    div_edges = div_edges[div_edges > pll_deck.T_RELEASE - 1e-9]
+    ref_edges = ref_edges[ref_edges > ten_run.T_RELEASE]
+    div_edges = div_edges[div_edges > ten_run.T_RELEASE - 1e-9]
     if ref_edges.size < CYCLES:
         raise spicerun.BenchError(f"{ref_edges.size} reference edges after the release")
 
@@ -52,7 +59,7 @@ def main():
     ratio = counts[np.argmax(np.abs(counts - pll_deck.RATIO))]
 
     # vctrl over the last reference cycle against the release
-    at_release = float(np.interp(pll_deck.T_RELEASE, t, control))
+    at_release = float(np.interp(ten_run.T_RELEASE, t, control))
     end = t >= ref_edges[CYCLES - 1]
     moved = float(control[end].mean()) - at_release
     right = measure.correction_sign_right(lead, moved, kvco)
@@ -60,13 +67,15 @@ def main():
     errors = measure.phase_errors(ref_edges[:CYCLES], div_edges)
     print(f"pll_ten_band = {setting.band}")
     print(f"pll_ten_kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"pll_ten_lock_v = {held.lock:.4f}")
     print(f"pll_ten_vctrl_moved_mv = {1e3 * moved:.2f}")
     print(f"pll_ten_first_error_ps = {1e12 * errors[0]:.1f}")
     print(f"pll_ten_last_error_ps = {1e12 * errors[-1]:.1f}")
     print(f"pll_ten_periods = {counts.size}")
+    print(f"pll_ten_steps = {held.steps}")
     print(f"div_ratio = {ratio}")
     print(f"sign_right = {right}")
-    print(f"pll_ten_cpu_s = {result.seconds:.0f}")
+    print(f"pll_ten_cpu_s = {cpu_seconds() - before:.0f}")
 
 
 if __name__ == "__main__":

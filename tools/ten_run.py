@@ -1,0 +1,316 @@
+# ----------------------------------------------------------------------------
+# ten_run.py    Held start and release of the whole PLL in one run
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from tools import calibration, measure, pll_deck, spicerun
+
+# ----------------------------------------------------------------------------
+# Timeline
+# ----------------------------------------------------------------------------
+
+# The filter is held by a source until the release. The first two levels are
+# the band probe's (vdd/2 -+ 50 mV, same windows), then the hold moves to the
+# lock voltage, is corrected once from the frequency there, and the reference
+# is placed. The oscillator's frequency still climbs after the probe's steps
+# (some 40 ppm/ns at 17 ns), so the lock is set for the frequency that the
+# lock window's two halves extrapolate to the release.
+T_LOW = pll_deck.PROBE_SPLIT
+T_HIGH = pll_deck.PROBE_RUN
+LOCK_WINDOW = (14.5e-9, 18.5e-9)
+T_RELEASE = 20e-9
+
+# The reference runs from the start, for the buffer's delay, and is low
+# three quarters into its period when it is moved.
+REF_START = (LOCK_WINDOW[1] - 0.75 * pll_deck.PERIOD) % pll_deck.PERIOD
+
+# Band spacing at mid control, 67 to 76 MHz over the corners. A neighbour is
+# probed only when the calibrated band lies further than half of it from the
+# target.
+BAND_STEP = 65e6
+
+# The switch connects the hold to the pump output and to C1, because C1 behind
+# R1 would take some 300 ns to follow the hold alone. It opens at the release.
+HOLD_MODEL = ".model hold_switch sw vt={vt:.3f} vh=0.1 ron=10 roff=1e12"
+
+FAILED = re.compile(r"^\s*error|aborted|timestep too small|could not be simulated",
+                    re.M | re.I)
+
+
+
+@dataclass
+class Held:
+    band: int
+    kvco: float
+    lock: float
+    waves: dict
+    steps: int
+
+
+# ----------------------------------------------------------------------------
+# Arithmetic
+# ----------------------------------------------------------------------------
+
+def lock_voltage(level, f_level, kvco, vdd):
+    """Control voltage that would give the target, linear from level."""
+    if kvco >= 0:
+        raise spicerun.BenchError(f"the band tunes upward ({kvco / 1e6:.0f} MHz/V)")
+    lock = level + (pll_deck.F_TARGET - f_level) / kvco
+    return min(max(lock, 0.30), vdd - 0.30)
+
+
+def frequency_at(t, v, level, window, t_target):
+    """Frequency over window, moved linearly to t_target by the change
+    between the window's two halves."""
+    start, stop = window
+    middle = (start + stop) / 2
+    f_first = measure.frequency(t, v, level, start, middle)
+    f_second = measure.frequency(t, v, level, middle, stop)
+    f_all = measure.frequency(t, v, level, start, stop)
+    rate = (f_second - f_first) / ((stop - start) / 2)
+    return f_all + rate * (t_target - middle)
+
+
+def next_band(tried, step=BAND_STEP):
+    """Band to run next, and whether the search is over.
+
+    tried maps each band probed to its frequency at mid control. A higher
+    band code gives a lower frequency.
+    """
+    if not tried:
+        raise spicerun.BenchError("no band probed")
+    best = min(tried, key=lambda band: abs(tried[band] - pll_deck.F_TARGET))
+    error = tried[best] - pll_deck.F_TARGET
+    if abs(error) <= step / 2:
+        return best, True
+    neighbour = best + 1 if error > 0 else best - 1
+    if not 0 <= neighbour <= 7 or neighbour in tried:
+        return best, True
+    return neighbour, False
+
+
+def next_edge(edges, t_change, f_before, f_after, not_before):
+    """First divided edge at or after not_before, when the oscillator moves
+    from f_before to f_after at t_change."""
+    if t_change >= not_before:
+        raise spicerun.BenchError("the frequency change must come before the edge sought")
+    if f_before <= 0 or f_after <= 0:
+        raise spicerun.BenchError("frequencies must be positive")
+    done = [edge for edge in edges if edge <= t_change]
+    if not done:
+        raise spicerun.BenchError("no divided edge before the frequency change")
+
+    # the rest of the open period is finished at the new frequency
+    cycles = pll_deck.RATIO - (t_change - done[-1]) * f_before
+    if cycles <= 0:
+        raise spicerun.BenchError("a divided edge is missing before the frequency change")
+    edge = t_change + cycles / f_after
+    period = pll_deck.RATIO / f_after
+    while edge < not_before:
+        edge += period
+    return edge
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def deck(setting, hold):
+    """The whole PLL with the filter held at hold up to the release."""
+    vdd = setting.vdd
+    lines = spicerun.head("pll_ten", pll_deck.BLOCKS)
+    lines += pll_deck.stimulus(setting, REF_START)
+    lines.append(f"ven en 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 50e-12:.4e} {{vdd}})")
+    lines.append("xpll vdd 0 ref en osc_en band0 band1 band2 vb0 vb1 vb2 "
+                 "icp0 icp1 icp2 icp3 p0 p1 clk_i clk_q clk_ib clk_qb div_clk vctrl pll")
+
+    # hold
+    lines.append(f"vhold hold 0 {hold:.5f}")
+    lines.append(f"vgate gate 0 pwl(0 {{vdd}} {T_RELEASE:.4e} {{vdd}} "
+                 f"{T_RELEASE + 50e-12:.4e} 0)")
+    lines.append("shold_in   xpll.cpout     hold gate 0 hold_switch")
+    lines.append("shold_zero xpll.xlpf.zero hold gate 0 hold_switch")
+    lines.append(HOLD_MODEL.format(vt=vdd / 2))
+
+    lines.append(f".ic v(vctrl)={hold:.5f} v(xpll.cpout)={hold:.5f} "
+                 f"v(xpll.xlpf.zero)={hold:.5f}")
+    lines.append(pll_deck.kick("xpll.xclock", vdd))
+    lines.append(".end")
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Interactive run
+# ----------------------------------------------------------------------------
+
+class Session:
+    """One ngspice run in pipe mode, stopped and resumed by commands.
+
+    Every command is kept in commands.txt, so that
+    `ngspice -p run.sp < commands.txt` repeats the run.
+    """
+
+    def __init__(self, name, lines, t_end, vectors):
+        self.t_end = t_end
+        self.vectors = vectors
+        self.folder = Path(os.environ["SIGNOFF_DIR"]) / name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "run.sp").write_text("\n".join(lines) + "\n")
+        self.log = open(self.folder / "run.log", "w")
+        self.transcript = open(self.folder / "commands.txt", "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", "run.sp"], cwd=self.folder, text=True, bufsize=1,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.marks = 0
+        self.started = False
+
+    def send(self, commands):
+        """Send commands and wait until ngspice has done them all."""
+        self.marks += 1
+        mark = f"@@done{self.marks}"
+        for command in commands + [f"echo {mark}"]:
+            self.transcript.write(command + "\n")
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.flush()
+        self.transcript.flush()
+
+        answer = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            answer.append(line)
+        else:
+            raise spicerun.BenchError(f"ngspice ended early in {self.folder}")
+        self.log.flush()
+        text = "".join(answer)
+        if FAILED.search(text):
+            raise spicerun.BenchError(f"ngspice failed in {self.folder}")
+        return text
+
+    def run_to(self, t_stop):
+        """Advance to just past t_stop."""
+        if not self.started:
+            step = f"{pll_deck.MAX_STEP:.4e}"
+            self.send(["set num_threads=1", "save " + " ".join(self.vectors)])
+            start = [f"stop when time > {t_stop:.4e}",
+                     f"tran {step} {self.t_end:.4e} 0 {step}"]
+            self.started = True
+        else:
+            start = ["delete all", f"stop when time > {t_stop:.4e}", "resume"]
+        self.send(start)
+
+    def finish(self):
+        """Run to the transient's end."""
+        self.send(["delete all", "resume", "rusage all"])
+
+    def waves(self, name, vectors, names):
+        self.send([f"wrdata {name} " + " ".join(vectors)])
+        return measure.read_wrdata(self.folder / name, names)
+
+    def alter(self, commands):
+        self.send(commands)
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except (BrokenPipeError, ValueError):
+            pass
+        self.log.write(self.process.stdout.read())
+        self.process.wait()
+        self.log.close()
+        self.transcript.close()
+
+    def steps(self):
+        found = re.findall(r"Transient timepoints\s*=\s*(\d+)",
+                           (self.folder / "run.log").read_text())
+        if not found:
+            raise spicerun.BenchError(f"no transient step count in {self.folder / 'run.log'}")
+        return int(found[-1])
+
+
+# ----------------------------------------------------------------------------
+# Held start, lock and release
+# ----------------------------------------------------------------------------
+
+def probe(session, setting):
+    """Frequency and slope at vdd/2 -+ 50 mV, as pll_deck.probe measures them."""
+    vdd = setting.vdd
+    low, high = vdd / 2 - pll_deck.SLOPE_STEP / 2, vdd / 2 + pll_deck.SLOPE_STEP / 2
+    session.run_to(T_LOW)
+    session.alter([f"alter vhold dc = {high:.5f}"])
+    session.run_to(T_HIGH)
+    t, clock = session.waves("probe.txt", ["v(clk_i)"], ["clk_i"])["clk_i"]
+    f_low = measure.frequency(t, clock, vdd / 2, *pll_deck.PROBE_WINDOWS[0])
+    f_high = measure.frequency(t, clock, vdd / 2, *pll_deck.PROBE_WINDOWS[1])
+    return (f_low + f_high) / 2, (f_high - f_low) / pll_deck.SLOPE_STEP
+
+
+def locked_run(setting, lead, t_end, vectors, names):
+    """Hold, lock and release, then run to t_end.
+
+    The band is the calibrated one unless its frequency at mid control lies
+    more than half a band step from the target.
+    """
+    vdd = setting.vdd
+    low = vdd / 2 - pll_deck.SLOPE_STEP / 2
+    tried = {}
+    band = calibration.LOCK_BAND[setting.corner]
+    while True:
+        setting.band = band
+        session = Session(f"ten_b{band}", deck(setting, low), t_end, vectors)
+        try:
+            f_mid, kvco = probe(session, setting)
+        except BaseException:
+            session.close()
+            raise
+        tried[band] = f_mid
+        band, done = next_band(tried)
+        if done and band == setting.band:
+            break
+        session.close()
+
+    try:
+        lock = release(session, setting, lead, f_mid, kvco)
+        waves = session.waves("waves.txt", vectors, names)
+    finally:
+        session.close()
+    return Held(setting.band, kvco, lock, waves, session.steps())
+
+
+def release(session, setting, lead, f_mid, kvco):
+    vdd = setting.vdd
+
+    # lock voltage from the probe, then once more from the held run
+    first = lock_voltage(vdd / 2, f_mid, kvco, vdd)
+    session.alter([f"alter vhold dc = {first:.5f}"])
+    session.run_to(LOCK_WINDOW[1])
+    waves = session.waves("held.txt", ["v(clk_i)", "v(div_clk)", "v(ref)"],
+                          ["clk_i", "div_clk", "ref"])
+    t, clock = waves["clk_i"]
+    f_first = measure.frequency(t, clock, vdd / 2, *LOCK_WINDOW)
+    f_release = frequency_at(t, clock, vdd / 2, LOCK_WINDOW, T_RELEASE)
+    lock = lock_voltage(first, f_release, kvco, vdd)
+    f_lock = f_first + kvco * (lock - first)
+
+    # kit buffer delay from the pulse's start, on the second edge
+    _, buffered = waves["ref"]
+    delay = measure.crossings(t, buffered, vdd / 2, "rise")[1] - REF_START - pll_deck.PERIOD
+
+    # the reference stays low from here to its first edge after the release
+    _, divided = waves["div_clk"]
+    edges = measure.crossings(t, divided, vdd / 2, "rise")
+    first_edge = next_edge(edges, t[-1], f_first, f_lock, T_RELEASE + 1e-9)
+    start = first_edge - lead - delay
+    high = pll_deck.PERIOD / 2 - 40e-12
+    session.alter([f"alter vhold dc = {lock:.5f}",
+                   f"alter @vrefsrc[pulse] = [ 0 {vdd:.4f} {start:.6e} 4e-11 4e-11 "
+                   f"{high:.6e} {pll_deck.PERIOD:.6e} ]"])
+    session.finish()
+    return lock
