@@ -275,7 +275,15 @@ No start came up with I lagging Q. qvco_start ran in the sign-off configuration 
 
 The reference spur comes from the PFD, pump and filter in lock with real edges (bench cp_spur). The QVCO is probed with its product loads at the trim code, the gain set picks the pump code, and a second probe at the lock voltage gives the local Kvco and the QVCO's control-line capacitance, which then loads the filter. The reference reaches the PFD through 100 Ohm and a kit buffer and the divided clock comes from a TSPC /16. The bench finds the offset of zero net pump charge (static_offset_ps: +0.9 ps at tt, -13.9 ps at ss, +5.5 ps at ff) and measures the control-line ripple there. A ripple A_k at harmonic k gives a sideband of 20 log10(|Kvco| A_k / (2 k f_ref)), and spur_dbc is the largest for k = 1 to 3.
 
-The ten-cycle run (bench pll_ten) starts the whole transistor loop in lock, as the loop bench does, with the reference 40 ps early or late, and runs ten reference cycles. The row of the count sets no lead, and the bench then takes the reference 40 ps early. In the CI run every divided period held 32 oscillator cycles at every corner and lead. With the reference 40 ps early vctrl fell 9.5, 14.4 and 6.9 mV at tt, ss and ff, which raises the frequency, and with it 40 ps late vctrl rose 5.5, 5.4 and 5.8 mV. The error fell from 43.5 to 5.3 ps at tt over the ten cycles.
+The ten-cycle run (bench pll_ten) starts the whole transistor loop in lock with the reference 40 ps early or late, and runs ten reference cycles. It is a single ngspice run, which the bench stops and resumes in ngspice's pipe mode. Up to the release at 20 ns the PFD is held in reset, and a bench source holds the pump output and C1 through a switch that opens at the release. The hold first sits at vdd/2 - 50 mV and vdd/2 + 50 mV, which give the band's frequency and slope, then moves to the lock voltage and is corrected once at 18.5 ns. The correction uses the frequency from 14.5 to 18.5 ns carried linearly to the release, because the frequency still climbs for some ns after each step of the hold. At the same stop the reference is moved so that its edge reaches the PFD 40 ps before or after the first divided edge more than 1 ns past the release. The band is the corner's calibrated lock band, and its neighbour is run only when the band lies more than 32.5 MHz from 5.12 GHz at mid control. The row of the count sets no lead, and the bench then takes the reference 40 ps early. The table gives the results of `signoff sim signoff/eurus_quadra.toml pll_ten` at each corner (schematic).
+
+| Corner | Band | vctrl moved, 40 ps early | vctrl moved, 40 ps late | Error over ten cycles, 40 ps early |
+|---|---|---|---|---|
+| tt | 2 | -6.8 mV | +8.9 mV | 39.7 to 0.9 ps |
+| ss | 1 | -11.2 mV | +9.4 mV | 39.5 to 8.4 ps |
+| ff | 4 | -4.6 mV | +8.8 mV | 40.0 to 2.8 ps |
+
+Every divided period held 32 oscillator cycles at every corner and lead. A reference that leads lowers vctrl, which raises the frequency. The oscillator's drift at a held vctrl (about 110 ppm from 19 to 47 ns at tt) shifts both results by +1.0, -0.9 and +2.1 mV at tt, ss and ff, against corrections of 6.7 to 10.3 mV.
 
 The settling run (bench pll_settle) holds the Verilog-A QVCO fitted at each corner to a transistor probe at the trim code, a digital /32, and the transistor PFD, pump, filter and bias, and starts from the preset codes with the reference 105 ps ahead. In the CI run it settled to 14.8, 13.4 and 15.5 ps and 4.5, 7.8 and 1.4 ppm at tt, ss and ff.
 
@@ -297,7 +305,7 @@ ngspice's PSP devices cost about 8 to 14 us each per Newton iteration on this ma
 | Bench | Runs | CPU time a corner or sample |
 |---|---|---|
 | loop | two or three probes, the open run, 304 ns closed, the model's block runs | 1,320 to 1,386 s for the closed run, 2,060 to 2,140 s in all |
-| pll_ten | two or three probes, the open run, 112 ns closed | 490 to 510 s for the closed run, about 950 to 980 s in all, at each of 9 leads and corners |
+| pll_ten | one run: the held probe and lock to 20 ns, then 65.6 ns closed, 17,735 time points | 313 to 430 s at each of 9 leads and corners (950 to 980 s with the former probes and open run) |
 | model | five tuning runs, the TSPC pulsed pump runs, the noise kicks and .noise | 1,452 to 1,557 s |
 | pll_settle | probes and 900 ns with the Verilog-A QVCO | 896 to 931 s |
 | qvco_start (outside CI since) | 161 to 164 ns at 4 ps steps from the supply ramp, for each of 15 samples | 489 to 562 s |
@@ -306,7 +314,7 @@ ngspice's PSP devices cost about 8 to 14 us each per Newton iteration on this ma
 | logic | Icarus, every case once | about 80 s |
 | make fit | 8 bands at three presets, the bias search, the free-run count | 270 to 360 s |
 
-The whole CI run of 4a0388e took two hours, 87 minutes of it in the sign-off run's benches, so qvco_start was moved out of the sign-off configuration, which brings CI back to about 90 minutes. signoff starts the benches in the order of the rows of the locked limits, so the model bench, whose rows come last, starts once the others have freed their cores, and the faults follow the whole sign-off run, one after another. The fault on R1 reruns the model bench at three corners. The plan's 650 ns of whole loop at 50 steps a cycle would take about 45 minutes, so the loop runs 304 ns at 40 steps a cycle, which lowers every oscillator run by the same 0.2%. Fewer steps a cycle do not help the ten-cycle run, whose step is set by the truncation error at the digital edges: 30 steps a cycle gave 24,497 to 25,841 closed-run time points against 23,450 at 40.
+The whole CI run of 4a0388e took two hours, 87 minutes of it in the sign-off run's benches, so qvco_start was moved out of the sign-off configuration, which brings CI back to about 90 minutes. signoff starts the benches in the order of the rows of the locked limits, so the model bench, whose rows come last, starts once the others have freed their cores, and the faults follow the whole sign-off run, one after another. The fault on R1 reruns the model bench at three corners. The plan's 650 ns of whole loop at 50 steps a cycle would take about 45 minutes, so the loop runs 304 ns at 40 steps a cycle, which lowers every oscillator run by the same 0.2%. Fewer steps a cycle did not help the former ten-cycle run, whose step was set by the truncation error at the digital edges: 30 steps a cycle gave 24,497 to 25,841 closed-run time points against 23,450 at 40.
 
 ## 11. Open items
 

@@ -81,6 +81,7 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | The frequency at a held control voltage still moved after a 20 mV step of vctrl: 88% at once and 12% over about 25 ns (transistor QVCO with loads at tt). | A slow part of the core's amplitude and bias settling. | None needed: the lag adds about 3 deg of phase at the crossover. It is recorded here because it looked like a drift of the loop. |
 | The whole loop missed 20 ppm over its last 20 cycles at every corner (29.6, 29.3 and 41.3 ppm, loop, 256 ns past the release; 58.4, 32.0 and 43.9 ppm after the bias change, CI run of 4a0388e). | The window of cycles 21 to 41 lies on the loop's step response, not on a fault. The error undershoots by about a fifth of the 50 ps step near cycle 17 and returns with a time constant that follows the filter's zero (R1 C1 = 300 ns), so it still moves 0.3 to 0.4 ps a cycle in the window. The linear model with the loop bench's own block figures draws the same trajectory (42.7, 71.6 and 51.5 ppm for tt, ss and ff). A sweep of the filter in that model (`python3 model/filter_sweep.py`: R1 at 0.8 to 1.2 times, C1 at 1 to 6 times and C2 at 0.3 to 1 times their values, 97 of 120 filters keeping 50 deg at all three corners) finds no filter under 35.7 ppm at its worst corner, because a faster zero makes the tail larger and a slower one leaves the main response in the window. | Not mended. The row has three recorded runs (the first loop, the rebuilt PFD and the bias change) and the sweep above. Settling to 20 ppm within the window needs about 80 cycles past the release, about 2000 CPU s for the closed run alone, over the 30 minutes that a run may take. |
 | No band bracketed 5.00 GHz between the low and high presets at ss, so the logic bench's lock case at 5.00 GHz and ss ended in cal_fail (logic). | The ladder's outer taps sat at 0.35 and 0.65 vdd, well inside the 0.30 V to vdd - 0.30 V over which the bands overlap. | The taps moved to 0.275 and 0.725 vdd (5.5:4.5:4.5:5.5), the gain table's half range with them, and the fits were rebuilt. The logic bench then passed every case. |
+| The held ten-cycle run released 70 to 90 ppm fast, which moved vctrl by +2.3 to +3.1 mV over the ten cycles against 6.6 to 10.3 mV of correction (pll_ten, tt, ss and ff). | The frequency climbs by about 40 ppm a ns for some ns after each step of the held vctrl, and the lock voltage came from the mean frequency of a window that ended 1.5 ns before the release. | The frequency is carried linearly to the release from the window's two halves. The run now releases within 20 ppm at tt and ff, and the shift is +1.0, -0.9 and +2.1 mV. |
 
 ## 7. Calibration logic and its fits
 
