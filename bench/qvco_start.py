@@ -291,12 +291,16 @@ def start_up(vdd, corner):
         raise spicerun.BenchError(f"vb still moves by {1e3 * moved:.1f} mV before the first code step")
 
     outputs = {name: result.waves[f"clk_{name}"][1] for name in PHASES}
-    spaced = quadrature.spacings(quadrature.rising_edges(t, outputs, vdd / 2, *window))
+    output_edges = quadrature.rising_edges(t, outputs, vdd / 2, *window)
+    spaced = quadrature.spacings(output_edges)
 
     differential = {"i": result.waves["ip"][1] - result.waves["in"][1],
                     "q": result.waves["qp"][1] - result.waves["qn"][1]}
     differential["ib"], differential["qb"] = -differential["i"], -differential["q"]
-    tank_spaced = quadrature.spacings(quadrature.rising_edges(t, differential, 0.0, *window))
+    tank_edges = quadrature.rising_edges(t, differential, 0.0, *window)
+    tank_spaced = quadrature.spacings(tank_edges)
+    delays = quadrature.delays(tank_edges, output_edges)
+    duty = {name: quadrature.duty_cycle(t, outputs[name], vdd / 2, *window) for name in PHASES}
     frequency = measure.frequency(t, outputs["i"], vdd / 2, *window)
     held = (bias[-1][0] - MEASURE_SPAN, bias[-1][0])
     before = {name: differential[name][(t >= held[0]) & (t <= held[1])] for name in differential}
@@ -320,6 +324,13 @@ def start_up(vdd, corner):
     print(f"ibqb_spacing_deg = {spaced['ib_qb']:.3f}")
     print(f"qbi_spacing_deg = {spaced['qb_i']:.3f}")
     print(f"tank_iq_spacing_deg = {tank_spaced['i_q']:.3f}")
+
+    # Converter share of the error, from the tank crossing to each output
+    for name in PHASES:
+        print(f"qvco_start_delay_{name}_ps = {1e12 * delays[name]:.3f}")
+    print(f"qvco_start_delay_skew_ps = {1e12 * (max(delays.values()) - min(delays.values())):.3f}")
+    for name in PHASES:
+        print(f"qvco_start_duty_{name}_pct = {100 * duty[name]:.2f}")
     print(f"start_freq_ghz = {frequency / 1e9:.4f}")
     print(f"start_swing_v = {late:.4f}")
     print(f"vb_off_mv = {1e3 * np.max(np.abs(vb[t <= T_ENABLE])):.3f}")

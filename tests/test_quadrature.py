@@ -182,3 +182,82 @@ def test_garbled_spacings():
         quadrature.wrong_sense({"i_q": "ninety"})
     with pytest.raises(MeasureError):
         quadrature.wrong_sense({"i_q": 400.0})
+
+
+# ----------------------------------------------------------------------------
+# Converter delay
+# ----------------------------------------------------------------------------
+
+def test_delays_known():
+    tank = ideal()
+    late = {"i": 40e-12, "q": 43e-12, "ib": 38e-12, "qb": 60e-12}
+    outputs = {name: edges + late[name] for name, edges in tank.items()}
+    found = quadrature.delays(tank, outputs)
+    for name, value in late.items():
+        assert found[name] == pytest.approx(value, abs=1e-15)
+
+
+def test_delays_swapped_outputs():
+    # Q output fed from the Qb tank reads half a period late
+    tank = ideal()
+    outputs = {name: edges + 40e-12 for name, edges in tank.items()}
+    outputs["q"], outputs["qb"] = outputs["qb"], outputs["q"]
+    found = quadrature.delays(tank, outputs)
+    assert found["i"] == pytest.approx(40e-12, abs=1e-15)
+    assert found["q"] == pytest.approx(40e-12 + PERIOD / 2, abs=1e-15)
+
+
+def test_delays_missing_or_garbled():
+    tank = ideal()
+    outputs = {name: edges + 40e-12 for name, edges in tank.items()}
+    del outputs["ib"]
+    with pytest.raises(MeasureError):
+        quadrature.delays(tank, outputs)
+    outputs = {name: edges + 40e-12 for name, edges in tank.items()}
+    outputs["q"] = outputs["q"][:2]
+    with pytest.raises(MeasureError):
+        quadrature.delays(tank, outputs)
+    with pytest.raises(MeasureError):
+        quadrature.delays({name: edges[:3] for name, edges in tank.items()}, outputs)
+
+
+# ----------------------------------------------------------------------------
+# Duty cycle
+# ----------------------------------------------------------------------------
+
+def square(high_share):
+    t = np.arange(0, CYCLES * PERIOD, PERIOD / 400)
+    phase = (t / PERIOD) % 1.0
+    return t, np.where(phase < high_share, 1.2, 0.0)
+
+
+@pytest.mark.parametrize("high_share", [0.5, 0.42, 0.58])
+def test_duty_cycle_known(high_share):
+    t, v = square(high_share)
+    assert quadrature.duty_cycle(t, v, 0.6) == pytest.approx(high_share, abs=0.005)
+
+
+def test_duty_cycle_inverted_wave():
+    t, v = square(0.4)
+    assert quadrature.duty_cycle(t, 1.2 - v, 0.6) == pytest.approx(0.6, abs=0.005)
+
+
+def test_duty_cycle_window():
+    t, v = square(0.3)
+    v = np.where(t < 10 * PERIOD, 1.2 - v, v)
+    assert quadrature.duty_cycle(t, v, 0.6, 11 * PERIOD, 19 * PERIOD) == pytest.approx(0.3, abs=0.005)
+    assert quadrature.duty_cycle(t, v, 0.6, 0, 9 * PERIOD) == pytest.approx(0.7, abs=0.005)
+
+
+def test_duty_cycle_bad_input():
+    t, v = square(0.5)
+    with pytest.raises(MeasureError):
+        quadrature.duty_cycle(t, np.full_like(t, 1.2), 0.6)
+    with pytest.raises(MeasureError):
+        quadrature.duty_cycle(t, v, 0.6, 0, 2 * PERIOD)
+    with pytest.raises(MeasureError):
+        quadrature.duty_cycle(t, v[:-5], 0.6)
+    glitch = v.copy()
+    glitch[(t > 5.7 * PERIOD) & (t < 5.72 * PERIOD)] = 1.2
+    with pytest.raises(MeasureError):
+        quadrature.duty_cycle(t, glitch, 0.6)
