@@ -8,6 +8,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -20,7 +22,13 @@ from tools import calibration, measure, spicerun  # noqa: E402
 F_REF = 160e6
 RATIO = 32
 F_TARGET = F_REF * RATIO
-MAX_STEP = 1.0 / (F_TARGET * 50)
+
+# The transistor QVCO needs 50 steps a cycle, since trap damps the class-C core
+# at coarse steps. The Verilog-A model runs at 25: one step then covers 0.25 rad
+# of its state, inside the 0.35 rad fine window, so no step can jump the
+# crossing that the divider samples.
+PROBE_STEP = 1.0 / (F_TARGET * 50)
+MODEL_STEP = 1.0 / (F_TARGET * 25)
 
 ICP_CODE = 8
 CTRL_LOW = 0.30                         # usable control range, vdd less this at the top
@@ -32,6 +40,7 @@ REF_RESISTANCE = 100
 T_RELEASE = 2e-9
 T_STOP = 900e-9
 CYCLES = 20
+TREND_WINDOWS = 6
 
 PROBE_SPLIT = 16e-9                     # transistor QVCO, first control voltage until here
 PROBE_RUN = 22e-9
@@ -39,6 +48,8 @@ PROBE_WINDOWS = [(11e-9, 16e-9), (18e-9, 22e-9)]
 PROBE_OFFSET = 0.1                      # control voltages mid -+ this
 LOCK_SPAN = 0.2                         # lock this close to mid ends the band search
 MODEL_RUN = 20e-9
+TRIM_PPM = 5.0
+TRIM_PASSES = 3
 BUFFER_RUN = 1.5e-9
 
 BenchError = spicerun.BenchError
@@ -55,8 +66,8 @@ def code_sources(corner):
             + spicerun.code_sources("vb", calibration.trim_code(corner), 3))
 
 
-def control(t_stop, waves):
-    return spicerun.transient(MAX_STEP, t_stop, waves)
+def control(t_stop, waves, step=MODEL_STEP):
+    return spicerun.transient(step, t_stop, waves)
 
 
 def run(name, lines, names):
@@ -67,6 +78,25 @@ def run(name, lines, names):
 def rising(data, name, level):
     t, v = data[name]
     return measure.crossings(t, v, level, "rise")
+
+
+def settling_trend(ref_edges, div_edges, cycles, windows):
+    """Peak phase error in ps of each of the last windows of cycles reference
+    edges, oldest first; the last entry is the figure of the run."""
+    cycles = measure._cycles(cycles)
+    ref = measure._edges(ref_edges, "ref_edges", 2)
+    div = measure._edges(div_edges, "div_edges", 1)
+    if isinstance(windows, bool) or not isinstance(windows, int) or windows < 1:
+        raise measure.MeasureError(f"windows must be a positive integer, not {windows!r}")
+
+    # reference edges past the last divided edge by over half a period are unpaired
+    half_period = 0.5 * np.median(np.diff(ref))
+    ref = ref[ref <= div[-1] + half_period]
+    if ref.size < cycles * windows:
+        raise measure.MeasureError(f"{ref.size} paired reference edges, "
+                                   f"{cycles * windows} needed for the trend")
+    ends = [ref.size - k * cycles for k in range(windows - 1, -1, -1)]
+    return [measure.peak_phase_error_ps(ref[:end], div, cycles) for end in ends]
 
 
 # ----------------------------------------------------------------------------
@@ -94,7 +124,7 @@ def probe(corner, band, low, high, vdd):
                  "clk_i clk_q clk_ib clk_qb div_clk iref clockgen")
     lines += [f"xff_{name} ff_{name} clk_{name} vddl vddl vddl 0 sg13g2_dfrbpq_1"
               for name in ["i", "q", "ib", "qb"]]
-    lines += control(PROBE_RUN, ["v(clk_i)"])
+    lines += control(PROBE_RUN, ["v(clk_i)"], PROBE_STEP)
     data, steps, wall = run(f"probe_band{band}", lines, ["clk_i"])
     t, v = data["clk_i"]
     f_low, f_high = (measure.frequency(t, v, vdd / 2, *window) for window in PROBE_WINDOWS)
@@ -195,7 +225,7 @@ def buffer_delay(vdd):
     lines += ["vsup vdd 0 {vdd}", "vrefs vddr 0 {vdd}", "ven en 0 0", "vdiv div 0 0"]
     lines += reference_lines(0.5e-9)
     lines += ["xpfd vdd 0 ref div en up upb dn dnb pfd"]
-    lines += control(BUFFER_RUN, ["v(ref)"])
+    lines += control(BUFFER_RUN, ["v(ref)"], PROBE_STEP)
     data, _, _ = run("reference", lines, ["ref"])
     edges = rising(data, "ref", vdd / 2)
     if edges.size < 1:
@@ -240,13 +270,20 @@ def main():
     print(f"pll_settle: model f0 {f0 / 1e9:.5f} GHz at {v0:.3f} V, kvco {kvco / 1e6:.1f} MHz/V, "
           f"lock at {vlock:.4f} V")
 
-    # The model's own integration error lowers its frequency by about 0.15% at
-    # 50 steps a cycle, so f0 is raised by the error found at the lock voltage.
-    f_model, _ = model_run("model", f0, kvco, v0, vlock, vdd)
-    f0 += F_TARGET * (F_TARGET / f_model - 1)
-    f_model, div_edges = model_run("model_trimmed", f0, kvco, v0, vlock, vdd)
-    print(f"pll_settle: model f0 trimmed to {f0 / 1e9:.5f} GHz, "
-          f"{1e6 * (f_model / F_TARGET - 1):.1f} ppm at the lock voltage")
+    # Trap at 25 steps a cycle lowers the model's frequency by about 0.55%, and
+    # the loss grows with f0, so f0 is raised until the lock voltage gives the
+    # target. A single pass leaves about 45 ppm.
+    f_model, div_edges = model_run("model", f0, kvco, v0, vlock, vdd)
+    for trim in range(1, TRIM_PASSES + 1):
+        f0 += F_TARGET * (F_TARGET / f_model - 1)
+        f_model, div_edges = model_run(f"model_trim{trim}", f0, kvco, v0, vlock, vdd)
+        print(f"pll_settle: model f0 trimmed to {f0 / 1e9:.5f} GHz, "
+              f"{1e6 * (f_model / F_TARGET - 1):.1f} ppm at the lock voltage")
+        if abs(f_model / F_TARGET - 1) <= TRIM_PPM * 1e-6:
+            break
+    else:
+        raise BenchError(f"the model stays {1e6 * (f_model / F_TARGET - 1):.0f} ppm "
+                         f"off after {TRIM_PASSES} trims")
 
     # reference placed ahead of a divided-clock edge after the release
     period = 1.0 / F_REF
@@ -268,11 +305,14 @@ def main():
         raise BenchError(f"the first edge pair is {first * 1e12:.0f} ps apart, not 100 to 200 ps")
     phase = measure.peak_phase_error_ps(ref_edges, div_edges, CYCLES)
     freq = measure.freq_error_ppm(div_edges, F_TARGET, CYCLES, RATIO)
+    trend = settling_trend(ref_edges, div_edges, CYCLES, TREND_WINDOWS)
     _, vctrl = data["vctrl"]
     print(f"pll_settle: divided clock {first * 1e12:.0f} ps after the first reference edge, "
           f"vctrl ends at {vctrl[-1]:.4f} V")
+    print(f"pll_settle: peak phase error of the last {TREND_WINDOWS} windows of {CYCLES} cycles "
+          + " ".join(f"{peak:.2f}" for peak in trend) + " ps")
     print(f"pll_settle: loop {wall:.0f} s for {steps} steps ({1e3 * wall / steps:.2f} ms a step), "
-          f"bench {time.time() - start:.0f} s")
+          f"ngspice {sum(spicerun.CPU.values()):.0f} s in all, bench {time.time() - start:.0f} s")
     print(f"phase_error_ps = {phase:.2f}")
     print(f"freq_error_ppm = {freq:.2f}")
 

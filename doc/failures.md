@@ -61,6 +61,8 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | With trim code 4 the core grew at 3.4% a ns and vb fell from 0.69 to 0.67 V (qvco_start, tt). Codes 4 to 7 never reached their current inside a transient. | The nmos gate switch of the DAC's largest stage passed pc (0.7 to 0.8 V) below its threshold, so the stage stayed off. The dc benches found the gate at pc and hid it. | A pmos in parallel, driven from vb2 through a kit inverter. The bias search then moved the start and trim codes at tt from 1 and 4 to 0 and 3, and at ff kept 0 and 3. |
 | The bias drew 1.7 to 10.6 uA with en low at codes 4 to 7 (bias_check). | The same switch parked the gate at vdd - Vt, so the stage leaked. | The pmos switch, and a pmos holding the gate at vdd while en is low. |
 | vb still moved 15 to 132 mV before the first code step (qvco_start, ss and ff), while the bias alone settled in 20 ns. | About 2 pF of tail gates on ibias sat inside the beta multiplier's loop. | ibias comes from its own 25 uA branch outside the loop. |
+| At 25 steps a cycle one trim left the settling run's Verilog-A QVCO 40 to 45 ppm slow at the lock voltage (pll_settle, tt, ss and ff). | Trap's frequency loss grows with f0, and the trim raised f0 by 0.55%. | f0 is trimmed again until it is within 5 ppm, which two passes reach. |
+| At 20 steps a cycle the settling run cost more than at 25 (525 against 486 s) and read 14.41 against 14.76 ps (pll_settle loop, tt). | 10,260 rejected time points and 3.1 Newton iterations a point. | The model and loop runs take 25 steps a cycle. |
 
 ## 5. Loop bench
 
