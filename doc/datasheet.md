@@ -285,7 +285,7 @@ The ten-cycle run (bench pll_ten) starts the whole transistor loop in lock with 
 
 Every divided period held 32 oscillator cycles at every corner and lead. A reference that leads lowers vctrl, which raises the frequency. The oscillator's drift at a held vctrl (about 110 ppm from 19 to 47 ns at tt) shifts both results by +1.0, -0.9 and +2.1 mV at tt, ss and ff, against corrections of 6.7 to 10.3 mV.
 
-The settling run (bench pll_settle) holds the Verilog-A QVCO fitted at each corner to a transistor probe at the trim code, a digital /32, and the transistor PFD, pump, filter and bias, and starts from the preset codes with the reference 105 ps ahead. In the CI run it settled to 14.8, 13.4 and 15.5 ps and 4.5, 7.8 and 1.4 ppm at tt, ss and ff.
+The settling run (bench pll_settle) holds the Verilog-A QVCO fitted at each corner to a transistor probe at the trim code, a digital /32, and the transistor PFD, pump, filter and bias, and starts from the preset codes with the reference 105 ps ahead. The transistor probe keeps 50 steps a cycle, while the model and loop runs take 25, and the model's f0 is trimmed at the lock voltage to within 5 ppm, because trap lowers the model's frequency by about 0.55% at that step. In the CI run of e2d5b4b it settled to 14.74, 12.55 and 15.86 ps and 4.04, 4.91 and 0.06 ppm at tt, ss and ff (50 steps a cycle gave 14.76, 13.43 and 15.49 ps in the CI run of 4a0388e). The bench also prints the peak error of the last six windows of 20 cycles, which still rise at 900 ns (7.9 to 14.7 ps at tt, 3.9 to 12.6 ps at ss, 9.6 to 15.9 ps at ff), so the rows judge a loop that is still drifting towards its static offset.
 
 ## 9. Crossings
 
@@ -307,7 +307,7 @@ ngspice's PSP devices cost about 8 to 14 us each per Newton iteration on this ma
 | loop | two or three probes, the open run, 304 ns closed, the model's block runs | 1,320 to 1,386 s for the closed run, 2,060 to 2,140 s in all |
 | pll_ten | one run: the held probe and lock to 20 ns, then 65.6 ns closed, 17,735 time points | 313 to 430 s at each of 9 leads and corners (950 to 980 s with the former probes and open run) |
 | model | five tuning runs, the TSPC pulsed pump runs, the noise kicks and .noise | 1,452 to 1,557 s |
-| pll_settle | probes and 900 ns with the Verilog-A QVCO | 896 to 931 s |
+| pll_settle | probes at 50 steps a cycle, then 900 ns of the Verilog-A QVCO at 25 | 507 to 532 s (896 to 931 s at 50) |
 | qvco_start (outside CI since) | 161 to 164 ns at 4 ps steps from the supply ramp, for each of 15 samples | 489 to 562 s |
 | qvco_tune | 8 bands and the stress runs at codes 3 to 7 | 461 to 476 s |
 | cp_spur | two probes and the spur runs | 247 to 257 s |
