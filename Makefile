@@ -111,6 +111,14 @@ frozen_low frozen_high: build
 noise: build
 	signoff sim bench/noise.toml noise --corner $(CORNER) -j 1 --out $(BUILD)/sim/noise/noise-$(CORNER)
 
+# ---------------------------------------------------------------- layout
+# The QVCO core in Magic, written as build/layout/qvco_core.mag and .gds.
+.PHONY: layout
+
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/qvco_core.tcl
+	test -s $(BUILD)/layout/qvco_core.gds
+
 FORCE:
 
 clean:
