@@ -126,7 +126,8 @@ def survey(vdd):
     The rival is the next band on the target's side, which the search may
     prefer and the coverage check may fall back to.
     """
-    seen = {band: tune(band, vdd) for band in FIRST_BANDS}
+    tuned = spicerun.together([lambda band=band: tune(band, vdd) for band in FIRST_BANDS])
+    seen = dict(zip(FIRST_BANDS, tuned))
     while True:
         tunings = [gainset.Tuning(b, s["control"], s["freq"]) for b, s in seen.items()]
         mid = {t.band: t.frequency(0.5 * vdd) for t in tunings}
@@ -206,14 +207,20 @@ def measure_blocks(vdd):
     timing = blocks.clock_timing(vdd)
 
     # pulsed pump at each code in use, at the middle of its lock levels
-    pulsed = {}
-    for code in sorted({point["code"] for point in points}):
+    codes = sorted({point["code"] for point in points})
+    levels, loads = {}, {}
+    for code in codes:
         mine = [point for point in points if point["code"] == code]
-        level = float(np.median([point["level"] for point in mine]))
-        c_load = float(np.median([point["c_var"] for point in mine]))
-        pump, offset = blocks.pump_pulsed(vdd, code, level, c_load, timing)
-        static = blocks.static_current(table, code, level)
-        pulsed[code] = {"pump": pump, "offset": offset, "level": level,
+        levels[code] = float(np.median([point["level"] for point in mine]))
+        loads[code] = float(np.median([point["c_var"] for point in mine]))
+    runs = spicerun.together([
+        lambda code=code: blocks.pump_pulsed(vdd, code, levels[code], loads[code], timing)
+        for code in codes])
+
+    pulsed = {}
+    for code, (pump, offset) in zip(codes, runs):
+        static = blocks.static_current(table, code, levels[code])
+        pulsed[code] = {"pump": pump, "offset": offset, "level": levels[code],
                         "static": static, "ratio": abs(pump) / static}
     return filter_, seen, points, uncovered, table, c_out, pulsed
 
@@ -304,7 +311,7 @@ def main():
     report(filter_, seen, points, uncovered, c_out, pulsed)
     noise_figures(points, vdd)
 
-    for name, seconds in spicerun.CPU.items():
+    for name, seconds in sorted(spicerun.CPU.items()):
         print(f"cpu {name} {seconds:.0f} s")
     print(f"model_cpu_s = {sum(spicerun.CPU.values()):.0f}")
 

@@ -297,11 +297,11 @@ def bias_sensitivity(runs, band, code, vctrl, vdd):
     with which the gates follow vb. The kicks' slow tails share it.
     """
     step = BIAS_STEP * 100e-6 * 1.25 ** code
-    seen = []
-    for name, current in [("freq_nominal", 0.0), ("freq_step", step)]:
-        lines = frequency_deck(band, code, vctrl, vdd, current)
-        seen.append(runs.transient(name, lines, ["ip", "in", "vb"]).waves)
-    nominal, stepped = seen
+    decks = [("freq_nominal", frequency_deck(band, code, vctrl, vdd, 0.0)),
+             ("freq_step", frequency_deck(band, code, vctrl, vdd, step))]
+    nominal, stepped = spicerun.together([
+        lambda name=name, lines=lines: runs.transient(name, lines, ["ip", "in", "vb"]).waves
+        for name, lines in decks])
 
     t, edges_nominal = differential_edges(nominal, "ip", "in")
     _, edges_step = differential_edges(stepped, "ip", "in")
@@ -322,10 +322,11 @@ def bias_sensitivity(runs, band, code, vctrl, vdd):
 def impulse_sensitivity(runs, band, code, vctrl, vdd, period, tail):
     nodes = forced_nodes()
     waves_ref = [f"v({node_path(node)})" for node in nodes]
-    lines, stop = kick_deck(band, code, vctrl, vdd, period, 0, waves_ref)
-    reference = runs.transient("kick_reference", lines, nodes).waves
-    lines, _ = kick_deck(band, code, vctrl, vdd, period, 1, waves_ref[:2])
-    kicked = runs.transient("kick_run", lines, nodes[:2]).waves
+    lines_ref, stop = kick_deck(band, code, vctrl, vdd, period, 0, waves_ref)
+    lines_kick, _ = kick_deck(band, code, vctrl, vdd, period, 1, waves_ref[:2])
+    reference, kicked = spicerun.together([
+        lambda: runs.transient("kick_reference", lines_ref, nodes).waves,
+        lambda: runs.transient("kick_run", lines_kick, nodes[:2]).waves])
 
     t, edges_ref = differential_edges(reference, "ip", "in")
     _, edges_kick = differential_edges(kicked, "ip", "in")
@@ -466,8 +467,8 @@ def sources(vdd, corner, band, vctrl, pump_code=DEFAULT_PUMP_CODE):
     Call from a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST and
     SIGNOFF_DIR set). vdd in V, corner its name (tt, ss, ff), band the bank
     code 0 to 7, vctrl the control voltage in V, pump_code the 4-bit pump
-    code. The runs are sequential, one ngspice thread each, and took 750 to
-    950 s of CPU a corner on a machine loaded with other benches.
+    code. Each run is one ngspice thread, and the two runs of the bias step
+    and of the kicks go side by side (spicerun.together).
 
     ngspice has no periodic noise analysis and its devices are silent in a
     transient, so every figure is an estimate from the simulated impulse

@@ -4,9 +4,9 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -94,16 +94,18 @@ def simulate(name, lines):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # wait4 gives this child's own CPU time, which stays right while other
+    # runs of the bench go on beside it
     with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
     CPU[name] = seconds
 
     log = (folder / "run.log").read_text()
-    if result.returncode != 0 or FAILED.search(log):
+    if process.returncode != 0 or FAILED.search(log):
         raise BenchError(f"ngspice failed in {folder}")
     return folder, seconds, log
 
@@ -124,19 +126,34 @@ def run_stepped(name, lines, names):
 
     The CPU time counts both attempts.
     """
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        result = run(name, lines, names)
+        return run(name, lines, names)
     except BenchError:
         log = Path(os.environ["SIGNOFF_DIR"]) / name / "run.log"
         failed = log.exists() and "operating point could not be simulated" in log.read_text()
         if not failed or SOURCE_STEPPING not in lines:
             raise
-        print(f"{name}: source stepping failed, rerun with Newton and gmin stepping")
-        result = run(f"{name}_op", [line for line in lines if line != SOURCE_STEPPING], names)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result.seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"{name}: source stepping failed, rerun with Newton and gmin stepping")
+    result = run(f"{name}_op", [line for line in lines if line != SOURCE_STEPPING], names)
+    result.seconds += CPU[name]
     return result
+
+
+# Independent runs of one bench go two at a time. signoff starts the benches
+# in the order of the locked rows, so the last to start finds most cores idle.
+RUNS_AT_ONCE = 2
+
+
+def together(calls):
+    """Call each function of no arguments, RUNS_AT_ONCE at a time.
+
+    Returns their results in the order of calls. Every call ends before the
+    first failure in that order is raised.
+    """
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        futures = [pool.submit(call) for call in calls]
+        wait(futures)
+    return [future.result() for future in futures]
 
 
 def main(function):

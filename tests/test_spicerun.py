@@ -1,0 +1,125 @@
+# ----------------------------------------------------------------------------
+# test_spicerun.py    Side-by-side runs and their CPU time
+# ----------------------------------------------------------------------------
+
+import stat
+import threading
+
+import pytest
+
+from tools import spicerun
+from tools.spicerun import BenchError
+
+# A stand-in for ngspice that burns a fixed count of loop turns, then writes
+# the log line that the deck asks for in its first line.
+FAKE = """#!/usr/bin/env python3
+import sys
+deck = open(sys.argv[-1]).read().splitlines()
+turns = int(deck[0].split()[1])
+total = 0
+for k in range(turns):
+    total += k * k
+print(deck[1])
+sys.exit(int(deck[2].split()[1]))
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    program = tools / "ngspice"
+    program.write_text(FAKE)
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{tools}:{spicerun.os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "runs"))
+    spicerun.CPU.clear()
+    return tmp_path
+
+
+def deck(turns, line="done", code=0):
+    return [f"* {turns}", line, f"* {code}"]
+
+
+# ----------------------------------------------------------------------------
+# together
+# ----------------------------------------------------------------------------
+
+def test_together_keeps_the_order_of_calls():
+    gate = threading.Event()
+
+    def late():
+        gate.wait(10)
+        return "first"
+
+    def early():
+        gate.set()
+        return "second"
+
+    assert spicerun.together([late, early]) == ["first", "second"]
+
+
+def test_together_runs_two_at_once_and_no_more():
+    lock = threading.Lock()
+    active, peak = [0], [0]
+    pair = threading.Barrier(spicerun.RUNS_AT_ONCE)
+
+    def call(k):
+        with lock:
+            active[0] += 1
+            peak[0] = max(peak[0], active[0])
+        pair.wait(10)
+        with lock:
+            active[0] -= 1
+        return k
+
+    calls = [lambda k=k: call(k) for k in range(3 * spicerun.RUNS_AT_ONCE)]
+    assert spicerun.together(calls) == list(range(3 * spicerun.RUNS_AT_ONCE))
+    assert peak[0] == spicerun.RUNS_AT_ONCE == 2
+
+
+def test_together_raises_the_first_failure_after_every_call():
+    ran = []
+
+    def fails(text):
+        ran.append(text)
+        raise BenchError(text)
+
+    def passes():
+        ran.append("passes")
+        return 1
+
+    with pytest.raises(BenchError, match="early"):
+        spicerun.together([passes, lambda: fails("early"), passes, lambda: fails("late")])
+    assert sorted(ran) == ["early", "late", "passes", "passes"]
+
+
+# ----------------------------------------------------------------------------
+# simulate
+# ----------------------------------------------------------------------------
+
+def test_cpu_of_runs_side_by_side_is_each_run_own(fake_ngspice):
+    turns = 4_000_000
+    spicerun.simulate("alone", deck(turns))
+    alone = spicerun.CPU["alone"]
+    assert alone > 0.05
+
+    spicerun.together([lambda: spicerun.simulate("left", deck(turns)),
+                       lambda: spicerun.simulate("right", deck(2 * turns))])
+    assert 0.6 * alone < spicerun.CPU["left"] < 1.5 * alone
+    assert 1.4 * alone < spicerun.CPU["right"] < 2.6 * alone
+
+
+def test_simulate_fails_on_exit_code(fake_ngspice):
+    with pytest.raises(BenchError, match="ngspice failed"):
+        spicerun.simulate("exit", deck(10, code=1))
+
+
+def test_simulate_fails_on_error_in_log(fake_ngspice):
+    with pytest.raises(BenchError, match="ngspice failed"):
+        spicerun.simulate("garbled", deck(10, line="Error: no such vector"))
+
+
+def test_run_fails_without_step_count(fake_ngspice):
+    with pytest.raises(BenchError, match="no transient step count"):
+        spicerun.run("steps", deck(10), ["v"])
