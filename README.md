@@ -16,7 +16,7 @@ eurus-quadra is a 5.00 to 5.20 GHz quadrature LC PLL on IHP SG13G2 with the 1.2 
 
 ## Results
 
-The table gives the figure of each row at each corner from a clean-clone CI run (`signoff run signoff/eurus_quadra.toml` through `make check`) of commit 4a0388e, whose circuits and benches this version keeps. Transistor figures come from schematic simulation of the SPICE blocks in spice/ with estimated wire loads, because no block is drawn yet. Loop figures marked model come from the Python model in model/, fed by schematic block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities and device noise. A figure marked open is not met or not built, and is listed in signoff/pending.
+The table gives the figure of each row at each corner from a clean-clone CI run (`signoff run signoff/eurus_quadra.toml` through `make check`) of commit 61b1d89. Transistor figures come from schematic simulation of the SPICE blocks in spice/ with estimated wire loads, because no block is drawn yet. Loop figures marked model come from the Python model in model/, fed by schematic block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities and device noise. A figure marked open is not met or not built, and is listed in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
@@ -26,12 +26,12 @@ The table gives the figure of each row at each corner from a clean-clone CI run 
 | Device stress on the tank nodes | at most 1.65 V | 1.944 | 1.788 | 2.090 | qvco_tune, schematic | open |
 | Whole transistor loop, phase error | at most 25 ps | 10.30 | 20.02 | 3.10 | loop, schematic | met |
 | Whole transistor loop, frequency error | at most 20 ppm | 58.4 | 32.0 | 43.9 | loop, schematic | open |
-| Settling run, phase error | at most 25 ps | 14.76 | 13.43 | 15.49 | pll_settle, schematic and Verilog-A QVCO | met |
-| Settling run, frequency error | at most 20 ppm | 4.54 | 7.79 | 1.39 | pll_settle, schematic and Verilog-A QVCO | met |
+| Settling run, phase error | at most 25 ps | 14.74 | 12.55 | 15.86 | pll_settle, schematic and Verilog-A QVCO | met |
+| Settling run, frequency error | at most 20 ppm | 4.04 | 4.91 | 0.06 | pll_settle, schematic and Verilog-A QVCO | met |
 | Ten-cycle run, cycles per divided period (-40, +40 ps) | exactly 32 | 32, 32 | 32, 32 | 32, 32 | pll_ten, schematic | met |
 | Ten-cycle run, correction sign (-40, +40 ps) | right | 1, 1 | 1, 1 | 1, 1 | pll_ten, schematic | met |
-| Quadrature error, worst of 5 mismatch samples | at most 3 deg | 4.92 | 5.11 | 4.75 | qvco_start, schematic | open, outside CI |
-| Wrong quadrature sense, of 5 mismatch samples | 0 | 0 | 0 | 0 | qvco_start, schematic | met, outside CI |
+| Quadrature error, worst of 5 mismatch samples | at most 3 deg | 4.92 | 5.11 | 4.75 | qvco_start, schematic | open |
+| Wrong quadrature sense, of 5 mismatch samples | 0 | 0 | 0 | 0 | qvco_start, schematic | met |
 | Reference spur | at most -40 dBc | -69.7 | -67.1 | -71.8 | cp_spur, schematic | met |
 | Bandwidth over the bands in use | 2.5 to 6 MHz | 3.26 to 4.24 | 2.59 to 3.13 | 3.74 to 5.36 | model | met |
 | Phase margin | at least 50 deg | 55.0 | 59.5 | 51.5 | model | met |
@@ -42,7 +42,7 @@ The table gives the figure of each row at each corner from a clean-clone CI run 
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus | met |
 | Logic setup, hold and route after the OpenROAD flow | 0 ns, 0 ns, 0 | | | | not built | open |
 
-The quadrature rows come from qvco_start in that run. It now runs outside the sign-off run (`make qvco_start CORNER=tt`, and ss and ff), because its 15 samples took the whole CI run to two hours, so CI lists both rows as open. The logic's OpenROAD flow, the drawn QVCO core and the coupling sweep are not built. doc/datasheet.md gives every figure with its run.
+The quadrature error is not met: the tanks alone leave up to 3.2 deg and the four CML-to-CMOS converters add 1.4 to 3.2 ps of delay skew. The transistor loop's frequency row is judged over cycles in which the loop is still settling, and the stress row counts the tank's swing against the substrate. The QVCO core is drawn (layout/qvco_core.tcl, clean in the kit's DRC deck and matched by LVS), but its extraction does not yet replace the schematic in the benches. The logic's OpenROAD flow and the coupling sweep are not built. doc/datasheet.md gives every figure with its run.
 
 ## Use
 

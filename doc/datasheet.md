@@ -237,7 +237,7 @@ The bias path leads at every corner, because three fifths of the varactors sit o
 
 ## 8. Results
 
-The table gives each row of the specification with its figure at each corner from the clean-clone CI run of commit 4a0388e (`bash .ci/run`, schematic netlists, model figures from bench model).
+The table gives each row of the specification with its figure at each corner from the clean-clone CI run of commit 61b1d89 (`bash .ci/run`, schematic netlists, model figures from bench model).
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -245,14 +245,14 @@ The table gives each row of the specification with its figure at each corner fro
 | range_high | at least 5.20 GHz | 5.395 | 5.286 | 5.525 | qvco_tune | met |
 | band_overlap | at least 30% | 112.7 | 38.4 | 128.5 | qvco_tune | met |
 | core_stress | at most 1.65 V | 1.944 | 1.788 | 2.090 | qvco_tune | not met |
-| lock_settle_phase | at most 25 ps | 14.76 | 13.43 | 15.49 | pll_settle | met |
-| lock_settle_freq | at most 20 ppm | 4.54 | 7.79 | 1.39 | pll_settle | met |
+| lock_settle_phase | at most 25 ps | 14.74 | 12.55 | 15.86 | pll_settle | met |
+| lock_settle_freq | at most 20 ppm | 4.04 | 4.91 | 0.06 | pll_settle | met |
 | lock_ten_count (-40, +40 ps) | exactly 32 | 32, 32 | 32, 32 | 32, 32 | pll_ten | met |
 | lock_ten_sign (-40, +40 ps) | 1 | 1, 1 | 1, 1 | 1, 1 | pll_ten | met |
 | lock_transistor_typical, lock_transistor | at most 25 ps | 10.30 | 20.02 | 3.10 | loop | met |
 | lock_transistor_freq | at most 20 ppm | 58.4 | 32.0 | 43.9 | loop | not met |
-| quadrature_error (worst of 5 samples) | at most 3 deg | 4.92 | 5.11 | 4.75 | qvco_start | not met, outside CI |
-| wrong_sense (of 5 samples) | 0 | 0 | 0 | 0 | qvco_start | met, outside CI |
+| quadrature_error (worst of 5 samples) | at most 3 deg | 4.92 | 5.11 | 4.75 | qvco_start | not met |
+| wrong_sense (of 5 samples) | 0 | 0 | 0 | 0 | qvco_start | met |
 | power | at most 36 mW | 19.93 | | | loop | met |
 | ref_spur (stretch -45 dBc) | at most -40 dBc | -69.7 | -67.1 | -71.8 | cp_spur | met |
 | bandwidth_min, bandwidth_max | 2.5 to 6 MHz | 3.26 to 4.24 | 2.59 to 3.13 | 3.74 to 5.36 | model | met |
@@ -271,7 +271,7 @@ The quadrature start bench (qvco_start) runs the QVCO inside clockgen.sp, with f
 | ss | 5.11 | 93.38 | 84.89 | 94.46 | 87.28 | 92.07 |
 | ff | 4.75 | 92.33 | 85.39 | 94.75 | 87.53 | 91.80 |
 
-No start came up with I lagging Q. qvco_start ran in the sign-off configuration for that CI run and now runs outside it (`make qvco_start`, bench/qvco_start.toml), because its 15 samples took the whole CI run to two hours. The tanks alone stay within 0.3 to 3.2 deg of quadrature in the CI run, and the four CML-to-CMOS converters add up to 3.2 ps of delay skew between them, which takes 7 of the 15 samples over 3 deg.
+No start came up with I lagging Q. The tanks alone stay within 0.2 to 3.2 deg of quadrature, and the four CML-to-CMOS converters take 78.7 to 82.0 ps from the tank's crossing to the buffer's rising edge, with a skew of 1.4 to 3.2 ps between the fastest and the slowest of a sample (1 ps is 1.8 deg). The buffers' duty cycle lies between 47.8% and 51.0%. In the worst samples the converters' skew is small (1.6 ps), but I and Ib rise 177.8 deg apart, so a converter's input offset, which moves the rising edge of one output against its complement, adds to the tank's 2.0 deg. Seven of the 15 samples are over 3 deg.
 
 The reference spur comes from the PFD, pump and filter in lock with real edges (bench cp_spur). The QVCO is probed with its product loads at the trim code, the gain set picks the pump code, and a second probe at the lock voltage gives the local Kvco and the QVCO's control-line capacitance, which then loads the filter. The reference reaches the PFD through 100 Ohm and a kit buffer and the divided clock comes from a TSPC /16. The bench finds the offset of zero net pump charge (static_offset_ps: +0.9 ps at tt, -13.9 ps at ss, +5.5 ps at ff) and measures the control-line ripple there. A ripple A_k at harmonic k gives a sideband of 20 log10(|Kvco| A_k / (2 k f_ref)), and spur_dbc is the largest for k = 1 to 3.
 
@@ -285,7 +285,7 @@ The ten-cycle run (bench pll_ten) starts the whole transistor loop in lock with 
 
 Every divided period held 32 oscillator cycles at every corner and lead. A reference that leads lowers vctrl, which raises the frequency. The oscillator's drift at a held vctrl (about 110 ppm from 19 to 47 ns at tt) shifts both results by +1.0, -0.9 and +2.1 mV at tt, ss and ff, against corrections of 6.7 to 10.3 mV.
 
-The settling run (bench pll_settle) holds the Verilog-A QVCO fitted at each corner to a transistor probe at the trim code, a digital /32, and the transistor PFD, pump, filter and bias, and starts from the preset codes with the reference 105 ps ahead. The transistor probe keeps 50 steps a cycle, while the model and loop runs take 25, and the model's f0 is trimmed at the lock voltage to within 5 ppm, because trap lowers the model's frequency by about 0.55% at that step. In the CI run of e2d5b4b it settled to 14.74, 12.55 and 15.86 ps and 4.04, 4.91 and 0.06 ppm at tt, ss and ff (50 steps a cycle gave 14.76, 13.43 and 15.49 ps in the CI run of 4a0388e). The bench also prints the peak error of the last six windows of 20 cycles, which still rise at 900 ns (7.9 to 14.7 ps at tt, 3.9 to 12.6 ps at ss, 9.6 to 15.9 ps at ff), so the rows judge a loop that is still drifting towards its static offset.
+The settling run (bench pll_settle) holds the Verilog-A QVCO fitted at each corner to a transistor probe at the trim code, a digital /32, and the transistor PFD, pump, filter and bias, and starts from the preset codes with the reference 105 ps ahead. The transistor probe keeps 50 steps a cycle, while the model and loop runs take 25, and the model's f0 is trimmed at the lock voltage to within 5 ppm, because trap lowers the model's frequency by about 0.55% at that step. In the CI run of 61b1d89 it settled to 14.74, 12.55 and 15.86 ps and 4.04, 4.91 and 0.06 ppm at tt, ss and ff (50 steps a cycle gave 14.76, 13.43 and 15.49 ps in the CI run of 4a0388e). The bench also prints the peak error of the last six windows of 20 cycles, which still rise at 900 ns (7.9 to 14.7 ps at tt, 3.9 to 12.6 ps at ss, 9.6 to 15.9 ps at ff), so the rows judge a loop that is still drifting towards its static offset.
 
 ## 9. Crossings
 
