@@ -113,11 +113,15 @@ noise: build
 
 # ---------------------------------------------------------------- layout
 # The QVCO core in Magic, written as build/layout/qvco_core.mag and .gds.
-.PHONY: layout
+.PHONY: layout layout_png
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/qvco_core.tcl
 	test -s $(BUILD)/layout/qvco_core.gds
+
+# The datasheet's picture, with the kit's layer colours.
+layout_png: layout
+	$(PYTHON_EXE) tools/layout_png.py $(BUILD)/layout/qvco_core.gds doc/img/qvco_core_layout.png
 
 FORCE:
 
