@@ -42,7 +42,7 @@ The table gives the figure of each row at each corner from a clean-clone CI run 
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus | met |
 | Logic setup, hold and route after the OpenROAD flow | 0 ns, 0 ns, 0 | | | | not built | open |
 
-The quadrature error is not met: the tanks alone leave up to 3.2 deg and the four CML-to-CMOS converters add 1.4 to 3.2 ps of delay skew. The transistor loop's frequency row is judged over cycles in which the loop is still settling, and the stress row counts the tank's swing against the substrate. The QVCO core is drawn (layout/qvco_core.tcl, clean in the kit's DRC deck and matched by LVS), but its extraction does not yet replace the schematic in the benches. The logic's OpenROAD flow and the coupling sweep are not built. doc/datasheet.md gives every figure with its run.
+The quadrature error is not met: the tanks alone leave up to 3.2 deg and the four CML-to-CMOS converters add 1.4 to 3.2 ps of delay skew. The transistor loop's frequency row is judged over cycles in which the loop is still settling, and the stress row counts the tank's swing against the substrate. The QVCO core is drawn (layout/qvco_core.tcl, clean in the kit's DRC deck and matched by LVS), but its extraction does not yet replace the schematic in the benches. Its drawn wiring lowers the bands by 3 to 5.5%, to a highest frequency of 4.997 GHz at ss (qvco_tune on the extracted core, outside CI), so the bands must be re-centred before it does. The logic's OpenROAD flow and the coupling sweep are not built. doc/datasheet.md gives every figure with its run.
 
 ## Use
 

@@ -112,6 +112,19 @@ The calibration chooses the bias and band codes once and does not repeat the sea
 
 The core runs in every case, with 0.71 to 1.39 V of differential swing. A band runs 17 to 27 MHz faster at 125 C than at -40 C at mid control, so a band chosen cold locks at a higher vctrl when hot. The tuning flattens towards vdd - 0.30 V, and the narrowest case is ff at 1.26 V, where a band chosen at -40 C serves targets down to 5.101 GHz that lock at 0.957 V at 125 C, 3 mV inside the control range. The pair of benches costs 1,465 to 1,905 CPU s a corner, so it is a make target outside CI.
 
+The core is drawn in Magic by layout/qvco_core.tcl (`make layout`) from the kit's device generators, with the kit's inverter for the bank's complements. The I core lies above and the Q core is its mirror below. The coupling and gm-enhancement capacitors lie in a band between them, placed so that every gate and source track is as long as its twin in the other core. Each drain is a TopMetal1 strap over its device, feedback capacitor and bank capacitors, and the coil ports sit on the left edge. The cell is 188.4 by 197.0 um (37,121 um2), shown in doc/img/qvco_core_layout.png, which `make layout_png` draws from the GDS with tools/layout_png.py. It is clean in the kit's KLayout DRC deck and matches the schematic without its wire estimates in netgen (signoff's drc, lvs and pex checks on a scratch configuration), but the benches still simulate the schematic. The table compares the extracted wiring capacitance of the I core's nodes with the schematic's estimates (capacitance-only extraction, Q core within 1 fF).
+
+| Node | Schematic estimate (fF) | Drawn, to ground (fF) | Drawn, all (fF) |
+|---|---|---|---|
+| Drain | 4 | 8 | 30 |
+| Device source | 4 | 27 to 29 | 86 to 88 |
+| Coil side of the source resistor | 2 | 11 | 81 |
+| Gate | 3 | 18 to 19 | 36 to 38 |
+| Bank plates | 1 to 2 | 4 to 10 | 12 to 24 |
+| vctrl, whole net | 6 | 20 | 269 |
+
+Half of the drain's 30 fF couples drain to source, and about 10 fF of that lies inside the generated device's own fingers. About 30 fF of each source node and 32 fF of each coil-side node go to vctrl inside the varactor cells. The drawn loads lower every band. qvco_tune with the extracted core in place of the schematic (outside CI) gives f_min 4.609, 4.539 and 4.744 GHz and f_max 5.097, 4.997 and 5.220 GHz at tt, ss and ff, so range_high fails at ss on the drawn core, and the start code at band 7 rises by one or two codes. The range figures of Section 8 are those of the schematic with its estimates. A 1.87 nH load coil, bank units of 26, 50 and 97 fF and no C2 bring the extracted core to 4.694 to 5.318 GHz at ss and 4.897 to 5.530 GHz at ff, inside the 2% margins of DR-24 by 0.26% and 0.06% only, and outside them with the wiring at the cap corner. These changes are not installed, because the span also needs larger varactors or less fixed drain capacitance.
+
 ## 5. Loop
 
 The loop figures are recomputed by bench model at each corner from schematic block runs at that corner. Each band's tuning and the varactors' control-line capacitance come from transistor runs of clockgen.sp with its product loads, the control held through lpf.sp and stepped over the three presets and two points between them. R1, C1, C2 and R3 are fitted to two .ac runs of lpf.sp. The pump's static current comes from .dc runs of cp.sp, and its charge per picosecond of phase offset from the PFD, pump and filter at 0 and +-40 ps. In that run the divided clock comes from a TSPC /16 driven at its input, the reference through 100 Ohm and a kit buffer, and each cycle's lag is read at the PFD's inputs. For every target from 5.00 to 5.20 GHz in 10 MHz steps the logic's band search, coverage check and gain set are run on these figures. The unity-gain frequency comes from the full third-order network, and the phase margin from the sampled loop, within 0.3 deg of the continuous figure.
@@ -318,4 +331,4 @@ The whole CI run of 4a0388e took two hours, 87 minutes of it in the sign-off run
 
 ## 11. Open items
 
-Everything that the specification asks for and that is not met or not built is listed in signoff/pending, which CI prints. The main open parts are the quadrature error at the buffers (and the start bench's place in CI), the whole loop's frequency row, the stress of the tank's loads, the QVCO's bias-path noise, the drawn QVCO core and its layout fault, the logic's OpenROAD flow and the coupling sweep.
+Everything that the specification asks for and that is not met or not built is listed in signoff/pending, which CI prints. The main open parts are the quadrature error at the buffers, the whole loop's frequency row, the stress of the tank's loads, the QVCO's bias-path noise, the bands' re-centring for the drawn wiring (DR-24) and the drawn core's place in every bench, the layout fault, the logic's OpenROAD flow, the coupling sweep and the CI time.

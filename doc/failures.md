@@ -15,6 +15,7 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | The first tuning point of each band was not settled. | A weak start kick. | 3 mA kicks on both tanks, a quarter period apart. |
 | An ngspice error voided a whole bench run. | `$b0.txt` in a file name is read as a variable named b0.txt. | `{$b0}`. |
 | For three runs the coupling factor was 0.29 instead of 0.4. | An edit meant for the centring capacitor also shrank the coupling capacitors. | Restored to m = 0.4. Every figure in the datasheet is from after the fix. |
+| The drawn core's wiring lowered every band: f_max 5.097, 4.997 and 5.220 GHz and f_min 4.609, 4.539 and 4.744 GHz at tt, ss and ff, so range_high fails at ss, and the start code at band 7 rose by one or two (qvco_tune on the extracted core of layout/qvco_core.tcl, outside CI). | The drawn loads are 4 to 40 times the schematic's estimates: 30 fF on each drain, 88 fF on each device source and 81 fF on the coil side of its resistor, of which about 30 fF a node lies inside the varactor cells. The schematic with those loads gives the same bands within 1 MHz. | Open (DR-24). A 1.87 nH load coil, bank units of 26, 50 and 97 fF and no C2 meet the 2% margins on the extracted core with 0.26% to spare at the ss top and 0.06% at the ff bottom, but miss both by about 0.3% with the wiring at the cap corner and miss them on the schematic with the drawn loads (5.290 and 4.908 GHz, ss overlap 25.4%). stress_v grew by 7 to 8 mV. The span needs larger varactors or less fixed drain capacitance. |
 
 ## 2. Dividers and converter
 
@@ -127,3 +128,9 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | At the start code the divided-clock count was wrong while the core ran: 1887 at tt, 1.14 V, 125 C, code 0, band 7 (0.41 V swing), 1965 to 2149 at ff, 125 C, code 0, and 722 to 922 at the cold ends (qvco_start frozen runs). | The /2 stops toggling and its output carries the tank's feedthrough at the tank rate, so the count about doubles, or it misses cycles at a small swing. Why this happens at code 0 was not found. | Open. The logic's count window and band-spread rule reject most of these. Code 0 was accepted with a wrong band-0 count at tt, 1.26 V, 125 C (1424) and ff, 1.26 V, -40 C (1167), and was right there only because band 7 counted correctly. |
 | The frozen-code bias search stopped at ss, 1.14 V, -40 C with a failed operating point (trouble with node fin). | Source stepping alone does not find the operating point of that netlist there. | The run is repeated once with ngspice's default operating-point steps when the first attempt fails, and both CPU times count. |
 | Quadrature error of 3.1 to 5.3 deg in 7 of 15 mismatch samples (qvco_start, CI run of 4a0388e). | Two parts add. The tanks alone are 0.3 to 3.2 deg off, most in sample 1, which loses most of its tank error when the varactors' mismatch is switched off (1 of 3 samples run, tt). The four converters add 1.4 to 3.2 ps of skew (75 to 82 ps of delay each, duty 47.8 to 50.2%, tt). A converter-only deck with the kit's mismatch switched off device by device puts 0.6 ps (one sigma) in the slicer and 0.56 ps in the driver, partly because the driver switches where its own threshold meets the slicer's output level, and under 0.1 ps in the pair, loads and tail. | Not mended. A driver AC coupled and biased at its own threshold, twice as wide, cut the skew to 0.75 to 1.65 ps and held the duty at 49.7 to 50.3%, but left 4.75 deg at tt and 4.52 at ss (3 of 5 tt samples over 3 deg), cost 5% more current and left the output 0.12 V short of the rails at ss, so it was not taken. A coupling of m = 0.5 in a copy of the core cut the tank error to about 0.7 times (3.72 deg worst at tt with the present converters) but lowered the band by 1.4%, leaving range_high at 5.203 GHz at ss. Both need the band plan re-centred first. |
+
+## 10. Sign-off run time
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The clean-clone CI run of 61b1d89 took 139 minutes: 80 in the benches and 51 in the faults. For the last 24 minutes of the benches only the model bench's three corners ran, and the R1 fault's model runs took the whole 51 minutes of the faults, tt and ss side by side and ff after them. | signoff starts the benches in the order of the locked rows, so the model bench, whose rows come last, starts once the others end, and its 21 runs went one after another (1,632 s at tt). | The model bench runs its independent simulations two at a time (tools/spicerun.together): the first two bands, the pulsed pump codes, the two bias-step runs and the two kick runs. Its figures at tt are unchanged and it took 925 s (signoff sim at tt beside the faults of that run). The 30-minute aim is still not met (ci_time). |
