@@ -302,4 +302,8 @@ gives each finding, the repair and the run that covers it.
        script's floorplan and the bands are re-centred and widened for 2%
        of margin at every corner.
      - qvco_tune and core_tune on the extracted core.
-     - open (the core is not drawn)
+     - open: the drawn core (layout/qvco_core.tcl) lowers the bands by 3 to
+       5.5%, to 4.997 GHz at the top at ss (qvco_tune on the extracted
+       core, outside CI); a 1.87 nH load coil, larger bank units and no C2
+       keep only 0.06 to 0.26% beyond the 2% margins, so the span needs
+       larger varactors or less fixed drain capacitance.
