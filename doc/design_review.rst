@@ -305,5 +305,6 @@ gives each finding, the repair and the run that covers it.
      - open: the drawn core (layout/qvco_core.tcl) lowers the bands by 3 to
        5.5%, to 4.997 GHz at the top at ss (qvco_tune on the extracted
        core, outside CI); a 1.87 nH load coil, larger bank units and no C2
-       keep only 0.06 to 0.26% beyond the 2% margins, so the span needs
-       larger varactors or less fixed drain capacitance.
+       keep only 0.06 to 0.26% beyond the 2% margins, and every wider span
+       tried moves the start code at band 7 at ss from 3 to 4 or 5, so the
+       core needs more gain at band 7 first.

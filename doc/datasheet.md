@@ -123,7 +123,7 @@ The core is drawn in Magic by layout/qvco_core.tcl (`make layout`) from the kit'
 | Bank plates | 1 to 2 | 4 to 10 | 12 to 24 |
 | vctrl, whole net | 6 | 20 | 269 |
 
-Half of the drain's 30 fF couples drain to source, and about 10 fF of that lies inside the generated device's own fingers. About 30 fF of each source node and 32 fF of each coil-side node go to vctrl inside the varactor cells. The drawn loads lower every band. qvco_tune with the extracted core in place of the schematic (outside CI) gives f_min 4.609, 4.539 and 4.744 GHz and f_max 5.097, 4.997 and 5.220 GHz at tt, ss and ff, so range_high fails at ss on the drawn core, and the start code at band 7 rises by one or two codes. The range figures of Section 8 are those of the schematic with its estimates. A 1.87 nH load coil, bank units of 26, 50 and 97 fF and no C2 bring the extracted core to 4.694 to 5.318 GHz at ss and 4.897 to 5.530 GHz at ff, inside the 2% margins of DR-24 by 0.26% and 0.06% only, and outside them with the wiring at the cap corner. These changes are not installed, because the span also needs larger varactors or less fixed drain capacitance.
+Half of the drain's 30 fF couples drain to source, and about 10 fF of that lies inside the generated device's own fingers. About 30 fF of each source node and 32 fF of each coil-side node go to vctrl inside the varactor cells. The drawn loads lower every band. qvco_tune with the extracted core in place of the schematic (outside CI) gives f_min 4.609, 4.539 and 4.744 GHz and f_max 5.097, 4.997 and 5.220 GHz at tt, ss and ff, so range_high fails at ss on the drawn core, and the start code at band 7 rises by one or two codes. The range figures of Section 8 are those of the schematic with its estimates. A 1.87 nH load coil, bank units of 26, 50 and 97 fF and no C2 bring the extracted core to 4.694 to 5.318 GHz at ss and 4.897 to 5.530 GHz at ff, inside the 2% margins of DR-24 by 0.26% and 0.06% only, and outside them with the wiring at the cap corner. These changes are not installed. Every wider span tried on the schematic with the drawn loads (more varactors, a smaller C1, narrower bank switches, a larger C1 with a larger bank) moved the start code at band 7 at ss from 3 to 4 or 5, so the core needs more gain at band 7 before the bands can be re-centred.
 
 ## 5. Loop
 

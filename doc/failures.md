@@ -15,7 +15,7 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | The first tuning point of each band was not settled. | A weak start kick. | 3 mA kicks on both tanks, a quarter period apart. |
 | An ngspice error voided a whole bench run. | `$b0.txt` in a file name is read as a variable named b0.txt. | `{$b0}`. |
 | For three runs the coupling factor was 0.29 instead of 0.4. | An edit meant for the centring capacitor also shrank the coupling capacitors. | Restored to m = 0.4. Every figure in the datasheet is from after the fix. |
-| The drawn core's wiring lowered every band: f_max 5.097, 4.997 and 5.220 GHz and f_min 4.609, 4.539 and 4.744 GHz at tt, ss and ff, so range_high fails at ss, and the start code at band 7 rose by one or two (qvco_tune on the extracted core of layout/qvco_core.tcl, outside CI). | The drawn loads are 4 to 40 times the schematic's estimates: 30 fF on each drain, 88 fF on each device source and 81 fF on the coil side of its resistor, of which about 30 fF a node lies inside the varactor cells. The schematic with those loads gives the same bands within 1 MHz. | Open (DR-24). A 1.87 nH load coil, bank units of 26, 50 and 97 fF and no C2 meet the 2% margins on the extracted core with 0.26% to spare at the ss top and 0.06% at the ff bottom, but miss both by about 0.3% with the wiring at the cap corner and miss them on the schematic with the drawn loads (5.290 and 4.908 GHz, ss overlap 25.4%). stress_v grew by 7 to 8 mV. The span needs larger varactors or less fixed drain capacitance. |
+| The drawn core's wiring lowered every band: f_max 5.097, 4.997 and 5.220 GHz and f_min 4.609, 4.539 and 4.744 GHz at tt, ss and ff, so range_high fails at ss, and the start code at band 7 rose by one or two (qvco_tune on the extracted core of layout/qvco_core.tcl, outside CI). | The drawn loads are 4 to 40 times the schematic's estimates: 30 fF on each drain, 88 fF on each device source and 81 fF on the coil side of its resistor, of which about 30 fF a node lies inside the varactor cells. The schematic with those loads gives the same bands within 1 MHz. | Open (DR-24). A 1.87 nH load coil, bank units of 26, 50 and 97 fF and no C2 meet the 2% margins on the extracted core with 0.26% to spare at the ss top and 0.06% at the ff bottom, but miss both by about 0.3% with the wiring at the cap corner and miss them on the schematic with the drawn loads (5.290 and 4.908 GHz, ss overlap 25.4%). stress_v grew by 7 to 8 mV. A second study (schematic with the drawn loads at ss, growth test at band 7) found no change that keeps 0.5% beyond the targets with the start code at 3: 1.5 times the varactors moves the ss start code to 5, a smaller C1 or narrower bank switches to 4 or more, and C1 at 20 um widens the bands at no start cost but needs a larger bank, which moves it to 5. Source coils of 2.5 nH and half the drawn s and t wiring each recover about a third of the start gain that the span needs, so the re-centring needs more core gain at band 7 as well. |
 
 ## 2. Dividers and converter
 
