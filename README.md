@@ -16,7 +16,7 @@ eurus-quadra is a 5.00 to 5.20 GHz quadrature LC PLL on IHP SG13G2 with the 1.2 
 
 ## Results
 
-The table gives the figure of each row at each corner from a clean-clone CI run (`signoff run signoff/eurus_quadra.toml` through `make check`) of commit 61b1d89. Transistor figures come from schematic simulation of the SPICE blocks in spice/ with estimated wire loads, because no block is drawn yet. Loop figures marked model come from the Python model in model/, fed by schematic block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities and device noise. A figure marked open is not met or not built, and is listed in signoff/pending.
+The table gives the figure of each row at each corner from the clean-clone CI runs (`signoff run signoff/eurus_quadra.toml` through `make check`) of commits 61b1d89 and 8bdb278, which gave the same figures. Transistor figures come from schematic simulation of the SPICE blocks in spice/ with estimated wire loads, because no block is drawn yet. Loop figures marked model come from the Python model in model/, fed by schematic block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities and device noise. A figure marked open is not met or not built, and is listed in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|

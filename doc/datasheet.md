@@ -250,7 +250,7 @@ The bias path leads at every corner, because three fifths of the varactors sit o
 
 ## 8. Results
 
-The table gives each row of the specification with its figure at each corner from the clean-clone CI run of commit 61b1d89 (`bash .ci/run`, schematic netlists, model figures from bench model).
+The table gives each row of the specification with its figure at each corner from the clean-clone CI runs of commits 61b1d89 and 8bdb278, which gave the same figures (`bash .ci/run`, schematic netlists, model figures from bench model).
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -313,21 +313,21 @@ Each block's shortest bench ran once at the crossings of the ranges, outside CI 
 
 ## 10. Simulation cost
 
-ngspice's PSP devices cost about 8 to 14 us each per Newton iteration on this machine, at about three iterations a step, so the run time of the whole loop follows its device count. The table gives the CPU time of each bench at one corner in the clean-clone CI run of this version, with eight runs on eight cores (the benches' own cpu lines). The same runs cost 20 to 40% less on an idle machine.
+ngspice's PSP devices cost about 8 to 14 us each per Newton iteration on this machine, at about three iterations a step, so the run time of the whole loop follows its device count. The table gives the CPU time of each bench at one corner in the clean-clone CI run of 8bdb278, with eight runs on eight cores (the benches' own cpu lines). The same runs cost 20 to 40% less on an idle machine.
 
 | Bench | Runs | CPU time a corner or sample |
 |---|---|---|
-| loop | two or three probes, the open run, 304 ns closed, the model's block runs | 1,320 to 1,386 s for the closed run, 2,060 to 2,140 s in all |
-| pll_ten | one run: the held probe and lock to 20 ns, then 65.6 ns closed, 17,735 time points | 313 to 430 s at each of 9 leads and corners (950 to 980 s with the former probes and open run) |
-| model | five tuning runs, the TSPC pulsed pump runs, the noise kicks and .noise | 1,452 to 1,557 s |
-| pll_settle | probes at 50 steps a cycle, then 900 ns of the Verilog-A QVCO at 25 | 507 to 532 s (896 to 931 s at 50) |
-| qvco_start (outside CI since) | 161 to 164 ns at 4 ps steps from the supply ramp, for each of 15 samples | 489 to 562 s |
-| qvco_tune | 8 bands and the stress runs at codes 3 to 7 | 461 to 476 s |
-| cp_spur | two probes and the spur runs | 247 to 257 s |
-| logic | Icarus, every case once | about 80 s |
+| loop | two or three probes, the open run, 304 ns closed, the model's block runs | 1,338 to 1,418 s for the closed run, 2,370 to 2,590 s of wall time for the bench |
+| qvco_start | 161 to 164 ns at 4 ps steps from the supply ramp, for each of 15 samples | 524 to 604 s |
+| pll_ten | one run: the held probe and lock to 20 ns, then 65.6 ns closed, 17,735 time points | 397 to 425 s at each of 9 leads and corners |
+| model | five tuning runs, the TSPC pulsed pump runs, the noise kicks and .noise, two at a time | 1,439 to 1,501 s, in 955 to 968 s of wall time |
+| pll_settle | probes at 50 steps a cycle, then 900 ns of the Verilog-A QVCO at 25 | 529 to 560 s for the 900 ns, 632 to 656 s in all |
+| qvco_tune | 8 bands and the stress runs at codes 3 to 7 | 489 to 536 s |
+| cp_spur | two probes and the spur runs | 224 to 244 s |
+| logic | Icarus, every case once | about 140 s of wall time |
 | make fit | 8 bands at three presets, the bias search, the free-run count | 270 to 360 s |
 
-The whole CI run of 4a0388e took two hours, 87 minutes of it in the sign-off run's benches, so qvco_start was moved out of the sign-off configuration, which brings CI back to about 90 minutes. signoff starts the benches in the order of the rows of the locked limits, so the model bench, whose rows come last, starts once the others have freed their cores, and the faults follow the whole sign-off run, one after another. The fault on R1 reruns the model bench at three corners. The plan's 650 ns of whole loop at 50 steps a cycle would take about 45 minutes, so the loop runs 304 ns at 40 steps a cycle, which lowers every oscillator run by the same 0.2%. Fewer steps a cycle did not help the former ten-cycle run, whose step was set by the truncation error at the digital edges: 30 steps a cycle gave 24,497 to 25,841 closed-run time points against 23,450 at 40.
+The whole CI run took 112 minutes (tests and fits 10, benches 74, faults 28), against 139 minutes for 61b1d89, whose model bench ran its simulations one after another (1,632 s of wall time at tt). The benches need about 30,000 CPU seconds, which is 63 minutes on eight cores however they are packed, so the specification's aim of 30 minutes is not met. signoff starts the benches in the order of the rows of the locked limits, so the model bench, whose rows come last, starts once the others have freed their cores, and the faults follow the whole sign-off run. The fault on R1 reruns the model bench at three corners, two of them side by side and the third after them. ngspice's KLU solver was tried on the PLL deck (15% faster) and on qvco_start (7% faster), and is not used, since that gain is small against the 63-minute floor. The plan's 650 ns of whole loop at 50 steps a cycle would take about 45 minutes, so the loop runs 304 ns at 40 steps a cycle, which lowers every oscillator run by the same 0.2%. Fewer steps a cycle did not help the former ten-cycle run, whose step was set by the truncation error at the digital edges: 30 steps a cycle gave 24,497 to 25,841 closed-run time points against 23,450 at 40.
 
 ## 11. Open items
 

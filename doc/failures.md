@@ -133,4 +133,4 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The clean-clone CI run of 61b1d89 took 139 minutes: 80 in the benches and 51 in the faults. For the last 24 minutes of the benches only the model bench's three corners ran, and the R1 fault's model runs took the whole 51 minutes of the faults, tt and ss side by side and ff after them. | signoff starts the benches in the order of the locked rows, so the model bench, whose rows come last, starts once the others end, and its 21 runs went one after another (1,632 s at tt). | The model bench runs its independent simulations two at a time (tools/spicerun.together): the first two bands, the pulsed pump codes, the two bias-step runs and the two kick runs. Its figures at tt are unchanged and it took 925 s (signoff sim at tt beside the faults of that run). The 30-minute aim is still not met (ci_time). |
+| The clean-clone CI run of 61b1d89 took 139 minutes: 80 in the benches and 51 in the faults. For the last 24 minutes of the benches only the model bench's three corners ran, and the R1 fault's model runs took the whole 51 minutes of the faults, tt and ss side by side and ff after them. | signoff starts the benches in the order of the locked rows, so the model bench, whose rows come last, starts once the others end, and its 21 runs went one after another (1,632 s at tt). | The model bench runs its independent simulations two at a time (tools/spicerun.together): the first two bands, the pulsed pump codes, the two bias-step runs and the two kick runs. Its figures are unchanged at every corner, and in the clean-clone CI run of 8bdb278 it took 955 to 968 s, the R1 fault 28 minutes and the whole run 112 minutes. The 30-minute aim is still not met (ci_time). |
