@@ -65,5 +65,6 @@ The project needs these tools on the PATH: ngspice 45, OpenVAF, Icarus Verilog, 
 | veriloga/ | The behavioural QVCO of the settling run |
 | tools/ | Waveform measurements, deck pieces, calibration codes and the pump table |
 | tests/ | Tests of the measurements, the model and the logic, inputs in tests/cases/, planted faults in tests/faults/ |
+| layout/ | The QVCO core drawn in Magic Tcl from the kit's device generators (`make layout`) |
 | signoff/ | The locked limits, the configuration and the pending list |
-| doc/ | Datasheet, design review and design failures |
+| doc/ | Datasheet, design review, design failures and the layout picture |
