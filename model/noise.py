@@ -511,7 +511,8 @@ def sources(vdd, corner, band, vctrl, pump_code=DEFAULT_PUMP_CODE):
                          each kick
       bias_code          QVCO bias code, and bias_code_from (calibration
                          or default)
-      runs               (name, transient steps, CPU seconds) of each run
+      runs               (name, transient steps, CPU seconds) of each run,
+                         by name, since some runs go side by side
     """
     code, code_from = bias_code(corner)
     runs = Runs(f"noise_{corner}_b{band}")
@@ -565,4 +566,4 @@ def sources(vdd, corner, band, vctrl, pump_code=DEFAULT_PUMP_CODE):
             "kicks": fit["kicks"],
             "bias_code": code,
             "bias_code_from": code_from,
-            "runs": list(runs.record)}
+            "runs": sorted(runs.record)}
