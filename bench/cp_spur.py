@@ -134,7 +134,7 @@ def lock_band(corner, trim, vdd):
             f"{seen[band][share] / 1e9:.5f} GHz at {share * vdd:.3f} V" for share in sorted(PRESETS)))
         return abs(seen[band][MID] - F_TARGET)
 
-    band = calibration.LOCK_BAND[corner]
+    band = calibration.codes(corner).band
     best = visit(band)
 
     # bank capacitance rises with code, so a high mid frequency wants a higher code

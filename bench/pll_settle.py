@@ -135,7 +135,7 @@ def fit_qvco(corner, vdd):
     mid = vdd / 2
     low, high = mid - PROBE_OFFSET, mid + PROBE_OFFSET
     fits = {}
-    band = calibration.LOCK_BAND[corner]
+    band = calibration.codes(corner).band
     while 0 <= band <= 7 and band not in fits:
         f_low, f_high, steps, wall = probe(corner, band, low, high, vdd)
         kvco = (f_high - f_low) / (high - low)

@@ -16,7 +16,6 @@ sys.path.insert(0, str(ROOT))
 from tools import measure, pll_deck, spicerun, ten_run  # noqa: E402
 
 CYCLES = 10
-LEAD_PS = "40"                 # the count row sets no lead of its own
 T_STOP = ten_run.T_RELEASE + (CYCLES + 0.5) * pll_deck.PERIOD
 
 
@@ -28,7 +27,9 @@ def cpu_seconds():
 def main():
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    lead = float(os.environ.get("SIGNOFF_LEAD_PS", LEAD_PS)) * 1e-12
+    if "SIGNOFF_LEAD_PS" not in os.environ:
+        raise spicerun.BenchError("the run needs a reference lead (SIGNOFF_LEAD_PS)")
+    lead = float(os.environ["SIGNOFF_LEAD_PS"]) * 1e-12
     if lead == 0:
         raise spicerun.BenchError("a lead of 0 ps gives no correction to judge")
     setting = pll_deck.Setting(corner, vdd)

@@ -264,8 +264,8 @@ def sequence(start, trim, band):
 
 
 def start_up(vdd, corner):
-    start, trim = calibration.CODES[corner]
-    band = calibration.LOCK_BAND[corner]
+    codes = calibration.codes(corner)
+    start, trim, band = codes.start, codes.bias, codes.band
     bias, bands, t_stop = sequence(start, trim, band)
     window = (t_stop - MEASURE_SPAN, t_stop)
 

@@ -1,19 +1,50 @@
 # ----------------------------------------------------------------------------
-# calibration.py    QVCO start and trim codes per corner
+# calibration.py    Codes that the calibration leaves at each corner
 # ----------------------------------------------------------------------------
 
-# Bias search at band 7 and the mid preset, schematic netlists:
-#   signoff sim bench/qvco_start.toml qvco_search --corner CORNER -j 1
-# The trim code is the start code + 3, saturating at 7.
-#         corner  start  trim
-CODES = {"tt":   (0,     3),
-         "ss":   (2,     5),
-         "ff":   (0,     3)}
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
 
-# Band whose mid-control frequency is nearest 5.12 GHz at the trim code, as
-# qvco_tune prints it (lock point at 5.12 GHz), schematic netlists
-LOCK_BAND = {"tt": 2, "ss": 1, "ff": 4}
+ROOT = Path(__file__).resolve().parent.parent
+FOLDER = ROOT / "tb" / "fit"
+FIELDS = ("start", "bias", "band", "pump")
+LIMITS = {"start": 7, "bias": 7, "band": 7, "pump": 15}
+
+
+class CodesError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Codes:
+    corner: str
+    start: int
+    bias: int
+    band: int
+    pump: int
+
+
+def read(path, corner):
+    """Codes of one corner from a file written by make fit."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CodesError(f"cannot read codes from {path}: {error}") from None
+    if data.get("corner") != corner:
+        raise CodesError(f"{path} holds corner {data.get('corner')!r}, not {corner!r}")
+    values = {}
+    for name in FIELDS:
+        value = data.get(name)
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= LIMITS[name]:
+            raise CodesError(f"{path}: {name} = {value!r} is not a code from 0 to {LIMITS[name]}")
+        values[name] = value
+    return Codes(corner, **values)
+
+
+def codes(corner):
+    return read(FOLDER / f"codes_{corner}.toml", corner)
 
 
 def trim_code(corner):
-    return CODES[corner][1]
+    return codes(corner).bias

@@ -73,15 +73,18 @@ def code_sources(name, code, width):
             for k in range(width)]
 
 
-def transient(max_step, t_stop, waves):
-    return [".control",
-            "set num_threads=1",
-            "save " + " ".join(waves),
-            f"tran {max_step:.4e} {t_stop:.4e} 0 {max_step:.4e}",
-            "wrdata waves.txt " + " ".join(waves),
-            "rusage all",
-            ".endc",
-            ".end"]
+def transient(max_step, t_stop, waves, klu=False):
+    """Control block of a transient run. KLU is the faster solver for
+    transients, but it breaks .noise, so a deck asks for it here alone."""
+    options = [".options klu"] if klu else []
+    return options + [".control",
+                      "set num_threads=1",
+                      "save " + " ".join(waves),
+                      f"tran {max_step:.4e} {t_stop:.4e} 0 {max_step:.4e}",
+                      "wrdata waves.txt " + " ".join(waves),
+                      "rusage all",
+                      ".endc",
+                      ".end"]
 
 
 # ----------------------------------------------------------------------------

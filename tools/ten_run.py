@@ -261,7 +261,7 @@ def locked_run(setting, lead, t_end, vectors, names):
     vdd = setting.vdd
     low = vdd / 2 - pll_deck.SLOPE_STEP / 2
     tried = {}
-    band = calibration.LOCK_BAND[setting.corner]
+    band = calibration.codes(setting.corner).band
     while True:
         setting.band = band
         session = Session(f"ten_b{band}", deck(setting, low), t_end, vectors)
