@@ -11,7 +11,7 @@ cp_check: PFD, charge pump and loop filter block bench
 .param period     = 6.25n
 .param edge       = 40p
 .param t_first    = 3n
-.param c_varactor = 0.45p
+.param c_varactor = 2.2p
 .param hold       = 0.6
 .param sink_on    = 0
 .param source_on  = 0

@@ -4,45 +4,46 @@
 .subckt cp vdd vss up upb dn dnb out iref icp0 icp1 icp2 icp3
 
 * ---------------------------------------------------------------- sink, (8 + code) x Iu
-* Every finger is the 2u/1u reference device. The cascode holds the fingers
-* at the same drain voltage for any output level, because an unshielded
-* finger changes by 13 % from 0.3 V to 0.8 V. The fingers sit at the knee
-* (about 0.23 V), which leaves room for the cascode at out = 0.35 V.
-xm_nfix  cas_n iref  vss   vss sg13_lv_nmos w=16u l=1u   ng=8   $ 8 x Iu
-xm_n0    d0    iref  vss   vss sg13_lv_nmos w=2u  l=1u   ng=1   $ 1 x Iu
-xm_n1    d1    iref  vss   vss sg13_lv_nmos w=4u  l=1u   ng=2   $ 2 x Iu
-xm_n2    d2    iref  vss   vss sg13_lv_nmos w=8u  l=1u   ng=4   $ 4 x Iu
-xm_n3    d3    iref  vss   vss sg13_lv_nmos w=16u l=1u   ng=8   $ 8 x Iu
-xm_s0    cas_n icp0  d0    vss sg13_lv_nmos w=3u  l=0.13u ng=1  $ 3u a finger, about 9 mV
-xm_s1    cas_n icp1  d1    vss sg13_lv_nmos w=6u  l=0.13u ng=2
-xm_s2    cas_n icp2  d2    vss sg13_lv_nmos w=12u l=0.13u ng=4
-xm_s3    cas_n icp3  d3    vss sg13_lv_nmos w=24u l=0.13u ng=8
-xm_ncas  nsink vcasn cas_n vss sg13_lv_nmos w=192u l=0.5u ng=48 $ wide, for headroom at out = 0.35 V
+* Iu is 2.5 times the 2u/1u reference diode of bias.sp, two 2.5u fingers,
+* so that the top code reaches about 1.2 mA at ss. The cascode holds the
+* fingers at the same drain voltage for any output level, because an
+* unshielded finger changes by 13 % from 0.3 V to 0.8 V. The fingers sit at
+* the knee (about 0.23 V), which leaves room for the cascode at out = 0.35 V.
+xm_nfix  cas_n iref  vss   vss sg13_lv_nmos w=40u  l=1u    ng=16  $ 8 x Iu
+xm_n0    d0    iref  vss   vss sg13_lv_nmos w=5u   l=1u    ng=2   $ 1 x Iu
+xm_n1    d1    iref  vss   vss sg13_lv_nmos w=10u  l=1u    ng=4   $ 2 x Iu
+xm_n2    d2    iref  vss   vss sg13_lv_nmos w=20u  l=1u    ng=8   $ 4 x Iu
+xm_n3    d3    iref  vss   vss sg13_lv_nmos w=40u  l=1u    ng=16  $ 8 x Iu
+xm_s0    cas_n icp0  d0    vss sg13_lv_nmos w=7.5u l=0.13u ng=2   $ 7.5u a unit, about 9 mV
+xm_s1    cas_n icp1  d1    vss sg13_lv_nmos w=15u  l=0.13u ng=4
+xm_s2    cas_n icp2  d2    vss sg13_lv_nmos w=30u  l=0.13u ng=8
+xm_s3    cas_n icp3  d3    vss sg13_lv_nmos w=60u  l=0.13u ng=16
+xm_ncas  nsink vcasn cas_n vss sg13_lv_nmos w=480u l=0.5u  ng=120 $ wide, for headroom at out = 0.35 V
 
 * ---------------------------------------------------------------- source reference
 * A copy of the sink, code switches and cascode included, feeds the pmos
 * diode, so the source follows the sink for every code.
-xm_rfix  cas_r iref  vss   vss sg13_lv_nmos w=16u l=1u   ng=8   $ equal to the sink
-xm_r0    e0    iref  vss   vss sg13_lv_nmos w=2u  l=1u   ng=1
-xm_r1    e1    iref  vss   vss sg13_lv_nmos w=4u  l=1u   ng=2
-xm_r2    e2    iref  vss   vss sg13_lv_nmos w=8u  l=1u   ng=4
-xm_r3    e3    iref  vss   vss sg13_lv_nmos w=16u l=1u   ng=8
-xm_t0    cas_r icp0  e0    vss sg13_lv_nmos w=3u  l=0.13u ng=1
-xm_t1    cas_r icp1  e1    vss sg13_lv_nmos w=6u  l=0.13u ng=2
-xm_t2    cas_r icp2  e2    vss sg13_lv_nmos w=12u l=0.13u ng=4
-xm_t3    cas_r icp3  e3    vss sg13_lv_nmos w=24u l=0.13u ng=8
-xm_rcas  pgate vcasn cas_r vss sg13_lv_nmos w=192u l=0.5u ng=48 $ equal to xm_ncas
+xm_rfix  cas_r iref  vss   vss sg13_lv_nmos w=40u  l=1u    ng=16  $ equal to the sink
+xm_r0    e0    iref  vss   vss sg13_lv_nmos w=5u   l=1u    ng=2
+xm_r1    e1    iref  vss   vss sg13_lv_nmos w=10u  l=1u    ng=4
+xm_r2    e2    iref  vss   vss sg13_lv_nmos w=20u  l=1u    ng=8
+xm_r3    e3    iref  vss   vss sg13_lv_nmos w=40u  l=1u    ng=16
+xm_t0    cas_r icp0  e0    vss sg13_lv_nmos w=7.5u l=0.13u ng=2
+xm_t1    cas_r icp1  e1    vss sg13_lv_nmos w=15u  l=0.13u ng=4
+xm_t2    cas_r icp2  e2    vss sg13_lv_nmos w=30u  l=0.13u ng=8
+xm_t3    cas_r icp3  e3    vss sg13_lv_nmos w=60u  l=0.13u ng=16
+xm_rcas  pgate vcasn cas_r vss sg13_lv_nmos w=480u l=0.5u  ng=120 $ equal to xm_ncas
 
 * ---------------------------------------------------------------- source
-xm_pdio  pgate   pgate vdd vdd sg13_lv_pmos w=480u l=2u ng=96   $ long for output resistance, wide for 0.35 V of headroom
-xm_psrc  nsource pgate vdd vdd sg13_lv_pmos w=480u l=2u ng=96   $ 1:1
+xm_pdio  pgate   pgate vdd vdd sg13_lv_pmos w=1200u l=2u ng=240 $ long for output resistance, wide for 0.35 V of headroom
+xm_psrc  nsource pgate vdd vdd sg13_lv_pmos w=1200u l=2u ng=240 $ 1:1
 
 * ---------------------------------------------------------------- cascode and buffer bias
 * Taken from one Iu finger, so they do not move with the code. A copy of
 * pgate would starve the cascode at code 0 and put the fingers deep in
 * triode (Icp 26 % low at code 0 in simulation).
-xm_bu    bpu   iref  vss   vss sg13_lv_nmos w=2u   l=1u   ng=1  $ 1 x Iu
-xm_bpu   bpu   bpu   vdd   vdd sg13_lv_pmos w=8u   l=2u   ng=2  $ diode, 31 uA
+xm_bu    bpu   iref  vss   vss sg13_lv_nmos w=5u   l=1u   ng=2  $ 1 x Iu
+xm_bpu   bpu   bpu   vdd   vdd sg13_lv_pmos w=20u  l=2u   ng=5  $ diode, 78 uA, Vsg as at 31 uA in 8u
 xm_pvc   vcasn bpu   vdd   vdd sg13_lv_pmos w=1u   l=2u   ng=1  $ about 4 uA
 xm_vc    vcasn vcasn vss   vss sg13_lv_nmos w=0.5u l=2.6u ng=1  $ weak, sets cas_n near 0.25 V at tt
 xm_pb    ibias bpu   vdd   vdd sg13_lv_pmos w=6.5u l=2u   ng=1  $ 25 uA
@@ -50,21 +51,21 @@ xm_bd    ibias ibias vss   vss sg13_lv_nmos w=1u   l=0.5u ng=1  $ the 1u/0.5u re
 
 * ---------------------------------------------------------------- off branch
 xamp     vdd vss out off off ibias opamp
-xc_off   off   vss   cap_cmim w=18u l=18u                         $ 0.5 pF, holds off through a pulse
+xc_off   off   vss   cap_cmim w=28.8u l=28.8u                     $ 1.25 pF, holds off through a pulse as 0.5 pF did at 0.4 times Icp
 
 * ---------------------------------------------------------------- steering
 * UP sinks and DN sources, because the oscillator gain is negative.
-xm_sup   out   up    nsink   vss sg13_lv_nmos w=24u l=0.13u ng=6  $ about 50 mV at 0.64 mA and out = 0.35 V
-xm_soff  off   upb   nsink   vss sg13_lv_nmos w=24u l=0.13u ng=6  $ equal to xm_sup
-xm_pdn   out   dnb   nsource vdd sg13_lv_pmos w=32u l=0.13u ng=8  $ kept small, dn and dnb come straight from the flop
-xm_poff  off   dn    nsource vdd sg13_lv_pmos w=32u l=0.13u ng=8  $ equal to xm_pdn
+xm_sup   out   up    nsink   vss sg13_lv_nmos w=60u l=0.13u ng=15 $ about 50 mV at 1.6 mA and out = 0.35 V
+xm_soff  off   upb   nsink   vss sg13_lv_nmos w=60u l=0.13u ng=15 $ equal to xm_sup
+xm_pdn   out   dnb   nsource vdd sg13_lv_pmos w=80u l=0.13u ng=20 $ kept small, dn and dnb come straight from the flop
+xm_poff  off   dn    nsource vdd sg13_lv_pmos w=80u l=0.13u ng=20 $ equal to xm_pdn
 
 * ---------------------------------------------------------------- wire loads
-xcw_nsink   nsink   vss cparasitic c=5f
-xcw_nsource nsource vss cparasitic c=5f
-xcw_cas_n   cas_n   vss cparasitic c=4f
-xcw_cas_r   cas_r   vss cparasitic c=4f
-xcw_off     off     vss cparasitic c=4f
+xcw_nsink   nsink   vss cparasitic c=10f
+xcw_nsource nsource vss cparasitic c=10f
+xcw_cas_n   cas_n   vss cparasitic c=8f
+xcw_cas_r   cas_r   vss cparasitic c=8f
+xcw_off     off     vss cparasitic c=6f
 xcw_pgate   pgate   vss cparasitic c=5f
 xcw_vcasn   vcasn   vss cparasitic c=3f
 xcw_ibias   ibias   vss cparasitic c=2f
