@@ -16,11 +16,11 @@ module pump_model (
     // Filter as built
     // ------------------------------------------------------------------------
 
-    localparam real R1       = 7.5e3;
-    localparam real C1       = 40e-12;
-    localparam real C2       = 2.3e-12;   // 0.3 pF and the varactors
-    localparam real R_PRESET = 5.0e3;     // ladder tap and switch
-    localparam real UNIT     = 31e-6;
+    localparam real R1       = 4.5e3;
+    localparam real C1       = 120e-12;
+    localparam real C2       = 2.8e-12;   // 0.36 pF, the pump's 0.26 pF and the varactors
+    localparam real R_PRESET = 2.0e3;     // ladder tap and two switches
+    localparam real UNIT     = 77.5e-6;
     localparam real STEP     = 1.0e-9;
 
     real vdd;

@@ -35,3 +35,26 @@ def test_bench_models_use_the_taps(model):
     text = (ROOT / model).read_text()
     shares = sorted({float(v) for v in re.findall(r"([01]\.\d+)\s*\*\s*vdd", text)})
     assert shares == sorted(gain_table.TAPS)
+
+
+def pump_model_value(name):
+    text = (ROOT / "tb" / "pump_model.sv").read_text()
+    return float(re.search(rf"localparam real {name}\s*=\s*([\d.e+-]+);", text).group(1))
+
+
+def test_pump_model_unit_is_the_tables():
+    assert pump_model_value("UNIT") == pytest.approx(gain_table.UNIT)
+
+
+def test_pump_model_filter_is_the_netlists():
+    text = (ROOT / "spice" / "lpf.sp").read_text()
+    length = float(re.search(r"^xr1\s.*\sl=([\d.]+)u", text, re.M).group(1))
+    plates = re.findall(r"^xc1\w*\s.*cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", text, re.M)
+    assert pump_model_value("R1") == pytest.approx(SHEET * length + CONTACTS, rel=0.01)
+    assert pump_model_value("C1") == pytest.approx(sum(1.5e-15 * float(w) * float(l) for w, l in plates),
+                                                   rel=0.01)
+
+
+def test_preset_source_is_below_r1():
+    # the ladder's tap and two switches must settle C1 mostly through R1
+    assert pump_model_value("R_PRESET") < 0.5 * pump_model_value("R1")
