@@ -8,24 +8,26 @@ difference is
 
     D = |Kvco| x 0.225 vdd x 4096 / (32 f_ref)
 
-and the pump current is Icp = Iu (8 + code), Iu = 31 uA x vdd / 1.2 V. The
+and the pump current is Icp = Iu (8 + code), Iu = 77.5 uA x vdd / 1.2 V. The
 code holds Icp |Kvco| near PRODUCT, for which vdd cancels:
 
-    8 + code = PRODUCT x 0.225 x 128 x 1.2 / (31 uA x f_ref x D) = SCALE / D
+    8 + code = PRODUCT x 0.225 x 128 x 1.2 / (77.5 uA x f_ref x D) = SCALE / D
 
 The reference is taken at 160 MHz, so its 2% of range is left to the
 bandwidth window.
 """
 
-# Raised 15% above code 8 at the typical slope, because the pump delivers
-# about 0.8 of its static current under pulses and its unit sits below
-# 31 uA x vdd / 1.2 (27 uA at tt, 21 uA at ss), which left ss near 2.45 MHz.
-# The model bench now gives 2.7 to 4.6 MHz over the corners. Above 1.15 the
-# ss codes saturate at 15 and only the ff bandwidth and margin move.
-PRODUCT = 1.15 * 496e-6 * 251e6  # A/V/s
+# Set by the highest bandwidth, which lies at ff on the high preset's side:
+# there the varactors flatten above 0.77 V, the half range reads about 0.65
+# of the local slope, and the gain set picks the same code as at ss, where
+# the local slope and the pump unit are both lower. PRODUCT holds ff under
+# 6 MHz, which leaves ss near 3 MHz at 5.12 GHz. The pump unit sits below
+# 77.5 uA x vdd / 1.2 (72, 57 and 91 uA at tt, ss and ff).
+PRODUCT = 745e-6 * 250e6        # A/V/s
+UNIT = 77.5e-6                  # at 1.2 V
 F_REF = 160e6
 TAPS = (0.275, 0.50, 0.725)     # preset ladder of lpf.sp, shares of vdd
-SCALE = PRODUCT * (TAPS[2] - TAPS[1]) * 128 * 1.2 / (31e-6 * F_REF)
+SCALE = PRODUCT * (TAPS[2] - TAPS[1]) * 128 * 1.2 / (UNIT * F_REF)
 CODES = 16
 LONGEST = 4096                  # no difference can exceed the window's count
 
