@@ -66,6 +66,12 @@ def tank_devices():
         devices.append((f"varactor xvs{side}", "vctrl", f"xclock.xvco.s{side}", "vctrl", "vctrl"))
         devices.append((f"varactor xvt{side}", "vctrl", f"{core}.t{side}", "vctrl", "vctrl"))
 
+    # An off bank switch holds its plates at vdd with its gate at 0 V.
+    for bit in range(3):
+        for tank in ("i", "q"):
+            devices.append((f"bank xsw{tank}{bit}", f"{core}.c{tank}p{bit}", f"band{bit}",
+                            f"{core}.c{tank}n{bit}", "0"))
+
     for divider in ("xdiv2", "xdiv2q"):
         node = f"xclock.{divider}"
         devices += [(f"{divider} xmmc_t", f"{node}.msrc", f"{node}.ckp", f"{node}.mtail", "0"),
@@ -192,24 +198,12 @@ def voltage(v, node):
     return 0.0 if node == "0" else v[node]
 
 
-PAIRS = {"gs": (1, 2), "gd": (1, 0), "ds": (0, 2), "gb": (1, 3), "db": (0, 3), "sb": (2, 3)}
-
-
 def stress(t, v, t_from):
-    """Peak voltage of each terminal pair, worst over the devices, with its device."""
-    keep = t >= t_from
-    worst = {pair: (0.0, "") for pair in PAIRS}
-    for name, *nodes in DEVICES:
-        wave = [np.broadcast_to(voltage(v, node), t.shape)[keep] for node in nodes]
-        for pair, (a, b) in PAIRS.items():
-            peak = float(np.abs(wave[a] - wave[b]).max())
-            if peak > worst[pair][0]:
-                worst[pair] = (peak, name)
-    return worst
+    return measure.device_stress(t, v, DEVICES, t_from)
 
 
 def merge(worst, found):
-    return {pair: max(worst[pair], found[pair]) for pair in PAIRS}
+    return {pair: max(worst[pair], found[pair]) for pair in measure.STRESS_PAIRS}
 
 
 def summary(worst):
@@ -255,7 +249,7 @@ def main():
     # bands at the trim code
     freq = np.zeros((8, 5))
     current = np.zeros((8, 5))
-    worst = {pair: (0.0, "") for pair in PAIRS}
+    worst = {pair: (0.0, "") for pair in measure.STRESS_PAIRS}
     low = 1.0
     amp = np.zeros(8)
     lags, supply, charge = [], [], []
@@ -301,11 +295,9 @@ def main():
     figures["f_min_ghz"] = freq[7].min() / 1e9
     figures["f_max_ghz"] = freq[0].max() / 1e9
     figures["overlap_pct"] = measure.band_overlap_pct(bands)
-    # every terminal pair counts, so the drain and gate junctions to the bulk do too
-    figures["stress_v"] = max(peak for peak, _ in worst.values())
-    figures["stress_gds_v"] = max(worst[pair][0] for pair in ("gs", "gd", "ds"))
-    figures["stress_gb_v"] = worst["gb"][0]
-    figures["stress_junction_v"] = max(worst["db"][0], worst["sb"][0])
+    stressed = measure.stress_figures(worst)
+    print(f"stress_v set by {stressed.pop('stress_device')}")
+    figures.update(stressed)
     figures["trim_code"] = trim
 
     # local slopes, and the lock point of the band the search would pick

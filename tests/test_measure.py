@@ -347,3 +347,67 @@ def test_zero_charge_offset_flat():
         measure.zero_charge_offset([1.0] * 6, [0.0, 1, 2, 3, 4, 5])
     with pytest.raises(MeasureError):
         measure.zero_charge_offset([1.0, 2.0], [0.0, 1.0])
+
+
+# ----------------------------------------------------------------------------
+# Device stress
+# ----------------------------------------------------------------------------
+
+def stress_case(gate_peak, drain_peak):
+    """One device whose gate swings against the bulk, one whose drain swings against its gate."""
+    t = np.linspace(0, 2e-9, 401)
+    swing = np.sin(2 * np.pi * 5e9 * t)
+    voltages = {"g1": 0.6 + gate_peak * swing, "d1": 0.6 + gate_peak * swing,
+                "s1": 0.6 + gate_peak * swing, "b1": np.zeros_like(t),
+                "d2": 0.6 + drain_peak * swing, "g2": np.full_like(t, 0.6),
+                "s2": np.full_like(t, 0.6)}
+    devices = [("first", "d1", "g1", "s1", "b1"), ("second", "d2", "g2", "s2", "0")]
+    return t, voltages, devices
+
+
+def test_gate_to_bulk_peak_leaves_stress_v_alone():
+    t, voltages, devices = stress_case(1.4, 0.5)
+    figures = measure.stress_figures(measure.device_stress(t, voltages, devices, 0.0))
+    assert figures["stress_gb_v"] == pytest.approx(2.0, abs=0.01)
+    assert figures["stress_v"] == pytest.approx(0.5, abs=0.01)
+    assert figures["stress_device"] == "second gd"
+
+
+def test_gate_to_drain_peak_moves_stress_v_in_either_device_order():
+    t, voltages, devices = stress_case(0.2, 1.8)
+    for order in (devices, devices[::-1]):
+        worst = measure.device_stress(t, voltages, order, 0.0)
+        figures = measure.stress_figures(worst)
+        assert figures["stress_v"] == pytest.approx(1.8, abs=0.01)
+        assert figures["stress_device"] in ("second gd", "second ds")
+        assert figures["stress_junction_v"] == pytest.approx(2.4, abs=0.01)
+
+
+def test_stress_window_drops_the_start():
+    t, voltages, devices = stress_case(0.2, 0.5)
+    voltages["d2"] = voltages["d2"].copy()
+    voltages["d2"][t < 0.5e-9] += 3.0
+    early = measure.stress_figures(measure.device_stress(t, voltages, devices, 0.0))
+    late = measure.stress_figures(measure.device_stress(t, voltages, devices, 0.5e-9))
+    assert early["stress_v"] > 3.0
+    assert late["stress_v"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_stress_refuses_missing_or_garbled_input():
+    t, voltages, devices = stress_case(0.2, 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.device_stress(t, voltages, devices + [("third", "d3", "g2", "s2", "0")], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.device_stress(t, voltages, [("short", "d2", "g2", "s2")], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.device_stress(t, voltages, [], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.device_stress(t, voltages, devices, 5e-9)
+    broken = dict(voltages, g2=voltages["g2"][:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.device_stress(t, broken, devices, 0.0)
+    noisy = dict(voltages, d2=np.where(t > 1e-9, np.nan, voltages["d2"]))
+    with pytest.raises(measure.MeasureError):
+        measure.device_stress(t, noisy, devices, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.stress_figures({"gs": (1.0, "x")})

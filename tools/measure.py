@@ -336,3 +336,61 @@ def band_overlap_pct(bands):
         raise MeasureError("two bands share a centre")
     overlap = bands[:-1, 1] - bands[1:, 0]
     return float(np.min(100 * overlap / step))
+
+
+# ----------------------------------------------------------------------------
+# Device stress
+# ----------------------------------------------------------------------------
+# Terminals are drain, gate, source, bulk. The oxide sees at most the larger
+# of |Vgs| and |Vgd|, and the row names |Vds| beside them. Gate to bulk and the
+# junctions are kept apart, for the record.
+
+STRESS_PAIRS = {"gs": (1, 2), "gd": (1, 0), "ds": (0, 2), "gb": (1, 3), "db": (0, 3), "sb": (2, 3)}
+OXIDE_PAIRS = ("gs", "gd", "ds")
+
+
+def device_stress(t, voltages, devices, t_from):
+    """Peak |V| of every terminal pair over the devices, from t_from on.
+
+    devices holds (name, drain, gate, source, bulk) with node names of
+    voltages, and "0" for ground. Returns {pair: (peak, device)}.
+    """
+    t = _array(t, "t")
+    if not devices:
+        raise MeasureError("no devices to judge")
+    keep = t >= _finite(t_from, "t_from")
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"fewer than 2 points from {t_from} s on")
+    cache = {}
+
+    def wave(node):
+        if node == "0":
+            return np.zeros(np.count_nonzero(keep))
+        if node not in cache:
+            if node not in voltages:
+                raise MeasureError(f"no waveform for node {node}")
+            cache[node] = _waveform(t, voltages[node], node)[1][keep]
+        return cache[node]
+
+    worst = {pair: (0.0, "") for pair in STRESS_PAIRS}
+    for name, *nodes in devices:
+        if len(nodes) != 4:
+            raise MeasureError(f"device {name} needs drain, gate, source and bulk")
+        terminals = [wave(node) for node in nodes]
+        for pair, (a, b) in STRESS_PAIRS.items():
+            peak = float(np.abs(terminals[a] - terminals[b]).max())
+            if peak > worst[pair][0]:
+                worst[pair] = (peak, name)
+    return worst
+
+
+def stress_figures(worst):
+    """stress_v from |Vgs|, |Vgd| and |Vds| alone, the bulk pairs apart."""
+    missing = [pair for pair in STRESS_PAIRS if pair not in worst]
+    if missing:
+        raise MeasureError(f"no peak for {', '.join(missing)}")
+    oxide = max(OXIDE_PAIRS, key=lambda pair: worst[pair][0])
+    return {"stress_v": worst[oxide][0],
+            "stress_device": f"{worst[oxide][1]} {oxide}",
+            "stress_gb_v": worst["gb"][0],
+            "stress_junction_v": max(worst["db"][0], worst["sb"][0])}
