@@ -207,8 +207,9 @@ def merge(worst, found):
 
 
 def summary(worst):
-    pair = max(worst, key=lambda key: worst[key][0])
-    return f"{worst[pair][1]} {pair} {worst[pair][0]:.3f} V"
+    figures = measure.stress_figures(worst)
+    return (f"{figures['stress_device']} {figures['stress_v']:.3f} V, "
+            f"gate to bulk {figures['stress_gb_v']:.3f} V")
 
 
 def core_current(t, v, window):
