@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# fit.py    QVCO and divider fits for the logic bench
+# fit.py    QVCO fits and calibration codes from transistor runs
 # ----------------------------------------------------------------------------
 
 import os
@@ -12,92 +12,53 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import gain_table, measure, spicerun  # noqa: E402
+from tools import calibration, measure, qvco_search, spicerun  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
 
 CORNERS = ("tt", "ss", "ff")
-PRESETS = tuple(zip(("low", "mid", "high"), gain_table.TAPS))
-MARGIN = 3
+PRESETS = ((calibration.PRESET_LOW, "low"), (calibration.PRESET_MID, "mid"),
+           (calibration.PRESET_HIGH, "high"))
 
-# Trap at 40 steps a cycle of the 5.12 GHz output, as in the loop bench.
-MAX_STEP = 1.0 / (5.12e9 * 40)
+# One run for each band and preset, each from its own operating point with
+# the preset held through the ladder and its switches. A band stepped inside
+# a run upsets the gate bias for some ns, while a kicked start reaches its
+# swing within 3 ns.
+BAND_STOP = 4.5e-9
+BAND_WINDOW = (3.0e-9, 4.5e-9)
 
-# Band runs hold each preset tap for 2.6 ns, the first one after the kick.
-BAND_STOP = 8.4e-9
-BAND_STEPS = (3.2e-9, 5.8e-9)
-BAND_WINDOWS = ((1.8e-9, 3.2e-9), (4.4e-9, 5.8e-9), (7.0e-9, 8.4e-9))
-
-# After the kick the swing falls for about 2 ns and then settles. A core below
-# its start code keeps falling, so the swing at the end must stay above a floor
-# and within 10% of the swing 5 ns earlier.
-START_STOP = 16e-9
-START_EARLY = (8e-9, 11e-9)
-START_LATE = (13e-9, 16e-9)
-START_SWING = 0.15
-START_HOLD = 0.9
+# The start-up charge of the varactors lifts vctrl some mV off its tap, and
+# it bleeds away over tens of ns. Each band's three points are therefore
+# taken at their mean vctrl and carried to the taps on the parabola through
+# them.
+CARRY_LIMIT = 0.03
 
 # The divided clock is counted itself, since the converter behind a still
 # core swings only part of the supply and the TSPC stages may not follow it.
 FREE_STOP = 16e-9
 FREE_WINDOW = (2e-9, 16e-9)
 
-BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div16_tspc",
-          "bias", "clockgen"]
-WAVES = ["v(xclock.ip)", "v(xclock.in)", "v(div_clk)"]
-NAMES = ["ip", "in", "div_clk"]
-
-
-# ----------------------------------------------------------------------------
-# Deck
-# ----------------------------------------------------------------------------
-
-def deck(title, band, code, control, kick, vdd, t_stop):
-    """Bias, QVCO, both dividers and the four loaded buffers of clockgen."""
-    lines = spicerun.head(title, BLOCKS)
-    lines += ["vsup vdd 0 {vdd}", "vosc osc_en 0 {vdd}"]
-    lines += spicerun.code_sources("band", band, 3)
-    lines += spicerun.code_sources("vb", code, 3)
-    lines.append(f"vctl vctrl 0 {control}")
-    lines.append("xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
-                 "clk_i clk_q clk_ib clk_qb div_clk iref clockgen")
-    for name in ["i", "q", "ib", "qb"]:
-        lines.append(f"xff_{name} ff_{name} clk_{name} vdd vdd vdd 0 sg13g2_dfrbpq_1")
-
-    # Without the kick the symmetric tanks stay at their operating point.
-    if kick:
-        lines.append(f".ic v(xclock.ip)={vdd - 0.1:.3f} v(xclock.in)={vdd:.3f} "
-                     f"v(xclock.qp)={vdd:.3f} v(xclock.qn)={vdd - 0.05:.3f}")
-    lines += spicerun.transient(MAX_STEP, t_stop, WAVES)
-    return lines
-
-
-def preset_control(vdd):
-    taps = [fraction * vdd for _, fraction in PRESETS]
-    points = [(0.0, taps[0])]
-    for step, tap_before, tap_after in zip(BAND_STEPS, taps, taps[1:]):
-        points += [(step, tap_before), (step + 100e-12, tap_after)]
-    return "pwl(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in points) + ")"
+WAVES = ["v(xclock.ip)", "v(xclock.in)", "v(vctrl)", "v(div_clk)"]
+NAMES = ["ip", "in", "vctrl", "div_clk"]
 
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
-def swing(result, t_from, t_to):
-    t, ip = result.waves["ip"]
-    _, inn = result.waves["in"]
-    inside = (t >= t_from) & (t <= t_to)
-    if np.count_nonzero(inside) < 2:
-        raise spicerun.BenchError(f"empty window from {t_from} to {t_to}")
-    diff = ip[inside] - inn[inside]
-    return float(diff.max() - diff.min()) / 2
+def deck(title, band, code, preset, vdd, t_stop, kicked=True):
+    lines = qvco_search.head(title)
+    lines += spicerun.code_sources("band", band, 3)
+    lines += spicerun.code_sources("vb", code, 3)
+    lines += qvco_search.product(vdd, preset=preset)
 
-
-def started(early, late):
-    return late > START_SWING and late > START_HOLD * early
+    # Without a kick the symmetric tanks and dividers stay at their operating point.
+    if kicked:
+        lines += qvco_search.kicks(True, vdd)
+    lines += spicerun.transient(qvco_search.MAX_STEP, t_stop, WAVES)
+    return lines
 
 
 def divided_frequency(t, div, vdd):
@@ -106,48 +67,65 @@ def divided_frequency(t, div, vdd):
     edges = measure.crossings(t[inside], div[inside], vdd / 2, "rise")
     if edges.size < 3:
         return 0.0
-    return 32 * (edges.size - 1) / (edges[-1] - edges[0])
+    return calibration.RATIO * (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def start_code(vdd, log):
-    """Lowest bias code at which the core keeps running at band 7, mid tap."""
-    for code in range(8):
-        result = spicerun.run(f"start_c{code}", deck("fit start", 7, code, f"{0.5 * vdd:.4f}",
-                                                     True, vdd, START_STOP), NAMES)
-        log.append(result)
-        early = swing(result, *START_EARLY)
-        late = swing(result, *START_LATE)
-        print(f"fit_start_swing_c{code}_v = {late:.4f}")
-        print(f"fit_start_hold_c{code} = {late / early:.3f}")
-        if started(early, late):
-            return code
-    return 8
-
-
-def free_run(vdd, log):
+def free_run(vdd):
     """Divider input frequency that the logic sees with the core still."""
-    result = spicerun.run("free", deck("fit free", 7, 0, f"{0.5 * vdd:.4f}", False, vdd,
-                                       FREE_STOP), NAMES)
-    log.append(result)
-    print(f"fit_free_core_swing_v = {swing(result, *FREE_WINDOW):.4f}")
-    return divided_frequency(*result.waves["div_clk"], vdd)
+    result = spicerun.run_stepped("free", deck("fit free", 7, 0, calibration.PRESET_MID, vdd,
+                                               FREE_STOP, kicked=False), NAMES)
+    print(f"fit_free_core_swing_v = {qvco_search.swing(result, FREE_WINDOW):.4f}")
+    return divided_frequency(*result.waves["div_clk"], vdd), result.seconds
 
 
-def bands(code, vdd, log):
-    table = np.zeros((8, len(PRESETS)))
+def band_point(band, code, preset, vdd):
+    """Mean vctrl and frequency of one band at one preset."""
+    result = spicerun.run_stepped(f"band{band}_p{preset}",
+                                  deck("fit band", band, code, preset, vdd, BAND_STOP), NAMES)
+    t, positive = result.waves["ip"]
+    _, negative = result.waves["in"]
+    _, control = result.waves["vctrl"]
+    inside = (t >= BAND_WINDOW[0]) & (t <= BAND_WINDOW[1])
+    level = float(np.trapezoid(control[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+    frequency = measure.frequency(t, positive - negative, 0.0, *BAND_WINDOW)
+    return level, frequency, result.seconds
+
+
+def at_taps(levels, freqs, taps):
+    """Frequencies at the taps from the parabola through three measured points."""
+    levels = np.asarray(levels, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    taps = np.asarray(taps, dtype=float)
+    if levels.shape != (3,) or freqs.shape != (3,) or taps.shape != (3,):
+        raise measure.MeasureError("three levels, frequencies and taps are needed")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(freqs)) and np.all(np.isfinite(taps))):
+        raise measure.MeasureError("levels, frequencies and taps must be finite")
+    if np.any(np.diff(levels) <= 0):
+        raise measure.MeasureError(f"vctrl levels {levels} do not rise with the preset")
+    moved = np.max(np.abs(levels - taps))
+    if moved > CARRY_LIMIT:
+        raise measure.MeasureError(f"vctrl sat {1e3 * moved:.1f} mV off its tap")
+    return np.polyval(np.polyfit(levels, freqs, 2), taps)
+
+
+def band_table(code, vdd):
+    """Frequency of every band at the three taps, and the CPU time."""
+    taps = [calibration.TAPS[preset - 1] * vdd for preset, _ in PRESETS]
+    table = np.zeros((8, 3))
+    cpu = 0.0
     for band in range(8):
-        result = spicerun.run(f"band{band}", deck("fit band", band, code, preset_control(vdd),
-                                                  True, vdd, BAND_STOP), NAMES)
-        log.append(result)
-        t, ip = result.waves["ip"]
-        _, inn = result.waves["in"]
-        for k, window in enumerate(BAND_WINDOWS):
-            table[band, k] = measure.frequency(t, ip - inn, 0.0, *window)
-    return table
+        points = [band_point(band, code, preset, vdd) for preset, _ in PRESETS]
+        cpu += sum(seconds for _, _, seconds in points)
+        levels = [level for level, _, _ in points]
+        table[band] = at_taps(levels, [f for _, f, _ in points], taps)
+        print(f"fit band {band}: " + ", ".join(
+            f"{f / 1e6:.2f} MHz at {1e3 * (level - tap):+.1f} mV off the {name} tap"
+            for (level, f, _), tap, (_, name) in zip(points, taps, PRESETS)))
+    return table, cpu
 
 
 # ----------------------------------------------------------------------------
-# Generated file
+# Generated files
 # ----------------------------------------------------------------------------
 
 def write_fit(path, corner, start, free, table):
@@ -157,10 +135,10 @@ def write_fit(path, corner, start, free, table):
              f"// qvco_fit_{corner}.svh    Generated by make fit (bench/fit.py), do not edit",
              rule,
              f"fit_start_code[{index}]  = {start};",
-             f"fit_free_mhz[{index}]    = {free};"]
+             f"fit_free_mhz[{index}]    = {free:.2f};"]
     for band in range(8):
         for k, value in enumerate(table[band]):
-            lines.append(f"fit_band_mhz[{index}][{band}][{k}] = {int(value)};")
+            lines.append(f"fit_band_mhz[{index}][{band}][{k}] = {value:.2f};")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -169,29 +147,35 @@ def main():
     if corner not in CORNERS:
         raise spicerun.BenchError(f"no fit slot for corner {corner}")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    log = []
+    cpu = {}
 
-    start = start_code(vdd, log)
-    if start > 7:
-        raise spicerun.BenchError("the core starts at no bias code at band 7")
-    free = round(free_run(vdd, log) / 1e6)
-    code = min(start + MARGIN, 7)
-    table = np.rint(bands(code, vdd, log) / 1e6)
+    start, cpu["search"] = qvco_search.bias_search(vdd)
+    code = calibration.trim(start)
+    free, cpu["free"] = free_run(vdd)
+    table, cpu["bands"] = band_table(code, vdd)
+
+    # The codes come from the table as the logic bench reads it.
+    free = round(free / 1e6, 2)
+    table = np.round(table / 1e6, 2)
+    try:
+        codes = calibration.choose(corner, start, (table * 1e6).tolist())
+    except calibration.CodesError as error:
+        raise spicerun.BenchError(f"the logic's rules leave no codes: {error}") from None
 
     # outputs
-    print(f"fit_start_code = {start}")
-    print(f"fit_bias_code = {code}")
-    print(f"fit_free_mhz = {free}")
+    calibration.announce("fit", start=codes.start, bias=codes.bias, band=codes.band,
+                         pump=codes.pump)
+    print(f"fit_free_mhz = {free:.2f}")
     for band in range(8):
-        for k, (name, _) in enumerate(PRESETS):
-            print(f"fit_b{band}_{name}_mhz = {int(table[band, k])}")
-    steps = sum(result.steps for result in log)
-    seconds = sum(result.seconds for result in log)
-    print(f"fit_steps = {steps}")
-    print(f"fit_cpu_s = {seconds:.0f}")
+        for k, (_, name) in enumerate(PRESETS):
+            print(f"fit_b{band}_{name}_mhz = {table[band, k]:.2f}")
+    for name, seconds in cpu.items():
+        print(f"fit_cpu_{name}_s = {seconds:.0f}")
+    print(f"fit_cpu_s = {sum(cpu.values()):.0f}")
 
-    write_fit(Path(os.environ["SIGNOFF_DIR"]) / f"qvco_fit_{corner}.svh", corner, start,
-              free, table)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    write_fit(folder / f"qvco_fit_{corner}.svh", corner, start, free, table)
+    (folder / f"codes_{corner}.toml").write_text(calibration.text(codes))
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from tools import qvco_search
 from tools.measure import MeasureError
 
 SPEC = importlib.util.spec_from_file_location(
@@ -59,19 +60,19 @@ def test_rising_tuning_is_outside():
 
 def test_band_edges():
     scale = 160e6 * 32 / 1024
-    edges = bench.band_edges({2: 1040.0, 3: 1020.0, 4: 1006.0}, 3)
+    edges = qvco_search.band_edges({2: 1040.0, 3: 1020.0, 4: 1006.0}, 3)
     assert edges[2] == pytest.approx(1030.0 * scale)
     assert edges[4] == pytest.approx(1013.0 * scale)
 
 
 def test_band_edges_one_neighbour():
-    edges = bench.band_edges({6: 1010.0, 7: 996.0}, 7)
+    edges = qvco_search.band_edges({6: 1010.0, 7: 996.0}, 7)
     assert list(edges) == [6]
 
 
 def test_band_edges_missing_band():
     with pytest.raises(MeasureError):
-        bench.band_edges({2: 1040.0, 4: 1006.0}, 3)
+        qvco_search.band_edges({2: 1040.0, 4: 1006.0}, 3)
 
 
 # ----------------------------------------------------------------------------
