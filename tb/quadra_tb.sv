@@ -276,12 +276,30 @@ module quadra_tb;
     endfunction
 
     function automatic integer expected_pump(input integer band_code);
-        real mid, side;
+        return pump_code(13'($rtoi(gain_difference(band_code) + 0.5)));
+    endfunction
+
+    // count difference of the gain set over 2048-cycle windows
+    function automatic real gain_difference(input integer band_code);
+        real mid;
         integer tap;
-        mid  = model_count(band_code, 1);
-        tap  = ((1024.0 > mid) == (model_count(band_code, 0) >= model_count(band_code, 2))) ? 0 : 2;
-        side = model_count(band_code, tap);
-        return pump_code(13'($rtoi(magnitude(mid - side) * 4.0 + 0.5)));
+        mid = model_count(band_code, 1);
+        tap = ((1024.0 > mid) == (model_count(band_code, 0) >= model_count(band_code, 2))) ? 0 : 2;
+        return 4.0 * magnitude(mid - model_count(band_code, tap));
+    endfunction
+
+    // Each of the two windows reads its count one high or low of the exact
+    // one, as the divided clock's phase falls, so a code that any reading
+    // within two counts of the exact difference gives can be left.
+    function automatic logic pump_reading(input integer band_code, input integer code);
+        real exact;
+        integer lowest;
+        exact  = gain_difference(band_code);
+        lowest = $rtoi(exact) - 1;
+        for (int d = lowest; d <= lowest + 3; d++)
+            if (d >= 0 && magnitude(d - exact) < 2.0 && pump_code(13'(d)) == code)
+                return 1'b1;
+        return 1'b0;
     endfunction
 
     function automatic integer expected_bias();
@@ -331,6 +349,37 @@ module quadra_tb;
                      window_read);
     endtask
 
+    // ------------------------------------------------------------------------
+    // Codes of tb/fit/codes_*.toml, which make fit found by the logic's rules
+    // ------------------------------------------------------------------------
+
+    integer file_start [0:2];
+    integer file_bias  [0:2];
+    integer file_band  [0:2];
+    integer file_pump  [0:2];
+
+    initial begin
+`include "codes.svh"
+    end
+
+    // The pump code may differ from the file's only by the count readings.
+    task automatic check_file_codes();
+        logic [7:0] bias_read;
+        integer c;
+        c = qvco.corner;
+        register_read(A_BIAS, bias_read);
+        check(bias_read[6:4] == file_start[c],
+              $sformatf("start %0d, file %0d", bias_read[6:4], file_start[c]));
+        check(vb == file_bias[c], $sformatf("bias %0d, file %0d", vb, file_bias[c]));
+        check(band == file_band[c], $sformatf("band %0d, file %0d", band, file_band[c]));
+        check(icp == file_pump[c] || (pump_reading(band, icp) && pump_reading(band, file_pump[c])),
+              $sformatf("pump %0d, file %0d, count difference %.2f", icp, file_pump[c],
+                        gain_difference(band)));
+        $display("file %s: start %0d, bias %0d, band %0d, pump %0d, count difference %.2f",
+                 corner_name, file_start[c], file_bias[c], file_band[c], file_pump[c],
+                 gain_difference(file_band[c]));
+    endtask
+
     task automatic check_fail(input integer step);
         logic [7:0] status, window_read;
         check(cal_fail === 1'b1, "cal_fail");
@@ -355,6 +404,8 @@ module quadra_tb;
         start_case(name, corner, reference_mhz);
         wait_final(LIMIT);
         check_lock(print_codes);
+        if (print_codes)
+            check_file_codes();
         finish_case();
     endtask
 

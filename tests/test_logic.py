@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tools import gain_table, gain_table_svh, measure, qvco_search, spicerun
+from tools import calibration, gain_table, gain_table_svh, measure, qvco_search, spicerun
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -197,3 +197,36 @@ def test_compile_failure_exits_non_zero(tmp_path, monkeypatch):
         logic.main()
     assert stop.value.code != 0
 
+
+# ----------------------------------------------------------------------------
+# Codes for the bench to compare
+# ----------------------------------------------------------------------------
+
+def codes_file(folder, corner, band=2):
+    codes = calibration.Codes(corner, 1, 4, band, 9)
+    (folder / f"codes_{corner}.toml").write_text(calibration.text(codes))
+
+
+def test_codes_include_holds_every_corner(tmp_path, monkeypatch):
+    for corner in logic.CORNERS:
+        codes_file(tmp_path, corner, band=logic.CORNERS.index(corner) + 2)
+    monkeypatch.setattr(calibration, "FOLDER", tmp_path)
+    logic.codes_include(tmp_path)
+    lines = (tmp_path / "codes.svh").read_text().splitlines()
+    assert "file_band[0] = 2;" in lines and "file_band[2] = 4;" in lines
+    assert "file_start[1] = 1;" in lines and "file_bias[1] = 4;" in lines
+    assert "file_pump[2] = 9;" in lines
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_codes_include_fails_without_good_files(tmp_path, monkeypatch, damage):
+    for corner in logic.CORNERS:
+        codes_file(tmp_path, corner)
+    if damage == "missing":
+        (tmp_path / "codes_ss.toml").unlink()
+    else:
+        path = tmp_path / "codes_ff.toml"
+        path.write_text(path.read_text().replace("pump   = 9", "pump   = nine"))
+    monkeypatch.setattr(calibration, "FOLDER", tmp_path)
+    with pytest.raises(SystemExit):
+        logic.codes_include(tmp_path)
