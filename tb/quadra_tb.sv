@@ -275,6 +275,37 @@ module quadra_tb;
         return (low <= 1024.0 && 1024.0 <= high) || (high <= 1024.0 && 1024.0 <= low);
     endfunction
 
+    // Band that the coverage check leaves after the search left band_code
+    function automatic integer covering(input integer band_code);
+        if (covers(band_code))
+            return band_code;
+        return (model_count(band_code, 0) < 1024.0 && model_count(band_code, 2) < 1024.0) ?
+               band_code - 1 : band_code + 1;
+    endfunction
+
+    // Each count reads up to one high or low, so the search can leave any
+    // band whose count lies within two of the nearest band's distance from
+    // the target, and a tie goes to the band counted first.
+    function automatic logic band_reading(input integer band_code);
+        real best;
+        best = magnitude(model_count(nearest_band(), 1) - 1024.0);
+        for (int b = 0; b < 8; b++)
+            if (magnitude(model_count(b, 1) - 1024.0) < best + 2.0 && covering(b) == band_code)
+                return 1'b1;
+        return 1'b0;
+    endfunction
+
+    // a scale that leaves the fastest band and preset 1% below the target
+    function automatic real scale_below();
+        real fastest;
+        fastest = 0.0;
+        for (int b = 0; b < 8; b++)
+            for (int k = 0; k < 3; k++)
+                if (qvco.fit_band_mhz[qvco.corner][b][k] > fastest)
+                    fastest = qvco.fit_band_mhz[qvco.corner][b][k];
+        return 0.99 * 32.0 * f_ref_mhz / fastest;
+    endfunction
+
     function automatic integer expected_pump(input integer band_code);
         return pump_code(13'($rtoi(gain_difference(band_code) + 0.5)));
     endfunction
@@ -327,11 +358,8 @@ module quadra_tb;
         check(band_read[2:0] == band && bias_read[2:0] == vb && pump_read[3:0] == icp,
               "registers agree with the code ports");
 
-        want_band = nearest_band();
-        if (!covers(want_band))
-            want_band = (model_count(want_band, 0) < 1024.0 && model_count(want_band, 2) < 1024.0) ?
-                        want_band - 1 : want_band + 1;
-        check(band == want_band, $sformatf("band %0d, nearest covering band %0d", band, want_band));
+        want_band = covering(nearest_band());
+        check(band_reading(band), $sformatf("band %0d, nearest covering band %0d", band, want_band));
         check(vb == expected_bias(), $sformatf("bias %0d, expected %0d", vb, expected_bias()));
         check(icp >= expected_pump(band) - 1 && icp <= expected_pump(band) + 1,
               $sformatf("pump %0d, expected %0d", icp, expected_pump(band)));
@@ -362,7 +390,7 @@ module quadra_tb;
 `include "codes.svh"
     end
 
-    // The pump code may differ from the file's only by the count readings.
+    // The band and pump codes may differ from the file's only by the count readings.
     task automatic check_file_codes();
         logic [7:0] bias_read;
         integer c;
@@ -371,8 +399,10 @@ module quadra_tb;
         check(bias_read[6:4] == file_start[c],
               $sformatf("start %0d, file %0d", bias_read[6:4], file_start[c]));
         check(vb == file_bias[c], $sformatf("bias %0d, file %0d", vb, file_bias[c]));
-        check(band == file_band[c], $sformatf("band %0d, file %0d", band, file_band[c]));
-        check(icp == file_pump[c] || (pump_reading(band, icp) && pump_reading(band, file_pump[c])),
+        check(band == file_band[c] || (band_reading(band) && band_reading(file_band[c])),
+              $sformatf("band %0d, file %0d", band, file_band[c]));
+        check(icp == file_pump[c] ||
+              (pump_reading(band, icp) && pump_reading(file_band[c], file_pump[c])),
               $sformatf("pump %0d, file %0d, count difference %.2f", icp, file_pump[c],
                         gain_difference(band)));
         $display("file %s: start %0d, bias %0d, band %0d, pump %0d, count difference %.2f",
@@ -621,7 +651,7 @@ module quadra_tb;
 
         // calibration that can't succeed, and weak starts
         start_case("no_band_covers", 0, 160.0);
-        qvco.scale = 0.95;
+        qvco.scale = scale_below();
         wait_final(LIMIT);
         check_fail(STEP_COVER);
         finish_case();
@@ -668,7 +698,7 @@ module quadra_tb;
         start_case("positive_slope", 0, 160.0);
         qvco.slope_flip = 1'b1;
         wait_state(S_CLOSE, LIMIT);
-        check(band == nearest_band() && covers(band), $sformatf("band %0d", band));
+        check(band_reading(band) && covers(band), $sformatf("band %0d", band));
         check(icp >= expected_pump(band) - 1 && icp <= expected_pump(band) + 1,
               $sformatf("pump %0d, expected %0d", icp, expected_pump(band)));
         wait_final(LIMIT);
