@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import calibration, gain_table, measure, spicerun, spur  # noqa: E402
+from tools import calibration, measure, spicerun, spur  # noqa: E402
 from tools.loop_blocks import divider, reference  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -23,9 +23,8 @@ F_REF = 160e6
 PERIOD = 1.0 / F_REF
 RATIO = 32
 F_TARGET = F_REF * RATIO
-LOW, MID, HIGH = gain_table.TAPS        # preset ladder taps as shares of vdd
+LOW, MID, HIGH = calibration.TAPS       # preset ladder taps as shares of vdd
 PRESETS = (MID, LOW, HIGH)
-WINDOW = 4096                           # gain-set window in reference periods
 CTRL_LOW = 0.30
 
 # QVCO probes at 40 steps a cycle. The first level holds the start-up.
@@ -120,46 +119,30 @@ def probe(name, band, trim, levels, vdd):
     return np.array(freqs), result
 
 
-def lock_band(corner, trim, vdd):
-    """Band whose mid-preset frequency is nearest the target, as calibrated."""
-    seen = {}
-    cpu = 0.0
+def lock_level(seen, vdd):
+    """Lock voltage, linear from mid towards the tap on the target's side.
 
-    def visit(band):
-        nonlocal cpu
-        freqs, result = probe(f"probe_band{band}", band, trim, [share * vdd for share in PRESETS], vdd)
-        cpu += result.seconds
-        seen[band] = dict(zip(PRESETS, freqs))
-        print(f"cp_spur: band {band}: " + ", ".join(
-            f"{seen[band][share] / 1e9:.5f} GHz at {share * vdd:.3f} V" for share in sorted(PRESETS)))
-        return abs(seen[band][MID] - F_TARGET)
+    seen maps each preset share to its frequency.
+    """
+    if any(not np.isfinite(seen.get(share, np.nan)) for share in PRESETS):
+        raise BenchError(f"the band probe lacks a preset: {seen!r}")
 
-    band = calibration.codes(corner).band
-    best = visit(band)
-
-    # bank capacitance rises with code, so a high mid frequency wants a higher code
-    step = 1 if seen[band][MID] > F_TARGET else -1
-    while 0 <= band + step <= 7:
-        miss = visit(band + step)
-        if miss >= best:
-            break
-        band, best = band + step, miss
-    return band, seen[band], cpu
+    # Kvco is negative, so a target above the mid frequency lies towards the low tap
+    side = LOW if F_TARGET > seen[MID] else HIGH
+    slope = (seen[side] - seen[MID]) / ((side - MID) * vdd)
+    if slope >= 0:
+        raise BenchError(f"the band tunes upward ({slope / 1e6:.0f} MHz/V)")
+    lock = MID * vdd + (F_TARGET - seen[MID]) / slope
+    return min(max(lock, CTRL_LOW), vdd - CTRL_LOW)
 
 
-def gain_set(freqs, vdd):
-    """Lock voltage estimate and the pump code that the gain set picks."""
-    f_mid = freqs[MID]
-
-    # Kvco is negative, so a target above the mid frequency lies at the low tap
-    side = LOW if F_TARGET > f_mid else HIGH
-    difference = round(abs(f_mid - freqs[side]) * WINDOW / (RATIO * F_REF))
-    code = gain_table.pump_code(int(difference))
-
-    slope = (freqs[side] - f_mid) / ((side - MID) * vdd)
-    lock = MID * vdd + (F_TARGET - f_mid) / slope
-    lock = min(max(lock, CTRL_LOW), vdd - CTRL_LOW)
-    return lock, code, difference, side * vdd
+def lock_estimate(band, trim, vdd):
+    """Lock voltage of the calibrated band and the CPU time of its probe."""
+    freqs, result = probe(f"probe_band{band}", band, trim, [share * vdd for share in PRESETS], vdd)
+    seen = dict(zip(PRESETS, freqs))
+    print(f"cp_spur: band {band}: " + ", ".join(
+        f"{seen[share] / 1e9:.5f} GHz at {share * vdd:.3f} V" for share in sorted(PRESETS)))
+    return lock_level(seen, vdd), result.seconds
 
 
 def local_gain(band, trim, lock, vdd):
@@ -310,21 +293,18 @@ def spur_in_lock(trim, code, lock, cap, kvco, vdd, cpu):
 def main():
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    trim = calibration.trim_code(corner)
+    codes = calibration.codes(corner)
+    trim, band, code = codes.bias, codes.band, codes.pump
     cpu = {}
 
-    # QVCO at the lock band, at the bias code that the calibration leaves
-    band, freqs, cpu["probe_bands"] = lock_band(corner, trim, vdd)
-    lock, code, difference, side = gain_set(freqs, vdd)
+    # QVCO at the calibrated band and bias, probed for the lock point alone
+    lock, cpu["probe_band"] = lock_estimate(band, trim, vdd)
     kvco, lock, cap, cpu["probe_lock"] = local_gain(band, trim, lock, vdd)
-    print(f"cp_spur: band {band}, count difference {difference} against {side:.3f} V, "
-          f"pump code {code}, lock at {lock:.4f} V")
+    print(f"cp_spur: band {band}, pump code {code}, lock at {lock:.4f} V")
 
     zero, slope, held, residual, amplitudes, each, worst = spur_in_lock(trim, code, lock, cap, kvco, vdd, cpu)
 
-    print(f"cp_spur_band = {band}")
-    print(f"cp_spur_bias_code = {trim}")
-    print(f"cp_spur_pump_code = {code}")
+    calibration.announce("cp_spur", bias=trim, band=band, pump=code)
     print(f"cp_spur_vctrl_lock_v = {lock:.4f}")
     print(f"cp_spur_kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"cp_spur_ctrl_cap_pf = {cap * 1e12:.3f}")

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import gainset, jitter, loop as network  # noqa: E402
-from tools import gain_table, loop_blocks as blocks, measure, spicerun  # noqa: E402
+from tools import calibration, gain_table, loop_blocks as blocks, measure, spicerun  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Operating point
@@ -274,6 +274,24 @@ def report(filter_, seen, points, uncovered, c_out, pulsed):
     print(f"pm_min_deg = {margin:.2f}")
 
 
+def codes_figures(points):
+    """The calibration file's codes, which the block runs use, beside the
+    codes that this gain set leaves at 5.12 GHz."""
+    codes = calibration.codes(os.environ["SIGNOFF_CORNER"])
+    calibration.announce("model", bias=codes.bias, band=codes.band, pump=codes.pump)
+    target = calibration.F_REF * RATIO
+    mine = [point for point in points if abs(point["target"] - target) < 1e3]
+    if not mine:
+        print("model: no lock point at 5.12 GHz, so its gain set's codes are not printed")
+        return
+    exact = mine[0]["count"]
+    band, code = mine[0]["band"], gain_table.pump_code(int(np.floor(exact + 0.5)))
+    print(f"model: gain set at 5.12 GHz: band {band}, count difference {exact:.2f}, pump codes "
+          f"{sorted({point['code'] for point in mine})}; file: band {codes.band}, pump {codes.pump}")
+    print(f"model_gainset_band = {band}")
+    print(f"model_gainset_pump_code = {code}")
+
+
 def noise_figures(points, vdd):
     """Jitter at the highest-gain lock point, through the closed loop."""
     try:
@@ -309,6 +327,7 @@ def main():
     filter_, seen, points, uncovered, table, c_out, pulsed = measure_blocks(vdd)
     points = evaluate(points, filter_, table, c_out, pulsed)
     report(filter_, seen, points, uncovered, c_out, pulsed)
+    codes_figures(points)
     noise_figures(points, vdd)
 
     for name, seconds in sorted(spicerun.CPU.items()):

@@ -30,7 +30,6 @@ F_TARGET = F_REF * RATIO
 PROBE_STEP = 1.0 / (F_TARGET * 50)
 MODEL_STEP = 1.0 / (F_TARGET * 25)
 
-ICP_CODE = 8
 CTRL_LOW = 0.30                         # usable control range, vdd less this at the top
 CTRL_CAP = 2.0e-12                      # varactor load on vctrl, qvco_tune's .ac run
 
@@ -46,7 +45,6 @@ PROBE_SPLIT = 16e-9                     # transistor QVCO, first control voltage
 PROBE_RUN = 22e-9
 PROBE_WINDOWS = [(11e-9, 16e-9), (18e-9, 22e-9)]
 PROBE_OFFSET = 0.1                      # control voltages mid -+ this
-LOCK_SPAN = 0.2                         # lock this close to mid ends the band search
 MODEL_RUN = 20e-9
 TRIM_PPM = 5.0
 TRIM_PASSES = 3
@@ -61,9 +59,9 @@ LOOP_BLOCKS = ["bias", "pfd", "opamp", "cp", "lpf"]
 # Decks
 # ----------------------------------------------------------------------------
 
-def code_sources(corner):
-    return (spicerun.code_sources("icp", ICP_CODE, 4)
-            + spicerun.code_sources("vb", calibration.trim_code(corner), 3))
+def code_sources(codes):
+    return (spicerun.code_sources("icp", codes.pump, 4)
+            + spicerun.code_sources("vb", codes.bias, 3))
 
 
 def control(t_stop, waves, step=MODEL_STEP):
@@ -106,14 +104,14 @@ def settling_trend(ref_edges, div_edges, cycles, windows):
 # carries its product loads. One run holds both control voltages, because the
 # core's bias takes about 12 ns to settle from power-up.
 
-def probe(corner, band, low, high, vdd):
+def probe(codes, low, high, vdd):
     lines = spicerun.head("pll_settle probe", CLOCK_BLOCKS)
 
     lines += ["vsup vdd 0 {vdd}", "vload vddl 0 {vdd}", "vosc osc_en 0 {vdd}",
               f"vctl vctrl 0 pwl(0 {low:.4f} {PROBE_SPLIT:.4e} {low:.4f} "
               f"{PROBE_SPLIT + 200e-12:.4e} {high:.4f})"]
-    lines += spicerun.code_sources("band", band, 3)
-    lines += spicerun.code_sources("vb", calibration.trim_code(corner), 3)
+    lines += spicerun.code_sources("band", codes.band, 3)
+    lines += spicerun.code_sources("vb", codes.bias, 3)
 
     # The tanks and both dividers are symmetric, so one short current pulse
     # each leaves the balanced state.
@@ -125,39 +123,28 @@ def probe(corner, band, low, high, vdd):
     lines += [f"xff_{name} ff_{name} clk_{name} vddl vddl vddl 0 sg13g2_dfrbpq_1"
               for name in ["i", "q", "ib", "qb"]]
     lines += control(PROBE_RUN, ["v(clk_i)"], PROBE_STEP)
-    data, steps, wall = run(f"probe_band{band}", lines, ["clk_i"])
+    data, steps, wall = run(f"probe_band{codes.band}", lines, ["clk_i"])
     t, v = data["clk_i"]
     f_low, f_high = (measure.frequency(t, v, vdd / 2, *window) for window in PROBE_WINDOWS)
     return f_low, f_high, steps, wall
 
 
-def fit_qvco(corner, vdd):
+def fit_qvco(codes, vdd):
+    """Linear model of the calibrated band about mid control, and its lock voltage."""
     mid = vdd / 2
     low, high = mid - PROBE_OFFSET, mid + PROBE_OFFSET
-    fits = {}
-    band = calibration.codes(corner).band
-    while 0 <= band <= 7 and band not in fits:
-        f_low, f_high, steps, wall = probe(corner, band, low, high, vdd)
-        kvco = (f_high - f_low) / (high - low)
-        print(f"pll_settle: band {band}, {f_low / 1e9:.5f} GHz at {low:.3f} V, "
-              f"{f_high / 1e9:.5f} GHz at {high:.3f} V ({wall:.0f} s, {steps} steps)")
-        if kvco >= 0:
-            raise BenchError(f"band {band} tunes upward ({kvco / 1e6:.0f} MHz/V)")
-        f0 = (f_low + f_high) / 2
-        fits[band] = (band, f0, kvco, mid, mid + (F_TARGET - f0) / kvco)
-        if abs(fits[band][4] - mid) <= LOCK_SPAN:
-            break
-
-        # higher codes add bank capacitance, and a lock below mid wants more frequency
-        band += -1 if fits[band][4] < mid else 1
-
-    # As the calibration does, the band whose mid-control frequency is nearest
-    # the target is taken.
-    usable = [fit for fit in fits.values() if CTRL_LOW <= fit[4] <= vdd - CTRL_LOW]
-    if not usable:
-        raise BenchError(f"no band of {sorted(fits)} reaches {F_TARGET / 1e9:.2f} GHz "
-                         "in the control range")
-    return min(usable, key=lambda fit: abs(fit[4] - mid))
+    f_low, f_high, steps, wall = probe(codes, low, high, vdd)
+    kvco = (f_high - f_low) / (high - low)
+    print(f"pll_settle: band {codes.band}, {f_low / 1e9:.5f} GHz at {low:.3f} V, "
+          f"{f_high / 1e9:.5f} GHz at {high:.3f} V ({wall:.0f} s, {steps} steps)")
+    if kvco >= 0:
+        raise BenchError(f"band {codes.band} tunes upward ({kvco / 1e6:.0f} MHz/V)")
+    f0 = (f_low + f_high) / 2
+    lock = mid + (F_TARGET - f0) / kvco
+    if not CTRL_LOW <= lock <= vdd - CTRL_LOW:
+        raise BenchError(f"band {codes.band} reaches {F_TARGET / 1e9:.2f} GHz at {lock:.3f} V, "
+                         "outside the control range")
+    return f0, kvco, mid, lock
 
 
 # ----------------------------------------------------------------------------
@@ -237,12 +224,12 @@ def buffer_delay(vdd):
 # Closed loop
 # ----------------------------------------------------------------------------
 
-def loop(corner, f0, kvco, v0, vlock, ref_delay, vdd):
+def loop(codes, f0, kvco, v0, vlock, ref_delay, vdd):
     lines = spicerun.head("pll_settle loop", LOOP_BLOCKS)
     lines += ["vsup vdd 0 {vdd}", "vrefs vddr 0 {vdd}", "vosc osc_en 0 {vdd}",
               "vp0 p0 0 0", "vp1 p1 0 0",
               f"ven en 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 50e-12:.4e} {{vdd}})"]
-    lines += code_sources(corner)
+    lines += code_sources(codes)
 
     lines.append("xbias vdd 0 osc_en vb0 vb1 vb2 vb ibias iref bias")
     lines += model_lines(f0, kvco, v0)
@@ -262,11 +249,11 @@ def loop(corner, f0, kvco, v0, vlock, ref_delay, vdd):
 
 
 def main():
-    corner = os.environ["SIGNOFF_CORNER"]
+    codes = calibration.codes(os.environ["SIGNOFF_CORNER"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     start = time.time()
 
-    band, f0, kvco, v0, vlock = fit_qvco(corner, vdd)
+    f0, kvco, v0, vlock = fit_qvco(codes, vdd)
     print(f"pll_settle: model f0 {f0 / 1e9:.5f} GHz at {v0:.3f} V, kvco {kvco / 1e6:.1f} MHz/V, "
           f"lock at {vlock:.4f} V")
 
@@ -295,7 +282,7 @@ def main():
     while ref_delay - period > T_RELEASE + 0.5e-9:
         ref_delay -= period
 
-    data, steps, wall = loop(corner, f0, kvco, v0, vlock, ref_delay, vdd)
+    data, steps, wall = loop(codes, f0, kvco, v0, vlock, ref_delay, vdd)
     ref_edges = rising(data, "ref", vdd / 2)
     div_edges = rising(data, "div", vdd / 2)
     ref_edges = ref_edges[ref_edges > T_RELEASE]
@@ -313,6 +300,7 @@ def main():
           + " ".join(f"{peak:.2f}" for peak in trend) + " ps")
     print(f"pll_settle: loop {wall:.0f} s for {steps} steps ({1e3 * wall / steps:.2f} ms a step), "
           f"ngspice {sum(spicerun.CPU.values()):.0f} s in all, bench {time.time() - start:.0f} s")
+    calibration.announce("pll_settle", bias=codes.bias, band=codes.band, pump=codes.pump)
     print(f"phase_error_ps = {phase:.2f}")
     print(f"freq_error_ppm = {freq:.2f}")
 

@@ -66,7 +66,7 @@ def main():
     right = measure.correction_sign_right(lead, moved, kvco)
 
     errors = measure.phase_errors(ref_edges[:CYCLES], div_edges)
-    print(f"pll_ten_band = {setting.band}")
+    setting.announce("pll_ten")
     print(f"pll_ten_kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"pll_ten_lock_v = {held.lock:.4f}")
     print(f"pll_ten_vctrl_moved_mv = {1e3 * moved:.2f}")

@@ -246,7 +246,8 @@ def quarter_lag(t, v, window, f):
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ["SIGNOFF_CORNER"]
-    trim = calibration.trim_code(corner)
+    trim = calibration.codes(corner).bias
+    calibration.announce("qvco_tune", bias=trim)
     vctl = np.array([CTRL_LOW + k * (vdd - 2 * CTRL_LOW) / 4 for k in range(5)])
     figures = {}
     cpu = 0.0

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_ten_run.py    Lock search, band choice and the held ngspice run
+# test_ten_run.py    Lock voltage, divided edges and the held ngspice run
 # ----------------------------------------------------------------------------
 
 import shutil
@@ -57,44 +57,6 @@ def test_frequency_outside_the_data_fails():
 
 
 # ----------------------------------------------------------------------------
-# Band choice
-# ----------------------------------------------------------------------------
-
-def test_band_within_half_a_step_is_kept():
-    assert ten_run.next_band({2: 5.150 * GHZ}) == (2, True)
-
-
-def test_fast_band_tries_the_next_code_up():
-    assert ten_run.next_band({2: 5.200 * GHZ}) == (3, False)
-
-
-def test_slow_band_tries_the_next_code_down():
-    assert ten_run.next_band({3: 5.050 * GHZ}) == (2, False)
-
-
-@pytest.mark.parametrize("order", [(2, 3), (3, 2)])
-def test_nearest_band_wins_in_either_order(order):
-    seen = {2: 5.200 * GHZ, 3: 5.135 * GHZ}
-    tried = {band: seen[band] for band in order}
-    assert ten_run.next_band(tried) == (3, True)
-
-
-def test_a_band_already_probed_ends_the_search():
-    # 45 MHz off, but its neighbour is further still
-    assert ten_run.next_band({2: 5.165 * GHZ, 3: 5.070 * GHZ}) == (2, True)
-
-
-@pytest.mark.parametrize("band, f", [(7, 5.3 * GHZ), (0, 5.0 * GHZ)])
-def test_search_stops_at_the_end_codes(band, f):
-    assert ten_run.next_band({band: f}) == (band, True)
-
-
-def test_no_band_probed_fails():
-    with pytest.raises(spicerun.BenchError):
-        ten_run.next_band({})
-
-
-# ----------------------------------------------------------------------------
 # Divided edge after a frequency change
 # ----------------------------------------------------------------------------
 
@@ -137,7 +99,7 @@ def test_deck_holds_both_filter_nodes_until_the_release(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
 
-    lines = ten_run.deck(pll_deck.Setting("tt", 1.2, band=2), 0.65)
+    lines = ten_run.deck(pll_deck.Setting("tt", 1.2), 0.65)
     text = "\n".join(lines)
     assert "shold_in   xpll.cpout     hold gate 0 hold_switch" in lines
     assert "shold_zero xpll.xlpf.zero hold gate 0 hold_switch" in lines

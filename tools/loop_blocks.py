@@ -51,7 +51,7 @@ PULSE_BLOCKS = ["div16_tspc"] + PUMP_BLOCKS
 
 def bias_code():
     """QVCO bias code that the calibration leaves at this corner."""
-    return calibration.trim_code(os.environ["SIGNOFF_CORNER"])
+    return calibration.codes(os.environ["SIGNOFF_CORNER"]).bias
 
 
 def control_block(commands):

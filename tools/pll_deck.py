@@ -14,7 +14,6 @@ F_REF = 160e6
 PERIOD = 1.0 / F_REF
 RATIO = 32
 F_TARGET = F_REF * RATIO
-ICP_CODE = 8
 T_RELEASE = 48e-9              # PFD enable
 
 # Trap at 40 steps a cycle shifts every oscillator run by the same 0.2%,
@@ -33,21 +32,24 @@ PROBE_WINDOWS = [(5e-9, 8e-9), (9.5e-9, 12e-9)]
 PHASE_RUN = 56e-9
 PHASE_WINDOW = (40e-9, 56e-9)
 SLOPE_STEP = 0.1
-FIRST_BANDS = (3, 4)
 
 BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div16_tspc",
           "pfd", "opamp", "cp", "lpf", "bias", "clockgen", "pll"]
 
 
 class Setting:
-    """Codes, supply and reference timing of one whole-PLL run."""
+    """Codes and supply of one whole-PLL run, the codes from the calibration."""
 
-    def __init__(self, corner, vdd, band=None, icp=ICP_CODE):
+    def __init__(self, corner, vdd):
+        codes = calibration.codes(corner)
         self.corner = corner
         self.vdd = vdd
-        self.band = band
-        self.vb = calibration.trim_code(corner)
-        self.icp = icp
+        self.band = codes.band
+        self.vb = codes.bias
+        self.icp = codes.pump
+
+    def announce(self, bench):
+        calibration.announce(bench, bias=self.vb, band=self.band, pump=self.icp)
 
 
 # ----------------------------------------------------------------------------
@@ -116,36 +118,27 @@ def loop_deck(title, setting, preset, ref_delay, release, t_stop, waves):
 # Preset search
 # ----------------------------------------------------------------------------
 
-def probe(setting, band):
-    """Frequency at two control voltages about mid, held by a source."""
+def probe(setting):
+    """Frequency at mid control and slope of the calibrated band, held by a source."""
     vdd = setting.vdd
     low, high = vdd / 2 - SLOPE_STEP / 2, vdd / 2 + SLOPE_STEP / 2
     control = (f"pwl(0 {low:.4f} {PROBE_SPLIT:.4e} {low:.4f} "
                f"{PROBE_SPLIT + 100e-12:.4e} {high:.4f})")
-    trial = Setting(setting.corner, vdd, band, setting.icp)
-    lines = clock_deck("pll probe", trial, control, PROBE_RUN, ["v(clk_i)"])
-    t, v = spicerun.run(f"probe_b{band}", lines, ["clk_i"]).waves["clk_i"]
+    lines = clock_deck("pll probe", setting, control, PROBE_RUN, ["v(clk_i)"])
+    t, v = spicerun.run(f"probe_b{setting.band}", lines, ["clk_i"]).waves["clk_i"]
     f_low = measure.frequency(t, v, vdd / 2, *PROBE_WINDOWS[0])
     f_high = measure.frequency(t, v, vdd / 2, *PROBE_WINDOWS[1])
     return (f_low + f_high) / 2, (f_high - f_low) / SLOPE_STEP
 
 
-def preset(setting):
-    """Band nearest the target at mid control, its slope and lock voltage."""
+def preset(setting, bench="loop"):
+    """Lock voltage and slope of the calibrated band, and the codes printed."""
     vdd = setting.vdd
-    seen = {band: probe(setting, band) for band in FIRST_BANDS}
-    low, high = (seen[band][0] for band in FIRST_BANDS)
-    step = (low - high) / (FIRST_BANDS[1] - FIRST_BANDS[0])
-    guess = min(max(FIRST_BANDS[0] + round((low - F_TARGET) / step), 0), 7)
-    if guess not in seen:
-        seen[guess] = probe(setting, guess)
-    band = min(seen, key=lambda b: abs(seen[b][0] - F_TARGET))
-
-    f_mid, kvco = seen[band]
+    setting.announce(bench)
+    f_mid, kvco = probe(setting)
     if kvco >= 0:
-        raise spicerun.BenchError(f"band {band} tunes upward ({kvco / 1e6:.0f} MHz/V)")
+        raise spicerun.BenchError(f"band {setting.band} tunes upward ({kvco / 1e6:.0f} MHz/V)")
     vctrl = min(max(vdd / 2 + (F_TARGET - f_mid) / kvco, 0.30), vdd - 0.30)
-    setting.band = band
     return vctrl, kvco
 
 

@@ -8,7 +8,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from tools import calibration, measure, pll_deck, spicerun
+from tools import measure, pll_deck, spicerun
 
 # ----------------------------------------------------------------------------
 # Timeline
@@ -28,11 +28,6 @@ T_RELEASE = 20e-9
 # The reference runs from the start, for the buffer's delay, and is low
 # three quarters into its period when it is moved.
 REF_START = (LOCK_WINDOW[1] - 0.75 * pll_deck.PERIOD) % pll_deck.PERIOD
-
-# Band spacing at mid control, 67 to 76 MHz over the corners. A neighbour is
-# probed only when the calibrated band lies further than half of it from the
-# target.
-BAND_STEP = 65e6
 
 # The switch connects the hold to the pump output and to C1, because C1 behind
 # R1 would take some 300 ns to follow the hold alone. It opens at the release.
@@ -74,24 +69,6 @@ def frequency_at(t, v, level, window, t_target):
     f_all = measure.frequency(t, v, level, start, stop)
     rate = (f_second - f_first) / ((stop - start) / 2)
     return f_all + rate * (t_target - middle)
-
-
-def next_band(tried, step=BAND_STEP):
-    """Band to run next, and whether the search is over.
-
-    tried maps each band probed to its frequency at mid control. A higher
-    band code gives a lower frequency.
-    """
-    if not tried:
-        raise spicerun.BenchError("no band probed")
-    best = min(tried, key=lambda band: abs(tried[band] - pll_deck.F_TARGET))
-    error = tried[best] - pll_deck.F_TARGET
-    if abs(error) <= step / 2:
-        return best, True
-    neighbour = best + 1 if error > 0 else best - 1
-    if not 0 <= neighbour <= 7 or neighbour in tried:
-        return best, True
-    return neighbour, False
 
 
 def next_edge(edges, t_change, f_before, f_after, not_before):
@@ -253,30 +230,12 @@ def probe(session, setting):
 
 
 def locked_run(setting, lead, t_end, vectors, names):
-    """Hold, lock and release, then run to t_end.
-
-    The band is the calibrated one unless its frequency at mid control lies
-    more than half a band step from the target.
-    """
+    """Hold, lock and release at the calibrated codes, then run to t_end."""
     vdd = setting.vdd
     low = vdd / 2 - pll_deck.SLOPE_STEP / 2
-    tried = {}
-    band = calibration.codes(setting.corner).band
-    while True:
-        setting.band = band
-        session = Session(f"ten_b{band}", deck(setting, low), t_end, vectors)
-        try:
-            f_mid, kvco = probe(session, setting)
-        except BaseException:
-            session.close()
-            raise
-        tried[band] = f_mid
-        band, done = next_band(tried)
-        if done and band == setting.band:
-            break
-        session.close()
-
+    session = Session(f"ten_b{setting.band}", deck(setting, low), t_end, vectors)
     try:
+        f_mid, kvco = probe(session, setting)
         lock = release(session, setting, lead, f_mid, kvco)
         waves = session.waves("waves.txt", vectors, names)
     finally:
