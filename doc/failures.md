@@ -95,7 +95,7 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | The divider seemed to free-run at 10.26 GHz at tt with the core off. | The converter behind a still core swings 0.24 to 0.80 V, which a crossing count reads, while the TSPC chain does not toggle. | The fit counts div_clk itself. |
 | Register reads returned 0 just after reset. | The logic domain leaves reset two cycles after the release. | Access is defined from the fourth logic_clk cycle, and the bench waits for it. |
 | The logic on its fits left pump codes 8, 11 and 12 at tt, ss and ff while the lock benches ran 8, and ss started at code 1 against 2 in the transistor bias search (logic, make fit of 213e731). | The fits had their own start rule, drove vctrl from an ideal source and stepped the three presets inside one run, measuring 1.4 ns after each step. Through the filter's ladder and switches the tt band 2 runs at 5231 MHz at the low tap, not 5200. | make fit runs the bias search of tools/qvco_search.py and one run for each band and preset through the ladder, and writes the codes that the logic's rules leave (tb/fit/codes_CORNER.toml), which every bench reads. |
-| In those runs vctrl sat 10 to 26 mV above its tap from 3 to 4.5 ns (make fit). | The varactors hand the filter their start-up charge, which bleeds through the ladder over tens of ns. | Each band's three points are carried to their taps on the parabola through them. Windows from 2.5 to 5 ns then agree within 0.4 MHz. |
+| In those runs vctrl sat 10 to 26 mV above its tap from 3 to 4.5 ns (make fit). | The varactors hand the filter their start-up charge, which bleeds through the ladder over tens of ns. | Each band's three points are carried to their taps on the parabola through them. Windows ending at 4.5 and 5 ns then agree within 0.4 MHz, and the gain set's count differences within 0.3. |
 | The no-band case ended in lock at tt with the new fits (logic). | A 0.95 scale left band 0 at 5.1196 GHz at the low tap, within a count of the target. | The case scales the models 1% below the fastest band and preset of the corner. |
 | The logic left band 3 at tt in the negative-slope case, where band 2 is nearest (logic). | The target lies 6.8 and 7.4 counts from the two bands, so the counters' readings can tie, and a tie keeps the band counted first. | The bench accepts a band whose count lies within two of the nearest band's distance, and the same for the file's codes. |
 
