@@ -113,8 +113,12 @@ def band_table(code, vdd):
     taps = [calibration.TAPS[preset - 1] * vdd for preset, _ in PRESETS]
     table = np.zeros((8, 3))
     cpu = 0.0
+
+    # The fit runs before the sign-off, so its 24 runs go two at a time.
+    runs = spicerun.together([lambda band=band, preset=preset: band_point(band, code, preset, vdd)
+                              for band in range(8) for preset, _ in PRESETS])
     for band in range(8):
-        points = [band_point(band, code, preset, vdd) for preset, _ in PRESETS]
+        points = runs[3 * band:3 * band + 3]
         cpu += sum(seconds for _, _, seconds in points)
         levels = [level for level, _, _ in points]
         table[band] = at_taps(levels, [f for _, f, _ in points], taps)
