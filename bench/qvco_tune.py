@@ -66,6 +66,12 @@ def tank_devices():
         devices.append((f"varactor xvs{side}", "vctrl", f"xclock.xvco.s{side}", "vctrl", "vctrl"))
         devices.append((f"varactor xvt{side}", "vctrl", f"{core}.t{side}", "vctrl", "vctrl"))
 
+    # An off bank switch holds its plates at vdd with its gate at 0 V.
+    for bit in range(3):
+        for tank in ("i", "q"):
+            devices.append((f"bank xsw{tank}{bit}", f"{core}.c{tank}p{bit}", f"band{bit}",
+                            f"{core}.c{tank}n{bit}", "0"))
+
     for divider in ("xdiv2", "xdiv2q"):
         node = f"xclock.{divider}"
         devices += [(f"{divider} xmmc_t", f"{node}.msrc", f"{node}.ckp", f"{node}.mtail", "0"),
@@ -192,29 +198,18 @@ def voltage(v, node):
     return 0.0 if node == "0" else v[node]
 
 
-PAIRS = {"gs": (1, 2), "gd": (1, 0), "ds": (0, 2), "gb": (1, 3), "db": (0, 3), "sb": (2, 3)}
-
-
 def stress(t, v, t_from):
-    """Peak voltage of each terminal pair, worst over the devices, with its device."""
-    keep = t >= t_from
-    worst = {pair: (0.0, "") for pair in PAIRS}
-    for name, *nodes in DEVICES:
-        wave = [np.broadcast_to(voltage(v, node), t.shape)[keep] for node in nodes]
-        for pair, (a, b) in PAIRS.items():
-            peak = float(np.abs(wave[a] - wave[b]).max())
-            if peak > worst[pair][0]:
-                worst[pair] = (peak, name)
-    return worst
+    return measure.device_stress(t, v, DEVICES, t_from)
 
 
 def merge(worst, found):
-    return {pair: max(worst[pair], found[pair]) for pair in PAIRS}
+    return {pair: max(worst[pair], found[pair]) for pair in measure.STRESS_PAIRS}
 
 
 def summary(worst):
-    pair = max(worst, key=lambda key: worst[key][0])
-    return f"{worst[pair][1]} {pair} {worst[pair][0]:.3f} V"
+    figures = measure.stress_figures(worst)
+    return (f"{figures['stress_device']} {figures['stress_v']:.3f} V, "
+            f"gate to bulk {figures['stress_gb_v']:.3f} V")
 
 
 def core_current(t, v, window):
@@ -246,7 +241,8 @@ def quarter_lag(t, v, window, f):
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ["SIGNOFF_CORNER"]
-    trim = calibration.trim_code(corner)
+    trim = calibration.codes(corner).bias
+    calibration.announce("qvco_tune", bias=trim)
     vctl = np.array([CTRL_LOW + k * (vdd - 2 * CTRL_LOW) / 4 for k in range(5)])
     figures = {}
     cpu = 0.0
@@ -255,7 +251,7 @@ def main():
     # bands at the trim code
     freq = np.zeros((8, 5))
     current = np.zeros((8, 5))
-    worst = {pair: (0.0, "") for pair in PAIRS}
+    worst = {pair: (0.0, "") for pair in measure.STRESS_PAIRS}
     low = 1.0
     amp = np.zeros(8)
     lags, supply, charge = [], [], []
@@ -301,11 +297,9 @@ def main():
     figures["f_min_ghz"] = freq[7].min() / 1e9
     figures["f_max_ghz"] = freq[0].max() / 1e9
     figures["overlap_pct"] = measure.band_overlap_pct(bands)
-    # every terminal pair counts, so the drain and gate junctions to the bulk do too
-    figures["stress_v"] = max(peak for peak, _ in worst.values())
-    figures["stress_gds_v"] = max(worst[pair][0] for pair in ("gs", "gd", "ds"))
-    figures["stress_gb_v"] = worst["gb"][0]
-    figures["stress_junction_v"] = max(worst["db"][0], worst["sb"][0])
+    stressed = measure.stress_figures(worst)
+    print(f"stress_v set by {stressed.pop('stress_device')}")
+    figures.update(stressed)
     figures["trim_code"] = trim
 
     # local slopes, and the lock point of the band the search would pick
