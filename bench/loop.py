@@ -20,6 +20,29 @@ CYCLES = 20
 # past the release. With 32 the linear network alone still held 26 ps there.
 T_STOP = pll_deck.T_RELEASE + 41 * pll_deck.PERIOD
 
+# KLU took a closed run to 100 ns past the release at tt from 18.7 to 17.9 ms
+# a step, with the same 30,530 time points and divided edges (loaded machine).
+KLU = True
+
+
+def with_klu(lines):
+    """The deck with ngspice's KLU solver, which serves transients alone."""
+    if ".control" not in lines:
+        raise spicerun.BenchError("deck has no control block")
+    at = lines.index(".control")
+    return lines[:at] + [".options klu"] + lines[at:]
+
+
+def model_blocks(setting, vctrl):
+    """The model's block runs at this corner and lock point, one at a time."""
+    vdd = setting.vdd
+    kvco_local, c_var = pll_deck.local(setting, vctrl)
+    filter_ = blocks.filter_values(vdd)
+    _, c_out = blocks.pump_static(vdd)
+    timing = blocks.clock_timing(vdd)
+    pump, offset = blocks.pump_pulsed(vdd, setting.icp, vctrl, c_var, timing)
+    return kvco_local, c_var, filter_, c_out, pump, offset
+
 
 def main():
     corner = os.environ["SIGNOFF_CORNER"]
@@ -29,9 +52,16 @@ def main():
     vctrl, kvco = pll_deck.preset(setting)
     vctrl, start, ref_delay = pll_deck.refine(setting, vctrl, kvco, PHASE_STEP)
 
+    # The block runs need only the lock point, so they go beside the closed
+    # run, which sets the bench's length.
     waves = ["v(ref)", "v(div_clk)", "v(vctrl)", "i(vsup)", "v(xpll.cpout)", "v(xpll.xlpf.zero)"]
     lines = pll_deck.loop_deck("loop", setting, start, ref_delay, True, T_STOP, waves)
-    result = spicerun.run("loop", lines, ["ref", "div_clk", "vctrl", "isup", "cpout", "zero"])
+    if KLU:
+        lines = with_klu(lines)
+    names = ["ref", "div_clk", "vctrl", "isup", "cpout", "zero"]
+    result, found = spicerun.together([lambda: spicerun.run("loop", lines, names),
+                                       lambda: model_blocks(setting, vctrl)])
+    kvco_local, c_var, filter_, c_out, pump, offset = found
 
     t, ref = result.waves["ref"]
     _, div = result.waves["div_clk"]
@@ -46,11 +76,6 @@ def main():
         errors = errors[:-1]
 
     # model from block runs at this corner and lock point
-    kvco_local, c_var = pll_deck.local(setting, vctrl)
-    filter_ = blocks.filter_values(vdd)
-    _, c_out = blocks.pump_static(vdd)
-    timing = blocks.clock_timing(vdd)
-    pump, offset = blocks.pump_pulsed(vdd, setting.icp, vctrl, c_var, timing)
     model = network.Loop(r1=filter_["r1"], c1=filter_["c1"], c2=filter_["c2"] + c_out,
                          r3=filter_["r3"], c3=c_var + filter_["c_ctl"], pump=pump,
                          kvco=kvco_local, f_ref=pll_deck.F_REF, ratio=pll_deck.RATIO)
@@ -77,6 +102,7 @@ def main():
 
     print(f"loop_band = {setting.band}")
     print(f"loop_vb_code = {setting.vb}")
+    print(f"loop_pump_code = {setting.icp}")
     print(f"loop_kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"loop_vctrl_preset_v = {vctrl:.4f}")
     print(f"loop_step_ps = {errors[0] * 1e12:.1f}")
@@ -96,6 +122,10 @@ def main():
     print(f"loop_steps = {result.steps}")
     print(f"loop_cpu_s = {result.seconds:.0f}")
     print(f"loop_ms_per_step = {1e3 * result.seconds / result.steps:.2f}")
+    print(f"loop_klu = {int(KLU)}")
+    for name, seconds in sorted(spicerun.CPU.items()):
+        print(f"cpu {name} {seconds:.0f} s")
+    print(f"loop_bench_cpu_s = {sum(spicerun.CPU.values()):.0f}")
 
 
 if __name__ == "__main__":
