@@ -361,7 +361,8 @@ module quadra_tb;
         want_band = covering(nearest_band());
         check(band_reading(band), $sformatf("band %0d, nearest covering band %0d", band, want_band));
         check(vb == expected_bias(), $sformatf("bias %0d, expected %0d", vb, expected_bias()));
-        check(icp >= expected_pump(band) - 1 && icp <= expected_pump(band) + 1,
+        // icp is unsigned, so expected - 1 would wrap when code 0 is expected
+        check(icp + 1 >= expected_pump(band) && icp <= expected_pump(band) + 1,
               $sformatf("pump %0d, expected %0d", icp, expected_pump(band)));
         check(window_read <= MAX_WINDOWS, $sformatf("%0d count windows to lock", window_read));
         note_elapsed();
@@ -699,7 +700,7 @@ module quadra_tb;
         qvco.slope_flip = 1'b1;
         wait_state(S_CLOSE, LIMIT);
         check(band_reading(band) && covers(band), $sformatf("band %0d", band));
-        check(icp >= expected_pump(band) - 1 && icp <= expected_pump(band) + 1,
+        check(icp + 1 >= expected_pump(band) && icp <= expected_pump(band) + 1,
               $sformatf("pump %0d, expected %0d", icp, expected_pump(band)));
         wait_final(LIMIT);
         check_fail(STEP_LOCK);
