@@ -53,12 +53,22 @@ xm_bd    ibias ibias vss   vss sg13_lv_nmos w=1u   l=0.5u ng=1  $ the 1u/0.5u re
 xamp     vdd vss out off off ibias opamp
 xc_off   off   vss   cap_cmim w=28.8u l=28.8u                     $ 1.25 pF, holds off through a pulse as 0.5 pF did at 0.4 times Icp
 
+* ---------------------------------------------------------------- switch drivers
+* The PFD's inv_4 stages took about 150 ps to swing these gates, so the
+* pulses never opened the switches fully and the charge grew faster with a
+* reference lead than with a lag. Equal buffers on all four lines keep the
+* order in which each pair changes over.
+xdrv_up  up_d  up  vdd vss sg13g2_buf_8
+xdrv_upb upb_d upb vdd vss sg13g2_buf_8
+xdrv_dn  dn_d  dn  vdd vss sg13g2_buf_8
+xdrv_dnb dnb_d dnb vdd vss sg13g2_buf_8
+
 * ---------------------------------------------------------------- steering
 * UP sinks and DN sources, because the oscillator gain is negative.
-xm_sup   out   up    nsink   vss sg13_lv_nmos w=60u l=0.13u ng=15 $ about 50 mV at 1.6 mA and out = 0.35 V
-xm_soff  off   upb   nsink   vss sg13_lv_nmos w=60u l=0.13u ng=15 $ equal to xm_sup
-xm_pdn   out   dnb   nsource vdd sg13_lv_pmos w=80u l=0.13u ng=20 $ kept small, dn and dnb come straight from the flop
-xm_poff  off   dn    nsource vdd sg13_lv_pmos w=80u l=0.13u ng=20 $ equal to xm_pdn
+xm_sup   out   up_d  nsink   vss sg13_lv_nmos w=60u l=0.13u ng=15 $ about 50 mV at 1.6 mA and out = 0.35 V
+xm_soff  off   upb_d nsink   vss sg13_lv_nmos w=60u l=0.13u ng=15 $ equal to xm_sup
+xm_pdn   out   dnb_d nsource vdd sg13_lv_pmos w=80u l=0.13u ng=20 $ 1.33 times xm_sup, for the pmos mobility at low overdrive
+xm_poff  off   dn_d  nsource vdd sg13_lv_pmos w=80u l=0.13u ng=20 $ equal to xm_pdn
 
 * ---------------------------------------------------------------- wire loads
 xcw_nsink   nsink   vss cparasitic c=10f
@@ -70,4 +80,8 @@ xcw_pgate   pgate   vss cparasitic c=5f
 xcw_vcasn   vcasn   vss cparasitic c=3f
 xcw_ibias   ibias   vss cparasitic c=2f
 xcw_bpu     bpu     vss cparasitic c=2f
+xcw_up      up_d    vss cparasitic c=5f
+xcw_upb     upb_d   vss cparasitic c=5f
+xcw_dn      dn_d    vss cparasitic c=5f
+xcw_dnb     dnb_d   vss cparasitic c=5f
 .ends cp
