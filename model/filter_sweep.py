@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import loop as network  # noqa: E402
 
 # ----------------------------------------------------------------------------
-# Figures of the loop bench at 5.12 GHz (clean-clone CI run of 4a0388e)
+# Figures of the loop bench at 5.12 GHz and of its block runs
 # ----------------------------------------------------------------------------
 
 
@@ -25,21 +25,22 @@ class Corner:
     kvco: float          # local slope at the lock point, Hz/V
     c3: float            # varactors and the filter's own load on vctrl, F
     pulsed: float        # pump current under pulses over its static current
+    unit: float          # static pump unit, A
     resistor: float      # rppd against tt, from bench model's filter fits
     capacitor: float     # cap_cmim against tt
 
 
 CORNERS = {
-    "tt": Corner(-314.3e6, 2.440e-12, 0.85, 1.000, 1.000),
-    "ss": Corner(-229.5e6, 2.179e-12, 0.80, 1.121, 1.100),
-    "ff": Corner(-327.9e6, 2.561e-12, 0.83, 0.893, 0.899),
+    "tt": Corner(-314.2e6, 2.440e-12, 0.70, 72.0e-6, 1.000, 1.000),
+    "ss": Corner(-229.5e6, 2.179e-12, 0.67, 56.5e-6, 1.121, 1.100),
+    "ff": Corner(-327.8e6, 2.561e-12, 0.69, 91.4e-6, 0.893, 0.899),
 }
 
 # Filter as built at tt (lpf.sp), and the pump's output capacitance
 R1 = 4.5e3
 C1 = 120e-12
-C2 = 0.32e-12
-C_PUMP = 0.17e-12
+C2 = 0.36e-12
+C_PUMP = 0.26e-12
 R3 = 216.0
 
 F_REF = 160e6
@@ -110,15 +111,21 @@ def case(r1, c1, bandwidth):
 # Report
 # ----------------------------------------------------------------------------
 
+def code_for(corner, pump):
+    """Pump code whose static current delivers pump under pulses, unclipped."""
+    return pump / corner.pulsed / corner.unit - 8
+
+
 def cells(result):
-    return "   ".join(f"{ppm:5.1f} {margin:4.1f} {1e3 * pump:5.3f}"
-                       for ppm, margin, pump in result.values())
+    return "   ".join(f"{ppm:5.1f} {margin:4.1f} {1e3 * pump:5.3f} {code_for(CORNERS[name], pump):5.1f}"
+                       for name, (ppm, margin, pump) in result.items())
 
 
 def main():
-    header = "   ".join(f"{name}: ppm   pm   mA  " for name in CORNERS)
+    header = "   ".join(f"{name}: ppm   pm   mA   code " for name in CORNERS)
     print(f"Filters at {BANDWIDTH / 1e6:.1f} MHz at every corner, ordered by the worst window "
-          f"error, {PM_FLOOR:.0f} deg or more (pump current under pulses)")
+          f"error, {PM_FLOOR:.0f} deg or more (pump current under pulses, and the code of the "
+          "4-bit DAC that gives it)")
     print(f"R1 kOhm  C1 pF  worst   {header}")
     found = []
     for r1, units in itertools.product(R1_VALUES, C1_UNITS):

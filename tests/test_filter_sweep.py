@@ -108,3 +108,10 @@ def test_built_c1_matches_the_netlist():
     plates = re.findall(r"^xc1\w*\s+zero\s+vss\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", LPF, re.M)
     total = sum(CMIM * float(w) * float(l) + EDGE * 2 * (float(w) + float(l)) for w, l in plates)
     assert total == pytest.approx(filter_sweep.C1, rel=0.01)
+
+
+def test_code_from_the_pulsed_current():
+    corner = filter_sweep.CORNERS["ss"]
+    assert filter_sweep.code_for(corner, corner.pulsed * corner.unit * 13) == pytest.approx(5.0)
+    tt = filter_sweep.CORNERS["tt"]
+    assert filter_sweep.code_for(corner, 1e-3) > filter_sweep.code_for(tt, 1e-3)
