@@ -4,6 +4,8 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -40,25 +42,30 @@ LARGE_KICK = 3e-3
 
 # Start sequence: supply ramp with osc_en low, bias start-up at code 0, the
 # codes up to the start code at band 7, then the trim code and the lock band.
-# Each code is held for ns where the logic holds it for a 6.4 us window, and
-# the swing must have settled over the measured cycles.
+# Each code is held for ns where the logic holds it for a 6.4 us window.
 #
 # The whole run keeps 4 ps steps. Longer steps damp this oscillator
 # numerically: at 20 ps the core settled at a third of its swing, and
 # breakpoints that held the steps to 8 ps still slowed its growth several times.
 #
-# vb charges about 4 pF of core gates and DAC drains from the code 0 current,
-# so it settles some 60 ns after osc_en at ss. The core does not grow at the
-# start code within any hold that a run can afford, so the hold is short and
-# the swing grows at the trim code, settling within 60 ns at tt, ss and ff.
+# vb charges about 4 pF of core gates and DAC drains from the code 0 current
+# and closes on its final value with a time constant of about 9 ns, so its
+# distance from that value at the first step is taken from the decay of its
+# last two moves. The core does not grow at the start code within any hold
+# that a run can afford, so the hold is short and the swing grows from the
+# trim step. The run stops once the swing and the spacings have settled.
 T_RAMP = 2e-9
 T_ENABLE = 2.5e-9
-T_FIRST_STEP = 75e-9
-BIAS_SETTLED = 0.005           # largest move of vb over the 20 ns before the first step
+T_FIRST_STEP = 45e-9
+BIAS_SPAN = 5e-9               # each of the two moves of vb before the first step
+BIAS_SETTLED = 0.005           # largest distance of vb from its final value there
 T_CODE = 2e-9
 T_START_HOLD = 5e-9
-T_SETTLE = 80e-9
-SETTLED = 0.02                 # largest change of swing between the last two spans
+T_FIRST_CHECK = 25e-9          # after the trim step
+T_CHECK = 2.5e-9
+T_SETTLE = 80e-9               # longest run at the trim code
+SETTLED = 0.02                 # largest change of swing between spans 10 ns apart
+DRIFT = 0.05                   # largest change of a spacing (deg) between the last two spans
 MEASURE_SPAN = 5e-9
 LOGIC_EDGE = 50e-12
 
@@ -251,7 +258,8 @@ def code_steps(name, timeline, width, vdd):
 
 
 def sequence(start, trim, band):
-    """Times of the start sequence, and the bias and band timelines."""
+    """Bias and band timelines of the start sequence, the trim step and the
+    latest end of the run."""
     bias = [(0.0, 0)]
     time = T_FIRST_STEP
     for code in range(1, start + 1):
@@ -263,11 +271,159 @@ def sequence(start, trim, band):
     return bias, bands, time + T_SETTLE
 
 
+def bias_residual(t, vb, t_step, span=BIAS_SPAN):
+    """Distance (V) of vb from its final value at t_step.
+
+    The moves over the two spans before t_step are taken as the tail of one
+    exponential. A tail that does not shrink has no final value in reach and
+    reads infinite.
+    """
+    t, vb = measure._waveform(t, vb, "vb")
+    span = measure._finite(span, "span")
+    t_step = measure._finite(t_step, "t_step")
+    if span <= 0 or t_step - 2 * span < t[0] or t_step > t[-1]:
+        raise measure.MeasureError(f"vb does not cover two spans of {span:.3e} s before {t_step:.3e} s")
+    first, second = np.diff(np.interp([t_step - 2 * span, t_step - span, t_step], t, vb))
+    if second == 0:
+        return 0.0
+    ratio = second / first if first != 0 else np.inf
+    if ratio <= 0:
+        return float(abs(second))
+    if ratio >= 1:
+        return float("inf")
+    return float(abs(second) * ratio / (1 - ratio))
+
+
+def half_swing(t, differential, t_from, t_to):
+    inside = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"no waveform from {t_from:.3e} to {t_to:.3e} s")
+    return float(np.ptp(differential[inside]) / 2)
+
+
+def settling(t, tanks, outputs, level, t_end, span=MEASURE_SPAN):
+    """Swing 10 ns before the last span and over it, and the drift of the spacings.
+
+    tanks holds the differential I and Q tank voltages, outputs the four
+    buffer outputs. The swing is the smaller of I and Q in each span, and
+    the drift is the largest change (deg) of a spacing from the span before
+    the last to the last.
+    """
+    missing = [name for name in ("i", "q") if name not in tanks]
+    if missing:
+        raise measure.MeasureError(f"no tank waveform for {', '.join(missing)}")
+    t_end = measure._finite(t_end, "t_end")
+    early, late = (min(half_swing(*measure._waveform(t, tanks[name], name), start, start + span)
+                       for name in ("i", "q"))
+                   for start in (t_end - 3 * span, t_end - span))
+    before, last = (quadrature.spacings(quadrature.rising_edges(t, outputs, level, start, start + span))
+                    for start in (t_end - 2 * span, t_end - span))
+    drift = max(abs((last[name] - before[name] + 180.0) % 360.0 - 180.0) for name in last)
+    return early, late, float(drift)
+
+
+def settled(early, late, drift):
+    return late > 0 and abs(late - early) <= SETTLED * late and drift <= DRIFT
+
+
+# Every stop prints "simulation interrupted", so that line is no failure here.
+STOP_FAILED = re.compile(r"^\s*error|aborted|timestep too small|could not be simulated",
+                         re.M | re.I)
+
+
+class StartRun:
+    """One ngspice run in pipe mode, stopped to be looked at and resumed.
+
+    Every command is kept in commands.txt, so that
+    `ngspice -p run.sp < commands.txt` repeats the run.
+    """
+
+    def __init__(self, name, lines):
+        self.folder = Path(os.environ["SIGNOFF_DIR"]) / name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "run.sp").write_text("\n".join(lines) + "\n")
+        self.log = open(self.folder / "run.log", "w")
+        self.transcript = open(self.folder / "commands.txt", "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", "run.sp"], cwd=self.folder, text=True, bufsize=1,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.marks = 0
+        self.seconds = None
+
+    def send(self, commands):
+        """Send commands and wait until ngspice has done them all."""
+        self.marks += 1
+        mark = f"@@done{self.marks}"
+        for command in commands + [f"echo {mark}"]:
+            self.transcript.write(command + "\n")
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.flush()
+        self.transcript.flush()
+
+        answer = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            answer.append(line)
+        else:
+            raise spicerun.BenchError(f"ngspice ended early in {self.folder}")
+        self.log.flush()
+        text = "".join(answer)
+        if STOP_FAILED.search(text):
+            raise spicerun.BenchError(f"ngspice failed in {self.folder}")
+        return text
+
+    def close(self):
+        """Quit ngspice and keep its own CPU time."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except (BrokenPipeError, ValueError):
+            pass
+        self.log.write(self.process.stdout.read())
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.seconds = usage.ru_utime + usage.ru_stime
+        spicerun.CPU[self.folder.name] = self.seconds
+        self.log.close()
+        self.transcript.close()
+
+
+def start_run(name, lines, vectors, names, first_check, t_cap, judge):
+    """Run the deck from 0 to first_check, then on by T_CHECK until
+    judge(waves) holds or the run reaches t_cap.
+
+    Returns the result and the time at which the run stopped.
+    """
+    run = StartRun(name, lines)
+    step = f"{MAX_STEP:.4e}"
+    try:
+        run.send(["set num_threads=1", "save " + " ".join(vectors),
+                  f"stop when time > {first_check:.4e}", f"tran {step} {t_cap:.4e} 0 {step}"])
+        while True:
+            run.send(["wrdata waves.txt " + " ".join(vectors)])
+            waves = measure.read_wrdata(run.folder / "waves.txt", names)
+            t_end = float(waves[names[0]][0][-1])
+            if t_end >= t_cap * (1 - 1e-9) or judge(waves, t_end):
+                break
+            run.send(["delete all", f"stop when time > {t_end + T_CHECK:.4e}", "resume"])
+        usage = run.send(["rusage all"])
+    finally:
+        run.close()
+    if run.process.returncode != 0:
+        raise spicerun.BenchError(f"ngspice failed in {run.folder}")
+    steps = re.findall(r"Transient timepoints\s*=\s*(\d+)", usage)
+    if not steps:
+        raise spicerun.BenchError(f"no transient step count in {run.folder / 'run.log'}")
+    return spicerun.Result(waves, int(steps[-1]), run.seconds), t_end
+
+
 def start_up(vdd, corner):
     codes = calibration.codes(corner)
     start, trim, band = codes.start, codes.bias, codes.band
-    bias, bands, t_stop = sequence(start, trim, band)
-    window = (t_stop - MEASURE_SPAN, t_stop)
+    bias, bands, t_cap = sequence(start, trim, band)
+    t_trim = bias[-1][0]
 
     lines = head("qvco_start")
     lines += code_steps("vb", bias, 3, vdd)
@@ -275,43 +431,57 @@ def start_up(vdd, corner):
     supply = f"pwl(0 0 {T_RAMP:.4e} {vdd:.4f})"
     enable = steps([(0.0, "0"), (T_ENABLE, f"{vdd:.4f}")])
     lines += product(vdd, supply, enable)
+    lines += [".options klu", ".end"]
 
-    tanks = ["ip", "in", "qp", "qn"]
-    names = [f"clk_{name}" for name in PHASES] + tanks + ["vb"]
-    waves = [f"v(clk_{name})" for name in PHASES] + \
-        [f"v(xclock.{node})" for node in tanks + ["vb"]]
-    lines += spicerun.transient(MAX_STEP, t_stop, waves)
-    result = spicerun.run("start", lines, names)
-    t = result.waves["clk_i"][0]
+    tank_nodes = ["ip", "in", "qp", "qn"]
+    names = [f"clk_{name}" for name in PHASES] + tank_nodes + ["vb"]
+    vectors = [f"v(clk_{name})" for name in PHASES] + \
+        [f"v(xclock.{node})" for node in tank_nodes + ["vb"]]
+
+    def split(waves):
+        t = waves["clk_i"][0]
+        outputs = {name: waves[f"clk_{name}"][1] for name in PHASES}
+        differential = {"i": waves["ip"][1] - waves["in"][1],
+                        "q": waves["qp"][1] - waves["qn"][1]}
+        return t, outputs, differential
+
+    # a core that has not grown yet gives too few edges, which is not settled
+    def judge(waves, t_end):
+        t, outputs, differential = split(waves)
+        try:
+            return settled(*settling(t, differential, outputs, vdd / 2, t_end))
+        except measure.MeasureError:
+            return False
+
+    result, t_end = start_run("start", lines, vectors, names, t_trim + T_FIRST_CHECK, t_cap, judge)
+    t, outputs, differential = split(result.waves)
+    window = (t_end - MEASURE_SPAN, t_end)
 
     # the bias must have settled before the first code step
     _, vb = result.waves["vb"]
-    moved = abs(np.interp(T_FIRST_STEP, t, vb) - np.interp(T_FIRST_STEP - 20e-9, t, vb))
-    if moved > BIAS_SETTLED:
-        raise spicerun.BenchError(f"vb still moves by {1e3 * moved:.1f} mV before the first code step")
+    residual = bias_residual(t, vb, T_FIRST_STEP)
+    if residual > BIAS_SETTLED:
+        raise spicerun.BenchError(f"vb lies {1e3 * residual:.1f} mV from its final value at the first code step")
 
-    outputs = {name: result.waves[f"clk_{name}"][1] for name in PHASES}
     output_edges = quadrature.rising_edges(t, outputs, vdd / 2, *window)
     spaced = quadrature.spacings(output_edges)
 
-    differential = {"i": result.waves["ip"][1] - result.waves["in"][1],
-                    "q": result.waves["qp"][1] - result.waves["qn"][1]}
     differential["ib"], differential["qb"] = -differential["i"], -differential["q"]
     tank_edges = quadrature.rising_edges(t, differential, 0.0, *window)
     tank_spaced = quadrature.spacings(tank_edges)
     delays = quadrature.delays(tank_edges, output_edges)
     duty = {name: quadrature.duty_cycle(t, outputs[name], vdd / 2, *window) for name in PHASES}
     frequency = measure.frequency(t, outputs["i"], vdd / 2, *window)
-    held = (bias[-1][0] - MEASURE_SPAN, bias[-1][0])
-    before = {name: differential[name][(t >= held[0]) & (t <= held[1])] for name in differential}
-    start_swing = np.ptp(before["i"]) / 2
-    early, late = (np.ptp(differential["i"][(t >= a) & (t <= a + MEASURE_SPAN)]) / 2
-                   for a in (window[0] - 2 * MEASURE_SPAN, window[0]))
+    held = (t_trim - MEASURE_SPAN, t_trim)
+    start_swing = half_swing(t, differential["i"], *held)
+    early, late, drift = settling(t, differential, outputs, vdd / 2, t_end)
 
     print(f"start {start}, trim {trim}, band {band}, vb {np.interp(T_FIRST_STEP, t, vb):.3f} V "
-          f"at the first step, trim applied at {1e9 * bias[-1][0]:.1f} ns, run to {1e9 * t_stop:.1f} ns")
+          f"at the first step, {1e3 * residual:.2f} mV from its final value")
+    print(f"trim applied at {1e9 * t_trim:.1f} ns, run to {1e9 * t_end:.1f} ns")
     print(f"differential swing {start_swing:.3f} V at the end of the start code, "
-          f"{early:.3f} V 10 ns before the measured cycles and {late:.3f} V over them")
+          f"{early:.3f} V 10 ns before the measured cycles and {late:.3f} V over them "
+          f"(the smaller of I and Q), spacings {drift:.3f} deg from the span before")
     try:
         edges = quadrature.rising_edges(t, differential, 0.0, *held)
         print(f"tank I to Q at the end of the start code: {quadrature.spacings(edges)['i_q']:.1f} deg")
@@ -332,12 +502,14 @@ def start_up(vdd, corner):
     for name in PHASES:
         print(f"qvco_start_duty_{name}_pct = {100 * duty[name]:.2f}")
     print(f"start_freq_ghz = {frequency / 1e9:.4f}")
-    print(f"start_swing_v = {late:.4f}")
+    print(f"start_swing_v = {half_swing(t, differential['i'], *window):.4f}")
+    print(f"start_settle_ns = {1e9 * (t_end - t_trim):.1f}")
     print(f"vb_off_mv = {1e3 * np.max(np.abs(vb[t <= T_ENABLE])):.3f}")
     print(f"start_steps = {result.steps}")
     print(f"start_cpu_s = {result.seconds:.0f}")
-    if abs(late - early) > SETTLED * late:
-        raise spicerun.BenchError(f"the swing still moves from {early:.3f} V to {late:.3f} V")
+    if not settled(early, late, drift):
+        raise spicerun.BenchError(f"the run did not settle by {1e9 * t_end:.1f} ns: swing "
+                                  f"{early:.3f} V then {late:.3f} V, spacings {drift:.3f} deg apart")
 
 
 # ----------------------------------------------------------------------------

@@ -2,6 +2,9 @@
 # test_quadrature.py    Known-answer tests of the quadrature measurements
 # ----------------------------------------------------------------------------
 
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -261,3 +264,127 @@ def test_duty_cycle_bad_input():
     glitch[(t > 5.7 * PERIOD) & (t < 5.72 * PERIOD)] = 1.2
     with pytest.raises(MeasureError):
         quadrature.duty_cycle(t, glitch, 0.6)
+
+
+# ----------------------------------------------------------------------------
+# Start run: bias tail and settling
+# ----------------------------------------------------------------------------
+
+SPEC = importlib.util.spec_from_file_location(
+    "qvco_start", Path(__file__).resolve().parent.parent / "bench" / "qvco_start.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+TAU = 9e-9
+
+
+def bias_tail(distance, t_step=45e-9, tau=TAU):
+    """vb closing on 0.7 V, distance (V) short of it at t_step."""
+    t = np.linspace(0, 60e-9, 6001)
+    return t, 0.7 - distance * np.exp(-(t - t_step) / tau)
+
+
+@pytest.mark.parametrize("distance", [0.002, 0.006, -0.004])
+def test_bias_residual_known(distance):
+    t, vb = bias_tail(distance)
+    assert bench.bias_residual(t, vb, 45e-9) == pytest.approx(abs(distance), rel=1e-3)
+
+
+def test_bias_residual_slow_tail():
+    # equal last moves, but the slower tail lies six times further off
+    slow_distance = 0.002 * np.expm1(1.0) / np.expm1(0.25)
+    fast_t, fast = bias_tail(0.002, tau=5e-9)
+    slow_t, slow = bias_tail(slow_distance, tau=20e-9)
+    fast_move = np.interp(45e-9, fast_t, fast) - np.interp(40e-9, fast_t, fast)
+    slow_move = np.interp(45e-9, slow_t, slow) - np.interp(40e-9, slow_t, slow)
+    assert slow_move == pytest.approx(fast_move, rel=1e-6)
+    assert bench.bias_residual(fast_t, fast, 45e-9) == pytest.approx(0.002, rel=1e-3)
+    assert bench.bias_residual(slow_t, slow, 45e-9) == pytest.approx(slow_distance, rel=1e-3)
+
+
+def test_bias_residual_not_settling():
+    t = np.linspace(0, 60e-9, 601)
+    assert bench.bias_residual(t, 0.5 + 1e6 * t, 45e-9) == float("inf")
+    assert bench.bias_residual(t, np.full_like(t, 0.7), 45e-9) == 0.0
+
+
+def test_bias_residual_bad_input():
+    t, vb = bias_tail(0.002)
+    with pytest.raises(MeasureError):
+        bench.bias_residual(t, vb, 5e-9)
+    with pytest.raises(MeasureError):
+        bench.bias_residual(t, vb, 70e-9)
+    with pytest.raises(MeasureError):
+        bench.bias_residual(t, vb[:-1], 45e-9)
+    broken = vb.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasureError):
+        bench.bias_residual(t, broken, 45e-9)
+
+
+def start_waves(growth_end, final=0.8, q_shift=0.0, t_end=40e-9, tau=1e-9):
+    """Tanks whose swing rises to final by growth_end and their buffer outputs.
+
+    q_shift (deg per ns after 20 ns) moves Q's phase while the run goes on.
+    """
+    t = np.arange(0, t_end, PERIOD / 100)
+    amplitude = final * (1 - np.exp(-np.maximum(t - 0.0, 0) / tau))
+    amplitude = np.where(t < growth_end, amplitude * np.minimum(t / growth_end, 1), amplitude)
+    drift = np.radians(q_shift * np.maximum(t - 20e-9, 0) * 1e9)
+    i_phase = 2 * np.pi * FREQUENCY * t
+    q_phase = i_phase - np.pi / 2 - drift
+    tanks = {"i": amplitude * np.sin(i_phase), "q": amplitude * np.sin(q_phase)}
+    outputs = {"i": 0.6 + 0.5 * np.sin(i_phase), "q": 0.6 + 0.5 * np.sin(q_phase),
+               "ib": 0.6 - 0.5 * np.sin(i_phase), "qb": 0.6 - 0.5 * np.sin(q_phase)}
+    return t, tanks, outputs
+
+
+def test_settling_steady():
+    t, tanks, outputs = start_waves(growth_end=10e-9)
+    early, late, drift = bench.settling(t, tanks, outputs, 0.6, 40e-9)
+    assert early == pytest.approx(0.8, rel=1e-3)
+    assert late == pytest.approx(0.8, rel=1e-3)
+    assert drift == pytest.approx(0.0, abs=0.01)
+    assert bench.settled(early, late, drift)
+
+
+def test_settling_still_growing():
+    # the swing ramps up until 35 ns, and its peaks 10 ns before the end are 14% short
+    t, tanks, outputs = start_waves(growth_end=35e-9)
+    early, late, drift = bench.settling(t, tanks, outputs, 0.6, 40e-9)
+    assert early == pytest.approx(0.8 * 30 / 35, rel=0.01)
+    assert late == pytest.approx(0.8, rel=1e-3)
+    assert not bench.settled(early, late, drift)
+    assert not bench.settled(late, early, drift)
+
+
+def test_settling_phase_drift():
+    # Q slides 0.1 deg a ns, so the last span sits 0.5 deg from the one before
+    t, tanks, outputs = start_waves(growth_end=10e-9, q_shift=0.1)
+    early, late, drift = bench.settling(t, tanks, outputs, 0.6, 40e-9)
+    assert drift == pytest.approx(0.5, abs=0.02)
+    assert not bench.settled(early, late, drift)
+    assert bench.settled(early, late, 0.04)
+
+
+def test_settling_smaller_tank_counts():
+    t, tanks, outputs = start_waves(growth_end=10e-9)
+    tanks["q"] = np.where(t > 30e-9, 0.7 / 0.8, 1.0) * tanks["q"]
+    early, late, _ = bench.settling(t, tanks, outputs, 0.6, 40e-9)
+    assert late == pytest.approx(0.7, rel=1e-3)
+    assert early == pytest.approx(0.8, rel=1e-3)
+
+
+def test_settling_bad_input():
+    t, tanks, outputs = start_waves(growth_end=10e-9)
+    with pytest.raises(MeasureError):
+        bench.settling(t, {"i": tanks["i"]}, outputs, 0.6, 40e-9)
+    with pytest.raises(MeasureError):
+        bench.settling(t, tanks, {name: outputs[name] for name in ("i", "q", "ib")}, 0.6, 40e-9)
+    with pytest.raises(MeasureError):
+        bench.settling(t, tanks, outputs, 0.6, 60e-9)
+    flat = dict(outputs, q=np.full_like(t, 0.5))
+    with pytest.raises(MeasureError):
+        bench.settling(t, tanks, flat, 0.6, 40e-9)
+    with pytest.raises(MeasureError):
+        bench.settling(t, tanks, outputs, 0.6, float("nan"))
