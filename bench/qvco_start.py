@@ -44,19 +44,23 @@ LARGE_KICK = 3e-3
 # codes up to the start code at band 7, then the trim code and the lock band.
 # Each code is held for ns where the logic holds it for a 6.4 us window.
 #
-# The whole run keeps 4 ps steps. Longer steps damp this oscillator
-# numerically: at 20 ps the core settled at a third of its swing, and
-# breakpoints that held the steps to 8 ps still slowed its growth several times.
+# The run keeps 6 ps steps, about 32 a cycle. Against 4 ps they moved no
+# spacing by more than 0.03 deg, but the start frequency reads about 0.2% low.
+# Much longer steps damp this oscillator numerically: at 20 ps the core
+# settled at a third of its swing, and breakpoints that held the steps to 8 ps
+# still slowed its growth several times.
 #
 # vb charges about 4 pF of core gates and DAC drains from the code 0 current
-# and closes on its final value with a time constant of about 9 ns, so its
-# distance from that value at the first step is taken from the decay of its
-# last two moves. The core does not grow at the start code within any hold
+# and closes on its final value with a time constant of about 9 ns at ss, so
+# its distance from that value at the first step is taken from the decay of
+# its last two moves. The core does not grow at the start code within any hold
 # that a run can afford, so the hold is short and the swing grows from the
-# trim step. The run stops once the swing and the spacings have settled.
+# trim step. The run is stopped every few ns from then on and ends once the
+# swing and the spacings have settled.
+START_STEP = 6e-12
 T_RAMP = 2e-9
 T_ENABLE = 2.5e-9
-T_FIRST_STEP = 45e-9
+T_FIRST_STEP = 55e-9
 BIAS_SPAN = 5e-9               # each of the two moves of vb before the first step
 BIAS_SETTLED = 0.005           # largest distance of vb from its final value there
 T_CODE = 2e-9
@@ -397,7 +401,7 @@ def start_run(name, lines, vectors, names, first_check, t_cap, judge):
     Returns the result and the time at which the run stopped.
     """
     run = StartRun(name, lines)
-    step = f"{MAX_STEP:.4e}"
+    step = f"{START_STEP:.4e}"
     try:
         run.send(["set num_threads=1", "save " + " ".join(vectors),
                   f"stop when time > {first_check:.4e}", f"tran {step} {t_cap:.4e} 0 {step}"])
