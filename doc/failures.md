@@ -128,6 +128,7 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | At the start code the divided-clock count was wrong while the core ran: 1887 at tt, 1.14 V, 125 C, code 0, band 7 (0.41 V swing), 1965 to 2149 at ff, 125 C, code 0, and 722 to 922 at the cold ends (qvco_start frozen runs). | The /2 stops toggling and its output carries the tank's feedthrough at the tank rate, so the count about doubles, or it misses cycles at a small swing. Why this happens at code 0 was not found. | Open. The logic's count window and band-spread rule reject most of these. Code 0 was accepted with a wrong band-0 count at tt, 1.26 V, 125 C (1424) and ff, 1.26 V, -40 C (1167), and was right there only because band 7 counted correctly. |
 | The frozen-code bias search stopped at ss, 1.14 V, -40 C with a failed operating point (trouble with node fin). | Source stepping alone does not find the operating point of that netlist there. | The run is repeated once with ngspice's default operating-point steps when the first attempt fails, and both CPU times count. |
 | Quadrature error of 3.1 to 5.3 deg in 7 of 15 mismatch samples (qvco_start, CI run of 4a0388e). | Two parts add. The tanks alone are 0.3 to 3.2 deg off, most in sample 1, which loses most of its tank error when the varactors' mismatch is switched off (1 of 3 samples run, tt). The four converters add 1.4 to 3.2 ps of skew (75 to 82 ps of delay each, duty 47.8 to 50.2%, tt). A converter-only deck with the kit's mismatch switched off device by device puts 0.6 ps (one sigma) in the slicer and 0.56 ps in the driver, partly because the driver switches where its own threshold meets the slicer's output level, and under 0.1 ps in the pair, loads and tail. | Not mended. A driver AC coupled and biased at its own threshold, twice as wide, cut the skew to 0.75 to 1.65 ps and held the duty at 49.7 to 50.3%, but left 4.75 deg at tt and 4.52 at ss (3 of 5 tt samples over 3 deg), cost 5% more current and left the output 0.12 V short of the rails at ss, so it was not taken. A coupling of m = 0.5 in a copy of the core cut the tank error to about 0.7 times (3.72 deg worst at tt with the present converters) but lowered the band by 1.4%, leaving range_high at 5.203 GHz at ss. Both need the band plan re-centred first. |
+| With the first code step moved from 75 to 45 ns, qvco_start refused ss sample 1: vb lay 8.8 mV from its code-0 value at the step (short start run, ss). | At ss (1.14 V, 125 C) vb closes on its code-0 value with a time constant of about 9 ns, and 45 ns after the ramp it is still 8.6 mV short, against 2.4 to 3.3 mV at tt. | The first step is at 55 ns, where vb lies 0.6 to 1.0 mV from its final value at tt and 2.5 to 3.1 mV at ss. The check takes that distance from the decay of vb's last two 5 ns moves, which read within 0.4 mV of the long runs' vb at 74 ns for steps at 45 to 55 ns (five samples at tt and at ss), and refuses more than 5 mV. |
 
 ## 10. Sign-off run time
 
