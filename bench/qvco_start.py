@@ -44,8 +44,9 @@ LARGE_KICK = 3e-3
 # codes up to the start code at band 7, then the trim code and the lock band.
 # Each code is held for ns where the logic holds it for a 6.4 us window.
 #
-# The run keeps 6 ps steps, about 32 a cycle. Against 4 ps they moved no
-# spacing by more than 0.03 deg, but the start frequency reads about 0.2% low.
+# The run keeps 6 ps steps, about 32 a cycle. Against the former 4 ps run
+# of 160 ns they moved no spacing by more than 0.07 deg in ten samples, but
+# the start frequency reads 0.2 to 0.3% low.
 # Much longer steps damp this oscillator numerically: at 20 ps the core
 # settled at a third of its swing, and breakpoints that held the steps to 8 ps
 # still slowed its growth several times.
@@ -279,8 +280,8 @@ def bias_residual(t, vb, t_step, span=BIAS_SPAN):
     """Distance (V) of vb from its final value at t_step.
 
     The moves over the two spans before t_step are taken as the tail of one
-    exponential. A tail that does not shrink has no final value in reach and
-    reads infinite.
+    exponential. A move that turns back reads as the distance itself, and a
+    tail that does not shrink has no final value in reach and reads infinite.
     """
     t, vb = measure._waveform(t, vb, "vb")
     span = measure._finite(span, "span")
@@ -396,7 +397,7 @@ class StartRun:
 
 def start_run(name, lines, vectors, names, first_check, t_cap, judge):
     """Run the deck from 0 to first_check, then on by T_CHECK until
-    judge(waves) holds or the run reaches t_cap.
+    judge(waves, t_end) holds or the run reaches t_cap.
 
     Returns the result and the time at which the run stopped.
     """

@@ -308,6 +308,12 @@ def test_bias_residual_not_settling():
     assert bench.bias_residual(t, np.full_like(t, 0.7), 45e-9) == 0.0
 
 
+def test_bias_residual_turning_back():
+    t = np.array([0.0, 35e-9, 40e-9, 45e-9, 60e-9])
+    vb = np.array([0.0, 0.700, 0.703, 0.701, 0.701])
+    assert bench.bias_residual(t, vb, 45e-9) == pytest.approx(0.002, rel=1e-6)
+
+
 def test_bias_residual_bad_input():
     t, vb = bias_tail(0.002)
     with pytest.raises(MeasureError):
