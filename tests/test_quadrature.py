@@ -394,3 +394,16 @@ def test_settling_bad_input():
         bench.settling(t, tanks, flat, 0.6, 40e-9)
     with pytest.raises(MeasureError):
         bench.settling(t, tanks, outputs, 0.6, float("nan"))
+
+
+def test_sequence_times():
+    bias, bands, t_cap = bench.sequence(2, 5, 1)
+    first = bench.T_FIRST_STEP
+    trim = first + 2 * bench.T_CODE + bench.T_START_HOLD
+    assert [code for _, code in bias] == [0, 1, 2, 5]
+    assert [time for time, _ in bias] == pytest.approx([0.0, first, first + bench.T_CODE, trim])
+    assert bands == [(0.0, 7), (pytest.approx(trim), 1)]
+    assert t_cap == pytest.approx(trim + bench.T_SETTLE)
+
+    bias, bands, _ = bench.sequence(0, 3, 2)
+    assert bias == [(0.0, 0), (pytest.approx(first + bench.T_START_HOLD), 3)]
