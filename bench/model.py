@@ -12,8 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import gainset, jitter, loop as network  # noqa: E402
-from tools import gain_table, loop_blocks as blocks, measure, spicerun  # noqa: E402
+from model import gainset, loop as network  # noqa: E402
+from tools import gain_table, loop_blocks as blocks, spicerun  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Operating point
@@ -23,102 +23,10 @@ RATIO = 32
 TARGETS = np.linspace(5.00e9, 5.20e9, 21)
 FIRST_BANDS = (3, 4)
 
-# Tuning runs: the control steps through the presets and two points between
-# them, each held until the varactors' charge has settled through R3.
-LEVELS = (gainset.PRESETS[0], 0.5 * (gainset.PRESETS[0] + gainset.PRESETS[1]), gainset.PRESETS[1],
-          0.5 * (gainset.PRESETS[1] + gainset.PRESETS[2]), gainset.PRESETS[2])
-STEPS_PER_CYCLE = 40
-MAX_STEP = 1.0 / (5.12e9 * STEPS_PER_CYCLE)
-START = 5.0e-9
-SEGMENT = 3.0e-9
-WINDOW = 1.5e-9
-RAMP = 100e-12
-
-CLOCK_BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div16_tspc",
-                "bias", "lpf", "clockgen"]
-
 
 # ----------------------------------------------------------------------------
-# Oscillator tuning and control-line charge
+# Oscillator tuning
 # ----------------------------------------------------------------------------
-
-def segments(vdd):
-    """Control voltages and their windows."""
-    levels = [share * vdd for share in LEVELS]
-    ends = [START + k * SEGMENT for k in range(len(levels))]
-    windows = [(end - WINDOW, end) for end in ends]
-    points = [(0.0, levels[0])]
-    for k in range(1, len(levels)):
-        step = ends[k - 1]
-        points += [(step, levels[k - 1]), (step + RAMP, levels[k])]
-    points.append((ends[-1], levels[-1]))
-    pwl = " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
-    return levels, windows, f"pwl({pwl})", ends[-1]
-
-
-def tuning_deck(band, vdd):
-    levels, windows, control, stop = segments(vdd)
-    lines = spicerun.head(f"model tuning band {band}", CLOCK_BLOCKS)
-    lines += ["vsup vdd 0 {vdd}", "vload vddl 0 {vdd}", "vosc osc_en 0 {vdd}",
-              "vp0 p0 0 0", "vp1 p1 0 0"]
-    lines += spicerun.code_sources("band", band, 3)
-    lines += spicerun.code_sources("vb", blocks.bias_code(), 3)
-    for name in ["i", "q", "ib", "qb"]:
-        lines.append(f"xff_{name} ff_{name} clk_{name} vddl vddl vddl 0 sg13g2_dfrbpq_1")
-
-    # Control held through the filter, and the varactors' current sensed
-    # behind it so that the filter's own capacitors stay out of the charge.
-    lines += [f"vctl ctlin 0 {control}",
-              "xlpf 0 ctlin ctlf p0 p1 vdd lpf",
-              "vsense ctlf vctrl 0"]
-    lines += blocks.top_wires("vctrl")
-    lines.append("xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
-                 "clk_i clk_q clk_ib clk_qb div_clk iref clockgen")
-    lines.append(f".ic v(xclock.ip)={vdd - 0.1:.3f} v(xclock.in)={vdd:.3f} "
-                 f"v(xclock.qp)={vdd:.3f} v(xclock.qn)={vdd - 0.05:.3f}")
-    lines += spicerun.transient(MAX_STEP, stop, ["v(clk_i)", "v(vctrl)", "i(vsense)"])
-    return lines, levels, windows
-
-
-def tune(band, vdd):
-    """Frequency and control-line capacitance of one band."""
-    lines, levels, windows = tuning_deck(band, vdd)
-    waves = spicerun.run(f"tune_b{band}", lines, ["clk_i", "vctrl", "isense"]).waves
-    t, clock = waves["clk_i"]
-    figures = tuning_figures(t, clock, waves["vctrl"][1], waves["isense"][1], windows, vdd)
-    figures["band"] = band
-    return figures
-
-
-def tuning_figures(t, clock, control, current, windows, vdd):
-    """Frequency, mean vctrl and charge over voltage between windows."""
-    t, clock = measure._waveform(t, clock, "clock")
-    _, control = measure._waveform(t, control, "vctrl")
-    _, current = measure._waveform(t, current, "current")
-    if len(windows) < 3:
-        raise measure.MeasureError(f"{len(windows)} windows, at least 3 needed")
-
-    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))))
-    volts, freqs, charges = [], [], []
-    for start, stop in windows:
-        inside = (t >= start) & (t <= stop)
-        freqs.append(measure.frequency(t, clock, vdd / 2, start, stop))
-        span = t[inside][-1] - t[inside][0]
-        volts.append(np.trapezoid(control[inside], t[inside]) / span)
-        charges.append(np.trapezoid(charge[inside], t[inside]) / span)
-
-    # Window means of charge and voltage, so that what is left of the
-    # settling through R3 enters both alike.
-    capacitance, between = [], []
-    for k in range(1, len(windows)):
-        moved = volts[k] - volts[k - 1]
-        if abs(moved) < 1e-3:
-            raise measure.MeasureError(f"vctrl moved {1e3 * moved:.2f} mV between windows")
-        capacitance.append((charges[k] - charges[k - 1]) / moved)
-        between.append(0.5 * (volts[k] + volts[k - 1]))
-    return {"control": np.array(volts), "freq": np.array(freqs),
-            "c_level": np.array(between), "c_var": np.array(capacitance)}
-
 
 def survey(vdd):
     """Tune bands until every target's band and its rival are known.
@@ -126,7 +34,8 @@ def survey(vdd):
     The rival is the next band on the target's side, which the search may
     prefer and the coverage check may fall back to.
     """
-    tuned = spicerun.together([lambda band=band: tune(band, vdd) for band in FIRST_BANDS])
+    tuned = spicerun.together([lambda band=band: blocks.tune(band, vdd)
+                                for band in FIRST_BANDS])
     seen = dict(zip(FIRST_BANDS, tuned))
     while True:
         tunings = [gainset.Tuning(b, s["control"], s["freq"]) for b, s in seen.items()]
@@ -145,7 +54,7 @@ def survey(vdd):
         missing = sorted(wanted - set(seen))
         if not missing:
             return seen
-        seen[missing[0]] = tune(missing[0], vdd)
+        seen[missing[0]] = blocks.tune(missing[0], vdd)
 
 
 # ----------------------------------------------------------------------------
@@ -274,42 +183,11 @@ def report(filter_, seen, points, uncovered, c_out, pulsed):
     print(f"pm_min_deg = {margin:.2f}")
 
 
-def noise_figures(points, vdd):
-    """Jitter at the highest-gain lock point, through the closed loop."""
-    try:
-        from model import noise
-    except ImportError:
-        noise = None
-    if noise is None or not hasattr(noise, "sources"):
-        print("jitter: model/noise.py offers no sources(), so jitter_ps and pn_1mhz_dbc are not printed")
-        return
-
-    point = max(points, key=lambda item: item["bandwidth"])
-    found = noise.sources(vdd, os.environ["SIGNOFF_CORNER"], point["band"], point["level"],
-                          point["code"])
-    for key in ("offset_hz", "qvco_dbc", "pump_a2", "reference_dbc", "pn_1mhz_dbc"):
-        if key not in found:
-            raise spicerun.BenchError(f"noise sources give no {key}")
-
-    offsets = found["offset_hz"]
-    model = point["loop"]
-    parts = jitter.output_noise(offsets, network.transfers(model, offsets), found["qvco_dbc"],
-                                found["pump_a2"], found["reference_dbc"])
-    total = sum(parts.values())
-    for name, psd in parts.items():
-        print(f"jitter from {name} {1e12 * jitter.integrate(offsets, psd, model.f_out):.3f} ps")
-    print(f"jitter at band {point['band']}, {point['target'] / 1e9:.3f} GHz, vctrl "
-          f"{point['level']:.3f} V, code {point['code']}, {point['bandwidth'] / 1e6:.2f} MHz")
-    print(f"jitter_ps = {1e12 * jitter.integrate(offsets, total, model.f_out):.3f}")
-    print(f"pn_1mhz_dbc = {found['pn_1mhz_dbc']:.1f}")
-
-
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     filter_, seen, points, uncovered, table, c_out, pulsed = measure_blocks(vdd)
     points = evaluate(points, filter_, table, c_out, pulsed)
     report(filter_, seen, points, uncovered, c_out, pulsed)
-    noise_figures(points, vdd)
 
     for name, seconds in sorted(spicerun.CPU.items()):
         print(f"cpu {name} {seconds:.0f} s")
