@@ -7,6 +7,7 @@ CORNER  ?= tt
 LEAD_PS ?= 40
 PYTHON  ?= python3
 BUILD   := build
+comma   := ,
 
 VA_SOURCES := $(wildcard veriloga/*.va)
 VA_MODELS  := $(patsubst veriloga/%.va,$(BUILD)/osdi/%.osdi,$(VA_SOURCES))
@@ -106,10 +107,13 @@ frozen:
 frozen_low frozen_high: build
 	signoff sim bench/qvco_start.toml $@ --corner $(CORNER) -j 1 --out $(BUILD)/sim/frozen/$@-$(CORNER)
 
-# ---------------------------------------------------------------- noise estimate, outside CI
+# ---------------------------------------------------------------- noise estimate
+# The sign-off bench at one corner. NOISE_STEPS="200,100" runs the kicks at
+# other steps a cycle, estimate first and check second.
 .PHONY: noise
 noise: build
-	signoff sim bench/noise.toml noise --corner $(CORNER) -j 1 --out $(BUILD)/sim/noise/noise-$(CORNER)
+	NOISE_STEPS=$(NOISE_STEPS) signoff sim $(CONFIG) noise --corner $(CORNER) -j 1 \
+		--out $(BUILD)/sim/noise/noise-$(CORNER)$(if $(NOISE_STEPS),-$(subst $(comma),-,$(NOISE_STEPS)))
 
 # ---------------------------------------------------------------- layout
 # The QVCO core in Magic, written as build/layout/qvco_core.mag and .gds.

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from model import noise_math as nm
-from tools import calibration, measure, spicerun
+from tools import measure, spicerun
 from tools.measure import MeasureError
 
 # ----------------------------------------------------------------------------
@@ -20,13 +20,14 @@ OFFSETS = np.logspace(4, 8, 41)
 F_REF = 160e6
 REFERENCE_FLOOR_DBC = -150.0
 
-# used where tools/calibration.py lists no trim code for the corner
-DEFAULT_BIAS_CODE = 5
-DEFAULT_PUMP_CODE = 8
-
 BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div16_tspc",
           "lpf", "bias", "clockgen"]
 PUMP_BLOCKS = ["bias", "opamp", "cp", "pfd"]
+
+# Paired runs step on a fixed grid: trtol far above its default keeps the
+# truncation error from ever cutting the step, so a run and its reference
+# share every time point and their difference carries no step noise.
+FIXED_STEP = ".options trtol=1000"
 
 # frequency runs
 FREQ_STEPS = 40
@@ -35,15 +36,19 @@ FREQ_WINDOW = (5e-9, 8e-9)
 STEP_AT = 4e-9
 BIAS_STEP = 0.05                 # of the contract DAC current, 100 uA x 1.25^code
 
-# kick runs
-PHASE_STEPS = 200
+# kick runs, at two steps a cycle, so that every run shows the estimate's
+# convergence in the time step
+PHASE_STEPS = 100
+CHECK_STEPS = 50
 KICKS = 24
 KICK_START = 4e-9
-KICK_SPACING = 4.382             # cycles, so the kick phases do not repeat
+KICK_CYCLES = 5                  # between kick slots
 KICK_CHARGE = 4e-15
 KICK_WIDTH = 10e-12
 KICK_TAIL = 16                   # cycles after the last kick, for its tail
 HARMONICS = 2
+CONVERGED_DB = 1.0
+SIGNIFICANT_DB = 20.0            # below the total, a contributor's spread is not judged
 
 # cyclostationary noise
 INSTANTS = 16
@@ -153,23 +158,35 @@ def frequency_deck(band, code, vctrl, vdd, step_current):
     lines.append(f"ibstep 0 xclock.vb pwl(0 0 {STEP_AT:.4e} 0 {STEP_AT + 10e-12:.4e} "
                  f"{step_current:.6e})")
     lines.append(start(vdd))
+    lines.append(FIXED_STEP)
     max_step = 1.0 / (5.12e9 * FREQ_STEPS)
     lines += spicerun.transient(max_step, FREQ_RUN, ["v(xclock.ip)", "v(xclock.in)", "v(xclock.vb)"])
     return lines
 
 
 def kick_plan(period):
-    """Kick times and nodes: families in turn, each family's four nodes in turn."""
+    """Kick times and nodes: families in turn, each family's four nodes in turn.
+
+    Each kick sits in its own slot of KICK_CYCLES cycles, placed so that a
+    family's eight kicks, taken back by their node's nominal lag (a half or
+    quarter period), fall on eight equally spaced phases of the cycle. Runs
+    at other steps a cycle then kick at the same phases, given each its own
+    period.
+    """
     order = list(FAMILIES)
+    lags = (0.0, 0.5, 0.25, 0.75)           # ip in qp qn, and alike in each family
+    per_family = KICKS // len(order)
     plan = []
     for j in range(KICKS):
         family = order[j % len(order)]
-        node = FAMILIES[family][(j // len(order)) % 4]
-        plan.append((KICK_START + j * KICK_SPACING * period, family, node))
+        turn = j // len(order)
+        share = (turn / per_family + (j % len(order)) / KICKS + lags[turn % 4]) % 1.0
+        time = KICK_START + (KICK_CYCLES * j + share) * period
+        plan.append((time, family, FAMILIES[family][turn % 4]))
     return plan
 
 
-def kick_deck(band, code, vctrl, vdd, period, scale, waves):
+def kick_deck(band, code, vctrl, vdd, period, steps, scale, waves):
     lines = clock_lines("noise kicks", band, code, vctrl)
     peak = 2 * KICK_CHARGE / KICK_WIDTH
     by_node = {}
@@ -186,9 +203,10 @@ def kick_deck(band, code, vctrl, vdd, period, scale, waves):
                        f"{time + KICK_WIDTH / 2:.6e} 0"]
         lines.append(f"ik_{node} 0 {node_path(node)} pwl({' '.join(points)})")
     lines.append(start(vdd))
+    lines.append(FIXED_STEP)
 
-    stop = KICK_START + ((KICKS - 1) * KICK_SPACING + KICK_TAIL) * period
-    lines += spicerun.transient(period / PHASE_STEPS, stop, waves)
+    stop = KICK_START + (KICK_CYCLES * (KICKS - 1) + 1 + KICK_TAIL) * period
+    lines += spicerun.transient(period / steps, stop, waves)
     return lines, stop
 
 
@@ -302,6 +320,7 @@ def bias_sensitivity(runs, band, code, vctrl, vdd):
     nominal, stepped = spicerun.together([
         lambda name=name, lines=lines: runs.transient(name, lines, ["ip", "in", "vb"]).waves
         for name, lines in decks])
+    nm.same_time_points(nominal["ip"][0], stepped["ip"][0])
 
     t, edges_nominal = differential_edges(nominal, "ip", "in")
     _, edges_step = differential_edges(stepped, "ip", "in")
@@ -319,16 +338,20 @@ def bias_sensitivity(runs, band, code, vctrl, vdd):
             "df_dvb_hz_per_v": frequency_step / vb_step}
 
 
-def impulse_sensitivity(runs, band, code, vctrl, vdd, period, tail):
+def kick_runs(runs, steps, band, code, vctrl, vdd, period):
+    """The reference and kicked runs at one step, as calls for spicerun.together."""
     nodes = forced_nodes()
-    waves_ref = [f"v({node_path(node)})" for node in nodes]
-    lines_ref, stop = kick_deck(band, code, vctrl, vdd, period, 0, waves_ref)
-    lines_kick, _ = kick_deck(band, code, vctrl, vdd, period, 1, waves_ref[:2])
-    reference, kicked = spicerun.together([
-        lambda: runs.transient("kick_reference", lines_ref, nodes).waves,
-        lambda: runs.transient("kick_run", lines_kick, nodes[:2]).waves])
+    waves = [f"v({node_path(node)})" for node in nodes]
+    reference, _ = kick_deck(band, code, vctrl, vdd, period, steps, 0, waves)
+    kicked, _ = kick_deck(band, code, vctrl, vdd, period, steps, 1, waves[:2])
+    return [lambda: runs.transient(f"kick_reference_s{steps}", reference, nodes).waves,
+            lambda: runs.transient(f"kick_run_s{steps}", kicked, nodes[:2]).waves]
 
+
+def impulse_sensitivity(reference, kicked, period, tail):
+    """ISF of each node family from a kicked run against its reference."""
     t, edges_ref = differential_edges(reference, "ip", "in")
+    nm.same_time_points(t, kicked["ip"][0])
     _, edges_kick = differential_edges(kicked, "ip", "in")
     edges_ref = edges_ref[edges_ref > KICK_START / 2]
     edges_kick = edges_kick[edges_kick > KICK_START / 2]
@@ -354,9 +377,10 @@ def impulse_sensitivity(runs, band, code, vctrl, vdd, period, tail):
         isf["fast"][family] = nm.fit_isf(folded, fast[mine] / KICK_CHARGE, HARMONICS)
         isf["settled"][family] = nm.fit_isf(folded, settled[mine] / KICK_CHARGE, HARMONICS)
     fit = {"tail_s": tau, "residual_rad": residual,
+           "f0_hz": 1.0 / float(np.mean(np.diff(last))),
            "kicks": [(plan[j][2], float(phases[j]), float(fast[j]), float(settled[j]))
                      for j in range(len(plan))]}
-    return isf, lags, reference, edges_ref, fit
+    return isf, lags, edges_ref, fit
 
 
 def node_weights(isf, lags, phase):
@@ -454,40 +478,83 @@ def pump_noise(runs, code, pump_code, vctrl, vdd):
 # Entry
 # ----------------------------------------------------------------------------
 
-def bias_code(corner):
-    try:
-        return calibration.trim_code(corner), "calibration"
-    except KeyError:
-        return DEFAULT_BIAS_CODE, "default"
+def qvco_parts(fast, bias_path):
+    """QVCO contributors, linear and in dBc/Hz at the offsets, and at 1 MHz."""
+    parts = dict(fast, bias_path=bias_path)
+    parts_dbc = {name: nm.to_dbc(np.maximum(value, 1e-30)) for name, value in parts.items()}
+    at_1mhz = {name: nm.at_offset(OFFSETS, value, 1e6) for name, value in parts_dbc.items()}
+    at_1mhz["total"] = nm.at_offset(OFFSETS, nm.to_dbc(sum(parts.values())), 1e6)
+    return parts, parts_dbc, at_1mhz
 
 
-def sources(vdd, corner, band, vctrl, pump_code=DEFAULT_PUMP_CODE):
-    """Noise sources of the loop at one corner, estimated from ngspice runs.
+def step_check(fast, check, bias_path):
+    """The estimate from the first step's contributors, judged against the second's.
+
+    fast and check map contributors to linear L(f) at OFFSETS from the kick
+    runs at two steps a cycle (check None for a run at one step), and
+    bias_path is common to both. The core flicker rides on the ISF's dc
+    term, the part most sensitive to the step, and it enters the total only
+    when the two steps put it within CONVERGED_DB of each other at 1 MHz.
+    """
+    parts, parts_dbc, at_1mhz = qvco_parts(fast, bias_path)
+    if "core_flicker" not in parts:
+        raise MeasureError("no core flicker contributor")
+    check_1mhz, spread, converged, worst = {}, {}, False, None
+    if check is not None:
+        _, _, check_1mhz = qvco_parts(check, bias_path)
+        spread = nm.step_spread(at_1mhz, check_1mhz)
+        converged = abs(spread["core_flicker"]) <= CONVERGED_DB
+
+        # A contributor far below the total moves nothing, and its weighted
+        # sum cancels to a level that no step resolves.
+        judged = [name for name, value in at_1mhz.items()
+                  if value >= at_1mhz["total"] - SIGNIFICANT_DB]
+        worst = max(abs(spread[name]) for name in judged)
+    kept = {name: value for name, value in parts.items() if converged or name != "core_flicker"}
+    return {"parts": parts, "parts_dbc": parts_dbc, "at_1mhz": at_1mhz, "check_1mhz": check_1mhz,
+            "spread": spread, "worst_spread": worst, "flicker_converged": converged,
+            "total_dbc": nm.to_dbc(sum(kept.values()))}
+
+
+def sources(vdd, code, band, vctrl, pump_code, steps=(PHASE_STEPS, CHECK_STEPS)):
+    """Noise sources of the loop at one operating point, estimated from ngspice runs.
 
     Call from a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST and
-    SIGNOFF_DIR set). vdd in V, corner its name (tt, ss, ff), band the bank
-    code 0 to 7, vctrl the control voltage in V, pump_code the 4-bit pump
-    code. Each run is one ngspice thread, and the two runs of the bias step
-    and of the kicks go side by side (spicerun.together).
+    SIGNOFF_DIR set). vdd in V, code the QVCO bias code 0 to 7, band the
+    bank code 0 to 7, vctrl the control voltage in V, pump_code the 4-bit
+    pump code, steps the steps a cycle of the kick runs: the first gives the
+    estimate and a second, if given, its check. Runs go two at a time
+    (spicerun.together), each on one ngspice thread.
 
     ngspice has no periodic noise analysis and its devices are silent in a
     transient, so every figure is an estimate from the simulated impulse
-    sensitivity (charge kicks in one transient against a run without them)
-    and from .noise at forced points of the cycle, after Hajimiri and Lee,
-    "A general theory of phase noise in electrical oscillators".
+    sensitivity (charge kicks in one transient against a run without them,
+    on the same time points) and from .noise at forced points of the cycle,
+    after Hajimiri and Lee, "A general theory of phase noise in electrical
+    oscillators".
 
     Returns a dict:
       offset_hz          offsets, 10 kHz to 100 MHz (array)
-      qvco_dbc           free-running QVCO L(f), dBc/Hz (array)
+      qvco_dbc           free-running QVCO L(f), dBc/Hz (array), without
+                         core_flicker unless flicker_converged
       qvco_parts_dbc     L(f) of each contributor, dBc/Hz (dict of arrays):
                          core_thermal and core_flicker (the four core
                          devices), tank_loss (gate and source resistors,
                          varactors, bank), coil_loss, bias (the bias block's
                          noise at the carrier), filter, and bias_path (vb
                          and gate-resistor noise through df/dvb)
-      pn_1mhz_dbc        QVCO L(f) at 1 MHz, dBc/Hz
+      pn_1mhz_dbc        qvco_dbc at 1 MHz
       parts_1mhz_dbc     each contributor at 1 MHz, dBc/Hz
       largest_1mhz       name of the largest contributor at 1 MHz
+      check_1mhz_dbc     each contributor and "total" (with core_flicker) at
+                         1 MHz from the kick runs at the second step, or {}
+      total_1mhz_dbc     the total with core_flicker at the first step
+      spread_1mhz_db     first step minus second, each contributor and
+                         total, or {}
+      worst_spread_db    largest |spread| of the total and the contributors
+                         within SIGNIFICANT_DB of it, or None
+      flicker_converged  core_flicker within CONVERGED_DB between the steps,
+                         false with one step
       pump_a2            pump output noise current in lock, A^2/Hz (array)
       pump_on_a2         the same with both branches on, A^2/Hz (array)
       pump_on_time_s     time with both branches on per reference cycle
@@ -503,67 +570,90 @@ def sources(vdd, corner, band, vctrl, pump_code=DEFAULT_PUMP_CODE):
       pn_1mhz_settled_dbc  the same at 1 MHz
       isf                Fourier coefficients [dc, cos1, sin1, cos2, sin2] of
                          each node family (drain, source, gate), rad/C, under
-                         "fast" and "settled"
+                         "fast" and "settled", at each step (dict by step)
       isf_tail_s         time constant of the kicks' slow tail, from the
                          bias step
-      isf_residual_rad   rms residual of the kick fit
+      isf_residual_rad   rms residual of the kick fit, at each step
       kicks              (node, phase rad, fast and settled shift rad) of
-                         each kick
-      bias_code          QVCO bias code, and bias_code_from (calibration
-                         or default)
+                         each kick at the first step
       runs               (name, transient steps, CPU seconds) of each run,
                          by name, since some runs go side by side
     """
-    code, code_from = bias_code(corner)
-    runs = Runs(f"noise_{corner}_b{band}")
+    steps = tuple(steps)
+    if len(steps) not in (1, 2) or len(set(steps)) != len(steps):
+        raise MeasureError(f"one step a cycle, or two different ones, are needed, not {steps}")
+    runs = Runs(f"noise_b{band}")
 
+    # Trap stretches the period by a share that follows the step, so each
+    # kick run gets its own to kick at the planned phases.
     bias = bias_sensitivity(runs, band, code, vctrl, vdd)
-    period = 1.0 / bias["f_hz"]
-    isf, lags, reference, edges, fit = impulse_sensitivity(runs, band, code, vctrl, vdd, period,
-                                                           bias["tail_s"])
-    f0 = 1.0 / float(np.mean(np.diff(edges[-12:])))
+    periods = {count: nm.step_period(1.0 / bias["f_hz"], FREQ_STEPS, count) for count in steps}
+    calls = [call for count in steps
+             for call in kick_runs(runs, count, band, code, vctrl, vdd, periods[count])]
+    waves = spicerun.together(calls)
 
-    # The estimate takes the kicks' fast steps. The settled ISF, rolled off
-    # above 1 / (2 pi tau), is kept for the record only, because its dc term
-    # gives the core devices' current more than ten times the frequency
-    # sensitivity that the bias step measures, which points at the fit of
-    # overlapping tails rather than at the circuit.
-    fast = cycle_noise(runs, "cycle_noise_fast", band, code, vctrl, f0, isf["fast"],
-                       lags, reference, edges)
-    settled = cycle_noise(runs, "cycle_noise", band, code, vctrl, f0, isf["settled"],
-                          lags, reference, edges)
-    frequency_psd = gate_bias_noise(runs, band, code, vctrl, bias["df_dvb_hz_per_v"])
+    found = {}
+    for k, count in enumerate(steps):
+        reference, kicked = waves[2 * k], waves[2 * k + 1]
+        isf, lags, edges, fit = impulse_sensitivity(reference, kicked, periods[count],
+                                                    bias["tail_s"])
+        found[count] = {"isf": isf, "lags": lags, "edges": edges, "fit": fit,
+                        "reference": reference}
+
+    # The estimate takes the kicks' fast steps. The settled ISF adds each
+    # kick's slow tail through the gate bias network and is kept for the
+    # record, rolled off above 1 / (2 pi tau), because its gate part repeats
+    # the bias path that the bias step measures directly.
+    calls = []
+    for count in steps:
+        run = found[count]
+        for kind in ("fast", "settled"):
+            calls.append(lambda run=run, kind=kind, count=count: cycle_noise(
+                runs, f"cycle_noise_{kind}_s{count}", band, code, vctrl, run["fit"]["f0_hz"],
+                run["isf"][kind], run["lags"], run["reference"], run["edges"]))
+    calls.append(lambda: gate_bias_noise(runs, band, code, vctrl, bias["df_dvb_hz_per_v"]))
+    calls.append(lambda: pump_noise(runs, code, pump_code, vctrl, vdd))
+    results = spicerun.together(calls)
+    for k, count in enumerate(steps):
+        found[count]["fast"], found[count]["settled"] = results[2 * k], results[2 * k + 1]
+    frequency_psd, (on_time, on_psd) = results[-2:]
     bias_path = nm.frequency_noise_phase_noise(OFFSETS, frequency_psd)
-    parts = dict(fast, bias_path=bias_path)
-    rolled = nm.tail_rolloff(OFFSETS, fast, settled, bias["tail_s"])
 
-    parts_dbc = {name: nm.to_dbc(np.maximum(value, 1e-30)) for name, value in parts.items()}
-    total_dbc = nm.to_dbc(sum(parts.values()))
+    # convergence in the time step, contributor by contributor
+    main = found[steps[0]]
+    check = found[steps[1]]["fast"] if len(steps) == 2 else None
+    estimate = step_check(main["fast"], check, bias_path)
+    total_dbc = estimate["total_dbc"]
+    rolled = nm.tail_rolloff(OFFSETS, main["fast"], main["settled"], bias["tail_s"])
+    if not estimate["flicker_converged"]:
+        rolled.pop("core_flicker")
     settled_dbc = nm.to_dbc(sum(rolled.values()) + bias_path)
-    at_1mhz = {name: nm.at_offset(OFFSETS, value, 1e6) for name, value in parts_dbc.items()}
-
-    on_time, on_psd = pump_noise(runs, code, pump_code, vctrl, vdd)
+    at_1mhz = {name: value for name, value in estimate["at_1mhz"].items() if name != "total"}
 
     return {"offset_hz": OFFSETS.copy(),
             "qvco_dbc": total_dbc,
-            "qvco_parts_dbc": parts_dbc,
+            "qvco_parts_dbc": estimate["parts_dbc"],
             "pn_1mhz_dbc": nm.at_offset(OFFSETS, total_dbc, 1e6),
             "settled_dbc": settled_dbc,
             "pn_1mhz_settled_dbc": nm.at_offset(OFFSETS, settled_dbc, 1e6),
             "parts_1mhz_dbc": at_1mhz,
             "largest_1mhz": nm.largest({name: 10 ** (value / 10) for name, value in at_1mhz.items()}),
+            "check_1mhz_dbc": estimate["check_1mhz"],
+            "total_1mhz_dbc": estimate["at_1mhz"]["total"],
+            "spread_1mhz_db": estimate["spread"],
+            "worst_spread_db": estimate["worst_spread"],
+            "flicker_converged": estimate["flicker_converged"],
+            "steps": steps,
             "pump_a2": on_psd * on_time * F_REF,
             "pump_on_a2": on_psd,
             "pump_on_time_s": on_time,
             "pump_duty": on_time * F_REF,
             "reference_dbc": np.full(OFFSETS.size, REFERENCE_FLOOR_DBC),
-            "f0_hz": f0,
+            "f0_hz": main["fit"]["f0_hz"],
             "df_dibias_hz_per_a": bias["df_di_hz_per_a"],
             "df_dvb_hz_per_v": bias["df_dvb_hz_per_v"],
-            "isf": isf,
-            "isf_tail_s": fit["tail_s"],
-            "isf_residual_rad": fit["residual_rad"],
-            "kicks": fit["kicks"],
-            "bias_code": code,
-            "bias_code_from": code_from,
+            "isf": {count: found[count]["isf"] for count in steps},
+            "isf_tail_s": main["fit"]["tail_s"],
+            "isf_residual_rad": {count: found[count]["fit"]["residual_rad"] for count in steps},
+            "kicks": main["fit"]["kicks"],
             "runs": sorted(runs.record)}

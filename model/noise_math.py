@@ -146,6 +146,36 @@ def node_lag(t, base, node, edges):
     return float(np.mod(np.angle(first) - np.angle(second), 2 * np.pi))
 
 
+def same_time_points(first, second):
+    """Refuse a pair of runs that did not step on the same time points."""
+    first = _array(first, "first run's time", 2)
+    second = _array(second, "second run's time", 2)
+    if first.size != second.size:
+        raise MeasureError(f"the paired runs hold {first.size} and {second.size} time points")
+    differ = np.flatnonzero(first != second)
+    if differ.size:
+        raise MeasureError(f"the paired runs part at time point {differ[0]} "
+                           f"({first[differ[0]]:.6e} s)")
+
+
+def step_period(period, steps, other):
+    """Period that trap gives at other steps a cycle, from one run at steps.
+
+    Trap resonates an LC at (2 / h) atan(w h / 2), which stretches the
+    period by close to 1 + (w h)^2 / 12.
+    """
+    period = float(_positive([period], "period")[0])
+    for count in (steps, other):
+        if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 4:
+            raise MeasureError(f"steps a cycle must be an integer of 4 or more, not {count!r}")
+
+    def stretch(count):
+        angle = np.pi / count
+        return angle / math.atan(angle)
+
+    return period * stretch(other) / stretch(steps)
+
+
 def edge_offsets(edges_ref, edges_kick, period):
     """Edge times of the run without kicks, and the kicked run's phase against them (rad)."""
     edges_ref = _array(edges_ref, "reference edges", 4)
@@ -385,6 +415,17 @@ def log_interpolate(frequencies, psd, offsets):
     if offsets.min() < frequencies[0] * (1 - 1e-9) or offsets.max() > frequencies[-1] * (1 + 1e-9):
         raise MeasureError("an offset lies outside the simulated frequencies")
     return 10 ** np.interp(np.log10(offsets), np.log10(frequencies), np.log10(psd))
+
+
+def step_spread(first, second):
+    """Each contributor's level at one step minus that at another (dB)."""
+    if not first or set(first) != set(second):
+        raise MeasureError("the two steps name different contributors")
+    spread = {}
+    for name in first:
+        values = _array([first[name], second[name]], name)
+        spread[name] = float(values[0] - values[1])
+    return spread
 
 
 def largest(parts):

@@ -297,3 +297,71 @@ def test_cycle_phase_refuses_times_outside():
 def test_arithmetic_refuses_bad_input(call):
     with pytest.raises(MeasureError):
         call()
+
+
+# ----------------------------------------------------------------------------
+# Paired runs and convergence in the time step
+# ----------------------------------------------------------------------------
+
+def test_same_time_points_accepts_one_grid():
+    t = np.arange(0, 1e-9, 1e-12)
+    nm.same_time_points(t, t.copy())
+
+
+@pytest.mark.parametrize("change", [
+    lambda t: t[:-1],
+    lambda t: np.where(np.arange(t.size) == 40, t + 1e-15, t),
+    lambda t: np.where(np.arange(t.size) == 40, np.nan, t)])
+def test_same_time_points_refuses_other_grids(change):
+    t = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        nm.same_time_points(t, change(t.copy()))
+    with pytest.raises(MeasureError):
+        nm.same_time_points(change(t.copy()), t)
+
+
+def test_step_spread_known_answer_both_orders():
+    first = {"core_thermal": -110.0, "core_flicker": -120.0}
+    second = {"core_thermal": -110.5, "core_flicker": -117.0}
+    assert nm.step_spread(first, second) == pytest.approx({"core_thermal": 0.5, "core_flicker": -3.0})
+    assert nm.step_spread(second, first) == pytest.approx({"core_thermal": -0.5, "core_flicker": 3.0})
+
+
+@pytest.mark.parametrize("first, second", [
+    ({"core_thermal": -110.0}, {"core_flicker": -110.0}),
+    ({}, {}),
+    ({"core_thermal": float("nan")}, {"core_thermal": -110.0}),
+    ({"core_thermal": "x"}, {"core_thermal": -110.0})])
+def test_step_spread_refuses_bad_input(first, second):
+    with pytest.raises(MeasureError):
+        nm.step_spread(first, second)
+
+
+def trap_period(steps, omega=2 * np.pi * F0, cycles=40):
+    """Period of an ideal LC integrated by the trapezoidal rule at steps a cycle."""
+    h = 2 * np.pi / omega / steps
+    update = np.linalg.solve(np.eye(2) - h / 2 * np.array([[0, 1], [-omega ** 2, 0]]),
+                             np.eye(2) + h / 2 * np.array([[0, 1], [-omega ** 2, 0]]))
+    state = np.array([0.0, 1.0])
+    values = [state[0]]
+    for _ in range(cycles * steps):
+        state = update @ state
+        values.append(state[0])
+    t = h * np.arange(len(values))
+    edges = rising_edges(t, np.array(values))
+    return float(np.mean(np.diff(edges)))
+
+
+def test_step_period_follows_trap():
+    at_40, at_100, at_200 = (trap_period(steps) for steps in (40, 100, 200))
+    assert at_40 / PERIOD - 1 == pytest.approx(2.05e-3, rel=0.02)
+    assert nm.step_period(at_40, 40, 100) == pytest.approx(at_100, rel=2e-6)
+    assert nm.step_period(at_40, 40, 200) == pytest.approx(at_200, rel=2e-6)
+    assert nm.step_period(at_200, 200, 40) == pytest.approx(at_40, rel=2e-6)
+
+
+@pytest.mark.parametrize("period, steps, other", [
+    (0.0, 40, 100), (float("nan"), 40, 100), (PERIOD, 2, 100), (PERIOD, 40, 100.5), (PERIOD, True, 100)])
+def test_step_period_refuses_bad_input(period, steps, other):
+    with pytest.raises(MeasureError):
+        nm.step_period(period, steps, other)

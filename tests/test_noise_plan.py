@@ -15,8 +15,21 @@ def test_kick_plan_covers_every_tank_node_alike():
     assert len(plan) == noise.KICKS
     assert Counter(family for _, family, _ in plan) == {"drain": 8, "source": 8, "gate": 8}
     assert set(Counter(node for _, _, node in plan).values()) == {2}
-    times = [time for time, _, _ in plan]
-    assert np.all(np.diff(times) == pytest.approx(noise.KICK_SPACING * 200e-12))
+    times = np.array([time for time, _, _ in plan])
+    spacing = np.diff(times) / 200e-12
+    assert np.all(spacing > noise.KICK_CYCLES - 1) and np.all(spacing < noise.KICK_CYCLES + 1)
+
+
+@pytest.mark.parametrize("period", [190e-12, 200e-12])
+def test_kick_plan_folds_each_family_onto_equal_phases(period):
+    lags = {"ip": 0.0, "in": 0.5, "qp": 0.25, "qn": 0.75}
+    lags.update({node: lags[drain] for family in ("source", "gate")
+                 for node, drain in zip(noise.FAMILIES[family], noise.FAMILIES["drain"])})
+    plan = noise.kick_plan(period)
+    for family in noise.FAMILIES:
+        shares = sorted(((time - noise.KICK_START) / period - lags[node]) % 1.0
+                        for time, name, node in plan if name == family)
+        assert np.diff(shares) == pytest.approx(np.full(7, 1 / 8), abs=1e-9)
 
 
 def test_node_paths():
