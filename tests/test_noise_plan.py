@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from model import noise
+from tools.measure import MeasureError
 
 
 def test_kick_plan_covers_every_tank_node_alike():
@@ -66,3 +67,63 @@ def test_weights_follow_node_lags():
     assert at_zero["ip"] == pytest.approx(at_half["in"])
     assert at_zero["tip"] == at_zero["sip"]
     assert at_zero["ip"] != pytest.approx(at_zero["in"])
+
+
+# ----------------------------------------------------------------------------
+# ISF from a kicked run of an ideal quadrature LC
+# ----------------------------------------------------------------------------
+
+F0 = 5e9
+Q_MAX = 1e-12 * 0.5
+SCALES = {"drain": 1.0, "source": 0.5, "gate": 0.25}
+BASES = {"drain": 0.0, "source": 0.3, "gate": 1.1}
+LAGS = (0.0, np.pi, np.pi / 2, 3 * np.pi / 2)
+
+
+def quadrature_runs():
+    """Node voltages A cos(w t + theta - base - lag), theta moved by each kick.
+
+    A kick of charge q on a node of a family turns theta by
+    scale q / q_max times -sin of that node's phase, so each family's ISF,
+    from the rising edge of ip - in, is scale cos(x - base) / q_max.
+    """
+    period = 1 / F0
+    omega = 2 * np.pi * F0
+    plan = noise.kick_plan(period)
+    stop = noise.KICK_START + (noise.KICK_CYCLES * (noise.KICKS - 1) + 1 + noise.KICK_TAIL) * period
+    t = np.arange(0, stop, period / 200)
+    theta = np.zeros(t.size)
+    for time, family, node in plan:
+        lag = LAGS[noise.FAMILIES[family].index(node)]
+        phase = omega * time + theta[np.searchsorted(t, time)] - BASES[family] - lag
+        theta[t >= time] -= SCALES[family] * noise.KICK_CHARGE / Q_MAX * np.sin(phase)
+
+    def waves(turn):
+        found = {}
+        for family, members in noise.FAMILIES.items():
+            for node, lag in zip(members, LAGS):
+                found[node] = (t, 0.5 * np.cos(omega * t + turn - BASES[family] - lag))
+        return found
+
+    return waves(0.0), waves(theta), period
+
+
+def test_impulse_sensitivity_recovers_each_family():
+    reference, kicked, period = quadrature_runs()
+    kicked = {node: kicked[node] for node in ("ip", "in")}
+    isf, lags, _, fit = noise.impulse_sensitivity(reference, kicked, period, 8e-9)
+    assert lags["in"] == pytest.approx(np.pi, abs=0.01)
+    assert lags["gqp"] == pytest.approx(np.pi / 2, abs=0.01)
+    assert fit["f0_hz"] == pytest.approx(F0, rel=1e-6)
+    for family, scale in SCALES.items():
+        expected = scale / Q_MAX * np.array([0, np.cos(BASES[family]), np.sin(BASES[family]), 0, 0])
+        assert isf["fast"][family] == pytest.approx(expected, abs=0.03 / Q_MAX)
+        assert isf["settled"][family] == pytest.approx(expected, abs=0.03 / Q_MAX)
+
+
+def test_impulse_sensitivity_refuses_runs_on_other_time_points():
+    reference, kicked, period = quadrature_runs()
+    t, v = kicked["ip"]
+    moved = {"ip": (t + 1e-15, v), "in": (t + 1e-15, kicked["in"][1])}
+    with pytest.raises(MeasureError):
+        noise.impulse_sensitivity(reference, moved, period, 8e-9)
