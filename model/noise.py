@@ -48,7 +48,7 @@ KICK_WIDTH = 10e-12
 KICK_TAIL = 16                   # cycles after the last kick, for its tail
 HARMONICS = 2
 CONVERGED_DB = 1.0
-SIGNIFICANT_DB = 20.0            # below the total, a contributor's spread is not judged
+SIGNIFICANT_DB = 40.0            # below the total, a contributor's spread is not judged
 
 # cyclostationary noise
 INSTANTS = 16
@@ -501,19 +501,23 @@ def step_check(fast, check, bias_path):
         raise MeasureError("no core flicker contributor")
     check_1mhz, spread, converged, worst = {}, {}, False, None
     if check is not None:
-        _, _, check_1mhz = qvco_parts(check, bias_path)
+        check_parts, _, check_1mhz = qvco_parts(check, bias_path)
         spread = nm.step_spread(at_1mhz, check_1mhz)
         converged = abs(spread["core_flicker"]) <= CONVERGED_DB
+    kept = [name for name in parts if converged or name != "core_flicker"]
+    total_dbc = nm.to_dbc(sum(parts[name] for name in kept))
 
-        # A contributor far below the total moves nothing, and its weighted
-        # sum cancels to a level that no step resolves.
-        judged = [name for name, value in at_1mhz.items()
-                  if value >= at_1mhz["total"] - SIGNIFICANT_DB]
-        worst = max(abs(spread[name]) for name in judged)
-    kept = {name: value for name, value in parts.items() if converged or name != "core_flicker"}
+    # The worst spread covers what the estimate holds. A contributor far
+    # below the total moves nothing, and its ISF-weighted sum cancels to a
+    # level that no step resolves, so it is not judged.
+    if check is not None:
+        estimate = nm.at_offset(OFFSETS, total_dbc, 1e6)
+        checked = nm.at_offset(OFFSETS, nm.to_dbc(sum(check_parts[name] for name in kept)), 1e6)
+        judged = [name for name in kept if at_1mhz[name] >= estimate - SIGNIFICANT_DB]
+        worst = max([abs(estimate - checked)] + [abs(spread[name]) for name in judged])
     return {"parts": parts, "parts_dbc": parts_dbc, "at_1mhz": at_1mhz, "check_1mhz": check_1mhz,
             "spread": spread, "worst_spread": worst, "flicker_converged": converged,
-            "total_dbc": nm.to_dbc(sum(kept.values()))}
+            "total_dbc": total_dbc}
 
 
 def sources(vdd, code, band, vctrl, pump_code, steps=(PHASE_STEPS, CHECK_STEPS)):
@@ -551,8 +555,9 @@ def sources(vdd, code, band, vctrl, pump_code, steps=(PHASE_STEPS, CHECK_STEPS))
       total_1mhz_dbc     the total with core_flicker at the first step
       spread_1mhz_db     first step minus second, each contributor and
                          total, or {}
-      worst_spread_db    largest |spread| of the total and the contributors
-                         within SIGNIFICANT_DB of it, or None
+      worst_spread_db    largest |spread| of the estimate's total and of the
+                         contributors in it within SIGNIFICANT_DB of that
+                         total, or None
       flicker_converged  core_flicker within CONVERGED_DB between the steps,
                          false with one step
       pump_a2            pump output noise current in lock, A^2/Hz (array)

@@ -45,7 +45,7 @@ def test_step_check_keeps_a_converged_flicker():
 
 
 def test_step_check_judges_only_contributors_near_the_total():
-    # the filter lies 40 dB under the total, so its 9 dB leave the worst spread alone
+    # the filter lies 42 dB under the total, so its 9 dB leave the worst spread alone
     fast = {"core_thermal": level(-110.0), "core_flicker": level(-120.0, -30.0),
             "filter": level(-150.0)}
     check = {"core_thermal": level(-110.5), "core_flicker": level(-120.2, -30.0),
@@ -53,10 +53,20 @@ def test_step_check_judges_only_contributors_near_the_total():
     found = noise.step_check(fast, check, level(-113.0))
     assert found["spread"]["filter"] == pytest.approx(9.0, abs=1e-6)
     assert found["worst_spread"] == pytest.approx(0.5, abs=1e-6)
-    # 25 dB under the total at the check step alone still counts at the first
-    check["filter"] = level(-135.0)
-    fast["filter"] = level(-126.0)
+    # 38 dB under the total at the first step, so it is judged
+    check["filter"] = level(-155.0)
+    fast["filter"] = level(-146.0)
     assert noise.step_check(fast, check, level(-113.0))["worst_spread"] == pytest.approx(9.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(-110.0, -113.0), (-113.0, -110.0)])
+def test_step_check_worst_spread_leaves_out_a_dropped_flicker(first, second):
+    fast = {"core_thermal": level(-110.0), "core_flicker": level(first, -30.0)}
+    check = {"core_thermal": level(-110.3), "core_flicker": level(second, -30.0)}
+    found = noise.step_check(fast, check, level(-130.0))
+    assert not found["flicker_converged"]
+    # thermal 0.3 dB, and the total without flicker moves a little less
+    assert found["worst_spread"] == pytest.approx(0.3, abs=1e-6)
 
 
 @pytest.mark.parametrize("first, second", [(-120.0, -123.0), (-123.0, -120.0)])
