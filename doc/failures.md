@@ -117,6 +117,7 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | 30 steps a cycle in pll_ten gave 24,497 to 25,841 closed-run time points against 23,450 at 40 (pll_ten, tt). | The truncation error at the PFD's and dividers' edges, not the step limit, sets the step there. | Kept at 40 steps a cycle. |
 | The kicks' fitted ISF moved between 200 and 100 steps a cycle even on one fixed time grid (drain cos2 0.42 against 0.91 rad/pC, core flicker at 1 MHz 7.3 dB apart), while each kick's own fast shift agreed within 0.05 rad/pC at the same phase (noise at 200 and 100 steps, tt). | Trap stretches the period by about (w h)^2 / 12, so kicks placed in absolute time fell 0.1 to 0.3 rad apart in the two runs, and eight kicks a family at scattered phases fit two harmonics differently. | Each kick run takes its own period, corrected for trap from the 40-step frequency run, and kicks each family at eight equally spaced phases. Between 200 and 100 steps the contributors then moved 0.01 to 0.18 dB and the core flicker 1.14 dB, and between 100 and 50 steps 0.14 to 0.70 dB and 0.85 dB (noise, tt). |
 | At 50 steps a cycle against 100 the core thermal contributor moved 3.6 dB with the former kick plan (noise, tt). | As above. | The estimate runs at 100 steps a cycle with a check at 50 in every run, and the core flicker enters the estimate only when the two agree within 1 dB. |
+| At ss the core flicker at 1 MHz read -120.6 dBc/Hz at 100 steps a cycle and -116.1 at 50, while every thermal contributor stayed within 0.4 dB (noise, ss). | The flicker rides on the ISF's dc term, a small difference of the drain and source families' fits. | Open. The flicker stays out of pn_1mhz_dbc and jitter_ps at ss, 24 dB under the bias path. |
 
 ## 9. QVCO benches
 
