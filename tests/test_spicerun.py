@@ -106,8 +106,10 @@ def test_cpu_of_runs_side_by_side_is_each_run_own(fake_ngspice):
 
     spicerun.together([lambda: spicerun.simulate("left", deck(turns)),
                        lambda: spicerun.simulate("right", deck(2 * turns))])
-    assert 0.6 * alone < spicerun.CPU["left"] < 1.5 * alone
-    assert 1.4 * alone < spicerun.CPU["right"] < 2.6 * alone
+    # Two runs on sibling hardware threads each take up to about 1.6 times
+    # their CPU alone, so the pair's ratio carries the tight bound.
+    assert 0.6 * alone < spicerun.CPU["left"] < 1.8 * alone
+    assert 1.4 < spicerun.CPU["right"] / spicerun.CPU["left"] < 2.6
 
 
 def test_simulate_fails_on_exit_code(fake_ngspice):
