@@ -14,12 +14,14 @@ from tools.spicerun import BenchError
 # the log line that the deck asks for in its first line.
 FAKE = """#!/usr/bin/env python3
 import sys
+import time
 deck = open(sys.argv[-1]).read().splitlines()
 turns = int(deck[0].split()[1])
 total = 0
 for k in range(turns):
     total += k * k
 print(deck[1])
+print("own cpu", time.process_time())
 sys.exit(int(deck[2].split()[1]))
 """
 
@@ -98,18 +100,22 @@ def test_together_raises_the_first_failure_after_every_call():
 # simulate
 # ----------------------------------------------------------------------------
 
-def test_cpu_of_runs_side_by_side_is_each_run_own(fake_ngspice):
-    turns = 4_000_000
-    spicerun.simulate("alone", deck(turns))
-    alone = spicerun.CPU["alone"]
-    assert alone > 0.05
+def own_cpu(name):
+    """CPU seconds that the stand-in counted for itself, interpreter start aside."""
+    log = (spicerun.Path(spicerun.os.environ["SIGNOFF_DIR"]) / name / "run.log").read_text()
+    return float(log.split("own cpu")[1].split()[0])
 
+
+def test_cpu_of_runs_side_by_side_is_each_run_own(fake_ngspice):
+    # Each run's figure must be its own CPU time, whatever ran beside it:
+    # a count of all children would give the shorter run the longer one's
+    # time too, or the longer one the shorter one's. The stand-in's own count
+    # is compared, because the seconds that a loop takes move with the load.
+    turns = 4_000_000
     spicerun.together([lambda: spicerun.simulate("left", deck(turns)),
-                       lambda: spicerun.simulate("right", deck(2 * turns))])
-    # Two runs on sibling hardware threads each take up to about 1.6 times
-    # their CPU alone, so the pair's ratio carries the tight bound.
-    assert 0.6 * alone < spicerun.CPU["left"] < 1.8 * alone
-    assert 1.4 < spicerun.CPU["right"] / spicerun.CPU["left"] < 2.6
+                       lambda: spicerun.simulate("right", deck(3 * turns))])
+    for name in ("left", "right"):
+        assert own_cpu(name) < spicerun.CPU[name] < own_cpu(name) + 0.25
 
 
 def test_simulate_fails_on_exit_code(fake_ngspice):
