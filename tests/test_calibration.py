@@ -266,7 +266,7 @@ def test_committed_codes_follow_from_the_committed_fits(index, corner):
 def test_announce_prints_words_and_figures(capsys):
     calibration.announce("cp_spur", bias=3, band=2, pump=9)
     assert capsys.readouterr().out.splitlines() == [
-        "cp_spur_codes = bias 3 band 2 pump 9", "cp_spur_bias_code = 3",
+        "cp_spur ran the codes bias 3 band 2 pump 9", "cp_spur_bias_code = 3",
         "cp_spur_band = 2", "cp_spur_pump_code = 9"]
 
 

@@ -222,6 +222,6 @@ def announce(bench, **used):
     for name, value in used.items():
         if name not in FIGURES or isinstance(value, bool) or not isinstance(value, int):
             raise CodesError(f"{bench}: {name} = {value!r} is not a calibration code")
-    print(f"{bench}_codes = " + " ".join(f"{name} {value}" for name, value in used.items()))
+    print(f"{bench} ran the codes " + " ".join(f"{name} {value}" for name, value in used.items()))
     for name, value in used.items():
         print(f"{bench}_{FIGURES[name]} = {value}")
