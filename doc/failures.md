@@ -113,6 +113,8 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | cp_spur with the running QVCO on vctrl took 284 s for one 44 ns run at tt. | The 5 GHz oscillator set every spur run's time step. | A probe measures the QVCO's control-line capacitance and the spur runs load vctrl with it (18 to 30 s a run). |
 | The planted pump fault (the code-0 sink switch's drain on the pump output) was no longer caught: ref_spur stayed at -69.7, -67.1 and -72.5 dBc (faults, CI run of 4a0388e). | It acts only at odd pump codes, and after the bias change the gain set picks codes 8, 14 and 12 at tt, ss and ff. With the code-2 switch's drain on the output instead, four units leak and cp_spur stops with no zero-charge point at ss and ff, which is no catch. | The planted switch is the code-1 one, set at ss (code 14): ref_spur reads -32.3 dBc there (cp_spur with the patch on a copy, ss). |
 | Gross pump faults (buffer inputs swapped, source mirror 1:2) stopped cp_spur with an error at any offset (cp_spur). | The off-branch buffer cannot absorb a large source and sink difference, so no lock exists. | The planted pump fault is a one-unit leak that still locks. |
+| With the rebuilt pump the planted code-1 switch fault acted only at ff (code 7), and there cp_spur stopped with the charge slope's wrong sign (zero charge near -4.2 ns), which is no catch (cp_spur with the patch on a copy, ff). | The gain set now picks pump codes 4, 8 and 7 at tt, ss and ff, and two units of the larger pump leak 13% of its current at ff. | The planted fault is the sink's one-unit mirror with its drain on the pump output, which leaks one unit at every code: ref_spur reads -25.8, -30.1 and -23.4 dBc at tt, ss and ff, with zero charge at -798, -613 and -632 ps (cp_spur with the patch on a copy). |
+| Half R1 would leave the bandwidth near 2.5 MHz with the new filter and barely trip bandwidth_min. | The loop now sits near 4.5 MHz. | The R1 fault draws R1 at twice its length: bandwidth_max 6.435 MHz and phase margin 42.7 deg at tt, and 47.65 deg at ss (model with the patch on a copy). |
 | The model's static offset was +9.3 ps at tt where the loop settles at -5.7 ps, which left model_agreement at 46.9% (loop, tt). | The pulsed run fed the divided clock through a kit buffer, and the PFD's zero-charge point follows the divided clock's edge. | The pulsed run takes div from a TSPC /16 with its product load and reads each cycle's lag at the PFD's inputs (3.6, 4.9 and 11.4% at tt, ss and ff, loop). |
 | A loop run gave 16.2% with matching offsets of -5.7 ps (loop, tt), and two kick runs drifted 8.7 to 15 mrad apart before the first kick (noise, tt). | spice/bias.sp changed while the runs went on, and every ngspice run reads the block files when it starts. | Both were repeated from a copy of the tree. Runs that are compared must not span an edit of spice/. |
 | At 150 and 100 steps a cycle the fast ISF's family rms moved 7 to 30%, and the core flicker at 1 MHz moved from -117.6 to -103 and -105 dBc/Hz (noise, tt). | About six mid-run kicks' shifts move by 1 to 2 mrad with the time step at 4 fC kicks. | The kicks stay at 200 steps a cycle. Open (isf_step_convergence). |
