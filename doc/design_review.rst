@@ -308,3 +308,127 @@ gives each finding, the repair and the run that covers it.
        keep only 0.06 to 0.26% beyond the 2% margins, and every wider span
        tried moves the start code at band 7 at ss from 3 to 4 or 5, so the
        core needs more gain at band 7 first.
+
+5. Review of the corners
+========================
+
+The project after its corner benches and its first drawn core was reviewed
+from its netlists, benches, pending list and datasheet, a clean-clone CI run
+of 7d4a13a, and the loop model fed with the loop bench's own block figures.
+The table gives each finding, the repair and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-25
+     - Three sources of codes. The logic on its fits, the Python gain set
+       and the typed-in table of tools/calibration.py each gave their own
+       bias and pump codes, and the lock benches ran pump code 8 at every
+       corner, which the product never sets at ss.
+     - serious
+     - make fit finds one set of codes a corner (start, bias, band, pump)
+       from transistor runs of the benches' netlists by the logic's own
+       rules and writes tb/fit/codes_{corner}.toml, which [[rebuilt]]
+       holds equal to a fresh run. loop, pll_settle, pll_ten, cp_spur,
+       model, noise and qvco_start read it through tools/calibration.py
+       and print the codes they ran. The logic bench asserts that the
+       logic reaches the same codes on its fits.
+     - [[rebuilt]] on the codes, every lock bench, logic bench.
+     - covered: bias 3 / 5 / 3, band 2 / 1 / 4, pump 4 / 8 / 7 at tt, ss
+       and ff (make fit in the clean-clone CI run of ee21606).
+   * - DR-26
+     - stress_v took every terminal pair, so gate to bulk and drain to
+       bulk counted, while the bank switches, whose off plates sit at vdd
+       with the gate at 0 V, were left out.
+     - serious
+     - stress_v is the peak of abs(Vgs), abs(Vgd) and abs(Vds) of every
+       device on the tank nodes, bank switches included, at every trim
+       code. The gate-to-bulk and junction peaks are printed as their own
+       figures (stress_gb_v, stress_junction_v). A measurement test holds
+       that a gate-to-bulk peak leaves stress_v alone and a abs(Vgd) peak
+       moves it.
+     - qvco_tune, row core_stress; tests/test_measure.py.
+     - covered, row open: the off plates of the bank switch xswq2 reach
+       1.915 V against their gate at ff, code 7, band 0, and set stress_v
+       at 1.797 and 1.668 V at tt and ss (qvco_tune, clean-clone CI run of ee21606).
+       The plates' DC is the QVCO issue's to mend.
+   * - DR-27
+     - The varactors' 2.2 to 2.6 pF on vctrl with R1 = 7.5 kOhm made a
+       pole near 7 MHz, so the margin stayed near 55 to 60 deg and the
+       response rang into the frequency row's window.
+     - serious
+     - R1 4.5 kOhm, C1 120 pF in fifteen 8 pF cmim units (0.080 mm2), a
+       6 kOhm preset ladder with wider switches, a pump unit 2.5 times
+       larger with its switches driven by kit buffers, the off branch
+       scaled with it, and a gain table for the pump's 0.7 pulsed share.
+       model/filter_sweep.py sweeps the pump current with each corner's
+       own R1 and C1. The R1 fault plants R1 at twice its length.
+     - loop, model, cp_spur, logic bench on the rebuilt fits, fault
+       lpf_r1_double.
+     - covered: lock_transistor_freq 16.72, 8.68 and 4.05 ppm and
+       lock_transistor 6.71, 21.91 and 2.41 ps at tt, ss and ff (loop),
+       bandwidth 2.63 to 5.71 MHz with 62.5 to 72.1 deg (model), ref_spur
+       -64.2, -61.8 and -66.4 dBc (cp_spur), R1 fault caught (clean-clone CI run of ee21606).
+       The loop sits at 2.6 to 3.3 MHz at ss, under the 4.5 MHz aim
+       (bandwidth_spread).
+   * - DR-28
+     - The clean-clone CI run took 99 to 112 of CI's 120 minutes before
+       the drawn core and the flow were in.
+     - serious
+     - Locked rows in the order of the benches' length, lock_ten_count at
+       lock_ten_sign's two leads, a noise bench of its own so the R1 fault
+       reruns only the model's block runs and gain set, qvco_start cut to
+       the bias tail and a settled swing judged between stops (KLU), and
+       fit's band runs two at a time.
+     - The clean-clone CI run and the datasheet's cost table.
+     - covered: 54 minutes for the clean-clone CI run of ee21606
+       (tests and fits 6, benches 36, faults 11).
+   * - DR-29
+     - The varactors' DC reference follows the core current, so the bias
+       path leads the phase noise and every code step moves the bands.
+     - serious
+     - Left to the QVCO's re-centring.
+     - noise, qvco_tune.
+     - open (qvco_bias_noise)
+   * - DR-30
+     - The quadrature error needs the varactors and the converters both.
+     - serious
+     - Left to the QVCO's re-centring.
+     - qvco_start.
+     - open (row quadrature_error)
+   * - DR-31
+     - The datasheet's contributors came from an older bias block, and
+       the kicks' ISF was not converged in the time step.
+     - serious
+     - bench noise runs at the calibrated codes with its own block runs,
+       kicks each family at equally spaced phases on a fixed time grid at
+       100 steps a cycle and checks the estimate at 50 in the same run.
+       The core flicker enters the estimate only where the two agree
+       within 1 dB. The datasheet's table is that of the CI run.
+     - noise, rows jitter and phase_noise_stretch.
+     - covered at tt and ff, where the two steps agree
+       within 0.85 dB and the core flicker is in the estimate. At ss the
+       flicker moves 4.25 dB and stays out (isf_step_convergence). Figures
+       from the clean-clone CI run of ee21606.
+   * - DR-32
+     - The codes came from one netlist found once, which the benches will
+       no longer run once the core is extracted.
+     - serious
+     - The codes are generated by make fit from the netlist that the
+       benches run, and CI rebuilds and holds them (DR-25).
+     - [[rebuilt]] on the codes.
+     - covered for the schematic; the extracted core follows with it
+   * - DR-33
+     - A comment in the PFD described a reset delay that is no longer
+       there.
+     - minor
+     - spice/pfd.sp says that the reset path is the two NAND gates alone.
+     - Reading.
+     - covered

@@ -85,6 +85,8 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | The whole loop missed 20 ppm over its last 20 cycles at every corner (29.6, 29.3 and 41.3 ppm, loop, 256 ns past the release; 58.4, 32.0 and 43.9 ppm after the bias change, CI run of 4a0388e). | The window of cycles 21 to 41 lies on the loop's step response, not on a fault. The error undershoots by about a fifth of the 50 ps step near cycle 17 and returns with a time constant that follows the filter's zero (R1 C1 = 300 ns), so it still moves 0.3 to 0.4 ps a cycle in the window. The linear model with the loop bench's own block figures draws the same trajectory (42.7, 71.6 and 51.5 ppm for tt, ss and ff). A sweep of the filter in that model (`python3 model/filter_sweep.py`: R1 at 0.8 to 1.2 times, C1 at 1 to 6 times and C2 at 0.3 to 1 times their values, 97 of 120 filters keeping 50 deg at all three corners) finds no filter under 35.7 ppm at its worst corner, because a faster zero makes the tail larger and a slower one leaves the main response in the window. | Not mended. The row has three recorded runs (the first loop, the rebuilt PFD and the bias change) and the sweep above. Settling to 20 ppm within the window needs about 80 cycles past the release, about 2000 CPU s for the closed run alone, over the 30 minutes that a run may take. |
 | No band bracketed 5.00 GHz between the low and high presets at ss, so the logic bench's lock case at 5.00 GHz and ss ended in cal_fail (logic). | The ladder's outer taps sat at 0.35 and 0.65 vdd, well inside the 0.30 V to vdd - 0.30 V over which the bands overlap. | The taps moved to 0.275 and 0.725 vdd (5.5:4.5:4.5:5.5), the gain table's half range with them, and the fits were rebuilt. The logic bench then passed every case. |
 | The held ten-cycle run released 70 to 90 ppm fast, which moved vctrl by +2.3 to +3.1 mV over the ten cycles against 6.6 to 10.3 mV of correction (pll_ten, tt, ss and ff). | The frequency climbs by about 40 ppm a ns for some ns after each step of the held vctrl, and the lock voltage came from the mean frequency of a window that ended 1.5 ns before the release. | The frequency is carried linearly to the release from the window's two halves. The run now releases within 20 ppm at tt and ff, and the shift is +1.0, -0.9 and +2.1 mV. |
+| The filter sweep above found no filter under 35.7 ppm at its worst corner. | It held the pump current and moved R1 by 20% only. The varactors' 2.2 to 2.6 pF on vctrl lie in parallel with C2 below the R3 pole, so with R1 at 7.5 kOhm they made a pole near 7 MHz that held the margin at 55 to 60 deg for any C1, and the response rang into cycles 21 to 41. | R1 4.5 kOhm, C1 120 pF in fifteen 8 pF cmim units, a 6 kOhm ladder with wider preset switches, a pump unit 2.5 times larger with kit buffers on its switches, the off branch scaled with it, and a gain table for the 0.7 pulsed share. model/filter_sweep.py now sweeps the pump current with each corner's own R1 and C1. The whole loop meets 16.72, 8.68 and 4.05 ppm and 6.71, 21.91 and 2.41 ps at tt, ss and ff (loop, clean-clone CI run of ee21606). |
+| With the rebuilt pump the ten-cycle run at ff with the reference 40 ps early moved vctrl by only -0.44 mV, against +3.63 mV 40 ps late (pll_ten, clean-clone CI run of ee21606). | The faster loop corrects the 40 ps within about five cycles (last error -2.6 ps), so the integral charge left on C1 is about 1 mV, while the held oscillator's drift shifts both leads by about +2 mV at ff. | Not mended. The sign is right at every corner and lead, but at ff with the reference early the margin is the drift's size. |
 
 ## 7. Calibration logic and its fits
 
@@ -137,6 +139,7 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | At the start code the divided-clock count was wrong while the core ran: 1887 at tt, 1.14 V, 125 C, code 0, band 7 (0.41 V swing), 1965 to 2149 at ff, 125 C, code 0, and 722 to 922 at the cold ends (qvco_start frozen runs). | The /2 stops toggling and its output carries the tank's feedthrough at the tank rate, so the count about doubles, or it misses cycles at a small swing. Why this happens at code 0 was not found. | Open. The logic's count window and band-spread rule reject most of these. Code 0 was accepted with a wrong band-0 count at tt, 1.26 V, 125 C (1424) and ff, 1.26 V, -40 C (1167), and was right there only because band 7 counted correctly. |
 | The frozen-code bias search stopped at ss, 1.14 V, -40 C with a failed operating point (trouble with node fin). | Source stepping alone does not find the operating point of that netlist there. | The run is repeated once with ngspice's default operating-point steps when the first attempt fails, and both CPU times count. |
 | Quadrature error of 3.1 to 5.3 deg in 7 of 15 mismatch samples (qvco_start, CI run of 4a0388e). | Two parts add. The tanks alone are 0.3 to 3.2 deg off, most in sample 1, which loses most of its tank error when the varactors' mismatch is switched off (1 of 3 samples run, tt). The four converters add 1.4 to 3.2 ps of skew (75 to 82 ps of delay each, duty 47.8 to 50.2%, tt). A converter-only deck with the kit's mismatch switched off device by device puts 0.6 ps (one sigma) in the slicer and 0.56 ps in the driver, partly because the driver switches where its own threshold meets the slicer's output level, and under 0.1 ps in the pair, loads and tail. | Not mended. A driver AC coupled and biased at its own threshold, twice as wide, cut the skew to 0.75 to 1.65 ps and held the duty at 49.7 to 50.3%, but left 4.75 deg at tt and 4.52 at ss (3 of 5 tt samples over 3 deg), cost 5% more current and left the output 0.12 V short of the rails at ss, so it was not taken. A coupling of m = 0.5 in a copy of the core cut the tank error to about 0.7 times (3.72 deg worst at tt with the present converters) but lowered the band by 1.4%, leaving range_high at 5.203 GHz at ss. Both need the band plan re-centred first. |
+| With the rebuilt loop filter the quadrature error read 7.58, 8.60 and 6.20 deg at tt, ss and ff, 12 of 15 samples over 3 deg, against 4.92, 5.11 and 4.75 deg and 7 of 15 before (qvco_start, clean-clone CI run of ee21606). | The kit draws each device's mismatch in the order in which the deck places the devices, and lpf.sp, which comes before the QVCO in the deck, changed its device count. The old lpf.sp on the same tree gave tt samples 1 and 2 their former 2.73 and 1.72 deg again, and the same file with one inert nmos added gave 5.42 and 3.03 deg (qvco_start, tt, two samples each). The tanks alone stay within 0.2 to 2.2 deg, and the converters add 0.7 to 3.9 ps of skew. | Not mended. Five fixed seeds a corner are a new draw of the population for every netlist change in front of the QVCO, so the worst sample moves by some degrees with no change to the QVCO. The re-centring of the bands must judge the quadrature on enough samples to hold its figure. |
 | With the first code step moved from 75 to 45 ns, qvco_start refused ss sample 1: vb lay 8.8 mV from its code-0 value at the step (short start run, ss). | At ss (1.14 V, 125 C) vb closes on its code-0 value with a time constant of about 9 ns, and 45 ns after the ramp it is still 8.6 mV short, against 2.4 to 3.3 mV at tt. | The first step is at 55 ns, where vb lies 0.6 to 1.0 mV from its final value at tt and 2.5 to 3.1 mV at ss. The check takes that distance from the decay of vb's last two 5 ns moves, which read within 0.4 mV of the long runs' vb at 74 ns for steps at 45 to 55 ns (five samples at tt and at ss), and refuses more than 5 mV. |
 
 ## 10. Sign-off run time
@@ -144,3 +147,4 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | Failure | Cause | Fix |
 |---|---|---|
 | The clean-clone CI run of 61b1d89 took 139 minutes: 80 in the benches and 51 in the faults. For the last 24 minutes of the benches only the model bench's three corners ran, and the R1 fault's model runs took the whole 51 minutes of the faults, tt and ss side by side and ff after them. | signoff starts the benches in the order of the locked rows, so the model bench, whose rows come last, starts once the others end, and its 21 runs went one after another (1,632 s at tt). | The model bench runs its independent simulations two at a time (tools/spicerun.together): the first two bands, the pulsed pump codes, the two bias-step runs and the two kick runs. Its figures are unchanged at every corner, and in the clean-clone CI run of 8bdb278 it took 955 to 968 s, the R1 fault 28 minutes and the whole run 112 minutes. The 30-minute aim is still not met (ci_time). |
+| The clean-clone CI run of 7d4a13a took 99 minutes (benches 59, faults 34) and that of 8bdb278 112 minutes. | The R1 fault reran the whole model bench, 700 s a corner of it in noise kicks that no bandwidth row needs, qvco_start spent 524 to 604 s on each of 15 samples, pll_ten ran a third, lead-free run at each corner, and signoff started the longest benches last. | The locked rows now run longest first, the noise estimate is its own bench (820 to 888 CPU s a corner), the model bench keeps the block runs and the gain set (377 to 461 s), qvco_start stops once its swing and spacings have settled (120 to 208 s a sample), and pll_ten runs six jobs. The clean-clone CI run of ee21606 took 54 minutes (tests and fits 6, benches 36, faults 11). |
