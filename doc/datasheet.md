@@ -127,7 +127,7 @@ Half of the drain's 30 fF couples drain to source, and about 10 fF of that lies 
 
 ## 5. Loop
 
-The filter is R1 = 4.5 kOhm with C1 = 120 pF in fifteen 8 pF cap_cmim units (0.080 mm2), C2 = 0.3 pF and R3 = 250 Ohm, and the varactors' own 2.2 to 2.6 pF on vctrl takes the place of C3. That load lies in parallel with C2 below the R3 pole, and with the former R1 of 7.5 kOhm it made a pole near 7 MHz that held the margin at 55 to 60 deg for any C1, so the step response rang into the window of the whole loop's frequency row. A low R1 and a large C1 need a larger pump. Its unit is 2.5 times the former one, with every finger, switch and cascode widened alike and the off branch's capacitor and buffer with them, and kit buffers drive the steering switches so that the charge follows the phase error linearly. The preset ladder is 6 kOhm (200 uA), which settles C1 through R1 and the preset switches with a time constant of about 0.8 us at tt and 1.0 us at ss, inside the 256 logic cycles (3.2 us) that the logic waits after a preset change.
+The filter is R1 = 4.5 kOhm with C1 = 120 pF in fifteen 8 pF cap_cmim units (0.080 mm2), C2 = 0.3 pF and R3 = 250 Ohm, and the varactors' own 2.2 to 2.6 pF on vctrl takes the place of C3. That load lies in parallel with C2 below the R3 pole, and with the former R1 of 7.5 kOhm it made a pole near 7 MHz that held the margin at 55 to 60 deg for any C1, so the step response rang into the window of the whole loop's frequency row. A low R1 and a large C1 need a larger pump. Its unit is 2.5 times the former one, with every finger, switch and cascode widened alike and the off branch's capacitor and buffer with them, and kit buffers drive the steering switches so that the charge follows the phase error linearly. The preset ladder is 6 kOhm (200 uA), which settles C1 through R1 and the preset switches with a time constant of about 0.8 us at tt and 1.0 us at ss (estimated from the fitted R1 and C1 of bench model and the 2 kOhm of the ladder's tap and switches that tb/pump_model.sv takes), inside the 256 logic cycles (3.2 us) that the logic waits after a preset change. The logic bench runs that settling in its pump model and passes.
 
 The loop figures are recomputed by bench model at each corner from schematic block runs at that corner. Each band's tuning and the varactors' control-line capacitance come from transistor runs of clockgen.sp with its product loads, the control held through lpf.sp and stepped over the three presets and two points between them. R1, C1, C2 and R3 are fitted to two .ac runs of lpf.sp. The pump's static current comes from .dc runs of cp.sp, and its charge per picosecond of phase offset from the PFD, pump and filter at 0 and +-40 ps. In that run the divided clock comes from a TSPC /16 driven at its input, the reference through 100 Ohm and a kit buffer, and each cycle's lag is read at the PFD's inputs. For every target from 5.00 to 5.20 GHz in 10 MHz steps the logic's band search, coverage check and gain set are run on these figures. The unity-gain frequency comes from the full third-order network, and the phase margin from the sampled loop.
 
@@ -158,7 +158,7 @@ The table gives, for each band in use, the range over its targets (bench model i
 
 Kvco is negative, because the varactors add capacitance as vctrl rises. UP (reference early) therefore makes the pump sink, and vctrl falls to raise the frequency. The preset ladder's outer taps sit at 0.275 and 0.725 vdd, because at 0.35 and 0.65 vdd no band bracketed 5.00 GHz at ss. The gain table of tools/gain_table.py holds Icp |Kvco| near 1.035 mA x 250 MHz/V with one pump unit for every corner, while the unit is 72, 57 and 91 uA at tt, ss and ff. The product is set by ff, where the high preset's half range reads about 0.65 of the local slope and the gain set picks code 2 for some targets and 7 for others. The loop therefore sits near 4.5 MHz at tt and ff, but at 2.6 to 3.3 MHz at ss, 5% above bandwidth_min.
 
-The rebuilt pump was checked with cp_check (schematic). Source and sink agree within 2.0% at tt and within 1.4% at ss between 0.46 and 0.68 V, and differ by 4.1% at code 4 and 4.9% at code 15 with the output at 0.35 V at ss, where the sink's cascode runs out of headroom. The lowest lock voltage in use is 0.368 V, at ss. The off branch follows out within 35 mV at tt and 58 mV at ss.
+The rebuilt pump was checked with cp_check (schematic). Source and sink agree within 2.0% at tt and within 1.4% at ss between 0.46 and 0.68 V, and differ by 4.1% at code 4 and 4.9% at code 15 with the output at 0.35 V at ss, where the sink's cascode runs out of headroom. The lowest lock voltage in use is 0.368 V, at ss (bench model). The off branch follows out within 35 mV at tt and 58 mV at ss.
 
 The whole transistor loop (bench loop) starts from the corner's calibrated codes, found by make fit (Section 4). An open run with the PFD held in reset gives the lock voltage, the charge that the tanks' start-up hands to the filter, and the divided clock's phase. The PFD is released 48 ns into the run with the reference about 51 ps ahead of the divided clock, and the run ends 41 reference cycles (256 ns) later. The closed run uses ngspice's KLU solver. bench model's pulsed run predicts static offsets of -2.4, -16.3 and +4.4 ps at tt, ss and ff (loop_model_offset_ps), against -2.5, -15.6 and +3.9 ps that the loop's own per-cycle filter charge gives (loop_own_offset_ps). The model's trajectory follows the transistors within 10.4, 6.0 and 10.7% of the step, so the row model_agreement is met. The table gives the whole loop's figures (loop in the clean-clone CI run of ee21606, schematic).
 
