@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -19,11 +18,6 @@ CYCLES = 10
 T_STOP = ten_run.T_RELEASE + (CYCLES + 0.5) * pll_deck.PERIOD
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -33,7 +27,6 @@ def main():
     if lead == 0:
         raise spicerun.BenchError("a lead of 0 ps gives no correction to judge")
     setting = pll_deck.Setting(corner, vdd)
-    before = cpu_seconds()
 
     vectors = ["v(ref)", "v(div_clk)", "v(clk_i)", "v(vctrl)"]
     names = ["ref", "div_clk", "clk_i", "vctrl"]
@@ -76,7 +69,7 @@ def main():
     print(f"pll_ten_steps = {held.steps}")
     print(f"div_ratio = {ratio}")
     print(f"sign_right = {right}")
-    print(f"pll_ten_cpu_s = {cpu_seconds() - before:.0f}")
+    print(f"pll_ten_cpu_s = {held.seconds:.0f}")
 
 
 if __name__ == "__main__":

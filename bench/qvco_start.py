@@ -5,7 +5,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -170,77 +169,13 @@ def settled(early, late, drift):
     return late > 0 and abs(late - early) <= SETTLED * late and drift <= DRIFT
 
 
-# Every stop prints "simulation interrupted", so that line is no failure here.
-STOP_FAILED = re.compile(r"^\s*error|aborted|timestep too small|could not be simulated",
-                         re.M | re.I)
-
-
-class StartRun:
-    """One ngspice run in pipe mode, stopped to be looked at and resumed.
-
-    Every command is kept in commands.txt, so that
-    `ngspice -p run.sp < commands.txt` repeats the run.
-    """
-
-    def __init__(self, name, lines):
-        self.folder = Path(os.environ["SIGNOFF_DIR"]) / name
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / "run.sp").write_text("\n".join(lines) + "\n")
-        self.log = open(self.folder / "run.log", "w")
-        self.transcript = open(self.folder / "commands.txt", "w")
-        self.process = subprocess.Popen(
-            ["ngspice", "-p", "run.sp"], cwd=self.folder, text=True, bufsize=1,
-            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.marks = 0
-        self.seconds = None
-
-    def send(self, commands):
-        """Send commands and wait until ngspice has done them all."""
-        self.marks += 1
-        mark = f"@@done{self.marks}"
-        for command in commands + [f"echo {mark}"]:
-            self.transcript.write(command + "\n")
-            self.process.stdin.write(command + "\n")
-        self.process.stdin.flush()
-        self.transcript.flush()
-
-        answer = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == mark:
-                break
-            answer.append(line)
-        else:
-            raise spicerun.BenchError(f"ngspice ended early in {self.folder}")
-        self.log.flush()
-        text = "".join(answer)
-        if STOP_FAILED.search(text):
-            raise spicerun.BenchError(f"ngspice failed in {self.folder}")
-        return text
-
-    def close(self):
-        """Quit ngspice and keep its own CPU time."""
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-        except (BrokenPipeError, ValueError):
-            pass
-        self.log.write(self.process.stdout.read())
-        _, status, usage = os.wait4(self.process.pid, 0)
-        self.process.returncode = os.waitstatus_to_exitcode(status)
-        self.seconds = usage.ru_utime + usage.ru_stime
-        spicerun.CPU[self.folder.name] = self.seconds
-        self.log.close()
-        self.transcript.close()
-
-
 def start_run(name, lines, vectors, names, first_check, t_cap, judge):
     """Run the deck from 0 to first_check, then on by T_CHECK until
     judge(waves, t_end) holds or the run reaches t_cap.
 
     Returns the result and the time at which the run stopped.
     """
-    run = StartRun(name, lines)
+    run = spicerun.PipeRun(name, lines)
     step = f"{START_STEP:.4e}"
     try:
         run.send(["set num_threads=1", "save " + " ".join(vectors),

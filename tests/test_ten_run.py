@@ -156,6 +156,8 @@ def test_session_stops_alters_and_resumes(folder):
     assert rises[rises > 5 * NS][0] == pytest.approx(9.12 * NS, abs=0.02 * NS)
     assert session.steps() > 0
     assert (folder / "rc" / "commands.txt").read_text().count("resume") == 1
+    assert session.seconds is not None and session.seconds >= 0
+    assert spicerun.CPU["rc"] == session.seconds
 
 
 def test_session_fails_on_a_broken_deck(folder):

@@ -159,6 +159,74 @@ def together(calls):
     return [future.result() for future in futures]
 
 
+# ----------------------------------------------------------------------------
+# Runs stopped and resumed in pipe mode
+# ----------------------------------------------------------------------------
+
+# Every stop prints "simulation interrupted", so that line is no failure here.
+PIPE_FAILED = re.compile(r"^\s*error|aborted|timestep too small|could not be simulated",
+                         re.M | re.I)
+
+
+class PipeRun:
+    """One ngspice run in pipe mode, stopped to be looked at and resumed.
+
+    Every command is kept in commands.txt, so that
+    `ngspice -p run.sp < commands.txt` repeats the run.
+    """
+
+    def __init__(self, name, lines):
+        self.folder = Path(os.environ["SIGNOFF_DIR"]) / name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "run.sp").write_text("\n".join(lines) + "\n")
+        self.log = open(self.folder / "run.log", "w")
+        self.transcript = open(self.folder / "commands.txt", "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", "run.sp"], cwd=self.folder, text=True, bufsize=1,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.marks = 0
+        self.seconds = None
+
+    def send(self, commands):
+        """Send commands and wait until ngspice has done them all."""
+        self.marks += 1
+        mark = f"@@done{self.marks}"
+        for command in commands + [f"echo {mark}"]:
+            self.transcript.write(command + "\n")
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.flush()
+        self.transcript.flush()
+
+        answer = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            answer.append(line)
+        else:
+            raise BenchError(f"ngspice ended early in {self.folder}")
+        self.log.flush()
+        text = "".join(answer)
+        if PIPE_FAILED.search(text):
+            raise BenchError(f"ngspice failed in {self.folder}")
+        return text
+
+    def close(self):
+        """Quit ngspice and keep its own CPU time."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except (BrokenPipeError, ValueError):
+            pass
+        self.log.write(self.process.stdout.read())
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.seconds = usage.ru_utime + usage.ru_stime
+        CPU[self.folder.name] = self.seconds
+        self.log.close()
+        self.transcript.close()
+
+
 def main(function):
     try:
         function()

@@ -2,11 +2,8 @@
 # ten_run.py    Held start and release of the whole PLL in one run
 # ----------------------------------------------------------------------------
 
-import os
 import re
-import subprocess
 from dataclasses import dataclass
-from pathlib import Path
 
 from tools import measure, pll_deck, spicerun
 
@@ -33,8 +30,6 @@ REF_START = (LOCK_WINDOW[1] - 0.75 * pll_deck.PERIOD) % pll_deck.PERIOD
 # R1 would take some 300 ns to follow the hold alone. It opens at the release.
 HOLD_MODEL = ".model hold_switch sw vt={vt:.3f} vh=0.1 ron=10 roff=1e12"
 
-FAILED = re.compile(r"^\s*error|aborted|timestep too small|could not be simulated",
-                    re.M | re.I)
 
 
 
@@ -45,6 +40,7 @@ class Held:
     lock: float
     waves: dict
     steps: int
+    seconds: float
 
 
 # ----------------------------------------------------------------------------
@@ -125,50 +121,14 @@ def deck(setting, hold):
 # Interactive run
 # ----------------------------------------------------------------------------
 
-class Session:
-    """One ngspice run in pipe mode, stopped and resumed by commands.
-
-    Every command is kept in commands.txt, so that
-    `ngspice -p run.sp < commands.txt` repeats the run.
-    """
+class Session(spicerun.PipeRun):
+    """The whole PLL's run, advanced stop by stop to the transient's end."""
 
     def __init__(self, name, lines, t_end, vectors):
+        super().__init__(name, lines)
         self.t_end = t_end
         self.vectors = vectors
-        self.folder = Path(os.environ["SIGNOFF_DIR"]) / name
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / "run.sp").write_text("\n".join(lines) + "\n")
-        self.log = open(self.folder / "run.log", "w")
-        self.transcript = open(self.folder / "commands.txt", "w")
-        self.process = subprocess.Popen(
-            ["ngspice", "-p", "run.sp"], cwd=self.folder, text=True, bufsize=1,
-            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.marks = 0
         self.started = False
-
-    def send(self, commands):
-        """Send commands and wait until ngspice has done them all."""
-        self.marks += 1
-        mark = f"@@done{self.marks}"
-        for command in commands + [f"echo {mark}"]:
-            self.transcript.write(command + "\n")
-            self.process.stdin.write(command + "\n")
-        self.process.stdin.flush()
-        self.transcript.flush()
-
-        answer = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == mark:
-                break
-            answer.append(line)
-        else:
-            raise spicerun.BenchError(f"ngspice ended early in {self.folder}")
-        self.log.flush()
-        text = "".join(answer)
-        if FAILED.search(text):
-            raise spicerun.BenchError(f"ngspice failed in {self.folder}")
-        return text
 
     def run_to(self, t_stop):
         """Advance to just past t_stop."""
@@ -192,17 +152,6 @@ class Session:
 
     def alter(self, commands):
         self.send(commands)
-
-    def close(self):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-        except (BrokenPipeError, ValueError):
-            pass
-        self.log.write(self.process.stdout.read())
-        self.process.wait()
-        self.log.close()
-        self.transcript.close()
 
     def steps(self):
         found = re.findall(r"Transient timepoints\s*=\s*(\d+)",
@@ -240,7 +189,7 @@ def locked_run(setting, lead, t_end, vectors, names):
         waves = session.waves("waves.txt", vectors, names)
     finally:
         session.close()
-    return Held(setting.band, kvco, lock, waves, session.steps())
+    return Held(setting.band, kvco, lock, waves, session.steps(), session.seconds)
 
 
 def release(session, setting, lead, f_mid, kvco):
