@@ -5,10 +5,10 @@
 xcore vdd vss ip in qp qn sip sin sqp sqn vctrl vb b0 b1 b2 qvco_core
 
 * load coils
-xlip  ip  vdd coil l=2.07n
-xlin  in  vdd coil l=2.07n
-xlqp  qp  vdd coil l=2.07n
-xlqn  qn  vdd coil l=2.07n
+xlip  ip  vdd coil l=1.95n                      $ re-centres the bands with the drawn wiring loads
+xlin  in  vdd coil l=1.95n                      $ re-centres the bands with the drawn wiring loads
+xlqp  qp  vdd coil l=1.95n                      $ re-centres the bands with the drawn wiring loads
+xlqn  qn  vdd coil l=1.95n                      $ re-centres the bands with the drawn wiring loads
 
 * source coils
 xlsip sip vss coil l=3n

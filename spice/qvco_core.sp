@@ -8,8 +8,6 @@ xmip  dip gip tip vss sg13_lv_nmos w=80u l=0.13u ng=40   $ 40 x the vb replica, 
 xmin  din gin tin vss sg13_lv_nmos w=80u l=0.13u ng=40   $ same
 xc1ip dip sip cap_cmim w=17.3u l=17.3u                   $ 0.45 pF drain to source, feedback near 0.5
 xc1in din sin cap_cmim w=17.3u l=17.3u                   $ same
-xc2ip sip vss cap_cmim w=8.1u  l=8.1u                    $ 0.1 pF, centres the bands
-xc2in sin vss cap_cmim w=8.1u  l=8.1u                    $ same
 xccip sin gip cap_cmim w=12.9u l=12.9u                   $ 0.25 pF gm enhancement from the opposite source
 xccin sip gin cap_cmim w=12.9u l=12.9u                   $ same
 xrgip vb  gip vss rppd w=0.5u l=20u b=0                  $ 10 kohm, a few percent of the tank loss
@@ -28,8 +26,6 @@ xmqp  dqp gqp tqp vss sg13_lv_nmos w=80u l=0.13u ng=40   $ as the I core
 xmqn  dqn gqn tqn vss sg13_lv_nmos w=80u l=0.13u ng=40   $ as the I core
 xc1qp dqp sqp cap_cmim w=17.3u l=17.3u                   $ as the I core
 xc1qn dqn sqn cap_cmim w=17.3u l=17.3u                   $ as the I core
-xc2qp sqp vss cap_cmim w=8.1u  l=8.1u                    $ as the I core
-xc2qn sqn vss cap_cmim w=8.1u  l=8.1u                    $ as the I core
 xccqp sqn gqp cap_cmim w=12.9u l=12.9u                   $ as the I core
 xccqn sqp gqn cap_cmim w=12.9u l=12.9u                   $ as the I core
 xrgqp vb  gqp vss rppd w=0.5u l=20u b=0                  $ as the I core
@@ -49,74 +45,100 @@ xcqqn sin gqn cap_cmim w=10.5u l=10.5u                   $ same
 
 * ---------------------------------------------------------------- varactors
 * pmos in their own well, well and diffusions on vctrl, so no junction sits on
-* the tank. Two fifths hang on the coil node (0 V) and three fifths on the
-* device source (about 0.3 V), which spreads the C-V step over the control
-* range. The kit multiplier is used because the rf model puts a fixed gate
-* resistance on every instance; one wide instance would have a Q near 5.
+* the tank. Two fifths hang on the coil node, whose DC is 0 V through the
+* source coil. Three fifths hang behind a coupling capacitor from the device
+* source on a node r held at 0.3 vdd by an rhigh divider, so no varactor takes
+* its DC from the device source, whose level follows the core current; the
+* two DC levels spread the C-V step over the control range. The kit
+* multiplier is used because the rf model puts a fixed gate resistance on
+* every instance; one wide instance would have a Q near 5.
 xvsip vctrl sip vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=16 rfmode=1   $ 2 um fingers, best C range per loss
 xvsin vctrl sin vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=16 rfmode=1   $ same
-xvtip vctrl tip vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ same
-xvtin vctrl tin vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ same
 xvsqp vctrl sqp vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=16 rfmode=1   $ same
 xvsqn vctrl sqn vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=16 rfmode=1   $ same
-xvtqp vctrl tqp vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ same
-xvtqn vctrl tqn vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ same
+
+xcrip tip rip cap_cmim w=42u l=42u                       $ 2.6 pF, near 18 Cv, keeps 0.9 of the varactors' tuning
+xcrin tin rin cap_cmim w=42u l=42u                       $ same
+xcrqp tqp rqp cap_cmim w=42u l=42u                       $ as the I core
+xcrqn tqn rqn cap_cmim w=42u l=42u                       $ as the I core
+xvrip vctrl rip vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ as the coil-node varactors
+xvrin vctrl rin vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ same
+xvrqp vctrl rqp vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ same
+xvrqn vctrl rqn vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ same
+xrhip vdd rip vss rhigh w=0.5u l=122u b=0                $ about 330 kohm, with xrl r sits at 0.3 vdd
+xrlip rip vss vss rhigh w=0.5u l=52u b=0                 $ about 140 kohm, 100 kohm Thevenin: corner 0.6 MHz with xcr
+xrhin vdd rin vss rhigh w=0.5u l=122u b=0                $ same
+xrlin rin vss vss rhigh w=0.5u l=52u b=0                 $ same
+xrhqp vdd rqp vss rhigh w=0.5u l=122u b=0                $ as the I core
+xrlqp rqp vss vss rhigh w=0.5u l=52u b=0                 $ as the I core
+xrhqn vdd rqn vss rhigh w=0.5u l=122u b=0                $ as the I core
+xrlqn rqn vss vss rhigh w=0.5u l=52u b=0                 $ as the I core
 
 * ---------------------------------------------------------------- band bank
-* An off bit holds its plates at vdd through the resistors, which keeps the
-* switch junctions reverse biased under the swing. The resistors are kept low
-* on purpose: through an off unit they load the tank, so the upper bands,
-* which have the most gain, lose some of their excess swing.
+* An off bit holds its plates at 0.6 vdd from an rppd divider on its inverted
+* code, which keeps the switch junctions reverse biased under the swing and
+* the switch's gate-to-drain step inside the stress row. The resistors are
+* kept low on purpose: through an off unit they load the tank, so the upper
+* bands, which have the most gain, lose some of their excess swing.
 xinvb0 b0n b0 vdd vss sg13g2_inv_1
 xinvb1 b1n b1 vdd vss sg13g2_inv_1
 xinvb2 b2n b2 vdd vss sg13g2_inv_1
 
+xrpa0 b0n pb0 vss rppd w=0.5u l=8u b=0                 $ about 4 kohm, with xrpb the off plates sit at 0.6 vdd
+xrpb0 pb0 vss vss rppd w=0.5u l=12u b=0                $ about 6 kohm
 xcuip0 dip cip0 cap_cmim w=3.7u l=3.7u                   $ 21 fF unit, sets the top band's step at ss
 xcuin0 din cin0 cap_cmim w=3.7u l=3.7u                   $ same
 xswi0  cip0 b0 cin0 vss sg13_lv_nmos w=10u l=0.13u ng=5  $ Q about 45 on, off leaves a quarter of the unit
-xrpip0 cip0 b0n vss rppd w=0.5u l=10u b=0                $ 5 kohm, also damps the upper bands, see above
-xrpin0 cin0 b0n vss rppd w=0.5u l=10u b=0                $ same
+xrpip0 cip0 pb0 vss rppd w=0.5u l=10u b=0                $ 5 kohm, also damps the upper bands, see above
+xrpin0 cin0 pb0 vss rppd w=0.5u l=10u b=0                $ same
 xcuqp0 dqp cqp0 cap_cmim w=3.7u l=3.7u                   $ as the I core
 xcuqn0 dqn cqn0 cap_cmim w=3.7u l=3.7u                   $ as the I core
 xswq0  cqp0 b0 cqn0 vss sg13_lv_nmos w=10u l=0.13u ng=5  $ as the I core
-xrpqp0 cqp0 b0n vss rppd w=0.5u l=10u b=0                $ as the I core
-xrpqn0 cqn0 b0n vss rppd w=0.5u l=10u b=0                $ as the I core
+xrpqp0 cqp0 pb0 vss rppd w=0.5u l=10u b=0                $ as the I core
+xrpqn0 cqn0 pb0 vss rppd w=0.5u l=10u b=0                $ as the I core
 
+xrpa1 b1n pb1 vss rppd w=0.5u l=8u b=0                 $ about 4 kohm, with xrpb the off plates sit at 0.6 vdd
+xrpb1 pb1 vss vss rppd w=0.5u l=12u b=0                $ about 6 kohm
 xcuip1 dip cip1 cap_cmim w=5.1u l=5.1u                   $ 40 fF, two units once the switch residue is counted
 xcuin1 din cin1 cap_cmim w=5.1u l=5.1u                   $ same
 xswi1  cip1 b1 cin1 vss sg13_lv_nmos w=20u l=0.13u ng=10 $ scaled with its capacitor
-xrpip1 cip1 b1n vss rppd w=0.5u l=10u b=0                $ as bit 0
-xrpin1 cin1 b1n vss rppd w=0.5u l=10u b=0                $ as bit 0
+xrpip1 cip1 pb1 vss rppd w=0.5u l=10u b=0                $ as bit 0
+xrpin1 cin1 pb1 vss rppd w=0.5u l=10u b=0                $ as bit 0
 xcuqp1 dqp cqp1 cap_cmim w=5.1u l=5.1u                   $ as the I core
 xcuqn1 dqn cqn1 cap_cmim w=5.1u l=5.1u                   $ as the I core
 xswq1  cqp1 b1 cqn1 vss sg13_lv_nmos w=20u l=0.13u ng=10 $ as the I core
-xrpqp1 cqp1 b1n vss rppd w=0.5u l=10u b=0                $ as the I core
-xrpqn1 cqn1 b1n vss rppd w=0.5u l=10u b=0                $ as the I core
+xrpqp1 cqp1 pb1 vss rppd w=0.5u l=10u b=0                $ as the I core
+xrpqn1 cqn1 pb1 vss rppd w=0.5u l=10u b=0                $ as the I core
 
+xrpa2 b2n pb2 vss rppd w=0.5u l=8u b=0                 $ about 4 kohm, with xrpb the off plates sit at 0.6 vdd
+xrpb2 pb2 vss vss rppd w=0.5u l=12u b=0                $ about 6 kohm
 xcuip2 dip cip2 cap_cmim w=7.1u l=7.1u                   $ 78 fF, four units once the switch residue is counted
 xcuin2 din cin2 cap_cmim w=7.1u l=7.1u                   $ same
 xswi2  cip2 b2 cin2 vss sg13_lv_nmos w=36u l=0.13u ng=18 $ scaled with its capacitor
-xrpip2 cip2 b2n vss rppd w=0.5u l=10u b=0                $ as bit 0
-xrpin2 cin2 b2n vss rppd w=0.5u l=10u b=0                $ as bit 0
+xrpip2 cip2 pb2 vss rppd w=0.5u l=10u b=0                $ as bit 0
+xrpin2 cin2 pb2 vss rppd w=0.5u l=10u b=0                $ as bit 0
 xcuqp2 dqp cqp2 cap_cmim w=7.1u l=7.1u                   $ as the I core
 xcuqn2 dqn cqn2 cap_cmim w=7.1u l=7.1u                   $ as the I core
 xswq2  cqp2 b2 cqn2 vss sg13_lv_nmos w=36u l=0.13u ng=18 $ as the I core
-xrpqp2 cqp2 b2n vss rppd w=0.5u l=10u b=0                $ as the I core
-xrpqn2 cqn2 b2n vss rppd w=0.5u l=10u b=0                $ as the I core
+xrpqp2 cqp2 pb2 vss rppd w=0.5u l=10u b=0                $ as the I core
+xrpqn2 cqn2 pb2 vss rppd w=0.5u l=10u b=0                $ as the I core
 
 * ---------------------------------------------------------------- wire loads
-xcw_dip  dip  vss cparasitic c=4f
-xcw_din  din  vss cparasitic c=4f
-xcw_dqp  dqp  vss cparasitic c=4f
-xcw_dqn  dqn  vss cparasitic c=4f
-xcw_sip  sip  vss cparasitic c=4f
-xcw_sin  sin  vss cparasitic c=4f
-xcw_sqp  sqp  vss cparasitic c=4f
-xcw_sqn  sqn  vss cparasitic c=4f
-xcw_tip  tip  vss cparasitic c=2f
-xcw_tin  tin  vss cparasitic c=2f
-xcw_tqp  tqp  vss cparasitic c=2f
-xcw_tqn  tqn  vss cparasitic c=2f
+* Estimates from the floorplan of layout/qvco_core.tcl: the drain straps to
+* the bank and the coil ports, the source straps past the coupling capacitors
+* and the varactor rows, and the varactor straps behind xcr.
+xcw_dip  dip  vss cparasitic c=30f
+xcw_din  din  vss cparasitic c=30f
+xcw_dqp  dqp  vss cparasitic c=30f
+xcw_dqn  dqn  vss cparasitic c=30f
+xcw_sip  sip  vss cparasitic c=70f
+xcw_sin  sin  vss cparasitic c=70f
+xcw_sqp  sqp  vss cparasitic c=70f
+xcw_sqn  sqn  vss cparasitic c=70f
+xcw_tip  tip  vss cparasitic c=25f
+xcw_tin  tin  vss cparasitic c=25f
+xcw_tqp  tqp  vss cparasitic c=25f
+xcw_tqn  tqn  vss cparasitic c=25f
 xcw_gip  gip  vss cparasitic c=3f
 xcw_gin  gin  vss cparasitic c=3f
 xcw_gqp  gqp  vss cparasitic c=3f
@@ -138,4 +160,11 @@ xcw_cip2 cip2 vss cparasitic c=2f
 xcw_cin2 cin2 vss cparasitic c=2f
 xcw_cqp2 cqp2 vss cparasitic c=2f
 xcw_cqn2 cqn2 vss cparasitic c=2f
+xcw_rip  rip  vss cparasitic c=45f
+xcw_rin  rin  vss cparasitic c=45f
+xcw_rqp  rqp  vss cparasitic c=45f
+xcw_rqn  rqn  vss cparasitic c=45f
+xcw_pb0 pb0 vss cparasitic c=2f
+xcw_pb1 pb1 vss cparasitic c=2f
+xcw_pb2 pb2 vss cparasitic c=2f
 .ends qvco_core

@@ -63,9 +63,11 @@ def product(vdd, supply="{vdd}", enable="{vdd}", control=None, preset=calibratio
         lines.append(f".ic v(fin)={tap:.4f} v(vctrl)={tap:.4f} v(xlpf.zero)={tap:.4f}")
     else:
         lines += ["vp0 p0 0 0", "vp1 p1 0 0", f"vctl fin 0 {control}"]
-    lines += ["xlpf 0 fin vctrl p0 p1 vdd lpf",
-              "xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
-              "clk_i clk_q clk_ib clk_qb div_clk iref clockgen"]
+    # The clock generator comes first: the kit draws its mismatch in deck
+    # order, so a device added to the filter leaves the QVCO's samples alone.
+    lines += ["xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
+              "clk_i clk_q clk_ib clk_qb div_clk iref clockgen",
+              "xlpf 0 fin vctrl p0 p1 vdd lpf"]
     lines += [f"xff_{name} ff_{name} clk_{name} vdd vdd vdd 0 sg13g2_dfrbpq_1"
               for name in PHASES]
     return lines
