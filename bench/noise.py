@@ -118,6 +118,7 @@ def main():
     print(f"noise_f0_ghz = {found['f0_hz'] / 1e9:.4f}")
     print(f"noise_df_di_mhz_per_ma = {found['df_dibias_hz_per_a'] / 1e9:.2f}")
     print(f"noise_df_dvb_mhz_per_v = {found['df_dvb_hz_per_v'] / 1e6:.1f}")
+    print(f"noise_df_dvref_mhz_per_v = {found['df_dvref_hz_per_v'] / 1e6:.1f}")
     print(f"noise_isf_tail_ns = {found['isf_tail_s'] * 1e9:.2f}")
     for count in found["steps"]:
         for kind, families in found["isf"][count].items():

@@ -35,6 +35,9 @@ FREQ_RUN = 26e-9
 FREQ_WINDOW = (5e-9, 8e-9)
 STEP_AT = 4e-9
 BIAS_STEP = 0.05                 # of the contract DAC current, 100 uA x 1.25^code
+REFERENCE_CURRENT = 0.2e-6       # into each varactor reference node, about 20 mV
+REFERENCE_WINDOW = (14e-9, 26e-9)
+REFERENCE_NODES = ["rip", "rin", "rqp", "rqn"]
 
 # kick runs, at two steps a cycle, so that every run shows the estimate's
 # convergence in the time step
@@ -153,14 +156,20 @@ def start(vdd):
             f"v(xclock.qp)={vdd:.3f} v(xclock.qn)={vdd - 0.05:.3f}")
 
 
-def frequency_deck(band, code, vctrl, vdd, step_current):
+def frequency_deck(band, code, vctrl, vdd, step_current, reference_current=0.0):
     lines = clock_lines("noise bias sensitivity", band, code, vctrl)
     lines.append(f"ibstep 0 xclock.vb pwl(0 0 {STEP_AT:.4e} 0 {STEP_AT + 10e-12:.4e} "
                  f"{step_current:.6e})")
+
+    # A dc current into every varactor reference node moves its level from
+    # the operating point on, since the node's RC is far longer than the run.
+    lines += [f"iref_{node} 0 xclock.xvco.xcore.{node} dc {reference_current:.6e}"
+              for node in REFERENCE_NODES]
     lines.append(start(vdd))
     lines.append(FIXED_STEP)
     max_step = 1.0 / (5.12e9 * FREQ_STEPS)
-    lines += spicerun.transient(max_step, FREQ_RUN, ["v(xclock.ip)", "v(xclock.in)", "v(xclock.vb)"])
+    lines += spicerun.transient(max_step, FREQ_RUN, ["v(xclock.ip)", "v(xclock.in)", "v(xclock.vb)",
+                                                     "v(xclock.xvco.xcore.rip)"])
     return lines
 
 
@@ -246,6 +255,16 @@ def cycle_noise_deck(band, code, vctrl, f0, levels, weights):
     return lines
 
 
+def reference_noise_deck(band, code, vctrl):
+    lines = core_lines("noise varactor reference", band, code, vctrl)
+    lines += ["vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"]
+    lines += [".control", "set num_threads=1", "set filetype=ascii",
+              f"noise v(xvco.xcore.{REFERENCE_NODES[0]}) vnin dec 10 "
+              f"{OFFSETS[0]:.4e} {OFFSETS[-1]:.4e} 1",
+              "setplot previous", "write reference.raw", "rusage all", ".endc", ".end"]
+    return lines
+
+
 def gate_noise_deck(band, code, vctrl):
     lines = core_lines("noise gate bias", band, code, vctrl)
     lines += ["vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"]
@@ -316,9 +335,10 @@ def bias_sensitivity(runs, band, code, vctrl, vdd):
     """
     step = BIAS_STEP * 100e-6 * 1.25 ** code
     decks = [("freq_nominal", frequency_deck(band, code, vctrl, vdd, 0.0)),
-             ("freq_step", frequency_deck(band, code, vctrl, vdd, step))]
-    nominal, stepped = spicerun.together([
-        lambda name=name, lines=lines: runs.transient(name, lines, ["ip", "in", "vb"]).waves
+             ("freq_step", frequency_deck(band, code, vctrl, vdd, step)),
+             ("freq_reference", frequency_deck(band, code, vctrl, vdd, 0.0, REFERENCE_CURRENT))]
+    nominal, stepped, referenced = spicerun.together([
+        lambda name=name, lines=lines: runs.transient(name, lines, ["ip", "in", "vb", "rip"]).waves
         for name, lines in decks])
     nm.same_time_points(nominal["ip"][0], stepped["ip"][0])
 
@@ -335,7 +355,43 @@ def bias_sensitivity(runs, band, code, vctrl, vdd):
         raise MeasureError("the bias step did not raise vb")
     return {"f_hz": 1.0 / period, "step_a": step, "tail_s": tau,
             "df_di_hz_per_a": frequency_step / step,
-            "df_dvb_hz_per_v": frequency_step / vb_step}
+            "df_dvb_hz_per_v": frequency_step / vb_step,
+            "df_dvref_hz_per_v": reference_sensitivity(nominal, referenced)}
+
+
+def reference_sensitivity(nominal, referenced, window=REFERENCE_WINDOW):
+    """df/dv of the four varactor reference nodes moved together, in Hz/V.
+
+    Each run's frequency and reference level are taken over the same window,
+    where the start-up has settled, and the difference of the two runs gives
+    the slope.
+    """
+    found = []
+    for waves in (nominal, referenced):
+        t = waves["ip"][0]
+        inside = (t >= window[0]) & (t <= window[1])
+        if not np.any(inside):
+            raise MeasureError("the reference run does not reach its window")
+        frequency = measure.frequency(t, waves["ip"][1] - waves["in"][1], 0.0, *window)
+        found.append((frequency, float(np.mean(waves["rip"][1][inside]))))
+    (f_nominal, v_nominal), (f_moved, v_moved) = found
+    if v_moved - v_nominal <= 1e-4:
+        raise MeasureError("the reference current did not raise the varactor reference")
+    return (f_moved - f_nominal) / (v_moved - v_nominal)
+
+
+def independent_nodes(sensitivity, density, count=len(REFERENCE_NODES)):
+    """Frequency noise of count nodes with equal, independent noise density.
+
+    sensitivity is df/dv with all nodes moved together, so by symmetry each
+    node carries sensitivity / count, and their powers add.
+    """
+    if count < 1:
+        raise MeasureError(f"no nodes to add ({count})")
+    density = np.asarray(density, dtype=float)
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise MeasureError("a noise density is negative or not finite")
+    return count * (sensitivity / count) ** 2 * density
 
 
 def kick_runs(runs, steps, band, code, vctrl, vdd, period):
@@ -455,6 +511,19 @@ def gate_bias_noise(runs, band, code, vctrl, sensitivity):
     return sensitivity ** 2 * nm.log_interpolate(frequencies, common + own / 4, OFFSETS)
 
 
+def reference_noise(runs, band, code, vctrl, sensitivity):
+    """Frequency noise (Hz^2/Hz) from the varactor reference dividers, at offsets."""
+    folder = runs.analysis("reference_noise", reference_noise_deck(band, code, vctrl))
+    vectors = nm.read_raw(folder / "reference.raw")
+    totals, _ = nm.device_densities(vectors)
+    frequencies = dict(vectors)["frequency"]
+    own = sum((d for name, d in totals.items() if re.search(r"xcore\.xr[hl]ip\.", name)),
+              np.zeros(frequencies.size))
+    if not np.any(own > 0):
+        raise MeasureError("the reference noise run lacks the divider resistors")
+    return independent_nodes(sensitivity, nm.log_interpolate(frequencies, own, OFFSETS))
+
+
 def pump_noise(runs, code, pump_code, vctrl, vdd):
     lines, period = pump_on_deck(code, pump_code, vctrl)
     waves = runs.transient("pump_on", lines, ["up", "dn", "ref"]).waves
@@ -478,30 +547,36 @@ def pump_noise(runs, code, pump_code, vctrl, vdd):
 # Entry
 # ----------------------------------------------------------------------------
 
-def qvco_parts(fast, bias_path):
-    """QVCO contributors, linear and in dBc/Hz at the offsets, and at 1 MHz."""
-    parts = dict(fast, bias_path=bias_path)
+def qvco_parts(fast, paths):
+    """QVCO contributors, linear and in dBc/Hz at the offsets, and at 1 MHz.
+
+    paths maps the low-frequency paths (bias_path, varactor_reference) to
+    their linear L(f), common to every step.
+    """
+    if set(paths) != {"bias_path", "varactor_reference"}:
+        raise MeasureError(f"the low-frequency paths are {sorted(paths)}")
+    parts = dict(fast, **paths)
     parts_dbc = {name: nm.to_dbc(np.maximum(value, 1e-30)) for name, value in parts.items()}
     at_1mhz = {name: nm.at_offset(OFFSETS, value, 1e6) for name, value in parts_dbc.items()}
     at_1mhz["total"] = nm.at_offset(OFFSETS, nm.to_dbc(sum(parts.values())), 1e6)
     return parts, parts_dbc, at_1mhz
 
 
-def step_check(fast, check, bias_path):
+def step_check(fast, check, paths):
     """The estimate from the first step's contributors, judged against the second's.
 
     fast and check map contributors to linear L(f) at OFFSETS from the kick
     runs at two steps a cycle (check None for a run at one step), and
-    bias_path is common to both. The core flicker rides on the ISF's dc
+    paths (bias_path, varactor_reference) are common to both. The core flicker rides on the ISF's dc
     term, the part most sensitive to the step, and it enters the total only
     when the two steps put it within CONVERGED_DB of each other at 1 MHz.
     """
-    parts, parts_dbc, at_1mhz = qvco_parts(fast, bias_path)
+    parts, parts_dbc, at_1mhz = qvco_parts(fast, paths)
     if "core_flicker" not in parts:
         raise MeasureError("no core flicker contributor")
     check_1mhz, spread, converged, worst = {}, {}, False, None
     if check is not None:
-        check_parts, _, check_1mhz = qvco_parts(check, bias_path)
+        check_parts, _, check_1mhz = qvco_parts(check, paths)
         spread = nm.step_spread(at_1mhz, check_1mhz)
         converged = abs(spread["core_flicker"]) <= CONVERGED_DB
     kept = [name for name in parts if converged or name != "core_flicker"]
@@ -545,8 +620,10 @@ def sources(vdd, code, band, vctrl, pump_code, steps=(PHASE_STEPS, CHECK_STEPS))
                          core_thermal and core_flicker (the four core
                          devices), tank_loss (gate and source resistors,
                          varactors, bank), coil_loss, bias (the bias block's
-                         noise at the carrier), filter, and bias_path (vb
-                         and gate-resistor noise through df/dvb)
+                         noise at the carrier), filter, bias_path (vb
+                         and gate-resistor noise through df/dvb) and
+                         varactor_reference (the varactor reference
+                         dividers' noise through df/dvref)
       pn_1mhz_dbc        qvco_dbc at 1 MHz
       parts_1mhz_dbc     each contributor at 1 MHz, dBc/Hz
       largest_1mhz       name of the largest contributor at 1 MHz
@@ -569,6 +646,8 @@ def sources(vdd, code, band, vctrl, pump_code, steps=(PHASE_STEPS, CHECK_STEPS))
       f0_hz              oscillation frequency of the kick runs
       df_dibias_hz_per_a frequency sensitivity to the bias DAC current
       df_dvb_hz_per_v    frequency sensitivity to vb
+      df_dvref_hz_per_v  frequency sensitivity to the four varactor
+                         reference nodes moved together
       settled_dbc        L(f) with the settled ISF (fast step plus the gate
                          network's tail, rolled off above 1 / (2 pi tau)),
                          for the record, dBc/Hz (array)
@@ -617,22 +696,24 @@ def sources(vdd, code, band, vctrl, pump_code, steps=(PHASE_STEPS, CHECK_STEPS))
                 runs, f"cycle_noise_{kind}_s{count}", band, code, vctrl, run["fit"]["f0_hz"],
                 run["isf"][kind], run["lags"], run["reference"], run["edges"]))
     calls.append(lambda: gate_bias_noise(runs, band, code, vctrl, bias["df_dvb_hz_per_v"]))
+    calls.append(lambda: reference_noise(runs, band, code, vctrl, bias["df_dvref_hz_per_v"]))
     calls.append(lambda: pump_noise(runs, code, pump_code, vctrl, vdd))
     results = spicerun.together(calls)
     for k, count in enumerate(steps):
         found[count]["fast"], found[count]["settled"] = results[2 * k], results[2 * k + 1]
-    frequency_psd, (on_time, on_psd) = results[-2:]
-    bias_path = nm.frequency_noise_phase_noise(OFFSETS, frequency_psd)
+    frequency_psd, reference_psd, (on_time, on_psd) = results[-3:]
+    paths = {"bias_path": nm.frequency_noise_phase_noise(OFFSETS, frequency_psd),
+             "varactor_reference": nm.frequency_noise_phase_noise(OFFSETS, reference_psd)}
 
     # convergence in the time step, contributor by contributor
     main = found[steps[0]]
     check = found[steps[1]]["fast"] if len(steps) == 2 else None
-    estimate = step_check(main["fast"], check, bias_path)
+    estimate = step_check(main["fast"], check, paths)
     total_dbc = estimate["total_dbc"]
     rolled = nm.tail_rolloff(OFFSETS, main["fast"], main["settled"], bias["tail_s"])
     if not estimate["flicker_converged"]:
         rolled.pop("core_flicker")
-    settled_dbc = nm.to_dbc(sum(rolled.values()) + bias_path)
+    settled_dbc = nm.to_dbc(sum(rolled.values()) + sum(paths.values()))
     at_1mhz = {name: value for name, value in estimate["at_1mhz"].items() if name != "total"}
 
     return {"offset_hz": OFFSETS.copy(),
@@ -657,6 +738,7 @@ def sources(vdd, code, band, vctrl, pump_code, steps=(PHASE_STEPS, CHECK_STEPS))
             "f0_hz": main["fit"]["f0_hz"],
             "df_dibias_hz_per_a": bias["df_di_hz_per_a"],
             "df_dvb_hz_per_v": bias["df_dvb_hz_per_v"],
+            "df_dvref_hz_per_v": bias["df_dvref_hz_per_v"],
             "isf": {count: found[count]["isf"] for count in steps},
             "isf_tail_s": main["fit"]["tail_s"],
             "isf_residual_rad": {count: found[count]["fit"]["residual_rad"] for count in steps},

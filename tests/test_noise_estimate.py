@@ -25,6 +25,51 @@ def level(dbc_at_1mhz, slope_db=-20.0):
     return 10 ** ((dbc_at_1mhz + slope_db * np.log10(OFFSETS / 1e6)) / 10)
 
 
+def paths(bias_dbc, reference_dbc=-200.0):
+    return {"bias_path": level(bias_dbc), "varactor_reference": level(reference_dbc)}
+
+
+# ----------------------------------------------------------------------------
+# Varactor reference
+# ----------------------------------------------------------------------------
+
+def test_independent_nodes_known_answer():
+    # 400 MHz/V over four nodes: 100 MHz/V each, four powers of 1e-15 V^2/Hz
+    found = noise.independent_nodes(400e6, np.full(3, 1e-15))
+    assert found == pytest.approx(np.full(3, 40.0), rel=1e-12)
+    assert noise.independent_nodes(400e6, [1e-15], count=1)[0] == pytest.approx(160.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("density, count", [([1e-15, -1e-16], 4), ([np.nan], 4), ([1e-15], 0)])
+def test_independent_nodes_garbled(density, count):
+    with pytest.raises(MeasureError):
+        noise.independent_nodes(400e6, density, count)
+
+
+def run(frequency, level):
+    t = np.arange(0.0, 30e-9, 2e-12)
+    phase = 2 * np.pi * frequency * t
+    return {"ip": (t, 0.3 * np.sin(phase)), "in": (t, -0.3 * np.sin(phase)),
+            "rip": (t, np.full(t.size, level))}
+
+
+@pytest.mark.parametrize("nominal, moved, expected", [
+    ((5.00e9, 0.360), (5.01e9, 0.380), 500e6),
+    ((5.01e9, 0.360), (5.00e9, 0.380), -500e6),
+    ((5.00e9, 0.360), (5.02e9, 0.370), 2e9)])
+def test_reference_sensitivity_known_slope_both_signs(nominal, moved, expected):
+    found = noise.reference_sensitivity(run(*nominal), run(*moved))
+    assert found == pytest.approx(expected, rel=0.02)
+
+
+def test_reference_sensitivity_refuses_swapped_or_short_runs():
+    with pytest.raises(MeasureError):
+        noise.reference_sensitivity(run(5.01e9, 0.380), run(5.00e9, 0.360))
+    short = {name: (t[t < 10e-9], v[t < 10e-9]) for name, (t, v) in run(5.0e9, 0.36).items()}
+    with pytest.raises(MeasureError):
+        noise.reference_sensitivity(short, run(5.01e9, 0.38))
+
+
 # ----------------------------------------------------------------------------
 # Step check
 # ----------------------------------------------------------------------------
@@ -32,12 +77,14 @@ def level(dbc_at_1mhz, slope_db=-20.0):
 def test_step_check_keeps_a_converged_flicker():
     fast = {"core_thermal": level(-110.0), "core_flicker": level(-120.0, -30.0)}
     check = {"core_thermal": level(-110.4), "core_flicker": level(-120.6, -30.0)}
-    found = noise.step_check(fast, check, level(-113.0))
+    found = noise.step_check(fast, check, paths(-113.0, -116.0))
     assert found["flicker_converged"]
     assert found["spread"]["core_thermal"] == pytest.approx(0.4, abs=1e-6)
     assert found["spread"]["core_flicker"] == pytest.approx(0.6, abs=1e-6)
     assert found["spread"]["bias_path"] == pytest.approx(0.0, abs=1e-9)
-    expected = 10 * np.log10(10 ** -11.0 + 10 ** -12.0 + 10 ** -11.3)
+    assert found["spread"]["varactor_reference"] == pytest.approx(0.0, abs=1e-9)
+    assert found["at_1mhz"]["varactor_reference"] == pytest.approx(-116.0, abs=1e-6)
+    expected = 10 * np.log10(10 ** -11.0 + 10 ** -12.0 + 10 ** -11.3 + 10 ** -11.6)
     total = np.interp(6.0, np.log10(OFFSETS), found["total_dbc"])
     assert total == pytest.approx(expected, abs=1e-6)
     assert found["at_1mhz"]["total"] == pytest.approx(expected, abs=1e-6)
@@ -50,20 +97,20 @@ def test_step_check_judges_only_contributors_near_the_total():
             "filter": level(-150.0)}
     check = {"core_thermal": level(-110.5), "core_flicker": level(-120.2, -30.0),
              "filter": level(-159.0)}
-    found = noise.step_check(fast, check, level(-113.0))
+    found = noise.step_check(fast, check, paths(-113.0))
     assert found["spread"]["filter"] == pytest.approx(9.0, abs=1e-6)
     assert found["worst_spread"] == pytest.approx(0.5, abs=1e-6)
     # 38 dB under the total at the first step, so it is judged
     check["filter"] = level(-155.0)
     fast["filter"] = level(-146.0)
-    assert noise.step_check(fast, check, level(-113.0))["worst_spread"] == pytest.approx(9.0, abs=1e-3)
+    assert noise.step_check(fast, check, paths(-113.0))["worst_spread"] == pytest.approx(9.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("first, second", [(-110.0, -113.0), (-113.0, -110.0)])
 def test_step_check_worst_spread_leaves_out_a_dropped_flicker(first, second):
     fast = {"core_thermal": level(-110.0), "core_flicker": level(first, -30.0)}
     check = {"core_thermal": level(-110.3), "core_flicker": level(second, -30.0)}
-    found = noise.step_check(fast, check, level(-130.0))
+    found = noise.step_check(fast, check, paths(-130.0))
     assert not found["flicker_converged"]
     # thermal 0.3 dB, and the total without flicker moves a little less
     assert found["worst_spread"] == pytest.approx(0.3, abs=1e-6)
@@ -73,7 +120,7 @@ def test_step_check_worst_spread_leaves_out_a_dropped_flicker(first, second):
 def test_step_check_drops_a_moving_flicker_either_way(first, second):
     fast = {"core_thermal": level(-110.0), "core_flicker": level(first, -30.0)}
     check = {"core_thermal": level(-110.0), "core_flicker": level(second, -30.0)}
-    found = noise.step_check(fast, check, level(-113.0))
+    found = noise.step_check(fast, check, paths(-113.0))
     assert not found["flicker_converged"]
     assert found["spread"]["core_flicker"] == pytest.approx(first - second, abs=1e-6)
     expected = 10 * np.log10(10 ** -11.0 + 10 ** -11.3)
@@ -85,7 +132,7 @@ def test_step_check_drops_a_moving_flicker_either_way(first, second):
 
 def test_step_check_at_one_step_leaves_flicker_out():
     fast = {"core_thermal": level(-110.0), "core_flicker": level(-120.0, -30.0)}
-    found = noise.step_check(fast, None, level(-113.0))
+    found = noise.step_check(fast, None, paths(-113.0))
     assert not found["flicker_converged"]
     assert found["spread"] == {} and found["check_1mhz"] == {}
     total = np.interp(6.0, np.log10(OFFSETS), found["total_dbc"])
@@ -94,19 +141,27 @@ def test_step_check_at_one_step_leaves_flicker_out():
         10 * np.log10(10 ** -11.0 + 10 ** -12.0 + 10 ** -11.3), abs=1e-6)
 
 
+def test_step_check_refuses_a_missing_or_unknown_path():
+    fast = {"core_thermal": level(-110.0), "core_flicker": level(-120.0, -30.0)}
+    with pytest.raises(MeasureError):
+        noise.step_check(fast, None, {"bias_path": level(-113.0)})
+    with pytest.raises(MeasureError):
+        noise.step_check(fast, None, dict(paths(-113.0), supply=level(-120.0)))
+
+
 def test_step_check_refuses_mismatched_or_missing_contributors():
     with pytest.raises(MeasureError):
         noise.step_check({"core_thermal": level(-110.0), "core_flicker": level(-120.0)},
-                         {"core_thermal": level(-110.0)}, level(-113.0))
+                         {"core_thermal": level(-110.0)}, paths(-113.0))
     with pytest.raises(MeasureError):
         noise.step_check({"core_thermal": level(-110.0)}, {"core_thermal": level(-110.0)},
-                         level(-113.0))
+                         paths(-113.0))
     broken = level(-120.0)
     broken[3] = np.nan
     with pytest.raises(MeasureError):
         noise.step_check({"core_thermal": level(-110.0), "core_flicker": broken},
                          {"core_thermal": level(-110.0), "core_flicker": level(-120.0)},
-                         level(-113.0))
+                         paths(-113.0))
 
 
 # ----------------------------------------------------------------------------
