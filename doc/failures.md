@@ -16,6 +16,12 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | An ngspice error voided a whole bench run. | `$b0.txt` in a file name is read as a variable named b0.txt. | `{$b0}`. |
 | For three runs the coupling factor was 0.29 instead of 0.4. | An edit meant for the centring capacitor also shrank the coupling capacitors. | Restored to m = 0.4. Every figure in the datasheet is from after the fix. |
 | The drawn core's wiring lowered every band: f_max 5.097, 4.997 and 5.220 GHz and f_min 4.609, 4.539 and 4.744 GHz at tt, ss and ff, so range_high fails at ss, and the start code at band 7 rose by one or two (qvco_tune on the extracted core of layout/qvco_core.tcl, outside CI). | The drawn loads are 4 to 40 times the schematic's estimates: 30 fF on each drain, 88 fF on each device source and 81 fF on the coil side of its resistor, of which about 30 fF a node lies inside the varactor cells. The schematic with those loads gives the same bands within 1 MHz. | Open (DR-24). A 1.87 nH load coil, bank units of 26, 50 and 97 fF and no C2 meet the 2% margins on the extracted core with 0.26% to spare at the ss top and 0.06% at the ff bottom, but miss both by about 0.3% with the wiring at the cap corner and miss them on the schematic with the drawn loads (5.290 and 4.908 GHz, ss overlap 25.4%). stress_v grew by 7 to 8 mV. A second study (schematic with the drawn loads at ss, growth test at band 7) found no change that keeps 0.5% beyond the targets with the start code at 3: 1.5 times the varactors moves the ss start code to 5, a smaller C1 or narrower bank switches to 4 or more, and C1 at 20 um widens the bands at no start cost but needs a larger bank, which moves it to 5. Source coils of 2.5 nH and half the drawn s and t wiring each recover about a third of the start gain that the span needs, so the re-centring needs more core gain at band 7 as well. |
+| With every varactor on the coil-side nodes (0 V through the source coil), the upper half of the control range was dead: the slope fell from 560 to 40 MHz/V across it (schematic, drawn loads, ss, outside CI). | One DC level puts the whole C-V step of the varactors at one control voltage. | The device-source varactors went behind a coupling capacitor (xcr, 2.6 pF, near 18 Cv) onto a node held at 0.3 vdd by an rhigh divider, which keeps the second DC level without following the core current. |
+| Re-centring for the drawn loads, attempt with 1.5 times the varactors, 1.3 times the bank and a 1.83 nH load coil: the core did not grow at ss codes 1 to 3 at band 7 (schematic, drawn loads, ss, outside CI). | The larger tank capacitance at the same coil lowers the tank's impedance and the loop gain at band 7. | Not taken. |
+| Attempt with 1.15 times the bank and a 1.92 nH coil: ss overlap 15.7% (schematic, drawn loads, ss, outside CI). | A larger bank step with the varactors' range unchanged leaves gaps between bands. | Not taken. |
+| Attempt with 1.25 times the varactors, 1.12 times the bank and a 1.90 nH coil: f_max 5.224 GHz at ss, 0.46% over the row, and the ss start code at band 7 at 3 (schematic, drawn loads, ss, outside CI). | The wider span costs core gain at band 7, as in the studies above. | Not taken. |
+| Attempt with the coil-side varactors also behind coupling capacitors from the device source: a large gain in core swing, but the bands' span collapsed and the ss overlap read -8.6% (schematic, drawn loads, ss, outside CI). | Behind Cc a varactor keeps (Cc / (Cc + Cv))^2 of its tuning, and both groups then share one DC level. | Not taken. The coil-side group stays at 0 V. |
+| The re-centred core (no C2, the device-source varactors behind xcr at 0.3 vdd, off bank plates at 0.6 vdd, drawn-load wire estimates, 1.95 nH load coils) keeps 1.25% above 5.20 GHz at ss (f_max 5.265 GHz) and 0.78% below 5.00 GHz at ff (f_min 4.961 GHz), not the 2% margins (qvco_tune at ss and ff on the schematic, with the rebuilt codes). | Widening the span further costs the core gain at band 7 (the attempts above, and the 1.87 nH study of the drawn core). | Open (band_recentre). This is the third recorded attempt at the 2% margins, after the 1.87 nH study and the attempts above. |
 
 ## 2. Dividers and converter
 
