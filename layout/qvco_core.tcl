@@ -130,9 +130,13 @@ proc height {cell} {
 # Core frame, channel centre at 0, p row above. The n row's own nets mirror
 # the p row's, the shared nets have one track each.
 
-set shared {vss 2.8 vctrl 2.1 vb 1.4 b2 0.7 b1 0.0 b0 -0.7 b2n -1.4 b1n -2.1 b0n -2.8}
-set own    {c2 3.8 c1 5.0 c0 6.2 g 7.6 s 9.2 t 10.2}
+set shared {vss 2.8 vctrl 2.1 vb 1.4 b2 0.7 b1 0.0 b0 -0.7 pb2 -1.4 pb1 -2.1 pb0 -2.8}
+set own    {c2 3.8 c1 5.0 c0 6.2 g 7.6 s 9.2 t 10.2 r 5.0}
 set wide   {g 0.5 s 0.6 t 0.6}
+
+# The bank's plate tracks end left of the coupling capacitor, so the
+# varactor node r and the divider's supply reuse their heights on the right.
+set fixed  {vdd 3.8}
 
 # Nets of a row: shared ones by name, own ones (s, t, c0 ...) of this side,
 # and base@other of the opposite side of the same core. Nets in direct
@@ -143,7 +147,7 @@ set tracks [dict create]
 set direct [dict create]
 
 proc fullnet {net} {
-    if {[dict exists $::shared $net] || [dict exists $::direct $net]} { return $net }
+    if {[dict exists $::shared $net] || [dict exists $::direct $net] || [dict exists $::fixed $net]} { return $net }
     set pair [expr {$::side > 0 ? {p n} : {n p}}]
     if {[regexp {^(.*)@other$} $net all base]} {
         set net $base
@@ -157,6 +161,7 @@ proc fullnet {net} {
 proc track {net} {
     if {[dict exists $::direct $net]} { return [expr {$::side * [dict get $::direct $net]}] }
     if {[dict exists $::shared $net]} { return [expr {$::side * [dict get $::shared $net]}] }
+    if {[dict exists $::fixed $net]} { return [dict get $::fixed $net] }
     if {[regexp {^(.*)@other$} $net all base]} { return [expr {-[dict get $::own $base]}] }
     return [dict get $::own $net]
 }
@@ -283,10 +288,51 @@ proc rppd {w l xl near far} {
     return [expr {$xl + [width $cell]}]
 }
 
+# ---------------------------------------------------------------- rhigh
+# A long rhigh is drawn as strips of length l in one guard ring, 0.98 um
+# apart, joined in series by Metal2 at alternate ends. With an even count
+# both terminals are on the near end, where they drop to their tracks.
+
+proc rhigh {l strips xl near far} {
+    set cell [device rhigh w 0.5 l $l nx $strips bar 0]
+    set half [expr {[width $cell] / 2.0}]
+    set x [expr {$xl + $half}]
+    set y [expr {$::rowbase + [height $cell] / 2.0}]
+    place $cell $x $y
+    set end [expr {$l / 2.0 + 0.24}]
+    set first [expr {$x - ($strips - 1) * 0.49}]
+
+    # strips in series
+    for {set strip 0} {$strip < $strips} {incr strip} {
+        set xs [expr {$first + $strip * 0.98}]
+        square metal2 $xs [expr {$y - $end}] 0.4
+        square metal2 $xs [expr {$y + $end}] 0.4
+        if {$strip == $strips - 1} continue
+        set ye [expr {$strip % 2 == 0 ? $y + $end : $y - $end}]
+        rect metal2 [expr {$xs - 0.2}] [expr {$ye - 0.2}] [expr {$xs + 1.18}] [expr {$ye + 0.2}]
+    }
+
+    # terminals
+    foreach net [list $near $far] xs [list $first [expr {$first + ($strips - 1) * 0.98}]] {
+        stack $xs [expr {$y - $end}] 2 4
+        drop $net $xs [expr {$y - $end}]
+    }
+
+    # guard ring to vss
+    lassign [lindex $cell 1] bx1 by1 bx2 by2
+    set xr [expr {$x + $bx1 + 0.46}]
+    set yr [expr {$y + $by1 + 0.46}]
+    square metal1 $xr $yr 0.3
+    stack $xr $yr 1 4
+    drop vss $xr $yr
+    return [expr {$xl + [width $cell]}]
+}
+
 # ---------------------------------------------------------------- cap_cmim
 # The bottom plate leaves through a Metal5 tab and the top plate through a
 # TopMetal1 strip, both on the edge that faces the channel. at names the tap
-# positions from the left edge, bottom plate first.
+# positions from the left edge, bottom plate first, or is "reversed" for the
+# top plate's tap at the left.
 
 proc cmim {w xl top bottom {at {}}} {
     set cell [device cap_cmim w $w l $w]
@@ -295,6 +341,7 @@ proc cmim {w xl top bottom {at {}}} {
     set y [expr {$::capbase + $size / 2.0}]
     place $cell $x $y
     if {$at eq {}} { set at [list 1.0 [expr {$size - 1.62}]] }
+    if {$at eq "reversed"} { set at [list [expr {$size - 1.0}] 1.62] }
     lassign $at xb xt
     set xb [expr {$xl + $xb}]
     set xt [expr {$xl + $xt}]
@@ -315,23 +362,19 @@ proc cmim {w xl top bottom {at {}}} {
 # ---------------------------------------------------------------- one row
 # The p row of a core; the n row is its mirror across the channel, less the
 # bank switches, which sit in the p row and reach the n side's plates. The
-# drain strap runs from the left edge over the device and the drain side
-# capacitors only, since it would short any other top plate it crossed.
+# drain strap runs from the left edge to the device and covers the drain
+# side capacitors only, since it would short any other top plate it crossed.
+# The device source sits between the drain side and the source side, so that
+# t stays short, and the coil-node varactors sit at the left edge, where the
+# source column is.
 
 proc row {} {
     set p $::side
     set x 11.0
     set gap 1.5
 
-    # drain strap
-    set x [expr {[mos sg13_lv_nmos 0.13 20 2 $x strap t g vss {0 10 20} {5 15}] + $gap}]
-    set x [expr {[rppd 0.5 20 $x g vb] + $gap}]
-    set x [expr {[cmim 17.3 $x strap s] + $gap}]
-    foreach bit {2 1 0} w {7.1 5.1 3.7} {
-        set x [expr {[cmim $w $x strap c$bit] + $gap}]
-    }
-    rect metal6 0 15.5 [expr {$x - $gap - 0.8}] 17.5
-    pin [fullnet d] metal6 0.5 16.5
+    # coil-node varactors
+    set x [expr {[mos sg13_lv_pmos 0.15 16 4 $x vctrl vctrl s vctrl {0 16} {}] + $gap}]
 
     # bank
     foreach bit {2 1 0} nf {18 10 5} {
@@ -343,19 +386,36 @@ proc row {} {
         }
     }
     foreach bit {2 1 0} {
-        set x [expr {[rppd 0.5 10 $x c$bit b${bit}n] + $gap}]
+        set x [expr {[rppd 0.5 10 $x c$bit pb$bit] + $gap}]
+    }
+    foreach bit {2 1 0} w {7.1 5.1 3.7} {
+        set x [expr {[cmim $w $x strap c$bit] + $gap}]
     }
 
-    # source side and varactors
+    # drain side and device
+    set x [expr {[cmim 17.3 $x strap s] + $gap}]
+    set x [expr {[rppd 0.5 20 $x g vb] + $gap}]
+    set left $x
+    set x [mos sg13_lv_nmos 0.13 20 2 $x strap t g vss {0 10 20} {5 15}]
+    set drain [expr {($left + $x) / 2.0 + 10 * 0.51 + 0.82}]
+    rect metal6 0 15.5 $drain 17.5
+    pin [fullnet d] metal6 0.5 16.5
+    set x [expr {$x + $gap}]
+
+    # source side
     set x [expr {[rppd 1 1 $x s t] + $gap}]
     set x [expr {[cmim 25.8 $x t s] + $gap}]
-    set x [expr {[mos sg13_lv_pmos 0.15 16 6 $x vctrl vctrl t vctrl {0 16} {}] + $gap}]
-    set x [expr {[mos sg13_lv_pmos 0.15 16 4 $x vctrl vctrl s vctrl {0 16} {}] + $gap}]
-    return [cmim 8.1 $x s vss]
+    set x [expr {[cmim 42 $x t r reversed] + $gap}]
+
+    # varactors behind the coupling capacitor and their divider
+    set ::varx $x
+    set x [expr {[mos sg13_lv_pmos 0.15 16 6 $x vctrl vctrl r vctrl {0 16} {}] + $gap}]
+    set x [expr {[rhigh 30.5 4 $x vdd r] + $gap}]
+    return [rhigh 26 2 $x r vss]
 }
 
 # ---------------------------------------------------------------- the two cores
-set corey 57.0
+set corey 62.0
 set switchwidth [dict create]
 foreach bit {2 1 0} nf {18 10 5} {
     dict set switchwidth $bit [width [device sg13_lv_nmos w 2 l 0.13 nf $nf m 1 guard 1 viasrc 0 viadrn 0 viagate 0]]
@@ -378,7 +438,7 @@ set column [dict create]
 foreach net {gip gqp gin gqn sip sqp sin sqn} step {0 1 2 3 4 5 6 7} {
     dict set column $net [expr {1.0 + 1.2 * $step}]
 }
-foreach net {vss vctrl vb b0 b1 b2 b0n b1n b2n vdd} step {0 1 2 3 4 5 6 7 8 9} {
+foreach net {vss vctrl vb b0 b1 b2 pb0 pb1 pb2 b0n b1n b2n vdd} step {0 1 2 3 4 5 6 7 8 9 10 11 12} {
     dict set column $net [expr {$right + 0.9 * $step}]
 }
 set band {gip 4.6 gin 3.3 sqn 2.0 sqp 0.7 sip -0.7 sin -2.0 gqn -3.3 gqp -4.6}
@@ -428,6 +488,35 @@ foreach bit {0 1 2} {
         rect metal3 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {[dict get $column $net] + 0.2}] [expr {$y + 0.2}]
         lappend lines [list $net $y]
     }
+}
+
+# ---------------------------------------------------------------- plate dividers
+# Each bit's divider sits in the band below the varactors of r, rpa above the
+# centre and rpb below it. The pads of the three pairs are staggered by
+# 0.75 um, so that every Metal3 line passes the others' pads to the column.
+
+proc divider {l x yc near far} {
+    set cell [device rppd w 0.5 l $l bar 0]
+    set xc [expr {$x + [width $cell] / 2.0}]
+    place $cell $xc $yc
+    set end [expr {$l / 2.0 + 0.24}]
+    lassign [lindex $cell 1] bx1 by1 bx2 by2
+    set xr [expr {$xc + $bx1 + 0.46}]
+    set yr [expr {$yc + $by1 + 0.46}]
+    square metal2 $xc [expr {$yc - $end}] 0.4
+    square metal2 $xc [expr {$yc + $end}] 0.4
+    square metal1 $xr $yr 0.3
+    foreach net [list $near $far vss] xp [list $xc $xc $xr] yp [list [expr {$yc - $end}] [expr {$yc + $end}] $yr] level {2 2 1} {
+        stack $xp $yp $level 3
+        rect metal3 [expr {$xp - 0.2}] [expr {$yp - 0.2}] [expr {[dict get $::column $net] + 0.2}] [expr {$yp + 0.2}]
+        lappend ::lines [list $net $yp]
+    }
+}
+
+foreach bit {0 1 2} {
+    set x [expr {$varx + 0.3 + 3.3 * $bit}]
+    divider 8 $x [expr {14.0 + 1.5 * $bit}] b${bit}n pb$bit
+    divider 12 $x [expr {-16.0 - 1.5 * $bit}] pb$bit vss
 }
 
 # ---------------------------------------------------------------- tracks
@@ -498,19 +587,23 @@ foreach cell [cellname list allcells] {
 writeall force
 gds write qvco_core.gds
 
-# Magic's GDS output leaves out EXTBlock (111/0) on rppd, which the kit's
-# decks need for the device. It is added to every rppd cell as the
-# resistor's body and heads grown by 0.18 um.
+# Magic's GDS output leaves out EXTBlock (111/0) on rppd and rhigh, and nSD
+# (7/0) on rhigh, which the kit's decks need for the devices. They are added
+# to every such cell as the resistors' bodies and heads grown by 0.18 um,
+# closed over the gaps between the strips of one cell.
 exec python3 - << {
 import klayout.db as db
 layout = db.Layout()
 layout.read("qvco_core.gds")
-poly, marker, block = (layout.layer(n, 0) for n in (5, 128, 111))
+poly, marker, block, nsd = (layout.layer(n, 0) for n in (5, 128, 111, 7))
 for cell in layout.each_cell():
-    if cell.name.startswith("rppd"):
+    if cell.name.startswith(("rppd", "rhigh")):
         body = db.Region(cell.shapes(marker))
         heads = db.Region(cell.shapes(poly)).interacting(body)
-        cell.shapes(block).insert((body + heads).merged().sized(180))
+        cover = (body + heads).merged().sized(180).sized(300).sized(-300)
+        cell.shapes(block).insert(cover)
+        if cell.name.startswith("rhigh"):
+            cell.shapes(nsd).insert(cover)
 layout.write("qvco_core.gds")
 }
 quit -noprompt
