@@ -131,11 +131,12 @@ proc height {cell} {
 # the p row's, the shared nets have one track each.
 
 set shared {vss 2.8 vctrl 2.1 vb 1.4 b2 0.7 b1 0.0 b0 -0.7 pb2 -1.4 pb1 -2.1 pb0 -2.8}
-set own    {c2 3.8 c1 5.0 c0 6.2 g 7.6 s 9.2 t 10.2 r 5.0}
+set own    {c2 3.8 c1 5.0 c0 6.2 g 7.6 s 9.2 t 6.2 r 5.0}
 set wide   {g 0.5 s 0.6 t 0.6}
 
-# The bank's plate tracks end left of the coupling capacitor, so the
-# varactor node r and the divider's supply reuse their heights on the right.
+# The bank's plate tracks end left of the drain side capacitors, so the
+# device source t, the varactor node r and the divider's supply reuse their
+# heights on the right, away from the source track.
 set fixed  {vdd 3.8}
 
 # Nets of a row: shared ones by name, own ones (s, t, c0 ...) of this side,
@@ -362,8 +363,9 @@ proc cmim {w xl top bottom {at {}}} {
 # ---------------------------------------------------------------- one row
 # The p row of a core; the n row is its mirror across the channel, less the
 # bank switches, which sit in the p row and reach the n side's plates. The
-# drain strap runs from the left edge to the device and covers the drain
-# side capacitors only, since it would short any other top plate it crossed.
+# drain strap runs from the first bank capacitor to the device and covers
+# the drain side capacitors only, since it would short any other top plate
+# it crossed. Its left end is the coil port.
 # The device source sits between the drain side and the source side, so that
 # t stays short, and the coil-node varactors sit at the left edge, where the
 # source column is.
@@ -388,6 +390,7 @@ proc row {} {
     foreach bit {2 1 0} {
         set x [expr {[rppd 0.5 10 $x c$bit pb$bit] + $gap}]
     }
+    set start $x
     foreach bit {2 1 0} w {7.1 5.1 3.7} {
         set x [expr {[cmim $w $x strap c$bit] + $gap}]
     }
@@ -398,8 +401,8 @@ proc row {} {
     set left $x
     set x [mos sg13_lv_nmos 0.13 20 2 $x strap t g vss {0 10 20} {5 15}]
     set drain [expr {($left + $x) / 2.0 + 10 * 0.51 + 0.82}]
-    rect metal6 0 15.5 $drain 17.5
-    pin [fullnet d] metal6 0.5 16.5
+    rect metal6 $start 15.5 $drain 17.5
+    pin [fullnet d] metal6 [expr {$start + 0.5}] 16.5
     set x [expr {$x + $gap}]
 
     # source side
