@@ -89,10 +89,10 @@ proc drop {net x y1} {
     dict lappend ::tracks [list $::core [expr {$::side * $y2}] [fullnet $net]] [gx $x]
 }
 
-proc pin {net layer x y} {
+proc pin {net layer x y {port 1}} {
     box values [gx $x] [gy $y] [gx $x] [gy $y]
     label $net c $layer
-    port make
+    if {$port} { port make }
 }
 
 # ---------------------------------------------------------------- device cells
@@ -558,7 +558,7 @@ dict for {net ys} $verticals {
     rect metal4 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
     foreach y $ys { via 3 $x $y }
     lappend drops [list $net $x $y1 $y2]
-    if {$x > $right - 1.0} { pin $net metal4 $x $y2 }
+    if {$x > $right - 1.0} { pin $net metal4 $x $y2 [expr {$net in {vss vctrl vb b0 b1 b2 vdd}}] }
 }
 
 # ---------------------------------------------------------------- overlap check

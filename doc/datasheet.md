@@ -112,18 +112,22 @@ The calibration chooses the bias and band codes once and does not repeat the sea
 
 The core runs in every case, with 0.71 to 1.39 V of differential swing. A band runs 17 to 27 MHz faster at 125 C than at -40 C at mid control, so a band chosen cold locks at a higher vctrl when hot. The tuning flattens towards vdd - 0.30 V, and the narrowest case is ff at 1.26 V, where a band chosen at -40 C serves targets down to 5.101 GHz that lock at 0.957 V at 125 C, 3 mV inside the control range. The pair of benches costs 1,465 to 1,905 CPU s a corner, so it is a make target outside CI.
 
-The core is drawn in Magic by layout/qvco_core.tcl (`make layout`) from the kit's device generators, with the kit's inverter for the bank's complements. The I core lies above and the Q core is its mirror below. The coupling and gm-enhancement capacitors lie in a band between them, placed so that every gate and source track is as long as its twin in the other core. Each drain is a TopMetal1 strap over its device, feedback capacitor and bank capacitors, and the coil ports sit on the left edge. The cell is 188.4 by 197.0 um (37,121 um2), shown in doc/img/qvco_core_layout.png, which `make layout_png` draws from the GDS with tools/layout_png.py. It is clean in the kit's KLayout DRC deck and matches the schematic without its wire estimates in netgen (signoff's drc, lvs and pex checks on a scratch configuration), but the benches still simulate the schematic. The table compares the extracted wiring capacitance of the I core's nodes with the schematic's estimates (capacitance-only extraction, Q core within 1 fF).
+The core is drawn in Magic by layout/qvco_core.tcl (`make layout`) from the kit's device generators, with the kit's inverter for the bank's complements. The I core lies above and the Q core is its mirror below. The coupling and gm-enhancement capacitors lie in a band between them, placed so that every gate and source track is as long as its twin in the other core. Each row starts with the coil-node varactors at the left edge, next to the gate and source columns, and goes on through the bank switches, plate resistors and bank capacitors to the feedback capacitor and the device. The drain is a TopMetal1 strap over the bank capacitors, the feedback capacitor, the gate resistor and the device, and its left end is the coil port. The source resistor, the bypass capacitor and the 2.6 pF coupling capacitor follow the device, so that the device source stays short. The varactors on r and the rhigh divider sit at the right end, each rhigh drawn as strips of 30.5 um (xrh) or 26 um (xrl) in series. The three plate dividers lie in the band below the varactors on r.
 
-| Node | Schematic estimate (fF) | Drawn, to ground (fF) | Drawn, all (fF) |
-|---|---|---|---|
-| Drain | 4 | 8 | 30 |
-| Device source | 4 | 27 to 29 | 86 to 88 |
-| Coil side of the source resistor | 2 | 11 | 81 |
-| Gate | 3 | 18 to 19 | 36 to 38 |
-| Bank plates | 1 to 2 | 4 to 10 | 12 to 24 |
-| vctrl, whole net | 6 | 20 | 269 |
+The cell is 237.0 by 239.4 um (56,745 um2), shown in doc/img/qvco_core_layout.png, which `make layout_png` draws from the GDS with tools/layout_png.py. It is clean in the kit's KLayout DRC deck and matches the schematic without its wire estimates in netgen, with 90 devices and 15 ports. Both results come from signoff's drc and lvs checks on a scratch configuration of kind analog (build/scratch/qvco_core.toml, not tracked), which includes the locked qvco_core.limits.toml. The benches still simulate the schematic.
 
-Half of the drain's 30 fF couples drain to source, and about 10 fF of that lies inside the generated device's own fingers. About 30 fF of each source node and 32 fF of each coil-side node go to vctrl inside the varactor cells. The drawn loads lower every band. qvco_tune with the extracted core in place of the schematic (outside CI) gives f_min 4.609, 4.539 and 4.744 GHz and f_max 5.097, 4.997 and 5.220 GHz at tt, ss and ff, so range_high fails at ss on the drawn core, and the start code at band 7 rises by one or two codes. The range figures of Section 8 are those of the schematic with its estimates. A 1.87 nH load coil, bank units of 26, 50 and 97 fF and no C2 bring the extracted core to 4.694 to 5.318 GHz at ss and 4.897 to 5.530 GHz at ff, inside the 2% margins of DR-24 by 0.26% and 0.06% only, and outside them with the wiring at the cap corner. These changes are not installed. Every wider span tried on the schematic with the drawn loads (more varactors, a smaller C1, narrower bank switches, a larger C1 with a larger bank) moved the start code at band 7 at ss from 3 to 4 or 5, so the core needs more gain at band 7 before the bands can be re-centred.
+The table compares the wiring capacitance of each node with the schematic's estimate, from a capacitance-only extraction (`signoff extract` on the same scratch configuration). The column "all" adds the coupling to every other net to the capacitance to vss. Every Q core node is within 0.8 fF of its I core twin.
+
+| Node | Schematic estimate (fF) | I core, to vss (fF) | I core, all (fF) | Q core, all (fF) |
+|---|---|---|---|---|
+| Drain d | 30 | 7.2 | 29.0 | 29.0 |
+| Coil side s | 70 | 24.8 to 26.1 | 70.9 to 73.2 | 70.1 to 73.0 |
+| Device source t | 25 | 12.3 to 12.9 | 38.0 | 38.0 |
+| Varactor node r | 45 | 22.1 to 22.4 | 60.0 to 60.1 | 60.0 to 60.1 |
+| Gate g | 3 | 20.1 to 22.3 | 46.4 to 46.9 | 46.3 to 46.9 |
+| Plate divider pb, one per bit | 2 | 15.1 to 19.3 | 109 to 152 | shared with the I core |
+
+The drains and the coil-side nodes are on their estimates. Half of each drain's load, 14 fF, couples it to the device source, mostly inside the generated device's own fingers. Of the device source's 38 fF, 14 fF is that coupling, 12 to 13 fF goes to vss and 4 fF to the gate. Each coil-side node has 23 fF to vctrl inside its varactor cell, and by the extraction's Metal5 coefficients about 13 fF of its load to vss is the bottom plates of the feedback and bypass capacitors. Each varactor node has 32.5 fF to vctrl inside its varactor cell. The schematic puts the coupling capacitor's bottom plate on r, and that plate has about 18 fF to the substrate. The gates carry about 9 fF more than in the former drawing, because the device now sits further from the gate column. Each pb net runs along all four channels to the columns at the right, and most of its load is coupling to the neighbouring pb and band-code tracks, which are quiet DC nets. It sits behind the 5 kOhm plate resistors. qvco_tune has not been run on this extraction, so the range figures of Section 8 are those of the schematic with its estimates.
 
 ## 5. Loop
 
