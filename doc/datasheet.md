@@ -127,7 +127,7 @@ The table compares the wiring capacitance of each node with the schematic's esti
 | Gate g | 3 | 20.1 to 22.3 | 46.4 to 46.9 | 46.3 to 46.9 |
 | Plate divider pb, one per bit | 2 | 15.1 to 19.3 | 109 to 152 | shared with the I core |
 
-The drains and the coil-side nodes are on their estimates. Half of each drain's load, 14 fF, couples it to the device source, mostly inside the generated device's own fingers. Of the device source's 38 fF, 14 fF is that coupling, 12 to 13 fF goes to vss and 4 fF to the gate. Each coil-side node has 23 fF to vctrl inside its varactor cell, and by the extraction's Metal5 coefficients about 13 fF of its load to vss is the bottom plates of the feedback and bypass capacitors. Each varactor node has 32.5 fF to vctrl inside its varactor cell. The schematic puts the coupling capacitor's bottom plate on r, and that plate has about 18 fF to the substrate. The gates carry about 9 fF more than in the former drawing, because the device now sits further from the gate column. Each pb net runs along all four channels to the columns at the right, and most of its load is coupling to the neighbouring pb and band-code tracks, which are quiet DC nets. It sits behind the 5 kOhm plate resistors. qvco_tune has not been run on this extraction, so the range figures of Section 8 are those of the schematic with its estimates.
+The drains and the coil-side nodes are on their estimates. Half of each drain's load, 14 fF, couples it to the device source, mostly inside the generated device's own fingers. Each coil-side node has 23 fF to vctrl inside its varactor cell. Magic's extraction of each capacitor cell alone gives 12.7 fF to the substrate from the bottom plates of the feedback and bypass capacitors (s), and for the coupling capacitor 6.0 fF from its top plate (t) and 18.1 fF from its bottom plate, which the schematic puts on r. The excess of t and r thus lies mostly in the kit's cells. Of the device source's 38 fF, 14 fF is the drain coupling, 12 to 13 fF goes to vss, of which 9.6 fF is the top plates of the bypass and coupling capacitors, and 4 fF goes to the gate. Each varactor node has 32.5 fF to vctrl inside its varactor cell, so less than 10 fF of its 60 fF is wiring. The gates carry about 9 fF more than in the former drawing, because the device now sits further from the gate column. Each pb net runs along all four channels to the columns at the right, and most of its load is coupling to the neighbouring pb and band-code tracks, which are quiet DC nets. It sits behind the 5 kOhm plate resistors. qvco_tune has not been run on this extraction, so the range figures of Section 8 are those of the schematic with its estimates.
 
 ## 5. Loop
 
