@@ -134,9 +134,9 @@ set shared {vss 2.8 vctrl 2.1 vb 1.4 b2 0.7 b1 0.0 b0 -0.7 pb2 -1.4 pb1 -2.1 pb0
 set own    {c2 3.8 c1 5.0 c0 6.2 g 7.6 s 9.2 t 6.2 r 5.0}
 set wide   {g 0.5 s 0.6 t 0.6}
 
-# The bank's plate tracks end left of the drain side capacitors, so the
-# device source t, the varactor node r and the divider's supply reuse their
-# heights on the right, away from the source track.
+# The bank's plate tracks end at the bank capacitors, so the device source
+# t, the varactor node r and the divider supply reuse their heights further
+# right, away from the source track.
 set fixed  {vdd 3.8}
 
 # Nets of a row: shared ones by name, own ones (s, t, c0 ...) of this side,
@@ -365,10 +365,9 @@ proc cmim {w xl top bottom {at {}}} {
 # bank switches, which sit in the p row and reach the n side's plates. The
 # drain strap runs from the first bank capacitor to the device and covers
 # the drain side capacitors only, since it would short any other top plate
-# it crossed. Its left end is the coil port.
-# The device source sits between the drain side and the source side, so that
-# t stays short, and the coil-node varactors sit at the left edge, where the
-# source column is.
+# it crossed. Its left end is the coil port. The device sits between the
+# drain side and the source side, which keeps t short, and the coil-node
+# varactors sit at the left edge, next to the source column.
 
 proc row {} {
     set p $::side
@@ -400,7 +399,7 @@ proc row {} {
     set x [expr {[rppd 0.5 20 $x g vb] + $gap}]
     set left $x
     set x [mos sg13_lv_nmos 0.13 20 2 $x strap t g vss {0 10 20} {5 15}]
-    set drain [expr {($left + $x) / 2.0 + 10 * 0.51 + 0.82}]
+    set drain [expr {($left + $x) / 2.0 + 20 * 0.51 / 2.0 + 0.82}]
     rect metal6 $start 15.5 $drain 17.5
     pin [fullnet d] metal6 [expr {$start + 0.5}] 16.5
     set x [expr {$x + $gap}]
@@ -411,7 +410,7 @@ proc row {} {
     set x [expr {[cmim 42 $x t r reversed] + $gap}]
 
     # varactors behind the coupling capacitor and their divider
-    set ::varx $x
+    set ::varactors $x
     set x [expr {[mos sg13_lv_pmos 0.15 16 6 $x vctrl vctrl r vctrl {0 16} {}] + $gap}]
     set x [expr {[rhigh 30.5 4 $x vdd r] + $gap}]
     return [rhigh 26 2 $x r vss]
@@ -517,7 +516,7 @@ proc divider {l x yc near far} {
 }
 
 foreach bit {0 1 2} {
-    set x [expr {$varx + 0.3 + 3.3 * $bit}]
+    set x [expr {$varactors + 0.3 + 3.3 * $bit}]
     divider 8 $x [expr {14.0 + 1.5 * $bit}] b${bit}n pb$bit
     divider 12 $x [expr {-16.0 - 1.5 * $bit}] pb$bit vss
 }
