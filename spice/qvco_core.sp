@@ -124,25 +124,25 @@ xrpqp2 cqp2 pb2 vss rppd w=0.5u l=10u b=0                $ as the I core
 xrpqn2 cqn2 pb2 vss rppd w=0.5u l=10u b=0                $ as the I core
 
 * ---------------------------------------------------------------- wire loads
-* Estimates from the floorplan of layout/qvco_core.tcl: the drain straps to
-* the bank and the coil ports, the source straps past the coupling capacitors
-* and the varactor rows, and the varactor straps behind xcr.
+* Totals of the drawn core's capacitance-only extraction, coupling included,
+* rounded: the drain straps, the source and gate tracks between the cores,
+* the varactor straps behind xcr and the plate-bias tracks along the bank.
 xcw_dip  dip  vss cparasitic c=30f
 xcw_din  din  vss cparasitic c=30f
 xcw_dqp  dqp  vss cparasitic c=30f
 xcw_dqn  dqn  vss cparasitic c=30f
-xcw_sip  sip  vss cparasitic c=70f
-xcw_sin  sin  vss cparasitic c=70f
-xcw_sqp  sqp  vss cparasitic c=70f
-xcw_sqn  sqn  vss cparasitic c=70f
-xcw_tip  tip  vss cparasitic c=25f
-xcw_tin  tin  vss cparasitic c=25f
-xcw_tqp  tqp  vss cparasitic c=25f
-xcw_tqn  tqn  vss cparasitic c=25f
-xcw_gip  gip  vss cparasitic c=3f
-xcw_gin  gin  vss cparasitic c=3f
-xcw_gqp  gqp  vss cparasitic c=3f
-xcw_gqn  gqn  vss cparasitic c=3f
+xcw_sip  sip  vss cparasitic c=72f
+xcw_sin  sin  vss cparasitic c=72f
+xcw_sqp  sqp  vss cparasitic c=72f
+xcw_sqn  sqn  vss cparasitic c=72f
+xcw_tip  tip  vss cparasitic c=38f
+xcw_tin  tin  vss cparasitic c=38f
+xcw_tqp  tqp  vss cparasitic c=38f
+xcw_tqn  tqn  vss cparasitic c=38f
+xcw_gip  gip  vss cparasitic c=46f
+xcw_gin  gin  vss cparasitic c=46f
+xcw_gqp  gqp  vss cparasitic c=46f
+xcw_gqn  gqn  vss cparasitic c=46f
 xcw_ctl  vctrl vss cparasitic c=6f
 xcw_vb   vb   vss cparasitic c=4f
 xcw_b0n  b0n  vss cparasitic c=2f
@@ -160,11 +160,11 @@ xcw_cip2 cip2 vss cparasitic c=2f
 xcw_cin2 cin2 vss cparasitic c=2f
 xcw_cqp2 cqp2 vss cparasitic c=2f
 xcw_cqn2 cqn2 vss cparasitic c=2f
-xcw_rip  rip  vss cparasitic c=45f
-xcw_rin  rin  vss cparasitic c=45f
-xcw_rqp  rqp  vss cparasitic c=45f
-xcw_rqn  rqn  vss cparasitic c=45f
-xcw_pb0 pb0 vss cparasitic c=2f
-xcw_pb1 pb1 vss cparasitic c=2f
-xcw_pb2 pb2 vss cparasitic c=2f
+xcw_rip  rip  vss cparasitic c=60f
+xcw_rin  rin  vss cparasitic c=60f
+xcw_rqp  rqp  vss cparasitic c=60f
+xcw_rqn  rqn  vss cparasitic c=60f
+xcw_pb0 pb0 vss cparasitic c=110f
+xcw_pb1 pb1 vss cparasitic c=150f
+xcw_pb2 pb2 vss cparasitic c=145f
 .ends qvco_core
