@@ -390,7 +390,7 @@ proc row {} {
         set x [expr {[rppd 0.5 10 $x c$bit pb$bit] + $gap}]
     }
     set start $x
-    foreach bit {2 1 0} w {7.1 5.1 3.7} {
+    foreach bit {2 1 0} w {6.85 4.92 3.57} {
         set x [expr {[cmim $w $x strap c$bit] + $gap}]
     }
 

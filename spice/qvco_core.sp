@@ -86,39 +86,39 @@ xinvb2 b2n b2 vdd vss sg13g2_inv_1
 
 xrpa0 b0n pb0 vss rppd w=0.5u l=8u b=0                 $ about 4 kohm, with xrpb the off plates sit at 0.6 vdd
 xrpb0 pb0 vss vss rppd w=0.5u l=12u b=0                $ about 6 kohm
-xcuip0 dip cip0 cap_cmim w=3.7u l=3.7u                   $ 21 fF unit, sets the top band's step at ss
-xcuin0 din cin0 cap_cmim w=3.7u l=3.7u                   $ same
+xcuip0 dip cip0 cap_cmim w=3.57u l=3.57u                 $ 19 fF unit, sets the band step for 30% overlap at ss
+xcuin0 din cin0 cap_cmim w=3.57u l=3.57u                 $ same
 xswi0  cip0 b0 cin0 vss sg13_lv_nmos w=10u l=0.13u ng=5  $ Q about 45 on, off leaves a quarter of the unit
 xrpip0 cip0 pb0 vss rppd w=0.5u l=10u b=0                $ 5 kohm, also damps the upper bands, see above
 xrpin0 cin0 pb0 vss rppd w=0.5u l=10u b=0                $ same
-xcuqp0 dqp cqp0 cap_cmim w=3.7u l=3.7u                   $ as the I core
-xcuqn0 dqn cqn0 cap_cmim w=3.7u l=3.7u                   $ as the I core
+xcuqp0 dqp cqp0 cap_cmim w=3.57u l=3.57u                 $ as the I core
+xcuqn0 dqn cqn0 cap_cmim w=3.57u l=3.57u                 $ as the I core
 xswq0  cqp0 b0 cqn0 vss sg13_lv_nmos w=10u l=0.13u ng=5  $ as the I core
 xrpqp0 cqp0 pb0 vss rppd w=0.5u l=10u b=0                $ as the I core
 xrpqn0 cqn0 pb0 vss rppd w=0.5u l=10u b=0                $ as the I core
 
 xrpa1 b1n pb1 vss rppd w=0.5u l=8u b=0                 $ about 4 kohm, with xrpb the off plates sit at 0.6 vdd
 xrpb1 pb1 vss vss rppd w=0.5u l=12u b=0                $ about 6 kohm
-xcuip1 dip cip1 cap_cmim w=5.1u l=5.1u                   $ 40 fF, two units once the switch residue is counted
-xcuin1 din cin1 cap_cmim w=5.1u l=5.1u                   $ same
+xcuip1 dip cip1 cap_cmim w=4.92u l=4.92u                 $ 37 fF, two units once the switch residue is counted
+xcuin1 din cin1 cap_cmim w=4.92u l=4.92u                 $ same
 xswi1  cip1 b1 cin1 vss sg13_lv_nmos w=20u l=0.13u ng=10 $ scaled with its capacitor
 xrpip1 cip1 pb1 vss rppd w=0.5u l=10u b=0                $ as bit 0
 xrpin1 cin1 pb1 vss rppd w=0.5u l=10u b=0                $ as bit 0
-xcuqp1 dqp cqp1 cap_cmim w=5.1u l=5.1u                   $ as the I core
-xcuqn1 dqn cqn1 cap_cmim w=5.1u l=5.1u                   $ as the I core
+xcuqp1 dqp cqp1 cap_cmim w=4.92u l=4.92u                 $ as the I core
+xcuqn1 dqn cqn1 cap_cmim w=4.92u l=4.92u                 $ as the I core
 xswq1  cqp1 b1 cqn1 vss sg13_lv_nmos w=20u l=0.13u ng=10 $ as the I core
 xrpqp1 cqp1 pb1 vss rppd w=0.5u l=10u b=0                $ as the I core
 xrpqn1 cqn1 pb1 vss rppd w=0.5u l=10u b=0                $ as the I core
 
 xrpa2 b2n pb2 vss rppd w=0.5u l=8u b=0                 $ about 4 kohm, with xrpb the off plates sit at 0.6 vdd
 xrpb2 pb2 vss vss rppd w=0.5u l=12u b=0                $ about 6 kohm
-xcuip2 dip cip2 cap_cmim w=7.1u l=7.1u                   $ 78 fF, four units once the switch residue is counted
-xcuin2 din cin2 cap_cmim w=7.1u l=7.1u                   $ same
+xcuip2 dip cip2 cap_cmim w=6.85u l=6.85u                 $ 72 fF, four units once the switch residue is counted
+xcuin2 din cin2 cap_cmim w=6.85u l=6.85u                 $ same
 xswi2  cip2 b2 cin2 vss sg13_lv_nmos w=36u l=0.13u ng=18 $ scaled with its capacitor
 xrpip2 cip2 pb2 vss rppd w=0.5u l=10u b=0                $ as bit 0
 xrpin2 cin2 pb2 vss rppd w=0.5u l=10u b=0                $ as bit 0
-xcuqp2 dqp cqp2 cap_cmim w=7.1u l=7.1u                   $ as the I core
-xcuqn2 dqn cqn2 cap_cmim w=7.1u l=7.1u                   $ as the I core
+xcuqp2 dqp cqp2 cap_cmim w=6.85u l=6.85u                 $ as the I core
+xcuqn2 dqn cqn2 cap_cmim w=6.85u l=6.85u                 $ as the I core
 xswq2  cqp2 b2 cqn2 vss sg13_lv_nmos w=36u l=0.13u ng=18 $ as the I core
 xrpqp2 cqp2 pb2 vss rppd w=0.5u l=10u b=0                $ as the I core
 xrpqn2 cqn2 pb2 vss rppd w=0.5u l=10u b=0                $ as the I core
