@@ -11,7 +11,7 @@ vcode0 c0  0 0
 vcode1 c1  0 0
 vcode2 c2  0 0
 
-xbias vdd 0 en c0 c1 c2 vb ibias iref bias
+xbias vdd 0 en c0 c1 c2 vb ibias iref 0 bias
 
 * start-up: enable on a settled supply, and a supply ramp with en tied high
 vsup_step vds 0 {vdd}

@@ -66,7 +66,7 @@ def supplies(band, trim):
 def oscillator(vdd):
     """QVCO with its product loads, bias and feedback divider."""
     lines = ["xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
-             "clk_i clk_q clk_ib clk_qb div_clk iref clockgen",
+             "clk_i clk_q clk_ib clk_qb div_clk iref 0 clockgen",
              "xcw_ctl vctrl 0 cparasitic c=10f"]
     lines += [f"xff_{name} ff_{name} clk_{name} vddl vddl vddl 0 sg13g2_dfrbpq_1"
               for name in ["i", "q", "ib", "qb"]]
@@ -206,7 +206,7 @@ def spur_run(name, trim, code, lock, cap, first, delay, segments, vdd):
     lines.append(f"ven en 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 50e-12:.4e} {{vdd}})")
     lines += reference(trains)
     lines += divider()
-    lines.append("xbias vdd 0 osc_en vb0 vb1 vb2 vb ibias iref bias")
+    lines.append("xbias vdd 0 osc_en vb0 vb1 vb2 vb ibias iref 0 bias")
     lines += pump(code)
 
     # The running QVCO's own control-line capacitance at the lock voltage,

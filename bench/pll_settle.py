@@ -119,7 +119,7 @@ def probe(codes, low, high, vdd):
               for k, node in enumerate(["xclock.ip", "xclock.d2p", "xclock.dq2p"])]
 
     lines.append("xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
-                 "clk_i clk_q clk_ib clk_qb div_clk iref clockgen")
+                 "clk_i clk_q clk_ib clk_qb div_clk iref 0 clockgen")
     lines += [f"xff_{name} ff_{name} clk_{name} vddl vddl vddl 0 sg13g2_dfrbpq_1"
               for name in ["i", "q", "ib", "qb"]]
     lines += control(PROBE_RUN, ["v(clk_i)"], PROBE_STEP)
@@ -231,7 +231,7 @@ def loop(codes, f0, kvco, v0, vlock, ref_delay, vdd):
               f"ven en 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 50e-12:.4e} {{vdd}})"]
     lines += code_sources(codes)
 
-    lines.append("xbias vdd 0 osc_en vb0 vb1 vb2 vb ibias iref bias")
+    lines.append("xbias vdd 0 osc_en vb0 vb1 vb2 vb ibias iref 0 bias")
     lines += model_lines(f0, kvco, v0)
     lines += divider_lines(vdd)
     lines += reference_lines(ref_delay)

@@ -131,7 +131,7 @@ def deck(title, band, code, vdd, control, core_on=True, supply_step=0.0):
     lines += control
     cell = "clockgen" if core_on else "clockgen_off"
     lines.append("xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
-                 f"clk_i clk_q clk_ib clk_qb div_clk iref {cell}")
+                 f"clk_i clk_q clk_ib clk_qb div_clk iref 0 {cell}")
     lines += [f"xff_{name} ff_{name} clk_{name} vdd vdd vdd 0 sg13g2_dfrbpq_1"
               for name in PHASES]
 

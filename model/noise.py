@@ -126,8 +126,11 @@ def clock_lines(title, band, code, vctrl):
     # filter's impedance at the tank's frequencies.
     lines.append(f"vctl ctlin 0 {vctrl:.5f}")
     lines.append("xlpf 0 ctlin vctrl p0 p1 vdd lpf")
+    # The vb filter's bypass stays on, so that the bias step reaches the
+    # gates within the run. The filter capacitor holds vb at the kicks' time
+    # scale either way, and the gate noise run takes the filter in.
     lines.append("xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
-                 "clk_i clk_q clk_ib clk_qb div_clk iref clockgen")
+                 "clk_i clk_q clk_ib clk_qb div_clk iref 0 clockgen")
     for name in ["i", "q", "ib", "qb"]:
         lines.append(f"xff_{name} ff_{name} clk_{name} vddl vddl vddl 0 sg13g2_dfrbpq_1")
     return lines
@@ -146,7 +149,8 @@ def core_lines(title, band, code, vctrl):
     lines += ["vp0 p0 0 0", "vp1 p1 0 0"]
     lines.append(f"vctl ctlin 0 {vctrl:.5f}")
     lines.append("xlpf 0 ctlin vctrl p0 p1 vdd lpf")
-    lines.append("xbias vdd 0 osc_en vb0 vb1 vb2 vb ibias iref bias")
+    # vb filtered, as in lock
+    lines.append("xbias vdd 0 osc_en vb0 vb1 vb2 vb ibias iref vdd bias")
     lines.append("xvco vdd 0 ip in qp qn vctrl vb band0 band1 band2 qvco")
     return lines
 
@@ -279,7 +283,7 @@ def pump_lines(title, code, pump_code, vctrl):
     lines += ["vsup vdd 0 {vdd}", "ven_bias osc_en 0 {vdd}"]
     lines += spicerun.code_sources("vb", code, 3)
     lines += spicerun.code_sources("icp", pump_code, 4)
-    lines.append("xbias vdd 0 osc_en vb0 vb1 vb2 vb ibias iref bias")
+    lines.append("xbias vdd 0 osc_en vb0 vb1 vb2 vb ibias iref 0 bias")
 
     # The pump output is held at the lock voltage, and its current is read
     # through the sense source.

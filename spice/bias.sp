@@ -1,12 +1,12 @@
 * ----------------------------------------------------------------------------
 * bias.sp    beta-multiplier bias, pump reference, QVCO bias DAC
 * ----------------------------------------------------------------------------
-.subckt bias vdd vss en vb0 vb1 vb2 vb ibias iref
+.subckt bias vdd vss en vb0 vb1 vb2 vb ibias iref hold
 
 * ---------------------------------------------------------------- enable
 xinv_en  enb   en    vdd vss sg13g2_inv_1
 xm_offp  pg    en    vdd vdd sg13_lv_pmos w=1u     l=0.13u ng=1   $ lifts the mirror gate, so every branch stops
-xm_offv  vb    enb   vss vss sg13_lv_nmos w=4u     l=0.13u ng=2   $ holds the QVCO gates at vss
+xm_offv  vr    enb   vss vss sg13_lv_nmos w=4u     l=0.13u ng=2   $ holds the QVCO gates at vss
 
 * ---------------------------------------------------------------- beta multiplier, 25 uA
 xm_ref   nref  nref  vss vss sg13_lv_nmos w=1u     l=0.5u  ng=1   $ 25 uA
@@ -29,7 +29,7 @@ xm_sense sx    pg    vdd vdd sg13_lv_pmos w=0.15u  l=1u    ng=1   $ 1/50 of xm_m
 xm_stop  sx    pg    nref vss sg13_lv_nmos w=0.15u l=2u    ng=1   $ source on nref, so it is cut off once pg falls
 xm_kick  nref  sx    en  vdd sg13_lv_pmos w=1u     l=0.13u ng=1   $ 20 to 70 uA into the diode, from en so it is dead when off
 xm_kps   pc    sx    enb vdd sg13_lv_pmos w=1u     l=0.13u ng=1   $ pulls pc toward sx + Vt while the mirror starts
-xm_kpc   pc    vb    enb vdd sg13_lv_pmos w=2u     l=0.13u ng=1   $ pulls pc until vb follows, because 1.5 pF on pc slews for 15 ns
+xm_kpc   pc    vr    enb vdd sg13_lv_pmos w=2u     l=0.13u ng=1   $ pulls pc until vb follows, because 1.5 pF on pc slews for 15 ns
 
 * ---------------------------------------------------------------- pump reference, Iu = (vdd - Vgs) / r_pump
 xm_pon   ipu   enb   vdd vdd sg13_lv_pmos w=4u     l=0.13u ng=2   $ series switch, a few mV at 31 uA
@@ -49,21 +49,34 @@ xm_sb    pc    vb1   sb  vss sg13_lv_nmos w=2u     l=0.13u ng=1   $ series switc
 
 * ---------------------------------------------------------------- DAC stage x2.441 on vb2, x4 into the core replica
 xm_pc    pc    pc    vdd vdd sg13_lv_pmos w=64u    l=0.5u  ng=8   $ low overdrive, so the outputs keep their headroom
-xm_cfix  vb    pc    vdd vdd sg13_lv_pmos w=256u   l=0.5u  ng=32  $ 4 x xm_pc
-xm_csw   vb    gc    vdd vdd sg13_lv_pmos w=387.7u l=0.5u  ng=46  $ 5.76 x xm_pc, 5% wide as above
+xm_cfix  vr    pc    vdd vdd sg13_lv_pmos w=256u   l=0.5u  ng=32  $ 4 x xm_pc
+xm_csw   vr    gc    vdd vdd sg13_lv_pmos w=387.7u l=0.5u  ng=46  $ 5.76 x xm_pc, 5% wide as above
 xinv_b2  vb2n  vb2   vdd vss sg13g2_inv_1
 xm_con   pc    vb2   gc  vss sg13_lv_nmos w=0.5u   l=0.13u ng=1   $ gate switch, because vb leaves no room for a series one
 xm_conp  pc    vb2n  gc  vdd sg13_lv_pmos w=4u     l=0.13u ng=1   $ xm_con alone stalls near its Vt, with pc at 0.7 to 0.8 V
 xm_coff  gc    vb2   vdd vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1   $ parks the gate at vdd
 xm_offg  gc    en    vdd vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1   $ pc drifts when off, so gc is held at vdd
-xm_rep   vb    vb    vss vss sg13_lv_nmos w=2u     l=0.13u ng=1   $ replica of one core finger
+xm_rep   vr    vr    vss vss sg13_lv_nmos w=2u     l=0.13u ng=1   $ replica of one core finger
+
+* ---------------------------------------------------------------- vb filter
+* The replica's noise reaches the core's frequency through its amplitude,
+* so vb is filtered at 20 kHz once the loop is closed (hold high). While
+* the codes are searched the switch bypasses the resistor, since the
+* search steps vb every few tens of ns.
+xinv_hd  holdb hold  vdd vss sg13g2_inv_1
+xrf      vr    vb    vss rhigh w=0.5u l=735u b=0                   $ about 2 Mohm, corner 20 kHz with xcf
+xcf      vb    vss   cap_cmim w=51.6u l=51.6u                      $ 4 pF, its resistor's noise is 34 dB down at 1 MHz
+xm_byn   vr    holdb vb  vss sg13_lv_nmos w=8u     l=0.13u ng=4   $ with xm_byp some 300 ohm, 1.5 ns with xcf
+xm_byp   vr    hold  vb  vdd sg13_lv_pmos w=16u    l=0.13u ng=8   $ the pmos carries most, vb sits near 0.7 V
 
 * ---------------------------------------------------------------- wire loads
 xcw_pg    pg    vss cparasitic c=5f
 xcw_ibias ibias vss cparasitic c=10f
 xcw_nref  nref  vss cparasitic c=5f
 xcw_iref  iref  vss cparasitic c=10f
+xcw_vr    vr    vss cparasitic c=10f
 xcw_vb    vb    vss cparasitic c=10f
+xcw_hold  hold  vss cparasitic c=2f
 xcw_na    na    vss cparasitic c=3f
 xcw_pc    pc    vss cparasitic c=3f
 .ends

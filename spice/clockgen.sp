@@ -2,10 +2,10 @@
 * clockgen.sp    bias, QVCO, feedback divider and output buffers
 * ----------------------------------------------------------------------------
 .subckt clockgen vdd vss osc_en band0 band1 band2 vb0 vb1 vb2 vctrl
-+ clk_i clk_q clk_ib clk_qb div_clk iref
++ clk_i clk_q clk_ib clk_qb div_clk iref hold
 
 * bias
-xbias   vdd vss osc_en vb0 vb1 vb2 vb ibias iref bias
+xbias   vdd vss osc_en vb0 vb1 vb2 vb ibias iref hold bias
 
 * oscillator
 xvco    vdd vss ip in qp qn vctrl vb band0 band1 band2 qvco

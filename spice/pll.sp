@@ -2,11 +2,13 @@
 * pll.sp    eurus-quadra top level, every analog block
 * ----------------------------------------------------------------------------
 .subckt pll vdd vss ref en osc_en band0 band1 band2 vb0 vb1 vb2
-+ icp0 icp1 icp2 icp3 p0 p1 clk_i clk_q clk_ib clk_qb div_clk vctrl
++ icp0 icp1 icp2 icp3 p0 p1 clk_i clk_q clk_ib clk_qb div_clk vctrl hold
 
 * oscillator side
+* hold takes the logic's lock output, which engages the vb filter once the
+* loop has settled, so its small step at engagement stays inside the lock.
 xclock  vdd vss osc_en band0 band1 band2 vb0 vb1 vb2 vctrl
-+ clk_i clk_q clk_ib clk_qb div_clk iref clockgen
++ clk_i clk_q clk_ib clk_qb div_clk iref hold clockgen
 
 * phase detector, pump and filter
 xpfd    vdd vss ref div_clk en up upb dn dnb pfd

@@ -114,7 +114,7 @@ def tuning_deck(band, vdd):
               "vsense ctlf vctrl 0"]
     lines += top_wires("vctrl")
     lines.append("xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
-                 "clk_i clk_q clk_ib clk_qb div_clk iref clockgen")
+                 "clk_i clk_q clk_ib clk_qb div_clk iref 0 clockgen")
     lines.append(f".ic v(xclock.ip)={vdd - 0.1:.3f} v(xclock.in)={vdd:.3f} "
                  f"v(xclock.qp)={vdd:.3f} v(xclock.qn)={vdd - 0.05:.3f}")
     max_step = 1.0 / (F_REF * RATIO * TUNING_STEPS)
@@ -260,7 +260,7 @@ def fit_filter(f, y_in, y_ctl):
 
 def pump_supply(vdd):
     lines = ["vsup vdd 0 {vdd}", "ven_bias ben 0 {vdd}",
-             "xbias vdd 0 ben vb0 vb1 vb2 vb ibias iref bias"]
+             "xbias vdd 0 ben vb0 vb1 vb2 vb ibias iref 0 bias"]
     lines += spicerun.code_sources("vb", bias_code(), 3)
     return lines
 

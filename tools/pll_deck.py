@@ -89,7 +89,7 @@ def clock_deck(title, setting, control, t_stop, waves):
     lines.append(f"vctl ctlin 0 {control}")
     lines.append("xlpf 0 ctlin vctrl p0 p1 vdd lpf")
     lines.append("xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
-                 "clk_i clk_q clk_ib clk_qb div_clk iref clockgen")
+                 "clk_i clk_q clk_ib clk_qb div_clk iref 0 clockgen")
     lines.append(kick("xclock", setting.vdd))
     lines += spicerun.transient(MAX_STEP, t_stop, waves)
     return lines
@@ -103,8 +103,9 @@ def loop_deck(title, setting, preset, ref_delay, release, t_stop, waves):
         lines.append(f"ven en 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 50e-12:.4e} {{vdd}})")
     else:
         lines.append("ven en 0 0")
+    # The vb filter stays bypassed: lock, which engages it, comes later.
     lines.append("xpll vdd 0 ref en osc_en band0 band1 band2 vb0 vb1 vb2 "
-                 "icp0 icp1 icp2 icp3 p0 p1 clk_i clk_q clk_ib clk_qb div_clk vctrl pll")
+                 "icp0 icp1 icp2 icp3 p0 p1 clk_i clk_q clk_ib clk_qb div_clk vctrl 0 pll")
 
     small, large = preset
     lines.append(f".ic v(vctrl)={small:.5f} v(xpll.cpout)={small:.5f} "
@@ -203,7 +204,7 @@ def local(setting, level, span=0.03):
     lines.append(f"vctl vctrl 0 pwl(0 {low:.5f} {PROBE_SPLIT:.4e} {low:.5f} "
                  f"{PROBE_SPLIT + 100e-12:.4e} {high:.5f})")
     lines.append("xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
-                 "clk_i clk_q clk_ib clk_qb div_clk iref clockgen")
+                 "clk_i clk_q clk_ib clk_qb div_clk iref 0 clockgen")
     lines.append(kick("xclock", vdd))
     lines += spicerun.transient(MAX_STEP, PROBE_RUN, ["v(clk_i)", "i(vctl)"])
     waves = spicerun.run("local", lines, ["clk_i", "ictl"]).waves
