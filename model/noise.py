@@ -126,9 +126,9 @@ def clock_lines(title, band, code, vctrl):
     # filter's impedance at the tank's frequencies.
     lines.append(f"vctl ctlin 0 {vctrl:.5f}")
     lines.append("xlpf 0 ctlin vctrl p0 p1 vdd lpf")
-    # The vb filter's bypass stays on, so that the bias step reaches the
-    # gates within the run. The filter capacitor holds vb at the kicks' time
-    # scale either way, and the gate noise run takes the filter in.
+    # vb comes straight from the replica (hold low), so that the bias step
+    # reaches the gates within the run. vb is a low impedance beside the gate
+    # resistors in either state, and the gate noise run takes the filter in.
     lines.append("xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
                  "clk_i clk_q clk_ib clk_qb div_clk iref 0 clockgen")
     for name in ["i", "q", "ib", "qb"]:

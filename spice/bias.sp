@@ -60,14 +60,16 @@ xm_rep   vr    vr    vss vss sg13_lv_nmos w=2u     l=0.13u ng=1   $ replica of o
 
 * ---------------------------------------------------------------- vb filter
 * The replica's noise reaches the core's frequency through its amplitude,
-* so vb is filtered at 20 kHz once the loop is closed (hold high). While
-* the codes are searched the switch bypasses the resistor, since the
-* search steps vb every few tens of ns.
+* so once the loop is locked (hold high) vb is taken from vf, filtered at
+* 20 kHz. While the codes are searched vb follows the replica directly, and
+* the filter capacitor charges through xrf out of the way of the search.
 xinv_hd  holdb hold  vdd vss sg13g2_inv_1
-xrf      vr    vb    vss rhigh w=0.5u l=735u b=0                   $ about 2 Mohm, corner 20 kHz with xcf
-xcf      vb    vss   cap_cmim w=51.6u l=51.6u                      $ 4 pF, its resistor's noise is 34 dB down at 1 MHz
-xm_byn   vr    holdb vb  vss sg13_lv_nmos w=8u     l=0.13u ng=4   $ with xm_byp some 300 ohm, 1.5 ns with xcf
-xm_byp   vr    hold  vb  vdd sg13_lv_pmos w=16u    l=0.13u ng=8   $ the pmos carries most, vb sits near 0.7 V
+xm_s1n   vr    holdb vb  vss sg13_lv_nmos w=4u     l=0.13u ng=2   $ direct path, only the core's gate wiring behind it
+xm_s1p   vr    hold  vb  vdd sg13_lv_pmos w=8u     l=0.13u ng=4   $ same
+xrf      vr    vf    vss rhigh w=0.5u l=735u b=0                   $ about 2 Mohm, corner 20 kHz with xcf
+xcf      vf    vss   cap_cmim w=51.6u l=51.6u                      $ 4 pF, its resistor's noise is 34 dB down at 1 MHz
+xm_s2n   vf    hold  vb  vss sg13_lv_nmos w=4u     l=0.13u ng=2   $ filtered path
+xm_s2p   vf    holdb vb  vdd sg13_lv_pmos w=8u     l=0.13u ng=4   $ same
 
 * ---------------------------------------------------------------- wire loads
 xcw_pg    pg    vss cparasitic c=5f
@@ -76,6 +78,7 @@ xcw_nref  nref  vss cparasitic c=5f
 xcw_iref  iref  vss cparasitic c=10f
 xcw_vr    vr    vss cparasitic c=10f
 xcw_vb    vb    vss cparasitic c=10f
+xcw_vf    vf    vss cparasitic c=5f
 xcw_hold  hold  vss cparasitic c=2f
 xcw_na    na    vss cparasitic c=3f
 xcw_pc    pc    vss cparasitic c=3f

@@ -65,7 +65,7 @@ def product(vdd, supply="{vdd}", enable="{vdd}", control=None, preset=calibratio
         lines += ["vp0 p0 0 0", "vp1 p1 0 0", f"vctl fin 0 {control}"]
     # The clock generator comes first: the kit draws its mismatch in deck
     # order, so a device added to the filter leaves the QVCO's samples alone.
-    # Its vb filter is bypassed (hold low) while the codes are searched.
+    # vb comes straight from the replica (hold low) while the codes are searched.
     lines += ["xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
               "clk_i clk_q clk_ib clk_qb div_clk iref 0 clockgen",
               "xlpf 0 fin vctrl p0 p1 vdd lpf"]

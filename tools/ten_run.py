@@ -99,7 +99,7 @@ def deck(setting, hold):
     lines = spicerun.head("pll_ten", pll_deck.BLOCKS)
     lines += pll_deck.stimulus(setting, REF_START)
     lines.append(f"ven en 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 50e-12:.4e} {{vdd}})")
-    # The vb filter stays bypassed: lock, which engages it, comes later.
+    # vb stays on the replica: lock, which moves it to the filter, comes later.
     lines.append("xpll vdd 0 ref en osc_en band0 band1 band2 vb0 vb1 vb2 "
                  "icp0 icp1 icp2 icp3 p0 p1 clk_i clk_q clk_ib clk_qb div_clk vctrl 0 pll")
 
