@@ -25,6 +25,7 @@ The top level is spice/pll.sp. Its ports are listed in the table below. The code
 | clk_i, clk_q, clk_ib, clk_qb | out | Four phases, CMOS, each to one serializer flip-flop |
 | div_clk | out | Divided clock to the logic |
 | vctrl | out | Control voltage, for test |
+| hold | in | vb from its 20 kHz filter when high, straight from the replica when low. Driven by the logic's lock output |
 
 ## 3. Blocks
 
@@ -41,7 +42,7 @@ The blocks are one subcircuit a file in spice/. The table gives each block's dev
 | Charge pump | cp.sp | 32, 4 kit buffers and its op-amp | Icp once, 0.85 mA at code 4 | cp_check, cp_spur |
 | Op-amp | opamp.sp | 12 | | cp_check |
 | Loop filter | lpf.sp | 8 and 2 kit inverters (preset switches) | 200 uA in the preset ladder | cp_check |
-| Bias | bias.sp | 30 (with 2 kit inverters) | 0.25 to 0.65 mA over the vb codes | bias_check |
+| Bias | bias.sp | 34 (with 3 kit inverters) | 0.25 to 0.65 mA over the vb codes | bias_check |
 
 The whole PLL holds 256 MOS devices of its own besides the kit cells, and the loop bench adds the four serializer flops (sg13g2_dfrbpq_1) and the reference buffer.
 
@@ -55,20 +56,25 @@ The beta multiplier starts from a sense-and-kick circuit. While its mirror gate 
 | osc_en step with the tails on ibias (ns) | 65.5 | 77.2 | 57.0 | 76.0 | 65.9 |
 | vb code 3 to 4 (ns) | 33.0 | 36.5 | 28.8 | 50.6 | 26.4 |
 
-The previous circuit, started by a 0.3 uA leak, took 64 to 126 ns for ibias after osc_en in the same bench. The DAC currents moved by at most 1.3% with the new circuit.
+The previous circuit, started by a 0.3 uA leak, took 64 to 126 ns for ibias after osc_en in the same bench. The DAC currents moved by at most 1.3% with the new circuit. The table's runs predate the vb filter below, which leaves the replica's node as it was while hold is low.
+
+The replica's noise, mostly flicker of the mirror and beta-multiplier devices, reaches the QVCO's frequency through the core's amplitude. vb therefore has two paths. While the codes are searched (hold low) it follows the replica through a transmission gate, so the search keeps its timing. Once the loop is locked the logic's lock output raises hold, and vb moves to vf, which follows the replica through 2 MOhm of rhigh onto 4 pF of cap_cmim (20 kHz). vf tracks the replica all the while, so both paths sit at the same voltage when hold rises. No bench simulates the change-over itself, whose step is left by the switches' charge. Every transient bench runs with hold low, and the noise bench's .noise of the gate bias takes the filtered path.
 
 The PFD passes ref and div through identical two-inverter stages, so both flip-flops see the same edge whatever drives the pins. Each flip-flop has its D input tied high: a node precharged while its clock is low is read by an evaluate stack on the rising edge, and the reset discharges that node, which holds the output low until the next rising edge. The reset is NAND(NAND(up, dn), en). Its pulse is 234 ps at tt and 328 ps at ss with the pump's switch drivers as its load (cp_check), against 415 to 600 ps of the kit flip-flops that it replaces.
 
 ## 4. The QVCO at 1.2 V
 
-The core keeps the published structure: two differential Colpitts cores of sg13_lv_nmos devices (80u/0.13u, 40 fingers), a drain-to-source feedback capacitor and a source tank on each side, cross-coupled gm-enhancement capacitors from each source to the opposite gate, and four coupling capacitors from the sources of one core to the gates of the other at m = Cq/(Cq + Cc) = 0.4. The coils are pi models with a Q of 10 at 5.12 GHz, outside the core (2.07 nH a side to vdd, 3 nH a side to vss). The table lists what was changed to carry the design from the published 0.6 V to a 1.14 to 1.26 V supply, and why.
+The core keeps the published structure: two differential Colpitts cores of sg13_lv_nmos devices (80u/0.13u, 40 fingers), a drain-to-source feedback capacitor and a source tank on each side, cross-coupled gm-enhancement capacitors from each source to the opposite gate, and four coupling capacitors from the sources of one core to the gates of the other at m = Cq/(Cq + Cc) = 0.4. The coils are pi models with a Q of 10 at 5.12 GHz, outside the core (1.95 nH a side to vdd, 3 nH a side to vss). The table lists what was changed to carry the design from the published 0.6 V to a 1.14 to 1.26 V supply, and why.
 
 | Change | Reason |
 |---|---|
 | Each device source sits on 330 Ohm of rppd to its coil node, bypassed by 1 pF | With the gate held at vb and the source grounded through its coil, nothing limits the current. The first cut ran to 1.3 to 1.8 V of drain swing and 2.1 to 2.6 V across the devices, against the kit's 1.65 V. The rectified current across the resistor lifts the source and closes a class-C bias loop, which holds the drain swing near 0.5 V peak at the trim code. |
 | The bottom tanks are kept, at about 0.5 of the lowest output frequency | At 1.2 V they are no longer needed for swing, but they set the Colpitts feedback, hold the sources near 0 V and raise the frequency. |
 | The published qVCO is the I core | The published core settles with its iVCO lagging its qVCO when the coupling adds no phase shift, and here Q must rise a quarter period after I. |
-| Varactors are sg13_lv pmos devices (rfmode = 1) in their own well at the source nodes, gate on the tank and well, source and drain on vctrl | The kit's svaricap stops a transient above 50 C. A pmos in its own well keeps its diffusion junctions off the tank. Three fifths sit on the device-source node (about 0.3 V), which spreads the C-V step over the control range. Each is a small unit repeated with the kit's multiplier, because the RF model adds a fixed gate resistance to every instance. |
+| Varactors are sg13_lv pmos devices (rfmode = 1) in their own well, gate on the tank and well, source and drain on vctrl | The kit's svaricap stops a transient above 50 C. A pmos in its own well keeps its diffusion junctions off the tank. Each is a small unit repeated with the kit's multiplier, because the RF model adds a fixed gate resistance to every instance. |
+| Two fifths of the varactors sit on the coil-side node (0 V through the source coil), three fifths behind a 2.6 pF cap_cmim from the device source on a node held at 0.3 vdd by an rhigh divider (100 kOhm Thevenin) | Two DC levels spread the C-V step over the control range. The device source's DC is the rectified core current times the source resistor, so varactors on it moved a band 14 to 21 MHz a bias code and carried the bias noise into the frequency. Behind 2.6 pF, about 18 times their capacitance, they keep about 0.9 of their tuning. With every varactor on the coil-side node the upper half of the control range was dead. |
+| An off bank bit holds its plates at 0.6 vdd from an rppd divider on its inverted code | With the plates at vdd the off switches saw up to 1.9 V from gate to drain at ff. At 0.6 vdd the plates' junctions stay reverse biased over the swing. |
+| No capacitor from the source node to vss, 1.95 nH load coils, and the drawn core's wiring in the schematic's estimates | The drawn wiring lowered the bands by 3 to 5.5%. Dropping the source capacitor gave the most core gain at band 7 of the changes tried, and the smaller coil and bank units re-centre the bands (doc/failures.md). |
 | A 3-bit cap_cmim bank at the drains, a bias DAC and a pump code | The tuning must cover process and temperature at a fixed reference. |
 
 The core draws about 4 mA from the supply at every corner, about half the plan's budget, because the self-bias sets the current and not the bias code alone. Three codes of the bias DAC give about 1.36 times the core current, not the 1.9 times that the start-margin rule assumes, and this is open.
@@ -114,20 +120,20 @@ The core runs in every case, with 0.71 to 1.39 V of differential swing. A band r
 
 The core is drawn in Magic by layout/qvco_core.tcl (`make layout`) from the kit's device generators, with the kit's inverter for the bank's complements. The I core lies above and the Q core is its mirror below. The coupling and gm-enhancement capacitors lie in a band between them, placed so that every gate and source track is as long as its twin in the other core. Each row starts with the coil-node varactors at the left edge, next to the gate and source columns, and goes on through the bank switches, plate resistors and bank capacitors to the feedback capacitor and the device. The drain is a TopMetal1 strap over the bank capacitors, the feedback capacitor, the gate resistor and the device, and its left end is the coil port. The source resistor, the bypass capacitor and the 2.6 pF coupling capacitor follow the device, so that the device source stays short. The varactors on r and the rhigh divider sit at the right end, each rhigh drawn as strips of 30.5 um (xrh) or 26 um (xrl) in series. The three plate dividers lie in the band below the varactors on r.
 
-The cell is 237.0 by 239.4 um (56,745 um2), shown in doc/img/qvco_core_layout.png, which `make layout_png` draws from the GDS with tools/layout_png.py. It is clean in the kit's KLayout DRC deck and matches the schematic without its wire estimates in netgen, with 90 devices and 15 ports. Both results come from signoff's drc and lvs checks on a scratch configuration of kind analog (build/scratch/qvco_core.toml, not tracked), which includes the locked qvco_core.limits.toml. The benches still simulate the schematic.
+The cell is 236.5 by 239.4 um (56,611 um2), shown in doc/img/qvco_core_layout.png, which `make layout_png` draws from the GDS with tools/layout_png.py. It is clean in the kit's KLayout DRC deck and matches the schematic without its wire estimates in netgen, with 90 devices and 15 ports. Both results come from signoff's drc and lvs checks on a scratch configuration of kind analog (build/scratch/qvco_core.toml, not tracked), which includes the locked qvco_core.limits.toml. The benches still simulate the schematic.
 
-The table compares the wiring capacitance of each node with the schematic's estimate, from a capacitance-only extraction (`signoff extract` on the same scratch configuration). The column "all" adds the coupling to every other net to the capacitance to vss. Every Q core node is within 0.8 fF of its I core twin.
+The table compares the wiring capacitance of each node with the schematic's wire estimate, from a capacitance-only extraction (`signoff extract` on the same scratch configuration). The column "all" adds the coupling to every other net to the capacitance to vss. Every Q core node is within 0.8 fF of its I core twin. The floorplan's first estimates for t, r, g and pb fell short of the drawing, so the schematic now carries the rounded totals of this extraction, and the bands were re-centred with them (Section 4).
 
-| Node | Schematic estimate (fF) | I core, to vss (fF) | I core, all (fF) | Q core, all (fF) |
-|---|---|---|---|---|
-| Drain d | 30 | 7.2 | 29.0 | 29.0 |
-| Coil side s | 70 | 24.8 to 26.1 | 70.9 to 73.2 | 70.1 to 73.0 |
-| Device source t | 25 | 12.3 to 12.9 | 38.0 | 38.0 |
-| Varactor node r | 45 | 22.1 to 22.4 | 60.0 to 60.1 | 60.0 to 60.1 |
-| Gate g | 3 | 20.1 to 22.3 | 46.4 to 46.9 | 46.3 to 46.9 |
-| Plate divider pb, one per bit | 2 | 15.1 to 19.3 | 109 to 152 | shared with the I core |
+| Node | Floorplan estimate (fF) | Schematic estimate (fF) | I core, to vss (fF) | I core, all (fF) | Q core, all (fF) |
+|---|---|---|---|---|---|
+| Drain d | 30 | 30 | 7.2 | 28.9 | 28.9 |
+| Coil side s | 70 | 72 | 24.8 to 26.0 | 70.8 to 73.2 | 70.1 to 73.0 |
+| Device source t | 25 | 38 | 12.3 to 12.9 | 38.0 | 38.0 |
+| Varactor node r | 45 | 60 | 22.1 to 22.4 | 60.0 to 60.1 | 60.0 to 60.1 |
+| Gate g | 3 | 46 | 20.1 to 22.3 | 46.4 to 46.9 | 46.3 to 46.9 |
+| Plate divider pb, one per bit | 2 | 110, 150, 145 | 15.1 to 19.2 | 109 to 151 | shared with the I core |
 
-The drains and the coil-side nodes are on their estimates. Half of each drain's load, 14 fF, couples it to the device source, mostly inside the generated device's own fingers. Each coil-side node has 23 fF to vctrl inside its varactor cell. Magic's extraction of each capacitor cell alone gives 12.7 fF to the substrate from the bottom plates of the feedback and bypass capacitors (s), and for the coupling capacitor 6.0 fF from its top plate (t) and 18.1 fF from its bottom plate, which the schematic puts on r. The excess of t and r thus lies mostly in the kit's cells. Of the device source's 38 fF, 14 fF is the drain coupling, 12 to 13 fF goes to vss, of which 9.6 fF is the top plates of the bypass and coupling capacitors, and 4 fF goes to the gate. Each varactor node has 32.5 fF to vctrl inside its varactor cell, so less than 10 fF of its 60 fF is wiring. The gates carry about 9 fF more than in the former drawing, because the device now sits further from the gate column. Each pb net runs along all four channels to the columns at the right, and most of its load is coupling to the neighbouring pb and band-code tracks, which are quiet DC nets. It sits behind the 5 kOhm plate resistors. qvco_tune has not been run on this extraction, so the range figures of Section 8 are those of the schematic with its estimates.
+The drains and the coil-side nodes were on their floorplan estimates. Half of each drain's load, 14 fF, couples it to the device source, mostly inside the generated device's own fingers. Each coil-side node has 23 fF to vctrl inside its varactor cell. Magic's extraction of each capacitor cell alone gives 12.7 fF to the substrate from the bottom plates of the feedback and bypass capacitors (s), and for the coupling capacitor 6.0 fF from its top plate (t) and 18.1 fF from its bottom plate, which the schematic puts on r. The excess of t and r thus lies mostly in the kit's cells. Of the device source's 38 fF, 14 fF is the drain coupling, 12 to 13 fF goes to vss, of which 9.6 fF is the top plates of the bypass and coupling capacitors, and 4 fF goes to the gate. Each varactor node has 32.5 fF to vctrl inside its varactor cell, so less than 10 fF of its 60 fF is wiring. The gates carry about 9 fF more than in the former drawing, because the device now sits further from the gate column. Each pb net runs along all four channels to the columns at the right, and most of its load is coupling to the neighbouring pb and band-code tracks, which are quiet DC nets. It sits behind the 5 kOhm plate resistors. qvco_tune has not been run on this extraction itself, so the range figures of Section 8 are those of the schematic with the extraction's totals as its estimates.
 
 ## 5. Loop
 
