@@ -10,8 +10,8 @@ xc1ip dip sip cap_cmim w=17.3u l=17.3u                   $ 0.45 pF drain to sour
 xc1in din sin cap_cmim w=17.3u l=17.3u                   $ same
 xccip sin gip cap_cmim w=12.9u l=12.9u                   $ 0.25 pF gm enhancement from the opposite source
 xccin sip gin cap_cmim w=12.9u l=12.9u                   $ same
-xrgip vb  gip vss rppd w=0.5u l=20u b=0                  $ 10 kohm, a few percent of the tank loss
-xrgin vb  gin vss rppd w=0.5u l=20u b=0                  $ same
+xrgip vb  gip vss rppd w=0.5u l=6.5u b=0                 $ 3.4 kohm, its noise through df/dvb under the core thermal noise
+xrgin vb  gin vss rppd w=0.5u l=6.5u b=0                 $ same
 
 * Each device source sits on a resistor to its coil node, bypassed at RF.
 * The rectified current lifts the source and closes a class-C bias loop,
@@ -28,8 +28,8 @@ xc1qp dqp sqp cap_cmim w=17.3u l=17.3u                   $ as the I core
 xc1qn dqn sqn cap_cmim w=17.3u l=17.3u                   $ as the I core
 xccqp sqn gqp cap_cmim w=12.9u l=12.9u                   $ as the I core
 xccqn sqp gqn cap_cmim w=12.9u l=12.9u                   $ as the I core
-xrgqp vb  gqp vss rppd w=0.5u l=20u b=0                  $ as the I core
-xrgqn vb  gqn vss rppd w=0.5u l=20u b=0                  $ as the I core
+xrgqp vb  gqp vss rppd w=0.5u l=6.5u b=0                 $ as the I core
+xrgqn vb  gqn vss rppd w=0.5u l=6.5u b=0                 $ as the I core
 xrsqp tqp sqp vss rppd w=1u l=1u b=0                     $ as the I core
 xrsqn tqn sqn vss rppd w=1u l=1u b=0                     $ as the I core
 xcbqp tqp sqp cap_cmim w=25.8u l=25.8u                   $ as the I core
