@@ -396,7 +396,7 @@ proc row {} {
 
     # drain side and device
     set x [expr {[cmim 17.3 $x strap s] + $gap}]
-    set x [expr {[rppd 0.5 20 $x g vb] + $gap}]
+    set x [expr {[rppd 0.5 6.5 $x g vb] + $gap}]
     set left $x
     set x [mos sg13_lv_nmos 0.13 20 2 $x strap t g vss {0 10 20} {5 15}]
     set drain [expr {($left + $x) / 2.0 + 20 * 0.51 / 2.0 + 0.82}]
