@@ -127,6 +127,8 @@ xrpqn2 cqn2 pb2 vss rppd w=0.5u l=10u b=0                $ as the I core
 * Totals of the drawn core's capacitance-only extraction, coupling included,
 * rounded: the drain straps, the source and gate tracks between the cores,
 * the varactor straps behind xcr and the plate-bias tracks along the bank.
+* vctrl and vb carry their part to vss alone, because their coupling is
+* already in the tank nodes' totals.
 xcw_dip  dip  vss cparasitic c=30f
 xcw_din  din  vss cparasitic c=30f
 xcw_dqp  dqp  vss cparasitic c=30f
@@ -143,8 +145,8 @@ xcw_gip  gip  vss cparasitic c=46f
 xcw_gin  gin  vss cparasitic c=46f
 xcw_gqp  gqp  vss cparasitic c=46f
 xcw_gqn  gqn  vss cparasitic c=46f
-xcw_ctl  vctrl vss cparasitic c=6f
-xcw_vb   vb   vss cparasitic c=4f
+xcw_ctl  vctrl vss cparasitic c=80f
+xcw_vb   vb   vss cparasitic c=9f
 xcw_b0n  b0n  vss cparasitic c=2f
 xcw_b1n  b1n  vss cparasitic c=2f
 xcw_b2n  b2n  vss cparasitic c=2f
