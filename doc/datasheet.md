@@ -99,24 +99,24 @@ qvco_tune runs the QVCO inside clockgen.sp, so its tanks carry both dividers, th
 
 stress_v is the peak of abs(Vgs), abs(Vgd) and abs(Vds) of every device on the tank nodes (the core, the varactors, the bank switches, both dividers' clock pairs and every converter input pair) at trim codes 3 to 7 and every band. It is set at every corner by the bank switch xswq2 at code 7 and band 0: an off bit holds its plates at vdd with its gate at 0 V, and the plates follow about 0.75 of the drain swing, so abs(Vgd) exceeds 1.65 V and the row core_stress is open. The gate-to-bulk and junction peaks are printed apart (stress_gb_v, stress_junction_v), since the row names the oxide's three pairs.
 
-The calibration chooses the bias and band codes once and does not repeat the search when the temperature changes. The frozen-code benches (`make frozen`, benches frozen_low and frozen_high of bench/qvco_start.toml) run the logic's bias search and a nearest-count band search at one end of the temperature range, then hold those codes at the other end with the filter input at 0.30 V, vdd/2 and vdd - 0.30 V. The table gives the chosen codes, the frequencies at the other temperature and the lock point at 5.12 GHz (make frozen at tt, ss and ff, schematic). The last column covers every target that the band search gives to the band, interpolated on the same tuning run.
+The calibration chooses the bias and band codes once and does not repeat the search when the temperature changes. The frozen-code benches (`make frozen`, benches frozen_low and frozen_high of bench/qvco_start.toml) run the logic's bias search and a nearest-count band search at one end of the temperature range, then hold those codes at the other end with the filter input at 0.30 V, vdd/2 and vdd - 0.30 V. The table gives the chosen codes, the frequencies at the other temperature and the lock point at 5.12 GHz (make frozen at tt, ss and ff on the re-centred core with the former converters, schematic). The last column covers every target that the band search gives to the band, interpolated on the same tuning run.
 
 | Corner | vdd (V) | Chosen, run (C) | Start, trim, band | f at 0.30 V, vdd/2, vdd - 0.30 V (GHz) | vctrl at 5.12 GHz (V) | vctrl over the band's targets (V) |
 |---|---|---|---|---|---|---|
-| tt | 1.14 | -40, 125 | 1, 4, 3 | 5.1605, 5.1065, 5.0430 | 0.502 | 0.486 to 0.799 |
-| tt | 1.14 | 125, -40 | 1, 4, 3 | 5.1600, 5.0909, 5.0057 | 0.456 | 0.377 to 0.632 |
-| tt | 1.26 | -40, 125 | 1, 4, 2 | 5.2425, 5.1774, 5.1075 | 0.901 | 0.551 to 0.903 |
-| tt | 1.26 | 125, -40 | 0, 3, 3 | 5.1618, 5.0696, 4.9937 | 0.450 | 0.443 to 0.704 |
-| ss | 1.14 | -40, 125 | 2, 5, 1 | 5.2001, 5.1492, 5.0879 | 0.699 | 0.456 to 0.830 |
-| ss | 1.14 | 125, -40 | 2, 5, 1 | 5.1974, 5.1350, 5.0454 | 0.615 | 0.343 to 0.654 |
-| ss | 1.26 | -40, 125 | 2, 5, 1 | 5.2066, 5.1489, 5.0784 | 0.765 | 0.513 to 0.914 |
-| ss | 1.26 | 125, -40 | 1, 4, 1 | 5.2001, 5.1184, 5.0233 | 0.623 | 0.400 to 0.713 |
-| ff | 1.14 | -40, 125 | 1, 4, 5 | 5.1652, 5.1101, 5.0507 | 0.521 | 0.501 to 0.790 |
-| ff | 1.14 | 125, -40 | 1, 4, 5 | 5.1659, 5.0960, 5.0212 | 0.477 | 0.401 to 0.635 |
-| ff | 1.26 | -40, 125 | 0, 3, 4 | 5.2328, 5.1583, 5.1004 | 0.849 | 0.593 to 0.957 |
-| ff | 1.26 | 125, -40 | 1, 4, 5 | 5.1758, 5.0920, 5.0240 | 0.520 | 0.448 to 0.712 |
+| tt | 1.14 | -40, 125 | 2, 5, 3 | 5.1709, 5.1235, 5.0778 | 0.591 | 0.450 to 0.807 |
+| tt | 1.14 | 125, -40 | 2, 5, 3 | 5.1742, 5.1150, 5.0734 | 0.547 | 0.400 to 0.713 |
+| tt | 1.26 | -40, 125 | 1, 4, 3 | 5.1729, 5.1187, 5.0704 | 0.622 | 0.524 to 0.933 |
+| tt | 1.26 | 125, -40 | 2, 5, 3 | 5.1834, 5.1163, 5.0685 | 0.612 | 0.454 to 0.791 |
+| ss | 1.14 | -40, 125 | 3, 6, 1 | 5.1718, 5.1260, 5.0792 | 0.605 | 0.426 to 0.821 |
+| ss | 1.14 | 125, -40 | 2, 5, 1 | 5.1650, 5.1083, 5.0677 | 0.514 | 0.350 to 0.714 |
+| ss | 1.26 | -40, 125 | 2, 5, 1 | 5.1746, 5.1209, 5.0696 | 0.636 | 0.513 to 0.946 |
+| ss | 1.26 | 125, -40 | 2, 5, 1 | 5.1759, 5.1067, 5.0614 | 0.567 | 0.402 to 0.781 |
+| ff | 1.14 | -40, 125 | 1, 4, 5 | 5.2042, 5.1536, 5.1116 | 0.786 | 0.468 to 0.795 |
+| ff | 1.14 | 125, -40 | 2, 5, 6 | 5.1581, 5.1021, 5.0583 | 0.484 | 0.456 to 0.744 |
+| ff | 1.26 | -40, 125 | 0, 3, 5 | 5.2046, 5.1482, 5.1055 | 0.848 | 0.537 to 0.922 |
+| ff | 1.26 | 125, -40 | 1, 4, 6 | 5.1604, 5.0958, 5.0466 | 0.506 | 0.488 to 0.794 |
 
-The core runs in every case, with 0.71 to 1.39 V of differential swing. A band runs 17 to 27 MHz faster at 125 C than at -40 C at mid control, so a band chosen cold locks at a higher vctrl when hot. The tuning flattens towards vdd - 0.30 V, and the narrowest case is ff at 1.26 V, where a band chosen at -40 C serves targets down to 5.101 GHz that lock at 0.957 V at 125 C, 3 mV inside the control range. The pair of benches costs 1,465 to 1,905 CPU s a corner, so it is a make target outside CI.
+The core runs in every case, with 0.68 to 1.32 V of differential swing, and every lock point and band target lies inside the control range. The narrowest case is ss at 1.26 V, where a band chosen at -40 C serves targets down to 0.946 V at 125 C, 14 mV inside vdd - 0.30 V, against 3 mV at ff before the re-centring. The benches cost 413 to 505 CPU s each, so the pair is a make target outside CI.
 
 The core is drawn in Magic by layout/qvco_core.tcl (`make layout`) from the kit's device generators, with the kit's inverter for the bank's complements. The I core lies above and the Q core is its mirror below. The coupling and gm-enhancement capacitors lie in a band between them, placed so that every gate and source track is as long as its twin in the other core. Each row starts with the coil-node varactors at the left edge, next to the gate and source columns, and goes on through the bank switches, plate resistors and bank capacitors to the feedback capacitor and the device. The drain is a TopMetal1 strap over the bank capacitors, the feedback capacitor, the gate resistor and the device, and its left end is the coil port. The source resistor, the bypass capacitor and the 2.6 pF coupling capacitor follow the device, so that the device source stays short. The varactors on r and the rhigh divider sit at the right end, each rhigh drawn as strips of 30.5 um (xrh) or 26 um (xrl) in series. The three plate dividers lie in the band below the varactors on r.
 
