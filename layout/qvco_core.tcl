@@ -126,6 +126,16 @@ proc height {cell} {
     expr {$y2 - $y1}
 }
 
+# A resistor's guard ring is tied to vss at its lower left corner.
+proc guard {cell x y} {
+    lassign [lindex $cell 1] bx1 by1 bx2 by2
+    set xr [expr {$x + $bx1 + 0.46}]
+    set yr [expr {$y + $by1 + 0.46}]
+    square metal1 $xr $yr 0.3
+    stack $xr $yr 1 4
+    drop vss $xr $yr
+}
+
 # ---------------------------------------------------------------- channel tracks
 # Core frame, channel centre at 0, p row above. The n row's own nets mirror
 # the p row's, the shared nets have one track each.
@@ -279,13 +289,7 @@ proc rppd {w l xl near far} {
     via 3 [expr {$x + 0.7}] [expr {$y + $end}]
     drop $far [expr {$x + 0.7}] [expr {$y + $end}]
 
-    # guard ring to vss
-    lassign [lindex $cell 1] bx1 by1 bx2 by2
-    set xr [expr {$x + $bx1 + 0.46}]
-    set yr [expr {$y + $by1 + 0.46}]
-    square metal1 $xr $yr 0.3
-    stack $xr $yr 1 4
-    drop vss $xr $yr
+    guard $cell $x $y
     return [expr {$xl + [width $cell]}]
 }
 
@@ -319,13 +323,7 @@ proc rhigh {l strips xl near far} {
         drop $net $xs [expr {$y - $end}]
     }
 
-    # guard ring to vss
-    lassign [lindex $cell 1] bx1 by1 bx2 by2
-    set xr [expr {$x + $bx1 + 0.46}]
-    set yr [expr {$y + $by1 + 0.46}]
-    square metal1 $xr $yr 0.3
-    stack $xr $yr 1 4
-    drop vss $xr $yr
+    guard $cell $x $y
     return [expr {$xl + [width $cell]}]
 }
 
