@@ -146,6 +146,7 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | The frozen-code bias search stopped at ss, 1.14 V, -40 C with a failed operating point (trouble with node fin). | Source stepping alone does not find the operating point of that netlist there. | The run is repeated once with ngspice's default operating-point steps when the first attempt fails, and both CPU times count. |
 | Quadrature error of 3.1 to 5.3 deg in 7 of 15 mismatch samples (qvco_start, CI run of 4a0388e). | Two parts add. The tanks alone are 0.3 to 3.2 deg off, most in sample 1, which loses most of its tank error when the varactors' mismatch is switched off (1 of 3 samples run, tt). The four converters add 1.4 to 3.2 ps of skew (75 to 82 ps of delay each, duty 47.8 to 50.2%, tt). A converter-only deck with the kit's mismatch switched off device by device puts 0.6 ps (one sigma) in the slicer and 0.56 ps in the driver, partly because the driver switches where its own threshold meets the slicer's output level, and under 0.1 ps in the pair, loads and tail. | Not mended. A driver AC coupled and biased at its own threshold, twice as wide, cut the skew to 0.75 to 1.65 ps and held the duty at 49.7 to 50.3%, but left 4.75 deg at tt and 4.52 at ss (3 of 5 tt samples over 3 deg), cost 5% more current and left the output 0.12 V short of the rails at ss, so it was not taken. A coupling of m = 0.5 in a copy of the core cut the tank error to about 0.7 times (3.72 deg worst at tt with the present converters) but lowered the band by 1.4%, leaving range_high at 5.203 GHz at ss. Both need the band plan re-centred first. |
 | With the rebuilt loop filter the quadrature error read 7.58, 8.60 and 6.20 deg at tt, ss and ff, 12 of 15 samples over 3 deg, against 4.92, 5.11 and 4.75 deg and 7 of 15 before (qvco_start, clean-clone CI run of ee21606). | The kit draws each device's mismatch in the order in which the deck places the devices, and lpf.sp, which comes before the QVCO in the deck, changed its device count. The old lpf.sp on the same tree gave tt samples 1 and 2 their former 2.73 and 1.72 deg again, and the same file with one inert nmos added gave 5.42 and 3.03 deg (qvco_start, tt, two samples each). The tanks alone stay within 0.2 to 2.2 deg, and the converters add 0.7 to 3.9 ps of skew. | Not mended. Five fixed seeds a corner are a new draw of the population for every netlist change in front of the QVCO, so the worst sample moves by some degrees with no change to the QVCO. The re-centring of the bands must judge the quadrature on enough samples to hold its figure. |
+| On the re-centred core the quadrature error read 0.76 to 6.92 deg at tt, 0.41 to 7.74 at ss and 1.07 to 5.89 at ff over five samples (qvco_start outside CI, schematic). A converter with an AC-coupled self-biased slicer on each leg (34 ps at tt, 0.27 ps of skew sigma over 20 samples in a study deck of four converters with ideal quadrature inputs) cut the converters' skew from 0.76 to 2.13 ps to 0.30 to 0.98 ps on the same samples and gave 0.91 to 6.35, 1.16 to 6.95 and 0.48 to 5.25 deg (qvco_start outside CI, schematic). | Sample 5 puts the tanks alone 5 to 6 deg from quadrature (tank I to Q 94.9 to 95.9 deg at every corner), which no converter removes. The other four samples are under 3 deg with the two-slicer converter at tt and ss. | Not taken. The two-slicer converter, the third recorded attempt at quadrature_error after the self-biased driver and m = 0.5 above, adds 78 devices to the loop, about 4 mW, and its output spans only 0.22 to 0.92 V at ss and 5.6 GHz, since its slicer drives the flop with no driver stage. The tanks' mismatch, mostly the varactors', must fall first (row quadrature_error). |
 | With the first code step moved from 75 to 45 ns, qvco_start refused ss sample 1: vb lay 8.8 mV from its code-0 value at the step (short start run, ss). | At ss (1.14 V, 125 C) vb closes on its code-0 value with a time constant of about 9 ns, and 45 ns after the ramp it is still 8.6 mV short, against 2.4 to 3.3 mV at tt. | The first step is at 55 ns, where vb lies 0.6 to 1.0 mV from its final value at tt and 2.5 to 3.1 mV at ss. The check takes that distance from the decay of vb's last two 5 ns moves, which read within 0.4 mV of the long runs' vb at 74 ns for steps at 45 to 55 ns (five samples at tt and at ss), and refuses more than 5 mV. |
 
 ## 10. Sign-off run time
