@@ -410,8 +410,8 @@ proc row {} {
     # varactors behind the coupling capacitor and their divider
     set ::varactors $x
     set x [expr {[mos sg13_lv_pmos 0.15 16 6 $x vctrl vctrl r vctrl {0 16} {}] + $gap}]
-    set x [expr {[rhigh 30.5 4 $x vdd r] + $gap}]
-    return [rhigh 26 2 $x r vss]
+    set x [expr {[rhigh 6.1 2 $x vdd r] + $gap}]
+    return [rhigh 2.6 2 $x r vss]
 }
 
 # ---------------------------------------------------------------- the two cores

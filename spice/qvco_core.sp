@@ -65,14 +65,14 @@ xvrip vctrl rip vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ as 
 xvrin vctrl rin vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ same
 xvrqp vctrl rqp vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ same
 xvrqn vctrl rqn vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ same
-xrhip vdd rip vss rhigh w=0.5u l=122u b=0                $ about 330 kohm, with xrl r sits at 0.3 vdd
-xrlip rip vss vss rhigh w=0.5u l=52u b=0                 $ about 140 kohm, 100 kohm Thevenin: corner 0.6 MHz with xcr
-xrhin vdd rin vss rhigh w=0.5u l=122u b=0                $ same
-xrlin rin vss vss rhigh w=0.5u l=52u b=0                 $ same
-xrhqp vdd rqp vss rhigh w=0.5u l=122u b=0                $ as the I core
-xrlqp rqp vss vss rhigh w=0.5u l=52u b=0                 $ as the I core
-xrhqn vdd rqn vss rhigh w=0.5u l=122u b=0                $ as the I core
-xrlqn rqn vss vss rhigh w=0.5u l=52u b=0                 $ as the I core
+xrhip vdd rip vss rhigh w=0.5u l=12.2u b=0                $ about 33 kohm, with xrl r sits at 0.3 vdd
+xrlip rip vss vss rhigh w=0.5u l=5.2u b=0                $ 14 kohm, 10 kohm Thevenin, so r settles in 30 ns after a start
+xrhin vdd rin vss rhigh w=0.5u l=12.2u b=0                $ same
+xrlin rin vss vss rhigh w=0.5u l=5.2u b=0                $ same
+xrhqp vdd rqp vss rhigh w=0.5u l=12.2u b=0                $ as the I core
+xrlqp rqp vss vss rhigh w=0.5u l=5.2u b=0                $ as the I core
+xrhqn vdd rqn vss rhigh w=0.5u l=12.2u b=0                $ as the I core
+xrlqn rqn vss vss rhigh w=0.5u l=5.2u b=0                $ as the I core
 
 * ---------------------------------------------------------------- band bank
 * An off bit holds its plates at 0.6 vdd from an rppd divider on its inverted

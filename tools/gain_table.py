@@ -17,14 +17,14 @@ The reference is taken at 160 MHz, so its 2% of range is left to the
 bandwidth window.
 """
 
-# Set by the highest bandwidth, which lies at ff on the high preset's side:
-# there the varactors flatten above 0.77 V, the half range reads about 0.65
-# of the local slope, and the gain set picks the same code as at ss, where
-# the local slope and the pump unit are both lower. PRODUCT holds ff under
-# 6 MHz, which leaves ss near 3.1 MHz at 5.12 GHz. The pump unit sits below
+# Set by the lowest bandwidth, which lies at ff on the low preset's side:
+# the varactors' C-V curve is steep below 0.55 V and flat above 0.75 V, so
+# the half range there reads more than the local slope and the gain set
+# picks a low code. PRODUCT lifts that case over 2.5 MHz and keeps the
+# highest, at ff on the high side, under 6 MHz. The pump unit sits below
 # 77.5 uA x vdd / 1.2 (72, 57 and 91 uA at tt, ss and ff), and the pump
 # delivers about 0.7 of its static current under pulses.
-PRODUCT = 1.035e-3 * 250e6      # A/V/s
+PRODUCT = 1.294e-3 * 250e6      # A/V/s
 UNIT = 77.5e-6                  # at 1.2 V
 F_REF = 160e6
 TAPS = (0.275, 0.50, 0.725)     # preset ladder of lpf.sp, shares of vdd
