@@ -293,40 +293,6 @@ proc rppd {w l xl near far} {
     return [expr {$xl + [width $cell]}]
 }
 
-# ---------------------------------------------------------------- rhigh
-# A long rhigh is drawn as strips of length l in one guard ring, 0.98 um
-# apart, joined in series by Metal2 at alternate ends. With an even count
-# both terminals are on the near end, where they drop to their tracks.
-
-proc rhigh {l strips xl near far} {
-    set cell [device rhigh w 0.5 l $l nx $strips bar 0]
-    set half [expr {[width $cell] / 2.0}]
-    set x [expr {$xl + $half}]
-    set y [expr {$::rowbase + [height $cell] / 2.0}]
-    place $cell $x $y
-    set end [expr {$l / 2.0 + 0.24}]
-    set first [expr {$x - ($strips - 1) * 0.49}]
-
-    # strips in series
-    for {set strip 0} {$strip < $strips} {incr strip} {
-        set xs [expr {$first + $strip * 0.98}]
-        square metal2 $xs [expr {$y - $end}] 0.4
-        square metal2 $xs [expr {$y + $end}] 0.4
-        if {$strip == $strips - 1} continue
-        set ye [expr {$strip % 2 == 0 ? $y + $end : $y - $end}]
-        rect metal2 [expr {$xs - 0.2}] [expr {$ye - 0.2}] [expr {$xs + 1.18}] [expr {$ye + 0.2}]
-    }
-
-    # terminals
-    foreach net [list $near $far] xs [list $first [expr {$first + ($strips - 1) * 0.98}]] {
-        stack $xs [expr {$y - $end}] 2 4
-        drop $net $xs [expr {$y - $end}]
-    }
-
-    guard $cell $x $y
-    return [expr {$xl + [width $cell]}]
-}
-
 # ---------------------------------------------------------------- cap_cmim
 # The bottom plate leaves through a Metal5 tab and the top plate through a
 # TopMetal1 strip, both on the edge that faces the channel. at names the tap
@@ -410,8 +376,8 @@ proc row {} {
     # varactors behind the coupling capacitor and their divider
     set ::varactors $x
     set x [expr {[mos sg13_lv_pmos 0.15 16 6 $x vctrl vctrl r vctrl {0 16} {}] + $gap}]
-    set x [expr {[rhigh 6.1 2 $x vdd r] + $gap}]
-    return [rhigh 2.6 2 $x r vss]
+    set x [expr {[rppd 0.5 9.5 $x vdd r] + $gap}]
+    return [rppd 0.5 4 $x r vss]
 }
 
 # ---------------------------------------------------------------- the two cores

@@ -47,7 +47,7 @@ xcqqn sin gqn cap_cmim w=10.5u l=10.5u                   $ same
 * pmos in their own well, well and diffusions on vctrl, so no junction sits on
 * the tank. Two fifths hang on the coil node, whose DC is 0 V through the
 * source coil. Three fifths hang behind a coupling capacitor from the device
-* source on a node r held at 0.3 vdd by an rhigh divider, so no varactor takes
+* source on a node r held at 0.3 vdd by an rppd divider, so no varactor takes
 * its DC from the device source, whose level follows the core current; the
 * two DC levels spread the C-V step over the control range. The kit
 * multiplier is used because the rf model puts a fixed gate resistance on
@@ -65,14 +65,14 @@ xvrip vctrl rip vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ as 
 xvrin vctrl rin vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ same
 xvrqp vctrl rqp vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ same
 xvrqn vctrl rqn vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ same
-xrhip vdd rip vss rhigh w=0.5u l=12.2u b=0                $ about 33 kohm, with xrl r sits at 0.3 vdd
-xrlip rip vss vss rhigh w=0.5u l=5.2u b=0                $ 14 kohm, 10 kohm Thevenin, so r settles in 30 ns after a start
-xrhin vdd rin vss rhigh w=0.5u l=12.2u b=0                $ same
-xrlin rin vss vss rhigh w=0.5u l=5.2u b=0                $ same
-xrhqp vdd rqp vss rhigh w=0.5u l=12.2u b=0                $ as the I core
-xrlqp rqp vss vss rhigh w=0.5u l=5.2u b=0                $ as the I core
-xrhqn vdd rqn vss rhigh w=0.5u l=12.2u b=0                $ as the I core
-xrlqn rqn vss vss rhigh w=0.5u l=5.2u b=0                $ as the I core
+xrhip vdd rip vss rppd w=0.5u l=9.5u b=0                  $ about 5 kohm, with xrl r sits at 0.3 vdd
+xrlip rip vss vss rppd w=0.5u l=4u b=0                    $ about 2.1 kohm, 1.5 kohm Thevenin, no slow pole with xcr
+xrhin vdd rin vss rppd w=0.5u l=9.5u b=0                  $ same
+xrlin rin vss vss rppd w=0.5u l=4u b=0                    $ same
+xrhqp vdd rqp vss rppd w=0.5u l=9.5u b=0                  $ as the I core
+xrlqp rqp vss vss rppd w=0.5u l=4u b=0                    $ as the I core
+xrhqn vdd rqn vss rppd w=0.5u l=9.5u b=0                  $ as the I core
+xrlqn rqn vss vss rppd w=0.5u l=4u b=0                    $ as the I core
 
 * ---------------------------------------------------------------- band bank
 * An off bit holds its plates at 0.6 vdd from an rppd divider on its inverted

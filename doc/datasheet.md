@@ -6,7 +6,7 @@ eurus-quadra is an integer-N charge-pump PLL that delivers four clock phases (I,
 
 The oscillator is the capacitively coupled, enhanced-swing Colpitts quadrature VCO of F. Zhao and F. F. Dai, "A 0.6-V Quadrature VCO With Enhanced Swing and Optimized Capacitive Coupling for Phase Noise Reduction". Section 4 states what was changed to carry it to 1.2 V. The feedback path is a CML divide-by-two on the I core, a CML-to-CMOS converter and a TSPC divide-by-16. The Q core drives an identical dummy divider and converter. A tristate PFD of precharged flip-flops with a NAND reset drives a current-steering pump whose unity-gain buffer holds the off branch at the filter voltage, and a third-order passive filter of rppd and cap_cmim sets the control voltage. A beta-multiplier bias feeds every tail, the QVCO's bias DAC and the pump reference. SystemVerilog logic, clocked at half the reference, starts the core, searches the band, sets the pump current and watches lock.
 
-Every transistor figure in this datasheet comes from schematic simulation with kit devices, junction areas and estimated wire loads (cw_*), and names the run that made it. Loop figures marked model come from the Python loop model in model/, fed by schematic block runs at the same corner. The QVCO core is drawn, but no bench simulates its extraction yet, so no figure comes from an extracted layout.
+Every transistor figure in this datasheet comes from schematic simulation with kit devices, junction areas and estimated wire loads (cw_*), and names the run that made it. Loop figures marked model come from the Python loop model in model/, fed by schematic block runs at the same corner. The QVCO core is drawn, and its schematic carries the totals of the drawing's capacitance-only extraction as wire estimates, but no sign-off bench simulates the extracted core yet, so no figure of Section 8 comes from an extracted layout.
 
 ## 2. Ports
 
@@ -358,4 +358,4 @@ The whole CI run took 54 minutes: tests and fits 6, the sign-off's benches 36 an
 
 ## 11. Open items
 
-Everything that the specification asks for and that is not met or not built is listed in signoff/pending, which CI prints. The main open parts are the quadrature error at the buffers, the stress of the bank switches' off plates, the QVCO's bias-path noise, the bands' re-centring for the drawn wiring (DR-24) and the drawn core's place in every bench, the layout fault, the logic's OpenROAD flow and the coupling sweep.
+Everything that the specification asks for and that is not met or not built is listed in signoff/pending, which CI prints. The main open parts are the quadrature error, which the tanks' mismatch sets, the 2% margins of the bands (DR-24), the drawn core's place in every bench, the layout fault, the logic's OpenROAD flow and the coupling sweep.
