@@ -22,6 +22,10 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | Attempt with 1.25 times the varactors, 1.12 times the bank and a 1.90 nH coil: f_max 5.224 GHz at ss, 0.46% over the row, and the ss start code at band 7 at 3 (schematic, drawn loads, ss, outside CI). | The wider span costs core gain at band 7, as in the studies above. | Not taken. |
 | Attempt with the coil-side varactors also behind coupling capacitors from the device source: a large gain in core swing, but the bands' span collapsed and the ss overlap read -8.6% (schematic, drawn loads, ss, outside CI). | Behind Cc a varactor keeps (Cc / (Cc + Cv))^2 of its tuning, and both groups then share one DC level. | Not taken. The coil-side group stays at 0 V. |
 | The re-centred core (no C2, the device-source varactors behind xcr at 0.3 vdd, off bank plates at 0.6 vdd, drawn-load wire estimates, 1.95 nH load coils) keeps 1.25% above 5.20 GHz at ss (f_max 5.265 GHz) and 0.78% below 5.00 GHz at ff (f_min 4.961 GHz), not the 2% margins (qvco_tune at ss and ff on the schematic, with the rebuilt codes). | Widening the span further costs the core gain at band 7 (the attempts above, and the 1.87 nH study of the drawn core). | Open (band_recentre). This is the third recorded attempt at the 2% margins, after the 1.87 nH study and the attempts above. |
+| With the drawn core's loads in the schematic the ss overlap fell to 28.6% (qvco_tune, ss). | The gate, source and varactor nodes carried 13 to 43 fF more than the floorplan's estimates, which dilutes the varactors' share of the tank. | Bank units 7% smaller in area: 40.0% at ss (qvco_tune, ss). |
+| The first vb filter, a bypassed 2 MOhm resistor with 4 pF on vb itself, left vb 41 mV from its final value at qvco_start's first code step (qvco_start, tt). | The bias DAC's 100 uA charged the 4 pF for some 30 ns. | vb takes one of two paths: straight from the replica while the codes are searched, and from the filtered node, which charges out of the way, once hold rises. |
+| With 10 kOhm gate resistors and the vb filter in, the bias path still led the estimate at tt (-111.9 dBc/Hz, noise outside CI). | Each gate resistor's own noise reaches the frequency through df/dvb (559 MHz/V at that lock point). | 3.4 kOhm gate resistors: -121.3 dBc/Hz, under the coil loss (noise outside CI, tt). |
+| With the varactor reference divider at 100 kOhm Thevenin the loop missed at ff: lock_transistor_freq 140.9 ppm, model_agreement 393%, bandwidth_min 2.198 MHz (the first clean-clone CI run of this core). At 10 kOhm it still missed: 72.4 ppm (loop outside CI, ff). | The device source steps up as the core starts, xcr carries the step onto r, and r returns with R x 2.9 pF. Near ff's lock point the r-node varactors carry most of the slope, so the frequency drifts through the release. The low bandwidth came from the gain set's reading of the bent C-V curve. | A 1.5 kOhm rppd divider and a gain-table product 1.25 times higher. The loop then met at ff (8.63 ppm) but missed at ss (20.01 ppm), lock_ten_sign failed at ff (both leads moved vctrl down) and the start codes rose by one at tt and ff (the second clean-clone CI run, acbf656). Open: the r-node varactors should be coupled from the coil-side node, whose DC is fixed. |
 
 ## 2. Dividers and converter
 
