@@ -16,9 +16,12 @@ from tools import loop_blocks as blocks, measure, pll_deck, spicerun  # noqa: E4
 PHASE_STEP = 50e-12            # reference ahead of the first divided edge
 CYCLES = 20
 
-# The row judges the last 20 reference cycles, so the run goes on 41 cycles
-# past the release. With 32 the linear network alone still held 26 ps there.
-T_STOP = pll_deck.T_RELEASE + 41 * pll_deck.PERIOD
+# The row judges the last 20 reference cycles, so the run goes on 47 cycles
+# past the release. With 32 the linear network alone still held 26 ps there,
+# and with 41 the re-centred core's loop at ss, whose static offset of -23 ps
+# makes the 50 ps step one of 73 ps, still moved 2.5 ps in the window
+# (20.01 ppm, CI run of acbf656), where its last six cycles held within 0.1 ps.
+T_STOP = pll_deck.T_RELEASE + 47 * pll_deck.PERIOD
 
 # KLU took a closed run to 100 ns past the release at tt from 18.7 to 17.9 ms
 # a step, with the same 30,530 time points and divided edges (loaded machine).

@@ -199,9 +199,19 @@ def model_run(name, f0, kvco, v0, vctrl, vdd):
 
 
 def reference_lines(delay):
+    """The reference as a clipped sine whose rising edge crosses vdd/2 where a
+    pulse starting at delay would, with the pulse's 10-90% time. A pulse's
+    corner is a breakpoint, and one that falls within a step of a divider
+    event stops ngspice (timestep too small at a reference edge, ss, in the
+    CI run of acbf656); the sine has none. It is held low until a quarter
+    period before its first edge, where it is already low, so no edge comes
+    before delay."""
     period = 1.0 / F_REF
-    return [f"vrefsrc refsrc 0 pulse(0 {{vdd}} {delay:.6e} {REF_EDGE:.1e} {REF_EDGE:.1e} "
-            f"{period / 2 - REF_EDGE:.6e} {period:.6e})",
+    middle = delay + REF_EDGE / 2
+    sharpness = 2 * np.arctanh(0.8) / (2 * np.pi * F_REF * 0.8 * REF_EDGE)
+    start = middle - period / 4
+    return [f"brefsrc refsrc 0 v=(time > {start:.6e}) ? "
+            f"{{vdd}}/2*(1+tanh({sharpness:.3f}*sin({2 * np.pi * F_REF:.6e}*(time-{middle:.6e})))) : 0",
             f"rref refsrc refin {REF_RESISTANCE}",
             "xrefbuf ref refin vddr 0 sg13g2_buf_2",
             "xcw_ref ref 0 cparasitic c=8f"]

@@ -30,4 +30,4 @@ def test_klu_needs_a_control_block():
 
 def test_closed_run_covers_the_window():
     cycles = (bench.T_STOP - bench.pll_deck.T_RELEASE) / bench.pll_deck.PERIOD
-    assert cycles >= 41
+    assert cycles >= 47

@@ -13,18 +13,28 @@ from tools import measure, pll_deck, spicerun
 
 # The filter is held by a source until the release. The first two levels are
 # the band probe's (vdd/2 -+ 50 mV, same windows), then the hold moves to the
-# lock voltage, is corrected once from the frequency there, and the reference
-# is placed. The oscillator's frequency still climbs after the probe's steps
-# (some 40 ppm/ns at 17 ns), so the lock is set for the frequency that the
-# lock window's two halves extrapolate to the release.
+# lock voltage from the probe's slope and is corrected twice from the
+# frequency held there. The probe's slope at vdd/2 can be far from the slope
+# at the lock voltage (-154 against some -215 MHz/V at ff, band 6, lock near
+# 0.50 V, in the CI run of acbf656, which left the loop some 370 ppm to pull
+# in), so the second correction takes the slope between the two held levels.
+# The oscillator's frequency still climbs for some ns after each step of the
+# hold, so each held frequency is carried linearly to the release by the change
+# between its window's two halves; the slope takes the two windows' means,
+# whose 6.5 ns apart add some 60 ppm of that climb to a step of several MHz.
 T_LOW = pll_deck.PROBE_SPLIT
 T_HIGH = pll_deck.PROBE_RUN
 LOCK_WINDOW = (14.5e-9, 18.5e-9)
-T_RELEASE = 20e-9
+CHECK_WINDOW = (21.0e-9, 25.0e-9)
+T_RELEASE = 26.5e-9
+
+# a smaller change between the held levels leaves their slope to the windows'
+# noise, and the probe's slope stands
+SECANT_MIN_STEP = 5e-3
 
 # The reference runs from the start, for the buffer's delay, and is low
 # three quarters into its period when it is moved.
-REF_START = (LOCK_WINDOW[1] - 0.75 * pll_deck.PERIOD) % pll_deck.PERIOD
+REF_START = (CHECK_WINDOW[1] - 0.75 * pll_deck.PERIOD) % pll_deck.PERIOD
 
 # The switch connects the hold to the pump output and to C1, because C1 behind
 # R1 would take some 300 ns to follow the hold alone. It opens at the release.
@@ -53,6 +63,15 @@ def lock_voltage(level, f_level, kvco, vdd):
         raise spicerun.BenchError(f"the band tunes upward ({kvco / 1e6:.0f} MHz/V)")
     lock = level + (pll_deck.F_TARGET - f_level) / kvco
     return min(max(lock, 0.30), vdd - 0.30)
+
+
+def held_slope(v_first, f_first, v_second, f_second, kvco):
+    """Slope between two held levels, or kvco when they lie too close or the
+    slope has the wrong sign."""
+    if abs(v_second - v_first) < SECANT_MIN_STEP:
+        return kvco
+    slope = (f_second - f_first) / (v_second - v_first)
+    return slope if slope < 0 else kvco
 
 
 def frequency_at(t, v, level, window, t_target):
@@ -195,18 +214,26 @@ def locked_run(setting, lead, t_end, vectors, names):
 
 def release(session, setting, lead, f_mid, kvco):
     vdd = setting.vdd
+    level = vdd / 2
 
-    # lock voltage from the probe, then once more from the held run
+    # lock voltage from the probe, then from the first held level
     first = lock_voltage(vdd / 2, f_mid, kvco, vdd)
     session.alter([f"alter vhold dc = {first:.5f}"])
     session.run_to(LOCK_WINDOW[1])
-    waves = session.waves("held.txt", ["v(clk_i)", "v(div_clk)", "v(ref)"],
+    t, clock = session.waves("held.txt", ["v(clk_i)"], ["clk_i"])["clk_i"]
+    second = lock_voltage(first, frequency_at(t, clock, level, LOCK_WINDOW, T_RELEASE), kvco, vdd)
+    f_first = measure.frequency(t, clock, level, *LOCK_WINDOW)
+
+    # and once more from the second, on the slope between the two
+    session.alter([f"alter vhold dc = {second:.5f}"])
+    session.run_to(CHECK_WINDOW[1])
+    waves = session.waves("check.txt", ["v(clk_i)", "v(div_clk)", "v(ref)"],
                           ["clk_i", "div_clk", "ref"])
     t, clock = waves["clk_i"]
-    f_first = measure.frequency(t, clock, vdd / 2, *LOCK_WINDOW)
-    f_release = frequency_at(t, clock, vdd / 2, LOCK_WINDOW, T_RELEASE)
-    lock = lock_voltage(first, f_release, kvco, vdd)
-    f_lock = f_first + kvco * (lock - first)
+    f_second = measure.frequency(t, clock, level, *CHECK_WINDOW)
+    slope = held_slope(first, f_first, second, f_second, kvco)
+    lock = lock_voltage(second, frequency_at(t, clock, level, CHECK_WINDOW, T_RELEASE), slope, vdd)
+    f_lock = f_second + slope * (lock - second)
 
     # kit buffer delay from the pulse's start, on the second edge
     _, buffered = waves["ref"]
@@ -215,11 +242,13 @@ def release(session, setting, lead, f_mid, kvco):
     # the reference stays low from here to its first edge after the release
     _, divided = waves["div_clk"]
     edges = measure.crossings(t, divided, vdd / 2, "rise")
-    first_edge = next_edge(edges, t[-1], f_first, f_lock, T_RELEASE + 1e-9)
+    first_edge = next_edge(edges, t[-1], f_second, f_lock, T_RELEASE + 1e-9)
     start = first_edge - lead - delay
     high = pll_deck.PERIOD / 2 - 40e-12
     session.alter([f"alter vhold dc = {lock:.5f}",
                    f"alter @vrefsrc[pulse] = [ 0 {vdd:.4f} {start:.6e} 4e-11 4e-11 "
                    f"{high:.6e} {pll_deck.PERIOD:.6e} ]"])
     session.finish()
+    print(f"pll_ten: held {first:.4f} V then {second:.4f} V, slope between them "
+          f"{slope / 1e6:.1f} MHz/V, lock {lock:.4f} V")
     return lock
