@@ -97,6 +97,8 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | The held ten-cycle run released 70 to 90 ppm fast, which moved vctrl by +2.3 to +3.1 mV over the ten cycles against 6.6 to 10.3 mV of correction (pll_ten, tt, ss and ff). | The frequency climbs by about 40 ppm a ns for some ns after each step of the held vctrl, and the lock voltage came from the mean frequency of a window that ended 1.5 ns before the release. | The frequency is carried linearly to the release from the window's two halves. The run now releases within 20 ppm at tt and ff, and the shift is +1.0, -0.9 and +2.1 mV. |
 | The filter sweep above found no filter under 35.7 ppm at its worst corner. | It held the pump current and moved R1 by 20% only. The varactors' 2.2 to 2.6 pF on vctrl lie in parallel with C2 below the R3 pole, so with R1 at 7.5 kOhm they made a pole near 7 MHz that held the margin at 55 to 60 deg for any C1, and the response rang into cycles 21 to 41. | R1 4.5 kOhm, C1 120 pF in fifteen 8 pF cmim units, a 6 kOhm ladder with wider preset switches, a pump unit 2.5 times larger with kit buffers on its switches, the off branch scaled with it, and a gain table for the 0.7 pulsed share. model/filter_sweep.py now sweeps the pump current with each corner's own R1 and C1. The whole loop meets 16.72, 8.68 and 4.05 ppm and 6.71, 21.91 and 2.41 ps at tt, ss and ff (loop, clean-clone CI run of ee21606). |
 | With the rebuilt pump the ten-cycle run at ff with the reference 40 ps early moved vctrl by only -0.44 mV, against +3.63 mV 40 ps late (pll_ten, clean-clone CI run of ee21606). | The faster loop corrects the 40 ps within about five cycles (last error -2.6 ps), so the integral charge left on C1 is about 1 mV, while the held oscillator's drift shifts both leads by about +2 mV at ff. | Not mended. The sign is right at every corner and lead, but at ff with the reference early the margin is the drift's size. |
+| On the re-centred core the whole loop missed lock_transistor_freq at ss by 0.01 ppm (20.01 ppm, loop, clean-clone CI run of acbf656), and the settling run stopped at ss with ngspice's "timestep too small" at 103 ns (pll_settle, same run; at tt in the run before it). | The loop at ss settles to a static offset of -22.7 ps, so the 50 ps step is one of 72 ps from equilibrium, and over cycles 21 to 41 the error still moved 2.5 ps, though its last six cycles held within 0.1 ps. The settling run stopped exactly at a reference edge, the pulse source's breakpoint, and again at another edge when the step or the reference phase was moved, but it ran with the same deck and a clipped-sine reference. | The loop now runs 47 cycles past the release: 6.07 ppm and 23.12 ps at ss (loop outside CI, schematic). The settling run's reference is a clipped sine with the pulse's 10-90% time, whose edges hold no breakpoint; ss then settled to 1.34 ps and 3.4 ppm (pll_settle outside CI). |
+| At ff both leads of the ten-cycle run moved vctrl down (-2.99 and -13.90 mV), so lock_ten_sign failed with the reference late (pll_ten, clean-clone CI run of acbf656). | The held lock voltage came from the probe's slope at vdd/2 (-154 MHz/V), but near the lock voltage of 0.50 V the band's slope is about -215 MHz/V, so the loop was released some 1.9 MHz (370 ppm) off and pulled in that offset over the ten cycles on top of the correction. | The held run corrects the lock voltage a second time, from a second held level and the slope between the two (ff: held 0.470 and 0.513 V, -201 MHz/V, lock 0.491 V), and releases at 26.5 ns. Both leads then moved vctrl the right way at every corner (ff: +6.93 and -4.05 mV; pll_ten outside CI, schematic). |
 
 ## 7. Calibration logic and its fits
 
