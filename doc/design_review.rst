@@ -239,7 +239,9 @@ gives each finding, the repair and the run that covers it.
        reference cycles began 35 ns after the step and even the linear
        network left 26 ps there.
      - serious
-     - The closed run lasts 41 reference cycles (256 ns) past the release.
+     - The closed run lasts 41 reference cycles (256 ns) past the release,
+       now 47 (294 ns), since the re-centred core's loop at ss still moved
+       2.5 ps in the window at 41 (doc/failures.md).
      - Bench loop, rows lock_transistor_typical and lock_transistor. The
        run's cost is in the datasheet.
      - covered
@@ -302,12 +304,16 @@ gives each finding, the repair and the run that covers it.
        script's floorplan and the bands are re-centred and widened for 2%
        of margin at every corner.
      - qvco_tune and core_tune on the extracted core.
-     - open: the drawn core (layout/qvco_core.tcl) lowers the bands by 3 to
-       5.5%, to 4.997 GHz at the top at ss (qvco_tune on the extracted
-       core, outside CI); a 1.87 nH load coil, larger bank units and no C2
-       keep only 0.06 to 0.26% beyond the 2% margins, and every wider span
-       tried moves the start code at band 7 at ss from 3 to 4 or 5, so the
-       core needs more gain at band 7 first.
+     - open: the schematic now carries the drawn core's extracted wiring
+       (d 30, s 72, t 38, r 60, g 46 fF) and the re-centred core keeps
+       range_low and range_high, f_min 4.852 / 4.726 / 4.996 GHz and f_max
+       5.390 / 5.254 / 5.532 GHz at tt / ss / ff (qvco_tune, clean-clone
+       CI run of 382ab00, schematic), but not the 2% margins: 1.04% above
+       5.20 GHz at ss and 0.08% below 5.00 GHz at ff. Three attempts are
+       recorded in doc/failures.md; every wider span moves the start code
+       at band 7, so the core needs more gain at band 7 first. The
+       extracted core has not run a whole qvco_tune (band_recentre,
+       qvco_core_layout).
 
 5. Review of the corners
 ========================
@@ -355,10 +361,11 @@ The table gives each finding, the repair and the run that covers it.
        that a gate-to-bulk peak leaves stress_v alone and a abs(Vgd) peak
        moves it.
      - qvco_tune, row core_stress; tests/test_measure.py.
-     - covered, row open: the off plates of the bank switch xswq2 reach
-       1.915 V against their gate at ff, code 7, band 0, and set stress_v
-       at 1.797 and 1.668 V at tt and ss (qvco_tune, clean-clone CI run of ee21606).
-       The plates' DC is the QVCO issue's to mend.
+     - covered: an off bit's plates sit at 0.6 vdd from an rppd divider on
+       its inverted code, and core_stress is met at 1.368 / 1.355 / 1.411 V
+       at tt / ss / ff (qvco_tune, clean-clone CI run of 382ab00,
+       schematic), against 1.797 / 1.668 / 1.915 V with the plates at vdd
+       (clean-clone CI run of ee21606).
    * - DR-27
      - The varactors' 2.2 to 2.6 pF on vctrl with R1 = 7.5 kOhm made a
        pole near 7 MHz, so the margin stayed near 55 to 60 deg and the
@@ -394,15 +401,32 @@ The table gives each finding, the repair and the run that covers it.
      - The varactors' DC reference follows the core current, so the bias
        path leads the phase noise and every code step moves the bands.
      - serious
-     - Left to the QVCO's re-centring.
+     - No varactor sits on the device source: two fifths sit on the
+       coil-side node (0 V) and three fifths behind 2.6 pF on a node held at
+       0.3 vdd by a 1.5 kOhm rppd divider. vb also reaches the core through
+       a 20 kHz filter once hold is high. The noise bench counts the
+       divider's noise (varactor_reference).
      - noise, qvco_tune.
-     - open (qvco_bias_noise)
+     - covered: df/dvb 174.7 / 92.3 / 261.3 MHz/V at tt / ss / ff against
+       590 / 206 / 612 before; the largest contributor at 1 MHz is the coil
+       loss at tt and ff and the core's thermal noise at ss, with the bias
+       block at -159.2 / -172.6 / -154.1 dBc/Hz and the gate resistors
+       (bias_path) at -124.4 / -128.8 / -121.8 dBc/Hz; phase_noise_stretch
+       is met at -114.4 / -113.4 / -114.5 dBc/Hz (noise, clean-clone CI run
+       of 382ab00, estimate from simulated sensitivities and device noise).
+       No bench simulates hold's change-over (vb_changeover).
    * - DR-30
      - The quadrature error needs the varactors and the converters both.
      - serious
-     - Left to the QVCO's re-centring.
+     - Three attempts, recorded in doc/failures.md: a self-biased driver,
+       m = 0.5, and a converter with a slicer on each leg (0.30 to 0.98 ps
+       of skew, branch not taken: 78 more devices and about 4 mW).
      - qvco_start.
-     - open (row quadrature_error)
+     - open (row quadrature_error): 7.19 / 7.96 / 6.57 deg at tt / ss / ff
+       (qvco_start, clean-clone CI run of 382ab00, schematic), set by sample
+       5, whose tanks alone sit 5.4 to 6.1 deg from quadrature; the other
+       samples read 0.47 to 3.62 deg. The tanks' mismatch, mostly the
+       varactors', must fall first.
    * - DR-31
      - The datasheet's contributors came from an older bias block, and
        the kicks' ISF was not converged in the time step.
@@ -424,7 +448,10 @@ The table gives each finding, the repair and the run that covers it.
      - The codes are generated by make fit from the netlist that the
        benches run, and CI rebuilds and holds them (DR-25).
      - [[rebuilt]] on the codes.
-     - covered for the schematic; the extracted core follows with it
+     - covered for the schematic: make fit rebuilt the codes on the
+       re-centred core (start, bias, band, pump 2, 5, 3, 13 at tt; 3, 6, 1,
+       13 at ss; 1, 4, 6, 12 at ff), and [[rebuilt]] holds them; the
+       extracted core follows with it
    * - DR-33
      - A comment in the PFD described a reset delay that is no longer
        there.

@@ -25,7 +25,7 @@ The top level is spice/pll.sp. Its ports are listed in the table below. The code
 | clk_i, clk_q, clk_ib, clk_qb | out | Four phases, CMOS, each to one serializer flip-flop |
 | div_clk | out | Divided clock to the logic |
 | vctrl | out | Control voltage, for test |
-| hold | in | vb from its 20 kHz filter when high, straight from the replica when low. Driven by the logic's lock output |
+| hold | in | vb from its 20 kHz filter when high, straight from the replica when low. For the logic's lock output, which no bench ties to it yet |
 
 ## 3. Blocks
 
@@ -72,32 +72,34 @@ The core keeps the published structure: two differential Colpitts cores of sg13_
 | The bottom tanks are kept, at about 0.5 of the lowest output frequency | At 1.2 V they are no longer needed for swing, but they set the Colpitts feedback, hold the sources near 0 V and raise the frequency. |
 | The published qVCO is the I core | The published core settles with its iVCO lagging its qVCO when the coupling adds no phase shift, and here Q must rise a quarter period after I. |
 | Varactors are sg13_lv pmos devices (rfmode = 1) in their own well, gate on the tank and well, source and drain on vctrl | The kit's svaricap stops a transient above 50 C. A pmos in its own well keeps its diffusion junctions off the tank. Each is a small unit repeated with the kit's multiplier, because the RF model adds a fixed gate resistance to every instance. |
-| Two fifths of the varactors sit on the coil-side node (0 V through the source coil), three fifths behind a 2.6 pF cap_cmim from the device source on a node held at 0.3 vdd by an rhigh divider (100 kOhm Thevenin) | Two DC levels spread the C-V step over the control range. The device source's DC is the rectified core current times the source resistor, so varactors on it moved a band 14 to 21 MHz a bias code and carried the bias noise into the frequency. Behind 2.6 pF, about 18 times their capacitance, they keep about 0.9 of their tuning. With every varactor on the coil-side node the upper half of the control range was dead. |
+| Two fifths of the varactors sit on the coil-side node (0 V through the source coil), three fifths behind a 2.6 pF cap_cmim from the device source on a node held at 0.3 vdd by an rppd divider (1.5 kOhm Thevenin) | Two DC levels spread the C-V step over the control range. The device source's DC is the rectified core current times the source resistor, so varactors on it moved a band 14 to 21 MHz a bias code and carried the bias noise into the frequency. Behind 2.6 pF, about 18 times their capacitance, they keep about 0.9 of their tuning. With every varactor on the coil-side node the upper half of the control range was dead. The divider is low, because the node follows the device source's DC step at start-up and returns with the divider's resistance times its 2.9 pF: at 100 kOhm the loop at ff missed its rows (doc/failures.md). |
 | An off bank bit holds its plates at 0.6 vdd from an rppd divider on its inverted code | With the plates at vdd the off switches saw up to 1.9 V from gate to drain at ff. At 0.6 vdd the plates' junctions stay reverse biased over the swing. |
 | No capacitor from the source node to vss, 1.95 nH load coils, and the drawn core's wiring in the schematic's estimates | The drawn wiring lowered the bands by 3 to 5.5%. Dropping the source capacitor gave the most core gain at band 7 of the changes tried, and the smaller coil and bank units re-centre the bands (doc/failures.md). |
 | A 3-bit cap_cmim bank at the drains, a bias DAC and a pump code | The tuning must cover process and temperature at a fixed reference. |
 
-The core draws about 4 mA from the supply at every corner, about half the plan's budget, because the self-bias sets the current and not the bias code alone. Three codes of the bias DAC give about 1.36 times the core current, not the 1.9 times that the start-margin rule assumes, and this is open.
+The core draws 4.3 to 4.7 mA at its trim code at tt, 5.0 to 5.4 mA at ss and 4.0 to 4.5 mA at ff over the bands (qvco_tune in the clean-clone CI run of 382ab00), about half the plan's budget, because the self-bias sets the current and not the bias code alone. Three codes of the bias DAC give about 1.36 times the core current, not the 1.9 times that the start-margin rule assumes, and this is open.
 
-`make fit` finds one set of codes a corner on transistors by the logic's own rules and writes it to tb/fit/codes_{corner}.toml, a generated file that CI rebuilds and compares with the committed one. The bias search runs at band 7 from a supply ramp with the bias from bias.sp, the band is the one whose count lies nearest 5.12 GHz at the mid preset, and the pump code comes from the counts at the mid and side presets through lpf.sp's ladder and the gain table. Every bench that holds the QVCO or the loop reads these codes through tools/calibration.py and prints the codes it ran, and the logic bench checks that the logic reaches them on its fitted models. The table gives the codes of the clean-clone CI run of ee21606.
+`make fit` finds one set of codes a corner on transistors by the logic's own rules and writes it to tb/fit/codes_{corner}.toml, a generated file that CI rebuilds and compares with the committed one. The bias search runs at band 7 from a supply ramp with the bias from bias.sp, the band is the one whose count lies nearest 5.12 GHz at the mid preset, and the pump code comes from the counts at the mid and side presets through lpf.sp's ladder and the gain table. Every bench that holds the QVCO or the loop reads these codes through tools/calibration.py and prints the codes it ran, and the logic bench checks that the logic reaches them on its fitted models. The table gives the codes of the clean-clone CI run of 382ab00.
 
 | Corner | Start code | Trim code | Lock band at 5.12 GHz | Pump code |
 |---|---|---|---|---|
-| tt | 0 | 3 | 2 | 4 |
-| ss | 2 | 5 | 1 | 8 |
-| ff | 0 | 3 | 4 | 7 |
+| tt | 2 | 5 | 3 | 13 |
+| ss | 3 | 6 | 1 | 13 |
+| ff | 1 | 4 | 6 | 12 |
 
-qvco_tune runs the QVCO inside clockgen.sp, so its tanks carry both dividers, the TSPC chain, the dummy load and four buffers with their flip-flops. The table gives its figures for the record (qvco_tune in the clean-clone CI run of ee21606, schematic).
+qvco_tune runs the QVCO inside clockgen.sp, so its tanks carry both dividers, the TSPC chain, the dummy load and four buffers with their flip-flops. The table gives its figures for the record (qvco_tune in the clean-clone CI run of 382ab00, schematic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Kvco at the 5.12 GHz lock point (MHz/V) | -279.2 | -228.2 | -280.9 |
-| df/f for 1% of core current (ppm) | 274 | 188 | 260 |
-| Supply sensitivity (MHz per 10 mV) | 1.38 | 1.23 | 1.38 |
-| stress_v, worst of abs(Vgs), abs(Vgd), abs(Vds) on the tank nodes (V) | 1.797 | 1.668 | 1.915 |
-| Gate to bulk and junctions, for the record (V) | 1.944 | 1.788 | 2.090 |
+| Kvco at the 5.12 GHz lock point (MHz/V) | -195.2 | -203.1 | -199.0 |
+| df/f for 1% of core current (ppm) | 144 | 99 | 163 |
+| Supply sensitivity (MHz per 10 mV) | 0.99 | 1.07 | 0.95 |
+| stress_v, worst of abs(Vgs), abs(Vgd), abs(Vds) on the tank nodes (V) | 1.368 | 1.355 | 1.411 |
+| Gate to bulk and junctions, for the record (V) | 1.894 | 1.741 | 2.039 |
 
-stress_v is the peak of abs(Vgs), abs(Vgd) and abs(Vds) of every device on the tank nodes (the core, the varactors, the bank switches, both dividers' clock pairs and every converter input pair) at trim codes 3 to 7 and every band. It is set at every corner by the bank switch xswq2 at code 7 and band 0: an off bit holds its plates at vdd with its gate at 0 V, and the plates follow about 0.75 of the drain swing, so abs(Vgd) exceeds 1.65 V and the row core_stress is open. The gate-to-bulk and junction peaks are printed apart (stress_gb_v, stress_junction_v), since the row names the oxide's three pairs.
+The bias sensitivity fell to about half of the former core's (274, 188 and 260 ppm for 1% in the clean-clone CI run of ee21606), since no varactor takes its DC from the device source any more.
+
+stress_v is the peak of abs(Vgs), abs(Vgd) and abs(Vds) of every device on the tank nodes (the core, the varactors, the bank switches, both dividers' clock pairs and every converter input pair) at trim codes 3 to 7 and every band. With the off bank plates at 0.6 vdd it is set at every corner by the input pair of a CML-to-CMOS converter (xbuf_ib), at 1.355 to 1.411 V, and the row core_stress is met. With the plates at vdd the bank switch xswq2 had reached 1.915 V at ff. The gate-to-bulk and junction peaks are printed apart (stress_gb_v, stress_junction_v), since the row names the oxide's three pairs.
 
 The calibration chooses the bias and band codes once and does not repeat the search when the temperature changes. The frozen-code benches (`make frozen`, benches frozen_low and frozen_high of bench/qvco_start.toml) run the logic's bias search and a nearest-count band search at one end of the temperature range, then hold those codes at the other end with the filter input at 0.30 V, vdd/2 and vdd - 0.30 V. The table gives the chosen codes, the frequencies at the other temperature and the lock point at 5.12 GHz (make frozen at tt, ss and ff on the re-centred core with the former converters, schematic). The last column covers every target that the band search gives to the band, interpolated on the same tuning run.
 
@@ -118,7 +120,7 @@ The calibration chooses the bias and band codes once and does not repeat the sea
 
 The core runs in every case, with 0.68 to 1.32 V of differential swing, and every lock point and band target lies inside the control range. The narrowest case is ss at 1.26 V, where a band chosen at -40 C serves targets down to 0.946 V at 125 C, 14 mV inside vdd - 0.30 V, against 3 mV at ff before the re-centring. The benches cost 413 to 505 CPU s each, so the pair is a make target outside CI.
 
-The core is drawn in Magic by layout/qvco_core.tcl (`make layout`) from the kit's device generators, with the kit's inverter for the bank's complements. The I core lies above and the Q core is its mirror below. The coupling and gm-enhancement capacitors lie in a band between them, placed so that every gate and source track is as long as its twin in the other core. Each row starts with the coil-node varactors at the left edge, next to the gate and source columns, and goes on through the bank switches, plate resistors and bank capacitors to the feedback capacitor and the device. The drain is a TopMetal1 strap over the bank capacitors, the feedback capacitor, the gate resistor and the device, and its left end is the coil port. The source resistor, the bypass capacitor and the 2.6 pF coupling capacitor follow the device, so that the device source stays short. The varactors on r and the rhigh divider sit at the right end, each rhigh drawn as strips of 30.5 um (xrh) or 26 um (xrl) in series. The three plate dividers lie in the band below the varactors on r.
+The core is drawn in Magic by layout/qvco_core.tcl (`make layout`) from the kit's device generators, with the kit's inverter for the bank's complements. The I core lies above and the Q core is its mirror below. The coupling and gm-enhancement capacitors lie in a band between them, placed so that every gate and source track is as long as its twin in the other core. Each row starts with the coil-node varactors at the left edge, next to the gate and source columns, and goes on through the bank switches, plate resistors and bank capacitors to the feedback capacitor and the device. The drain is a TopMetal1 strap over the bank capacitors, the feedback capacitor, the gate resistor and the device, and its left end is the coil port. The source resistor, the bypass capacitor and the 2.6 pF coupling capacitor follow the device, so that the device source stays short. The varactors on r and their rppd divider (xrh, xrl) sit at the right end of the row. The three plate dividers lie in the band below the varactors on r.
 
 The cell is 236.5 by 239.4 um (56,611 um2), shown in doc/img/qvco_core_layout.png, which `make layout_png` draws from the GDS with tools/layout_png.py. It is clean in the kit's KLayout DRC deck and matches the schematic without its wire estimates in netgen, with 90 devices and 15 ports. Both results come from signoff's drc and lvs checks on a scratch configuration of kind analog (build/scratch/qvco_core.toml, not tracked), which includes the locked qvco_core.limits.toml. The benches still simulate the schematic.
 
@@ -141,42 +143,42 @@ The filter is R1 = 4.5 kOhm with C1 = 120 pF in fifteen 8 pF cap_cmim units (0.0
 
 The loop figures are recomputed by bench model at each corner from schematic block runs at that corner. Each band's tuning and the varactors' control-line capacitance come from transistor runs of clockgen.sp with its product loads, the control held through lpf.sp and stepped over the three presets and two points between them. R1, C1, C2 and R3 are fitted to two .ac runs of lpf.sp. The pump's static current comes from .dc runs of cp.sp, and its charge per picosecond of phase offset from the PFD, pump and filter at 0 and +-40 ps. In that run the divided clock comes from a TSPC /16 driven at its input, the reference through 100 Ohm and a kit buffer, and each cycle's lag is read at the PFD's inputs. For every target from 5.00 to 5.20 GHz in 10 MHz steps the logic's band search, coverage check and gain set are run on these figures. The unity-gain frequency comes from the full third-order network, and the phase margin from the sampled loop.
 
-The table gives the filter and pump as measured at each corner (bench model in the clean-clone CI run of ee21606).
+The table gives the filter and pump as measured at each corner (bench model in the clean-clone CI run of 382ab00).
 
 | Corner | R1 | C1 | C2 + pump output | R3 | Pulsed/static pump |
 |---|---|---|---|---|---|
-| tt | 4.50 kOhm | 119.8 pF | 0.36 + 0.26 pF | 216 Ohm | 0.72 to 0.74 |
-| ss | 5.04 kOhm | 131.8 pF | 0.39 + 0.27 pF | 235 Ohm | 0.66 to 0.70 |
-| ff | 4.02 kOhm | 107.8 pF | 0.33 + 0.26 pF | 199 Ohm | 0.69 to 0.72 |
+| tt | 4.50 kOhm | 119.8 pF | 0.36 + 0.26 pF | 216 Ohm | 0.70 to 0.73 |
+| ss | 5.04 kOhm | 131.8 pF | 0.39 + 0.27 pF | 235 Ohm | 0.67 to 0.71 |
+| ff | 4.02 kOhm | 107.8 pF | 0.33 + 0.26 pF | 198 Ohm | 0.68 to 0.72 |
 
-The table gives, for each band in use, the range over its targets (bench model in the clean-clone CI run of ee21606, model figures from schematic block runs).
+The table gives, for each band in use, the range over its targets (bench model in the clean-clone CI run of 382ab00, model figures from schematic block runs).
 
 | Corner | Band | Targets (GHz) | vctrl (V) | Kvco (MHz/V) | Pump codes | C3 (fF) | Bandwidth (MHz) | Margin (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1 | 5.19 to 5.20 | 0.676 to 0.705 | -353 to -342 | 4 | 2232 to 2275 | 4.32 to 4.46 | 65.7 |
-| tt | 2 | 5.12 to 5.18 | 0.501 to 0.688 | -351 to -282 | 3, 4 | 1944 to 2251 | 3.48 to 4.45 | 65.9 |
-| tt | 3 | 5.05 to 5.11 | 0.495 to 0.690 | -334 to -271 | 4, 5 | 1936 to 2249 | 3.54 to 4.51 | 65.7 |
-| tt | 4 | 5.00 to 5.04 | 0.494 to 0.628 | -343 to -272 | 3, 4 | 1931 to 2150 | 3.37 to 4.36 | 66.6 |
-| ss | 0 | 5.19 to 5.20 | 0.701 to 0.743 | -244 to -231 | 7 | 2019 to 2073 | 2.98 to 3.12 | 70.0 |
-| ss | 1 | 5.11 to 5.18 | 0.391 to 0.734 | -233 to -193 | 7, 8, 10 | 1748 to 2059 | 2.63 to 3.34 | 69.4 |
-| ss | 2 | 5.04 to 5.10 | 0.404 to 0.707 | -219 to -192 | 7, 8, 10 | 1752 to 2025 | 2.68 to 3.16 | 70.2 |
-| ss | 3 | 5.00 to 5.03 | 0.368 to 0.529 | -191 to -185 | 10 | 1733 to 1833 | 2.84 to 2.90 | 72.1 |
-| ff | 3 | 5.17 to 5.20 | 0.636 to 0.728 | -345 to -299 | 7 | 2308 to 2464 | 4.96 to 5.67 | 62.9 |
-| ff | 4 | 5.11 to 5.16 | 0.542 to 0.689 | -346 to -327 | 2, 7 | 2132 to 2422 | 4.03 to 5.66 | 62.6 |
-| ff | 5 | 5.04 to 5.10 | 0.536 to 0.722 | -330 to -298 | 2, 7 | 2122 to 2463 | 3.90 to 5.45 | 63.3 |
-| ff | 6 | 5.00 to 5.03 | 0.559 to 0.652 | -326 to -315 | 2, 7, 8 | 2155 to 2340 | 3.89 to 5.71 | 62.5 |
+| tt | 2 | 5.16 to 5.20 | 0.535 to 0.735 | -204 to -196 | 10, 12, 13 | 1999 to 2231 | 3.72 to 4.29 | 66.3 |
+| tt | 3 | 5.10 to 5.15 | 0.474 to 0.725 | -206 to -193 | 11, 13 | 1977 to 2219 | 3.83 to 4.29 | 66.5 |
+| tt | 4 | 5.04 to 5.09 | 0.478 to 0.740 | -211 to -185 | 10, 13 | 1957 to 2236 | 3.55 to 4.04 | 67.1 |
+| tt | 5 | 5.00 to 5.03 | 0.487 to 0.647 | -201 to -183 | 10, 11, 13, 14 | 1967 to 2113 | 3.50 to 4.12 | 67.6 |
+| ss | 0 | 5.17 to 5.20 | 0.552 to 0.688 | -225 to -209 | 12, 13, 14 | 1970 to 2117 | 3.73 to 4.07 | 66.5 |
+| ss | 1 | 5.10 to 5.16 | 0.397 to 0.690 | -220 to -191 | 13, 14, 15 | 1886 to 2120 | 3.55 to 4.00 | 66.8 |
+| ss | 2 | 5.03 to 5.09 | 0.422 to 0.719 | -213 to -190 | 13, 14, 15 | 1888 to 2154 | 3.53 to 3.90 | 67.2 |
+| ss | 3 | 5.00 to 5.02 | 0.447 to 0.554 | -195 to -184 | 15 | 1901 to 1974 | 3.48 to 3.67 | 68.7 |
+| ff | 4 | 5.18 to 5.20 | 0.658 to 0.760 | -199 to -185 | 13, 14 | 2208 to 2352 | 4.25 to 4.68 | 65.7 |
+| ff | 5 | 5.13 to 5.17 | 0.514 to 0.737 | -195 to -167 | 9, 10, 14, 15 | 2066 to 2318 | 3.43 to 4.78 | 65.5 |
+| ff | 6 | 5.08 to 5.12 | 0.488 to 0.717 | -198 to -163 | 9, 10, 14, 15 | 2046 to 2286 | 3.36 to 4.70 | 66.0 |
+| ff | 7 | 5.00 to 5.07 | 0.482 to 0.881 | -199 to -147 | 10, 14, 15 | 2050 to 2472 | 3.53 to 4.62 | 66.0 |
 
-Kvco is negative, because the varactors add capacitance as vctrl rises. UP (reference early) therefore makes the pump sink, and vctrl falls to raise the frequency. The preset ladder's outer taps sit at 0.275 and 0.725 vdd, because at 0.35 and 0.65 vdd no band bracketed 5.00 GHz at ss. The gain table of tools/gain_table.py holds Icp |Kvco| near 1.035 mA x 250 MHz/V with one pump unit for every corner, while the unit is 72, 57 and 91 uA at tt, ss and ff. The product is set by ff, where the high preset's half range reads about 0.65 of the local slope and the gain set picks code 2 for some targets and 7 for others. The loop therefore sits near 4.5 MHz at tt and ff, but at 2.6 to 3.3 MHz at ss, 5% above bandwidth_min.
+Kvco is negative, because the varactors add capacitance as vctrl rises. UP (reference early) therefore makes the pump sink, and vctrl falls to raise the frequency. The preset ladder's outer taps sit at 0.275 and 0.725 vdd, because at 0.35 and 0.65 vdd no band bracketed 5.00 GHz at ss. The gain table of tools/gain_table.py holds Icp |Kvco| near 1.294 mA x 250 MHz/V with one pump unit for every corner, while the unit is 72, 57 and 91 uA at tt, ss and ff. The product was raised 1.25 times for the re-centred core, whose lowest bandwidth at ff had fallen to 2.2 MHz. At ff the high preset's half range still reads a slope unlike the local one, so the gain set picks codes 9 or 10 for some targets of bands 5 and 6 and 14 or 15 for others. The loop sits at 3.4 to 4.8 MHz at every corner, 34% above bandwidth_min at its lowest.
 
-The rebuilt pump was checked with cp_check (schematic). Source and sink agree within 2.0% at tt and within 1.4% at ss between 0.46 and 0.68 V, and differ by 4.1% at code 4 and 4.9% at code 15 with the output at 0.35 V at ss, where the sink's cascode runs out of headroom. The lowest lock voltage in use is 0.368 V, at ss (bench model). The off branch follows out within 35 mV at tt and 58 mV at ss.
+The rebuilt pump was checked with cp_check (schematic). Source and sink agree within 2.0% at tt and within 1.4% at ss between 0.46 and 0.68 V, and differ by 4.1% at code 4 and 4.9% at code 15 with the output at 0.35 V at ss, where the sink's cascode runs out of headroom. The lowest lock voltage in use is 0.397 V, at ss (bench model). The off branch follows out within 35 mV at tt and 58 mV at ss.
 
-The whole transistor loop (bench loop) starts from the corner's calibrated codes, found by make fit (Section 4). An open run with the PFD held in reset gives the lock voltage, the charge that the tanks' start-up hands to the filter, and the divided clock's phase. The PFD is released 48 ns into the run with the reference about 51 ps ahead of the divided clock, and the run ends 41 reference cycles (256 ns) later. The closed run uses ngspice's KLU solver. bench model's pulsed run predicts static offsets of -2.4, -16.3 and +4.4 ps at tt, ss and ff (loop_model_offset_ps), against -2.5, -15.6 and +3.9 ps that the loop's own per-cycle filter charge gives (loop_own_offset_ps). The model's trajectory follows the transistors within 10.4, 6.0 and 10.7% of the step, so the row model_agreement is met. The table gives the whole loop's figures (loop in the clean-clone CI run of ee21606, schematic).
+The whole transistor loop (bench loop) starts from the corner's calibrated codes, found by make fit (Section 4). An open run with the PFD held in reset gives the lock voltage, the charge that the tanks' start-up hands to the filter, and the divided clock's phase. The PFD is released 48 ns into the run with the reference about 50 ps ahead of the divided clock (73 ps at ff), and the run ends 47 reference cycles (294 ns) later, because with 41 the loop at ss still moved 2.5 ps over the row's window (doc/failures.md). The closed run uses ngspice's KLU solver. bench model's pulsed run predicts static offsets of -9.4, -20.3 and -1.0 ps at tt, ss and ff (loop_model_offset_ps), against -9.6, -19.6 and -2.7 ps that the loop's own per-cycle filter charge gives (loop_own_offset_ps). The model's trajectory follows the transistors within 9.7, 9.1 and 14.1% of the step, so the row model_agreement is met. The table gives the whole loop's figures (loop in the clean-clone CI run of 382ab00, schematic).
 
 | Corner | Codes (bias, band, pump) | Phase error, last 20 cycles | Frequency error, last 20 cycles | Model agreement | Closed run |
 |---|---|---|---|---|---|
-| tt | 3, 2, 4 | 6.71 ps | 16.72 ppm | 10.4% | 1,008 CPU s, 62,830 steps |
-| ss | 5, 1, 8 | 21.91 ps | 8.68 ppm | 6.0% | 971 CPU s |
-| ff | 3, 4, 7 | 2.41 ps | 4.05 ppm | 10.7% | 1,012 CPU s |
+| tt | 5, 3, 13 | 12.71 ps | 6.75 ppm | 9.7% | 632 CPU s, 70,585 steps |
+| ss | 6, 1, 13 | 23.12 ps | 6.07 ppm | 9.1% | 575 CPU s |
+| ff | 4, 6, 12 | 3.64 ps | 11.68 ppm | 14.1% | 616 CPU s |
 
 The phase error at ss is the PFD and pump's static offset at that corner, which the loop holds after it has settled.
 
@@ -247,7 +249,7 @@ The Icarus bench (bench logic, `make logic`) closes the loops around real-number
 | ss | 2 | 5 | 1 | 8 | 15 |
 | ff | 0 | 3 | 4 | 7 | 13 |
 
-The logic reaches the codes of Section 4 at every corner. At tt it takes band 3 where the file holds band 2, because the two bands' counts at 5.12 GHz lie within two counts of each other on the fitted model. The bench accepts a band or pump code other than the file's only where a count reading within two counts of the model's would give it.
+The logic reaches the codes of Section 4 at every corner, equal to the file's (logic in the clean-clone CI run of 382ab00). The bench accepts a band or pump code other than the file's only where a count reading within two counts of the model's would give it.
 
 ## 7. Noise estimate
 
@@ -255,76 +257,78 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 
 The impulse sensitivity function comes from transients of the QVCO with its product loads and the bias block at the trim code. Twenty-four charge kicks of 4 fC go to the drain, source-tank and gate nodes, each family at eight equally spaced phases of the cycle, and are read from the zero crossings of ip - in against a run with zero-amplitude kicks on the same time points. The kick runs take each their own period, corrected for the integration's frequency loss. The estimate runs at 100 steps a cycle, and every run repeats the kicks at 50 steps a cycle as its check. Device noise comes from .noise at 16 points of one cycle, with the core's nodes forced to their transient voltages. Flicker of the core devices is upconverted by the ISF's dc term, a small difference of two families' fits, so it enters the estimate only where the two steps agree within 1 dB. Two runs with the bias DAC current raised 5% give the sensitivity to the bias, and .noise at a core gate gives the noise of vb. The pump noise is .noise of the pump and bias with both branches on, times the PFD's on-time share in lock. The reference floor of -150 dBc/Hz is assumed, not simulated.
 
-The table gives the contributors at 1 MHz offset and the jitter (bench noise in the clean-clone CI run of ee21606, estimates from schematic runs).
+The table gives the contributors at 1 MHz offset and the jitter (bench noise in the clean-clone CI run of 382ab00, estimates from simulated sensitivities and device noise on the schematic). The bench runs the core with hold high, so vb comes through its 20 kHz filter, and adds the varactor reference dividers' noise through df/dvref, from a run with a dc current into the four reference nodes.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band, vctrl, bias code, pump code | 2, 0.688 V, 3, 4 | 1, 0.690 V, 5, 8 | 4, 0.660 V, 3, 7 |
-| df/dvb (MHz/V) | 591 | 206 | 612 |
-| Core devices, thermal (dBc/Hz) | -116.5 | -117.7 | -118.2 |
-| Core devices, flicker (dBc/Hz) | -113.4 | -120.6, left out | -114.4 |
-| Coil loss (dBc/Hz) | -116.2 | -117.8 | -117.9 |
-| Tank loss (dBc/Hz) | -122.7 | -124.8 | -123.9 |
-| Bias path (dBc/Hz) | -90.6 | -96.5 | -91.6 |
-| QVCO total, pn_1mhz_dbc (dBc/Hz) | -90.6 | -96.4 | -91.6 |
-| Widest spread of a contributor between 100 and 50 steps (dB) | 0.85 | 4.25 (flicker) | 0.54 |
-| Loop bandwidth and margin in this bench | 4.25 MHz, 66.3 deg | 3.06 MHz, 70.6 deg | 5.67 MHz, 62.5 deg |
-| Jitter from the QVCO, pump and reference (ps) | 0.684, 0.131, 0.123 | 0.427, 0.139, 0.104 | 0.509, 0.094, 0.144 |
-| jitter_ps, 10 kHz to 100 MHz | 0.708 | 0.461 | 0.537 |
+| Band, vctrl, bias code, pump code | 3, 0.626 V, 5, 13 | 1, 0.599 V, 6, 13 | 6, 0.489 V, 4, 12 |
+| df/dvb, df/dvref (MHz/V) | 174.7, 96.5 | 92.3, 103.5 | 261.3, 13.1 |
+| Core devices, thermal (dBc/Hz) | -118.9 | -117.0 | -119.4 |
+| Core devices, flicker (dBc/Hz) | -124.0, left out | -130.3, left out | -119.6, left out |
+| Coil loss (dBc/Hz) | -118.1 | -117.2 | -118.5 |
+| Tank loss (dBc/Hz) | -124.5 | -123.2 | -124.5 |
+| Bias block through vb (dBc/Hz) | -159.2 | -172.6 | -154.1 |
+| Gate resistors and vb through df/dvb, bias_path (dBc/Hz) | -124.4 | -128.8 | -121.8 |
+| Varactor reference dividers (dBc/Hz) | -134.6 | -132.6 | -153.1 |
+| QVCO total, pn_1mhz_dbc (dBc/Hz) | -114.4 | -113.4 | -114.5 |
+| Widest spread of a contributor between 100 and 50 steps (dB) | 2.64 (filter) | 0.95 (filter) | 2.56 (filter) |
+| Loop bandwidth and margin in this bench | 4.30 MHz, 67.1 deg | 3.98 MHz, 67.3 deg | 4.57 MHz, 67.8 deg |
+| Jitter from the QVCO, pump and reference (ps) | 0.057, 0.091, 0.124 | 0.067, 0.125, 0.118 | 0.054, 0.071, 0.128 |
+| jitter_ps, 10 kHz to 100 MHz | 0.164 | 0.184 | 0.156 |
 
-The bias path leads at every corner, because three fifths of the varactors sit on the device-source node, whose dc follows the core current. Most of the noise on vb is flicker of the replica and beta-multiplier devices. The QVCO therefore misses the stretch row of -110 dBc/Hz. At ss the core flicker moved 4.25 dB between the two steps while every thermal contributor stayed within 0.5 dB, so it is left out there, 24 dB under the bias path. Each kick also leaves a slow tail through the gate bias network (7 to 10 ns), whose fit is not trusted, and the estimate uses the fast steps only, so it may be optimistic (-86.1, -93.7 and -88.6 dBc/Hz with the settled steps). The bench costs 820 to 888 CPU s a corner.
+The coil loss leads at tt and ff and the core devices' thermal noise at ss, and the bias path lies 3.3 to 11.8 dB under the largest contributor, so the stretch row of -110 dBc/Hz is met at every corner. On the former core the bias path led at every corner (-90.6, -96.5 and -91.6 dBc/Hz, df/dvb 591, 206 and 612 MHz/V, clean-clone CI run of ee21606). The core flicker moved 4.95, 9.72 and 1.55 dB between the two steps, over the 1 dB that the estimate asks, so it is left out at every corner. With it the total reads -114.0, -113.3 and -113.3 dBc/Hz. Each kick also leaves a slow tail through the gate bias network (1.8 to 2.9 ns), whose fit is not trusted, and the estimate uses the fast steps only, so it may be optimistic (-107.5, -110.4 and -105.3 dBc/Hz with the settled steps). The bench costs 496 to 544 CPU s a corner.
 
 ## 8. Results
 
-The table gives each row of the specification with its figure at each corner from the clean-clone CI run of ee21606 (`bash .ci/run`, schematic netlists, model figures from bench model, noise figures from bench noise).
+The table gives each row of the specification with its figure at each corner from the clean-clone CI run of 382ab00 (`bash .ci/run`, schematic netlists, model figures from bench model, noise figures from bench noise).
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 5.00 GHz | 4.756 | 4.678 | 4.896 | qvco_tune | met |
-| range_high | at least 5.20 GHz | 5.395 | 5.286 | 5.525 | qvco_tune | met |
-| band_overlap | at least 30% | 112.7 | 38.4 | 128.5 | qvco_tune | met |
-| core_stress | at most 1.65 V | 1.797 | 1.668 | 1.915 | qvco_tune | not met |
-| lock_settle_phase | at most 25 ps | 11.60 | 3.57 | 13.71 | pll_settle | met |
-| lock_settle_freq | at most 20 ppm | 4.91 | 4.25 | 7.10 | pll_settle | met |
+| range_low | at most 5.00 GHz | 4.852 | 4.726 | 4.996 | qvco_tune | met |
+| range_high | at least 5.20 GHz | 5.390 | 5.254 | 5.532 | qvco_tune | met |
+| band_overlap | at least 30% | 85.0 | 52.9 | 112.2 | qvco_tune | met |
+| core_stress | at most 1.65 V | 1.368 | 1.355 | 1.411 | qvco_tune | met |
+| lock_settle_phase | at most 25 ps | 3.90 | 1.34 | 6.60 | pll_settle | met |
+| lock_settle_freq | at most 20 ppm | 3.19 | 3.40 | 6.97 | pll_settle | met |
 | lock_ten_count (-40, +40 ps) | exactly 32 | 32, 32 | 32, 32 | 32, 32 | pll_ten | met |
 | lock_ten_sign (-40, +40 ps) | 1 | 1, 1 | 1, 1 | 1, 1 | pll_ten | met |
-| lock_transistor_typical, lock_transistor | at most 25 ps | 6.71 | 21.91 | 2.41 | loop | met |
-| lock_transistor_freq | at most 20 ppm | 16.72 | 8.68 | 4.05 | loop | met |
-| quadrature_error (worst of 5 samples) | at most 3 deg | 7.58 | 8.60 | 6.20 | qvco_start | not met |
+| lock_transistor_typical, lock_transistor | at most 25 ps | 12.71 | 23.12 | 3.64 | loop | met |
+| lock_transistor_freq | at most 20 ppm | 6.75 | 6.07 | 11.68 | loop | met |
+| quadrature_error (worst of 5 samples) | at most 3 deg | 7.19 | 7.96 | 6.57 | qvco_start | not met |
 | wrong_sense (of 5 samples) | 0 | 0 | 0 | 0 | qvco_start | met |
-| power | at most 36 mW | 21.39 | | | loop | met |
-| ref_spur (stretch -45 dBc) | at most -40 dBc | -64.2 | -61.8 | -66.4 | cp_spur | met |
-| bandwidth_min, bandwidth_max | 2.5 to 6 MHz | 3.37 to 4.51 | 2.63 to 3.34 | 3.90 to 5.71 | model | met |
-| phase_margin | at least 50 deg | 65.7 | 69.4 | 62.5 | model | met |
-| jitter (estimate) | at most 1.5 ps | 0.708 | 0.461 | 0.537 | noise | met |
-| phase_noise_stretch (estimate) | at most -110 dBc/Hz | -90.6 | -96.4 | -91.6 | noise | not met, stretch |
-| model_agreement | at most 20% | 10.4 | 6.0 | 10.7 | loop | met |
+| power | at most 36 mW | 25.05 | | | loop | met |
+| ref_spur (stretch -45 dBc) | at most -40 dBc | -64.9 | -61.0 | -69.6 | cp_spur | met |
+| bandwidth_min, bandwidth_max | 2.5 to 6 MHz | 3.50 to 4.30 | 3.48 to 4.07 | 3.36 to 4.78 | model | met |
+| phase_margin | at least 50 deg | 66.4 | 66.5 | 65.6 | model | met |
+| jitter (estimate) | at most 1.5 ps | 0.164 | 0.184 | 0.156 | noise | met |
+| phase_noise_stretch (estimate) | at most -110 dBc/Hz | -114.4 | -113.4 | -114.5 | noise | met, stretch |
+| model_agreement | at most 20% | 9.7 | 9.1 | 14.1 | loop | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic | met |
 | logic_setup, logic_hold, logic_route | 0 ns, 0 ns, 0 | | | | flow | not built |
 
-The quadrature start bench (qvco_start) runs the QVCO inside clockgen.sp, with four kit flip-flops on its buffers and the filter at the mid preset, from a 2 ns supply ramp with osc_en low. osc_en then rises, vb is held at code 0 for 55 ns and stepped through the codes up to the start code at band 7, and the trim code and the lock band follow. The bench refuses a run whose vb lies more than 5 mV from its code-0 value at the first step, judged from the decay of its last two 5 ns moves. From 25 ns after the trim step the run is stopped every 2.5 ns, and it ends once the swing has moved less than 2% over 10 ns and no spacing has moved more than 0.05 deg between the last two 5 ns spans (at most 80 ns). The four rising-edge spacings at the loaded buffer outputs are averaged over the last 5 ns. The run keeps 6 ps steps and uses ngspice's KLU solver. On the same 15 samples (the lpf.sp of that time) the former 160 ns run at 4 ps steps gave the same sense and a quadrature error within 0.061 deg of the short run's. Each of the five samples at a corner takes the kit's mismatch with its own fixed seed. The table gives the spacings of the worst sample at each corner (qvco_start in the clean-clone CI run of ee21606, schematic).
+The quadrature start bench (qvco_start) runs the QVCO inside clockgen.sp, with four kit flip-flops on its buffers and the filter at the mid preset, from a 2 ns supply ramp with osc_en low. osc_en then rises, vb is held at code 0 for 55 ns and stepped through the codes up to the start code at band 7, and the trim code and the lock band follow. The bench refuses a run whose vb lies more than 5 mV from its code-0 value at the first step, judged from the decay of its last two 5 ns moves. From 25 ns after the trim step the run is stopped every 2.5 ns, and it ends once the swing has moved less than 2% over 10 ns and no spacing has moved more than 0.05 deg between the last two 5 ns spans (at most 80 ns). The four rising-edge spacings at the loaded buffer outputs are averaged over the last 5 ns. The run keeps 6 ps steps and uses ngspice's KLU solver. On the same 15 samples (the lpf.sp of that time) the former 160 ns run at 4 ps steps gave the same sense and a quadrature error within 0.061 deg of the short run's. Each of the five samples at a corner takes the kit's mismatch with its own fixed seed. The table gives the spacings of the worst sample at each corner (qvco_start in the clean-clone CI run of 382ab00, schematic).
 
 | Corner | quad_error_deg | I to Q | Q to Ib | Ib to Qb | Qb to I | Tank I to Q |
 |---|---|---|---|---|---|---|
-| tt | 7.58 | 92.17 | 83.40 | 97.58 | 86.85 | 91.91 |
-| ss | 8.60 | 91.47 | 83.37 | 98.60 | 86.56 | 91.40 |
-| ff | 6.20 | 91.99 | 84.23 | 96.20 | 87.58 | 91.85 |
+| tt | 7.19 | 95.64 | 82.96 | 97.19 | 84.21 | 95.76 |
+| ss | 7.96 | 95.14 | 82.63 | 97.96 | 84.27 | 96.07 |
+| ff | 6.57 | 95.55 | 83.43 | 96.43 | 84.58 | 95.40 |
 
-No start came up with I lagging Q. The tanks alone stay within 0.2 to 2.2 deg of quadrature, and the four CML-to-CMOS converters add a skew of 0.7 to 3.9 ps between the fastest and the slowest of a sample (1 ps is 1.8 deg). The buffers' duty cycle lies between 47.6% and 51.0%. Twelve of the 15 samples are over 3 deg, against seven in the runs before lpf.sp was rebuilt. The kit draws each device's mismatch in the order in which the deck places the devices, and lpf.sp lies before the QVCO in the deck, so its new device count gave every seed a new draw: the former lpf.sp on the same tree gave tt samples 1 and 2 their former 2.73 and 1.72 deg again, and the same file with one inert nmos added gave 5.42 and 3.03 deg. Five fixed seeds a corner are therefore too few to hold the row's figure from one netlist to the next (doc/failures.md).
+No start came up with I lagging Q. Sample 5 is the worst at every corner, and its tanks alone sit 5.4 to 6.1 deg from quadrature, while samples 1 to 4 read 0.47 to 3.62 deg with their converters. The four CML-to-CMOS converters add a skew of 0.60 to 2.10 ps between the fastest and the slowest of a sample (1 ps is 1.8 deg), and the buffers' duty cycle lies between 48.4% and 51.0%. The kit draws each device's mismatch in the order in which the deck places the devices, so any device added in front of the QVCO in the deck gives every seed a new draw: with the former lpf.sp on the same tree tt samples 1 and 2 gave their former 2.73 and 1.72 deg again, and the same file with one inert nmos added gave 5.42 and 3.03 deg. Five fixed seeds a corner are therefore too few to hold the row's figure from one netlist to the next (doc/failures.md).
 
-The reference spur comes from the PFD, pump and filter in lock with real edges (bench cp_spur). The QVCO is probed with its product loads at the calibrated codes, and a second probe at the lock voltage gives the local Kvco and the QVCO's control-line capacitance, which then loads the filter. The reference reaches the PFD through 100 Ohm and a kit buffer and the divided clock comes from a TSPC /16. The bench finds the offset of zero net pump charge (static_offset_ps: -2.1 ps at tt, -16.5 ps at ss, +4.5 ps at ff) and measures the control-line ripple there. A ripple A_k at harmonic k gives a sideband of 20 log10(|Kvco| A_k / (2 k f_ref)), and spur_dbc is the largest for k = 1 to 3.
+The reference spur comes from the PFD, pump and filter in lock with real edges (bench cp_spur). The QVCO is probed with its product loads at the calibrated codes, and a second probe at the lock voltage gives the local Kvco and the QVCO's control-line capacitance, which then loads the filter. The reference reaches the PFD through 100 Ohm and a kit buffer and the divided clock comes from a TSPC /16. The bench finds the offset of zero net pump charge (static_offset_ps: -10.1 ps at tt, -21.2 ps at ss, -4.1 ps at ff in the clean-clone CI run of 382ab00) and measures the control-line ripple there. A ripple A_k at harmonic k gives a sideband of 20 log10(|Kvco| A_k / (2 k f_ref)), and spur_dbc is the largest for k = 1 to 3.
 
-The ten-cycle run (bench pll_ten) starts the whole transistor loop in lock with the reference 40 ps early or late, and runs ten reference cycles. It is a single ngspice run, which the bench stops and resumes in ngspice's pipe mode. Up to the release at 20 ns the PFD is held in reset, and a bench source holds the pump output and C1 through a switch that opens at the release. The hold first sits at vdd/2 - 50 mV and vdd/2 + 50 mV, which give the band's frequency and slope, then moves to the lock voltage and is corrected once at 18.5 ns. The correction uses the frequency from 14.5 to 18.5 ns carried linearly to the release, because the frequency still climbs for some ns after each step of the hold. At the same stop the reference is moved so that its edge reaches the PFD 40 ps before or after the first divided edge more than 1 ns past the release. Both rows run at both leads. The table gives the results of the clean-clone CI run of ee21606 (schematic).
+The ten-cycle run (bench pll_ten) starts the whole transistor loop in lock with the reference 40 ps early or late, and runs ten reference cycles. It is a single ngspice run, which the bench stops and resumes in ngspice's pipe mode. Up to the release at 26.5 ns the PFD is held in reset, and a bench source holds the pump output and C1 through a switch that opens at the release. The hold first sits at vdd/2 - 50 mV and vdd/2 + 50 mV, which give the band's frequency and slope, then moves to the lock voltage from that slope at 12 ns, is corrected at 18.5 ns from the frequency held from 14.5 ns, and is corrected again at 25 ns from the frequency held from 21 ns and the slope between the two held levels. Each held frequency is carried linearly to the release, because the frequency still climbs for some ns after each step of the hold. The second correction serves ff, whose lock voltage (0.49 V) lies far from vdd/2, where the band's slope is -201 MHz/V against the probe's -154 MHz/V; with one correction the loop was released some 370 ppm off at ff and both leads moved vctrl down. At the last stop the reference is moved so that its edge reaches the PFD 40 ps before or after the first divided edge more than 1 ns past the release. Both rows run at both leads. The table gives the results of the clean-clone CI run of 382ab00 (schematic).
 
-| Corner | Band | vctrl moved, reference late | vctrl moved, reference early | Error over ten cycles, reference late | Error over ten cycles, reference early |
-|---|---|---|---|---|---|
-| tt | 2 | +6.33 mV | -4.49 mV | -40.3 to -7.7 ps | 39.7 to -2.8 ps |
-| ss | 1 | +7.77 mV | -11.29 mV | -40.4 to -23.6 ps | 39.6 to -5.0 ps |
-| ff | 4 | +3.63 mV | -0.44 mV | -40.1 to +5.6 ps | 39.9 to -2.6 ps |
+| Corner | Band | Held levels, slope, lock | vctrl moved, reference late | vctrl moved, reference early | Error over ten cycles, reference late | Error over ten cycles, reference early |
+|---|---|---|---|---|---|---|
+| tt | 3 | 0.627, 0.626 V, -203 MHz/V (probe's), 0.625 V | +6.98 mV | -9.10 mV | -39.9 to -11.8 ps | 40.0 to -8.3 ps |
+| ss | 1 | 0.598, 0.593 V, -218 MHz/V (probe's), 0.594 V | +4.15 mV | -12.47 mV | -40.0 to -22.1 ps | 40.0 to -16.1 ps |
+| ff | 6 | 0.470, 0.513 V, -201 MHz/V, 0.491 V | +6.93 mV | -4.05 mV | -39.6 to +2.0 ps | 40.5 to +1.3 ps |
 
-Every divided period held 32 oscillator cycles at every corner and lead, and a reference that leads lowers vctrl, which raises the frequency. The rebuilt loop corrects most of the 40 ps within about five cycles, so the charge left on C1 after ten cycles is small, and at ff with the reference early the -0.44 mV lies within the held oscillator's drift, which shifted both leads by about +2 mV at ff in the earlier runs. The sign is right there, but with little margin.
+Every divided period held 32 oscillator cycles at every corner and lead, and a reference that leads lowers vctrl, which raises the frequency. At tt and ss the two held levels lie within 5 mV, so the probe's slope stands. A run costs 172 to 185 CPU s and 19,081 time points.
 
-The settling run (bench pll_settle) holds the Verilog-A QVCO fitted at each corner to a transistor probe at the trim code, a digital /32, and the transistor PFD, pump, filter and bias, and starts from the preset codes with the reference 105 ps ahead. The transistor probe keeps 50 steps a cycle, while the model and loop runs take 25, and the model's f0 is trimmed at the lock voltage to within 5 ppm, because trap lowers the model's frequency by about 0.55% at that step. In the clean-clone CI run of ee21606 it settled to 11.60, 3.57 and 13.71 ps and 4.91, 4.25 and 7.10 ppm at tt, ss and ff. The bench also prints the peak error of the last six windows of 20 cycles, which still rise at 900 ns at tt (6.4 to 11.6 ps) and ff (8.7 to 13.7 ps), so the rows judge a loop that is still drifting towards its static offset.
+The settling run (bench pll_settle) holds the Verilog-A QVCO fitted at each corner to a transistor probe at the trim code, a digital /32, and the transistor PFD, pump, filter and bias, and starts from the preset codes with the reference 105 ps ahead. The reference source is a clipped sine, vdd/2 (1 + tanh(k sin(2 pi f t))), with the 10-90% time of a 40 ps pulse edge, behind 100 Ohm and a kit buffer: the pulse's corners are breakpoints, and one that fell within a step of a divider event stopped ngspice (timestep too small) at ss, and at tt in an earlier run. The transistor probe keeps 50 steps a cycle, while the model and loop runs take 25, and the model's f0 is trimmed at the lock voltage to within 5 ppm, because trap lowers the model's frequency by about 0.55% at that step. In the clean-clone CI run of 382ab00 it settled to 3.90, 1.34 and 6.60 ps and 3.19, 3.40 and 6.97 ppm at tt, ss and ff. The 900 ns run costs 263 to 271 CPU s.
 
 ## 9. Crossings
 
@@ -339,22 +343,22 @@ Each block's shortest bench ran once at the crossings of the ranges, outside CI 
 
 ## 10. Simulation cost
 
-ngspice's PSP devices cost about 8 to 14 us each per Newton iteration on this machine, at about three iterations a step, so the run time of the whole loop follows its device count. The table gives the CPU time of each bench at one corner in the clean-clone CI run of ee21606, with up to eight runs on eight cores (the benches' own cpu lines).
+ngspice's PSP devices cost about 8 to 14 us each per Newton iteration on this machine, at about three iterations a step, so the run time of the whole loop follows its device count. The table gives the CPU time of each bench at one corner in the clean-clone CI run of 382ab00, with up to eight runs on eight cores (the benches' own cpu lines).
 
 | Bench | Runs | CPU time a corner, lead or sample |
 |---|---|---|
-| loop | two probes, the open run, 304 ns closed with KLU, the model's block runs | 971 to 1,012 s for the closed run, 1,365 to 1,427 s for the bench |
-| noise | tuning, pump and filter runs, the kick runs at 100 and 50 steps a cycle, .noise, two at a time | 820 to 888 s, in 720 to 759 s of wall time |
-| pll_settle | probes at 50 steps a cycle, then 900 ns of the Verilog-A QVCO at 25 | 409 to 426 s for the 900 ns, 483 to 491 s in all |
-| model | five tuning runs and the TSPC pulsed pump runs, two at a time | 377 to 461 s |
-| qvco_tune | 8 bands and the stress runs at codes 3 to 7 | 350 to 399 s |
-| pll_ten | one run: the held probe and lock to 20 ns, then 65.6 ns closed, 17,735 time points | 324 to 357 s at each of 6 leads and corners |
-| qvco_start | supply ramp to a settled swing at 6 ps steps with KLU, for each of 15 samples | 120 to 208 s, 2,507 s in all |
-| cp_spur | two probes and the spur runs | 134 to 142 s |
-| make fit | 8 bands at three presets two at a time, the bias search, the free-run count | 428 to 503 s, 6 minutes of wall time for the three corners |
+| loop | two probes, the open run, 342 ns closed with KLU, the model's block runs | 575 to 632 s for the closed run, 763 to 835 s for the bench |
+| noise | tuning, pump and filter runs, the kick runs at 100 and 50 steps a cycle, .noise, two at a time | 496 to 544 s, in 449 to 472 s of wall time |
+| pll_settle | probes at 50 steps a cycle, then 900 ns of the Verilog-A QVCO at 25 | 263 to 271 s for the 900 ns, 301 to 308 s in all |
+| model | five tuning runs and the TSPC pulsed pump runs, two at a time | 253 to 336 s |
+| qvco_tune | 8 bands and the stress runs at codes 3 to 7 | 183 to 200 s |
+| pll_ten | one run: the held probe and lock to 26.5 ns, then 65.6 ns closed, 19,081 time points | 172 to 185 s at each of 6 leads and corners |
+| qvco_start | supply ramp to a settled swing at 6 ps steps with KLU, for each of 15 samples | 85 to 120 s, 1,506 s in all |
+| cp_spur | two probes and the spur runs | 72 to 84 s |
+| make fit | 8 bands at three presets two at a time, the bias search, the free-run count | 299 to 336 s, about 3 minutes of wall time for the three corners |
 | logic | Icarus, every case once | about 90 s of wall time |
 
-The whole CI run took 54 minutes: tests and fits 6, the sign-off's benches 36 and its faults 11. The benches hold about 15,600 CPU seconds. signoff starts the benches in the order of the locked rows, which now run longest first, so the three loop runs start at once and set the benches' end. The fault on R1 reruns only the model bench (block runs and gain set), and the pump fault only cp_spur. The earlier runs took 139 minutes (61b1d89) and 112 minutes (8bdb278), when the model bench held the noise kicks, qvco_start ran 161 ns at 4 ps steps from the ramp (524 to 604 s a sample) and pll_ten ran a third, lead-free run at each corner. The plan's 650 ns of whole loop at 50 steps a cycle would take about 45 minutes, so the loop runs 304 ns at 40 steps a cycle, which lowers every oscillator run by the same 0.2%.
+The whole CI run of 382ab00 took 31 minutes (1,883 s): tests, build and fits 4, the sign-off's benches 21 and its faults 6. signoff starts the benches in the order of the locked rows, which run longest first, so the three loop runs start at once and set the benches' end. The fault on R1 reruns only the model bench (block runs and gain set), and the pump fault only cp_spur. The run of ee21606 took 54 minutes, and the earlier runs 139 minutes (61b1d89) and 112 minutes (8bdb278), when the model bench held the noise kicks, qvco_start ran 161 ns at 4 ps steps from the ramp (524 to 604 s a sample) and pll_ten ran a third, lead-free run at each corner. The plan's 650 ns of whole loop at 50 steps a cycle would take about 45 minutes, so the loop runs 342 ns at 40 steps a cycle, which lowers every oscillator run by the same 0.2%.
 
 ## 11. Open items
 
