@@ -12,7 +12,7 @@ comma   := ,
 VA_SOURCES := $(wildcard veriloga/*.va)
 VA_MODELS  := $(patsubst veriloga/%.va,$(BUILD)/osdi/%.osdi,$(VA_SOURCES))
 
-.PHONY: all build test signoff check loop pll_ten pll_settle qvco_tune model div_chain cp_check bias_check cp_spur crossings lock clean filter_sweep
+.PHONY: all build test signoff check loop pll_ten pll_settle qvco_tune model div_chain cp_check bias_check vb_changeover cp_spur crossings lock clean filter_sweep
 
 all: build
 
@@ -54,7 +54,7 @@ model: build
 filter_sweep:
 	$(PYTHON) model/filter_sweep.py
 
-div_chain cp_check bias_check: build
+div_chain cp_check bias_check vb_changeover: build
 	signoff sim bench/blocks.toml $@ --corner $(CORNER)
 
 # ---------------------------------------------------------------- reference spur

@@ -414,7 +414,9 @@ The table gives each finding, the repair and the run that covers it.
        (bias_path) at -124.4 / -128.8 / -121.8 dBc/Hz; phase_noise_stretch
        is met at -114.4 / -113.4 / -114.5 dBc/Hz (noise, clean-clone CI run
        of 382ab00, estimate from simulated sensitivities and device noise).
-       No bench simulates hold's change-over (vb_changeover).
+       hold's change-over moves the free-running frequency by -8.0 to
+       -26.3 ppm (vb_changeover outside CI); no closed-loop run includes it
+       (vb_changeover in signoff/pending).
    * - DR-30
      - The quadrature error needs the varactors and the converters both.
      - serious

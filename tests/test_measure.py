@@ -184,6 +184,53 @@ def test_freq_error_ppm_too_few_edges():
         measure.freq_error_ppm(ref_edges(20), 160e6, 20)
 
 
+def test_window_mean_weighs_uneven_steps():
+    # 1 V for 1 ns then 3 V for 3 ns on uneven points: 2.5 V over 0 to 4 ns
+    t = np.array([0, 0.5, 1, 1, 4]) * 1e-9
+    v = np.array([1, 1, 1, 3, 3.0])
+    assert measure.window_mean(t, v, 0, 4e-9) == pytest.approx(2.5, rel=1e-9)
+    assert measure.window_mean(t, v, 2e-9, 4e-9) == pytest.approx(3.0, rel=1e-9)
+
+
+def test_window_mean_of_a_sine_over_whole_periods():
+    t, v = sine(1e9, 10e-9)
+    assert measure.window_mean(t, 0.8 + v, 1e-9, 9e-9) == pytest.approx(0.8, abs=1e-6)
+
+
+@pytest.mark.parametrize("start, stop", [(3e-9, 3e-9), (3e-9, 5e-9), (-1e-9, 2e-9)])
+def test_window_mean_refuses_a_bad_window(start, stop):
+    t = np.array([0, 1, 2, 4]) * 1e-9
+    with pytest.raises(MeasureError):
+        measure.window_mean(t, np.ones(4), start, stop)
+
+
+def test_window_mean_refuses_a_garbled_waveform():
+    t = np.array([0, 1, 2, 4]) * 1e-9
+    with pytest.raises(MeasureError):
+        measure.window_mean(t, np.array([1, np.nan, 1, 1]), 0, 4e-9)
+
+
+@pytest.mark.parametrize("first, second", [(-49e-3, 30e-3), (30e-3, -49e-3),
+                                           (49e-3, -30e-3), (-30e-3, 49e-3)])
+def test_peak_deviation_keeps_the_larger_sign_in_either_order(first, second):
+    t = np.arange(6) * 1e-9
+    v = 0.8 + np.array([0, first, 0, second, 0, 0])
+    expected = first if abs(first) > abs(second) else second
+    assert measure.peak_deviation(t, v, 0.8, 0, 5e-9) == pytest.approx(expected, rel=1e-9)
+
+
+def test_peak_deviation_ignores_points_outside_the_window():
+    t = np.arange(6) * 1e-9
+    v = np.array([0, 0.1, 0, 0, 0, 0.5])
+    assert measure.peak_deviation(t, v, 0.0, 0, 4e-9) == pytest.approx(0.1)
+
+
+def test_peak_deviation_refuses_an_empty_window():
+    t = np.arange(6) * 1e-9
+    with pytest.raises(MeasureError):
+        measure.peak_deviation(t, np.zeros(6), 0.0, 2.2e-9, 2.8e-9)
+
+
 def test_average_power_time_weighted():
     t = np.array([0.0, 1.0, 1.5, 4.0]) * 1e-9
     i = np.array([10e-3, 10e-3, 20e-3, 20e-3])

@@ -291,8 +291,9 @@ def freq_error_ppm(edges, f_target, cycles=20, ratio=1):
     return float(abs(f - f_target) / f_target * 1e6)
 
 
-def average_power(t, i, v, t_from, t_to):
-    t, i = _waveform(t, i, "i")
+def window_mean(t, v, t_from, t_to):
+    """Time-weighted mean of v over [t_from, t_to], trapezoidal between the
+    time points, so uneven steps weigh by their length."""
     t, v = _waveform(t, v, "v")
     start = _finite(t_from, "t_from")
     stop = _finite(t_to, "t_to")
@@ -303,14 +304,32 @@ def average_power(t, i, v, t_from, t_to):
 
     inside = (t > start) & (t < stop)
     grid = np.concatenate(([start], t[inside], [stop]))
-    power = np.interp(grid, t, i * v)
-    energy = np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(grid))
-    mean = energy / (stop - start)
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
+    return float(area / (stop - start))
+
+
+def peak_deviation(t, v, reference, t_from, t_to):
+    """The signed sample of v - reference with the largest magnitude inside
+    [t_from, t_to]."""
+    t, v = _waveform(t, v, "v")
+    reference = _finite(reference, "reference")
+    inside = (t >= _finite(t_from, "t_from")) & (t <= _finite(t_to, "t_to"))
+    if not np.any(inside):
+        raise MeasureError(f"no time point from {t_from} to {t_to}")
+    deviation = v[inside] - reference
+    return float(deviation[np.argmax(np.abs(deviation))])
+
+
+def average_power(t, i, v, t_from, t_to):
+    t, i = _waveform(t, i, "i")
+    t, v = _waveform(t, v, "v")
+    mean = window_mean(t, i * v, t_from, t_to)
 
     # Supplies only deliver power here, so a negative mean is a reversed current.
     if mean <= 0:
         raise MeasureError(f"mean power {mean} W is not positive, check the current sign")
-    return float(mean)
+    return mean
 
 
 # ----------------------------------------------------------------------------

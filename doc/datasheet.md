@@ -58,7 +58,18 @@ The beta multiplier starts from a sense-and-kick circuit. While its mirror gate 
 
 The previous circuit, started by a 0.3 uA leak, took 64 to 126 ns for ibias after osc_en in the same bench. The DAC currents moved by at most 1.3% with the new circuit. The table's runs predate the vb filter below, which leaves the replica's node as it was while hold is low.
 
-The replica's noise, mostly flicker of the mirror and beta-multiplier devices, reaches the QVCO's frequency through the core's amplitude. vb therefore has two paths. While the codes are searched (hold low) it follows the replica through a transmission gate, so the search keeps its timing. Once the loop is locked the logic's lock output raises hold, and vb moves to vf, which follows the replica through 2 MOhm of rhigh onto 4 pF of cap_cmim (20 kHz). vf tracks the replica all the while, so both paths sit at the same voltage when hold rises. No bench simulates the change-over itself, whose step is left by the switches' charge. Every transient bench runs with hold low, and the noise bench's .noise of the gate bias takes the filtered path.
+The replica's noise, mostly flicker of the mirror and beta-multiplier devices, reaches the QVCO's frequency through the core's amplitude. vb therefore has two paths. While the codes are searched (hold low) it follows the replica through a transmission gate, so the search keeps its timing. Once the loop is locked hold rises, meant for the logic's lock output, and vb moves to vf, which follows the replica through 2 MOhm of rhigh onto 4 pF of cap_cmim (20 kHz). vf tracks the replica all the while, so both paths sit at the same voltage when hold rises. What moves the oscillator at the change-over is the charge that the switches leave on vb and on the filter capacitor. bench vb_changeover (`make vb_changeover`, outside CI) runs the QVCO with its product loads and the bias block at the corner's codes, the filter's input at vdd/2, once with hold rising at 40 ns and once with hold low on the same time points, and compares the two. The table gives its figures (vb_changeover at tt, ss and ff, schematic, free-running QVCO).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vb (mV) | 881.0 | 1013.1 | 805.7 |
+| Settled step of vb, 8 to 24 ns after the edge (mV) | -0.53 | -0.40 | -0.55 |
+| vf - vr after the edge (mV) | -0.54 | -0.42 | -0.57 |
+| Largest excursion of vb within 2 ns of the edge (mV) | +49.7 | +47.7 | +49.4 |
+| Frequency step (ppm) | -20.1 | -8.0 | -26.3 |
+| CPU time of the two runs (s) | 189 | 184 | 184 |
+
+The step is about 2 fC on the 4 pF filter capacitor, and vf returns towards the replica with the filter's 8 us. A frequency step of 26 ppm would move the locked loop's phase by about 1 ps (26 ppm over the loop's 1/(2 pi x 3.4 MHz), a hand estimate), but no closed-loop run includes the change-over. Every other transient bench runs with hold low, and the noise bench's .noise of the gate bias takes the filtered path.
 
 The PFD passes ref and div through identical two-inverter stages, so both flip-flops see the same edge whatever drives the pins. Each flip-flop has its D input tied high: a node precharged while its clock is low is read by an evaluate stack on the rising edge, and the reset discharges that node, which holds the output low until the next rising edge. The reset is NAND(NAND(up, dn), en). Its pulse is 234 ps at tt and 328 ps at ss with the pump's switch drivers as its load (cp_check), against 415 to 600 ps of the kit flip-flops that it replaces.
 
