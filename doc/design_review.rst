@@ -312,8 +312,9 @@ gives each finding, the repair and the run that covers it.
        5.20 GHz at ss and 0.08% below 5.00 GHz at ff. Three attempts are
        recorded in doc/failures.md; every wider span moves the start code
        at band 7, so the core needs more gain at band 7 first. The
-       extracted core has not run a whole qvco_tune (band_recentre,
-       qvco_core_layout).
+       extracted core's end bands (outside CI) give f_max 5.249 / 5.475 GHz
+       and f_min 4.789 / 5.018 GHz at ss / ff, so range_low misses by 0.37%
+       at ff on the extracted core (band_recentre, qvco_core_layout).
 
 5. Review of the corners
 ========================

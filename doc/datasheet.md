@@ -146,7 +146,7 @@ The table compares the wiring capacitance of each node with the schematic's wire
 | Gate g | 3 | 46 | 20.1 to 22.3 | 46.4 to 46.9 | 46.3 to 46.9 |
 | Plate divider pb, one per bit | 2 | 110, 150, 145 | 15.1 to 19.2 | 109 to 151 | shared with the I core |
 
-The drains and the coil-side nodes were on their floorplan estimates. Half of each drain's load, 14 fF, couples it to the device source, mostly inside the generated device's own fingers. Each coil-side node has 23 fF to vctrl inside its varactor cell. Magic's extraction of each capacitor cell alone gives 12.7 fF to the substrate from the bottom plates of the feedback and bypass capacitors (s), and for the coupling capacitor 6.0 fF from its top plate (t) and 18.1 fF from its bottom plate, which the schematic puts on r. The excess of t and r thus lies mostly in the kit's cells. Of the device source's 38 fF, 14 fF is the drain coupling, 12 to 13 fF goes to vss, of which 9.6 fF is the top plates of the bypass and coupling capacitors, and 4 fF goes to the gate. Each varactor node has 32.5 fF to vctrl inside its varactor cell, so less than 10 fF of its 60 fF is wiring. The gates carry about 9 fF more than in the former drawing, because the device now sits further from the gate column. Each pb net runs along all four channels to the columns at the right, and most of its load is coupling to the neighbouring pb and band-code tracks, which are quiet DC nets. It sits behind the 5 kOhm plate resistors. qvco_tune has not been run on this extraction itself, so the range figures of Section 8 are those of the schematic with the extraction's totals as its estimates.
+The drains and the coil-side nodes were on their floorplan estimates. Half of each drain's load, 14 fF, couples it to the device source, mostly inside the generated device's own fingers. Each coil-side node has 23 fF to vctrl inside its varactor cell. Magic's extraction of each capacitor cell alone gives 12.7 fF to the substrate from the bottom plates of the feedback and bypass capacitors (s), and for the coupling capacitor 6.0 fF from its top plate (t) and 18.1 fF from its bottom plate, which the schematic puts on r. The excess of t and r thus lies mostly in the kit's cells. Of the device source's 38 fF, 14 fF is the drain coupling, 12 to 13 fF goes to vss, of which 9.6 fF is the top plates of the bypass and coupling capacitors, and 4 fF goes to the gate. Each varactor node has 32.5 fF to vctrl inside its varactor cell, so less than 10 fF of its 60 fF is wiring. The gates carry about 9 fF more than in the former drawing, because the device now sits further from the gate column. Each pb net runs along all four channels to the columns at the right, and most of its load is coupling to the neighbouring pb and band-code tracks, which are quiet DC nets. It sits behind the 5 kOhm plate resistors. The range figures of Section 8 are those of the schematic with the extraction's totals as its estimates. The extracted core itself ran the end bands of qvco_tune outside CI (band 0 from qvco_tune with the scratch configuration's layout key, which signoff stopped after 25 minutes, and band 7 from the same deck with the band code changed, at the trim code, 0.30 V and vdd - 0.30 V): band 0 reaches 5.249 GHz at ss and 5.475 GHz at ff at 0.30 V, and band 7 falls to 4.789 GHz at ss and 5.018 GHz at ff at vdd - 0.30 V, against 5.254, 5.532, 4.726 and 4.996 GHz on the schematic. The extracted span is narrower at both ends, so range_high keeps 0.94% at ss but range_low misses by 0.37% at ff on the extracted core (doc/failures.md).
 
 ## 5. Loop
 

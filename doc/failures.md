@@ -26,6 +26,7 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | The first vb filter, a bypassed 2 MOhm resistor with 4 pF on vb itself, left vb 41 mV from its final value at qvco_start's first code step (qvco_start, tt). | The bias DAC's 100 uA charged the 4 pF for some 30 ns. | vb takes one of two paths: straight from the replica while the codes are searched, and from the filtered node, which charges out of the way, once hold rises. |
 | With 10 kOhm gate resistors and the vb filter in, the bias path still led the estimate at tt (-111.9 dBc/Hz, noise outside CI). | Each gate resistor's own noise reaches the frequency through df/dvb (559 MHz/V at that lock point). | 3.4 kOhm gate resistors: -121.3 dBc/Hz, under the coil loss (noise outside CI, tt). |
 | With the varactor reference divider at 100 kOhm Thevenin the loop missed at ff: lock_transistor_freq 140.9 ppm, model_agreement 393%, bandwidth_min 2.198 MHz (the first clean-clone CI run of this core). At 10 kOhm it still missed: 72.4 ppm (loop outside CI, ff). | The device source steps up as the core starts, xcr carries the step onto r, and r returns with R x 2.9 pF. Near ff's lock point the r-node varactors carry most of the slope, so the frequency drifts through the release. The low bandwidth came from the gain set's reading of the bent C-V curve. | A 1.5 kOhm rppd divider and a gain-table product 1.25 times higher. The loop then met at ff (8.63 ppm) but missed at ss (20.01 ppm), lock_ten_sign failed at ff (both leads moved vctrl down) and the start codes rose by one at tt and ff (the second clean-clone CI run, acbf656). Open: the r-node varactors should be coupled from the coil-side node, whose DC is fixed. |
+| On the extracted core band 7 at ff ran at 5.018 GHz at vdd - 0.30 V, so range_low missed by 0.37%, where the schematic with the extraction's totals as wire estimates gives 4.996 GHz; band 0 ran 5 MHz (ss) and 57 MHz (ff) lower and band 7 at ss 63 MHz higher than on the schematic (end-band runs of qvco_tune's deck on the extracted core, outside CI). | The lumped estimates do not reproduce the extracted span, which is narrower at both ends; which nodes' coupling makes the difference has not been found. | Not mended. The bands must be re-centred on the extracted netlist itself before it replaces the schematic in the benches. |
 
 ## 2. Dividers and converter
 
