@@ -34,17 +34,14 @@ NAMES = ["clk_i", "vb", "vr", "vf"]
 
 
 def deck(setting, stepped):
-    """clock_deck with hold brought out, rising at T_STEP when stepped."""
+    """clock_deck with hold driven, rising at T_STEP when stepped."""
     vdd = setting.vdd
-    lines = pll_deck.clock_deck("vb_changeover", setting, f"{vdd / 2:.4f}", T_STOP, WAVES)
-    held = [line.replace("div_clk iref 0 clockgen", "div_clk iref hold clockgen")
-            for line in lines]
-    if held == lines:
-        raise spicerun.BenchError("clock_deck no longer ties hold low in its clockgen line")
+    lines = pll_deck.clock_deck("vb_changeover", setting, f"{vdd / 2:.4f}", T_STOP, WAVES,
+                                hold="hold")
     source = (f"vhold hold 0 pwl(0 0 {T_STEP:.4e} 0 {T_STEP + EDGE:.4e} {{vdd}})"
               if stepped else "vhold hold 0 0")
-    at = held.index(".control")
-    return held[:at] + [source] + held[at:]
+    at = lines.index(".control")
+    return lines[:at] + [source] + lines[at:]
 
 
 def figures(waves, vdd):

@@ -80,8 +80,9 @@ def kick(instance, vdd):
             f"v({instance}.qp)={vdd:.3f} v({instance}.qn)={vdd - 0.05:.3f}")
 
 
-def clock_deck(title, setting, control, t_stop, waves):
-    """The oscillator side and the filter, its control voltage from a source."""
+def clock_deck(title, setting, control, t_stop, waves, hold="0"):
+    """The oscillator side and the filter, its control voltage from a source.
+    hold is clockgen's hold node, tied low unless a bench drives it."""
     lines = spicerun.head(title, BLOCKS)
     lines += stimulus(setting, 0.0)
     # The source drives the filter's input, so that vctrl keeps the filter's
@@ -89,7 +90,7 @@ def clock_deck(title, setting, control, t_stop, waves):
     lines.append(f"vctl ctlin 0 {control}")
     lines.append("xlpf 0 ctlin vctrl p0 p1 vdd lpf")
     lines.append("xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
-                 "clk_i clk_q clk_ib clk_qb div_clk iref 0 clockgen")
+                 f"clk_i clk_q clk_ib clk_qb div_clk iref {hold} clockgen")
     lines.append(kick("xclock", setting.vdd))
     lines += spicerun.transient(MAX_STEP, t_stop, waves)
     return lines

@@ -217,7 +217,7 @@ def release(session, setting, lead, f_mid, kvco):
     level = vdd / 2
 
     # lock voltage from the probe, then from the first held level
-    first = lock_voltage(vdd / 2, f_mid, kvco, vdd)
+    first = lock_voltage(level, f_mid, kvco, vdd)
     session.alter([f"alter vhold dc = {first:.5f}"])
     session.run_to(LOCK_WINDOW[1])
     t, clock = session.waves("held.txt", ["v(clk_i)"], ["clk_i"])["clk_i"]

@@ -42,7 +42,7 @@ The table gives the figure of each row at each corner from the clean-clone CI ru
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus | met |
 | Logic setup, hold and route after the OpenROAD flow | 0 ns, 0 ns, 0 | | | | not built | open |
 
-Every bench runs the codes that make fit finds on transistors by the logic's own rules (bias 5, 6 and 4, band 3, 1 and 6, pump 13, 13 and 12 at tt, ss and ff). The quadrature error is not met: one of the five mismatch samples, whose tanks alone sit 5.4 to 6.1 deg from quadrature, sets it at every corner, while the other four read 0.47 to 3.62 deg with their converters. The bands meet range_low and range_high with the drawn core's wiring in the schematic, but not with the 2% margins that the design review asks for (1.04% above 5.20 GHz at ss, 0.08% below 5.00 GHz at ff). On the extracted core itself (end bands, outside CI) the lowest band at ff stops at 5.018 GHz, so range_low misses there by 0.37%. The QVCO core is drawn (layout/qvco_core.tcl, clean in the kit's DRC deck and matched by LVS), but no sign-off bench simulates its extraction yet. The logic's OpenROAD flow and the coupling sweep are not built. The CI run takes 31 minutes on 8 cores. doc/datasheet.md gives every figure with its run.
+Every bench runs the codes that make fit finds on transistors by the logic's own rules (bias 5, 6 and 4, band 3, 1 and 6, pump 13, 13 and 12 at tt, ss and ff). The quadrature error is not met: one of the five mismatch samples, whose tanks alone sit 5.4 to 6.1 deg from quadrature, sets it at every corner, while the other four read 0.47 to 3.62 deg with their converters. The bands meet range_low and range_high with the drawn core's wiring in the schematic, but not with the 2% margins that the design review asks for (1.04% above 5.20 GHz at ss, 0.08% below 5.00 GHz at ff). On the extracted core itself (end bands, outside CI) the lowest band at ff stops at 5.018 GHz, so range_low misses there by 0.37%. The QVCO core is drawn (layout/qvco_core.tcl, clean in the kit's DRC deck and matched by LVS), but no sign-off bench simulates its extraction yet. The logic's OpenROAD flow and the coupling sweep are not built. The CI run takes 30 minutes on 8 cores (clean-clone CI run of 520bceb). doc/datasheet.md gives every figure with its run.
 
 ## Use
 
