@@ -3,9 +3,16 @@
 * ----------------------------------------------------------------------------
 .subckt qvco_core vdd vss dip din dqp dqn sip sin sqp sqn vctrl vb b0 b1 b2
 
+* Every transistor is written as drawn: 2 um fingers repeated with the kit's
+* multiplier, drawn diffusion areas, and pre_layout=0, because the wiring is
+* in the estimates at the end. The kit's models give a one-finger device
+* more gate capacitance than a finger of a multi-finger instance, and with
+* pre_layout=1 add their own wiring estimate, so the multi-finger form ran
+* the bands 1 to 2.5% off the extracted core.
+
 * ---------------------------------------------------------------- I core
-xmip  dip gip tip vss sg13_lv_nmos w=80u l=0.13u ng=40   $ 40 x the vb replica, band 7 starts at code 0 to 1
-xmin  din gin tin vss sg13_lv_nmos w=80u l=0.13u ng=40   $ same
+xmip  dip gip tip vss sg13_lv_nmos w=2u l=0.13u m=40 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0   $ 40 fingers, 40 x the vb replica; shared diffusions as drawn
+xmin  din gin tin vss sg13_lv_nmos w=2u l=0.13u m=40 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0   $ same
 xc1ip dip sip cap_cmim w=17.3u l=17.3u                   $ 0.45 pF drain to source, feedback near 0.5
 xc1in din sin cap_cmim w=17.3u l=17.3u                   $ same
 xccip sin gip cap_cmim w=12.9u l=12.9u                   $ 0.25 pF gm enhancement from the opposite source
@@ -22,8 +29,8 @@ xcbip tip sip cap_cmim w=25.8u l=25.8u                   $ 1 pF bypass, 30 ohm a
 xcbin tin sin cap_cmim w=25.8u l=25.8u                   $ same
 
 * ---------------------------------------------------------------- Q core
-xmqp  dqp gqp tqp vss sg13_lv_nmos w=80u l=0.13u ng=40   $ as the I core
-xmqn  dqn gqn tqn vss sg13_lv_nmos w=80u l=0.13u ng=40   $ as the I core
+xmqp  dqp gqp tqp vss sg13_lv_nmos w=2u l=0.13u m=40 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0   $ as the I core
+xmqn  dqn gqn tqn vss sg13_lv_nmos w=2u l=0.13u m=40 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0   $ as the I core
 xc1qp dqp sqp cap_cmim w=17.3u l=17.3u                   $ as the I core
 xc1qn dqn sqn cap_cmim w=17.3u l=17.3u                   $ as the I core
 xccqp sqn gqp cap_cmim w=12.9u l=12.9u                   $ as the I core
@@ -49,22 +56,22 @@ xcqqn sin gqn cap_cmim w=10.5u l=10.5u                   $ same
 * source coil. Three fifths hang behind a coupling capacitor from the device
 * source on a node r held at 0.3 vdd by an rppd divider, so no varactor takes
 * its DC from the device source, whose level follows the core current; the
-* two DC levels spread the C-V step over the control range. The kit
-* multiplier is used because the rf model puts a fixed gate resistance on
-* every instance; one wide instance would have a Q near 5.
-xvsip vctrl sip vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=16 rfmode=1   $ 2 um fingers, best C range per loss
-xvsin vctrl sin vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=16 rfmode=1   $ same
-xvsqp vctrl sqp vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=16 rfmode=1   $ same
-xvsqn vctrl sqn vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=16 rfmode=1   $ same
+* two DC levels spread the C-V step over the control range. Many small
+* fingers, because the rf model puts a fixed gate resistance on every
+* instance; one wide instance would have a Q near 5.
+xvsip vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=64 rfmode=1 pre_layout=0   $ 64 fingers of 2 um, best C range per loss
+xvsin vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=64 rfmode=1 pre_layout=0   $ same
+xvsqp vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=64 rfmode=1 pre_layout=0   $ same
+xvsqn vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=64 rfmode=1 pre_layout=0   $ same
 
 xcrip tip rip cap_cmim w=42u l=42u                       $ 2.6 pF, near 18 Cv, keeps 0.9 of the varactors' tuning
 xcrin tin rin cap_cmim w=42u l=42u                       $ same
 xcrqp tqp rqp cap_cmim w=42u l=42u                       $ as the I core
 xcrqn tqn rqn cap_cmim w=42u l=42u                       $ as the I core
-xvrip vctrl rip vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ as the coil-node varactors
-xvrin vctrl rin vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ same
-xvrqp vctrl rqp vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ same
-xvrqn vctrl rqn vctrl vctrl sg13_lv_pmos w=8u l=0.15u ng=4 m=24 rfmode=1   $ same
+xvrip vctrl rip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=96 rfmode=1 pre_layout=0   $ 96 fingers, as the coil-node varactors
+xvrin vctrl rin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=96 rfmode=1 pre_layout=0   $ same
+xvrqp vctrl rqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=96 rfmode=1 pre_layout=0   $ same
+xvrqn vctrl rqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=96 rfmode=1 pre_layout=0   $ same
 xrhip vdd rip vss rppd w=0.5u l=9.5u b=0                  $ about 5 kohm, with xrl r sits at 0.3 vdd
 xrlip rip vss vss rppd w=0.5u l=4u b=0                    $ about 2.1 kohm, 1.5 kohm Thevenin, no slow pole with xcr
 xrhin vdd rin vss rppd w=0.5u l=9.5u b=0                  $ same
@@ -88,12 +95,12 @@ xrpa0 b0n pb0 vss rppd w=0.5u l=8u b=0                 $ about 4 kohm, with xrpb
 xrpb0 pb0 vss vss rppd w=0.5u l=12u b=0                $ about 6 kohm
 xcuip0 dip cip0 cap_cmim w=3.57u l=3.57u                 $ 19 fF unit, sets the band step for 30% overlap at ss
 xcuin0 din cin0 cap_cmim w=3.57u l=3.57u                 $ same
-xswi0  cip0 b0 cin0 vss sg13_lv_nmos w=10u l=0.13u ng=5  $ Q about 45 on, off leaves a quarter of the unit
+xswi0  cip0 b0 cin0 vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.44p pd=2.84u as=0.44p ps=2.84u pre_layout=0  $ Q about 45 on, off leaves a quarter of the unit
 xrpip0 cip0 pb0 vss rppd w=0.5u l=10u b=0                $ 5 kohm, also damps the upper bands, see above
 xrpin0 cin0 pb0 vss rppd w=0.5u l=10u b=0                $ same
 xcuqp0 dqp cqp0 cap_cmim w=3.57u l=3.57u                 $ as the I core
 xcuqn0 dqn cqn0 cap_cmim w=3.57u l=3.57u                 $ as the I core
-xswq0  cqp0 b0 cqn0 vss sg13_lv_nmos w=10u l=0.13u ng=5  $ as the I core
+xswq0  cqp0 b0 cqn0 vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.44p pd=2.84u as=0.44p ps=2.84u pre_layout=0  $ as the I core
 xrpqp0 cqp0 pb0 vss rppd w=0.5u l=10u b=0                $ as the I core
 xrpqn0 cqn0 pb0 vss rppd w=0.5u l=10u b=0                $ as the I core
 
@@ -101,12 +108,12 @@ xrpa1 b1n pb1 vss rppd w=0.5u l=8u b=0                 $ about 4 kohm, with xrpb
 xrpb1 pb1 vss vss rppd w=0.5u l=12u b=0                $ about 6 kohm
 xcuip1 dip cip1 cap_cmim w=4.92u l=4.92u                 $ 37 fF, two units once the switch residue is counted
 xcuin1 din cin1 cap_cmim w=4.92u l=4.92u                 $ same
-xswi1  cip1 b1 cin1 vss sg13_lv_nmos w=20u l=0.13u ng=10 $ scaled with its capacitor
+xswi1  cip1 b1 cin1 vss sg13_lv_nmos w=2u l=0.13u m=10 ad=0.44p pd=2.84u as=0.38p ps=2.38u pre_layout=0 $ scaled with its capacitor
 xrpip1 cip1 pb1 vss rppd w=0.5u l=10u b=0                $ as bit 0
 xrpin1 cin1 pb1 vss rppd w=0.5u l=10u b=0                $ as bit 0
 xcuqp1 dqp cqp1 cap_cmim w=4.92u l=4.92u                 $ as the I core
 xcuqn1 dqn cqn1 cap_cmim w=4.92u l=4.92u                 $ as the I core
-xswq1  cqp1 b1 cqn1 vss sg13_lv_nmos w=20u l=0.13u ng=10 $ as the I core
+xswq1  cqp1 b1 cqn1 vss sg13_lv_nmos w=2u l=0.13u m=10 ad=0.44p pd=2.84u as=0.38p ps=2.38u pre_layout=0 $ as the I core
 xrpqp1 cqp1 pb1 vss rppd w=0.5u l=10u b=0                $ as the I core
 xrpqn1 cqn1 pb1 vss rppd w=0.5u l=10u b=0                $ as the I core
 
@@ -114,59 +121,134 @@ xrpa2 b2n pb2 vss rppd w=0.5u l=8u b=0                 $ about 4 kohm, with xrpb
 xrpb2 pb2 vss vss rppd w=0.5u l=12u b=0                $ about 6 kohm
 xcuip2 dip cip2 cap_cmim w=6.85u l=6.85u                 $ 72 fF, four units once the switch residue is counted
 xcuin2 din cin2 cap_cmim w=6.85u l=6.85u                 $ same
-xswi2  cip2 b2 cin2 vss sg13_lv_nmos w=36u l=0.13u ng=18 $ scaled with its capacitor
+xswi2  cip2 b2 cin2 vss sg13_lv_nmos w=2u l=0.13u m=18 ad=0.41p pd=2.64u as=0.38p ps=2.38u pre_layout=0 $ scaled with its capacitor
 xrpip2 cip2 pb2 vss rppd w=0.5u l=10u b=0                $ as bit 0
 xrpin2 cin2 pb2 vss rppd w=0.5u l=10u b=0                $ as bit 0
 xcuqp2 dqp cqp2 cap_cmim w=6.85u l=6.85u                 $ as the I core
 xcuqn2 dqn cqn2 cap_cmim w=6.85u l=6.85u                 $ as the I core
-xswq2  cqp2 b2 cqn2 vss sg13_lv_nmos w=36u l=0.13u ng=18 $ as the I core
+xswq2  cqp2 b2 cqn2 vss sg13_lv_nmos w=2u l=0.13u m=18 ad=0.41p pd=2.64u as=0.38p ps=2.38u pre_layout=0 $ as the I core
 xrpqp2 cqp2 pb2 vss rppd w=0.5u l=10u b=0                $ as the I core
 xrpqn2 cqn2 pb2 vss rppd w=0.5u l=10u b=0                $ as the I core
 
 * ---------------------------------------------------------------- wire loads
-* Totals of the drawn core's capacitance-only extraction, coupling included,
-* rounded: the drain straps, the source and gate tracks between the cores,
-* the varactor straps behind xcr and the plate-bias tracks along the bank.
-* vctrl and vb carry their part to vss alone, because their coupling is
-* already in the tank nodes' totals.
-xcw_dip  dip  vss cparasitic c=30f
-xcw_din  din  vss cparasitic c=30f
-xcw_dqp  dqp  vss cparasitic c=30f
-xcw_dqn  dqn  vss cparasitic c=30f
-xcw_sip  sip  vss cparasitic c=72f
-xcw_sin  sin  vss cparasitic c=72f
-xcw_sqp  sqp  vss cparasitic c=72f
-xcw_sqn  sqn  vss cparasitic c=72f
-xcw_tip  tip  vss cparasitic c=38f
-xcw_tin  tin  vss cparasitic c=38f
-xcw_tqp  tqp  vss cparasitic c=38f
-xcw_tqn  tqn  vss cparasitic c=38f
-xcw_gip  gip  vss cparasitic c=46f
-xcw_gin  gin  vss cparasitic c=46f
-xcw_gqp  gqp  vss cparasitic c=46f
-xcw_gqn  gqn  vss cparasitic c=46f
-xcw_ctl  vctrl vss cparasitic c=80f
-xcw_vb   vb   vss cparasitic c=9f
-xcw_b0n  b0n  vss cparasitic c=2f
-xcw_b1n  b1n  vss cparasitic c=2f
-xcw_b2n  b2n  vss cparasitic c=2f
-xcw_cip0 cip0 vss cparasitic c=1f
-xcw_cin0 cin0 vss cparasitic c=1f
-xcw_cqp0 cqp0 vss cparasitic c=1f
-xcw_cqn0 cqn0 vss cparasitic c=1f
-xcw_cip1 cip1 vss cparasitic c=1f
-xcw_cin1 cin1 vss cparasitic c=1f
-xcw_cqp1 cqp1 vss cparasitic c=1f
-xcw_cqn1 cqn1 vss cparasitic c=1f
-xcw_cip2 cip2 vss cparasitic c=2f
-xcw_cin2 cin2 vss cparasitic c=2f
-xcw_cqp2 cqp2 vss cparasitic c=2f
-xcw_cqn2 cqn2 vss cparasitic c=2f
-xcw_rip  rip  vss cparasitic c=60f
-xcw_rin  rin  vss cparasitic c=60f
-xcw_rqp  rqp  vss cparasitic c=60f
-xcw_rqn  rqn  vss cparasitic c=60f
-xcw_pb0 pb0 vss cparasitic c=110f
-xcw_pb1 pb1 vss cparasitic c=150f
-xcw_pb2 pb2 vss cparasitic c=145f
+* The drawn core's capacitance-only extraction, rounded to 1 fF, as plain
+* capacitors, which is how the extraction that the sign-off simulates gives
+* them: they do not follow the kit's cap corners (cparasitic would move them
+* by 10%, see doc/failures.md). Coupling
+* between two tank nodes stays between them, since nodes that swing together
+* (drain and device source, gate and source) load each other less than a
+* capacitor to ground would. Coupling to a quiet node (vss, vdd, vctrl, vb,
+* the band lines and the plate bias) is counted to vss, and the quiet nodes
+* carry their own totals to vss.
+cw_dip  dip  vss 8f
+cw_din  din  vss 8f
+cw_dqp  dqp  vss 8f
+cw_dqn  dqn  vss 8f
+cw_sip  sip  vss 51f
+cw_sin  sin  vss 50f
+cw_sqp  sqp  vss 50f
+cw_sqn  sqn  vss 50f
+cw_tip  tip  vss 13f
+cw_tin  tin  vss 13f
+cw_tqp  tqp  vss 13f
+cw_tqn  tqn  vss 13f
+cw_gip  gip  vss 24f
+cw_gin  gin  vss 22f
+cw_gqp  gqp  vss 24f
+cw_gqn  gqn  vss 22f
+cw_rip  rip  vss 58f
+cw_rin  rin  vss 58f
+cw_rqp  rqp  vss 58f
+cw_rqn  rqn  vss 58f
+cw_cip0 cip0 vss 6f
+cw_cin0 cin0 vss 7f
+cw_cqp0 cqp0 vss 6f
+cw_cqn0 cqn0 vss 7f
+cw_cip1 cip1 vss 8f
+cw_cin1 cin1 vss 7f
+cw_cqp1 cqp1 vss 8f
+cw_cqn1 cqn1 vss 7f
+cw_cip2 cip2 vss 13f
+cw_cin2 cin2 vss 10f
+cw_cqp2 cqp2 vss 13f
+cw_cqn2 cqn2 vss 10f
+
+* drain to device source along the drain strap, and the source tracks
+cw_dip_tip dip tip 14f
+cw_din_tin din tin 14f
+cw_dqp_tqp dqp tqp 14f
+cw_dqn_tqn dqn tqn 14f
+cw_dip_gip dip gip 4f
+cw_din_gin din gin 4f
+cw_dqp_gqp dqp gqp 4f
+cw_dqn_gqn dqn gqn 4f
+cw_dip_sip dip sip 2f
+cw_din_sin din sin 2f
+cw_dqp_sqp dqp sqp 2f
+cw_dqn_sqn dqn sqn 2f
+cw_gip_tip gip tip 4f
+cw_gin_tin gin tin 4f
+cw_gqp_tqp gqp tqp 4f
+cw_gqn_tqn gqn tqn 4f
+cw_sip_tip sip tip 3f
+cw_sin_tin sin tin 3f
+cw_sqp_tqp sqp tqp 3f
+cw_sqn_tqn sqn tqn 3f
+cw_rip_tip rip tip 3f
+cw_rin_tin rin tin 3f
+cw_rqp_tqp rqp tqp 3f
+cw_rqn_tqn rqn tqn 3f
+
+* gate and source tracks between the cores, where the coupling capacitors cross
+cw_gip_sip gip sip 5f
+cw_gin_sin gin sin 5f
+cw_gqp_sqp gqp sqp 5f
+cw_gqn_sqn gqn sqn 5f
+cw_gin_gip gin gip 5f
+cw_gqn_gqp gqn gqp 5f
+cw_sin_sip sin sip 5f
+cw_sqn_sqp sqn sqp 4f
+cw_sip_sqp sip sqp 3f
+cw_gin_sip gin sip 3f
+cw_gqn_sin gqn sin 3f
+cw_gqn_sqp gqn sqp 3f
+cw_gin_sqn gin sqn 2f
+cw_gin_sqp gin sqp 1f
+cw_gip_sin gip sin 1f
+cw_gip_sqn gip sqn 1f
+cw_gqp_sip gqp sip 1f
+cw_gqp_sqn gqp sqn 1f
+
+* bank plates along the bank
+cw_cip0_cin0 cip0 cin0 2f
+cw_cqp0_cqn0 cqp0 cqn0 2f
+cw_cip1_cin1 cip1 cin1 4f
+cw_cqp1_cqn1 cqp1 cqn1 4f
+cw_cip2_cin2 cip2 cin2 6f
+cw_cqp2_cqn2 cqp2 cqn2 6f
+cw_cip0_cip1 cip0 cip1 2f
+cw_cin0_cin1 cin0 cin1 2f
+cw_cqp0_cqp1 cqp0 cqp1 2f
+cw_cqn0_cqn1 cqn0 cqn1 2f
+cw_cip1_cip2 cip1 cip2 2f
+cw_cin1_cin2 cin1 cin2 1f
+cw_cqp1_cqp2 cqp1 cqp2 2f
+cw_cqn1_cqn2 cqn1 cqn2 1f
+cw_cip0_gip cip0 gip 2f
+cw_cin0_gin cin0 gin 1f
+cw_cqp0_gqp cqp0 gqp 2f
+cw_cqn0_gqn cqn0 gqn 1f
+
+* quiet nodes
+cw_ctl  vctrl vss 133f
+cw_vb   vb   vss 103f
+cw_b0   b0   vss 138f
+cw_b1   b1   vss 145f
+cw_b2   b2   vss 139f
+cw_b0n  b0n  vss 11f
+cw_b1n  b1n  vss 10f
+cw_b2n  b2n  vss 8f
+cw_pb0  pb0  vss 97f
+cw_pb1  pb1  vss 142f
+cw_pb2  pb2  vss 135f
 .ends qvco_core
