@@ -342,7 +342,7 @@ proc row {} {
     set x [expr {[mos sg13_lv_pmos 0.15 16 4 $x vctrl vctrl s vctrl {0 16} {}] + $gap}]
 
     # bank
-    foreach bit {2 1 0} nf {18 10 5} {
+    foreach bit {2 1 0} nf {29 16 8} {
         if {$p > 0} {
             set last [expr {$nf - 1 + $nf % 2}]
             set x [expr {[mos sg13_lv_nmos 0.13 $nf 1 $x c$bit c$bit@other b$bit vss {0} [list $last]] + $gap}]
@@ -354,7 +354,7 @@ proc row {} {
         set x [expr {[rppd 0.5 10 $x c$bit pb$bit] + $gap}]
     }
     set start $x
-    foreach bit {2 1 0} w {6.85 4.92 3.57} {
+    foreach bit {2 1 0} w {8.66 6.22 4.52} {
         set x [expr {[cmim $w $x strap c$bit] + $gap}]
     }
 
@@ -383,7 +383,7 @@ proc row {} {
 # ---------------------------------------------------------------- the two cores
 set corey 62.0
 set switchwidth [dict create]
-foreach bit {2 1 0} nf {18 10 5} {
+foreach bit {2 1 0} nf {29 16 8} {
     dict set switchwidth $bit [width [device sg13_lv_nmos w 2 l 0.13 nf $nf m 1 guard 1 viasrc 0 viadrn 0 viagate 0]]
 }
 

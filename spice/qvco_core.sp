@@ -8,11 +8,30 @@
 * in the estimates at the end. The kit's models give a one-finger device
 * more gate capacitance than a finger of a multi-finger instance, and with
 * pre_layout=1 add their own wiring estimate, so the multi-finger form ran
-* the bands 1 to 2.5% off the extracted core.
+* the bands 1 to 2.5% off the extracted core. The core devices and the
+* varactors are split into eight instances each, because the kit draws its
+* length and width mismatch once an instance: one instance of 64 fingers
+* carries one finger's length error on all 64 (1.87% sigma of varactor
+* capacitance, against 0.18% for 64 separate fingers, 20 seeds at tt), and
+* eight give 0.66% at twice the run time of one.
 
 * ---------------------------------------------------------------- I core
-xmip  dip gip tip vss sg13_lv_nmos w=2u l=0.13u m=40 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0   $ 40 fingers, 40 x the vb replica; shared diffusions as drawn
-xmin  din gin tin vss sg13_lv_nmos w=2u l=0.13u m=40 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0   $ same
+xmipa dip gip tip vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ 40 fingers, 40 x the vb replica; shared diffusions as drawn
+xmipb dip gip tip vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xmipc dip gip tip vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xmipd dip gip tip vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xmipe dip gip tip vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xmipf dip gip tip vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xmipg dip gip tip vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xmiph dip gip tip vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xmina din gin tin vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xminb din gin tin vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xminc din gin tin vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xmind din gin tin vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xmine din gin tin vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xminf din gin tin vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xming din gin tin vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xminh din gin tin vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
 xc1ip dip sip cap_cmim w=17.3u l=17.3u                   $ 0.45 pF drain to source, feedback near 0.5
 xc1in din sin cap_cmim w=17.3u l=17.3u                   $ same
 xccip sin gip cap_cmim w=12.9u l=12.9u                   $ 0.25 pF gm enhancement from the opposite source
@@ -29,8 +48,22 @@ xcbip tip sip cap_cmim w=25.8u l=25.8u                   $ 1 pF bypass, 30 ohm a
 xcbin tin sin cap_cmim w=25.8u l=25.8u                   $ same
 
 * ---------------------------------------------------------------- Q core
-xmqp  dqp gqp tqp vss sg13_lv_nmos w=2u l=0.13u m=40 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0   $ as the I core
-xmqn  dqn gqn tqn vss sg13_lv_nmos w=2u l=0.13u m=40 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0   $ as the I core
+xmqpa dqp gqp tqp vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ as the I core
+xmqpb dqp gqp tqp vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xmqpc dqp gqp tqp vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xmqpd dqp gqp tqp vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xmqpe dqp gqp tqp vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xmqpf dqp gqp tqp vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xmqpg dqp gqp tqp vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xmqph dqp gqp tqp vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xmqna dqn gqn tqn vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ as the I core
+xmqnb dqn gqn tqn vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xmqnc dqn gqn tqn vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xmqnd dqn gqn tqn vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xmqne dqn gqn tqn vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xmqnf dqn gqn tqn vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xmqng dqn gqn tqn vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
+xmqnh dqn gqn tqn vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ same
 xc1qp dqp sqp cap_cmim w=17.3u l=17.3u                   $ as the I core
 xc1qn dqn sqn cap_cmim w=17.3u l=17.3u                   $ as the I core
 xccqp sqn gqp cap_cmim w=12.9u l=12.9u                   $ as the I core
@@ -59,19 +92,75 @@ xcqqn sin gqn cap_cmim w=10.5u l=10.5u                   $ same
 * two DC levels spread the C-V step over the control range. Many small
 * fingers, because the rf model puts a fixed gate resistance on every
 * instance; one wide instance would have a Q near 5.
-xvsip vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=64 rfmode=1 pre_layout=0   $ 64 fingers of 2 um, best C range per loss
-xvsin vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=64 rfmode=1 pre_layout=0   $ same
-xvsqp vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=64 rfmode=1 pre_layout=0   $ same
-xvsqn vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=64 rfmode=1 pre_layout=0   $ same
+xvsipa vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ 64 fingers of 2 um, best C range per loss
+xvsipb vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsipc vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsipd vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsipe vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsipf vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsipg vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsiph vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsina vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsinb vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsinc vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsind vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsine vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsinf vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsing vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsinh vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsqpa vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsqpb vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsqpc vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsqpd vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsqpe vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsqpf vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsqpg vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsqph vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsqna vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsqnb vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsqnc vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsqnd vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsqne vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsqnf vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsqng vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsqnh vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
 
 xcrip tip rip cap_cmim w=42u l=42u                       $ 2.6 pF, near 18 Cv, keeps 0.9 of the varactors' tuning
 xcrin tin rin cap_cmim w=42u l=42u                       $ same
 xcrqp tqp rqp cap_cmim w=42u l=42u                       $ as the I core
 xcrqn tqn rqn cap_cmim w=42u l=42u                       $ as the I core
-xvrip vctrl rip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=96 rfmode=1 pre_layout=0   $ 96 fingers, as the coil-node varactors
-xvrin vctrl rin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=96 rfmode=1 pre_layout=0   $ same
-xvrqp vctrl rqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=96 rfmode=1 pre_layout=0   $ same
-xvrqn vctrl rqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=96 rfmode=1 pre_layout=0   $ same
+xvripa vctrl rip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ 96 fingers, as the coil-node varactors
+xvripb vctrl rip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvripc vctrl rip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvripd vctrl rip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvripe vctrl rip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvripf vctrl rip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvripg vctrl rip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvriph vctrl rip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrina vctrl rin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrinb vctrl rin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrinc vctrl rin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrind vctrl rin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrine vctrl rin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrinf vctrl rin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvring vctrl rin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrinh vctrl rin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrqpa vctrl rqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrqpb vctrl rqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrqpc vctrl rqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrqpd vctrl rqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrqpe vctrl rqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrqpf vctrl rqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrqpg vctrl rqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrqph vctrl rqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrqna vctrl rqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrqnb vctrl rqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrqnc vctrl rqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrqnd vctrl rqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrqne vctrl rqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrqnf vctrl rqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrqng vctrl rqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
+xvrqnh vctrl rqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=12 rfmode=1 pre_layout=0                    $ same
 xrhip vdd rip vss rppd w=0.5u l=9.5u b=0                  $ about 5 kohm, with xrl r sits at 0.3 vdd
 xrlip rip vss vss rppd w=0.5u l=4u b=0                    $ about 2.1 kohm, 1.5 kohm Thevenin, no slow pole with xcr
 xrhin vdd rin vss rppd w=0.5u l=9.5u b=0                  $ same
@@ -93,40 +182,40 @@ xinvb2 b2n b2 vdd vss sg13g2_inv_1
 
 xrpa0 b0n pb0 vss rppd w=0.5u l=8u b=0                 $ about 4 kohm, with xrpb the off plates sit at 0.6 vdd
 xrpb0 pb0 vss vss rppd w=0.5u l=12u b=0                $ about 6 kohm
-xcuip0 dip cip0 cap_cmim w=3.57u l=3.57u                 $ 19 fF unit, sets the band step for 30% overlap at ss
-xcuin0 din cin0 cap_cmim w=3.57u l=3.57u                 $ same
-xswi0  cip0 b0 cin0 vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.44p pd=2.84u as=0.44p ps=2.84u pre_layout=0  $ Q about 45 on, off leaves a quarter of the unit
+xcuip0 dip cip0 cap_cmim w=4.52u l=4.52u                 $ 31 fF unit, the band step that leaves 38% overlap at ss
+xcuin0 din cin0 cap_cmim w=4.52u l=4.52u                 $ same
+xswi0  cip0 b0 cin0 vss sg13_lv_nmos w=2u l=0.13u m=8 ad=0.455p pd=2.96u as=0.38p ps=2.38u pre_layout=0  $ Q about 45 on, off leaves a quarter of the unit
 xrpip0 cip0 pb0 vss rppd w=0.5u l=10u b=0                $ 5 kohm, also damps the upper bands, see above
 xrpin0 cin0 pb0 vss rppd w=0.5u l=10u b=0                $ same
-xcuqp0 dqp cqp0 cap_cmim w=3.57u l=3.57u                 $ as the I core
-xcuqn0 dqn cqn0 cap_cmim w=3.57u l=3.57u                 $ as the I core
-xswq0  cqp0 b0 cqn0 vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.44p pd=2.84u as=0.44p ps=2.84u pre_layout=0  $ as the I core
+xcuqp0 dqp cqp0 cap_cmim w=4.52u l=4.52u                 $ as the I core
+xcuqn0 dqn cqn0 cap_cmim w=4.52u l=4.52u                 $ as the I core
+xswq0  cqp0 b0 cqn0 vss sg13_lv_nmos w=2u l=0.13u m=8 ad=0.455p pd=2.96u as=0.38p ps=2.38u pre_layout=0  $ as the I core
 xrpqp0 cqp0 pb0 vss rppd w=0.5u l=10u b=0                $ as the I core
 xrpqn0 cqn0 pb0 vss rppd w=0.5u l=10u b=0                $ as the I core
 
 xrpa1 b1n pb1 vss rppd w=0.5u l=8u b=0                 $ about 4 kohm, with xrpb the off plates sit at 0.6 vdd
 xrpb1 pb1 vss vss rppd w=0.5u l=12u b=0                $ about 6 kohm
-xcuip1 dip cip1 cap_cmim w=4.92u l=4.92u                 $ 37 fF, two units once the switch residue is counted
-xcuin1 din cin1 cap_cmim w=4.92u l=4.92u                 $ same
-xswi1  cip1 b1 cin1 vss sg13_lv_nmos w=2u l=0.13u m=10 ad=0.44p pd=2.84u as=0.38p ps=2.38u pre_layout=0 $ scaled with its capacitor
+xcuip1 dip cip1 cap_cmim w=6.22u l=6.22u                 $ 58 fF, two units once the switch residue is counted
+xcuin1 din cin1 cap_cmim w=6.22u l=6.22u                 $ same
+xswi1  cip1 b1 cin1 vss sg13_lv_nmos w=2u l=0.13u m=16 ad=0.42p pd=2.67u as=0.38p ps=2.38u pre_layout=0 $ scaled with its capacitor
 xrpip1 cip1 pb1 vss rppd w=0.5u l=10u b=0                $ as bit 0
 xrpin1 cin1 pb1 vss rppd w=0.5u l=10u b=0                $ as bit 0
-xcuqp1 dqp cqp1 cap_cmim w=4.92u l=4.92u                 $ as the I core
-xcuqn1 dqn cqn1 cap_cmim w=4.92u l=4.92u                 $ as the I core
-xswq1  cqp1 b1 cqn1 vss sg13_lv_nmos w=2u l=0.13u m=10 ad=0.44p pd=2.84u as=0.38p ps=2.38u pre_layout=0 $ as the I core
+xcuqp1 dqp cqp1 cap_cmim w=6.22u l=6.22u                 $ as the I core
+xcuqn1 dqn cqn1 cap_cmim w=6.22u l=6.22u                 $ as the I core
+xswq1  cqp1 b1 cqn1 vss sg13_lv_nmos w=2u l=0.13u m=16 ad=0.42p pd=2.67u as=0.38p ps=2.38u pre_layout=0 $ as the I core
 xrpqp1 cqp1 pb1 vss rppd w=0.5u l=10u b=0                $ as the I core
 xrpqn1 cqn1 pb1 vss rppd w=0.5u l=10u b=0                $ as the I core
 
 xrpa2 b2n pb2 vss rppd w=0.5u l=8u b=0                 $ about 4 kohm, with xrpb the off plates sit at 0.6 vdd
 xrpb2 pb2 vss vss rppd w=0.5u l=12u b=0                $ about 6 kohm
-xcuip2 dip cip2 cap_cmim w=6.85u l=6.85u                 $ 72 fF, four units once the switch residue is counted
-xcuin2 din cin2 cap_cmim w=6.85u l=6.85u                 $ same
-xswi2  cip2 b2 cin2 vss sg13_lv_nmos w=2u l=0.13u m=18 ad=0.41p pd=2.64u as=0.38p ps=2.38u pre_layout=0 $ scaled with its capacitor
+xcuip2 dip cip2 cap_cmim w=8.66u l=8.66u                 $ 113 fF, four units once the switch residue is counted
+xcuin2 din cin2 cap_cmim w=8.66u l=8.66u                 $ same
+xswi2  cip2 b2 cin2 vss sg13_lv_nmos w=2u l=0.13u m=29 ad=0.39p pd=2.46u as=0.39p ps=2.46u pre_layout=0 $ scaled with its capacitor
 xrpip2 cip2 pb2 vss rppd w=0.5u l=10u b=0                $ as bit 0
 xrpin2 cin2 pb2 vss rppd w=0.5u l=10u b=0                $ as bit 0
-xcuqp2 dqp cqp2 cap_cmim w=6.85u l=6.85u                 $ as the I core
-xcuqn2 dqn cqn2 cap_cmim w=6.85u l=6.85u                 $ as the I core
-xswq2  cqp2 b2 cqn2 vss sg13_lv_nmos w=2u l=0.13u m=18 ad=0.41p pd=2.64u as=0.38p ps=2.38u pre_layout=0 $ as the I core
+xcuqp2 dqp cqp2 cap_cmim w=8.66u l=8.66u                 $ as the I core
+xcuqn2 dqn cqn2 cap_cmim w=8.66u l=8.66u                 $ as the I core
+xswq2  cqp2 b2 cqn2 vss sg13_lv_nmos w=2u l=0.13u m=29 ad=0.39p pd=2.46u as=0.39p ps=2.46u pre_layout=0 $ as the I core
 xrpqp2 cqp2 pb2 vss rppd w=0.5u l=10u b=0                $ as the I core
 xrpqn2 cqn2 pb2 vss rppd w=0.5u l=10u b=0                $ as the I core
 
@@ -140,38 +229,38 @@ xrpqn2 cqn2 pb2 vss rppd w=0.5u l=10u b=0                $ as the I core
 * capacitor to ground would. Coupling to a quiet node (vss, vdd, vctrl, vb,
 * the band lines and the plate bias) is counted to vss, and the quiet nodes
 * carry their own totals to vss.
-cw_dip  dip  vss 8f
-cw_din  din  vss 8f
-cw_dqp  dqp  vss 8f
-cw_dqn  dqn  vss 8f
-cw_sip  sip  vss 51f
-cw_sin  sin  vss 50f
-cw_sqp  sqp  vss 50f
-cw_sqn  sqn  vss 50f
+cw_dip  dip  vss 10f
+cw_din  din  vss 10f
+cw_dqp  dqp  vss 10f
+cw_dqn  dqn  vss 10f
+cw_sip  sip  vss 53f
+cw_sin  sin  vss 52f
+cw_sqp  sqp  vss 53f
+cw_sqn  sqn  vss 52f
 cw_tip  tip  vss 13f
 cw_tin  tin  vss 13f
 cw_tqp  tqp  vss 13f
 cw_tqn  tqn  vss 13f
-cw_gip  gip  vss 24f
+cw_gip  gip  vss 25f
 cw_gin  gin  vss 22f
-cw_gqp  gqp  vss 24f
-cw_gqn  gqn  vss 22f
+cw_gqp  gqp  vss 25f
+cw_gqn  gqn  vss 23f
 cw_rip  rip  vss 58f
 cw_rin  rin  vss 58f
 cw_rqp  rqp  vss 58f
 cw_rqn  rqn  vss 58f
-cw_cip0 cip0 vss 6f
+cw_cip0 cip0 vss 8f
 cw_cin0 cin0 vss 7f
-cw_cqp0 cqp0 vss 6f
+cw_cqp0 cqp0 vss 8f
 cw_cqn0 cqn0 vss 7f
-cw_cip1 cip1 vss 8f
-cw_cin1 cin1 vss 7f
-cw_cqp1 cqp1 vss 8f
-cw_cqn1 cqn1 vss 7f
-cw_cip2 cip2 vss 13f
-cw_cin2 cin2 vss 10f
-cw_cqp2 cqp2 vss 13f
-cw_cqn2 cqn2 vss 10f
+cw_cip1 cip1 vss 10f
+cw_cin1 cin1 vss 9f
+cw_cqp1 cqp1 vss 10f
+cw_cqn1 cqn1 vss 9f
+cw_cip2 cip2 vss 16f
+cw_cin2 cin2 vss 13f
+cw_cqp2 cqp2 vss 16f
+cw_cqn2 cqn2 vss 13f
 
 * drain to device source along the drain strap, and the source tracks
 cw_dip_tip dip tip 14f
@@ -200,10 +289,10 @@ cw_rqp_tqp rqp tqp 3f
 cw_rqn_tqn rqn tqn 3f
 
 * gate and source tracks between the cores, where the coupling capacitors cross
-cw_gip_sip gip sip 5f
-cw_gin_sin gin sin 5f
-cw_gqp_sqp gqp sqp 5f
-cw_gqn_sqn gqn sqn 5f
+cw_gip_sip gip sip 6f
+cw_gin_sin gin sin 6f
+cw_gqp_sqp gqp sqp 6f
+cw_gqn_sqn gqn sqn 6f
 cw_gin_gip gin gip 5f
 cw_gqn_gqp gqn gqp 5f
 cw_sin_sip sin sip 5f
@@ -220,35 +309,35 @@ cw_gqp_sip gqp sip 1f
 cw_gqp_sqn gqp sqn 1f
 
 * bank plates along the bank
-cw_cip0_cin0 cip0 cin0 2f
-cw_cqp0_cqn0 cqp0 cqn0 2f
-cw_cip1_cin1 cip1 cin1 4f
-cw_cqp1_cqn1 cqp1 cqn1 4f
-cw_cip2_cin2 cip2 cin2 6f
-cw_cqp2_cqn2 cqp2 cqn2 6f
+cw_cip0_cin0 cip0 cin0 3f
+cw_cqp0_cqn0 cqp0 cqn0 3f
+cw_cip1_cin1 cip1 cin1 6f
+cw_cqp1_cqn1 cqp1 cqn1 6f
+cw_cip2_cin2 cip2 cin2 10f
+cw_cqp2_cqn2 cqp2 cqn2 10f
 cw_cip0_cip1 cip0 cip1 2f
 cw_cin0_cin1 cin0 cin1 2f
 cw_cqp0_cqp1 cqp0 cqp1 2f
 cw_cqn0_cqn1 cqn0 cqn1 2f
 cw_cip1_cip2 cip1 cip2 2f
-cw_cin1_cin2 cin1 cin2 1f
+cw_cin1_cin2 cin1 cin2 2f
 cw_cqp1_cqp2 cqp1 cqp2 2f
-cw_cqn1_cqn2 cqn1 cqn2 1f
+cw_cqn1_cqn2 cqn1 cqn2 2f
 cw_cip0_gip cip0 gip 2f
-cw_cin0_gin cin0 gin 1f
+cw_cin0_gin cin0 gin 2f
 cw_cqp0_gqp cqp0 gqp 2f
-cw_cqn0_gqn cqn0 gqn 1f
+cw_cqn0_gqn cqn0 gqn 2f
 
 * quiet nodes
-cw_ctl  vctrl vss 133f
+cw_ctl  vctrl vss 139f
 cw_vb   vb   vss 103f
-cw_b0   b0   vss 138f
-cw_b1   b1   vss 145f
-cw_b2   b2   vss 139f
+cw_b0   b0   vss 143f
+cw_b1   b1   vss 152f
+cw_b2   b2   vss 149f
 cw_b0n  b0n  vss 11f
 cw_b1n  b1n  vss 10f
 cw_b2n  b2n  vss 8f
-cw_pb0  pb0  vss 97f
-cw_pb1  pb1  vss 142f
-cw_pb2  pb2  vss 135f
+cw_pb0  pb0  vss 98f
+cw_pb1  pb1  vss 144f
+cw_pb2  pb2  vss 138f
 .ends qvco_core
