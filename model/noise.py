@@ -63,7 +63,11 @@ FAMILIES = {"drain":  ["ip", "in", "qp", "qn"],
             "gate":   ["gip", "gin", "gqp", "gqn"]}
 BYPASS = {"tip": "sip", "tin": "sin", "tqp": "sqp", "tqn": "sqn"}
 
-CATEGORIES = [("core_thermal", r"xcore\.xm[iq][pn]\."),
+# The core devices are split into instances xmipa to xmiph (qvco_core.sp).
+CORE_DEVICE = r"xcore\.xm[iq][pn][a-h]?\."
+I_POSITIVE = r"xcore\.xmip[a-h]?\."
+
+CATEGORIES = [("core_thermal", CORE_DEVICE),
               ("coil_loss",    r"xvco\.xl"),
               ("tank_loss",    r"xcore\."),
               ("bias",         r"xbias\."),
@@ -76,6 +80,18 @@ def node_path(name, prefix="xclock."):
     if name in FAMILIES["source"]:
         return f"{prefix}xvco.{name}"
     return f"{prefix}xvco.xcore.{name}"
+
+
+def positive_device_flicker(parts, instant):
+    """Flicker density of the I core's positive device, summed over its instances.
+
+    The instances of one device are independent sources in parallel.
+    """
+    core = [np.asarray(density) for device, density in parts.items()
+            if re.search(I_POSITIVE, device)]
+    if not core:
+        raise MeasureError(f"no flicker vector of the I core's positive device at instant {instant}")
+    return np.sum(core, axis=0)
 
 
 def category(device):
@@ -474,11 +490,7 @@ def cycle_noise(runs, name, band, code, vctrl, f0, isf, lags, reference, edges):
 
         vectors = nm.read_raw(folder / f"flicker_{k}.raw")
         _, parts = nm.device_densities(vectors)
-        core = [density for device, density in parts.items()
-                if re.search(r"xcore\.xmip\.", device)]
-        if len(core) != 1:
-            raise MeasureError(f"no flicker vector of the I core's positive device at instant {k}")
-        flicker.append(core[0])
+        flicker.append(positive_device_flicker(parts, k))
         frequencies = dict(vectors)["frequency"]
 
     # The device's current leaves the drain and enters the bypass node, which

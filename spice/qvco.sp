@@ -5,10 +5,10 @@
 xcore vdd vss ip in qp qn sip sin sqp sqn vctrl vb b0 b1 b2 qvco_core
 
 * load coils
-xlip  ip  vdd coil l=1.84n                      $ centres the bands between the ss top and the ff bottom
-xlin  in  vdd coil l=1.84n                      $ centres the bands between the ss top and the ff bottom
-xlqp  qp  vdd coil l=1.84n                      $ centres the bands between the ss top and the ff bottom
-xlqn  qn  vdd coil l=1.84n                      $ centres the bands between the ss top and the ff bottom
+xlip  ip  vdd coil l=1.81n                      $ centres the wider bands between the ss top and the ff bottom
+xlin  in  vdd coil l=1.81n                      $ centres the wider bands between the ss top and the ff bottom
+xlqp  qp  vdd coil l=1.81n                      $ centres the wider bands between the ss top and the ff bottom
+xlqn  qn  vdd coil l=1.81n                      $ centres the wider bands between the ss top and the ff bottom
 
 * source coils
 xlsip sip vss coil l=3n

@@ -43,6 +43,9 @@ def test_node_paths():
 @pytest.mark.parametrize("device, expected", [
     ("n.xvco.xcore.xmip.nsg13_lv_nmos", "core_thermal"),
     ("n.xvco.xcore.xmqn.nsg13_lv_nmos", "core_thermal"),
+    ("n.xvco.xcore.xmipa.nsg13_lv_nmos", "core_thermal"),
+    ("n.xvco.xcore.xmqnh.nsg13_lv_nmos", "core_thermal"),
+    ("n.xvco.xcore.xvsipa.nsg13_lv_pmos", "tank_loss"),
     ("n.xvco.xcore.xswi0.nsg13_lv_nmos", "tank_loss"),
     ("n.xvco.xcore.xrgip.nr1", "tank_loss"),
     ("r.xvco.xlsip.rser", "coil_loss"),
@@ -127,3 +130,17 @@ def test_impulse_sensitivity_refuses_runs_on_other_time_points():
     moved = {"ip": (t + 1e-15, v), "in": (t + 1e-15, kicked["in"][1])}
     with pytest.raises(MeasureError):
         noise.impulse_sensitivity(reference, moved, period, 8e-9)
+
+
+def test_positive_device_flicker_sums_its_instances():
+    parts = {"n.xvco.xcore.xmipa.nsg13_lv_nmos": np.array([1.0, 3.0]),
+             "n.xvco.xcore.xmipb.nsg13_lv_nmos": np.array([2.0, 5.0]),
+             "n.xvco.xcore.xmqpa.nsg13_lv_nmos": np.array([100.0, 100.0]),
+             "n.xvco.xcore.xmina.nsg13_lv_nmos": np.array([100.0, 100.0])}
+    assert noise.positive_device_flicker(parts, 0) == pytest.approx([3.0, 8.0])
+
+
+def test_positive_device_flicker_needs_the_device():
+    parts = {"n.xvco.xcore.xmqpa.nsg13_lv_nmos": np.array([1.0])}
+    with pytest.raises(noise.MeasureError):
+        noise.positive_device_flicker(parts, 3)
