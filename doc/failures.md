@@ -26,7 +26,10 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | The first vb filter, a bypassed 2 MOhm resistor with 4 pF on vb itself, left vb 41 mV from its final value at qvco_start's first code step (qvco_start, tt). | The bias DAC's 100 uA charged the 4 pF for some 30 ns. | vb takes one of two paths: straight from the replica while the codes are searched, and from the filtered node, which charges out of the way, once hold rises. |
 | With 10 kOhm gate resistors and the vb filter in, the bias path still led the estimate at tt (-111.9 dBc/Hz, noise outside CI). | Each gate resistor's own noise reaches the frequency through df/dvb (559 MHz/V at that lock point). | 3.4 kOhm gate resistors: -121.3 dBc/Hz, under the coil loss (noise outside CI, tt). |
 | With the varactor reference divider at 100 kOhm Thevenin the loop missed at ff: lock_transistor_freq 140.9 ppm, model_agreement 393%, bandwidth_min 2.198 MHz (the first clean-clone CI run of this core). At 10 kOhm it still missed: 72.4 ppm (loop outside CI, ff). | The device source steps up as the core starts, xcr carries the step onto r, and r returns with R x 2.9 pF. Near ff's lock point the r-node varactors carry most of the slope, so the frequency drifts through the release. The low bandwidth came from the gain set's reading of the bent C-V curve. | A 1.5 kOhm rppd divider and a gain-table product 1.25 times higher. The loop then met at ff (8.63 ppm) but missed at ss (20.01 ppm), lock_ten_sign failed at ff (both leads moved vctrl down) and the start codes rose by one at tt and ff (the second clean-clone CI run, acbf656). Open: the r-node varactors should be coupled from the coil-side node, whose DC is fixed. |
-| On the extracted core band 7 at ff ran at 5.018 GHz at vdd - 0.30 V, so range_low missed by 0.37%, where the schematic with the extraction's totals as wire estimates gives 4.996 GHz; band 0 ran 5 MHz (ss) and 57 MHz (ff) lower and band 7 at ss 63 MHz higher than on the schematic (end-band runs of qvco_tune's deck on the extracted core, outside CI). | The lumped estimates do not reproduce the extracted span, which is narrower at both ends; which nodes' coupling makes the difference has not been found. | Not mended. The bands must be re-centred on the extracted netlist itself before it replaces the schematic in the benches. |
+| On the extracted core band 7 at ff ran at 5.018 GHz at vdd - 0.30 V, so range_low missed by 0.37%, where the schematic with the extraction's totals as wire estimates gave 4.996 GHz; band 0 ran 5 MHz (ss) and 57 MHz (ff) lower and band 7 at ss 63 MHz higher than on the schematic (end-band runs of qvco_tune's deck on the extracted core, outside CI). | The schematic wrote each transistor as one multi-finger instance with the kit's pre-layout estimate (pre_layout=1), while the extraction gives every 2 um finger as its own instance with pre_layout=0. In the kit's models a one-finger rf varactor has more gate capacitance and a wider C-V range than a finger of a four-finger instance, pre_layout=0 drops the model's own fringe and overlap estimate, and the nmos fringe term is divided by the finger count. With the devices written finger by finger and the extraction's capacitors copied in, the schematic gave the extracted core's 5.4747 and 5.0184 GHz at ff to four digits (end bands, outside CI). The lumped estimates, which counted coupling between nodes that swing together (drain and device source, gate and source) as load to ground, were the smaller part. | qvco_core.sp writes every transistor as drawn: 2 um fingers repeated with the kit's multiplier, the drawn diffusion areas and pre_layout=0, and the wire estimates keep the coupling between tank nodes. The bands then had 122 to 177% of overlap, so the bank grew (below). |
+| With the wire estimates as cparasitic, which the kit scales by 0.9 and 1.1 at the cap corners, the schematic ran 0.55% higher at ff and 0.67% lower at ss at the end bands than the extraction, whose capacitors do not follow the corner (end bands at 1.95 nH, outside CI). | Magic's extraction gives plain capacitors. | The estimates are plain capacitors, as the sign-off's extraction gives them. The wiring at its cap corners is not covered, and is listed in signoff/pending (wire_corner). |
+| The quadrature error was set by one of five samples at every corner, whose tanks alone sat 5.4 to 6.1 deg from quadrature (qvco_start, clean-clone CI run of 382ab00). | The kit draws its length and width mismatch once an instance (dl 2 nm, dw 4 nm), so one varactor instance of 64 fingers carried one finger's length error on all 64. Over 20 seeds at tt and 0.6 V on the control node, one instance of 64 fingers gave 1.87% sigma of capacitance, 16 instances of four fingers 1.61%, and 64 separate fingers 0.18% (AC runs at 5 GHz, outside CI); the extraction has separate fingers. | The core devices and the varactors are written as eight instances each, for 0.66% at about twice the run time of one instance. |
+| Fourth attempt at the 2% range margins: with the devices written as drawn, a bank 1.6 times larger (31, 58 and 113 fF units, 8, 16 and 29 switch fingers) and 1.84 nH coils, the start codes at band 7 rose by two (4, 5 and 3 at tt, ss and ff), and with the bias DAC two code steps stronger the ss top fell to 5.234 GHz, because the ss trim code 7 then carried 1.56 times the current and the frequency falls with the core current (make fit and qvco_tune, schematic, outside CI). | The larger bank and the smaller coil lower the tank's impedance at band 7; the class-C core's frequency follows its current (99 ppm for 1% at ss). | The bias DAC's first stage is 1.5625 times wider (36 uA), which brings the start codes back to 2, 4 and 1, and 1.81 nH coils balance the ends: 1.35% above 5.20 GHz at ss and 1.64% below 5.00 GHz at ff (qvco_tune at tt, ss and ff on the schematic with the rebuilt codes, outside CI). Not 2%: band_recentre stays open with this fourth attempt. |
 
 ## 2. Dividers and converter
 
