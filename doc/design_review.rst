@@ -304,17 +304,17 @@ gives each finding, the repair and the run that covers it.
        script's floorplan and the bands are re-centred and widened for 2%
        of margin at every corner.
      - qvco_tune and core_tune on the extracted core.
-     - open: the schematic now carries the drawn core's extracted wiring
-       (d 30, s 72, t 38, r 60, g 46 fF) and the re-centred core keeps
-       range_low and range_high, f_min 4.852 / 4.726 / 4.996 GHz and f_max
-       5.390 / 5.254 / 5.532 GHz at tt / ss / ff (qvco_tune, clean-clone
-       CI run of 382ab00, schematic), but not the 2% margins: 1.04% above
-       5.20 GHz at ss and 0.08% below 5.00 GHz at ff. Three attempts are
-       recorded in doc/failures.md; every wider span moves the start code
-       at band 7, so the core needs more gain at band 7 first. The
-       extracted core's end bands (outside CI) give f_max 5.249 / 5.475 GHz
-       and f_min 4.789 / 5.018 GHz at ss / ff, so range_low misses by 0.37%
-       at ff on the extracted core (band_recentre, qvco_core_layout).
+     - open: the schematic writes the core's transistors as drawn (2 um
+       fingers, drawn diffusions, pre_layout=0) and carries the drawn
+       core's extracted wiring, with the coupling between tank nodes kept;
+       with a bank 1.6 times larger, 1.81 nH coils and a bias DAC two code
+       steps stronger, range_low and range_high keep 1.54% at ff and 1.27%
+       at ss (f_min 4.793 / 4.668 / 4.923 GHz, f_max 5.388 / 5.266 / 5.507
+       GHz at tt / ss / ff, qvco_tune, clean-clone CI run of de01e19,
+       schematic), not 2%. Four attempts are recorded in doc/failures.md.
+       The extracted core's end bands on the same decks (outside CI) reach
+       5.285 GHz at ss and 4.927 GHz at ff, 1.63% and 1.47% beyond the
+       rows (band_recentre, wire_corner, qvco_core_layout).
 
 5. Review of the corners
 ========================
@@ -363,9 +363,10 @@ The table gives each finding, the repair and the run that covers it.
        moves it.
      - qvco_tune, row core_stress; tests/test_measure.py.
      - covered: an off bit's plates sit at 0.6 vdd from an rppd divider on
-       its inverted code, and core_stress is met at 1.368 / 1.355 / 1.411 V
-       at tt / ss / ff (qvco_tune, clean-clone CI run of 382ab00,
-       schematic), against 1.797 / 1.668 / 1.915 V with the plates at vdd
+       its inverted code, and core_stress is met at 1.492 / 1.439 / 1.531 V
+       at tt / ss / ff (qvco_tune, clean-clone CI run of de01e19,
+       schematic, set by a converter's input pair at code 7 with the
+       stronger bias DAC), against 1.797 / 1.668 / 1.915 V with the plates at vdd
        (clean-clone CI run of ee21606).
    * - DR-27
      - The varactors' 2.2 to 2.6 pF on vctrl with R1 = 7.5 kOhm made a
@@ -408,13 +409,13 @@ The table gives each finding, the repair and the run that covers it.
        a 20 kHz filter once hold is high. The noise bench counts the
        divider's noise (varactor_reference).
      - noise, qvco_tune.
-     - covered: df/dvb 174.7 / 92.3 / 261.3 MHz/V at tt / ss / ff against
-       590 / 206 / 612 before; the largest contributor at 1 MHz is the coil
-       loss at tt and ff and the core's thermal noise at ss, with the bias
-       block at -159.2 / -172.6 / -154.1 dBc/Hz and the gate resistors
-       (bias_path) at -124.4 / -128.8 / -121.8 dBc/Hz; phase_noise_stretch
-       is met at -114.4 / -113.4 / -114.5 dBc/Hz (noise, clean-clone CI run
-       of 382ab00, estimate from simulated sensitivities and device noise).
+     - covered: df/dvb 126.5 / 114.5 / 173.7 MHz/V at tt / ss / ff against
+       590 / 206 / 612 before; the largest contributor at 1 MHz is the
+       core's thermal noise at tt and ss and the coil loss at ff, with the
+       bias block at -155.3 / -161.6 / -156.3 dBc/Hz and the gate resistors
+       (bias_path) at -127.5 / -127.1 / -125.7 dBc/Hz; phase_noise_stretch
+       is met at -116.1 / -113.6 / -116.4 dBc/Hz (noise, clean-clone CI run
+       of de01e19, estimate from simulated sensitivities and device noise).
        hold's change-over moves the free-running frequency by -8.0 to
        -26.3 ppm (vb_changeover outside CI); no closed-loop run includes it
        (vb_changeover in signoff/pending).
@@ -425,11 +426,15 @@ The table gives each finding, the repair and the run that covers it.
        m = 0.5, and a converter with a slicer on each leg (0.30 to 0.98 ps
        of skew, branch not taken: 78 more devices and about 4 mW).
      - qvco_start.
-     - open (row quadrature_error): 7.19 / 7.96 / 6.57 deg at tt / ss / ff
-       (qvco_start, clean-clone CI run of 382ab00, schematic), set by sample
-       5, whose tanks alone sit 5.4 to 6.1 deg from quadrature; the other
-       samples read 0.47 to 3.62 deg. The tanks' mismatch, mostly the
-       varactors', must fall first.
+     - covered (row quadrature_error): 2.64 / 2.41 / 2.02 deg at tt / ss /
+       ff, worst of five samples (qvco_start, clean-clone CI run of
+       de01e19, schematic). The varactors and core devices are written as
+       eight instances each, since the kit draws its length and width
+       mismatch once an instance and one instance of 64 varactor fingers
+       gave 1.87% sigma of capacitance against 0.18% for separate fingers;
+       the tanks now sit within 1.8 deg of quadrature. The converter slices
+       both legs (the branch of the third attempt, taken now), and adds
+       0.31 to 0.83 ps of skew at 23 to 44 ps of delay.
    * - DR-31
      - The datasheet's contributors came from an older bias block, and
        the kicks' ISF was not converged in the time step.
@@ -451,10 +456,10 @@ The table gives each finding, the repair and the run that covers it.
      - The codes are generated by make fit from the netlist that the
        benches run, and CI rebuilds and holds them (DR-25).
      - [[rebuilt]] on the codes.
-     - covered for the schematic: make fit rebuilt the codes on the
-       re-centred core (start, bias, band, pump 2, 5, 3, 13 at tt; 3, 6, 1,
-       13 at ss; 1, 4, 6, 12 at ff), and [[rebuilt]] holds them; the
-       extracted core follows with it
+     - covered for the schematic: make fit rebuilt the codes on the core
+       written as drawn (start, bias, band, pump 3, 6, 3, 15 at tt; 4, 7, 1,
+       11 at ss; 2, 5, 5, 12 at ff), and [[rebuilt]] holds them in the
+       clean-clone CI run of de01e19; the extracted core follows with it
    * - DR-33
      - A comment in the PFD described a reset delay that is no longer
        there.

@@ -16,33 +16,33 @@ eurus-quadra is a 5.00 to 5.20 GHz quadrature LC PLL on IHP SG13G2 with the 1.2 
 
 ## Results
 
-The table gives the figure of each row at each corner from the clean-clone CI run of 382ab00 (`bash .ci/run`, which runs `make check` and `signoff run signoff/eurus_quadra.toml`). Transistor figures come from schematic simulation of the SPICE blocks in spice/ with estimated wire loads. The QVCO core is drawn and the schematic carries its extracted wiring as wire estimates, but no bench simulates its extraction yet. Loop figures marked model come from the Python model in model/, fed by schematic block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities and device noise (bench noise). A figure marked open is not met or not built, and is listed in signoff/pending.
+The table gives the figure of each row at each corner from the clean-clone CI run of de01e19 (`bash .ci/run`, which runs `make check` and `signoff run signoff/eurus_quadra.toml`). Transistor figures come from schematic simulation of the SPICE blocks in spice/ with estimated wire loads. The QVCO core is drawn, and the schematic writes its transistors as drawn and carries its extracted wiring as wire estimates, but no sign-off bench simulates its extraction yet. Loop figures marked model come from the Python model in model/, fed by schematic block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities and device noise (bench noise). A figure marked open is not met or not built, and is listed in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| Lowest frequency of the lowest band | at most 5.00 GHz | 4.852 | 4.726 | 4.996 | qvco_tune, schematic | met |
-| Highest frequency of the highest band | at least 5.20 GHz | 5.390 | 5.254 | 5.532 | qvco_tune, schematic | met |
-| Band overlap | at least 30% of a step | 85.0 | 52.9 | 112.2 | qvco_tune, schematic | met |
-| Device stress on the tank nodes | at most 1.65 V | 1.368 | 1.355 | 1.411 | qvco_tune, schematic | met |
-| Whole transistor loop, phase error | at most 25 ps | 12.71 | 23.12 | 3.64 | loop, schematic | met |
-| Whole transistor loop, frequency error | at most 20 ppm | 6.75 | 6.07 | 11.68 | loop, schematic | met |
-| Settling run, phase error | at most 25 ps | 3.90 | 1.34 | 6.60 | pll_settle, schematic and Verilog-A QVCO | met |
-| Settling run, frequency error | at most 20 ppm | 3.19 | 3.40 | 6.97 | pll_settle, schematic and Verilog-A QVCO | met |
+| Lowest frequency of the lowest band | at most 5.00 GHz | 4.793 | 4.668 | 4.923 | qvco_tune, schematic | met |
+| Highest frequency of the highest band | at least 5.20 GHz | 5.388 | 5.266 | 5.507 | qvco_tune, schematic | met |
+| Band overlap | at least 30% of a step | 71.0 | 47.7 | 92.2 | qvco_tune, schematic | met |
+| Device stress on the tank nodes | at most 1.65 V | 1.492 | 1.439 | 1.531 | qvco_tune, schematic | met |
+| Whole transistor loop, phase error | at most 25 ps | 11.91 | 21.88 | 4.80 | loop, schematic | met |
+| Whole transistor loop, frequency error | at most 20 ppm | 3.21 | 5.43 | 6.15 | loop, schematic | met |
+| Settling run, phase error | at most 25 ps | 3.29 | 2.17 | 6.66 | pll_settle, schematic and Verilog-A QVCO | met |
+| Settling run, frequency error | at most 20 ppm | 3.29 | 3.51 | 4.28 | pll_settle, schematic and Verilog-A QVCO | met |
 | Ten-cycle run, cycles per divided period (-40, +40 ps) | exactly 32 | 32, 32 | 32, 32 | 32, 32 | pll_ten, schematic | met |
 | Ten-cycle run, correction sign (-40, +40 ps) | right | 1, 1 | 1, 1 | 1, 1 | pll_ten, schematic | met |
-| Quadrature error, worst of 5 mismatch samples | at most 3 deg | 7.19 | 7.96 | 6.57 | qvco_start, schematic | open |
+| Quadrature error, worst of 5 mismatch samples | at most 3 deg | 2.64 | 2.41 | 2.02 | qvco_start, schematic | met |
 | Wrong quadrature sense, of 5 mismatch samples | 0 | 0 | 0 | 0 | qvco_start, schematic | met |
-| Reference spur | at most -40 dBc | -64.9 | -61.0 | -69.6 | cp_spur, schematic | met |
-| Bandwidth over the bands in use | 2.5 to 6 MHz | 3.50 to 4.30 | 3.48 to 4.07 | 3.36 to 4.78 | model | met |
-| Phase margin | at least 50 deg | 66.4 | 66.5 | 65.6 | model | met |
-| Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 0.164 | 0.184 | 0.156 | noise, schematic | met |
-| QVCO phase noise at 1 MHz (estimate, stretch) | at most -110 dBc/Hz | -114.4 | -113.4 | -114.5 | noise, schematic | met |
-| Model against the transistor loop | at most 20% | 9.7 | 9.1 | 14.1 | loop | met |
-| Power, buffers loaded | at most 36 mW | 25.05 | | | loop, schematic | met |
+| Reference spur | at most -40 dBc | -64.7 | -59.9 | -69.0 | cp_spur, schematic | met |
+| Bandwidth over the bands in use | 2.5 to 6 MHz | 4.01 to 4.78 | 3.19 to 4.27 | 3.81 to 5.16 | model | met |
+| Phase margin | at least 50 deg | 66.7 | 67.1 | 66.1 | model | met |
+| Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 0.166 | 0.191 | 0.157 | noise, schematic | met |
+| QVCO phase noise at 1 MHz (estimate, stretch) | at most -110 dBc/Hz | -116.1 | -113.6 | -116.4 | noise, schematic | met |
+| Model against the transistor loop | at most 20% | 10.9 | 12.4 | 6.9 | loop | met |
+| Power, buffers loaded | at most 36 mW | 31.65 | | | loop, schematic | met |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus | met |
 | Logic setup, hold and route after the OpenROAD flow | 0 ns, 0 ns, 0 | | | | not built | open |
 
-Every bench runs the codes that make fit finds on transistors by the logic's own rules (bias 5, 6 and 4, band 3, 1 and 6, pump 13, 13 and 12 at tt, ss and ff). The quadrature error is not met: one of the five mismatch samples, whose tanks alone sit 5.4 to 6.1 deg from quadrature, sets it at every corner, while the other four read 0.47 to 3.62 deg with their converters. The bands meet range_low and range_high with the drawn core's wiring in the schematic, but not with the 2% margins that the design review asks for (1.04% above 5.20 GHz at ss, 0.08% below 5.00 GHz at ff). On the extracted core itself (end bands, outside CI) the lowest band at ff stops at 5.018 GHz, so range_low misses there by 0.37%. The QVCO core is drawn (layout/qvco_core.tcl, clean in the kit's DRC deck and matched by LVS), but no sign-off bench simulates its extraction yet. The logic's OpenROAD flow and the coupling sweep are not built. The CI run takes 30 minutes on 8 cores (clean-clone CI run of 520bceb). doc/datasheet.md gives every figure with its run.
+Every bench runs the codes that make fit finds on transistors by the logic's own rules (bias 6, 7 and 5, band 3, 1 and 5, pump 15, 11 and 12 at tt, ss and ff). Every row with a figure is met except the logic flow's, which is not built. The quadrature error came under 3 deg once the core's varactors and devices were written as eight instances each, which stopped one finger's length error from moving all 64 fingers of a varactor group, and the converters were rebuilt with a slicer on each leg. The bands meet range_low and range_high with the drawn core's wiring and with its transistors written as drawn, with 1.27% above 5.20 GHz at ss and 1.54% below 5.00 GHz at ff, not the 2% margins that the design review asks for. On the extracted core itself (end bands on the CI run's decks, outside CI) the bands reach 5.285 GHz at ss and 4.927 GHz at ff, 1.63% and 1.47% beyond the rows. The QVCO core is drawn (layout/qvco_core.tcl, clean in the kit's DRC deck and matched by LVS), but no sign-off bench simulates its extraction yet. The logic's OpenROAD flow and the coupling sweep are not built. The CI run takes 51 minutes on 8 cores (clean-clone CI run of de01e19). doc/datasheet.md gives every figure with its run.
 
 ## Use
 

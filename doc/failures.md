@@ -29,7 +29,8 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | On the extracted core band 7 at ff ran at 5.018 GHz at vdd - 0.30 V, so range_low missed by 0.37%, where the schematic with the extraction's totals as wire estimates gave 4.996 GHz; band 0 ran 5 MHz (ss) and 57 MHz (ff) lower and band 7 at ss 63 MHz higher than on the schematic (end-band runs of qvco_tune's deck on the extracted core, outside CI). | The schematic wrote each transistor as one multi-finger instance with the kit's pre-layout estimate (pre_layout=1), while the extraction gives every 2 um finger as its own instance with pre_layout=0. In the kit's models a one-finger rf varactor has more gate capacitance and a wider C-V range than a finger of a four-finger instance, pre_layout=0 drops the model's own fringe and overlap estimate, and the nmos fringe term is divided by the finger count. With the devices written finger by finger and the extraction's capacitors copied in, the schematic gave the extracted core's 5.4747 and 5.0184 GHz at ff to four digits (end bands, outside CI). The lumped estimates, which counted coupling between nodes that swing together (drain and device source, gate and source) as load to ground, were the smaller part. | qvco_core.sp writes every transistor as drawn: 2 um fingers repeated with the kit's multiplier, the drawn diffusion areas and pre_layout=0, and the wire estimates keep the coupling between tank nodes. The bands then had 122 to 177% of overlap, so the bank grew (below). |
 | With the wire estimates as cparasitic, which the kit scales by 0.9 and 1.1 at the cap corners, the schematic ran 0.55% higher at ff and 0.67% lower at ss at the end bands than the extraction, whose capacitors do not follow the corner (end bands at 1.95 nH, outside CI). | Magic's extraction gives plain capacitors. | The estimates are plain capacitors, as the sign-off's extraction gives them. The wiring at its cap corners is not covered, and is listed in signoff/pending (wire_corner). |
 | The quadrature error was set by one of five samples at every corner, whose tanks alone sat 5.4 to 6.1 deg from quadrature (qvco_start, clean-clone CI run of 382ab00). | The kit draws its length and width mismatch once an instance (dl 2 nm, dw 4 nm), so one varactor instance of 64 fingers carried one finger's length error on all 64. Over 20 seeds at tt and 0.6 V on the control node, one instance of 64 fingers gave 1.87% sigma of capacitance, 16 instances of four fingers 1.61%, and 64 separate fingers 0.18% (AC runs at 5 GHz, outside CI); the extraction has separate fingers. | The core devices and the varactors are written as eight instances each, for 0.66% at about twice the run time of one instance. |
-| Fourth attempt at the 2% range margins: with the devices written as drawn, a bank 1.6 times larger (31, 58 and 113 fF units, 8, 16 and 29 switch fingers) and 1.84 nH coils, the start codes at band 7 rose by two (4, 5 and 3 at tt, ss and ff), and with the bias DAC two code steps stronger the ss top fell to 5.234 GHz, because the ss trim code 7 then carried 1.56 times the current and the frequency falls with the core current (make fit and qvco_tune, schematic, outside CI). | The larger bank and the smaller coil lower the tank's impedance at band 7; the class-C core's frequency follows its current (99 ppm for 1% at ss). | The bias DAC's first stage is 1.5625 times wider (36 uA), which brings the start codes back to 2, 4 and 1, and 1.81 nH coils balance the ends: 1.35% above 5.20 GHz at ss and 1.64% below 5.00 GHz at ff (qvco_tune at tt, ss and ff on the schematic with the rebuilt codes, outside CI). Not 2%: band_recentre stays open with this fourth attempt. |
+| With the tanks within 1.5 deg of quadrature, the quadrature error still read 0.81 to 8.04 deg at tt, four of five samples over 3 deg (qvco_start at tt, outside CI). | The former converters' 75 to 81 ps of delay carried 0.2 to 3.6 ps of skew between the four outputs of a sample. | The converter with a slicer on each leg (the third attempt of DR-30, on its own branch until now) went in: 2.64, 2.41 and 2.02 deg at tt, ss and ff, with 0.31 to 0.83 ps of skew (qvco_start, clean-clone CI run of de01e19), for 78 more devices and 31.65 mW in all at tt against 25.05 mW. |
+| Fourth attempt at the 2% range margins: with the devices written as drawn, a bank 1.6 times larger (31, 58 and 113 fF units, 8, 16 and 29 switch fingers) and 1.84 nH coils, the start codes at band 7 rose by two (4, 5 and 3 at tt, ss and ff), and with the bias DAC two code steps stronger the ss top fell to 5.234 GHz, because the ss trim code 7 then carried 1.56 times the current and the frequency falls with the core current (make fit and qvco_tune, schematic, outside CI). | The larger bank and the smaller coil lower the tank's impedance at band 7; the class-C core's frequency follows its current (99 ppm for 1% at ss). | The bias DAC's first stage is 1.5625 times wider (36 uA), which brought the start codes back to 2, 4 and 1 (3, 4 and 2 with the two-slicer converter), and 1.81 nH coils balance the ends: 1.27% above 5.20 GHz at ss and 1.54% below 5.00 GHz at ff (qvco_tune, clean-clone CI run of de01e19, schematic), and 1.63% and 1.47% on the extracted core (end bands, outside CI). Not 2%: band_recentre stays open with this fourth attempt. |
 
 ## 2. Dividers and converter
 
@@ -165,3 +166,4 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 |---|---|---|
 | The clean-clone CI run of 61b1d89 took 139 minutes: 80 in the benches and 51 in the faults. For the last 24 minutes of the benches only the model bench's three corners ran, and the R1 fault's model runs took the whole 51 minutes of the faults, tt and ss side by side and ff after them. | signoff starts the benches in the order of the locked rows, so the model bench, whose rows come last, starts once the others end, and its 21 runs went one after another (1,632 s at tt). | The model bench runs its independent simulations two at a time (tools/spicerun.together): the first two bands, the pulsed pump codes, the two bias-step runs and the two kick runs. Its figures are unchanged at every corner, and in the clean-clone CI run of 8bdb278 it took 955 to 968 s, the R1 fault 28 minutes and the whole run 112 minutes. The 30-minute aim is still not met (ci_time). |
 | The clean-clone CI run of 7d4a13a took 99 minutes (benches 59, faults 34) and that of 8bdb278 112 minutes. | The R1 fault reran the whole model bench, 700 s a corner of it in noise kicks that no bandwidth row needs, qvco_start spent 524 to 604 s on each of 15 samples, pll_ten ran a third, lead-free run at each corner, and signoff started the longest benches last. | The locked rows now run longest first, the noise estimate is its own bench (820 to 888 CPU s a corner), the model bench keeps the block runs and the gain set (377 to 461 s), qvco_start stops once its swing and spacings have settled (120 to 208 s a sample), and pll_ten runs six jobs. The clean-clone CI run of ee21606 took 54 minutes (tests and fits 6, benches 36, faults 11). |
+| The clean-clone CI run of de01e19 failed with every row with a figure met but the flow's, and took 51 minutes against 30 for 520bceb. | signoff/pending still held quadrature_error, which the run met, and a pending row with nothing under it fails. The eight-instance core and the two-slicer converters about doubled the benches that hold the transistor QVCO (loop 887 to 1,008 CPU s for the closed run, against 575 to 632). | The row was removed. The time stays within the 70 minutes that leave room for the drawn core and the flow. |
