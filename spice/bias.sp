@@ -37,7 +37,7 @@ xr_pump  ipu   iref  vss rppd w=0.5u l=39.5u b=0                   $ rppd, so Ic
 xm_iref  iref  iref  vss vss sg13_lv_nmos w=2u     l=1u    ng=1   $ the pump's reference diode
 
 * ---------------------------------------------------------------- DAC stage x1.25 on vb0
-xm_afix  na    pg    vdd vdd sg13_lv_pmos w=11.56u  l=1u    ng=4   $ 36 uA, code 0 at about 156 uA: two code steps over the former 23 uA, which band 7 needs with the larger bank
+xm_afix  na    pg    vdd vdd sg13_lv_pmos w=11.56u  l=1u    ng=4   $ 36 uA, 1.5625 times the former 23 uA: two code steps, which band 7 needs with the larger bank
 xm_asw   sa    pg    vdd vdd sg13_lv_pmos w=3.156u l=1u    ng=1   $ a quarter of xm_afix, 9% wide for the later stages' Vds loss
 xm_sa    na    vb0   sa  vss sg13_lv_nmos w=4u     l=0.13u ng=1   $ wide, since body effect starves it at ss
 

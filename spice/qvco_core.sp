@@ -182,7 +182,7 @@ xinvb2 b2n b2 vdd vss sg13g2_inv_1
 
 xrpa0 b0n pb0 vss rppd w=0.5u l=8u b=0                 $ about 4 kohm, with xrpb the off plates sit at 0.6 vdd
 xrpb0 pb0 vss vss rppd w=0.5u l=12u b=0                $ about 6 kohm
-xcuip0 dip cip0 cap_cmim w=4.52u l=4.52u                 $ 31 fF unit, the band step that leaves 38% overlap at ss
+xcuip0 dip cip0 cap_cmim w=4.52u l=4.52u                 $ 31 fF unit, the band step that leaves 48% overlap at ss
 xcuin0 din cin0 cap_cmim w=4.52u l=4.52u                 $ same
 xswi0  cip0 b0 cin0 vss sg13_lv_nmos w=2u l=0.13u m=8 ad=0.455p pd=2.96u as=0.38p ps=2.38u pre_layout=0  $ Q about 45 on, off leaves a quarter of the unit
 xrpip0 cip0 pb0 vss rppd w=0.5u l=10u b=0                $ 5 kohm, also damps the upper bands, see above

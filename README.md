@@ -42,7 +42,7 @@ The table gives the figure of each row at each corner from the clean-clone CI ru
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus | met |
 | Logic setup, hold and route after the OpenROAD flow | 0 ns, 0 ns, 0 | | | | not built | open |
 
-Every bench runs the codes that make fit finds on transistors by the logic's own rules (bias 6, 7 and 5, band 3, 1 and 5, pump 15, 11 and 12 at tt, ss and ff). Every row with a figure is met except the logic flow's, which is not built. The quadrature error came under 3 deg once the core's varactors and devices were written as eight instances each, which stopped one finger's length error from moving all 64 fingers of a varactor group, and the converters were rebuilt with a slicer on each leg. The bands meet range_low and range_high with the drawn core's wiring and with its transistors written as drawn, with 1.27% above 5.20 GHz at ss and 1.54% below 5.00 GHz at ff, not the 2% margins that the design review asks for. On the extracted core itself (end bands on the CI run's decks, outside CI) the bands reach 5.285 GHz at ss and 4.927 GHz at ff, 1.63% and 1.47% beyond the rows. The QVCO core is drawn (layout/qvco_core.tcl, clean in the kit's DRC deck and matched by LVS), but no sign-off bench simulates its extraction yet. The logic's OpenROAD flow and the coupling sweep are not built. The CI run takes 51 minutes on 8 cores (clean-clone CI run of de01e19). doc/datasheet.md gives every figure with its run.
+Every bench runs the codes that make fit finds on transistors by the logic's own rules (bias 6, 7 and 5, band 3, 1 and 5, pump 15, 11 and 12 at tt, ss and ff). Every row with a figure is met except the logic flow's, which is not built. The quadrature error came under 3 deg once the core's varactors and devices were written as eight instances each, which stopped one finger's length error from moving all 64 fingers of a varactor group, and the converters were rebuilt with a slicer on each leg. The bands meet range_low and range_high with the drawn core's wiring and with its transistors written as drawn, with 1.27% above 5.20 GHz at ss and 1.54% below 5.00 GHz at ff, not the 2% margins that the design review asks for. On the extracted core itself (end bands on the CI run's decks, outside CI) the bands reach 5.285 GHz at ss and 4.927 GHz at ff, 1.63% and 1.47% beyond the rows. The QVCO core is drawn (layout/qvco_core.tcl, clean in the kit's DRC deck and matched by LVS), but no sign-off bench simulates its extraction yet. The logic's OpenROAD flow and the coupling sweep are not built. The CI run takes 56 minutes on 8 cores (clean-clone CI run of 0c38f35). doc/datasheet.md gives every figure with its run.
 
 ## Use
 

@@ -408,7 +408,7 @@ ngspice's PSP devices cost about 8 to 14 us each per Newton iteration on this ma
 | make fit | 8 bands at three presets two at a time, the bias search, the free-run count | about 8 minutes of wall time for the three corners |
 | logic | Icarus, every case once | about 90 s of wall time |
 
-The whole CI run of de01e19 took 51 minutes (3,077 s): tests, build and fits 8, the sign-off's benches 34 and its faults 9, against 30 minutes for 520bceb before the core was split into eight instances a device and the converters were rebuilt. It failed only because signoff/pending still held quadrature_error, which it met. signoff starts the benches in the order of the locked rows, which run longest first, so the three loop runs start at once and set the benches' end. The fault on R1 reruns only the model bench (block runs and gain set), and the pump fault only cp_spur. The run of ee21606 took 54 minutes, and the earlier runs 139 minutes (61b1d89) and 112 minutes (8bdb278), when the model bench held the noise kicks, qvco_start ran 161 ns at 4 ps steps from the ramp (524 to 604 s a sample) and pll_ten ran a third, lead-free run at each corner. The plan's 650 ns of whole loop at 50 steps a cycle would take about 45 minutes, so the loop runs 342 ns at 40 steps a cycle, which lowers every oscillator run by the same 0.2%.
+The whole CI run of de01e19 took 51 minutes (3,077 s): tests, build and fits 8, the sign-off's benches 34 and its faults 9, against 30 minutes for 520bceb before the core was split into eight instances a device and the converters were rebuilt. It failed only because signoff/pending still held quadrature_error, which it met. The clean-clone CI run of 0c38f35, which changed only the documents and signoff/pending, passed with the same figures in 56 minutes (3,338 s: benches 37, faults 9). signoff starts the benches in the order of the locked rows, which run longest first, so the three loop runs start at once and set the benches' end. The fault on R1 reruns only the model bench (block runs and gain set), and the pump fault only cp_spur. The run of ee21606 took 54 minutes, and the earlier runs 139 minutes (61b1d89) and 112 minutes (8bdb278), when the model bench held the noise kicks, qvco_start ran 161 ns at 4 ps steps from the ramp (524 to 604 s a sample) and pll_ten ran a third, lead-free run at each corner. The plan's 650 ns of whole loop at 50 steps a cycle would take about 45 minutes, so the loop runs 342 ns at 40 steps a cycle, which lowers every oscillator run by the same 0.2%.
 
 ## 11. Open items
 
