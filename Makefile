@@ -28,12 +28,21 @@ test: build
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # ---------------------------------------------------------------- sign-off
-# The logic bench's fits are rebuilt first, since the run holds the committed
-# ones equal to them.
-signoff: build
-	signoff run $(CONFIG)
+# The drawn core signs off on Magic's own extraction, and every other bench
+# that holds the QVCO runs the reduced view of it. The logic bench's fits are
+# rebuilt beside the core's sign-off, since the run holds the committed ones
+# equal to them, and the main run goes on after a failure of either, so that
+# one CI run shows every result.
+CORE_CONFIG := signoff/qvco_core.toml
 
-check: test fit signoff
+signoff: build extracted
+	signoff run $(CORE_CONFIG) -j 2; status=$$?; signoff run $(CONFIG) && exit $$status
+
+signoff_core: build
+	signoff run $(CORE_CONFIG) -j 2
+
+check: test extracted
+	$(MAKE) -k -j2 fit signoff_core; status=$$?; signoff run $(CONFIG) && exit $$status
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -41,29 +50,32 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 # ---------------------------------------------------------------- one bench at one corner
-loop pll_settle qvco_tune: build
+loop pll_settle qvco_tune: build extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-pll_ten: build
+core_tune: build extracted
+	signoff sim $(CORE_CONFIG) $@ --corner $(CORNER) -j 1 --out $(BUILD)/sim/core_tune/core_tune-$(CORNER)
+
+pll_ten: build extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at lead_ps=$(LEAD_PS)
 
-model: build
+model: build extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j 1 --out $(BUILD)/sim/model/model-$(CORNER)
 
 # The loop filter against the whole loop's frequency window, in the model
 filter_sweep:
 	$(PYTHON) model/filter_sweep.py
 
-div_chain cp_check bias_check vb_changeover: build
+div_chain cp_check bias_check vb_changeover: build extracted
 	signoff sim bench/blocks.toml $@ --corner $(CORNER)
 
 # ---------------------------------------------------------------- reference spur
-cp_spur: build
+cp_spur: build extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ---------------------------------------------------------------- crossings, outside CI
 # Block benches first, the QVCO last, each at every crossing of the ranges.
-crossings: build
+crossings: build extracted
 	$(PYTHON) bench/crossings.py
 
 # ---------------------------------------------------------------- logic
@@ -103,10 +115,10 @@ logic:
 # signoff run empties.
 .PHONY: qvco_start frozen frozen_low frozen_high
 
-qvco_start: build
+qvco_start: build extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 5 -j 2 --out $(BUILD)/sim/qvco_start/$@-$(CORNER)
 
-frozen:
+frozen: build extracted
 	$(MAKE) -j2 frozen_low frozen_high
 
 frozen_low frozen_high: build
@@ -116,17 +128,24 @@ frozen_low frozen_high: build
 # The sign-off bench at one corner. NOISE_STEPS="200,100" runs the kicks at
 # other steps a cycle, estimate first and check second.
 .PHONY: noise
-noise: build
+noise: build extracted
 	NOISE_STEPS=$(NOISE_STEPS) signoff sim $(CONFIG) noise --corner $(CORNER) -j 1 \
 		--out $(BUILD)/sim/noise/noise-$(CORNER)$(if $(NOISE_STEPS),-$(subst $(comma),-,$(NOISE_STEPS)))
 
 # ---------------------------------------------------------------- layout
-# The QVCO core in Magic, written as build/layout/qvco_core.mag and .gds.
-.PHONY: layout layout_png
+# The QVCO core in Magic, written as build/layout/qvco_core.mag and .gds, then
+# Magic's capacitance-only extraction of it and the reduced view that the
+# sign-off configuration simulates (build/reduced/qvco_core.spice).
+.PHONY: layout layout_png extracted core_tune signoff_core
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/qvco_core.tcl
 	test -s $(BUILD)/layout/qvco_core.gds
+
+extracted: layout
+	signoff extract $(CORE_CONFIG) qvco_core --to $(BUILD)/extracted
+	$(PYTHON) tools/core_reduce.py --extracted $(BUILD)/extracted/qvco_core.spice \
+		--out $(BUILD)/reduced/qvco_core.spice
 
 # The datasheet's picture, with the kit's layer colours.
 layout_png: layout

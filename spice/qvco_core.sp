@@ -4,16 +4,17 @@
 .subckt qvco_core vdd vss dip din dqp dqn sip sin sqp sqn vctrl vb b0 b1 b2
 
 * Every transistor is written as drawn: 2 um fingers repeated with the kit's
-* multiplier, drawn diffusion areas, and pre_layout=0, because the wiring is
-* in the estimates at the end. The kit's models give a one-finger device
-* more gate capacitance than a finger of a multi-finger instance, and with
-* pre_layout=1 add their own wiring estimate, so the multi-finger form ran
-* the bands 1 to 2.5% off the extracted core. The core devices and the
-* varactors are split into eight instances each, because the kit draws its
-* length and width mismatch once an instance: one instance of 64 fingers
-* carries one finger's length error on all 64 (1.87% sigma of varactor
-* capacitance, against 0.18% for 64 separate fingers, 20 seeds at tt), and
-* eight give 0.66% at twice the run time of one.
+* multiplier, drawn diffusion areas, and pre_layout=0, because the benches
+* simulate the extracted core and its wiring is Magic's. The kit's models
+* give a one-finger device more gate capacitance than a finger of a
+* multi-finger instance, and with pre_layout=1 add their own wiring
+* estimate, so the multi-finger form ran the bands 1 to 2.5% off the
+* extracted core. The core devices and the varactors are split into eight
+* instances each, because the kit draws its length and width mismatch once
+* an instance: one instance of 64 fingers carries one finger's length error
+* on all 64 (1.87% sigma of varactor capacitance, against 0.18% for 64
+* separate fingers, 20 seeds at tt), and eight give 0.66% at twice the run
+* time of one.
 
 * ---------------------------------------------------------------- I core
 xmipa dip gip tip vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ 40 fingers, 40 x the vb replica; shared diffusions as drawn
@@ -218,126 +219,4 @@ xcuqn2 dqn cqn2 cap_cmim w=8.66u l=8.66u                 $ as the I core
 xswq2  cqp2 b2 cqn2 vss sg13_lv_nmos w=2u l=0.13u m=29 ad=0.39p pd=2.46u as=0.39p ps=2.46u pre_layout=0 $ as the I core
 xrpqp2 cqp2 pb2 vss rppd w=0.5u l=10u b=0                $ as the I core
 xrpqn2 cqn2 pb2 vss rppd w=0.5u l=10u b=0                $ as the I core
-
-* ---------------------------------------------------------------- wire loads
-* The drawn core's capacitance-only extraction, rounded to 1 fF, as plain
-* capacitors, which is how the extraction that the sign-off simulates gives
-* them: they do not follow the kit's cap corners (cparasitic would move them
-* by 10%, see doc/failures.md). Coupling
-* between two tank nodes stays between them, since nodes that swing together
-* (drain and device source, gate and source) load each other less than a
-* capacitor to ground would. Coupling to a quiet node (vss, vdd, vctrl, vb,
-* the band lines and the plate bias) is counted to vss, and the quiet nodes
-* carry their own totals to vss.
-cw_dip  dip  vss 10f
-cw_din  din  vss 10f
-cw_dqp  dqp  vss 10f
-cw_dqn  dqn  vss 10f
-cw_sip  sip  vss 53f
-cw_sin  sin  vss 52f
-cw_sqp  sqp  vss 53f
-cw_sqn  sqn  vss 52f
-cw_tip  tip  vss 13f
-cw_tin  tin  vss 13f
-cw_tqp  tqp  vss 13f
-cw_tqn  tqn  vss 13f
-cw_gip  gip  vss 25f
-cw_gin  gin  vss 22f
-cw_gqp  gqp  vss 25f
-cw_gqn  gqn  vss 23f
-cw_rip  rip  vss 58f
-cw_rin  rin  vss 58f
-cw_rqp  rqp  vss 58f
-cw_rqn  rqn  vss 58f
-cw_cip0 cip0 vss 8f
-cw_cin0 cin0 vss 7f
-cw_cqp0 cqp0 vss 8f
-cw_cqn0 cqn0 vss 7f
-cw_cip1 cip1 vss 10f
-cw_cin1 cin1 vss 9f
-cw_cqp1 cqp1 vss 10f
-cw_cqn1 cqn1 vss 9f
-cw_cip2 cip2 vss 16f
-cw_cin2 cin2 vss 13f
-cw_cqp2 cqp2 vss 16f
-cw_cqn2 cqn2 vss 13f
-
-* drain to device source along the drain strap, and the source tracks
-cw_dip_tip dip tip 14f
-cw_din_tin din tin 14f
-cw_dqp_tqp dqp tqp 14f
-cw_dqn_tqn dqn tqn 14f
-cw_dip_gip dip gip 4f
-cw_din_gin din gin 4f
-cw_dqp_gqp dqp gqp 4f
-cw_dqn_gqn dqn gqn 4f
-cw_dip_sip dip sip 2f
-cw_din_sin din sin 2f
-cw_dqp_sqp dqp sqp 2f
-cw_dqn_sqn dqn sqn 2f
-cw_gip_tip gip tip 4f
-cw_gin_tin gin tin 4f
-cw_gqp_tqp gqp tqp 4f
-cw_gqn_tqn gqn tqn 4f
-cw_sip_tip sip tip 3f
-cw_sin_tin sin tin 3f
-cw_sqp_tqp sqp tqp 3f
-cw_sqn_tqn sqn tqn 3f
-cw_rip_tip rip tip 3f
-cw_rin_tin rin tin 3f
-cw_rqp_tqp rqp tqp 3f
-cw_rqn_tqn rqn tqn 3f
-
-* gate and source tracks between the cores, where the coupling capacitors cross
-cw_gip_sip gip sip 6f
-cw_gin_sin gin sin 6f
-cw_gqp_sqp gqp sqp 6f
-cw_gqn_sqn gqn sqn 6f
-cw_gin_gip gin gip 5f
-cw_gqn_gqp gqn gqp 5f
-cw_sin_sip sin sip 5f
-cw_sqn_sqp sqn sqp 4f
-cw_sip_sqp sip sqp 3f
-cw_gin_sip gin sip 3f
-cw_gqn_sin gqn sin 3f
-cw_gqn_sqp gqn sqp 3f
-cw_gin_sqn gin sqn 2f
-cw_gin_sqp gin sqp 1f
-cw_gip_sin gip sin 1f
-cw_gip_sqn gip sqn 1f
-cw_gqp_sip gqp sip 1f
-cw_gqp_sqn gqp sqn 1f
-
-* bank plates along the bank
-cw_cip0_cin0 cip0 cin0 3f
-cw_cqp0_cqn0 cqp0 cqn0 3f
-cw_cip1_cin1 cip1 cin1 6f
-cw_cqp1_cqn1 cqp1 cqn1 6f
-cw_cip2_cin2 cip2 cin2 10f
-cw_cqp2_cqn2 cqp2 cqn2 10f
-cw_cip0_cip1 cip0 cip1 2f
-cw_cin0_cin1 cin0 cin1 2f
-cw_cqp0_cqp1 cqp0 cqp1 2f
-cw_cqn0_cqn1 cqn0 cqn1 2f
-cw_cip1_cip2 cip1 cip2 2f
-cw_cin1_cin2 cin1 cin2 2f
-cw_cqp1_cqp2 cqp1 cqp2 2f
-cw_cqn1_cqn2 cqn1 cqn2 2f
-cw_cip0_gip cip0 gip 2f
-cw_cin0_gin cin0 gin 2f
-cw_cqp0_gqp cqp0 gqp 2f
-cw_cqn0_gqn cqn0 gqn 2f
-
-* quiet nodes
-cw_ctl  vctrl vss 139f
-cw_vb   vb   vss 103f
-cw_b0   b0   vss 143f
-cw_b1   b1   vss 152f
-cw_b2   b2   vss 149f
-cw_b0n  b0n  vss 11f
-cw_b1n  b1n  vss 10f
-cw_b2n  b2n  vss 8f
-cw_pb0  pb0  vss 98f
-cw_pb1  pb1  vss 144f
-cw_pb2  pb2  vss 138f
 .ends qvco_core

@@ -131,3 +131,55 @@ def test_simulate_fails_on_error_in_log(fake_ngspice):
 def test_run_fails_without_step_count(fake_ngspice):
     with pytest.raises(BenchError, match="no transient step count"):
         spicerun.run("steps", deck(10), ["v"])
+
+
+# ----------------------------------------------------------------------------
+# The extracted core in every deck that holds it
+# ----------------------------------------------------------------------------
+
+CORE_PORTS = "vdd vss dip din dqp dqn sip sin sqp sqn vctrl vb b0 b1 b2"
+
+
+def cells_file(tmp_path, monkeypatch, text):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    netlist.write_text(text)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    return netlist
+
+
+def test_head_takes_the_extracted_core(tmp_path, monkeypatch):
+    netlist = cells_file(tmp_path, monkeypatch,
+                         f"* cells\n.subckt qvco_core {CORE_PORTS}\nCw0 dip vss 10f\n.ends qvco_core\n")
+    lines = spicerun.head("title", ["qvco_core", "coil"])
+    assert lines[:3] == ["title", f".include {tmp_path / 'header.spice'}", f".include {netlist}"]
+    assert not any("qvco_core.sp" in line for line in lines)
+    assert any(line.endswith("spice/coil.sp") for line in lines)
+
+
+def test_head_refuses_a_netlist_without_the_core(tmp_path, monkeypatch):
+    cells_file(tmp_path, monkeypatch, "* cells\n.subckt cp a b\nr1 a b 1k\n.ends cp\n")
+    with pytest.raises(BenchError, match="lacks qvco_core"):
+        spicerun.head("title", ["cp", "qvco_core"])
+
+
+def test_head_refuses_the_core_schematic(tmp_path, monkeypatch):
+    schematic = (spicerun.ROOT / "spice" / "qvco_core.sp").read_text()
+    cells_file(tmp_path, monkeypatch, schematic)
+    with pytest.raises(BenchError, match="not the extracted view"):
+        spicerun.head("title", ["qvco_core"])
+
+
+def test_head_leaves_benches_without_the_core_alone(tmp_path, monkeypatch):
+    cells_file(tmp_path, monkeypatch, "* cells\n.subckt cp a b\nr1 a b 1k\n.ends cp\n")
+    lines = spicerun.head("title", ["cp", "lpf"])
+    assert any(line.endswith("spice/lpf.sp") for line in lines)
+
+
+def test_wiring_counts_only_the_cell_itself():
+    text = (f".subckt lpf a b\nc1 a b 1p\n.ends lpf\n"
+            f".subckt qvco_core {CORE_PORTS}\nxm dip g t vss sg13_lv_nmos w=2u l=0.13u\n.ends qvco_core\n")
+    assert spicerun.wiring(text, "qvco_core") == 0
+    assert spicerun.wiring(text, "lpf") == 1
+    assert spicerun.wiring(text, "cp") is None

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,6 +12,7 @@ from tools import measure, pll_deck, spicerun, ten_run
 
 GHZ = 1e9
 NS = 1e-9
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 # ----------------------------------------------------------------------------
@@ -124,9 +126,8 @@ def test_edge_refuses_bad_input(edges, t_change, not_before):
 # ----------------------------------------------------------------------------
 
 def test_deck_holds_both_filter_nodes_until_the_release(tmp_path, monkeypatch):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header, netlist = tmp_path / "header.spice", CASES / "qvco_core_stub.spice"
     header.write_text("* tt\n")
-    netlist.write_text("* no cells\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
 

@@ -48,11 +48,31 @@ def defines(text, cell):
     return re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.M | re.I) is not None
 
 
+def wiring(text, cell):
+    """Count of the wiring capacitors in a cell's .subckt, None where it has none."""
+    body = re.search(rf"^\s*\.subckt\s+{cell}\s.*?^\s*\.ends\b", text, re.M | re.I | re.S)
+    if not body:
+        return None
+    return len(re.findall(r"^\s*c\w*\s", body.group(0), re.M | re.I))
+
+
+# The core's schematic has no wire loads, so a bench that fell back on it
+# would run its bands several percent high and still pass.
+EXTRACTED = ["qvco_core"]
+
+
 def head(title, blocks):
     """Title, corner, the signed-off cells, then the project's other blocks."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     cells = Path(netlist).read_text()
+    for cell in EXTRACTED:
+        if cell not in blocks:
+            continue
+        if not defines(cells, cell):
+            raise BenchError(f"{netlist} lacks {cell}: give the bench cell = \"{cell}\"")
+        if not wiring(cells, cell):
+            raise BenchError(f"{cell} in {netlist} has no wiring capacitors, so it is not the extracted view")
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT / 'spice' / (name + '.sp')}" for name in blocks
               if not defines(cells, name)]
