@@ -40,12 +40,21 @@ def test_capacitance_node_by_node(tmp_path):
     assert own["g"] == pytest.approx(6.5e-15)
 
 
-def test_other_elements_kept(tmp_path):
+def test_other_elements_kept_under_schematic_names(tmp_path):
     found = devices(reduced(tmp_path))
-    assert found["X9"].model == "cap_cmim"
-    assert found["X10"].model == "rppd"
+    assert found["xcg"].model == "cap_cmim" and found["xcg"].nodes == ["d", "g"]
+    assert found["xrg"].model == "rppd" and found["xrg"].nodes == ["vss", "g", "vss"]
     assert "Rfloat0" in found
-    assert not any(name in found for name in ("X0", "X1", "X2", "X3"))
+    assert not any(name in found for name in ("X0", "X1", "X2", "X3", "X9", "X10"))
+
+
+def test_resistor_on_another_net_fails(tmp_path):
+    text = (CASES / "core_reduce_extracted.spice").read_text().replace("X10 vss g vss", "X10 vss d vss")
+    (tmp_path / "cases").mkdir()
+    moved = tmp_path / "cases" / "resistor.spice"
+    moved.write_text(text)
+    with pytest.raises(ReduceError, match="0 rppd on g vss in the layout against 1"):
+        core_reduce.write(moved, SCHEMATIC, tmp_path / "out.spice", KIT, cell="pair")
 
 
 # ----------------------------------------------------------------------------

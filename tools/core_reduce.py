@@ -122,6 +122,35 @@ def kind(device):
 # Reduction
 # ----------------------------------------------------------------------------
 
+def passive(element):
+    """Model, size and the two nets of a capacitor or resistor of the kit."""
+    size = tuple(round(number(element.values[key]) * 1e9) for key in ("w", "l"))
+    return (element.model, size, frozenset(node.lower() for node in element.nodes[:2]))
+
+
+def named(others, schematic, problems):
+    """Magic's kit capacitors and resistors under their schematic names, for
+    the benches that pick devices out by name."""
+    wanted = defaultdict(list)
+    for element in schematic:
+        if element.model and element.model not in MOS_MODELS and "w" in element.values:
+            wanted[passive(element)].append(element.name)
+    found = defaultdict(list)
+    for element in others:
+        if element.model:
+            found[passive(element)].append(element)
+    for key in wanted.keys() | found.keys():
+        names, elements = wanted.get(key, []), found.get(key, [])
+        if len(names) != len(elements):
+            model, _, nets = key
+            problems.append(f"{len(elements)} {model} on {' '.join(sorted(nets))} in the layout "
+                            f"against {len(names)} in the schematic")
+            continue
+        for name, element in zip(names, elements):
+            element.line = " ".join([name, *element.line.split()[1:]])
+            element.name = name
+
+
 def oriented(finger, drain):
     """The finger's diffusion values with its drain on the given net."""
     values = {key: number(finger.values.get(key, "0")) for key in DIFFUSION}
@@ -156,6 +185,7 @@ def reduce(extracted, schematic, kit):
         if have != want:
             problems.append(f"{devices[0].name} ({' '.join(devices[0].nodes)}) has {have} fingers "
                             f"in the layout against {want} in the schematic")
+    named(others, schematic[1], problems)
     if problems:
         raise ReduceError("; ".join(sorted(problems)))
 
