@@ -233,7 +233,7 @@ def write(extracted_path, schematic_path, out_path, kit_path=KIT_CELLS, cell="qv
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Reduce the extracted core to the schematic's instances")
     parser.add_argument("--extracted", default="build/extracted/qvco_core.spice")
     parser.add_argument("--schematic", default="spice/qvco_core.sp")
     parser.add_argument("--out", default="build/reduced/qvco_core.spice")
