@@ -53,8 +53,12 @@ lock:
 loop pll_settle qvco_tune: build extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# The core's end bands on Magic's extraction and on the reduced view
 core_tune: build extracted
 	signoff sim $(CORE_CONFIG) $@ --corner $(CORNER) -j 1 --out $(BUILD)/sim/core_tune/core_tune-$(CORNER)
+
+core_tune_reduced: build extracted
+	signoff sim bench/core_reduced.toml core_tune --corner $(CORNER) -j 1 --out $(BUILD)/sim/core_tune/reduced-$(CORNER)
 
 pll_ten: build extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at lead_ps=$(LEAD_PS)
@@ -136,7 +140,7 @@ noise: build extracted
 # The QVCO core in Magic, written as build/layout/qvco_core.mag and .gds, then
 # Magic's capacitance-only extraction of it and the reduced view that the
 # sign-off configuration simulates (build/reduced/qvco_core.spice).
-.PHONY: layout layout_png extracted core_tune signoff_core
+.PHONY: layout layout_png extracted core_tune core_tune_reduced signoff_core
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/qvco_core.tcl
