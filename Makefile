@@ -96,6 +96,13 @@ gain_table:
 logic:
 	$(PYTHON) bench/logic.py
 
+# ---------------------------------------------------------------- logic flow
+# The stock OpenROAD flow on rtl/, run in build/flow.
+.PHONY: flow
+
+flow:
+	bash flow/run.sh $(BUILD)/flow
+
 # ---------------------------------------------------------------- QVCO start-up and frozen codes
 # qvco_start runs the five mismatch seeds of its rows. frozen chooses band and
 # bias at one end of the temperature range and runs them at the other, at both
