@@ -4,11 +4,14 @@
 
 import stat
 import threading
+from pathlib import Path
 
 import pytest
 
 from tools import spicerun
 from tools.spicerun import BenchError
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 # A stand-in for ngspice that burns a fixed count of loop turns, then writes
 # the log line that the deck asks for in its first line.
@@ -131,3 +134,93 @@ def test_simulate_fails_on_error_in_log(fake_ngspice):
 def test_run_fails_without_step_count(fake_ngspice):
     with pytest.raises(BenchError, match="no transient step count"):
         spicerun.run("steps", deck(10), ["v"])
+
+
+# ----------------------------------------------------------------------------
+# run_stepped
+# ----------------------------------------------------------------------------
+
+# A stand-in for ngspice that prints the deck's "* first" lines when the deck
+# holds the first attempt's optran and its "* second" lines for the second,
+# then writes a valid waveform file. A printed failure of the operating point
+# ends it with exit code 1, as ngspice does.
+FAKE_OP = f"""#!/usr/bin/env python3
+import shutil
+import sys
+deck = open(sys.argv[-1]).read()
+attempt = "first" if "{spicerun.FIRST_OP}" in deck else "second"
+text = [line.split(" ", 2)[2] for line in deck.splitlines()
+        if line.startswith("* " + attempt + " ")]
+print("\\n".join(text))
+print("Transient timepoints = 10")
+shutil.copy("{CASES / 'wrdata_valid.txt'}", "waves.txt")
+sys.exit(1 if any("could not be simulated" in line for line in text) else 0)
+"""
+
+WAVES = ["v1", "v2"]
+DC_FAILED = "Error: The operating point could not be simulated successfully."
+TRAN_OP = "Transient op started"
+
+
+@pytest.fixture
+def fake_op(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    program = tools / "ngspice"
+    program.write_text(FAKE_OP)
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{tools}:{spicerun.os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "runs"))
+    spicerun.CPU.clear()
+    return tmp_path / "runs"
+
+
+def op_deck(first=(), second=()):
+    return (["op test"] + [f"* first {line}" for line in first]
+            + [f"* second {line}" for line in second]
+            + [spicerun.SOURCE_STEPPING]
+            + spicerun.transient(1e-12, 1e-9, WAVES))
+
+
+def deck_of(runs, name):
+    return (runs / name / "run.sp").read_text().splitlines()
+
+
+def test_first_attempt_bounds_the_transient_op_and_keeps_source_stepping(fake_op):
+    result = spicerun.run_stepped("clean", op_deck(), WAVES)
+    lines = deck_of(fake_op, "clean")
+    assert lines[lines.index(".control") + 1] == spicerun.FIRST_OP
+    assert spicerun.SOURCE_STEPPING in lines
+    assert not (fake_op / "clean_op").exists()
+    assert result.steps == 10
+
+
+def test_transient_op_on_the_first_attempt_reruns_with_gmin_stepping(fake_op):
+    result = spicerun.run_stepped("tran_op", op_deck(first=[TRAN_OP]), WAVES)
+    lines = deck_of(fake_op, "tran_op_op")
+    assert lines[lines.index(".control") + 1] == spicerun.SECOND_OP
+    assert spicerun.FIRST_OP not in lines
+    assert spicerun.SOURCE_STEPPING not in lines
+    assert result.seconds == pytest.approx(spicerun.CPU["tran_op"] + spicerun.CPU["tran_op_op"])
+
+
+def test_failed_operating_point_on_the_first_attempt_reruns(fake_op):
+    spicerun.run_stepped("no_dc", op_deck(first=[TRAN_OP, DC_FAILED]), WAVES)
+    assert (fake_op / "no_dc_op" / "run.sp").exists()
+
+
+@pytest.mark.parametrize("second", [[TRAN_OP], [TRAN_OP, DC_FAILED]])
+def test_transient_op_on_both_attempts_fails(fake_op, second):
+    with pytest.raises(BenchError, match="no DC operating point"):
+        spicerun.run_stepped("stuck", op_deck(first=[TRAN_OP], second=second), WAVES)
+
+
+def test_other_failures_are_not_rerun(fake_op):
+    with pytest.raises(BenchError, match="ngspice failed"):
+        spicerun.run_stepped("broken", op_deck(first=["Error: unknown subckt"]), WAVES)
+    assert not (fake_op / "broken_op").exists()
+
+
+def test_deck_without_control_block_fails(fake_op):
+    with pytest.raises(BenchError, match="no .control block"):
+        spicerun.run_stepped("bare", ["bare test", ".end"], WAVES)

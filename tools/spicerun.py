@@ -123,21 +123,55 @@ def run(name, lines, names):
     return Result(waves, int(steps.group(1)), seconds)
 
 
+# ngspice falls back on a transient operating point when its DC steps fail,
+# and by default ramps the supplies over 1 us, which ran for an hour on the
+# QVCO decks. Each attempt bounds it to 1 ns, and a run that still needs it
+# has no DC point: source stepping first, then Newton and gmin stepping.
+FIRST_OP = "optran 1 0 1 10p 1n 0"
+SECOND_OP = "optran 0 1 1 10p 1n 0"
+OP_FAILED = ("Transient op started", "operating point could not be simulated")
+
+
+def with_optran(lines, command):
+    if ".control" not in lines:
+        raise BenchError("the deck has no .control block for optran")
+    at = lines.index(".control") + 1
+    return lines[:at] + [command] + lines[at:]
+
+
+def _needed_transient_op(name):
+    log = Path(os.environ["SIGNOFF_DIR"]) / name / "run.log"
+    text = log.read_text() if log.exists() else ""
+    return any(marker in text for marker in OP_FAILED)
+
+
 def run_stepped(name, lines, names):
-    """run(), repeated once with ngspice's own operating-point steps where
-    source stepping alone fails (clockgen at some corners and crossings).
+    """run() with the transient operating point bounded, repeated once with
+    ngspice's Newton and gmin steps where source stepping alone fails
+    (clockgen at some corners and crossings).
 
     The CPU time counts both attempts.
     """
     try:
-        return run(name, lines, names)
+        result = run(name, with_optran(lines, FIRST_OP), names)
     except BenchError:
-        log = Path(os.environ["SIGNOFF_DIR"]) / name / "run.log"
-        failed = log.exists() and "operating point could not be simulated" in log.read_text()
-        if not failed or SOURCE_STEPPING not in lines:
+        if not _needed_transient_op(name):
             raise
+    else:
+        if not _needed_transient_op(name):
+            return result
+
     print(f"{name}: source stepping failed, rerun with Newton and gmin stepping")
-    result = run(f"{name}_op", [line for line in lines if line != SOURCE_STEPPING], names)
+    retry = f"{name}_op"
+    stepped = [line for line in lines if line != SOURCE_STEPPING]
+    try:
+        result = run(retry, with_optran(stepped, SECOND_OP), names)
+    except BenchError:
+        if _needed_transient_op(retry):
+            raise BenchError(f"no DC operating point in {name} or {retry}") from None
+        raise
+    if _needed_transient_op(retry):
+        raise BenchError(f"no DC operating point in {name} or {retry}")
     result.seconds += CPU[name]
     return result
 
