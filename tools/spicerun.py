@@ -49,7 +49,7 @@ def defines(text, cell):
 
 
 def wiring(text, cell):
-    """Count of the wiring capacitors in a cell's .subckt, None where it has none."""
+    """Count of the wiring capacitors in a cell's .subckt, None where the text has no such .subckt."""
     body = re.search(rf"^\s*\.subckt\s+{cell}\s.*?^\s*\.ends\b", text, re.M | re.I | re.S)
     if not body:
         return None
