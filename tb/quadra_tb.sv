@@ -168,6 +168,35 @@ module quadra_tb;
     endtask
 
     // ------------------------------------------------------------------------
+    // Lock against the vb filter's settling
+    // ------------------------------------------------------------------------
+
+    // lock drives hold, which moves vb onto its filter. The filter tracks the
+    // replica with 15.2 us at its slowest (bias.sp's xrf and xcf with res and
+    // cap at wcs and -40 C), so lock stays low for five of those after any
+    // step of vb. Reset clears vb and lock at once and is left out.
+    localparam real VB_SETTLE = 76.2e6;
+
+    real    last_vb_step;
+    real    nearest_lock;
+    integer vb_steps_in_lock;
+
+    always @(vb) begin
+        if (rst_n === 1'b1 && lock === 1'b1) begin
+            vb_steps_in_lock = vb_steps_in_lock + 1;
+            check(1'b0, $sformatf("vb stepped to %0d with lock high", vb));
+        end
+        last_vb_step = $realtime;
+    end
+
+    always @(posedge lock) begin
+        if ($realtime - last_vb_step < nearest_lock)
+            nearest_lock = $realtime - last_vb_step;
+        check($realtime - last_vb_step >= VB_SETTLE,
+              $sformatf("lock rose %.1f us after a vb step", ($realtime - last_vb_step) * 1e-6));
+    end
+
+    // ------------------------------------------------------------------------
     // Register port, driven against logic_clk
     // ------------------------------------------------------------------------
 
@@ -556,6 +585,75 @@ module quadra_tb;
         finish_case();
     endtask
 
+    // The chain divides by 48 above a frequency halfway between the target
+    // and the band's top, as the cold slow crossing's chain did, and the
+    // loop's first error takes vctrl to the bottom, where the slow divided
+    // clock holds it. lock must never rise on that clock.
+    task automatic slip_setup();
+        real top;
+        top = qvco.frequency_mhz(0.0);
+        check(top > 32.0 * f_ref_mhz, $sformatf("band top %.1f MHz above the target", top));
+        qvco.slip_mhz = 0.5 * (top + 32.0 * f_ref_mhz);
+        pump.advance();
+        pump.v_ctrl = 0.05;
+        pump.v_zero = 0.05;
+    endtask
+
+    task automatic case_slip_at_close(input integer corner);
+        real stop;
+        logic rose;
+        start_case("chain_slip_at_close", corner, 160.0);
+        wait_state(S_CLOSE, LIMIT);
+        check(dut.sequencer.state == S_CLOSE, "loop close reached");
+        if (pump_en !== 1'b1)
+            @(posedge pump_en);
+        #1;
+        slip_setup();
+        rose = 1'b0;
+        stop = $realtime + periods(LIMIT);
+        while (!cal_fail && $realtime < stop) begin
+            #(periods(8));
+            if (lock !== 1'b0) rose = 1'b1;
+        end
+        check(!rose, "lock low on a divided clock off its count");
+        check_fail(STEP_LOCK);
+        $display("    vctrl %.3f V, divided clock %.2f MHz", $bitstoreal(vctrl_bits),
+                 qvco.f_mhz / 48.0);
+        finish_case();
+    endtask
+
+    // The same chain after lock: lol, then whatever the search finds, but
+    // never lock with the oscillator above the chain's limit.
+    task automatic case_slip_in_lock(input integer corner);
+        real stop;
+        integer off_count;
+        logic [7:0] events, status;
+        start_case("chain_slip_in_lock", corner, 160.0);
+        wait_final(LIMIT);
+        check(lock === 1'b1, "lock before the slip");
+        slip_setup();
+        stop = $realtime + periods(2 * 1024);
+        while (!lol && $realtime < stop)
+            #(periods(1));
+        check(lol === 1'b1 && lock === 1'b0, "lol within two windows of the slip");
+
+        off_count = 0;
+        stop = $realtime + periods(LIMIT);
+        while (!cal_fail && $realtime < stop) begin
+            #(periods(8));
+            if (lock === 1'b1 && qvco.f_mhz > qvco.slip_mhz)
+                off_count = off_count + 1;
+        end
+        check(off_count == 0, $sformatf("lock high above the chain's limit on %0d samples",
+                                        off_count));
+        register_read(A_STATUS, status);
+        register_read(A_LOL_EVENTS, events);
+        $display("    after the slip: lock %0d, cal_fail %0d, failing step %0d, %0d lol events",
+                 lock, cal_fail, status[6:4], events);
+        check(lock === 1'b1 || cal_fail === 1'b1, "lock or cal_fail after the slip");
+        finish_case();
+    endtask
+
     // Registers driven only through the ports, against logic_clk.
     task automatic case_registers();
         logic [7:0] value;
@@ -640,6 +738,9 @@ module quadra_tb;
         ref_period      = 6250.0;
         follow_ref      = 1'b0;
         follow_delay    = 0.0;
+        last_vb_step    = 0.0;
+        nearest_lock    = 1.0e15;
+        vb_steps_in_lock = 0;
 
         reset_test();
 
@@ -722,10 +823,18 @@ module quadra_tb;
         case_gap("gap_gain_set", S_GAIN, -1);
         case_gap("gap_loop_close", S_CLOSE, -1);
 
+        // a divided clock off its count after loop close
+        case_slip_at_close(0);
+        case_slip_at_close(1);
+        case_slip_in_lock(0);
+        case_slip_in_lock(1);
+
         case_registers();
 
         $display("worst_windows = %0d", worst_windows);
         $display("worst_elapsed_windows = %.1f", worst_elapsed);
+        $display("worst_lock_after_vb_step_us = %.1f", nearest_lock * 1e-6);
+        $display("worst_vb_steps_in_lock = %0d", vb_steps_in_lock);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("failures = %0d", failures);
         $finish;

@@ -39,6 +39,7 @@ module qvco_model (
     real    scale;              // every band's frequency times this
     real    pinned_mhz;         // positive pins the output frequency
     logic   slope_flip;         // mirrors each band's tuning about mid
+    real    slip_mhz;           // positive: the chain divides by 48 above it
 
     task automatic defaults;
         corner            = 0;
@@ -47,6 +48,7 @@ module qvco_model (
         scale             = 1.0;
         pinned_mhz        = 0.0;
         slope_flip        = 1'b0;
+        slip_mhz          = 0.0;
     endtask
 
     initial defaults();
@@ -104,7 +106,10 @@ module qvco_model (
 
     // The divider chain divides by 32, so each half period of div_clk is 16
     // oscillator cycles. Without the core the CML /2 free-runs, or stands.
+    // Above slip_mhz the TSPC /16 divides by 24, as the chain of the cold
+    // slow crossing did once its converter's swing fell short.
     real f_mhz;
+    real half_ratio;
 
     initial begin
         div_clk = 1'b0;
@@ -116,8 +121,9 @@ module qvco_model (
             else
                 f_mhz = 0.0;
 
+            half_ratio = (slip_mhz > 0.0 && f_mhz > slip_mhz) ? 24.0 : 16.0;
             if (f_mhz > 0.0) begin
-                #(16.0e6 / f_mhz);
+                #(half_ratio * 1.0e6 / f_mhz);
                 div_clk = ~div_clk;
             end else begin
                 #(1000.0);
