@@ -12,7 +12,7 @@ comma   := ,
 VA_SOURCES := $(wildcard veriloga/*.va)
 VA_MODELS  := $(patsubst veriloga/%.va,$(BUILD)/osdi/%.osdi,$(VA_SOURCES))
 
-.PHONY: all build test signoff check loop pll_ten pll_settle qvco_tune model div_chain cp_check bias_check vb_changeover cp_spur crossings lock clean filter_sweep
+.PHONY: all build test signoff check loop pll_ten pll_settle qvco_tune model div_chain cp_check bias_check vb_changeover cp_spur crossings lock clean filter_sweep hold_loop
 
 all: build
 
@@ -56,6 +56,10 @@ filter_sweep:
 
 div_chain cp_check bias_check vb_changeover: build
 	signoff sim bench/blocks.toml $@ --corner $(CORNER)
+
+# hold rising in the settled whole loop, outside CI (about 30 minutes)
+hold_loop: build
+	signoff sim bench/blocks.toml $@ --corner $(CORNER) -j 1 --out $(BUILD)/sim/hold_loop/$@-$(CORNER)
 
 # ---------------------------------------------------------------- reference spur
 cp_spur: build

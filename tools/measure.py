@@ -413,3 +413,59 @@ def stress_figures(worst):
             "stress_device": f"{worst[oxide][1]} {oxide}",
             "stress_gb_v": worst["gb"][0],
             "stress_junction_v": max(worst["db"][0], worst["sb"][0])}
+
+
+# ----------------------------------------------------------------------------
+# Change-over of hold in the locked loop
+# ----------------------------------------------------------------------------
+
+def _split(edges, t_edge, before):
+    ahead = edges[edges < t_edge]
+    behind = edges[edges >= t_edge]
+    if ahead.size < before + 1:
+        raise MeasureError(f"{ahead.size} edges before the change-over, at least {before + 1} needed")
+    if behind.size < 2:
+        raise MeasureError(f"{behind.size} edges after the change-over, at least 2 needed")
+    return ahead, behind
+
+
+def _signed_peak(values):
+    return float(values[np.argmax(np.abs(values))])
+
+
+def changeover_phase_ps(ref_edges, div_edges, t_edge, before=8):
+    """Largest move of the phase error after t_edge from its mean over the
+    last `before` reference cycles ahead of it, in ps, sign kept."""
+    ref = _edges(ref_edges, "ref_edges", 1)
+    div = _edges(div_edges, "div_edges", 1)
+    t_edge = _finite(t_edge, "t_edge")
+    before = _cycles(before)
+    ahead, behind = _split(ref, t_edge, before)
+
+    base = phase_errors(ahead[-before:], div).mean()
+    return 1e12 * _signed_peak(phase_errors(behind, div) - base)
+
+
+def changeover_period_ppm(div_edges, t_edge, before=8):
+    """Largest relative move of the divided frequency after t_edge from the
+    mean over the last `before` divided periods ahead of it, in ppm."""
+    div = _edges(div_edges, "div_edges", 1)
+    t_edge = _finite(t_edge, "t_edge")
+    before = _cycles(before)
+    ahead, behind = _split(div, t_edge, before)
+
+    base = (ahead[-1] - ahead[-1 - before]) / before
+    periods = np.diff(np.concatenate([ahead[-1:], behind]))
+    return 1e6 * _signed_peak(base / periods - 1.0)
+
+
+def held_step_ppm(t, vctrl, kvco, f, ahead, behind):
+    """The oscillator's own frequency step that the loop took out, from the
+    shift of vctrl between the windows ahead and behind (each a (from, to)
+    pair) and the slope kvco in Hz/V, in ppm of f."""
+    kvco = _finite(kvco, "kvco")
+    if kvco == 0.0:
+        raise MeasureError("kvco is zero")
+    f = _positive(f, "f")
+    shift = window_mean(t, vctrl, *behind) - window_mean(t, vctrl, *ahead)
+    return float(-1e6 * kvco * shift / f)

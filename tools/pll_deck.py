@@ -96,17 +96,18 @@ def clock_deck(title, setting, control, t_stop, waves, hold="0"):
     return lines
 
 
-def loop_deck(title, setting, preset, ref_delay, release, t_stop, waves):
-    """The whole PLL. preset gives the filter's start: (vctrl and C2, C1)."""
+def loop_deck(title, setting, preset, ref_delay, release, t_stop, waves, hold="0"):
+    """The whole PLL. preset gives the filter's start: (vctrl and C2, C1).
+    hold is pll's hold node, tied low unless a bench drives it."""
     lines = spicerun.head(title, BLOCKS)
     lines += stimulus(setting, ref_delay)
     if release:
         lines.append(f"ven en 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 50e-12:.4e} {{vdd}})")
     else:
         lines.append("ven en 0 0")
-    # vb stays on the replica: lock, which moves it to the filter, comes later.
+    # vb stays on the replica unless the bench raises hold, as lock does.
     lines.append("xpll vdd 0 ref en osc_en band0 band1 band2 vb0 vb1 vb2 "
-                 "icp0 icp1 icp2 icp3 p0 p1 clk_i clk_q clk_ib clk_qb div_clk vctrl 0 pll")
+                 f"icp0 icp1 icp2 icp3 p0 p1 clk_i clk_q clk_ib clk_qb div_clk vctrl {hold} pll")
 
     small, large = preset
     lines.append(f".ic v(vctrl)={small:.5f} v(xpll.cpout)={small:.5f} "

@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# hold_loop.py    hold rising in the settled transistor loop
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tools import measure, pll_deck, spicerun  # noqa: E402
+
+PHASE_STEP = 50e-12            # as the loop bench
+SETTLE = 40                    # reference cycles from the release to hold
+AFTER = 32                     # reference cycles after hold
+BEFORE = 8                     # reference cycles of the baseline
+EDGE = 100e-12
+
+T_HOLD = pll_deck.T_RELEASE + SETTLE * pll_deck.PERIOD
+T_STOP = T_HOLD + AFTER * pll_deck.PERIOD
+
+WAVES = ["v(ref)", "v(div_clk)", "v(vctrl)", "v(xpll.xclock.vb)"]
+NAMES = ["ref", "div_clk", "vctrl", "vb"]
+
+
+def placement(setting, vctrl, kvco):
+    """Filter preset and reference delay of the release."""
+    return pll_deck.refine(setting, vctrl, kvco, PHASE_STEP)
+
+
+def deck(setting, start, ref_delay):
+    lines = pll_deck.loop_deck("hold_loop", setting, start, ref_delay, True, T_STOP, WAVES,
+                               hold="hold")
+    source = f"vhold hold 0 pwl(0 0 {T_HOLD:.4e} 0 {T_HOLD + EDGE:.4e} {{vdd}})"
+    at = lines.index(".control")
+    return lines[:at] + [".options klu", source] + lines[at:]
+
+
+def main():
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    setting = pll_deck.Setting(corner, vdd)
+
+    vctrl, kvco = pll_deck.preset(setting, "hold_loop")
+    _, start, ref_delay = placement(setting, vctrl, kvco)
+    result = spicerun.run("hold_loop", deck(setting, start, ref_delay), NAMES)
+
+    t, ref = result.waves["ref"]
+    _, div = result.waves["div_clk"]
+    _, control = result.waves["vctrl"]
+    _, vb = result.waves["vb"]
+    ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
+    div_edges = measure.crossings(t, div, vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > pll_deck.T_RELEASE]
+    div_edges = div_edges[div_edges > pll_deck.T_RELEASE - 1e-9]
+
+    # the settled loop ahead of hold, as the loop bench judges it
+    settled = ref_edges[ref_edges < T_HOLD]
+    settled_phase = measure.peak_phase_error_ps(settled, div_edges, 20)
+
+    # windows of the baseline and of the loop's new level
+    ahead = (T_HOLD - BEFORE * pll_deck.PERIOD, T_HOLD)
+    behind = (T_STOP - BEFORE * pll_deck.PERIOD, T_STOP)
+    phase = measure.changeover_phase_ps(ref_edges, div_edges, T_HOLD, BEFORE)
+    period = measure.changeover_period_ppm(div_edges, T_HOLD, BEFORE)
+    step = measure.held_step_ppm(t, control, kvco, pll_deck.F_TARGET, ahead, behind)
+    vb_shift = measure.window_mean(t, vb, *behind) - measure.window_mean(t, vb, *ahead)
+    vctrl_shift = measure.window_mean(t, control, *behind) - measure.window_mean(t, control, *ahead)
+
+    print(f"hold_loop_kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"hold_loop_settled_phase_ps = {settled_phase:.2f}")
+    print(f"hold_loop_vb_shift_mv = {1e3 * vb_shift:.3f}")
+    print(f"hold_loop_vctrl_shift_mv = {1e3 * vctrl_shift:.3f}")
+    print(f"hold_loop_phase_excursion_ps = {phase:.2f}")
+    print(f"hold_loop_period_excursion_ppm = {period:.1f}")
+    print(f"hold_loop_freq_step_ppm = {step:.1f}")
+    print(f"hold_loop_steps = {result.steps}")
+    print(f"hold_loop_cpu_s = {result.seconds:.0f}")
+    for name, seconds in sorted(spicerun.CPU.items()):
+        print(f"cpu {name} {seconds:.0f} s")
+    print(f"hold_loop_bench_cpu_s = {sum(spicerun.CPU.values()):.0f}")
+
+
+if __name__ == "__main__":
+    spicerun.main(main)
