@@ -167,6 +167,17 @@ def main():
         print(f"noise_output_{name}_1mhz_dbc = {output:.1f}")
         print(f"noise_jitter_{name}_ps = {seconds[name] * 1e12:.3f}")
 
+    # the same loop with hold low, for the record
+    low = found["hold_low"]
+    _, low_seconds = output_noise(model, dict(found, qvco_dbc=low["qvco_dbc"]))
+    for name, value in sorted(low["parts_1mhz_dbc"].items()):
+        print(f"noise_hold_low_{name}_1mhz_dbc = {value:.1f}")
+    print(f"{'':<10}{'pn at 1 MHz':>16}{'jitter':>10}")
+    print(f"{'hold high':<10}{found['pn_1mhz_dbc']:>12.1f} dBc{seconds['total'] * 1e12:>7.3f} ps")
+    print(f"{'hold low':<10}{low['pn_1mhz_dbc']:>12.1f} dBc{low_seconds['total'] * 1e12:>7.3f} ps")
+    print(f"noise_hold_low_pn_1mhz_dbc = {low['pn_1mhz_dbc']:.1f}")
+    print(f"noise_hold_low_jitter_ps = {low_seconds['total'] * 1e12:.3f}")
+
     for name, count, cpu in found["runs"]:
         print(f"cpu {name}: {count} steps, {cpu:.0f} s")
     for name, cpu in sorted(spicerun.CPU.items()):

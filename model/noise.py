@@ -130,8 +130,9 @@ class Runs:
 # Decks
 # ----------------------------------------------------------------------------
 
-def clock_lines(title, band, code, vctrl):
-    """The QVCO with its product loads, bias from the bias block."""
+def clock_lines(title, band, code, vctrl, hold):
+    """The QVCO with its product loads, bias from the bias block. hold is
+    "vdd" for vb through its filter (lock) or "0" for vb on the replica."""
     lines = spicerun.head(title, BLOCKS)
     lines += ["vsup  vdd  0 {vdd}", "vload vddl 0 {vdd}", "vosc osc_en 0 {vdd}"]
     lines += spicerun.code_sources("band", band, 3)
@@ -142,17 +143,14 @@ def clock_lines(title, band, code, vctrl):
     # filter's impedance at the tank's frequencies.
     lines.append(f"vctl ctlin 0 {vctrl:.5f}")
     lines.append("xlpf 0 ctlin vctrl p0 p1 vdd lpf")
-    # vb comes straight from the replica (hold low), so that the bias step
-    # reaches the gates within the run. vb is a low impedance beside the gate
-    # resistors in either state, and the gate noise run takes the filter in.
     lines.append("xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
-                 "clk_i clk_q clk_ib clk_qb div_clk iref 0 clockgen")
+                 f"clk_i clk_q clk_ib clk_qb div_clk iref {hold} clockgen")
     for name in ["i", "q", "ib", "qb"]:
         lines.append(f"xff_{name} ff_{name} clk_{name} vddl vddl vddl 0 sg13g2_dfrbpq_1")
     return lines
 
 
-def core_lines(title, band, code, vctrl):
+def core_lines(title, band, code, vctrl, hold="vdd"):
     """The QVCO and its bias alone, for analyses that force every tank node.
 
     The loads hang on forced nodes there, so they change nothing but add
@@ -165,8 +163,7 @@ def core_lines(title, band, code, vctrl):
     lines += ["vp0 p0 0 0", "vp1 p1 0 0"]
     lines.append(f"vctl ctlin 0 {vctrl:.5f}")
     lines.append("xlpf 0 ctlin vctrl p0 p1 vdd lpf")
-    # vb filtered, as in lock
-    lines.append("xbias vdd 0 osc_en vb0 vb1 vb2 vb ibias iref vdd bias")
+    lines.append(f"xbias vdd 0 osc_en vb0 vb1 vb2 vb ibias iref {hold} bias")
     lines.append("xvco vdd 0 ip in qp qn vctrl vb band0 band1 band2 qvco")
     return lines
 
@@ -177,7 +174,10 @@ def start(vdd):
 
 
 def frequency_deck(band, code, vctrl, vdd, step_current, reference_current=0.0):
-    lines = clock_lines("noise bias sensitivity", band, code, vctrl)
+    # hold low, so that the bias step reaches the gates within the run. Through
+    # the filter's 4 pF it would be a ramp of 4 to 6 mV/ns at codes 5 to 7. Only vb's source
+    # changes with hold, so df/dvb serves both modes.
+    lines = clock_lines("noise bias sensitivity", band, code, vctrl, "0")
     lines.append(f"ibstep 0 xclock.vb pwl(0 0 {STEP_AT:.4e} 0 {STEP_AT + 10e-12:.4e} "
                  f"{step_current:.6e})")
 
@@ -216,7 +216,8 @@ def kick_plan(period):
 
 
 def kick_deck(band, code, vctrl, vdd, period, steps, scale, waves):
-    lines = clock_lines("noise kicks", band, code, vctrl)
+    # hold high, as in lock
+    lines = clock_lines("noise kicks", band, code, vctrl, "vdd")
     peak = 2 * KICK_CHARGE / KICK_WIDTH
     by_node = {}
     for time, _, node in kick_plan(period):
@@ -243,7 +244,7 @@ def forced_nodes():
     return [node for family in FAMILIES.values() for node in family] + list(BYPASS)
 
 
-def cycle_noise_deck(band, code, vctrl, f0, levels, weights):
+def cycle_noise_deck(band, code, vctrl, f0, levels, weights, hold):
     """Core nodes forced to each instant's voltages, then .noise.
 
     The weighted sum of the forcing currents is the ISF-weighted noise at the
@@ -251,7 +252,7 @@ def cycle_noise_deck(band, code, vctrl, f0, levels, weights):
     alone, for its flicker.
     """
     nodes = forced_nodes()
-    lines = core_lines("noise cycle points", band, code, vctrl)
+    lines = core_lines("noise cycle points", band, code, vctrl, hold)
     for node in nodes:
         lines.append(f"vf_{node} {node_path(node, '')} 0 dc {levels[0][node]:.6f}")
     previous = "0"
@@ -285,8 +286,8 @@ def reference_noise_deck(band, code, vctrl):
     return lines
 
 
-def gate_noise_deck(band, code, vctrl):
-    lines = core_lines("noise gate bias", band, code, vctrl)
+def gate_noise_deck(band, code, vctrl, hold):
+    lines = core_lines("noise gate bias", band, code, vctrl, hold)
     lines += ["vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"]
     lines += [".control", "set num_threads=1", "set filetype=ascii",
               f"noise v({node_path('gip', '')}) vnin dec 10 {OFFSETS[0]:.4e} {OFFSETS[-1]:.4e} 1",
@@ -469,7 +470,7 @@ def node_weights(isf, lags, phase):
     return weights
 
 
-def cycle_noise(runs, name, band, code, vctrl, f0, isf, lags, reference, edges):
+def cycle_noise(runs, name, band, code, vctrl, f0, isf, lags, reference, edges, hold="vdd"):
     first, last = edges[-2], edges[-1]
     nodes = forced_nodes()
     t = reference[nodes[0]][0]
@@ -479,7 +480,7 @@ def cycle_noise(runs, name, band, code, vctrl, f0, isf, lags, reference, edges):
         levels.append({node: float(np.interp(time, t, reference[node][1])) for node in nodes})
         weights.append(node_weights(isf, lags, 2 * np.pi * k / INSTANTS))
 
-    folder = runs.analysis(name, cycle_noise_deck(band, code, vctrl, f0, levels, weights))
+    folder = runs.analysis(name, cycle_noise_deck(band, code, vctrl, f0, levels, weights, hold))
     white = {}
     flicker, frequencies = [], None
     for k in range(INSTANTS):
@@ -509,13 +510,14 @@ def cycle_noise(runs, name, band, code, vctrl, f0, isf, lags, reference, edges):
     return parts
 
 
-def gate_bias_noise(runs, band, code, vctrl, sensitivity):
+def gate_bias_noise(runs, band, code, vctrl, sensitivity, hold="vdd"):
     """Frequency noise (Hz^2/Hz) from vb and the gate resistors, at offsets.
 
     vb is common to the four gates, while each gate resistor moves one gate,
     which by symmetry carries a quarter of the measured sensitivity.
     """
-    folder = runs.analysis("gate_noise", gate_noise_deck(band, code, vctrl))
+    name = "gate_noise" if hold == "vdd" else "gate_noise_hold_low"
+    folder = runs.analysis(name, gate_noise_deck(band, code, vctrl, hold))
     vectors = nm.read_raw(folder / "gate.raw")
     totals, _ = nm.device_densities(vectors)
     frequencies = dict(vectors)["frequency"]
@@ -611,6 +613,21 @@ def step_check(fast, check, paths):
             "total_dbc": total_dbc}
 
 
+def hold_low_estimate(fast, paths, flicker):
+    """Free-running L(f) with hold low, from the contributors of that mode.
+
+    fast maps the carrier contributors to linear L(f) at OFFSETS, paths the
+    low-frequency ones. The core flicker enters only when the estimate with
+    hold high took it (flicker true), so that both totals hold the same parts.
+    """
+    parts, parts_dbc, at_1mhz = qvco_parts(fast, paths)
+    kept = [name for name in parts if flicker or name != "core_flicker"]
+    total_dbc = nm.to_dbc(sum(parts[name] for name in kept))
+    return {"qvco_dbc": total_dbc,
+            "pn_1mhz_dbc": nm.at_offset(OFFSETS, total_dbc, 1e6),
+            "parts_1mhz_dbc": {name: at_1mhz[name] for name in kept}}
+
+
 def sources(vdd, code, band, vctrl, pump_code, steps=(PHASE_STEPS, CHECK_STEPS)):
     """Noise sources of the loop at one operating point, estimated from ngspice runs.
 
@@ -676,8 +693,14 @@ def sources(vdd, code, band, vctrl, pump_code, steps=(PHASE_STEPS, CHECK_STEPS))
       isf_residual_rad   rms residual of the kick fit, at each step
       kicks              (node, phase rad, fast and settled shift rad) of
                          each kick at the first step
+      hold_low           the estimate with hold low (vb on the replica):
+                         qvco_dbc, pn_1mhz_dbc and parts_1mhz_dbc, on the
+                         ISF of the kicks with hold high
       runs               (name, transient steps, CPU seconds) of each run,
                          by name, since some runs go side by side
+
+    Every figure but hold_low is that of the lock (hold high). The bias
+    step runs with hold low, and its df/dvb serves both modes.
     """
     steps = tuple(steps)
     if len(steps) not in (1, 2) or len(set(steps)) != len(steps):
@@ -714,7 +737,19 @@ def sources(vdd, code, band, vctrl, pump_code, steps=(PHASE_STEPS, CHECK_STEPS))
     calls.append(lambda: gate_bias_noise(runs, band, code, vctrl, bias["df_dvb_hz_per_v"]))
     calls.append(lambda: reference_noise(runs, band, code, vctrl, bias["df_dvref_hz_per_v"]))
     calls.append(lambda: pump_noise(runs, code, pump_code, vctrl, vdd))
+
+    # The hold-low estimate reruns the analyses that see vb's source, on the
+    # ISF of the kicks with hold high, since a second pair of kick runs
+    # would double the bench's cost.
+    first = found[steps[0]]
+    calls.append(lambda: cycle_noise(
+        runs, f"cycle_noise_fast_hold_low_s{steps[0]}", band, code, vctrl, first["fit"]["f0_hz"],
+        first["isf"]["fast"], first["lags"], first["reference"], first["edges"], hold="0"))
+    calls.append(lambda: gate_bias_noise(runs, band, code, vctrl, bias["df_dvb_hz_per_v"],
+                                         hold="0"))
     results = spicerun.together(calls)
+    low_fast, low_gate = results[-2:]
+    results = results[:-2]
     for k, count in enumerate(steps):
         found[count]["fast"], found[count]["settled"] = results[2 * k], results[2 * k + 1]
     frequency_psd, reference_psd, (on_time, on_psd) = results[-3:]
@@ -731,6 +766,8 @@ def sources(vdd, code, band, vctrl, pump_code, steps=(PHASE_STEPS, CHECK_STEPS))
         rolled.pop("core_flicker")
     settled_dbc = nm.to_dbc(sum(rolled.values()) + sum(paths.values()))
     at_1mhz = {name: value for name, value in estimate["at_1mhz"].items() if name != "total"}
+    low_paths = dict(paths, bias_path=nm.frequency_noise_phase_noise(OFFSETS, low_gate))
+    low = hold_low_estimate(low_fast, low_paths, estimate["flicker_converged"])
 
     return {"offset_hz": OFFSETS.copy(),
             "qvco_dbc": total_dbc,
@@ -759,4 +796,5 @@ def sources(vdd, code, band, vctrl, pump_code, steps=(PHASE_STEPS, CHECK_STEPS))
             "isf_tail_s": main["fit"]["tail_s"],
             "isf_residual_rad": {count: found[count]["fit"]["residual_rad"] for count in steps},
             "kicks": main["fit"]["kicks"],
+            "hold_low": low,
             "runs": sorted(runs.record)}
