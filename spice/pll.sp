@@ -5,8 +5,10 @@
 + icp0 icp1 icp2 icp3 p0 p1 clk_i clk_q clk_ib clk_qb div_clk vctrl hold
 
 * oscillator side
-* hold takes the logic's lock output, which engages the vb filter once the
-* loop has settled, so its small step at engagement stays inside the lock.
+* hold is tied to the logic's lock output, which moves vb onto its filter.
+* lock rises only after the loop has settled and at least 76 us after the
+* last vb step (five of the filter's time constants at its slowest), and
+* falls before vb steps again, so the filter always holds a settled vb.
 xclock  vdd vss osc_en band0 band1 band2 vb0 vb1 vb2 vctrl
 + clk_i clk_q clk_ib clk_qb div_clk iref hold clockgen
 
