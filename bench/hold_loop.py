@@ -14,8 +14,8 @@ from tools import measure, pll_deck, spicerun  # noqa: E402
 
 PHASE_STEP = 50e-12            # as the loop bench
 SETTLE = 40                    # reference cycles from the release to hold
-AFTER = 32                     # reference cycles after hold
-BEFORE = 8                     # reference cycles of the baseline
+AFTER = 24                     # reference cycles after hold
+WINDOW = 8                     # last reference cycles, for the new level
 EDGE = 100e-12
 
 T_HOLD = pll_deck.T_RELEASE + SETTLE * pll_deck.PERIOD
@@ -30,12 +30,23 @@ def placement(setting, vctrl, kvco):
     return pll_deck.refine(setting, vctrl, kvco, PHASE_STEP)
 
 
-def deck(setting, start, ref_delay):
+def deck(setting, start, ref_delay, stepped):
+    """The whole loop with hold rising at T_HOLD, or held low when not stepped."""
     lines = pll_deck.loop_deck("hold_loop", setting, start, ref_delay, True, T_STOP, WAVES,
                                hold="hold")
-    source = f"vhold hold 0 pwl(0 0 {T_HOLD:.4e} 0 {T_HOLD + EDGE:.4e} {{vdd}})"
+    source = (f"vhold hold 0 pwl(0 0 {T_HOLD:.4e} 0 {T_HOLD + EDGE:.4e} {{vdd}})"
+              if stepped else "vhold hold 0 0")
     at = lines.index(".control")
     return lines[:at] + [".options klu", source] + lines[at:]
+
+
+def edges(waves, vdd):
+    t, ref = waves["ref"]
+    _, div = waves["div_clk"]
+    ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
+    div_edges = measure.crossings(t, div, vdd / 2, "rise")
+    return (ref_edges[ref_edges > pll_deck.T_RELEASE],
+            div_edges[div_edges > pll_deck.T_RELEASE - 1e-9])
 
 
 def main():
@@ -45,29 +56,30 @@ def main():
 
     vctrl, kvco = pll_deck.preset(setting, "hold_loop")
     _, start, ref_delay = placement(setting, vctrl, kvco)
-    result = spicerun.run("hold_loop", deck(setting, start, ref_delay), NAMES)
 
-    t, ref = result.waves["ref"]
-    _, div = result.waves["div_clk"]
-    _, control = result.waves["vctrl"]
-    _, vb = result.waves["vb"]
-    ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
-    div_edges = measure.crossings(t, div, vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges > pll_deck.T_RELEASE]
-    div_edges = div_edges[div_edges > pll_deck.T_RELEASE - 1e-9]
+    # Both runs take the same preset and reference, so their difference is
+    # the change-over alone and the loop's own slow tail drops out.
+    stepped, steady = spicerun.together([
+        lambda: spicerun.run("hold_loop", deck(setting, start, ref_delay, True), NAMES),
+        lambda: spicerun.run("hold_low", deck(setting, start, ref_delay, False), NAMES)])
+    ref_edges, div_edges = edges(stepped.waves, vdd)
+    base_ref, base_div = edges(steady.waves, vdd)
 
     # the settled loop ahead of hold, as the loop bench judges it
     settled = ref_edges[ref_edges < T_HOLD]
     settled_phase = measure.peak_phase_error_ps(settled, div_edges, 20)
 
-    # windows of the baseline and of the loop's new level
-    ahead = (T_HOLD - BEFORE * pll_deck.PERIOD, T_HOLD)
-    behind = (T_STOP - BEFORE * pll_deck.PERIOD, T_STOP)
-    phase = measure.changeover_phase_ps(ref_edges, div_edges, T_HOLD, BEFORE)
-    period = measure.changeover_period_ppm(div_edges, T_HOLD, BEFORE)
-    step = measure.held_step_ppm(t, control, kvco, pll_deck.F_TARGET, ahead, behind)
-    vb_shift = measure.window_mean(t, vb, *behind) - measure.window_mean(t, vb, *ahead)
-    vctrl_shift = measure.window_mean(t, control, *behind) - measure.window_mean(t, control, *ahead)
+    window = (T_STOP - WINDOW * pll_deck.PERIOD, T_STOP)
+    t, control = stepped.waves["vctrl"]
+    base_t, base_control = steady.waves["vctrl"]
+    phase = measure.changeover_phase_ps(ref_edges, div_edges, base_ref, base_div, T_HOLD)
+    period = measure.changeover_period_ppm(div_edges, base_div, T_HOLD)
+    step = measure.held_step_ppm(t, control, base_t, base_control, kvco, pll_deck.F_TARGET,
+                                 window)
+    vb_shift = (measure.window_mean(*stepped.waves["vb"], *window)
+                - measure.window_mean(*steady.waves["vb"], *window))
+    vctrl_shift = (measure.window_mean(t, control, *window)
+                   - measure.window_mean(base_t, base_control, *window))
 
     print(f"hold_loop_kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"hold_loop_settled_phase_ps = {settled_phase:.2f}")
@@ -76,11 +88,10 @@ def main():
     print(f"hold_loop_phase_excursion_ps = {phase:.2f}")
     print(f"hold_loop_period_excursion_ppm = {period:.1f}")
     print(f"hold_loop_freq_step_ppm = {step:.1f}")
-    print(f"hold_loop_steps = {result.steps}")
-    print(f"hold_loop_cpu_s = {result.seconds:.0f}")
+    print(f"hold_loop_steps = {stepped.steps}")
     for name, seconds in sorted(spicerun.CPU.items()):
         print(f"cpu {name} {seconds:.0f} s")
-    print(f"hold_loop_bench_cpu_s = {sum(spicerun.CPU.values()):.0f}")
+    print(f"hold_loop_cpu_s = {sum(spicerun.CPU.values()):.0f}")
 
 
 if __name__ == "__main__":

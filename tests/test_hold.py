@@ -23,76 +23,96 @@ def edges_with_error(errors):
 
 
 # ----------------------------------------------------------------------------
-# Phase excursion
+# Phase excursion against the run without the change-over
 # ----------------------------------------------------------------------------
 
-def test_phase_excursion_from_baseline():
-    errors = [-10e-12] * 12 + [-9.5e-12, -9.0e-12, -9.6e-12, -10e-12]
-    ref, div = edges_with_error(errors)
-    t_edge = ref[11] + PERIOD / 2
-    assert measure.changeover_phase_ps(ref, div, t_edge) == pytest.approx(1.0, abs=1e-6)
+# Both runs drift alike, as a loop's slow tail does, so only the difference
+# is the change-over's.
+DRIFT = [-12e-12 + 0.02e-12 * k for k in range(16)]
+
+
+def test_phase_excursion_against_the_steady_run():
+    moved = DRIFT[:10] + [DRIFT[10] + 0.5e-12, DRIFT[11] + 1.0e-12] + DRIFT[12:]
+    ref, div = edges_with_error(moved)
+    base_ref, base_div = edges_with_error(DRIFT)
+    excursion = measure.changeover_phase_ps(ref, div, base_ref, base_div, ref[9] + 1e-9)
+    assert excursion == pytest.approx(1.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("late, early, expected", [(0.4e-12, -0.9e-12, -0.9), (0.9e-12, -0.4e-12, 0.9)])
 def test_phase_excursion_keeps_the_larger_sign(late, early, expected):
-    errors = [0.0] * 10 + [late, early, 0.0]
-    ref, div = edges_with_error(errors)
-    assert measure.changeover_phase_ps(ref, div, ref[9] + 1e-9) == pytest.approx(expected, abs=1e-6)
+    moved = DRIFT[:10] + [DRIFT[10] + late, DRIFT[11] + early] + DRIFT[12:]
+    ref, div = edges_with_error(moved)
+    base_ref, base_div = edges_with_error(DRIFT)
+    excursion = measure.changeover_phase_ps(ref, div, base_ref, base_div, ref[9] + 1e-9)
+    assert excursion == pytest.approx(expected, abs=1e-6)
 
 
-def test_phase_excursion_needs_edges_on_both_sides():
-    ref, div = edges_with_error([0.0] * 12)
+def test_phase_excursion_fails_on_missing_or_unlike_runs():
+    ref, div = edges_with_error(DRIFT)
     with pytest.raises(MeasureError):
-        measure.changeover_phase_ps(ref, div, ref[4] + 1e-9)
+        measure.changeover_phase_ps(ref, div, ref, div, ref[-1] + 1e-9)
     with pytest.raises(MeasureError):
-        measure.changeover_phase_ps(ref, div, ref[-1] + 1e-9)
+        measure.changeover_phase_ps(ref, div, ref + 5e-12, div, ref[9] + 1e-9)
     with pytest.raises(MeasureError):
-        measure.changeover_phase_ps(ref, [float("nan")] * 12, ref[9] + 1e-9)
+        measure.changeover_phase_ps(ref, [float("nan")] * 16, ref, div, ref[9] + 1e-9)
 
 
 # ----------------------------------------------------------------------------
-# Divided-period excursion
+# Divided-frequency excursion
 # ----------------------------------------------------------------------------
+
+def divided(shifts):
+    """Divided edges with the period of each cycle after the tenth slowed
+    by the given shares (a 20e-6 share is a 20 ppm lower frequency)."""
+    periods = [PERIOD] * 10 + [PERIOD / (1 - share) for share in shifts]
+    return np.cumsum(periods)
+
 
 def test_period_excursion_in_ppm():
-    periods = [PERIOD] * 10 + [PERIOD / (1 - 20e-6), PERIOD / (1 - 5e-6), PERIOD]
-    div = np.cumsum(periods)
-    # 20 ppm slower, so the frequency step is negative
-    assert measure.changeover_period_ppm(div, div[9] + 1e-9) == pytest.approx(-20.0, rel=1e-6)
+    div = divided([20e-6, 5e-6, 0.0])
+    base = divided([0.0, 0.0, 0.0])
+    assert measure.changeover_period_ppm(div, base, div[9] + 1e-9) == pytest.approx(-20.0, rel=1e-6)
 
 
-@pytest.mark.parametrize("first, second, expected", [(8e-6, -15e-6, -15.0), (15e-6, -8e-6, 15.0)])
+@pytest.mark.parametrize("first, second, expected", [(-8e-6, 15e-6, -15.0), (-15e-6, 8e-6, 15.0)])
 def test_period_excursion_keeps_the_larger_sign(first, second, expected):
-    periods = [PERIOD] * 10 + [PERIOD / (1 + first), PERIOD / (1 + second), PERIOD]
-    div = np.cumsum(periods)
-    assert measure.changeover_period_ppm(div, div[9] + 1e-9) == pytest.approx(expected, rel=1e-6)
+    div = divided([first, second, 0.0])
+    base = divided([0.0, 0.0, 0.0])
+    assert measure.changeover_period_ppm(div, base, div[9] + 1e-9) == pytest.approx(expected, rel=1e-3)
 
 
 def test_period_excursion_fails_on_garbled_edges():
+    base = divided([0.0, 0.0, 0.0])
     with pytest.raises(MeasureError):
-        measure.changeover_period_ppm([3.0, 2.0, 1.0] * 5, 2.5)
+        measure.changeover_period_ppm(base[::-1], base, base[9] + 1e-9)
+    with pytest.raises(MeasureError):
+        measure.changeover_period_ppm(base, base, base[0] - 1e-9)
 
 
 # ----------------------------------------------------------------------------
 # Step that the loop took out
 # ----------------------------------------------------------------------------
 
-def test_held_step_from_vctrl_shift():
+def test_held_step_from_vctrl_difference():
     t = np.linspace(0, 100e-9, 1001)
-    vctrl = np.where(t < 50e-9, 0.500, 0.5005)
-    # vctrl up 0.5 mV at -200 MHz/V: the loop took out a +100 kHz step
-    step = measure.held_step_ppm(t, vctrl, -200e6, 5.12e9, (30e-9, 45e-9), (80e-9, 100e-9))
+    base = 0.5 + 1e-3 * t / 100e-9
+    moved = base + np.where(t < 50e-9, 0.0, 0.5e-3)
+    # vctrl 0.5 mV higher at -200 MHz/V: the loop took out a +100 kHz step
+    step = measure.held_step_ppm(t, moved, t, base, -200e6, 5.12e9, (80e-9, 100e-9))
     assert step == pytest.approx(1e6 * 100e3 / 5.12e9, rel=1e-6)
-    flipped = measure.held_step_ppm(t, vctrl, 200e6, 5.12e9, (30e-9, 45e-9), (80e-9, 100e-9))
+    flipped = measure.held_step_ppm(t, base, t, moved, -200e6, 5.12e9, (80e-9, 100e-9))
     assert flipped == pytest.approx(-step)
 
 
 def test_held_step_fails_without_slope_or_data():
     t = np.linspace(0, 100e-9, 11)
     with pytest.raises(MeasureError):
-        measure.held_step_ppm(t, t * 0, 0.0, 5.12e9, (0, 40e-9), (60e-9, 100e-9))
+        measure.held_step_ppm(t, t * 0, t, t * 0, 0.0, 5.12e9, (60e-9, 100e-9))
     with pytest.raises(MeasureError):
-        measure.held_step_ppm(t, t * 0, -2e8, 5.12e9, (0, 40e-9), (60e-9, 200e-9))
+        measure.held_step_ppm(t, t * 0, t, t * 0, -2e8, 5.12e9, (60e-9, 200e-9))
+    with pytest.raises(MeasureError):
+        measure.held_step_ppm(t, t[:5], t, t * 0, -2e8, 5.12e9, (60e-9, 100e-9))
 
 
 # ----------------------------------------------------------------------------

@@ -419,53 +419,60 @@ def stress_figures(worst):
 # Change-over of hold in the locked loop
 # ----------------------------------------------------------------------------
 
-def _split(edges, t_edge, before):
-    ahead = edges[edges < t_edge]
+# Each figure compares the run with the change-over against a run without
+# it on the same reference, so that the loop's own slow tail drops out.
+
+def _after(edges, t_edge, name):
     behind = edges[edges >= t_edge]
-    if ahead.size < before + 1:
-        raise MeasureError(f"{ahead.size} edges before the change-over, at least {before + 1} needed")
     if behind.size < 2:
-        raise MeasureError(f"{behind.size} edges after the change-over, at least 2 needed")
-    return ahead, behind
+        raise MeasureError(f"{name} has {behind.size} edges after the change-over, "
+                           "at least 2 needed")
+    return behind
 
 
 def _signed_peak(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def changeover_phase_ps(ref_edges, div_edges, t_edge, before=8):
-    """Largest move of the phase error after t_edge from its mean over the
-    last `before` reference cycles ahead of it, in ps, sign kept."""
+def changeover_phase_ps(ref_edges, div_edges, base_ref_edges, base_div_edges, t_edge):
+    """Largest difference after t_edge between the phase errors of the run
+    with the change-over and those of the run without it, in ps, sign kept."""
     ref = _edges(ref_edges, "ref_edges", 1)
-    div = _edges(div_edges, "div_edges", 1)
+    base_ref = _edges(base_ref_edges, "base_ref_edges", 1)
     t_edge = _finite(t_edge, "t_edge")
-    before = _cycles(before)
-    ahead, behind = _split(ref, t_edge, before)
+    ref = _after(ref, t_edge, "ref_edges")
+    base_ref = _after(base_ref, t_edge, "base_ref_edges")
+    count = min(ref.size, base_ref.size)
+    if np.max(np.abs(ref[:count] - base_ref[:count])) > 1e-12:
+        raise MeasureError("the two runs' reference edges differ by more than 1 ps")
 
-    base = phase_errors(ahead[-before:], div).mean()
-    return 1e12 * _signed_peak(phase_errors(behind, div) - base)
+    moved = phase_errors(ref[:count], _edges(div_edges, "div_edges", 1))
+    base = phase_errors(base_ref[:count], _edges(base_div_edges, "base_div_edges", 1))
+    return 1e12 * _signed_peak(moved - base)
 
 
-def changeover_period_ppm(div_edges, t_edge, before=8):
-    """Largest relative move of the divided frequency after t_edge from the
-    mean over the last `before` divided periods ahead of it, in ppm."""
-    div = _edges(div_edges, "div_edges", 1)
+def changeover_period_ppm(div_edges, base_div_edges, t_edge):
+    """Largest relative difference of the divided frequency after t_edge
+    between the run with the change-over and the run without it, in ppm."""
     t_edge = _finite(t_edge, "t_edge")
-    before = _cycles(before)
-    ahead, behind = _split(div, t_edge, before)
+    found = []
+    for edges, name in ((div_edges, "div_edges"), (base_div_edges, "base_div_edges")):
+        edges = _edges(edges, name, 2)
+        ahead = edges[edges < t_edge]
+        if ahead.size < 1:
+            raise MeasureError(f"{name} has no edge before the change-over")
+        found.append(np.diff(np.concatenate([ahead[-1:], _after(edges, t_edge, name)])))
+    count = min(found[0].size, found[1].size)
+    return 1e6 * _signed_peak(found[1][:count] / found[0][:count] - 1.0)
 
-    base = (ahead[-1] - ahead[-1 - before]) / before
-    periods = np.diff(np.concatenate([ahead[-1:], behind]))
-    return 1e6 * _signed_peak(base / periods - 1.0)
 
-
-def held_step_ppm(t, vctrl, kvco, f, ahead, behind):
+def held_step_ppm(t, vctrl, base_t, base_vctrl, kvco, f, window):
     """The oscillator's own frequency step that the loop took out, from the
-    shift of vctrl between the windows ahead and behind (each a (from, to)
-    pair) and the slope kvco in Hz/V, in ppm of f."""
+    difference of vctrl between the runs with and without the change-over
+    over window (from, to) and the slope kvco in Hz/V, in ppm of f."""
     kvco = _finite(kvco, "kvco")
     if kvco == 0.0:
         raise MeasureError("kvco is zero")
     f = _positive(f, "f")
-    shift = window_mean(t, vctrl, *behind) - window_mean(t, vctrl, *ahead)
+    shift = window_mean(t, vctrl, *window) - window_mean(base_t, base_vctrl, *window)
     return float(-1e6 * kvco * shift / f)
