@@ -45,7 +45,7 @@ ATTEMPTS = 5
 REACH = 75                              # a fault can move the zero up to half a period away
 
 SPUR_BLOCKS = ["div16_tspc", "pfd", "opamp", "cp", "lpf", "bias"]
-BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div16_tspc",
+BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div_c2c", "div16_tspc",
           "pfd", "opamp", "cp", "lpf", "bias", "clockgen"]
 
 BenchError = spicerun.BenchError

@@ -47,7 +47,7 @@ FREE_RUN = 6e-9
 FREE_FROM = 2e-9
 SUPPLY_STEP = 0.01
 
-BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div16_tspc",
+BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div_c2c", "div16_tspc",
           "bias", "clockgen"]
 PHASES = ["i", "q", "ib", "qb"]
 COILS = [f"l.xclock.xvco.xl{side}.lser#branch" for side in ("ip", "in", "qp", "qn")]

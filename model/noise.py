@@ -20,7 +20,7 @@ OFFSETS = np.logspace(4, 8, 41)
 F_REF = 160e6
 REFERENCE_FLOOR_DBC = -150.0
 
-BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div16_tspc",
+BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div_c2c", "div16_tspc",
           "lpf", "bias", "clockgen"]
 PUMP_BLOCKS = ["bias", "opamp", "cp", "pfd"]
 

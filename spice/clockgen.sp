@@ -12,14 +12,14 @@ xvco    vdd vss ip in qp qn vctrl vb band0 band1 band2 qvco
 
 * feedback divider on the I core
 xdiv2   vdd vss ip in d2p d2n ibias div2_cml
-xc2c    vdd vss d2p d2n d2c ibias buf_c2c
+xc2c    vdd vss d2p d2n d2c ibias div_c2c
 xdiv16  vdd vss d2c div_clk div16_tspc
 
 * dummy divider on the Q core
 * The Q core carries a second divider and converter, loaded like the first
 * (an inverter of the TSPC's input gate width), so both tanks see one load.
 xdiv2q  vdd vss qp qn dq2p dq2n ibias div2_cml
-xc2cq   vdd vss dq2p dq2n dq2c ibias buf_c2c
+xc2cq   vdd vss dq2p dq2n dq2c ibias div_c2c
 xload_q dq_out dq2c vdd vss sg13g2_inv_4
 
 * output buffers

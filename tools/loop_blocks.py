@@ -55,7 +55,7 @@ TUNING_SEGMENT = 3.0e-9
 TUNING_WINDOW = 1.5e-9
 TUNING_RAMP = 100e-12
 
-CLOCK_BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div16_tspc",
+CLOCK_BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div_c2c", "div16_tspc",
                 "bias", "lpf", "clockgen"]
 
 

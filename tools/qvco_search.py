@@ -26,7 +26,7 @@ COUNT_RUN = 12e-9
 COUNT_WINDOW = (6e-9, 12e-9)
 LARGE_KICK = 3e-3
 
-BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div16_tspc",
+BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div_c2c", "div16_tspc",
           "bias", "lpf", "clockgen"]
 PHASES = ["i", "q", "ib", "qb"]
 
