@@ -12,7 +12,7 @@ comma   := ,
 VA_SOURCES := $(wildcard veriloga/*.va)
 VA_MODELS  := $(patsubst veriloga/%.va,$(BUILD)/osdi/%.osdi,$(VA_SOURCES))
 
-.PHONY: all build test signoff check loop pll_ten pll_settle qvco_tune model div_chain cp_check bias_check vb_changeover cp_spur crossings lock clean filter_sweep
+.PHONY: all build test signoff check loop pll_ten pll_settle qvco_tune model div_chain cp_check bias_check vb_changeover cp_spur crossings lock clean filter_sweep loop_worst
 
 all: build
 
@@ -56,6 +56,12 @@ filter_sweep:
 
 div_chain cp_check bias_check vb_changeover: build
 	signoff sim bench/blocks.toml $@ --corner $(CORNER)
+
+# ---------------------------------------------------------------- worst release, outside CI
+# The whole loop at ss, 1.14 V and -40 C, released with a divided edge just
+# after the release and the reference lead ahead of the next one.
+loop_worst: build
+	signoff sim bench/loop_worst.toml $@ --corner ss -j 1 --out $(BUILD)/sim/loop_worst
 
 # ---------------------------------------------------------------- reference spur
 cp_spur: build

@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -21,7 +23,14 @@ CYCLES = 20
 # and with 41 the re-centred core's loop at ss, whose static offset of -23 ps
 # makes the 50 ps step one of 73 ps, still moved 2.5 ps in the window
 # (20.01 ppm, CI run of acbf656), where its last six cycles held within 0.1 ps.
-T_STOP = pll_deck.T_RELEASE + 47 * pll_deck.PERIOD
+RUN_CYCLES = 47
+
+# The worst release starts a whole cycle off, so it runs 80 cycles longer.
+WORST_CYCLES = 127
+
+# A loop holds each of its last CYCLES divided edges within this share of a
+# period of its reference edge once it has acquired.
+ACQUIRED_SHARE = 0.1
 
 # KLU took a closed run to 100 ns past the release at tt from 18.7 to 17.9 ms
 # a step, with the same 30,530 time points and divided edges (loaded machine).
@@ -47,18 +56,76 @@ def model_blocks(setting, vctrl):
     return kvco_local, c_var, filter_, c_out, pump, offset
 
 
+def worst_run(setting, vctrl, kvco):
+    """The whole loop released at the worst phase, for acquisition alone."""
+    vdd = setting.vdd
+    vctrl, start, release, ref_delay = pll_deck.refine(setting, vctrl, kvco, PHASE_STEP, worst=True)
+    waves = ["v(ref)", "v(div_clk)", "v(vctrl)"]
+    t_stop = release + WORST_CYCLES * pll_deck.PERIOD
+    lines = with_klu(pll_deck.loop_deck("loop_worst", setting, start, ref_delay, release,
+                                        t_stop, waves))
+    result = spicerun.run("loop_worst", lines, ["ref", "div_clk", "vctrl"])
+
+    t, ref = result.waves["ref"]
+    _, div = result.waves["div_clk"]
+    _, control = result.waves["vctrl"]
+    if t[-1] < t_stop * (1 - 1e-6):
+        raise spicerun.BenchError(f"the run ended at {t[-1]:.4e} s, before {t_stop:.4e} s")
+    ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
+    div_edges = measure.crossings(t, div, vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > release]
+    div_edges = div_edges[div_edges > release]
+    if div_edges.size < 2 or ref_edges.size < CYCLES + 1:
+        raise spicerun.BenchError(f"{div_edges.size} divided and {ref_edges.size} reference "
+                                  "edges after the release")
+
+    lone = div_edges[0] - release
+    if ref_edges[0] < div_edges[0]:
+        raise spicerun.BenchError("a reference edge reaches the PFD before the first divided edge")
+    errors = measure.phase_errors(ref_edges, div_edges)
+    last = errors[-CYCLES:]
+    acquired = bool(np.all(np.abs(last) <= ACQUIRED_SHARE * pll_deck.PERIOD))
+    phase = measure.peak_phase_error_ps(ref_edges, div_edges, CYCLES)
+    freq = measure.freq_error_ppm(div_edges, pll_deck.F_TARGET, CYCLES, pll_deck.RATIO)
+
+    print(f"loop_band = {setting.band}")
+    print(f"loop_vb_code = {setting.vb}")
+    print(f"loop_pump_code = {setting.icp}")
+    print(f"loop_vctrl_preset_v = {vctrl:.4f}")
+    print(f"loop_first_divided_after_release_ps = {1e12 * lone:.0f}")
+    print(f"loop_first_reference_after_release_ps = {1e12 * (ref_edges[0] - release):.0f}")
+    print(f"loop_vctrl_range_v = {control[t > release].min():.3f} {control[t > release].max():.3f}")
+    print(f"loop_divided_period_max_ns = {1e9 * np.diff(div_edges).max():.3f}")
+    print("loop_error_ps: " + " ".join(f"{1e12 * e:.1f}" for e in errors))
+    print(f"acquired = {int(acquired)}")
+    print(f"phase_error_ps = {phase:.2f}")
+    print(f"freq_error_ppm = {freq:.2f}")
+    print(f"loop_steps = {result.steps}")
+    print(f"loop_cpu_s = {result.seconds:.0f}")
+    for name, seconds in sorted(spicerun.CPU.items()):
+        print(f"cpu {name} {seconds:.0f} s")
+    print(f"loop_bench_cpu_s = {sum(spicerun.CPU.values()):.0f}")
+
+
 def main():
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     setting = pll_deck.Setting(corner, vdd)
+    worst = sys.argv[1:] == ["worst"]
+    if sys.argv[1:] and not worst:
+        raise spicerun.BenchError(f"unknown arguments {sys.argv[1:]}")
 
     vctrl, kvco = pll_deck.preset(setting)
-    vctrl, start, ref_delay = pll_deck.refine(setting, vctrl, kvco, PHASE_STEP)
+    if worst:
+        worst_run(setting, vctrl, kvco)
+        return
+    vctrl, start, release, ref_delay = pll_deck.refine(setting, vctrl, kvco, PHASE_STEP)
+    t_stop = release + RUN_CYCLES * pll_deck.PERIOD
 
     # The block runs need only the lock point, so they go beside the closed
     # run, which sets the bench's length.
     waves = ["v(ref)", "v(div_clk)", "v(vctrl)", "i(vsup)", "v(xpll.cpout)", "v(xpll.xlpf.zero)"]
-    lines = pll_deck.loop_deck("loop", setting, start, ref_delay, True, T_STOP, waves)
+    lines = pll_deck.loop_deck("loop", setting, start, ref_delay, release, t_stop, waves)
     if KLU:
         lines = with_klu(lines)
     names = ["ref", "div_clk", "vctrl", "isup", "cpout", "zero"]
@@ -71,9 +138,9 @@ def main():
     _, isup = result.waves["isup"]
     ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
     div_edges = measure.crossings(t, div, vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges > pll_deck.T_RELEASE]
-    div_edges = div_edges[div_edges > pll_deck.T_RELEASE - 1e-9]
-
+    first = pll_deck.first_error(ref_edges, div_edges, release, pll_deck.PERIOD)
+    ref_edges = ref_edges[ref_edges > release]
+    div_edges = div_edges[div_edges > release - 1e-9]
     errors = measure.phase_errors(ref_edges, div_edges)
     while errors.size and abs(errors[-1]) > pll_deck.PERIOD / 2:
         errors = errors[:-1]
@@ -108,6 +175,8 @@ def main():
     print(f"loop_pump_code = {setting.icp}")
     print(f"loop_kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"loop_vctrl_preset_v = {vctrl:.4f}")
+    print(f"loop_release_ns = {1e9 * release:.3f}")
+    print(f"loop_first_error_ps = {1e12 * first:.1f}")
     print(f"loop_step_ps = {errors[0] * 1e12:.1f}")
     print("loop_error_ps: " + " ".join(f"{1e12 * e:.1f}" for e in errors))
     print("loop_model_ps: " + " ".join(f"{e:.1f}" for e in modelled))

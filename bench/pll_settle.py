@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import calibration, measure, spicerun  # noqa: E402
+from tools import calibration, measure, pll_deck, spicerun  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Operating point
@@ -51,7 +51,7 @@ TRIM_PASSES = 3
 BUFFER_RUN = 1.5e-9
 
 BenchError = spicerun.BenchError
-CLOCK_BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div16_tspc", "bias", "clockgen"]
+CLOCK_BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div_c2c", "div16_tspc", "bias", "clockgen"]
 LOOP_BLOCKS = ["bias", "pfd", "opamp", "cp", "lpf"]
 
 
@@ -234,11 +234,11 @@ def buffer_delay(vdd):
 # Closed loop
 # ----------------------------------------------------------------------------
 
-def loop(codes, f0, kvco, v0, vlock, ref_delay, vdd):
+def loop(codes, f0, kvco, v0, vlock, ref_delay, release, vdd):
     lines = spicerun.head("pll_settle loop", LOOP_BLOCKS)
     lines += ["vsup vdd 0 {vdd}", "vrefs vddr 0 {vdd}", "vosc osc_en 0 {vdd}",
               "vp0 p0 0 0", "vp1 p1 0 0",
-              f"ven en 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 50e-12:.4e} {{vdd}})"]
+              f"ven en 0 pwl(0 0 {release:.6e} 0 {release + pll_deck.ENABLE_RISE:.6e} {{vdd}})"]
     lines += code_sources(codes)
 
     lines.append("xbias vdd 0 osc_en vb0 vb1 vb2 vb ibias iref 0 bias")
@@ -282,22 +282,21 @@ def main():
         raise BenchError(f"the model stays {1e6 * (f_model / F_TARGET - 1):.0f} ppm "
                          f"off after {TRIM_PASSES} trims")
 
-    # reference placed ahead of a divided-clock edge after the release
+    # reference placed ahead of the first divided edge after the release
     period = 1.0 / F_REF
-    target = div_edges[div_edges > T_RELEASE + 1e-9][0] - REF_LEAD
+    near = div_edges[np.argmin(np.abs(div_edges - T_RELEASE))]
+    release = pll_deck.guarded_release(near, period, REF_LEAD, T_RELEASE)
 
     # The model run leaves the divider's buffer without the PFD's clock pin,
     # so the first pair lands about 5 ps beyond REF_LEAD.
-    ref_delay = target - buffer_delay(vdd)
-    while ref_delay - period > T_RELEASE + 0.5e-9:
-        ref_delay -= period
+    ref_delay = pll_deck.placement(near, period, REF_LEAD, release) - buffer_delay(vdd)
 
-    data, steps, wall = loop(codes, f0, kvco, v0, vlock, ref_delay, vdd)
+    data, steps, wall = loop(codes, f0, kvco, v0, vlock, ref_delay, release, vdd)
     ref_edges = rising(data, "ref", vdd / 2)
     div_edges = rising(data, "div", vdd / 2)
-    ref_edges = ref_edges[ref_edges > T_RELEASE]
-    div_edges = div_edges[div_edges > T_RELEASE]
-    first = measure.phase_errors(ref_edges[:1], div_edges)[0]
+    first = pll_deck.first_error(ref_edges, div_edges, release, period)
+    ref_edges = ref_edges[ref_edges > release]
+    div_edges = div_edges[div_edges > release]
     if not 100e-12 <= first <= 200e-12:
         raise BenchError(f"the first edge pair is {first * 1e12:.0f} ps apart, not 100 to 200 ps")
     phase = measure.peak_phase_error_ps(ref_edges, div_edges, CYCLES)

@@ -41,8 +41,9 @@ def main():
         raise spicerun.BenchError(f"the run ended at {t[-1]:.4e} s, before {T_STOP:.4e} s")
     ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
     div_edges = measure.crossings(t, div, vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges > ten_run.T_RELEASE]
-    div_edges = div_edges[div_edges > ten_run.T_RELEASE - 1e-9]
+    first = pll_deck.first_error(ref_edges, div_edges, held.release, pll_deck.PERIOD)
+    ref_edges = ref_edges[ref_edges > held.release]
+    div_edges = div_edges[div_edges > held.release - 1e-9]
     if ref_edges.size < CYCLES:
         raise spicerun.BenchError(f"{ref_edges.size} reference edges after the release")
 
@@ -53,7 +54,7 @@ def main():
     ratio = counts[np.argmax(np.abs(counts - pll_deck.RATIO))]
 
     # vctrl over the last reference cycle against the release
-    at_release = float(np.interp(ten_run.T_RELEASE, t, control))
+    at_release = float(np.interp(held.release, t, control))
     end = t >= ref_edges[CYCLES - 1]
     moved = float(control[end].mean()) - at_release
     right = measure.correction_sign_right(lead, moved, kvco)
@@ -63,7 +64,8 @@ def main():
     print(f"pll_ten_kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"pll_ten_lock_v = {held.lock:.4f}")
     print(f"pll_ten_vctrl_moved_mv = {1e3 * moved:.2f}")
-    print(f"pll_ten_first_error_ps = {1e12 * errors[0]:.1f}")
+    print(f"pll_ten_release_ns = {1e9 * held.release:.3f}")
+    print(f"pll_ten_first_error_ps = {1e12 * first:.1f}")
     print(f"pll_ten_last_error_ps = {1e12 * errors[-1]:.1f}")
     print(f"pll_ten_periods = {counts.size}")
     print(f"pll_ten_steps = {held.steps}")

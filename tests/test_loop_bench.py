@@ -29,5 +29,5 @@ def test_klu_needs_a_control_block():
 
 
 def test_closed_run_covers_the_window():
-    cycles = (bench.T_STOP - bench.pll_deck.T_RELEASE) / bench.pll_deck.PERIOD
-    assert cycles >= 47
+    assert bench.RUN_CYCLES >= 47
+    assert bench.WORST_CYCLES > bench.RUN_CYCLES

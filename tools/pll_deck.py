@@ -2,6 +2,8 @@
 # pll_deck.py    Whole-PLL decks, band probes and lock preset
 # ----------------------------------------------------------------------------
 
+import math
+
 import numpy as np
 
 from tools import calibration, measure, spicerun
@@ -15,6 +17,15 @@ PERIOD = 1.0 / F_REF
 RATIO = 32
 F_TARGET = F_REF * RATIO
 T_RELEASE = 48e-9              # PFD enable
+ENABLE_RISE = 50e-12           # en ramp, the PFD sees edges after it
+
+# A divided edge that comes within this of the release leaves the reference
+# too little room ahead of it, so the release moves this much earlier.
+RELEASE_GUARD = 0.5e-9
+
+# The worst release: a divided edge just after it, the reference lead ahead
+# of the edge after that one.
+WORST_GAP = 0.25e-9
 
 # Trap at 40 steps a cycle shifts every oscillator run by the same 0.2%,
 # which the probes see too, and keeps the runs inside their CPU budget.
@@ -33,7 +44,7 @@ PHASE_RUN = 56e-9
 PHASE_WINDOW = (40e-9, 56e-9)
 SLOPE_STEP = 0.1
 
-BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div16_tspc",
+BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div_c2c", "div16_tspc",
           "pfd", "opamp", "cp", "lpf", "bias", "clockgen", "pll"]
 
 
@@ -97,11 +108,12 @@ def clock_deck(title, setting, control, t_stop, waves, hold="0"):
 
 
 def loop_deck(title, setting, preset, ref_delay, release, t_stop, waves):
-    """The whole PLL. preset gives the filter's start: (vctrl and C2, C1)."""
+    """The whole PLL. preset gives the filter's start: (vctrl and C2, C1).
+    release is the time at which en rises, or None to hold the PFD in reset."""
     lines = spicerun.head(title, BLOCKS)
     lines += stimulus(setting, ref_delay)
-    if release:
-        lines.append(f"ven en 0 pwl(0 0 {T_RELEASE:.4e} 0 {T_RELEASE + 50e-12:.4e} {{vdd}})")
+    if release is not None:
+        lines.append(f"ven en 0 pwl(0 0 {release:.6e} 0 {release + ENABLE_RISE:.6e} {{vdd}})")
     else:
         lines.append("ven en 0 0")
     # vb stays on the replica: lock, which moves it to the filter, comes later.
@@ -114,6 +126,68 @@ def loop_deck(title, setting, preset, ref_delay, release, t_stop, waves):
     lines.append(kick("xpll.xclock", setting.vdd))
     lines += spicerun.transient(MAX_STEP, t_stop, waves)
     return lines
+
+
+# ----------------------------------------------------------------------------
+# Release and reference placement
+# ----------------------------------------------------------------------------
+
+def first_seen(edge, period, release=T_RELEASE):
+    """The first divided edge that the enabled PFD sees, from any edge of
+    the same train."""
+    if period <= 0:
+        raise spicerun.BenchError(f"divided period {period:.4e} s is not positive")
+    enabled = release + ENABLE_RISE
+    return edge + math.ceil((enabled - edge) / period) * period
+
+
+def guarded_release(edge, period, lead, release=T_RELEASE):
+    """release, or earlier when the first divided edge after it would leave
+    the reference less than RELEASE_GUARD after the enable."""
+    first = first_seen(edge, period, release)
+    return min(release, first - max(lead, 0.0) - RELEASE_GUARD - ENABLE_RISE)
+
+
+def placement(edge, period, lead, release=T_RELEASE):
+    """Reference edge at the PFD, lead ahead of the first divided edge that
+    the enabled PFD sees. A reference that would come before the enable
+    fails, since the PFD would miss it and start a cycle off."""
+    first = first_seen(edge, period, release)
+    reference = first - lead
+    if reference < release + ENABLE_RISE:
+        raise spicerun.BenchError(
+            f"the first divided edge comes {1e12 * (first - release):.0f} ps after the release, "
+            f"too early for a reference {1e12 * lead:.0f} ps ahead of it")
+    return reference
+
+
+def worst_placement(edge, period, lead, release=T_RELEASE):
+    """Release and reference edge of the worst start: a divided edge
+    WORST_GAP after the release, reaching the PFD alone, and the reference
+    lead ahead of the next one."""
+    first = first_seen(edge, period, release + WORST_GAP)
+    return first - WORST_GAP, first + period - lead
+
+
+def first_error(ref_edges, div_edges, release, period):
+    """Error of the first divided edge after the release against the
+    nearest reference edge that the enabled PFD sees (positive when the
+    divided edge is late)."""
+    enabled = release + ENABLE_RISE
+    ref = np.asarray(ref_edges, dtype=float)
+    div = np.asarray(div_edges, dtype=float)
+    ref = ref[ref >= enabled]
+    div = div[div >= enabled]
+    if div.size == 0:
+        raise spicerun.BenchError("no divided edge after the release")
+    edge = div[0]
+    if ref.size:
+        nearest = ref[np.argmin(np.abs(ref - edge))]
+        if abs(edge - nearest) <= period / 2:
+            return edge - nearest
+    raise spicerun.BenchError(
+        f"the first divided edge after the release ({1e9 * edge:.3f} ns) has no reference "
+        "edge within half a period, so the run would start a cycle off")
 
 
 # ----------------------------------------------------------------------------
@@ -144,23 +218,24 @@ def preset(setting, bench="loop"):
     return vctrl, kvco
 
 
-def refine(setting, vctrl, kvco, lead):
-    """Filter preset and reference start, from the loop held open.
+def refine(setting, vctrl, kvco, lead, worst=False):
+    """Filter preset, release and reference start, from the loop held open.
 
     When the tanks start, the varactors hand charge to the small filter
     capacitors, which lifts vctrl by some 20 mV and then bleeds into C1 over
     tens of ns. The loop would see that as a frequency step. This run holds the
-    PFD in reset up to the release time, so its filter voltages there show the
+    PFD in reset to its end, so its filter voltages at the release show the
     charge that start-up moved. The closed run starts that much lower, so that
     vctrl and C1 meet at the lock voltage at the release. The run also gives
     the frequency for a last correction of the lock voltage, and the divided
-    clock's phase. The reference is placed lead ahead of the first divided
-    edge after the release, as the edges reach the PFD.
+    clock's phase. The reference reaches the PFD lead ahead of the first
+    divided edge that the enabled PFD sees, or with worst, lead ahead of the
+    edge after it.
     """
     vdd = setting.vdd
     waves = ["v(div_clk)", "v(ref)", "v(clk_i)", "v(vctrl)", "v(xpll.xlpf.zero)"]
     names = ["div_clk", "ref", "clk_i", "vctrl", "zero"]
-    lines = loop_deck("pll open", setting, (vctrl, vctrl), 0.0, False, PHASE_RUN, waves)
+    lines = loop_deck("pll open", setting, (vctrl, vctrl), 0.0, None, PHASE_RUN, waves)
     result = spicerun.run("open", lines, names).waves
     t, div = result["div_clk"]
     edges = measure.crossings(t, div, vdd / 2, "rise")
@@ -176,19 +251,22 @@ def refine(setting, vctrl, kvco, lead):
     v_run = float(control[window].mean())
     lock = min(max(v_run + (F_TARGET - f_run) / kvco, 0.30), vdd - 0.30)
 
+    # the closed run's oscillator runs at the lock frequency until the release
+    projected = edges[-1] * f_run / (f_run + kvco * (lock - v_run))
+    if worst:
+        release, reference = worst_placement(projected, PERIOD, lead)
+    else:
+        release = guarded_release(projected, PERIOD, lead)
+        reference = placement(projected, PERIOD, lead, release)
+
     # start-up charge at the release, taken off the preset
-    at = np.searchsorted(t, T_RELEASE)
+    at = np.searchsorted(t, release)
     start = (lock - (control[at] - vctrl), lock - (zero[at] - vctrl))
 
     # kit buffer delay from the pulse's start, on the second edge
     _, buffered = result["ref"]
     delay = measure.crossings(t, buffered, vdd / 2, "rise")[1] - PERIOD
-
-    # the closed run's oscillator runs at the lock frequency until the release
-    first = edges[-1] * f_run / (f_run + kvco * (lock - v_run))
-    while first < T_RELEASE + 1e-9:
-        first += PERIOD
-    return lock, start, first - lead - delay
+    return lock, start, release, reference - delay
 
 
 def local(setting, level, span=0.03):

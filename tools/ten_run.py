@@ -48,6 +48,7 @@ class Held:
     band: int
     kvco: float
     lock: float
+    release: float
     waves: dict
     steps: int
     seconds: float
@@ -205,11 +206,11 @@ def locked_run(setting, lead, t_end, vectors, names):
     session = Session(f"ten_b{setting.band}", deck(setting, low), t_end, vectors)
     try:
         f_mid, kvco = probe(session, setting)
-        lock = release(session, setting, lead, f_mid, kvco)
+        lock, moment = release(session, setting, lead, f_mid, kvco)
         waves = session.waves("waves.txt", vectors, names)
     finally:
         session.close()
-    return Held(setting.band, kvco, lock, waves, session.steps(), session.seconds)
+    return Held(setting.band, kvco, lock, moment, waves, session.steps(), session.seconds)
 
 
 def release(session, setting, lead, f_mid, kvco):
@@ -239,16 +240,23 @@ def release(session, setting, lead, f_mid, kvco):
     _, buffered = waves["ref"]
     delay = measure.crossings(t, buffered, vdd / 2, "rise")[1] - REF_START - pll_deck.PERIOD
 
-    # the reference stays low from here to its first edge after the release
+    # The reference stays low from here to its first edge, lead ahead of the
+    # first divided edge that the enabled PFD sees. A divided edge just after
+    # the release moves the release and the hold's opening earlier.
     _, divided = waves["div_clk"]
     edges = measure.crossings(t, divided, vdd / 2, "rise")
-    first_edge = next_edge(edges, t[-1], f_second, f_lock, T_RELEASE + 1e-9)
-    start = first_edge - lead - delay
+    first_edge = next_edge(edges, t[-1], f_second, f_lock, T_RELEASE + pll_deck.ENABLE_RISE)
+    period = pll_deck.RATIO / f_lock
+    moment = pll_deck.guarded_release(first_edge, period, lead, T_RELEASE)
+    start = pll_deck.placement(first_edge, period, lead, moment) - delay
     high = pll_deck.PERIOD / 2 - 40e-12
+    rise = moment + pll_deck.ENABLE_RISE
     session.alter([f"alter vhold dc = {lock:.5f}",
                    f"alter @vrefsrc[pulse] = [ 0 {vdd:.4f} {start:.6e} 4e-11 4e-11 "
-                   f"{high:.6e} {pll_deck.PERIOD:.6e} ]"])
+                   f"{high:.6e} {pll_deck.PERIOD:.6e} ]",
+                   f"alter @ven[pwl] = [ 0 0 {moment:.6e} 0 {rise:.6e} {vdd:.4f} ]",
+                   f"alter @vgate[pwl] = [ 0 {vdd:.4f} {moment:.6e} {vdd:.4f} {rise:.6e} 0 ]"])
     session.finish()
     print(f"pll_ten: held {first:.4f} V then {second:.4f} V, slope between them "
-          f"{slope / 1e6:.1f} MHz/V, lock {lock:.4f} V")
-    return lock
+          f"{slope / 1e6:.1f} MHz/V, lock {lock:.4f} V, release {1e9 * moment:.3f} ns")
+    return lock, moment
