@@ -35,7 +35,8 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)$")
 # ----------------------------------------------------------------------------
 
 def divider_works(f):
-    return abs(f["div_ratio"] - 32) < 0.01 and f["div2_fmax_ghz"] >= 5.20
+    return (abs(f["div_ratio"] - 32) < 0.01 and f["top_div_ratio"] == 32
+            and f["chain_fmax_ghz"] > f["band_top_ghz"])
 
 
 def pump_works(f):
@@ -56,8 +57,9 @@ def qvco_works(f):
 # bench, block, figures recorded, test, and the test in words
 BENCHES = [
     ("div_chain", "Divider /2, converter, /16",
-     ["div_ratio", "div2_fmax_ghz", "div2_free_ghz", "free_count_mhz", "buf_duty_pct", "div2_ma"],
-     divider_works, "ratio 32 and the /2 dividing at least 5.20 GHz"),
+     ["div_ratio", "band_top_ghz", "top_div_ratio", "chain_fmax_ghz", "free_count_mhz",
+      "buf_duty_pct", "div2_ma"],
+     divider_works, "ratio 32 at 5.12 GHz and at the top of band 0, and the chain dividing by 32 above it"),
     ("cp_check", "PFD, pump and filter",
      ["icp_up_ua", "icp_dn_ua", "mismatch_pct", "reset_ps", "off_error_mv", "dv_lead_mv", "dv_lag_mv"],
      pump_works, "right correction sign and pump mismatch under 10% at code 4"),

@@ -4,7 +4,9 @@ div_chain: CML /2, converter and TSPC /16 at 5.12 GHz, output buffer, free-runni
 * ----------------------------------------------------------------------------
 .include spice/div2_cml.sp
 .include spice/buf_c2c.sp
+.include spice/div_c2c.sp
 .include spice/div16_tspc.sp
+.include spice/bias.sp
 
 .param fin = 5.12g
 .options method=trap
@@ -19,9 +21,12 @@ vbuf   vdd_bf 0 {vdd}
 vfree  vdd_fr 0 {vdd}
 
 * ---------------------------------------------------------------- bias
-* 25 uA into the reference diode of the bias contract
-ibias  vdd ibias dc 25u
-xmref  ibias ibias 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
+* The bias block's own reference diode feeds every tail, as in clockgen.
+vbias  vdd_bs 0 {vdd}
+vb0    vb0    0 0
+vb1    vb1    0 0
+vb2    vb2    0 0
+xbias  vdd_bs 0 vdd_bs vb0 vb1 vb2 vb ibias iref 0 bias
 
 * ---------------------------------------------------------------- oscillator drains
 * Differential sine at the vdd common mode, 0.5 V peak a side, through 100 ohm.
@@ -32,7 +37,7 @@ rosc_n srcn inn 100
 
 * ---------------------------------------------------------------- divider chain
 xdiv   vdd_dv 0 inp inn divp divn ibias div2_cml
-xc2c   vdd_cc 0 divp divn clk ibias buf_c2c
+xc2c   vdd_cc 0 divp divn clk ibias div_c2c
 xd16   vdd_ts 0 clk dout div16_tspc
 xpfd   pq pqn dout pqn vdd vdd 0 sg13g2_dfrbp_1
 
@@ -50,7 +55,7 @@ xserd  sd sq vdd 0 sg13g2_inv_1
 rfree_p vdd frin_p 100
 rfree_n vdd frin_n 100
 xfree  vdd_fr 0 frin_p frin_n frp frn ibias div2_cml
-xfreec vdd 0 frp frn frclk ibias buf_c2c
+xfreec vdd 0 frp frn frclk ibias div_c2c
 xfreet vdd 0 frclk frout div16_tspc
 xfreef fq fqn frout fqn vdd vdd 0 sg13g2_dfrbp_1
 ifkick frp 0 pulse(0 200u 0.5n 20p 20p 100p)
@@ -143,38 +148,5 @@ if count gt 2
 end
 echo "free_count_mhz = $&free_mhz"
 
-* ---------------------------------------------------------------- highest input frequency
-* Short runs in 1 GHz steps; a frequency passes when the /2 output runs at
-* half the input within 1 %.
-set fmax = 0
-set failed = 0
-foreach fin 7 8 9 10 11 12 13 14 15 16
-  if $failed = 0
-    alterparam fin = {$fin*1e9}
-    reset
-    tran 2p 4n 0 2p
-    let s = v(divp) - v(divn)
-    let n = length(s)
-    let sa = s[0,n-2]
-    let sb = s[1,n-1]
-    let ta = time[0,n-2]
-    let tb = time[1,n-1]
-    let up = (sa lt 0) * (sb ge 0) * (ta ge 1.5n)
-    let den = (sb - sa) * up + (1 - up)
-    let tc = (ta - sa * (tb - ta) / den) * up
-    let count = mean(up) * length(up)
-    let good = 0
-    if count gt 3
-      let fout = (count - 1) / (vecmax(tc) - vecmin(tc + (1 - up)))
-      let good = abs(2 * fout / ($fin*1e9) - 1) lt 0.01
-    end
-    if good
-      set fmax = $fin
-    else
-      set failed = 1
-    end
-  end
-end
-echo "div2_fmax_ghz = $fmax"
 .endc
 .end

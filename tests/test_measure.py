@@ -458,3 +458,67 @@ def test_stress_refuses_missing_or_garbled_input():
         measure.device_stress(t, noisy, devices, 0.0)
     with pytest.raises(measure.MeasureError):
         measure.stress_figures({"gs": (1.0, "x")})
+
+
+# ----------------------------------------------------------------------------
+# Division limit on a chirp
+# ----------------------------------------------------------------------------
+
+CHIRP_START = 5.0e9
+CHIRP_RATE = 25e6 / 1e-9         # 25 MHz a ns
+CHIRP_END = 120e-9
+
+
+def chirp_edges(ratios, t_first=2e-9):
+    """Output edges of a chain that divides the chirp by each ratio in turn."""
+    edges = [t_first]
+    phase = measure.chirp_cycles(t_first, CHIRP_START, CHIRP_RATE)
+    for ratio in ratios:
+        phase += ratio
+        # invert the chirp's phase for the edge time
+        a, b = 0.5 * CHIRP_RATE, CHIRP_START
+        edges.append((-b + np.sqrt(b * b + 4 * a * phase)) / (2 * a))
+    return np.array(edges)
+
+
+def test_division_limit_of_a_chain_that_divides_throughout():
+    edges = chirp_edges([32] * 30)
+    edges = edges[edges <= CHIRP_END]
+    limit, held = measure.division_limit(edges, CHIRP_START, CHIRP_RATE, 32, CHIRP_END)
+    assert held
+    assert limit == pytest.approx(CHIRP_START + CHIRP_RATE * edges[-1])
+
+
+def test_division_limit_at_the_first_wrong_period():
+    edges = chirp_edges([32] * 8 + [48] + [32] * 3)
+    limit, held = measure.division_limit(edges, CHIRP_START, CHIRP_RATE, 32, CHIRP_END)
+    assert not held
+    assert limit == pytest.approx(CHIRP_START + CHIRP_RATE * edges[8])
+    # a chain that slips a cycle the other way is caught as well
+    short = chirp_edges([32] * 8 + [31] + [32] * 3)
+    assert measure.division_limit(short, CHIRP_START, CHIRP_RATE, 32, CHIRP_END)[0] == \
+        pytest.approx(CHIRP_START + CHIRP_RATE * short[8])
+
+
+def test_division_limit_of_an_output_that_stops():
+    edges = chirp_edges([32] * 6)
+    limit, held = measure.division_limit(edges, CHIRP_START, CHIRP_RATE, 32, CHIRP_END)
+    assert not held
+    assert limit == pytest.approx(CHIRP_START + CHIRP_RATE * edges[-1])
+
+
+def test_division_limit_sees_a_ratio_of_16():
+    # a chain that divides by 16 fails at once, not at the sweep's end
+    with pytest.raises(MeasureError, match="first output period"):
+        measure.division_limit(chirp_edges([16] * 20), CHIRP_START, CHIRP_RATE, 32, CHIRP_END)
+
+
+@pytest.mark.parametrize("edges", [[], [3e-9], [5e-9, 4e-9], [1e-9, float("nan")]])
+def test_division_limit_refuses_bad_edges(edges):
+    with pytest.raises(MeasureError):
+        measure.division_limit(edges, CHIRP_START, CHIRP_RATE, 32, CHIRP_END)
+
+
+def test_division_limit_refuses_a_falling_chirp():
+    with pytest.raises(MeasureError):
+        measure.division_limit(chirp_edges([32] * 4), CHIRP_START, -CHIRP_RATE, 32, CHIRP_END)

@@ -207,6 +207,42 @@ def cycles_per_period(osc_edges, div_edges):
     return np.diff(starts)
 
 
+def chirp_cycles(t, f_start, rate):
+    """Cycles of a linear chirp f_start + rate * t from time 0 up to t."""
+    t = np.asarray(t, dtype=float)
+    return f_start * t + 0.5 * rate * t * t
+
+
+def division_limit(out_edges, f_start, rate, ratio, t_end):
+    """Highest input frequency of a linear chirp up to which every output
+    period holds exactly ratio input cycles, and whether the division held
+    to the chirp's end at t_end.
+
+    The limit is the chirp's frequency at the start of the first wrong
+    period, or at the last output edge when the output stops early.
+    """
+    edges = _edges(out_edges, "out_edges", 2)
+    f_start = _finite(f_start, "f_start")
+    rate = _finite(rate, "rate")
+    ratio = _finite(ratio, "ratio")
+    t_end = _finite(t_end, "t_end")
+    if f_start <= 0 or rate <= 0 or ratio <= 0:
+        raise MeasureError("the chirp's start, rate and the ratio must be positive")
+    if edges[-1] > t_end:
+        raise MeasureError(f"an output edge at {edges[-1]:.4e} s lies past the chirp's end")
+
+    cycles = np.diff(chirp_cycles(edges, f_start, rate))
+    wrong = np.abs(cycles - ratio) >= 0.5
+    if wrong[0]:
+        raise MeasureError(f"the first output period holds {cycles[0]:.2f} input cycles, "
+                           f"not {ratio:.0f}")
+    if wrong.any():
+        return f_start + rate * edges[np.argmax(wrong)], False
+    f_end = f_start + rate * t_end
+    held = t_end - edges[-1] <= 1.5 * ratio / f_end
+    return f_start + rate * edges[-1], bool(held)
+
+
 def correction_sign_right(lead, moved, kvco):
     """1 when the control voltage moved so as to cancel a reference lead.
 
