@@ -69,8 +69,9 @@ def worst_run(setting, vctrl, kvco):
     t, ref = result.waves["ref"]
     _, div = result.waves["div_clk"]
     _, control = result.waves["vctrl"]
-    if t[-1] < t_stop * (1 - 1e-6):
-        raise spicerun.BenchError(f"the run ended at {t[-1]:.4e} s, before {t_stop:.4e} s")
+    # the deck writes the stop time to four digits
+    if t[-1] < t_stop - 1e-3 * pll_deck.PERIOD:
+        raise spicerun.BenchError(f"the run ended at {t[-1]:.6e} s, before {t_stop:.6e} s")
     ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
     div_edges = measure.crossings(t, div, vdd / 2, "rise")
     ref_edges = ref_edges[ref_edges > release]
