@@ -18,35 +18,34 @@ AFTER = 24                     # reference cycles after hold
 WINDOW = 8                     # last reference cycles, for the new level
 EDGE = 100e-12
 
-T_HOLD = pll_deck.T_RELEASE + SETTLE * pll_deck.PERIOD
-T_STOP = T_HOLD + AFTER * pll_deck.PERIOD
-
 WAVES = ["v(ref)", "v(div_clk)", "v(vctrl)", "v(xpll.xclock.vb)"]
 NAMES = ["ref", "div_clk", "vctrl", "vb"]
 
 
-def placement(setting, vctrl, kvco):
-    """Filter preset and reference delay of the release."""
-    return pll_deck.refine(setting, vctrl, kvco, PHASE_STEP)
+def times(release):
+    """Hold's rising edge and the end of the run."""
+    t_hold = release + SETTLE * pll_deck.PERIOD
+    return t_hold, t_hold + AFTER * pll_deck.PERIOD
 
 
-def deck(setting, start, ref_delay, stepped):
-    """The whole loop with hold rising at T_HOLD, or held low when not stepped."""
-    lines = pll_deck.loop_deck("hold_loop", setting, start, ref_delay, True, T_STOP, WAVES,
+def deck(setting, start, ref_delay, release, stepped):
+    """The whole loop with hold rising after SETTLE cycles, or held low when not stepped."""
+    t_hold, t_stop = times(release)
+    lines = pll_deck.loop_deck("hold_loop", setting, start, ref_delay, release, t_stop, WAVES,
                                hold="hold")
-    source = (f"vhold hold 0 pwl(0 0 {T_HOLD:.4e} 0 {T_HOLD + EDGE:.4e} {{vdd}})"
+    source = (f"vhold hold 0 pwl(0 0 {t_hold:.4e} 0 {t_hold + EDGE:.4e} {{vdd}})"
               if stepped else "vhold hold 0 0")
     at = lines.index(".control")
     return lines[:at] + [".options klu", source] + lines[at:]
 
 
-def edges(waves, vdd):
+def edges(waves, vdd, release):
     t, ref = waves["ref"]
     _, div = waves["div_clk"]
     ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
     div_edges = measure.crossings(t, div, vdd / 2, "rise")
-    return (ref_edges[ref_edges > pll_deck.T_RELEASE],
-            div_edges[div_edges > pll_deck.T_RELEASE - 1e-9])
+    pll_deck.first_error(ref_edges, div_edges, release, pll_deck.PERIOD)
+    return ref_edges[ref_edges > release], div_edges[div_edges > release - 1e-9]
 
 
 def main():
@@ -55,25 +54,26 @@ def main():
     setting = pll_deck.Setting(corner, vdd)
 
     vctrl, kvco = pll_deck.preset(setting, "hold_loop")
-    _, start, ref_delay = placement(setting, vctrl, kvco)
+    _, start, release, ref_delay = pll_deck.refine(setting, vctrl, kvco, PHASE_STEP)
+    t_hold, t_stop = times(release)
 
     # Both runs take the same preset and reference, so their difference is
     # the change-over alone and the loop's own slow tail drops out.
     stepped, steady = spicerun.together([
-        lambda: spicerun.run("hold_loop", deck(setting, start, ref_delay, True), NAMES),
-        lambda: spicerun.run("hold_low", deck(setting, start, ref_delay, False), NAMES)])
-    ref_edges, div_edges = edges(stepped.waves, vdd)
-    base_ref, base_div = edges(steady.waves, vdd)
+        lambda: spicerun.run("hold_loop", deck(setting, start, ref_delay, release, True), NAMES),
+        lambda: spicerun.run("hold_low", deck(setting, start, ref_delay, release, False), NAMES)])
+    ref_edges, div_edges = edges(stepped.waves, vdd, release)
+    base_ref, base_div = edges(steady.waves, vdd, release)
 
     # the settled loop ahead of hold, as the loop bench judges it
-    settled = ref_edges[ref_edges < T_HOLD]
+    settled = ref_edges[ref_edges < t_hold]
     settled_phase = measure.peak_phase_error_ps(settled, div_edges, 20)
 
-    window = (T_STOP - WINDOW * pll_deck.PERIOD, T_STOP)
+    window = (t_stop - WINDOW * pll_deck.PERIOD, t_stop)
     t, control = stepped.waves["vctrl"]
     base_t, base_control = steady.waves["vctrl"]
-    phase = measure.changeover_phase_ps(ref_edges, div_edges, base_ref, base_div, T_HOLD)
-    period = measure.changeover_period_ppm(div_edges, base_div, T_HOLD)
+    phase = measure.changeover_phase_ps(ref_edges, div_edges, base_ref, base_div, t_hold)
+    period = measure.changeover_period_ppm(div_edges, base_div, t_hold)
     step = measure.held_step_ppm(t, control, base_t, base_control, kvco, pll_deck.F_TARGET,
                                  window)
     vb_shift = (measure.window_mean(*stepped.waves["vb"], *window)
