@@ -67,24 +67,25 @@ crossings: build
 	$(PYTHON) bench/crossings.py
 
 # ---------------------------------------------------------------- logic
-# The fits run at the three corners side by side, one ngspice thread each,
-# and land in build/fit: the block models of the logic bench and the codes
-# that the logic's rules leave on them. fit_install copies both to the
-# committed set.
+# The fits run at the three corners side by side, two ngspice runs each
+# (FIT_RUNS=1 for one), and land in build/fit: the settled tuning table, the
+# block models of the logic bench and the codes that the logic's rules leave
+# on them. fit_install copies them to the committed set.
 .PHONY: fit fit_install gain_table logic
 
 FIT_CORNERS := tt ss ff
-FIT_FILES   := $(foreach corner,$(FIT_CORNERS),qvco_fit_$(corner).svh codes_$(corner).toml)
+FIT_FILES   := $(foreach corner,$(FIT_CORNERS),qvco_fit_$(corner).svh codes_$(corner).toml tuning_$(corner).toml)
 
 fit:
 	$(MAKE) -j3 $(addprefix $(BUILD)/fit/qvco_fit_,$(addsuffix .svh,$(FIT_CORNERS)))
 
 $(BUILD)/fit/qvco_fit_%.svh: bench/fit.py bench/fit.toml FORCE
 	@mkdir -p $(@D)
-	rm -f $@ $(BUILD)/fit/codes_$*.toml
+	rm -f $@ $(BUILD)/fit/codes_$*.toml $(BUILD)/fit/tuning_$*.toml
 	signoff sim bench/fit.toml fit --corner $* -j 1 --out $(BUILD)/sim/logic/fit-$* \
 		> $(BUILD)/fit/fit-$*.log 2>&1 || { cat $(BUILD)/fit/fit-$*.log; exit 1; }
 	cp $(BUILD)/sim/logic/fit-$*/spec/fit/$*/codes_$*.toml $(BUILD)/fit/
+	cp $(BUILD)/sim/logic/fit-$*/spec/fit/$*/tuning_$*.toml $(BUILD)/fit/
 	cp $(BUILD)/sim/logic/fit-$*/spec/fit/$*/qvco_fit_$*.svh $@
 
 fit_install:

@@ -12,28 +12,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tools import calibration, measure, qvco_search, spicerun  # noqa: E402
+from model import gainset  # noqa: E402
+from model.gainset import Tuning  # noqa: E402
+from tools import calibration, measure, qvco_search, spicerun, tuning  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
 
 CORNERS = ("tt", "ss", "ff")
-PRESETS = ((calibration.PRESET_LOW, "low"), (calibration.PRESET_MID, "mid"),
-           (calibration.PRESET_HIGH, "high"))
-
-# One run for each band and preset, each from its own operating point with
-# the preset held through the ladder and its switches. A band stepped inside
-# a run upsets the gate bias for some ns, while a kicked start reaches its
-# swing within 3 ns.
-BAND_STOP = 4.5e-9
-BAND_WINDOW = (3.0e-9, 4.5e-9)
-
-# The start-up charge of the varactors lifts vctrl some mV off its tap, and
-# it bleeds away over tens of ns. Each band's three points are therefore
-# taken at their mean vctrl and carried to the taps on the parabola through
-# them.
-CARRY_LIMIT = 0.03
 
 # The divided clock is counted itself, since the converter behind a still
 # core swings only part of the supply and the TSPC stages may not follow it.
@@ -43,21 +30,22 @@ FREE_WINDOW = (2e-9, 16e-9)
 WAVES = ["v(xclock.ip)", "v(xclock.in)", "v(vctrl)", "v(div_clk)"]
 NAMES = ["ip", "in", "vctrl", "div_clk"]
 
+TARGET = calibration.F_REF * calibration.RATIO
+
+# Runs side by side, two in CI; FIT_RUNS=1 runs them one at a time
+RUNS_AT_ONCE = int(os.environ.get("FIT_RUNS", "2"))
+
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
-def deck(title, band, code, preset, vdd, t_stop, kicked=True):
-    lines = qvco_search.head(title)
-    lines += spicerun.code_sources("band", band, 3)
-    lines += spicerun.code_sources("vb", code, 3)
-    lines += qvco_search.product(vdd, preset=preset)
-
-    # Without a kick the symmetric tanks and dividers stay at their operating point.
-    if kicked:
-        lines += qvco_search.kicks(True, vdd)
-    lines += spicerun.transient(qvco_search.MAX_STEP, t_stop, WAVES)
+def free_deck(vdd):
+    lines = qvco_search.head("fit free")
+    lines += spicerun.code_sources("band", 7, 3)
+    lines += spicerun.code_sources("vb", 0, 3)
+    lines += qvco_search.product(vdd, preset=calibration.PRESET_MID)
+    lines += spicerun.transient(qvco_search.MAX_STEP, FREE_STOP, WAVES)
     return lines
 
 
@@ -71,61 +59,54 @@ def divided_frequency(t, div, vdd):
 
 
 def free_run(vdd):
-    """Divider input frequency that the logic sees with the core still."""
-    result = spicerun.run_stepped("free", deck("fit free", 7, 0, calibration.PRESET_MID, vdd,
-                                               FREE_STOP, kicked=False), NAMES)
+    """Divider input frequency that the logic sees with the core still.
+
+    Without a kick the symmetric tanks and dividers stay at their operating point.
+    """
+    result = spicerun.run_stepped("free", free_deck(vdd), NAMES)
     print(f"fit_free_core_swing_v = {qvco_search.swing(result, FREE_WINDOW):.4f}")
     return divided_frequency(*result.waves["div_clk"], vdd), result.seconds
 
 
-def band_point(band, code, preset, vdd):
-    """Mean vctrl and frequency of one band at one preset."""
-    result = spicerun.run_stepped(f"band{band}_p{preset}",
-                                  deck("fit band", band, code, preset, vdd, BAND_STOP), NAMES)
-    t, positive = result.waves["ip"]
-    _, negative = result.waves["in"]
-    _, control = result.waves["vctrl"]
-    inside = (t >= BAND_WINDOW[0]) & (t <= BAND_WINDOW[1])
-    level = float(np.trapezoid(control[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
-    frequency = measure.frequency(t, positive - negative, 0.0, *BAND_WINDOW)
-    return level, frequency, result.seconds
-
-
-def at_taps(levels, freqs, taps):
-    """Frequencies at the taps from the parabola through three measured points."""
-    levels = np.asarray(levels, dtype=float)
-    freqs = np.asarray(freqs, dtype=float)
-    taps = np.asarray(taps, dtype=float)
-    if levels.shape != (3,) or freqs.shape != (3,) or taps.shape != (3,):
-        raise measure.MeasureError("three levels, frequencies and taps are needed")
-    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(freqs)) and np.all(np.isfinite(taps))):
-        raise measure.MeasureError("levels, frequencies and taps must be finite")
-    if np.any(np.diff(levels) <= 0):
-        raise measure.MeasureError(f"vctrl levels {levels} do not rise with the preset")
-    moved = np.max(np.abs(levels - taps))
-    if moved > CARRY_LIMIT:
-        raise measure.MeasureError(f"vctrl sat {1e3 * moved:.1f} mV off its tap")
-    return np.polyval(np.polyfit(levels, freqs, 2), taps)
-
-
-def band_table(code, vdd):
-    """Frequency of every band at the three taps, and the CPU time."""
-    taps = [calibration.TAPS[preset - 1] * vdd for preset, _ in PRESETS]
-    table = np.zeros((8, 3))
-    cpu = 0.0
-
-    # The fit runs before the sign-off, so its 24 runs go two at a time.
-    runs = spicerun.together([lambda band=band, preset=preset: band_point(band, code, preset, vdd)
-                              for band in range(8) for preset, _ in PRESETS])
-    for band in range(8):
-        points = runs[3 * band:3 * band + 3]
-        cpu += sum(seconds for _, _, seconds in points)
-        levels = [level for level, _, _ in points]
-        table[band] = at_taps(levels, [f for _, f, _ in points], taps)
+def tuning_runs(code, vdd):
+    """Settled figures of every band, the check and free-run frequencies, the CPU time."""
+    # longest first
+    calls = [lambda: tuning.check_run(code, vdd)]
+    calls += [lambda band=band: tuning.band_run(band, code, vdd) for band in range(tuning.BANDS)]
+    calls.append(lambda: free_run(vdd))
+    runs = spicerun.together(calls, RUNS_AT_ONCE)
+    cpu = {}
+    check, cpu["check"] = runs.pop(0)
+    free, cpu["free"] = runs.pop()
+    bands = {}
+    for band, (figures, seconds) in enumerate(runs):
+        bands[band] = figures
+        cpu[f"band{band}"] = seconds
         print(f"fit band {band}: " + ", ".join(
-            f"{f / 1e6:.2f} MHz at {1e3 * (level - tap):+.1f} mV off the {name} tap"
-            for (level, f, _), tap, (_, name) in zip(points, taps, PRESETS)))
-    return table, cpu
+            f"{f / 1e6:.3f} MHz at {level:.4f} V"
+            for level, f in zip(figures["control"], figures["freq"])))
+    return bands, check, free, cpu
+
+
+# ----------------------------------------------------------------------------
+# Agreement with the model's gain set
+# ----------------------------------------------------------------------------
+
+def agree(codes, found, target=TARGET):
+    """Band and pump code equal to the model's gain set on the same table."""
+    tunings = [Tuning(band, figures["control"], figures["freq"])
+               for band, figures in sorted(found["bands"].items())]
+    try:
+        band, pump = gainset.lock_codes(tunings, target, found["vdd"], calibration.F_REF)
+    except gainset.GainSetError as error:
+        raise spicerun.BenchError(f"the model's gain set leaves no codes: {error}") from None
+    print(f"fit_model_band = {band}")
+    print(f"fit_model_pump_code = {pump}")
+    if (codes.band, codes.pump) != (band, pump):
+        raise spicerun.BenchError(
+            f"the logic's rules give band {codes.band} pump {codes.pump} at "
+            f"{target / 1e9:.3f} GHz, the model's gain set band {band} pump {pump}")
+    return band, pump
 
 
 # ----------------------------------------------------------------------------
@@ -151,16 +132,24 @@ def main():
     if corner not in CORNERS:
         raise spicerun.BenchError(f"no fit slot for corner {corner}")
     vdd = float(os.environ["SIGNOFF_VDD"])
+    folder = Path(os.environ["SIGNOFF_DIR"])
     cpu = {}
 
-    start, cpu["search"] = qvco_search.bias_search(vdd)
+    start, cpu["search"] = qvco_search.bias_search(vdd, at_once=RUNS_AT_ONCE)
     code = calibration.trim(start)
-    free, cpu["free"] = free_run(vdd)
-    table, cpu["bands"] = band_table(code, vdd)
+    bands, check, free, spent = tuning_runs(code, vdd)
+    cpu.update(spent)
 
-    # The codes come from the table as the logic bench reads it.
+    # The codes come from the table as written, which the model bench reads too.
+    table_path = folder / f"tuning_{corner}.toml"
+    table_path.write_text(tuning.text(corner, code, vdd, bands))
+    try:
+        found = tuning.read(table_path, corner)
+        moved = tuning.check(float(found["bands"][tuning.CHECK_BAND]["freq"][0]), check)
+    except tuning.TuningError as error:
+        raise spicerun.BenchError(str(error)) from None
     free = round(free / 1e6, 2)
-    table = np.round(table / 1e6, 2)
+    table = np.round(np.array(tuning.presets(found)) / 1e6, 2)
     try:
         codes = calibration.choose(corner, start, (table * 1e6).tolist())
     except calibration.CodesError as error:
@@ -169,15 +158,16 @@ def main():
     # outputs
     calibration.announce("fit", start=codes.start, bias=codes.bias, band=codes.band,
                          pump=codes.pump)
+    agree(codes, found)
+    print(f"fit_check_mhz = {moved / 1e6:+.3f}")
     print(f"fit_free_mhz = {free:.2f}")
     for band in range(8):
-        for k, (_, name) in enumerate(PRESETS):
+        for k, name in enumerate(("low", "mid", "high")):
             print(f"fit_b{band}_{name}_mhz = {table[band, k]:.2f}")
     for name, seconds in cpu.items():
         print(f"fit_cpu_{name}_s = {seconds:.0f}")
     print(f"fit_cpu_s = {sum(cpu.values()):.0f}")
 
-    folder = Path(os.environ["SIGNOFF_DIR"])
     write_fit(folder / f"qvco_fit_{corner}.svh", corner, start, free, table)
     (folder / f"codes_{corner}.toml").write_text(calibration.text(codes))
 

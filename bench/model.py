@@ -21,7 +21,6 @@ from tools import calibration, gain_table, loop_blocks as blocks, spicerun  # no
 
 RATIO = 32
 TARGETS = np.linspace(5.00e9, 5.20e9, 21)
-FIRST_BANDS = (3, 4)
 
 
 # ----------------------------------------------------------------------------
@@ -29,32 +28,13 @@ FIRST_BANDS = (3, 4)
 # ----------------------------------------------------------------------------
 
 def survey(vdd):
-    """Tune bands until every target's band and its rival are known.
-
-    The rival is the next band on the target's side, which the search may
-    prefer and the coverage check may fall back to.
-    """
-    tuned = spicerun.together([lambda band=band: blocks.tune(band, vdd)
-                                for band in FIRST_BANDS])
-    seen = dict(zip(FIRST_BANDS, tuned))
-    while True:
-        tunings = [gainset.Tuning(b, s["control"], s["freq"]) for b, s in seen.items()]
-        mid = {t.band: t.frequency(0.5 * vdd) for t in tunings}
-        codes = sorted(mid)
-        if any(mid[a] <= mid[b] for a, b in zip(codes, codes[1:])):
-            raise spicerun.BenchError("band frequency does not fall with the band code")
-        step = (mid[codes[0]] - mid[codes[-1]]) / (codes[-1] - codes[0])
-
-        wanted = set()
-        for target in TARGETS:
-            nearest = min(mid, key=lambda band: abs(mid[band] - target))
-            rival = nearest - 1 if target > mid[nearest] else nearest + 1
-            guess = nearest + round((mid[nearest] - target) / step)
-            wanted |= {band for band in (nearest, rival, guess) if 0 <= band <= 7}
-        missing = sorted(wanted - set(seen))
-        if not missing:
-            return seen
-        seen[missing[0]] = blocks.tune(missing[0], vdd)
+    """Every band of the corner's tuning table."""
+    seen = {band: blocks.tune(band, vdd) for band in range(8)}
+    mid = [gainset.Tuning(band, s["control"], s["freq"]).frequency(0.5 * vdd)
+           for band, s in sorted(seen.items())]
+    if any(a <= b for a, b in zip(mid, mid[1:])):
+        raise spicerun.BenchError("band frequency does not fall with the band code")
+    return seen
 
 
 # ----------------------------------------------------------------------------
@@ -183,7 +163,7 @@ def report(filter_, seen, points, uncovered, c_out, pulsed):
     print(f"pm_min_deg = {margin:.2f}")
 
 
-def codes_figures(points):
+def codes_figures(seen, points):
     """The calibration file's codes, which the block runs use, beside the
     codes that this gain set leaves at 5.12 GHz."""
     codes = calibration.codes(os.environ["SIGNOFF_CORNER"])
@@ -194,7 +174,8 @@ def codes_figures(points):
         print("model: no lock point at 5.12 GHz, so its gain set's codes are not printed")
         return
     exact = mine[0]["count"]
-    band, code = mine[0]["band"], gain_table.pump_code(int(np.floor(exact + 0.5)))
+    tunings = [gainset.Tuning(b, s["control"], s["freq"]) for b, s in sorted(seen.items())]
+    band, code = gainset.lock_codes(tunings, target, float(os.environ["SIGNOFF_VDD"]), calibration.F_REF)
     print(f"model: gain set at 5.12 GHz: band {band}, count difference {exact:.2f}, pump codes "
           f"{sorted({point['code'] for point in mine})}; file: band {codes.band}, pump {codes.pump}")
     print(f"model_gainset_band = {band}")
@@ -206,7 +187,7 @@ def main():
     filter_, seen, points, uncovered, table, c_out, pulsed = measure_blocks(vdd)
     points = evaluate(points, filter_, table, c_out, pulsed)
     report(filter_, seen, points, uncovered, c_out, pulsed)
-    codes_figures(points)
+    codes_figures(seen, points)
 
     for name, seconds in sorted(spicerun.CPU.items()):
         print(f"cpu {name} {seconds:.0f} s")

@@ -9,7 +9,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from tools.gain_table import TAPS
+from tools.gain_table import TAPS, pump_code
 
 
 class GainSetError(Exception):
@@ -115,6 +115,19 @@ def count_difference(tuning, target, f_ref, vdd):
     side = max(sides) if target >= f_mid else min(sides)
     exact = abs(f_mid - side) / RATIO * GAIN_PERIODS / f_ref
     return exact, sorted({math.floor(exact), math.ceil(exact)})
+
+
+def lock_codes(tunings, target, vdd, f_ref=None):
+    """Band and pump code that the gain set leaves for a target.
+
+    The pump code is that of the counters' difference rounded to the
+    nearest integer, as the logic takes it.
+    """
+    f_ref = target / RATIO if f_ref is None else f_ref
+    band = search(tunings, target, vdd)
+    tuning = next(tuning for tuning in tunings if tuning.band == band)
+    exact, _ = count_difference(tuning, target, f_ref, vdd)
+    return band, pump_code(math.floor(exact + 0.5))
 
 
 # ----------------------------------------------------------------------------

@@ -110,42 +110,6 @@ def test_divided_frequency_garbled_fails():
         fit.divided_frequency(t, div, 1.2)
 
 
-TAPS = (0.33, 0.60, 0.87)
-
-
-def tuning(v):
-    return 5.15e9 - 280e6 * (v - 0.60) - 150e6 * (v - 0.60) ** 2
-
-
-def test_taps_carry_each_point_along_its_parabola():
-    levels = (0.345, 0.612, 0.880)
-    found = fit.at_taps(levels, [tuning(v) for v in levels], TAPS)
-    assert found == pytest.approx([tuning(v) for v in TAPS], abs=1.0)
-
-
-def test_taps_keep_points_that_sit_on_them():
-    freqs = [5.23e9, 5.15e9, 5.08e9]
-    assert fit.at_taps(TAPS, freqs, TAPS) == pytest.approx(freqs, abs=1.0)
-
-
-def test_taps_move_against_a_negative_slope():
-    # 10 mV above every tap reads low, so the taps lie higher
-    levels = [tap + 0.01 for tap in TAPS]
-    found = fit.at_taps(levels, [tuning(v) for v in levels], TAPS)
-    assert np.all(found > np.array([tuning(v) for v in levels]))
-
-
-@pytest.mark.parametrize("levels, freqs", [
-    ((0.87, 0.60, 0.33), (5.08e9, 5.15e9, 5.23e9)),      # levels fall
-    ((0.40, 0.60, 0.87), (5.20e9, 5.15e9, 5.08e9)),      # 70 mV off the low tap
-    ((0.33, np.nan, 0.87), (5.23e9, 5.15e9, 5.08e9)),
-    ((0.33, 0.60), (5.23e9, 5.15e9)),
-])
-def test_taps_refuse_bad_points(levels, freqs):
-    with pytest.raises(measure.MeasureError):
-        fit.at_taps(levels, freqs, TAPS)
-
-
 def test_write_fit_slots_and_header(tmp_path):
     table = np.arange(24, dtype=float).reshape(8, 3) + 5000.125
     fit.write_fit(tmp_path / "f.svh", "ss", 2, 10173.4, table)

@@ -10,8 +10,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from model.gainset import GainSetError, Tuning
-from tools import calibration, measure, spicerun
-from tools.gain_table import TAPS
+from tools import calibration, measure, spicerun, tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -46,18 +45,6 @@ EDGE_TOLERANCE = 1e-12
 PUMP_BLOCKS = ["pfd", "opamp", "cp", "lpf", "bias"]
 PULSE_BLOCKS = ["div16_tspc"] + PUMP_BLOCKS
 
-# Tuning runs: the control steps through the presets and two points between
-# them, each held until the varactors' charge has settled through R3.
-LEVELS = (TAPS[0], 0.5 * (TAPS[0] + TAPS[1]), TAPS[1], 0.5 * (TAPS[1] + TAPS[2]), TAPS[2])
-TUNING_STEPS = 40               # a cycle at 5.12 GHz
-TUNING_START = 5.0e-9
-TUNING_SEGMENT = 3.0e-9
-TUNING_WINDOW = 1.5e-9
-TUNING_RAMP = 100e-12
-
-CLOCK_BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div16_tspc",
-                "bias", "lpf", "clockgen"]
-
 
 # ----------------------------------------------------------------------------
 # Deck pieces
@@ -83,83 +70,17 @@ def top_wires(node):
 # Oscillator tuning and control-line charge
 # ----------------------------------------------------------------------------
 
-def segments(vdd):
-    """Control voltages and their windows."""
-    levels = [share * vdd for share in LEVELS]
-    ends = [TUNING_START + k * TUNING_SEGMENT for k in range(len(levels))]
-    windows = [(end - TUNING_WINDOW, end) for end in ends]
-    points = [(0.0, levels[0])]
-    for k in range(1, len(levels)):
-        step = ends[k - 1]
-        points += [(step, levels[k - 1]), (step + TUNING_RAMP, levels[k])]
-    points.append((ends[-1], levels[-1]))
-    pwl = " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
-    return levels, windows, f"pwl({pwl})", ends[-1]
-
-
-def tuning_deck(band, vdd):
-    levels, windows, control, stop = segments(vdd)
-    lines = spicerun.head(f"model tuning band {band}", CLOCK_BLOCKS)
-    lines += ["vsup vdd 0 {vdd}", "vload vddl 0 {vdd}", "vosc osc_en 0 {vdd}",
-              "vp0 p0 0 0", "vp1 p1 0 0"]
-    lines += spicerun.code_sources("band", band, 3)
-    lines += spicerun.code_sources("vb", bias_code(), 3)
-    for name in ["i", "q", "ib", "qb"]:
-        lines.append(f"xff_{name} ff_{name} clk_{name} vddl vddl vddl 0 sg13g2_dfrbpq_1")
-
-    # Control held through the filter, and the varactors' current sensed
-    # behind it so that the filter's own capacitors stay out of the charge.
-    lines += [f"vctl ctlin 0 {control}",
-              "xlpf 0 ctlin ctlf p0 p1 vdd lpf",
-              "vsense ctlf vctrl 0"]
-    lines += top_wires("vctrl")
-    lines.append("xclock vdd 0 osc_en band0 band1 band2 vb0 vb1 vb2 vctrl "
-                 "clk_i clk_q clk_ib clk_qb div_clk iref 0 clockgen")
-    lines.append(f".ic v(xclock.ip)={vdd - 0.1:.3f} v(xclock.in)={vdd:.3f} "
-                 f"v(xclock.qp)={vdd:.3f} v(xclock.qn)={vdd - 0.05:.3f}")
-    max_step = 1.0 / (F_REF * RATIO * TUNING_STEPS)
-    lines += spicerun.transient(max_step, stop, ["v(clk_i)", "v(vctrl)", "i(vsense)"])
-    return lines, levels, windows
-
-
 def tune(band, vdd):
-    """Frequency and control-line capacitance of one band at the trim code."""
-    lines, levels, windows = tuning_deck(band, vdd)
-    waves = spicerun.run(f"tune_b{band}", lines, ["clk_i", "vctrl", "isense"]).waves
-    t, clock = waves["clk_i"]
-    figures = tuning_figures(t, clock, waves["vctrl"][1], waves["isense"][1], windows, vdd)
-    figures["band"] = band
-    return figures
-
-
-def tuning_figures(t, clock, control, current, windows, vdd):
-    """Frequency, mean vctrl and charge over voltage between windows."""
-    t, clock = measure._waveform(t, clock, "clock")
-    _, control = measure._waveform(t, control, "vctrl")
-    _, current = measure._waveform(t, current, "current")
-    if len(windows) < 3:
-        raise measure.MeasureError(f"{len(windows)} windows, at least 3 needed")
-
-    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))))
-    volts, freqs, charges = [], [], []
-    for start, stop in windows:
-        inside = (t >= start) & (t <= stop)
-        freqs.append(measure.frequency(t, clock, vdd / 2, start, stop))
-        span = t[inside][-1] - t[inside][0]
-        volts.append(np.trapezoid(control[inside], t[inside]) / span)
-        charges.append(np.trapezoid(charge[inside], t[inside]) / span)
-
-    # Window means of charge and voltage, so that what is left of the
-    # settling through R3 enters both alike.
-    capacitance, between = [], []
-    for k in range(1, len(windows)):
-        moved = volts[k] - volts[k - 1]
-        if abs(moved) < 1e-3:
-            raise measure.MeasureError(f"vctrl moved {1e3 * moved:.2f} mV between windows")
-        capacitance.append((charges[k] - charges[k - 1]) / moved)
-        between.append(0.5 * (volts[k] + volts[k - 1]))
-    return {"control": np.array(volts), "freq": np.array(freqs),
-            "c_level": np.array(between), "c_var": np.array(capacitance)}
+    """Frequency and control-line capacitance of one band, from the corner's
+    committed tuning table, which make fit rebuilds and CI holds equal."""
+    try:
+        found = tuning.table(os.environ["SIGNOFF_CORNER"])
+    except (tuning.TuningError, calibration.CodesError) as error:
+        raise spicerun.BenchError(str(error)) from None
+    if abs(found["vdd"] - vdd) > 1e-4:
+        raise spicerun.BenchError(f"the tuning table was run at {found['vdd']:.4f} V, "
+                                  f"the bench at {vdd:.4f} V")
+    return dict(found["bands"][band])
 
 
 def lock_point(figures, target, vdd):

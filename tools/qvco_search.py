@@ -127,28 +127,40 @@ def search_run(name, code, band, vdd, settled, temp=None):
     return spicerun.run_stepped(name, lines, ["ip", "in", "d2c"])
 
 
-def bias_search(vdd, temp=None, label=""):
-    """The logic's bias search at band 7, returning the start code and CPU time."""
-    cpu = 0.0
-    for code in range(8):
-        result = search_run(f"{label}growth_c{code}", code, 7, vdd, False, temp)
-        cpu += result.seconds
-        early, late = (swing(result, window) for window in GROWTH_WINDOWS)
-        print(f"{label}code {code} band 7: differential swing {early:.4f} V at 5 ns, "
-              f"{late:.4f} V at 11 ns")
-        if not calibration.grows(early, late):
-            continue
+def bias_search(vdd, temp=None, label="", at_once=1):
+    """The logic's bias search at band 7, returning the start code and CPU time.
 
-        counts = {}
-        for band in (7, 0):
-            result = search_run(f"{label}count_c{code}_b{band}", code, band, vdd, True, temp)
+    With at_once 2 the growth runs of two neighbouring codes go side by
+    side, and so do a code's two count runs. The code found is that of the
+    search one code at a time.
+    """
+    cpu = 0.0
+    for first in range(0, 8, at_once):
+        pair = range(first, min(first + at_once, 8))
+        growths = spicerun.together([
+            lambda code=code: search_run(f"{label}growth_c{code}", code, 7, vdd, False, temp)
+            for code in pair], at_once)
+        for code, result in zip(pair, growths):
             cpu += result.seconds
-            t, clock = result.waves["d2c"]
-            counts[band] = count(t, clock, vdd, COUNT_WINDOW)
-            print(f"{label}code {code} band {band}: count {counts[band]:.0f}, "
-                  f"differential swing {swing(result, COUNT_WINDOW):.3f} V")
-        if calibration.started(counts[7], counts[0]):
-            return code, cpu
+            early, late = (swing(result, window) for window in GROWTH_WINDOWS)
+            print(f"{label}code {code} band 7: differential swing {early:.4f} V at 5 ns, "
+                  f"{late:.4f} V at 11 ns")
+            if not calibration.grows(early, late):
+                continue
+
+            counts = {}
+            runs = spicerun.together([
+                lambda band=band: search_run(f"{label}count_c{code}_b{band}", code, band,
+                                             vdd, True, temp)
+                for band in (7, 0)], at_once)
+            for band, result in zip((7, 0), runs):
+                cpu += result.seconds
+                t, clock = result.waves["d2c"]
+                counts[band] = count(t, clock, vdd, COUNT_WINDOW)
+                print(f"{label}code {code} band {band}: count {counts[band]:.0f}, "
+                      f"differential swing {swing(result, COUNT_WINDOW):.3f} V")
+            if calibration.started(counts[7], counts[0]):
+                return code, cpu
     raise spicerun.BenchError(f"{label}no bias code starts the core at band 7")
 
 

@@ -147,13 +147,13 @@ def run_stepped(name, lines, names):
 RUNS_AT_ONCE = 2
 
 
-def together(calls):
-    """Call each function of no arguments, RUNS_AT_ONCE at a time.
+def together(calls, at_once=None):
+    """Call each function of no arguments, RUNS_AT_ONCE (or at_once) at a time.
 
     Returns their results in the order of calls. Every call ends before the
     first failure in that order is raised.
     """
-    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+    with ThreadPoolExecutor(max_workers=at_once or RUNS_AT_ONCE) as pool:
         futures = [pool.submit(call) for call in calls]
         wait(futures)
     return [future.result() for future in futures]

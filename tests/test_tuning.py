@@ -1,0 +1,215 @@
+# ----------------------------------------------------------------------------
+# test_tuning.py    Settled tuning table, its check and the fits' agreement
+# ----------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import gainset
+from tools import calibration, tuning
+from tools.measure import MeasureError
+from tools.spicerun import BenchError
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.2
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "bench" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+fit = load("fit")
+
+
+# ----------------------------------------------------------------------------
+# Window figures
+# ----------------------------------------------------------------------------
+
+def tuning_run(capacitance=2e-12, tau=0.3e-9, f_low=5.2e9, slope=-250e6):
+    levels, windows, _ = tuning.schedule(VDD)
+    t = np.arange(0, windows[-1][1], 4e-12)
+    target = np.full(t.size, levels[0])
+    for k in range(1, len(levels)):
+        target[t >= windows[k - 1][1]] = levels[k]
+
+    # vctrl follows the held input through R3, and the charge is C dV/dt
+    control = np.empty(t.size)
+    control[0] = levels[0]
+    for k in range(1, t.size):
+        control[k] = control[k - 1] + (target[k] - control[k - 1]) * (1 - np.exp(-(t[k] - t[k - 1]) / tau))
+    current = capacitance * np.gradient(control, t)
+    frequency = f_low + slope * (control - levels[0])
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(frequency[1:] * np.diff(t))))
+    clock = 0.5 * VDD * (1 + np.sin(phase))
+    return t, clock, control, current, windows, levels
+
+
+def test_schedule_holds_every_level_five_time_constants():
+    levels, windows, control = tuning.schedule(VDD)
+    assert levels == pytest.approx([share * VDD for share in tuning.LEVELS])
+    starts = [0.0] + [end + tuning.RAMP for _, end in windows[:-1]]
+    for start, (begin, end) in zip(starts, windows):
+        assert begin - start >= 5 * 4.4e-9 * (1 - 1e-9)
+        assert end - begin == pytest.approx(tuning.WINDOW)
+    assert control.startswith("pwl(0.0000e+00 0.3300")
+
+
+def test_figures_known_answer():
+    t, clock, control, current, windows, levels = tuning_run()
+    found = tuning.figures_of(t, clock, control, current, windows, VDD)
+    assert found["control"] == pytest.approx(levels, abs=1e-3)
+    assert found["freq"] == pytest.approx(5.2e9 - 250e6 * (np.array(levels) - levels[0]), rel=2e-4)
+    assert found["c_var"] == pytest.approx(np.full(4, 2e-12), rel=0.01)
+
+
+def test_figures_rising_slope():
+    t, clock, control, current, windows, _ = tuning_run(slope=250e6)
+    found = tuning.figures_of(t, clock, control, current, windows, VDD)
+    assert np.all(np.diff(found["freq"]) > 0)
+
+
+def test_figures_garbled_fail():
+    t, clock, control, current, windows, _ = tuning_run()
+    with pytest.raises(MeasureError):
+        tuning.figures_of(t, clock, control, current[:-1], windows, VDD)
+    broken = current.copy()
+    broken[100] = np.inf
+    with pytest.raises(MeasureError):
+        tuning.figures_of(t, clock, control, broken, windows, VDD)
+    with pytest.raises(MeasureError):
+        tuning.figures_of(t, clock, np.full(t.size, 0.6), current, windows, VDD)
+    with pytest.raises(MeasureError):
+        tuning.figures_of(t, np.zeros(t.size), control, current, windows, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Table file
+# ----------------------------------------------------------------------------
+
+def band_figures(mids, slope=-200e6):
+    """Linear bands whose mid preset lies at mids[band]."""
+    volts = np.array(tuning.LEVELS) * VDD
+    centre = tuning.LEVELS[2] * VDD
+    return {band: {"control": volts, "freq": mid + slope * (volts - centre),
+                   "c_level": 0.5 * (volts[1:] + volts[:-1]),
+                   "c_var": np.array([1.6e-12, 1.7e-12, 1.9e-12, 2.1e-12]), "band": band}
+            for band, mid in enumerate(mids)}
+
+
+MIDS = [5.31e9 - 55e6 * band for band in range(8)]
+
+
+def written(tmp_path, bands, corner="tt", code=6):
+    path = tmp_path / f"tuning_{corner}.toml"
+    path.write_text(tuning.text(corner, code, VDD, bands))
+    return path
+
+
+def test_table_round_trip(tmp_path):
+    found = tuning.read(written(tmp_path, band_figures(MIDS)), "tt")
+    assert found["bias"] == 6 and found["vdd"] == VDD
+    assert found["bands"][3]["freq"][2] == pytest.approx(MIDS[3], abs=1e3)
+    assert found["bands"][7]["c_var"][3] == pytest.approx(2.1e-12, rel=1e-4)
+    presets = tuning.presets(found)
+    assert presets[0][0] > presets[0][1] > presets[0][2]
+    lines = (tmp_path / "tuning_tt.toml").read_text().splitlines()
+    assert lines[1] == "# tuning_tt.toml    Generated by make fit (bench/fit.py), do not edit"
+
+
+def test_table_refuses_garbled_files(tmp_path):
+    bands = band_figures(MIDS)
+    text = written(tmp_path, bands).read_text()
+    cases = {
+        "other corner": text.replace('corner   = "tt"', 'corner   = "ss"'),
+        "no header": "\n".join(text.splitlines()[3:]),
+        "missing band": text[:text.rindex("[[band]]")],
+        "short row": text.replace("c_var_ff = [1600.00, ", "c_var_ff = [", 1).replace(
+            "[1600.00, 1700.00", "[1700.00", 1),
+        "not toml": text.replace("freq_mhz = [", "freq_mhz = [[", 1),
+        "nan": text.replace("vctrl_v  = [0.33000", "vctrl_v  = [nan", 1),
+    }
+    for name, body in cases.items():
+        path = tmp_path / "tuning_tt.toml"
+        path.write_text(body)
+        with pytest.raises(tuning.TuningError):
+            tuning.read(path, "tt")
+    with pytest.raises(tuning.TuningError):
+        tuning.read(tmp_path / "absent.toml", "tt")
+
+
+def test_committed_tables_read():
+    for corner in fit.CORNERS:
+        found = tuning.table(corner)
+        assert found["bias"] == calibration.codes(corner).bias
+
+
+# ----------------------------------------------------------------------------
+# Check run
+# ----------------------------------------------------------------------------
+
+def test_check_limit_is_one_count_of_the_gain_window():
+    assert tuning.CHECK_LIMIT == pytest.approx(1.25e6)
+
+
+@pytest.mark.parametrize("table, check", [(5.100e9, 5.1005e9), (5.1005e9, 5.100e9)])
+def test_check_passes_inside_the_limit(table, check):
+    assert tuning.check(table, check) == pytest.approx(check - table)
+
+
+@pytest.mark.parametrize("table, check", [(5.100e9, 5.1015e9), (5.1015e9, 5.100e9)])
+def test_check_fails_outside_the_limit(table, check):
+    with pytest.raises(tuning.TuningError):
+        tuning.check(table, check)
+
+
+@pytest.mark.parametrize("table, check", [(5.1e9, float("nan")), (0.0, 5.1e9), (5.1e9, None)])
+def test_check_refuses_garbled_readings(table, check):
+    with pytest.raises(tuning.TuningError):
+        tuning.check(table, check)
+
+
+# ----------------------------------------------------------------------------
+# make fit's codes against the model's gain set
+# ----------------------------------------------------------------------------
+
+def codes_of(tmp_path, mids):
+    found = tuning.read(written(tmp_path, band_figures(mids)), "tt")
+    return calibration.choose("tt", 3, tuning.presets(found)), found
+
+
+@pytest.mark.parametrize("shift", [0.0, 20e6, -20e6])
+def test_agree_on_a_monotonic_table(tmp_path, shift):
+    codes, found = codes_of(tmp_path, [mid + shift for mid in MIDS])
+    assert fit.agree(codes, found) == (codes.band, codes.pump)
+
+
+def test_agree_fails_on_another_pump_code(tmp_path):
+    codes, found = codes_of(tmp_path, MIDS)
+    other = calibration.Codes("tt", 3, 6, codes.band, (codes.pump + 1) % 16)
+    with pytest.raises(BenchError):
+        fit.agree(other, found)
+
+
+def test_agree_fails_on_another_band(tmp_path):
+    codes, found = codes_of(tmp_path, MIDS)
+    other = calibration.Codes("tt", 3, 6, codes.band + 1, codes.pump)
+    with pytest.raises(BenchError):
+        fit.agree(other, found)
+
+
+def test_agree_fails_where_the_rules_disagree(tmp_path):
+    # band 1 lies nearest the target, but the logic's search climbs from
+    # band 3 and never counts it
+    mids = [5.40e9, 5.121e9, 5.30e9, 5.25e9, 5.19e9, 5.16e9, 5.14e9, 5.132e9]
+    codes, found = codes_of(tmp_path, mids)
+    tunings = [gainset.Tuning(b, f["control"], f["freq"]) for b, f in found["bands"].items()]
+    assert gainset.lock_codes(tunings, fit.TARGET, VDD, calibration.F_REF)[0] == 1
+    assert codes.band != 1
+    with pytest.raises(BenchError):
+        fit.agree(codes, found)
