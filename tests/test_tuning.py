@@ -62,7 +62,7 @@ def test_schedule_holds_every_level_five_time_constants():
 
 def test_figures_known_answer():
     t, clock, control, current, windows, levels = tuning_run()
-    found = tuning.figures_of(t, clock, control, current, windows, VDD)
+    found = tuning.figures_of(t, clock, control, current, windows, VDD / 2)
     assert found["control"] == pytest.approx(levels, abs=1e-3)
     assert found["freq"] == pytest.approx(5.2e9 - 250e6 * (np.array(levels) - levels[0]), rel=2e-4)
     assert found["c_var"] == pytest.approx(np.full(4, 2e-12), rel=0.01)
@@ -70,22 +70,22 @@ def test_figures_known_answer():
 
 def test_figures_rising_slope():
     t, clock, control, current, windows, _ = tuning_run(slope=250e6)
-    found = tuning.figures_of(t, clock, control, current, windows, VDD)
+    found = tuning.figures_of(t, clock, control, current, windows, VDD / 2)
     assert np.all(np.diff(found["freq"]) > 0)
 
 
 def test_figures_garbled_fail():
     t, clock, control, current, windows, _ = tuning_run()
     with pytest.raises(MeasureError):
-        tuning.figures_of(t, clock, control, current[:-1], windows, VDD)
+        tuning.figures_of(t, clock, control, current[:-1], windows, VDD / 2)
     broken = current.copy()
     broken[100] = np.inf
     with pytest.raises(MeasureError):
-        tuning.figures_of(t, clock, control, broken, windows, VDD)
+        tuning.figures_of(t, clock, control, broken, windows, VDD / 2)
     with pytest.raises(MeasureError):
-        tuning.figures_of(t, clock, np.full(t.size, 0.6), current, windows, VDD)
+        tuning.figures_of(t, clock, np.full(t.size, 0.6), current, windows, VDD / 2)
     with pytest.raises(MeasureError):
-        tuning.figures_of(t, np.zeros(t.size), control, current, windows, VDD)
+        tuning.figures_of(t, np.zeros(t.size), control, current, windows, VDD / 2)
 
 
 # ----------------------------------------------------------------------------
@@ -213,3 +213,45 @@ def test_agree_fails_where_the_rules_disagree(tmp_path):
     assert codes.band != 1
     with pytest.raises(BenchError):
         fit.agree(codes, found)
+
+
+# ----------------------------------------------------------------------------
+# Bias search two runs at a time
+# ----------------------------------------------------------------------------
+
+def fake_search(monkeypatch, grows_from, starts_from):
+    from types import SimpleNamespace
+
+    from tools import qvco_search
+
+    def search_run(name, code, band, vdd, settled, temp=None):
+        return SimpleNamespace(seconds=1.0, code=code, band=band, waves={"d2c": (code, band)})
+
+    def swing(result, window):
+        late = window == qvco_search.GROWTH_WINDOWS[1]
+        return 0.3 + (0.01 if late and result.code >= grows_from else 0.0)
+
+    def count(t, clock, vdd, window):
+        code, band = t, clock
+        spread = 80 if code >= starts_from else 10
+        return calibration.TARGET + (spread if band == 0 else 0)
+
+    monkeypatch.setattr(qvco_search, "search_run", search_run)
+    monkeypatch.setattr(qvco_search, "swing", swing)
+    monkeypatch.setattr(qvco_search, "count", count)
+    return qvco_search
+
+
+@pytest.mark.parametrize("grows_from, starts_from", [(2, 3), (3, 3), (0, 6), (5, 4), (0, 7)])
+def test_bias_search_side_by_side_finds_the_same_code(monkeypatch, grows_from, starts_from):
+    search = fake_search(monkeypatch, grows_from, starts_from)
+    one, _ = search.bias_search(VDD, at_once=1)
+    two, _ = search.bias_search(VDD, at_once=2)
+    assert one == two == max(grows_from, starts_from)
+
+
+def test_bias_search_without_a_start_fails(monkeypatch):
+    search = fake_search(monkeypatch, 2, 8)
+    for at_once in (1, 2):
+        with pytest.raises(BenchError):
+            search.bias_search(VDD, at_once=at_once)

@@ -47,8 +47,8 @@ CHECK_LIMIT = calibration.F_REF * calibration.RATIO / calibration.LONG_WINDOW
 
 BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div16_tspc",
           "bias", "lpf", "clockgen"]
-WAVES = ["v(clk_i)", "v(vctrl)", "i(vsense)"]
-NAMES = ["clk_i", "vctrl", "isense"]
+WAVES = ["v(xclock.ip)", "v(xclock.in)", "v(vctrl)", "i(vsense)"]
+NAMES = ["ip", "in", "vctrl", "isense"]
 
 
 class TuningError(Exception):
@@ -152,7 +152,7 @@ def piped_once(name, lines, stops):
     if not steps:
         raise spicerun.BenchError(f"no transient step count in {run.folder / 'run.log'}")
     waves = measure.read_wrdata(run.folder / "waves.txt", NAMES)
-    t = waves["clk_i"][0]
+    t = waves["ip"][0]
     if t[-1] < stop_time * (1 - 1e-6):
         raise spicerun.BenchError(f"{name} stopped at {t[-1] * 1e9:.2f} ns")
     return spicerun.Result(waves, int(steps[-1]), run.seconds)
@@ -164,8 +164,7 @@ def check_run(code, vdd):
     lines = deck("tuning check", CHECK_BAND, code, vdd, f"dc {volts[0]:.4f}")
     window = (CHECK_RUN - WINDOW, CHECK_RUN)
     result = piped("tuning_check", lines, [window])
-    t, clock = result.waves["clk_i"]
-    return measure.frequency(t, clock, vdd / 2, *window), result.seconds
+    return measure.frequency(*tank(result.waves), 0.0, *window), result.seconds
 
 
 def check(table_freq, check_freq):
@@ -185,14 +184,24 @@ def band_run(band, code, vdd, levels=LEVELS, settle=SETTLE, label=""):
     lines = deck(f"tuning band {band}", band, code, vdd, control)
     result = piped(f"{label}tuning_b{band}", lines, windows)
     waves = result.waves
-    figures = figures_of(waves["clk_i"][0], waves["clk_i"][1], waves["vctrl"][1],
-                         waves["isense"][1], windows, vdd)
+    figures = figures_of(*tank(waves), waves["vctrl"][1], waves["isense"][1], windows)
     figures["band"] = band
     return figures, result.seconds
 
 
-def figures_of(t, clock, control, current, windows, vdd):
-    """Frequency, mean vctrl and charge over voltage between windows."""
+def tank(waves):
+    """Time and the I tank's differential voltage.
+
+    The tank's sine crosses zero with a steep, straight slope, so its
+    crossings read the frequency with less noise than the buffer's edges.
+    """
+    t, positive = waves["ip"]
+    return t, positive - waves["in"][1]
+
+
+def figures_of(t, clock, control, current, windows, level=0.0):
+    """Frequency (crossings of clock at level), mean vctrl and charge over
+    voltage between windows."""
     t, clock = measure._waveform(t, clock, "clock")
     _, control = measure._waveform(t, control, "vctrl")
     _, current = measure._waveform(t, current, "current")
@@ -205,7 +214,7 @@ def figures_of(t, clock, control, current, windows, vdd):
         inside = (t >= start) & (t <= stop)
         if np.count_nonzero(inside) < 2:
             raise measure.MeasureError(f"no samples from {start:.3e} to {stop:.3e} s")
-        freqs.append(measure.frequency(t, clock, vdd / 2, start, stop))
+        freqs.append(measure.frequency(t, clock, level, start, stop))
         span = t[inside][-1] - t[inside][0]
         volts.append(np.trapezoid(control[inside], t[inside]) / span)
         charges.append(np.trapezoid(charge[inside], t[inside]) / span)
