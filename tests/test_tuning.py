@@ -255,3 +255,22 @@ def test_bias_search_without_a_start_fails(monkeypatch):
     for at_once in (1, 2):
         with pytest.raises(BenchError):
             search.bias_search(VDD, at_once=at_once)
+
+
+# ----------------------------------------------------------------------------
+# The model's and noise bench's reading of the committed table
+# ----------------------------------------------------------------------------
+
+def test_tune_reads_the_committed_table(monkeypatch):
+    from tools import loop_blocks
+
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    found = tuning.table("tt")
+    figures = loop_blocks.tune(3, found["vdd"])
+    assert figures["band"] == 3
+    assert figures["freq"] == pytest.approx(found["bands"][3]["freq"])
+    with pytest.raises(BenchError):
+        loop_blocks.tune(3, found["vdd"] - 0.06)
+    monkeypatch.setenv("SIGNOFF_CORNER", "xx")
+    with pytest.raises(BenchError):
+        loop_blocks.tune(3, found["vdd"])
