@@ -29,7 +29,7 @@ PRESET_LEVELS = (0, 2, 4)
 # The slowest node inside a band run is the varactor reference (1.5 kOhm on
 # 2.9 pF, 4.4 ns), so every level is held for five of its time constants.
 # While it settles the run takes fixed 10 ps steps (trtol 1000), and each
-# window is read at trtol 7, which reads 0.09% below a run at 4 ps.
+# window is read at trtol 7.
 SETTLE = 22e-9
 WINDOW = 2e-9
 RAMP = 100e-12
