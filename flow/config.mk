@@ -12,9 +12,7 @@ export PLATFORM               = ihp-sg13g2
 
 export SYNTH_HDL_FRONTEND     = slang
 export VERILOG_INCLUDE_DIRS   = $(rtl_dir)
-export VERILOG_FILES          = $(addprefix $(rtl_dir)/, quadra_sync.sv quadra_reset_sync.sv \
-                                  quadra_counter.sv quadra_watchdog.sv quadra_sequencer.sv \
-                                  quadra_registers.sv quadra_logic.sv)
+export VERILOG_FILES          = $(sort $(wildcard $(rtl_dir)/*.sv))
 export SDC_FILE               = $(flow_dir)constraint.sdc
 export SYNTH_ARGS             = -noabc
 
