@@ -93,7 +93,7 @@ crossings: build extracted
 	$(PYTHON) bench/crossings.py
 
 # ---------------------------------------------------------------- logic
-# The fits run at the three corners side by side, two ngspice runs each
+# The fits run at the three corners side by side, three ngspice runs each
 # (FIT_RUNS=1 for one), and land in build/fit: the settled tuning table, the
 # block models of the logic bench and the codes that the logic's rules leave
 # on them. fit_install copies them to the committed set.

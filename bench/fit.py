@@ -32,8 +32,8 @@ NAMES = ["ip", "in", "vctrl", "div_clk"]
 
 TARGET = calibration.F_REF * calibration.RATIO
 
-# Runs side by side, two in CI; FIT_RUNS=1 runs them one at a time
-RUNS_AT_ONCE = int(os.environ.get("FIT_RUNS", "2"))
+# Runs side by side, three in CI; FIT_RUNS=1 runs them one at a time
+RUNS_AT_ONCE = int(os.environ.get("FIT_RUNS", "3"))
 
 
 # ----------------------------------------------------------------------------
