@@ -31,6 +31,12 @@ TOP_BAND = 0
 TOP_RUN = 30e-9
 TOP_WINDOW = (10e-9, 30e-9)
 
+# The chain's decks take a shunt of 1 Gohm on every node, in place of the
+# benches' 1 Tohm: with the bias block, the /2s and the TSPCs in one deck
+# the operating point failed at ss with fast passives, and 1.2 nA is
+# nothing against the TSPC's nodes at 2.5 GHz.
+SHUNT = ".option rshunt=1e9"
+
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
 FIGURES = ["div_ratio", "div2_ma", "c2c_ma", "div16_ma", "buf_ma", "buf_duty_pct",
            "buf_delay_ps", "c2c_duty_pct", "div2_free_ghz", "free_count_mhz"]
@@ -38,7 +44,7 @@ FIGURES = ["div_ratio", "div2_ma", "c2c_ma", "div16_ma", "buf_ma", "buf_duty_pct
 
 def fixed_figures(vdd):
     """The deck's own figures at 5.12 GHz and with the core off."""
-    lines = spicerun.head("div_chain fixed", CHAIN_BLOCKS)
+    lines = spicerun.head("div_chain fixed", CHAIN_BLOCKS) + [SHUNT]
     for line in DECK.read_text().splitlines()[1:]:
         if not line.lower().startswith(".include"):
             lines.append(line)
@@ -55,7 +61,7 @@ def fixed_figures(vdd):
 
 def chirp_limit(vdd):
     """Highest input frequency that the chain divides by exactly 32."""
-    lines = spicerun.head("div_chain chirp", CHAIN_BLOCKS)
+    lines = spicerun.head("div_chain chirp", CHAIN_BLOCKS) + [SHUNT]
     lines += ["vsup vdd 0 {vdd}", "vb0 vb0 0 0", "vb1 vb1 0 0", "vb2 vb2 0 0",
               "xbias vdd 0 vdd vb0 vb1 vb2 vb ibias iref 0 bias"]
     phase = f"2*pi*({CHIRP_START:.6e}*time+{0.5 * CHIRP_RATE:.6e}*time*time)"
