@@ -467,3 +467,136 @@ The table gives each finding, the repair and the run that covers it.
      - spice/pfd.sp says that the reset path is the two NAND gates alone.
      - Reading.
      - covered
+
+6. Review of the re-centred core
+================================
+
+The re-centred core was reviewed from the clean-clone CI run of 51cebb7,
+its netlists, bench logs and loop waveforms, the datasheet, the pending list,
+rtl/ and a capacitance-only extraction of layout/qvco_core.tcl. The table
+gives each finding, the repair and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-34
+     - The vb filter's hold was tied to nothing, and every transient bench
+       ran with hold low while the noise estimate mixed both modes.
+     - serious
+     - hold is tied to the logic's lock output (pll.sp, datasheet
+       Section 2). The logic bench fails a case when vb steps while lock is
+       high or when lock rises within 76.2 us of a vb step, five time
+       constants of the filter at its slowest case (wcs, -40 C, 15.2 us).
+       make hold_loop raises hold in the settled whole loop against a run
+       that keeps it low. The noise bench runs the kicks and the .noise
+       runs with hold high and the bias step with hold low, and prints the
+       estimate with hold low beside the row's.
+     - logic bench, make hold_loop (outside CI), noise.
+     - covered: 125.6 us from the last vb step to lock at the shortest
+       (logic bench); +0.47 ps of phase excursion and a -20.1 ppm step that
+       the loop takes out at tt (hold_loop, schematic, outside CI), back
+       within 1 ppm after 28.6 us (model/hold.py).
+   * - DR-35
+     - Magic's extraction of the core holds 912 devices, one a finger, and
+       an end-band run on it cost about 250 CPU s against 20 s.
+     - serious
+     - tools/core_reduce.py writes the reduced view in the build: the
+       fingers of each device as the schematic's instances with m equal to
+       the fingers in the group and the group's mean diffusion areas and
+       perimeters, every capacitor kept. Every configuration that
+       simulates the core names it as the core's extracted view, and
+       signoff/qvco_core.toml signs off Magic's own extraction.
+     - signoff run on both configurations, tests/test_core_reduce.py,
+       core_tune on both views.
+     - covered: 912 fingers become 108 instances with the same 1,691.8 fF
+       node by node. Both views give the same end bands to five digits,
+       at 19 to 21 CPU s a corner against 147 to 196 s (core_tune,
+       extracted).
+   * - DR-36
+     - The noise estimate drops the part of each kick's phase shift that
+       comes through the self-bias.
+     - serious
+     - Planned: each kick's slow tail from its amplitude step and one
+       amplitude-to-phase factor a family.
+     - noise
+     - open (isf_slow_tail)
+   * - DR-37
+     - The slow corner's lock row keeps 12% of margin, most of it a static
+       offset.
+     - serious
+     - Planned: the drivers give both pump branches the same number of
+       stages and the reset pulse comes down at ss.
+     - cp_spur, loop at ss
+     - open (pfd_reset_width, pump_matching)
+   * - DR-38
+     - The crossings describe an older core.
+     - serious
+     - make crossings records band_top_ghz, top_div_ratio and
+       chain_fmax_ghz. The div_clk domain is timed at 328 MHz, above the
+       319.3 MHz of a free-running /2 at ff (div_chain).
+     - make crossings, flow
+     - open (corner_crossings): make crossings was not rerun on the
+       extracted core
+   * - DR-39
+     - make fit read each band 3.0 to 4.5 ns after a kicked start, before
+       the varactor reference and the self-bias settled, so its pump codes
+       ran 15 to 28% above the model's at tt, and it picked band 5 at ff.
+     - serious
+     - tools/tuning.py runs each band through five control levels, each
+       held 22 ns (five times the 4.4 ns of the varactor reference) before
+       a 2 ns window, with a check run that holds band 3 for 85 ns.
+       make fit writes the table under [[rebuilt]], and the model and noise
+       benches read it. make fit fails unless its band and pump codes at
+       5.12 GHz equal the model's gain set on the same table.
+     - make fit, model, tests/test_tuning.py.
+     - covered: band and pump 2 and 10 at tt, 1 and 14 at ss, 4 and 11 at
+       ff, equal to the gain set (make fit, extracted); the check run lies
+       0.46, 0.22 and 0.53 MHz from the table, against a limit of 1.25 MHz.
+   * - DR-40
+     - A short reference gap spoils a count window without a flag.
+     - serious
+     - Planned: a gap of more than about six divided edges marks the open
+       window as spoiled and the window is repeated.
+     - logic bench
+     - open
+   * - DR-41
+     - The bands keep less than 1% where passives and transistors cross.
+     - serious
+     - Planned: the band plan covers both mixed crossings, or each is
+       listed with its figure.
+     - make crossings
+     - open (corner_crossings, wire_corner)
+   * - DR-42
+     - The loop bench's release could place the reference against the
+       second divided edge after the release, so the loop started a whole
+       cycle off.
+     - serious
+     - tools/pll_deck.py places the reference against the first divided
+       edge that the enabled PFD sees, and moves the release earlier when
+       that edge comes too close. The loop, ten-cycle and settling benches
+       fail with a plain message when the first divided edge after the
+       release has no reference edge within half a period.
+     - loop, pll_ten, pll_settle, tests/test_release.py.
+     - covered
+   * - DR-43
+     - At slow transistors and -40 C the converter behind the /2 swung only
+       0.31 to 0.85 V, the /16 divided 2.60 GHz by 24, and div_chain fed
+       the chain from an ideal 25 uA.
+     - serious
+     - The divider path has its own converter (div_c2c.sp: a larger slicer
+       feedback and two restoring inverters), and div_chain takes its bias
+       from bias.sp. The logic bench holds a chain that divides by 48 after
+       loop close and in lock.
+     - div_chain at every corner and crossing, make loop_worst (outside
+       CI), logic bench.
+     - covered: the chain divides by 32 up to 6.19 GHz at the cold slow
+       crossing and beyond the chirp's 7.8 GHz elsewhere, against 5.29 GHz
+       for band 0 at vctrl 0 V (div_chain, schematic). The worst release at
+       the cold slow crossing acquires (make loop_worst, schematic).

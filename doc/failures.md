@@ -43,6 +43,10 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | The first converter gave 43% duty at tt and no full swing at ss. | Its mirror and feedback resistor turned current imbalance into duty error and loaded the output. | A resistor-loaded pair and an AC-coupled slicer biased at its own threshold, then a driver. |
 | The converter gave 55% duty at ss and -40 C. | The pair output clipped with about 0.9 V of swing. | A 710 Ohm load and a 2.5/5 um driver. |
 | One result was read from a stale file. | A wrdata line named a net that no longer existed, so the run failed and an older output stayed. | The probe list was fixed and old outputs are deleted before a run. |
+| At slow transistors, 1.14 V and -40 C the converter behind the /2 swung only 0.31 to 0.86 V at 5.0 to 6.0 GHz of input, and the /16 counted 2.60 GHz by 24 (div_chain with the bias block's 16 uA, exploration deck, schematic). | buf_c2c's slicer has a 3 kOhm feedback, chosen for phase lead at 5 GHz in the output buffers, which leaves a gain of about 1.4 at 2.6 to 3 GHz with the bias block's current. | The divider path and its Q dummy take their own converter, div_c2c.sp: the same input pair, a 6 kOhm feedback on slicers of 1 um and 2 um fingers and two restoring inverters of the same fingers. The chain now divides by 32 up to 6.19 GHz at that crossing. A TSPC with a first stage twice as wide did worse (ratio wrong from 7.0 GHz) and was not taken. |
+| A converter from a 2 um and 4 um slicer with single-finger inverters did not switch at all (div_chain exploration, ss, 1.14 V, -40 C). | The first inverter's threshold sat 0.1 V off the slicer's bias point. | The inverters use the slicer's fingers, so each threshold sits at the slicer's bias point. |
+| div_chain found no operating point at ss with fast passives (1.20 V, 27 C) for the bias block, chain, buffer and free-running /2, with source stepping, gmin stepping or a nodeset, while each part converged alone. | Not found. | A 1 GOhm shunt on every node of the chain's decks, 1.2 nA against the TSPC's nodes at 2.5 GHz. |
+
 
 ## 3. Charge pump and PFD
 
@@ -89,6 +93,9 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | The preset control voltage left the oscillator about 1400 ppm off (loop, tt). | When the tanks start, the varactors' mean charge changes and lifts vctrl for some 20 ns before it spreads into C1, so the probes measured frequency at a higher vctrl than their preset. | Each probe frequency is paired with the mean vctrl of its window. |
 | The whole loop again undershot to -50 ps with the preset from held-vctrl probes (loop, tt). | The open run showed vctrl 20 to 28 mV above its preset for tens of ns while the tanks started, and the frequency at a held vctrl creeps up by about 370 ppm over 100 ns. | The preset is taken from an open run of the whole PLL with the PFD in reset, the start-up charge is taken off the filter's initial state, and the PFD is released at 48 ns. The loop still settles too slowly (40 ps at tt), and the cause is open. |
 | The filter's phase margin fell to about 50 deg. | The varactors put about 2 pF on vctrl, where the plan had assumed 0.45 pF for C3. | C1 40 pF, R3 250 Ohm, no capacitor at vctrl, pump code 8. |
+| loop_worst stopped on the bench's own end-time check after a complete simulation. | The deck writes its stop time with four digits, and the check compared it with the full-precision one. | The check allows for the deck's digits. |
+| A bench whose cell was cp or pfd took the schematic core without its wiring, so its bands sat about 6% high, and pll_settle and cp_spur failed in an integration run of the drawn core. | signoff gives a bench the extracted view only of the cells that the bench names. | Every bench that holds the QVCO names qvco_core among its cells, and tools/spicerun.head refuses a deck that holds the core when the netlist lacks it or carries no wiring capacitors. |
+
 
 ## 6. Whole loop, second pass
 
@@ -117,6 +124,9 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | In those runs vctrl sat 10 to 26 mV above its tap from 3 to 4.5 ns (make fit). | The varactors hand the filter their start-up charge, which bleeds through the ladder over tens of ns. | Each band's three points are carried to their taps on the parabola through them. Windows ending at 4.5 and 5 ns then agree within 0.4 MHz, and the gain set's count differences within 0.3. |
 | The no-band case ended in lock at tt with the new fits (logic). | A 0.95 scale left band 0 at 5.1196 GHz at the low tap, within a count of the target. | The case scales the models 1% below the fastest band and preset of the corner. |
 | The logic left band 3 at tt in the negative-slope case, where band 2 is nearest (logic). | The target lies 6.8 and 7.4 counts from the two bands, so the counters' readings can tie, and a tie keeps the band counted first. | The bench accepts a band whose count lies within two of the nearest band's distance, and the same for the file's codes. |
+| The first make fit on settled tuning failed its check run at tt: band 3's 85 ns run read 1.80 MHz above the table's low preset, against a 1.25 MHz limit (make fit, schematic). | The windows read the buffer output clk_i, whose edges at 10 ps steps scatter 2 ns windows by about 0.5 MHz. | The windows read the I tank's differential zero crossings, which scatter by about 0.05 MHz. |
+| hold_loop's first version gave +0.96 ps of phase excursion at the change-over (tt, schematic, outside CI). | The loop still crept by 0.017 ps a cycle 40 cycles after the release, and the baseline was the eight cycles before hold, so the creep added about 0.5 ps. | A second closed run on the same preset and reference keeps hold low, and every change-over figure is the difference of the two runs: +0.47 ps. |
+
 
 ## 8. Loop model, noise estimate and spur bench
 
@@ -159,6 +169,8 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | With the rebuilt loop filter the quadrature error read 7.58, 8.60 and 6.20 deg at tt, ss and ff, 12 of 15 samples over 3 deg, against 4.92, 5.11 and 4.75 deg and 7 of 15 before (qvco_start, clean-clone CI run of ee21606). | The kit draws each device's mismatch in the order in which the deck places the devices, and lpf.sp, which comes before the QVCO in the deck, changed its device count. The old lpf.sp on the same tree gave tt samples 1 and 2 their former 2.73 and 1.72 deg again, and the same file with one inert nmos added gave 5.42 and 3.03 deg (qvco_start, tt, two samples each). The tanks alone stay within 0.2 to 2.2 deg, and the converters add 0.7 to 3.9 ps of skew. | Not mended. Five fixed seeds a corner are a new draw of the population for every netlist change in front of the QVCO, so the worst sample moves by some degrees with no change to the QVCO. The re-centring of the bands must judge the quadrature on enough samples to hold its figure. |
 | On the re-centred core the quadrature error read 0.76 to 6.92 deg at tt, 0.41 to 7.74 at ss and 1.07 to 5.89 at ff over five samples (qvco_start outside CI, schematic). A converter with an AC-coupled self-biased slicer on each leg (34 ps at tt, 0.27 ps of skew sigma over 20 samples in a study deck of four converters with ideal quadrature inputs) cut the converters' skew from 0.76 to 2.13 ps to 0.30 to 0.98 ps on the same samples and gave 0.91 to 6.35, 1.16 to 6.95 and 0.48 to 5.25 deg (qvco_start outside CI, schematic). | Sample 5 puts the tanks alone 5 to 6 deg from quadrature (tank I to Q 94.9 to 95.9 deg at every corner), which no converter removes. The other four samples are under 3 deg with the two-slicer converter at tt and ss. | Not taken. The two-slicer converter, the third recorded attempt at quadrature_error after the self-biased driver and m = 0.5 above, adds 78 devices to the loop, about 4 mW, and its output spans only 0.22 to 0.92 V at ss and 5.6 GHz, since its slicer drives the flop with no driver stage. The tanks' mismatch, mostly the varactors', must fall first (row quadrature_error). |
 | With the first code step moved from 75 to 45 ns, qvco_start refused ss sample 1: vb lay 8.8 mV from its code-0 value at the step (short start run, ss). | At ss (1.14 V, 125 C) vb closes on its code-0 value with a time constant of about 9 ns, and 45 ns after the ramp it is still 8.6 mV short, against 2.4 to 3.3 mV at tt. | The first step is at 55 ns, where vb lies 0.6 to 1.0 mV from its final value at tt and 2.5 to 3.1 mV at ss. The check takes that distance from the decay of vb's last two 5 ns moves, which read within 0.4 mV of the long runs' vb at 74 ns for steps at 45 to 55 ns (five samples at tt and at ss), and refuses more than 5 mV. |
+| The noise bench failed on the first reduced view of the extraction. | model/noise.py finds the gate and reference resistors by their schematic names (xrgip, xrhip, xrlip), and the extraction names them by position. | tools/core_reduce.py gives the kit's capacitors and resistors their schematic names and fails when a count differs. |
+
 
 ## 10. Sign-off run time
 
@@ -167,3 +179,12 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | The clean-clone CI run of 61b1d89 took 139 minutes: 80 in the benches and 51 in the faults. For the last 24 minutes of the benches only the model bench's three corners ran, and the R1 fault's model runs took the whole 51 minutes of the faults, tt and ss side by side and ff after them. | signoff starts the benches in the order of the locked rows, so the model bench, whose rows come last, starts once the others end, and its 21 runs went one after another (1,632 s at tt). | The model bench runs its independent simulations two at a time (tools/spicerun.together): the first two bands, the pulsed pump codes, the two bias-step runs and the two kick runs. Its figures are unchanged at every corner, and in the clean-clone CI run of 8bdb278 it took 955 to 968 s, the R1 fault 28 minutes and the whole run 112 minutes. The 30-minute aim is still not met (ci_time). |
 | The clean-clone CI run of 7d4a13a took 99 minutes (benches 59, faults 34) and that of 8bdb278 112 minutes. | The R1 fault reran the whole model bench, 700 s a corner of it in noise kicks that no bandwidth row needs, qvco_start spent 524 to 604 s on each of 15 samples, pll_ten ran a third, lead-free run at each corner, and signoff started the longest benches last. | The locked rows now run longest first, the noise estimate is its own bench (820 to 888 CPU s a corner), the model bench keeps the block runs and the gain set (377 to 461 s), qvco_start stops once its swing and spacings have settled (120 to 208 s a sample), and pll_ten runs six jobs. The clean-clone CI run of ee21606 took 54 minutes (tests and fits 6, benches 36, faults 11). |
 | The clean-clone CI run of de01e19 failed with every row with a figure met but the flow's, and took 51 minutes against 30 for 520bceb. | signoff/pending still held quadrature_error, which the run met, and a pending row with nothing under it fails. The eight-instance core and the two-slicer converters about doubled the benches that hold the transistor QVCO (loop 887 to 1,008 CPU s for the closed run, against 575 to 632). | The row was removed. The time stays within the 70 minutes that leave room for the drawn core and the flow. |
+| A frozen-code growth run at tt, 1.26 V and -40 C ran for over 58 minutes without ending (make frozen, before the bound). | ngspice's default transient operating point runs for 1 us of simulated time at full accuracy when the DC operating point fails. | tools/spicerun.run_stepped bounds the transient operating point to 1 ns and, when it is needed, reruns with Newton and gmin stepping; a rerun that also needs it fails with no DC operating point. In make frozen at tt five runs at 1.26 V took the rerun and none hung. |
+| make fit on settled tuning costs 1,345 to 1,487 CPU s a corner, against about 8.5 minutes of wall time for the three corners before. | Eight bands of five control levels, each held 22 ns at 10 ps steps, are 96,000 time points a corner. | Three runs a corner side by side. The time stays open in ci_time. |
+
+## 11. Logic flow
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The clock tree skipped the logic clock, leaving its 306 sinks on a plain buffered net (flow, CTS-0105). | The flow's port buffering put a buffer on the logic clock's output port, and the tree builder then took the net as already buffered. | Only the inputs are buffered (BUFFER_PORTS_ARGS = -inputs). |
+| Pin access took 219 s of the flow's run. | The routing tracks did not lie on the cells' 0.48 x 0.42 um grid. | flow/tracks.tcl puts the tracks on the grid, and pin access takes 43 s. |
