@@ -74,13 +74,13 @@ div_chain cp_check bias_check vb_changeover: build extracted
 	signoff sim bench/blocks.toml $@ --corner $(CORNER)
 
 # hold rising in the settled whole loop, outside CI (about 30 minutes)
-hold_loop: build
+hold_loop: build extracted
 	signoff sim bench/blocks.toml $@ --corner $(CORNER) -j 1 --out $(BUILD)/sim/hold_loop/$@-$(CORNER)
 
 # ---------------------------------------------------------------- worst release, outside CI
 # The whole loop at ss, 1.14 V and -40 C, released with a divided edge just
 # after the release and the reference lead ahead of the next one.
-loop_worst: build
+loop_worst: build extracted
 	signoff sim bench/loop_worst.toml $@ --corner ss -j 1 --out $(BUILD)/sim/loop_worst
 
 # ---------------------------------------------------------------- reference spur

@@ -6,7 +6,7 @@ eurus-quadra is an integer-N charge-pump PLL that delivers four clock phases (I,
 
 The oscillator is the capacitively coupled, enhanced-swing Colpitts quadrature VCO of F. Zhao and F. F. Dai, "A 0.6-V Quadrature VCO With Enhanced Swing and Optimized Capacitive Coupling for Phase Noise Reduction". Section 4 states what was changed to carry it to 1.2 V. The feedback path is a CML divide-by-two on the I core, a CML-to-CMOS converter and a TSPC divide-by-16. The Q core drives an identical dummy divider and converter. A tristate PFD of precharged flip-flops with a NAND reset drives a current-steering pump whose unity-gain buffer holds the off branch at the filter voltage, and a third-order passive filter of rppd and cap_cmim sets the control voltage. A beta-multiplier bias feeds every tail, the QVCO's bias DAC and the pump reference. SystemVerilog logic, clocked at half the reference, starts the core, searches the band, sets the pump current and watches lock.
 
-Every transistor figure in this datasheet comes from schematic simulation with kit devices, junction areas and estimated wire loads (cw_*), and names the run that made it. Loop figures marked model come from the Python loop model in model/, fed by schematic block runs at the same corner. The QVCO core is drawn, and its schematic carries the totals of the drawing's capacitance-only extraction as wire estimates, but no sign-off bench simulates the extracted core yet, so no figure of Section 8 comes from an extracted layout.
+Every transistor figure in this datasheet names the run that made it. The QVCO core is drawn, and every bench that holds it simulates its capacitance-only extraction (marked extracted). The other blocks are simulated from their schematics with kit devices, junction areas and estimated wire loads (cw_*). Loop figures marked model come from the Python loop model in model/, fed by block runs and the settled tuning table at the same corner.
 
 ## 2. Ports
 
@@ -25,7 +25,9 @@ The top level is spice/pll.sp. Its ports are listed in the table below. The code
 | clk_i, clk_q, clk_ib, clk_qb | out | Four phases, CMOS, each to one serializer flip-flop |
 | div_clk | out | Divided clock to the logic |
 | vctrl | out | Control voltage, for test |
-| hold | in | vb from its 20 kHz filter when high, straight from the replica when low. For the logic's lock output, which no bench ties to it yet |
+| hold | in | vb from its 20 kHz filter when high, straight from the replica when low. Tied to the logic's lock output |
+
+hold must be tied to the logic's lock output. lock rises only after four good count windows at loop close and at least 76.2 us after the last step of vb, five time constants of the vb filter at its slowest case (3.46 MOhm of rhigh on 4.40 pF of cap_cmim, with resistors and capacitors at wcs and -40 C). It falls one logic cycle before the bias search moves vb on a restart, and at once on the watchdog's alarm and on lol. The filter therefore holds a settled vb whenever it takes over. The logic bench asserts both conditions in every case, and the shortest time from a vb step to lock is 125.6 us (logic bench).
 
 ## 3. Blocks
 
@@ -36,7 +38,8 @@ The blocks are one subcircuit a file in spice/. The table gives each block's dev
 | QVCO core | qvco_core.sp | 102 instances of 4 core devices, 8 varactor groups and 6 bank switches (with 3 kit inverters) | 5.6 to 6.3 mA at the trim code | qvco_tune |
 | Coil | coil.sp | pi model, Q of 10 at 5.12 GHz | | qvco_tune |
 | Divider /2 | div2_cml.sp | 14 | 2.56 mA | div_chain |
-| CML-to-CMOS | buf_c2c.sp | 20 | 1.73 mA at 5.12 GHz, 1.50 mA behind the /2 | div_chain |
+| CML-to-CMOS, output buffers | buf_c2c.sp | 20 | 1.73 mA at 5.12 GHz | qvco_start |
+| CML-to-CMOS, divider | div_c2c.sp | 13 | 1.52 mA behind the /2 | div_chain |
 | Divider /16 | div16_tspc.sp | 44 | 0.12 mA | div_chain |
 | PFD | pfd.sp | 40 (14 own, 13 kit gates) | | cp_check, cp_spur |
 | Charge pump | cp.sp | 32, 4 kit buffers and its op-amp | Icp once, 0.85 mA at code 4 | cp_check, cp_spur |
@@ -58,7 +61,7 @@ The beta multiplier starts from a sense-and-kick circuit. While its mirror gate 
 
 The previous circuit, started by a 0.3 uA leak, took 64 to 126 ns for ibias after osc_en in the same bench. The DAC currents moved by at most 1.3% with the new circuit. The table's runs predate the vb filter below, which leaves the replica's node as it was while hold is low.
 
-The replica's noise, mostly flicker of the mirror and beta-multiplier devices, reaches the QVCO's frequency through the core's amplitude. vb therefore has two paths. While the codes are searched (hold low) it follows the replica through a transmission gate, so the search keeps its timing. Once the loop is locked hold rises, meant for the logic's lock output, and vb moves to vf, which follows the replica through 2 MOhm of rhigh onto 4 pF of cap_cmim (20 kHz). vf tracks the replica all the while, so both paths sit at the same voltage when hold rises. What moves the oscillator at the change-over is the charge that the switches leave on vb and on the filter capacitor. bench vb_changeover (`make vb_changeover`, outside CI) runs the QVCO with its product loads and the bias block at the corner's codes, the filter's input at vdd/2, once with hold rising at 40 ns and once with hold low on the same time points, and compares the two. The table gives its figures (vb_changeover at tt, ss and ff, schematic, free-running QVCO).
+The replica's noise, mostly flicker of the mirror and beta-multiplier devices, reaches the QVCO's frequency through the core's amplitude. vb therefore has two paths. While the codes are searched (hold low) it follows the replica through a transmission gate, so the search keeps its timing. Once the loop is locked hold rises with the logic's lock output, and vb moves to vf, which follows the replica through 2 MOhm of rhigh onto 4 pF of cap_cmim (20 kHz). vf tracks the replica all the while, so both paths sit at the same voltage when hold rises. What moves the oscillator at the change-over is the charge that the switches leave on vb and on the filter capacitor. bench vb_changeover (`make vb_changeover`, outside CI) runs the QVCO with its product loads and the bias block at the corner's codes, the filter's input at vdd/2, once with hold rising at 40 ns and once with hold low on the same time points, and compares the two. The table gives its figures (vb_changeover at tt, ss and ff, schematic, free-running QVCO).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -69,11 +72,24 @@ The replica's noise, mostly flicker of the mirror and beta-multiplier devices, r
 | Frequency step (ppm) | -20.1 | -8.0 | -26.3 |
 | CPU time of the two runs (s) | 189 | 184 | 184 |
 
-The step is about 2 fC on the 4 pF filter capacitor, and vf returns towards the replica with the filter's 8 us. A frequency step of 26 ppm would move the locked loop's phase by about 1 ps (26 ppm over the loop's 1/(2 pi x 3.4 MHz), a hand estimate), but no closed-loop run includes the change-over. Every other transient bench runs with hold low, and the noise bench's .noise of the gate bias takes the filtered path.
+The step is about 2 fC on the 4 pF filter capacitor, and vf returns towards the replica with the filter's time constant. With the kit's rhigh and cap_cmim that is 9.53, 10.41 and 7.48 us at tt, ss and ff, and 15.2 us at wcs and -40 C (model/hold.py, elements alone in ngspice). A closed-loop run (`make hold_loop`, outside CI) settles the whole transistor loop with hold low, raises hold 40 reference cycles after the release, and compares the run with one that keeps hold low on the same preset and reference. At tt vb falls 0.58 mV and vctrl 0.42 mV, so the loop takes out an oscillator step of -20.1 ppm, the divided frequency moves by -17.8 ppm at most, and the phase moves by +0.47 ps at most, 9 cycles after the edge (hold_loop at tt, schematic, 2,563 CPU s). The step fades with the filter and is back within 1 ppm 28.6 us after the edge (model/hold.py). The other transient benches run with hold low, as during calibration.
 
 The PFD passes ref and div through identical two-inverter stages, so both flip-flops see the same edge whatever drives the pins. Each flip-flop has its D input tied high: a node precharged while its clock is low is read by an evaluate stack on the rising edge, and the reset discharges that node, which holds the output low until the next rising edge. The reset is NAND(NAND(up, dn), en). Its pulse is 234 ps at tt and 328 ps at ss with the pump's switch drivers as its load (cp_check), against 415 to 600 ps of the kit flip-flops that it replaces.
 
-The CML-to-CMOS converter takes both legs of a resistor-loaded pair, each through its own AC-coupled slicer, an inverter biased at its own threshold by a 3 kOhm feedback resistor. The slicer on the p leg drives the output directly. The slicer on the n leg drives a dummy node loaded like the output, and a cross-coupled inverter pair of a twelfth of the slicer's width ties the two. The pair keeps the 8 um gates of the former converter, so the tanks see the same load. The pmos that sets the rising edge is drawn as eight 1.5 um devices, because the kit draws its 2 nm gate length error once a device whatever the width. Each converter holds 20 MOS devices against 7 before, which adds 78 devices to the whole loop, and the six converters draw about 3.5 mA more (div_chain, tt, on the converter's own branch before it joined the product).
+The feedback divider is the CML /2 on the I core, its own CML-to-CMOS converter (div_c2c.sp) and the TSPC /16. The converter has the output buffers' input pair and an AC-coupled slicer on each leg, with a 6 kOhm feedback resistor in place of the buffers' 3 kOhm, followed by two inverters whose fingers match the slicer's, so that the TSPC sees a full swing at the bias block's lowest current (16 uA at ss, 1.14 V and -40 C). The Q core carries an identical /2 and converter. With the buffers' converter on the divider path, the converter swung only 0.31 to 0.86 V at that crossing and the /16 counted 2.60 GHz by 24 (doc/failures.md). The bench div_chain runs the chain from bias.sp at 5.12 GHz and on a chirp from 4.8 to 7.8 GHz, and the whole clock generator with band 0 at vctrl 0 V, the highest frequency of any band. The table gives the highest input that the chain divides by exactly 32 beside that frequency (div_chain, schematic core, outside the sign-off).
+
+| Corner | Band 0 at vctrl 0 V (GHz) | Chain divides by 32 up to (GHz) | Converter current (mA) |
+|---|---|---|---|
+| tt | 5.409 | 7.8 or more | 1.52 |
+| ss | 5.282 | 7.8 or more | 1.26 |
+| ff | 5.533 | 7.8 or more | 1.72 |
+| ss, 1.14 V, -40 C | 5.285 | 6.19 | 1.07 |
+| ff, 1.14 V, 125 C | 5.515 | 7.8 or more | 1.74 |
+| ff with slow passives, 1.20 V, 27 C | 5.264 | 7.8 or more | 1.52 |
+
+With the core off the /2 runs free, and div_clk reaches 319 MHz at ff (155 MHz at tt), which sets the divided clock's period in the logic's flow. With the core running div_clk stays under 173 MHz.
+
+The output buffers' CML-to-CMOS converter takes both legs of a resistor-loaded pair, each through its own AC-coupled slicer, an inverter biased at its own threshold by a 3 kOhm feedback resistor. The slicer on the p leg drives the output directly. The slicer on the n leg drives a dummy node loaded like the output, and a cross-coupled inverter pair of a twelfth of the slicer's width ties the two. The pair keeps the 8 um gates of the former converter, so the tanks see the same load. The pmos that sets the rising edge is drawn as eight 1.5 um devices, because the kit draws its 2 nm gate length error once a device whatever the width. Each converter holds 20 MOS devices against 7 before, which adds 78 devices to the whole loop, and the six converters draw about 3.5 mA more (div_chain, tt, on the converter's own branch before it joined the product).
 
 The table gives four converters alone, driven by ideal quadrature sines of 0.45 V a side at 5.12 GHz through 100 Ohm, each output loaded by one sg13g2_dfrbpq_1 clock pin (a study deck of the converter outside the benches, schematic, run on the converter's own branch; the converter is unchanged since). Behind the /2 the input is a clipped sine of 0.5 V peak to peak below vdd at 2.56 GHz (2.8 GHz at ss). The skew sigma is the spread of the four delays within a sample, over 20 samples of the kit's mismatch (seeds 1 to 20). The same deck gave the former converter 77.5 ps, a skew sigma of 0.94 ps and a worst quadrature error of 5.69 deg.
 
@@ -111,13 +127,15 @@ The core keeps the published structure: two differential Colpitts cores of sg13_
 
 The core draws 5.6 to 6.3 mA at its trim code at tt, 5.4 to 6.0 mA at ss and 5.2 to 5.9 mA at ff over the bands (qvco_tune in the clean-clone CI run of de01e19), because the self-bias sets the current and not the bias code alone. Three codes of the bias DAC give about 1.36 times the core current, not the 1.9 times that the start-margin rule assumes, and this is open.
 
-`make fit` finds one set of codes a corner on transistors by the logic's own rules and writes it to tb/fit/codes_{corner}.toml, a generated file that CI rebuilds and compares with the committed one. The bias search runs at band 7 from a supply ramp with the bias from bias.sp, the band is the one whose count lies nearest 5.12 GHz at the mid preset, and the pump code comes from the counts at the mid and side presets through lpf.sp's ladder and the gain table. Every bench that holds the QVCO or the loop reads these codes through tools/calibration.py and prints the codes it ran, and the logic bench checks that the logic reaches them on its fitted models. The table gives the codes of the clean-clone CI run of de01e19.
+`make fit` finds one set of codes a corner on the extracted core by the logic's own rules. The bias search runs at band 7 from a supply ramp with the bias from bias.sp. Each band is then tuned in one run (tools/tuning.py) that steps the control through five levels from 0.275 to 0.725 vdd and holds each for 22 ns, five time constants of the varactor reference node (1.5 kOhm on 2.9 pF), before a 2 ns window on the I tank's zero crossings. A check run holds band 3 at the low preset for 85 ns, five times the 16 ns of the tails' bias, and must read within one count of the gain set's window (1.25 MHz) of the table. The band is the one whose count lies nearest 5.12 GHz at the mid preset, and the pump code comes from the counts at the mid and side presets through lpf.sp's ladder and the gain table. make fit writes the tuning table, the logic bench's fits and the codes to tb/fit/ (tuning_{corner}.toml, qvco_fit_{corner}.svh, codes_{corner}.toml), generated files that CI rebuilds and compares with the committed ones, and it fails unless its band and pump codes at 5.12 GHz equal the model's gain set on the same table. The model and noise benches read the same table. Every bench that holds the QVCO or the loop reads the codes through tools/calibration.py and prints the codes it ran, and the logic bench checks that the logic reaches them on its fitted models. The table gives the codes (make fit, extracted).
 
-| Corner | Start code | Trim code | Lock band at 5.12 GHz | Pump code |
-|---|---|---|---|---|
-| tt | 3 | 6 | 3 | 15 |
-| ss | 4 | 7 | 1 | 11 |
-| ff | 2 | 5 | 5 | 12 |
+| Corner | Start code | Trim code | Lock band at 5.12 GHz | Pump code | Check run against the table (MHz) |
+|---|---|---|---|---|---|
+| tt | 3 | 6 | 2 | 10 | +0.46 |
+| ss | 4 | 7 | 1 | 14 | +0.22 |
+| ff | 2 | 5 | 4 | 11 | +0.53 |
+
+The former fit read each band 3.0 to 4.5 ns after a kicked start, before the varactor reference and the self-bias had settled, and its bands lay about 40 MHz (0.8%) above the settled ones. It chose pump 15 at tt and band 5 at ff, where the settled table gives pump 10 and band 4 as the model does.
 
 qvco_tune runs the QVCO inside clockgen.sp, so its tanks carry both dividers, the TSPC chain, the dummy load and four buffers with their flip-flops. The table gives its figures for the record (qvco_tune in the clean-clone CI run of de01e19, schematic).
 
@@ -281,15 +299,13 @@ The watchdog runs on div_clk and watches a flop that toggles on every logic_clk 
 
 ### 6.4 Bench
 
-The Icarus bench (bench logic, `make logic`) closes the loops around real-number models of the QVCO, the dividers and the pump with filter, fitted at tt, ss and ff by `make fit` from schematic transistor runs (tb/fit/, generated). Its 31 cases cover lock at 5.00, 5.12 and 5.20 GHz at every corner, no band covering the target, a core that never starts or starts only at code 6, a divider that free-runs with the core off, both slope signs, lock held for 1200 cycles with the divided clock 0 and 20 ps off, the output pinned 0.05% and 0.3% off, the reference removed and restored, a reference gap in every step, and register access through the ports. The last run gave failures = 0 and unknown_outputs = 0. The table gives the codes that the logic reaches at 5.12 GHz on the fitted models (bench logic).
+The Icarus bench (bench logic, `make logic`) closes the loops around real-number models of the QVCO, the dividers and the pump with filter, fitted at tt, ss and ff by `make fit` from the settled tuning table of the extracted core (tb/fit/, generated). Its 35 cases cover lock at 5.00, 5.12 and 5.20 GHz at every corner, no band covering the target, a core that never starts or starts only at code 6, a divider that free-runs with the core off, both slope signs, lock held for 1200 cycles with the divided clock 0 and 20 ps off, the output pinned 0.05% and 0.3% off, the reference removed and restored, a reference gap in every step, a divider chain that divides by 48 above a frequency after loop close and in lock, and register access through the ports. In every case the bench fails when vb steps while lock is high or when lock rises within 76.2 us of a vb step (Section 2). The logic reaches the codes of Section 4 at every corner. The bench accepts a band or pump code other than the file's only where a count reading within two counts of the model's would give it.
 
-| Corner | Start code | Bias | Band | Pump | Windows to lock |
-|---|---|---|---|---|---|
-| tt | 0 | 3 | 3 | 4 | 13 |
-| ss | 2 | 5 | 1 | 8 | 15 |
-| ff | 0 | 3 | 4 | 7 | 13 |
+When the divided clock stays off its count after the loop is closed, for instance behind a chain that divides by 48 above a frequency that acquisition reaches, no close window counts within one of the target. lock then never rises, and the logic ends in cal_fail with failing step 5 after its eight windows. When the chain slips in lock, lol rises within two windows and lock falls, and the search that follows ends in cal_fail at the coverage step, because the band's low-tap count is divided by 48 as well (logic bench cases chain_slip_at_close and chain_slip_in_lock at tt and ss). The divider chain itself divides by 32 well above the highest band (Section 3), so these cases stand for a fault, not for normal operation.
 
-The logic reaches the codes of Section 4 at every corner, equal to the file's (logic in the clean-clone CI run of 382ab00). The bench accepts a band or pump code other than the file's only where a count reading within two counts of the model's would give it.
+### 6.5 Implementation
+
+The logic is placed and routed by the stock OpenROAD flow for ihp-sg13g2 from one script (flow/run.sh, `make flow`), timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate on every delay. The reference is constrained at 162.5 MHz, the logic clock at half of it, and div_clk at 328 MHz, above the 319 MHz that a free-running /2 gives at ff. Every crossing passes a two-flop synchroniser and is bounded to one div_clk period. flow/tracks.tcl puts the routing tracks on the cells' grid, and flow/corners.tcl writes the worst slack at each corner, which the flow's final report gives only over both. The bench flow reads the flow's reports and prints the worst setup and hold slack and the route violations.
 
 ## 7. Noise estimate
 
