@@ -18,8 +18,8 @@ SOURCES = ["tb/qvco_model.sv", "tb/pump_model.sv", "tb/quadra_tb.sv",
            "rtl/quadra_sync.sv", "rtl/quadra_reset_sync.sv", "rtl/quadra_counter.sv",
            "rtl/quadra_watchdog.sv", "rtl/quadra_sequencer.sv", "rtl/quadra_registers.sv",
            "rtl/quadra_logic.sv"]
-FIGURES = ("failures", "unknown_outputs")
-CASE = re.compile(r"^case\s+(\S+)\s+(tt|ss|ff)\s+(pass|fail)\s*$", re.M)
+FIGURES = ("failures", "unknown_outputs", "listed_misses")
+CASE = re.compile(r"^case\s+(\S+)\s+(tt|ss|ff)\s+(pass|fail|miss)\s*$", re.M)
 LIMIT_S = 1500
 CORNERS = ("tt", "ss", "ff")
 

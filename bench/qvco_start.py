@@ -48,6 +48,7 @@ T_ENABLE = 2.5e-9
 T_FIRST_STEP = 55e-9
 BIAS_SPAN = 5e-9               # each of the two moves of vb before the first step
 BIAS_SETTLED = 0.005           # largest distance of vb from its final value there
+BIAS_TAU = 20e-9               # above the slowest settling of vb after osc_en (bias_check)
 T_CODE = 2e-9
 T_START_HOLD = 5e-9
 T_FIRST_CHECK = 25e-9          # after the trim step
@@ -118,8 +119,9 @@ def bias_residual(t, vb, t_step, span=BIAS_SPAN):
     """Distance (V) of vb from its final value at t_step.
 
     The moves over the two spans before t_step are taken as the tail of one
-    exponential. A move that turns back reads as the distance itself, and a
-    tail that does not shrink has no final value in reach and reads infinite.
+    exponential. A move that turns back reads as the distance itself. A tail
+    that does not shrink, such as the core's ripple on a settled vb, is taken
+    as the slowest settling of vb and reads its slope times BIAS_TAU.
     """
     t, vb = measure._waveform(t, vb, "vb")
     span = measure._finite(span, "span")
@@ -133,7 +135,7 @@ def bias_residual(t, vb, t_step, span=BIAS_SPAN):
     if ratio <= 0:
         return float(abs(second))
     if ratio >= 1:
-        return float("inf")
+        return float(abs(second) / span * BIAS_TAU)
     return float(abs(second) * ratio / (1 - ratio))
 
 

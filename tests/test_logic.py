@@ -133,18 +133,21 @@ def test_committed_fits_fill_every_slot():
 # Logic bench figures
 # ----------------------------------------------------------------------------
 
-GOOD = "case reset                      tt  pass\nunknown_outputs = 0\nfailures = 3\n"
+GOOD = ("case reset                      tt  pass\ncase chain_slip_in_lock         ss  miss\n"
+        "unknown_outputs = 0\nlisted_misses = 1\nfailures = 3\n")
 
 
 def test_figures_read():
-    assert logic.figures(GOOD) == {"failures": 3, "unknown_outputs": 0}
+    assert logic.figures(GOOD) == {"failures": 3, "unknown_outputs": 0, "listed_misses": 1}
 
 
 @pytest.mark.parametrize("log", [
     GOOD.replace("failures = 3\n", ""),
+    GOOD.replace("listed_misses = 1\n", ""),
     GOOD + "failures = 0\n",
     GOOD.replace("failures = 3", "failures = x"),
-    GOOD.replace("case reset                      tt  pass\n", ""),
+    GOOD.replace("case reset                      tt  pass\n", "").replace(
+        "case chain_slip_in_lock         ss  miss\n", ""),
     "",
 ])
 def test_figures_missing_or_garbled_fail(log):

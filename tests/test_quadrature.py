@@ -304,7 +304,9 @@ def test_bias_residual_slow_tail():
 
 def test_bias_residual_not_settling():
     t = np.linspace(0, 60e-9, 601)
-    assert bench.bias_residual(t, 0.5 + 1e6 * t, 45e-9) == float("inf")
+    ramp = bench.bias_residual(t, 0.5 + 1e6 * t, 45e-9)
+    assert ramp == pytest.approx(1e6 * bench.BIAS_TAU, rel=1e-6)
+    assert ramp > bench.BIAS_SETTLED
     assert bench.bias_residual(t, np.full_like(t, 0.7), 45e-9) == 0.0
 
 

@@ -53,7 +53,7 @@ python3 -m pip install -r requirements.txt && make loop CORNER=tt
 python3 -m pip install -r requirements.txt && make check
 ```
 
-The project needs these tools on the PATH: ngspice 45, OpenVAF, Icarus Verilog, Yosys, and `signoff`, the sign-off command of this machine. `signoff run` prints one verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The PDK is taken from $PDK_ROOT (ihp-sg13g2).
+The project needs these tools on the PATH: ngspice 45, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, Magic, Netgen, KLayout (and its Python module under $PYTHON_EXE), and `signoff`, the sign-off command of this machine. `make check` signs off two configurations: signoff/qvco_core.toml, the drawn QVCO core on its own (DRC, LVS, extraction and core_tune), and signoff/eurus_quadra.toml, the whole PLL. `signoff run` prints one verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The PDK is taken from $PDK_ROOT (ihp-sg13g2).
 
 | Path | Contents |
 |---|---|
@@ -65,6 +65,7 @@ The project needs these tools on the PATH: ngspice 45, OpenVAF, Icarus Verilog, 
 | veriloga/ | The behavioural QVCO of the settling run |
 | tools/ | Waveform measurements, deck pieces, calibration codes and the pump table |
 | tests/ | Tests of the measurements, the model and the logic, inputs in tests/cases/, planted faults in tests/faults/ |
-| layout/ | The QVCO core drawn in Magic Tcl from the kit's device generators (`make layout`) |
-| signoff/ | The locked limits, the configuration and the pending list |
+| layout/ | The QVCO core drawn in Magic Tcl from the kit's device generators (`make layout`, `make extracted`) |
+| flow/ | The calibration logic's OpenROAD flow script and constraints (`make flow`) |
+| signoff/ | The locked limits, the two configurations and the pending list |
 | doc/ | Datasheet, design review, design failures and the layout picture |

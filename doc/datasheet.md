@@ -170,9 +170,19 @@ The core runs in every case, with 1.00 to 1.38 V of differential swing, and ever
 
 The core is drawn in Magic by layout/qvco_core.tcl (`make layout`) from the kit's device generators, with the kit's inverter for the bank's complements. The I core lies above and the Q core is its mirror below. The coupling and gm-enhancement capacitors lie in a band between them, placed so that every gate and source track is as long as its twin in the other core. Each row starts with the coil-node varactors at the left edge, next to the gate and source columns, and goes on through the bank switches, plate resistors and bank capacitors to the feedback capacitor and the device. The drain is a TopMetal1 strap over the bank capacitors, the feedback capacitor, the gate resistor and the device, and its left end is the coil port. The source resistor, the bypass capacitor and the 2.6 pF coupling capacitor follow the device, so that the device source stays short. The varactors on r and their rppd divider (xrh, xrl) sit at the right end of the row. The three plate dividers lie in the band below the varactors on r.
 
-The cell is 246.8 by 239.4 um (59,086 um2), shown in doc/img/qvco_core_layout.png, which `make layout_png` draws from the GDS with tools/layout_png.py. It is clean in the kit's KLayout DRC deck and matches the schematic without its wire estimates in netgen, with 105 devices and 15 ports. Both results come from signoff's drc and lvs checks on a scratch configuration of kind analog (build/scratch/qvco_core.toml, not tracked), which includes the locked qvco_core.limits.toml. The benches still simulate the schematic.
+The cell is 246.8 by 239.4 um (59,086 um2), shown in doc/img/qvco_core_layout.png, which `make layout_png` draws from the GDS with tools/layout_png.py. The drawn core is signed off on its own in signoff/qvco_core.toml, of kind analog, which includes the locked qvco_core.limits.toml. It is clean in the kit's KLayout DRC deck, matches the schematic in netgen with 15 ports, and its capacitance-only extraction holds 912 transistors, one a finger, and 1,691.8 fF of wiring. The bench core_tune runs that extraction with its coils and product loads on the decks of qvco_tune, band 0 held at 0.30 V and band 7 at vdd - 0.30 V, and prints cover_margin_mhz for the row core_coverage. The layout fault coupling_straight, a patch of layout/qvco_core.tcl that draws the I gates' quadrature capacitors straight instead of crossed, keeps DRC clean and fails LVS on the nets gip and gin.
 
-The table compares the wiring capacitance of each node with the schematic's wire estimates, from a capacitance-only extraction (`signoff extract` on the same scratch configuration). The column "all" adds the coupling to every other net to the capacitance to vss. In the schematic the coupling between two tank nodes of 1 fF or more stays between them, coupling to quiet nets (vss, vdd, vctrl, vb, the band and plate-bias lines) is counted to vss, and smaller couplings go to vss at both ends.
+Every other bench that holds the QVCO simulates a reduced view of the same extraction, which tools/core_reduce.py writes in the build (`make extracted`). It writes the fingers of each device as the schematic's instances, with m equal to the fingers in the group and the group's mean diffusion areas and perimeters, because ngspice's m multiplies areas too, and keeps every wiring capacitor of the extraction. The kit's capacitors and resistors keep their schematic names, and the script fails when a finger lies on another net or a count differs. The 912 fingers become 108 instances with the same capacitance at every node. spice/qvco_core.sp carries no wire estimates, and tools/spicerun.py refuses a deck that holds the core when the netlist that signoff gives it lacks the extracted view. The table compares the two views on core_tune's decks (signoff run of signoff/qvco_core.toml and make core_tune_reduced, extracted).
+
+| Corner | Band 0 at 0.30 V (GHz) | Band 7 at vdd - 0.30 V (GHz) | cover_margin_mhz | CPU s, reduced view | CPU s, Magic's extraction |
+|---|---|---|---|---|---|
+| tt | 5.4071 | 4.8010 | 198.99 | 20 | 175 |
+| ss | 5.2848 | 4.6723 | 84.82 | 19 | 147 |
+| ff | 5.5268 | 4.9289 | 71.10 | 21 | 196 |
+
+Both views give these figures to five digits, and the reduced view costs what the schematic cost.
+
+The table compares the wiring capacitance of each node with the wire estimates that the schematic carried before the extraction replaced them, from the capacitance-only extraction (`signoff extract`). The column "all" adds the coupling to every other net to the capacitance to vss. In the schematic the coupling between two tank nodes of 1 fF or more stays between them, coupling to quiet nets (vss, vdd, vctrl, vb, the band and plate-bias lines) is counted to vss, and smaller couplings go to vss at both ends.
 
 | Node | Schematic, to vss (fF) | Schematic, all (fF) | I core, to vss (fF) | I core, all (fF) | Q core, all (fF) |
 |---|---|---|---|---|---|
@@ -185,15 +195,7 @@ The table compares the wiring capacitance of each node with the schematic's wire
 
 Half of each drain's load, 14 fF, couples it to the device source, mostly inside the generated device's own fingers, and the two move together, so that coupling loads the drain less than a capacitor to ground would. Each coil-side node has 23 fF to vctrl inside its varactor cell, and each varactor node 32.5 fF. Each pb net runs along all four channels to the columns at the right, and most of its load is coupling to the neighbouring pb and band-code tracks, which are quiet DC nets.
 
-The schematic and the extraction were compared at the end bands at ff, on qvco_tune's deck with the schematic's devices written finger by finger and the extraction's capacitors copied in: 5.4747 and 5.0184 GHz on both, to four digits (outside CI). The extracted core itself ran the end bands on the decks of qvco_tune from the clean-clone CI run of de01e19, at each corner's trim code with the band code changed for band 7, at 0.30 V and vdd - 0.30 V (outside CI, about 250 CPU s a run, against about 20 s on the schematic, since the extraction holds every finger as its own device). The table gives them against the schematic's figures of the same CI run.
-
-| Corner | Band 0 at 0.30 V, extracted (GHz) | Schematic (GHz) | Band 7 at vdd - 0.30 V, extracted (GHz) | Schematic (GHz) |
-|---|---|---|---|---|
-| tt | 5.407 | 5.388 | 4.796 | 4.793 |
-| ss | 5.285 | 5.266 | 4.672 | 4.668 |
-| ff | 5.527 | 5.507 | 4.927 | 4.923 |
-
-The extracted core runs 0.36 to 0.38% higher than the schematic at band 0 and 0.06 to 0.09% higher at band 7, so it keeps 1.63% above 5.20 GHz at ss and 1.47% below 5.00 GHz at ff, and meets range_low and range_high at every corner. Before the transistors were written as drawn, the extracted core had missed range_low at ff by 0.37% (doc/failures.md).
+The extracted core runs 0.36 to 0.38% higher than the schematic with its former wire estimates at band 0 and 0.06 to 0.09% higher at band 7 (5.388, 5.266 and 5.507 GHz and 4.793, 4.668 and 4.923 GHz on the schematic in the clean-clone CI run of de01e19). It keeps 1.63% above 5.20 GHz at ss and 1.46% below 5.00 GHz at ff, so it meets range_low and range_high at every corner, but not with the 2% margins that DR-24 asks for (band_recentre in signoff/pending). Before the transistors were written as drawn, the extracted core had missed range_low at ff by 0.37% (doc/failures.md).
 
 ## 5. Loop
 
@@ -239,6 +241,10 @@ The whole transistor loop (bench loop) starts from the corner's calibrated codes
 | ff | 5, 5, 12 | 4.80 ps | 6.15 ppm | 6.9% | 1008 CPU s |
 
 The phase error at ss is the PFD and pump's static offset at that corner, which the loop holds after it has settled.
+
+The loop, ten-cycle and settling benches place the reference against the first divided edge that the PFD sees once it is enabled. When that edge comes less than 0.5 ns plus the lead after the release, the release moves earlier, so the reference never arrives before the enable. Each bench fails with a plain message when the first divided edge after the release has no reference edge within half a period, so no run can start a cycle off unnoticed (tests/test_release.py holds divided edges 0.25 and 1.01 ns after the release, one just before it, and a missing reference).
+
+The logic releases the PFD at whatever phase it finds, so a first error of a whole reference period is a normal start. `make loop_worst` (outside CI) releases the whole loop at ss, 1.14 V and -40 C just before a divided edge, with the reference 50 ps ahead of the next one, so that the first divided edge reaches the PFD alone and the pump runs for a whole period. LOOP_WORST_TEXT
 
 ## 6. Calibration logic
 
