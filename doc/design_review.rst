@@ -599,4 +599,6 @@ gives each finding, the repair and the run that covers it.
      - covered: the chain divides by 32 up to 6.19 GHz at the cold slow
        crossing and beyond the chirp's 7.8 GHz elsewhere, against 5.29 GHz
        for band 0 at vctrl 0 V (div_chain, schematic). The worst release at
-       the cold slow crossing acquires (make loop_worst, schematic).
+       the cold slow crossing acquired on the schematic core (make
+       loop_worst, figures read from the run's waves with the bench's own
+       analysis); the rerun on the extracted core has not finished.

@@ -618,8 +618,11 @@ module quadra_tb;
         start_case("chain_slip_at_close", corner, 160.0);
         wait_state(S_CLOSE, LIMIT);
         check(dut.sequencer.state == S_CLOSE, "loop close reached");
-        if (pump_en !== 1'b1)
-            @(posedge pump_en);
+        // bounded, since a logic that never closes the loop must still end the case
+        stop = $realtime + periods(LIMIT);
+        while (pump_en !== 1'b1 && $realtime < stop)
+            #(periods(1));
+        check(pump_en === 1'b1, "pump enabled at loop close");
         #1;
         slip_setup();
         rose = 1'b0;

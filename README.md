@@ -16,33 +16,34 @@ eurus-quadra is a 5.00 to 5.20 GHz quadrature LC PLL on IHP SG13G2 with the 1.2 
 
 ## Results
 
-The table gives the figure of each row at each corner from the clean-clone CI run of de01e19 (`bash .ci/run`, which runs `make check` and `signoff run signoff/eurus_quadra.toml`). Transistor figures come from schematic simulation of the SPICE blocks in spice/ with estimated wire loads. The QVCO core is drawn, and the schematic writes its transistors as drawn and carries its extracted wiring as wire estimates, but no sign-off bench simulates its extraction yet. Loop figures marked model come from the Python model in model/, fed by schematic block runs at the same corner. Jitter and phase noise are estimates from simulated sensitivities and device noise (bench noise). A figure marked open is not met or not built, and is listed in signoff/pending.
+The table gives the figure of each row at each corner from the clean-clone CI run of 112ccf1 (`bash .ci/run`, which runs `make check`, `signoff run signoff/qvco_core.toml` and `signoff run signoff/eurus_quadra.toml`). The QVCO core is drawn, and every bench that holds it simulates its capacitance-only extraction (marked extracted). The other blocks are simulated from their SPICE schematics in spice/ with estimated wire loads. Loop figures marked model come from the Python model in model/, fed by block runs and the settled tuning table at the same corner. Jitter and phase noise are estimates from simulated sensitivities and device noise (bench noise). A figure marked open is not met, and is listed in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| Lowest frequency of the lowest band | at most 5.00 GHz | 4.793 | 4.668 | 4.923 | qvco_tune, schematic | met |
-| Highest frequency of the highest band | at least 5.20 GHz | 5.388 | 5.266 | 5.507 | qvco_tune, schematic | met |
-| Band overlap | at least 30% of a step | 71.0 | 47.7 | 92.2 | qvco_tune, schematic | met |
-| Device stress on the tank nodes | at most 1.65 V | 1.492 | 1.439 | 1.531 | qvco_tune, schematic | met |
-| Whole transistor loop, phase error | at most 25 ps | 11.91 | 21.88 | 4.80 | loop, schematic | met |
-| Whole transistor loop, frequency error | at most 20 ppm | 3.21 | 5.43 | 6.15 | loop, schematic | met |
-| Settling run, phase error | at most 25 ps | 3.29 | 2.17 | 6.66 | pll_settle, schematic and Verilog-A QVCO | met |
-| Settling run, frequency error | at most 20 ppm | 3.29 | 3.51 | 4.28 | pll_settle, schematic and Verilog-A QVCO | met |
-| Ten-cycle run, cycles per divided period (-40, +40 ps) | exactly 32 | 32, 32 | 32, 32 | 32, 32 | pll_ten, schematic | met |
-| Ten-cycle run, correction sign (-40, +40 ps) | right | 1, 1 | 1, 1 | 1, 1 | pll_ten, schematic | met |
-| Quadrature error, worst of 5 mismatch samples | at most 3 deg | 2.64 | 2.41 | 2.02 | qvco_start, schematic | met |
-| Wrong quadrature sense, of 5 mismatch samples | 0 | 0 | 0 | 0 | qvco_start, schematic | met |
-| Reference spur | at most -40 dBc | -64.7 | -59.9 | -69.0 | cp_spur, schematic | met |
-| Bandwidth over the bands in use | 2.5 to 6 MHz | 4.01 to 4.78 | 3.19 to 4.27 | 3.81 to 5.16 | model | met |
-| Phase margin | at least 50 deg | 66.7 | 67.1 | 66.1 | model | met |
-| Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 0.166 | 0.191 | 0.157 | noise, schematic | met |
-| QVCO phase noise at 1 MHz (estimate, stretch) | at most -110 dBc/Hz | -116.1 | -113.6 | -116.4 | noise, schematic | met |
-| Model against the transistor loop | at most 20% | 10.9 | 12.4 | 6.9 | loop | met |
-| Power, buffers loaded | at most 36 mW | 31.65 | | | loop, schematic | met |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus | met |
-| Logic setup, hold and route after the OpenROAD flow | 0 ns, 0 ns, 0 | | | | not built | open |
+| Lowest frequency of the lowest band | at most 5.00 GHz | 4.796 | 4.672 | 4.927 | qvco_tune, extracted | met |
+| Highest frequency of the highest band | at least 5.20 GHz | 5.407 | 5.285 | 5.527 | qvco_tune, extracted | met |
+| Band overlap | at least 30% of a step | 62.0 | 39.5 | 86.1 | qvco_tune, extracted | met |
+| Device stress on the tank nodes | at most 1.65 V | 1.492 | 1.440 | 1.532 | qvco_tune, extracted | met |
+| Drawn core covers 5.00 to 5.20 GHz (cover margin) | at least 0 MHz | 198.99 | 84.82 | 71.10 | core_tune, Magic's extraction | met |
+| Whole transistor loop, phase error | at most 25 ps | 13.89 | 23.16 | 5.94 | loop, extracted | met |
+| Whole transistor loop, frequency error | at most 20 ppm | 14.08 | 1.15 | 7.39 | loop, extracted | met |
+| Settling run, phase error | at most 25 ps | 6.58 | 0.67 | 17.43 | pll_settle, extracted core probe and Verilog-A QVCO | met |
+| Settling run, frequency error | at most 20 ppm | 6.04 | 3.26 | 4.88 | pll_settle, extracted core probe and Verilog-A QVCO | met |
+| Ten-cycle run, cycles per divided period (-40, +40 ps) | exactly 32 | 32, 32 | 32, 32 | 32, 32 | pll_ten, extracted | met |
+| Ten-cycle run, correction sign (-40, +40 ps) | right | 1, 1 | 1, 1 | 1, 1 | pll_ten, extracted | met |
+| Quadrature error, worst of 5 mismatch samples | at most 3 deg | 2.36 | 1.90 | 1.78 | qvco_start, extracted | met |
+| Wrong quadrature sense, of 5 mismatch samples | 0 | 0 | 0 | 0 | qvco_start, extracted | met |
+| Reference spur | at most -40 dBc | -65.1 | -59.4 | -67.3 | cp_spur, extracted | met |
+| Bandwidth over the bands in use | 2.5 to 6 MHz | 4.08 to 4.84 | 3.27 to 4.49 | 4.28 to 5.42 | model | met |
+| Phase margin | at least 50 deg | 64.9 | 65.5 | 63.9 | model | met |
+| Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 0.181 | 0.196 | 0.168 | noise, extracted | met |
+| QVCO phase noise at 1 MHz (estimate, stretch) | at most -110 dBc/Hz | -109.0 | -108.3 | -109.0 | noise, extracted | open |
+| Model against the transistor loop | at most 20% | 16.2 | 17.1 | 18.1 | loop | met |
+| Power, buffers loaded | at most 36 mW | 30.96 | | | loop, extracted | met |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus | met, two cases listed as misses |
+| Logic setup and hold slack, route violations | at least 0 ns, 0 ns, at most 0 | 0.278, 0.112, 0 | | | flow, OpenROAD, slow and fast corners | met |
 
-Every bench runs the codes that make fit finds on transistors by the logic's own rules (bias 6, 7 and 5, band 3, 1 and 5, pump 15, 11 and 12 at tt, ss and ff). Every row with a figure is met except the logic flow's, which is not built. The quadrature error came under 3 deg once the core's varactors and devices were written as eight instances each, which stopped one finger's length error from moving all 64 fingers of a varactor group, and the converters were rebuilt with a slicer on each leg. The bands meet range_low and range_high with the drawn core's wiring and with its transistors written as drawn, with 1.27% above 5.20 GHz at ss and 1.54% below 5.00 GHz at ff, not the 2% margins that the design review asks for. On the extracted core itself (end bands on the CI run's decks, outside CI) the bands reach 5.285 GHz at ss and 4.927 GHz at ff, 1.63% and 1.47% beyond the rows. The QVCO core is drawn (layout/qvco_core.tcl, clean in the kit's DRC deck and matched by LVS), but no sign-off bench simulates its extraction yet. The logic's OpenROAD flow and the coupling sweep are not built. The CI run takes 56 minutes on 8 cores (clean-clone CI run of 0c38f35). doc/datasheet.md gives every figure with its run.
+Every bench runs the codes that make fit finds on the extracted core from settled tuning runs by the logic's own rules, which equal the model's gain set at 5.12 GHz (bias 6, 7 and 5, band 2, 1 and 4, pump 10, 14 and 11 at tt, ss and ff). Every row is met except the stretch row of the phase noise: with the kicks run with hold high, as in lock, the core flicker's sensitivity converged and entered the estimate, where it leads at 1 MHz. The drawn core signs off on its own in signoff/qvco_core.toml (DRC clean, LVS matched, 59,086 um2), and the other benches run a reduced view of its extraction at the schematic's cost. The bands keep 1.63% above 5.20 GHz at ss and 1.46% below 5.00 GHz at ff on the extracted core, not the 2% margins that the design review asks for. The coupling sweep is not built. The clean-clone CI run of 112ccf1 took 72 minutes and failed only on the watchdog fault, whose logic bench ran past its time-out; the case's wait is now bounded, which no clean-clone run has confirmed (ci_time in signoff/pending). doc/datasheet.md gives every figure with its run.
 
 ## Use
 

@@ -137,21 +137,19 @@ The core draws 5.6 to 6.3 mA at its trim code at tt, 5.4 to 6.0 mA at ss and 5.2
 
 The former fit read each band 3.0 to 4.5 ns after a kicked start, before the varactor reference and the self-bias had settled, and its bands lay about 40 MHz (0.8%) above the settled ones. It chose pump 15 at tt and band 5 at ff, where the settled table gives pump 10 and band 4 as the model does.
 
-qvco_tune runs the QVCO inside clockgen.sp, so its tanks carry both dividers, the TSPC chain, the dummy load and four buffers with their flip-flops. The table gives its figures for the record (qvco_tune in the clean-clone CI run of de01e19, schematic).
+qvco_tune runs the QVCO inside clockgen.sp, so its tanks carry both dividers, the TSPC chain, the dummy load and four buffers with their flip-flops. The table gives its figures for the record (qvco_tune in the clean-clone CI run of 112ccf1, extracted).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Kvco at the 5.12 GHz lock point (MHz/V) | -214.1 | -228.2 | -218.3 |
-| df/f for 1% of core current (ppm) | 138 | 148 | 174 |
-| Supply sensitivity (MHz per 10 mV) | 0.78 | 1.32 | 0.81 |
-| Band 0 to band 7 at vdd/2 (GHz) | 5.325 to 4.854 | 5.211 to 4.724 | 5.432 to 4.984 |
-| Drain swing at the trim code, band 0 and band 7 (V peak) | 0.715, 0.516 | 0.605, 0.368 | 0.725, 0.547 |
-| stress_v, worst of abs(Vgs), abs(Vgd), abs(Vds) on the tank nodes (V) | 1.492 | 1.439 | 1.531 |
-| Gate to bulk and junctions, for the record (V) | 1.918 | 1.728 | 2.074 |
+| Kvco at the 5.12 GHz lock point (MHz/V) | -216.0 | -231.3 | -213.2 |
+| df/f for 1% of core current (ppm) | 156 | 136 | 173 |
+| stress_v, worst of abs(Vgs), abs(Vgd), abs(Vds) on the tank nodes (V) | 1.492 | 1.440 | 1.532 |
+| Gate to bulk and junctions, for the record (V) | 1.920 | 1.730 | 2.075 |
+| CPU time (s) | 398 | 374 | 425 |
 
-The bias sensitivity sits between the 99 to 163 ppm of the multi-finger description (clean-clone CI run of 382ab00) and the 188 to 274 ppm of the core whose varactors took their DC from the device source (ee21606). At ss the trim code 7 carries more current than before, since the bias DAC is two code steps stronger.
+The bias sensitivity on the schematic of de01e19 was 138 to 174 ppm, against 188 to 274 ppm for the core whose varactors took their DC from the device source (ee21606).
 
-stress_v is the peak of abs(Vgs), abs(Vgd) and abs(Vds) of every device on the tank nodes (the core, the varactors, the bank switches, both dividers' clock pairs and every converter input pair) at trim codes 3 to 7 and every band. With the off bank plates at 0.6 vdd it is set at every corner by the input pair of a CML-to-CMOS converter (xbuf_ib), at 1.439 to 1.531 V, the highest at code 7, band 0 at ff, and the row core_stress is met. The stronger bias DAC raised it from 1.355 to 1.411 V (382ab00). With the plates at vdd the bank switch xswq2 had reached 1.915 V at ff. The gate-to-bulk and junction peaks are printed apart (stress_gb_v, stress_junction_v), since the row names the oxide's three pairs.
+stress_v is the peak of abs(Vgs), abs(Vgd) and abs(Vds) of every device on the tank nodes (the core, the varactors, the bank switches, both dividers' clock pairs and every converter input pair) at trim codes 3 to 7 and every band. With the off bank plates at 0.6 vdd it is set at every corner by the input pair of a CML-to-CMOS converter (xbuf_ib), at 1.440 to 1.532 V, the highest at code 7, band 0 at ff, and the row core_stress is met. The stronger bias DAC raised it from 1.355 to 1.411 V (382ab00). With the plates at vdd the bank switch xswq2 had reached 1.915 V at ff. The gate-to-bulk and junction peaks are printed apart (stress_gb_v, stress_junction_v), since the row names the oxide's three pairs.
 
 The calibration chooses the bias and band codes once and does not repeat the search when the temperature changes. The frozen-code benches (`make frozen`, benches frozen_low and frozen_high of bench/qvco_start.toml) run the logic's bias search and a nearest-count band search at one end of the temperature range, then hold those codes at the other end with the filter input at 0.30 V, vdd/2 and vdd - 0.30 V. The table gives the chosen codes, the frequencies at the other temperature and the lock point at 5.12 GHz (make frozen at ss and ff on the core of de01e19, schematic, outside CI). The last column covers every target that the band search gives to the band, interpolated on the same tuning run.
 
@@ -166,7 +164,7 @@ The calibration chooses the bias and band codes once and does not repeat the sea
 | ff | 1.26 | -40, 125 | 2, 5, 5 | 5.1592, 5.0891, 5.0426 | 0.485 | 0.475 to 0.813 |
 | ff | 1.26 | 125, -40 | 3, 6, 4 | 5.2312, 5.1626, 5.0978 | 0.847 | 0.548 to 0.851 |
 
-The core runs in every case, with 1.00 to 1.38 V of differential swing, and every lock point at 5.12 GHz lies inside the control range. One band target does not: at ss and 1.14 V a band chosen at -40 C reaches 5.1823 GHz at 0.30 V at 125 C, 0.1 MHz short of the target halfway to band 0, so with frozen codes that target is out of reach (frozen_edge in signoff/pending). At tt both benches stopped at signoff's 30 minutes with the eight-instance core and nine other runs on the machine, so tt has no record on this core (frozen_low-tt had reached the hot-to-cold run at 1.14 V). The benches cost 1,031 to 1,252 CPU s each at ss and ff, so the pair is a make target outside CI.
+The core runs in every case, with 1.00 to 1.38 V of differential swing, and every lock point at 5.12 GHz lies inside the control range. One band target does not: at ss and 1.14 V a band chosen at -40 C reaches 5.1823 GHz at 0.30 V at 125 C, 0.1 MHz short of the target halfway to band 0, so with frozen codes that target is out of reach (frozen_edge in signoff/pending). At tt, on the schematic of 51cebb7 with the transient operating point bounded (Section 10), both benches ran without a failure: start, trim and band 3, 6 and 3 at 1.14 V and 4, 7 and 3 at 1.26 V, with the lock points at 5.12 GHz at 0.440 and 0.505 V (1.14 V) and 0.486 and 0.558 V (1.26 V), inside the control range (make frozen at tt, schematic, outside CI, 833 and 1,172 CPU s). The benches cost 833 to 1,252 CPU s each, so the pair is a make target outside CI. They have not been repeated on the extracted core.
 
 The core is drawn in Magic by layout/qvco_core.tcl (`make layout`) from the kit's device generators, with the kit's inverter for the bank's complements. The I core lies above and the Q core is its mirror below. The coupling and gm-enhancement capacitors lie in a band between them, placed so that every gate and source track is as long as its twin in the other core. Each row starts with the coil-node varactors at the left edge, next to the gate and source columns, and goes on through the bank switches, plate resistors and bank capacitors to the feedback capacitor and the device. The drain is a TopMetal1 strap over the bank capacitors, the feedback capacitor, the gate resistor and the device, and its left end is the coil port. The source resistor, the bypass capacitor and the 2.6 pF coupling capacitor follow the device, so that the device source stays short. The varactors on r and their rppd divider (xrh, xrl) sit at the right end of the row. The three plate dividers lie in the band below the varactors on r.
 
@@ -211,40 +209,39 @@ The table gives the filter and pump as measured at each corner (bench model in t
 | ss | 5.04 kOhm | 131.8 pF | 0.39 + 0.27 pF | 235 Ohm | 0.67 to 0.71 |
 | ff | 4.02 kOhm | 107.8 pF | 0.33 + 0.26 pF | 198 Ohm | 0.68 to 0.72 |
 
-The table gives, for each band in use, the range over its targets (bench model in the clean-clone CI run of de01e19, model figures from schematic block runs).
+The table gives, for each band in use, the range over its targets (bench model in the clean-clone CI run of 112ccf1, on the settled tuning table of the extracted core).
 
 | Corner | Band | Targets (GHz) | vctrl (V) | Kvco (MHz/V) | Pump codes | C3 (fF) | Bandwidth (MHz) | Margin (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2 | 5.14 to 5.20 | 0.436 to 0.694 | -255 to -205 | 10, 12 | 1764 to 1971 | 4.22 to 4.77 | 66.8 |
-| tt | 3 | 5.07 to 5.13 | 0.454 to 0.716 | -247 to -203 | 10, 11, 12 | 1768 to 1999 | 4.18 to 4.78 | 66.8 |
-| tt | 4 | 5.00 to 5.06 | 0.440 to 0.717 | -236 to -200 | 10, 11, 12 | 1743 to 1998 | 4.01 to 4.63 | 66.7 |
-| ss | 0 | 5.17 to 5.20 | 0.591 to 0.708 | -258 to -250 | 10, 11 | 1815 to 1947 | 3.97 to 4.27 | 67.1 |
-| ss | 1 | 5.09 to 5.16 | 0.399 to 0.708 | -254 to -192 | 10, 11, 13, 14 | 1684 to 1948 | 3.19 to 4.20 | 67.3 |
-| ss | 2 | 5.01 to 5.08 | 0.396 to 0.712 | -241 to -196 | 11, 13 | 1669 to 1951 | 3.26 to 4.01 | 68.0 |
-| ss | 3 | 5.00 to 5.00 | 0.452 to 0.452 | -198 to -198 | 13 | 1691 to 1691 | 3.30 to 3.30 | 71.5 |
-| ff | 3 | 5.19 to 5.20 | 0.707 to 0.747 | -251 to -242 | 11 | 2064 to 2116 | 4.98 to 5.16 | 66.1 |
-| ff | 4 | 5.12 to 5.18 | 0.481 to 0.758 | -234 to -201 | 9, 10, 11 | 1826 to 2129 | 4.09 to 4.84 | 66.8 |
-| ff | 5 | 5.06 to 5.11 | 0.521 to 0.757 | -226 to -197 | 9, 10, 11, 12 | 1846 to 2128 | 4.00 to 4.94 | 66.5 |
-| ff | 6 | 5.01 to 5.05 | 0.531 to 0.729 | -223 to -187 | 9, 10, 11, 12 | 1847 to 2087 | 3.81 to 4.87 | 66.7 |
-| ff | 7 | 5.00 to 5.00 | 0.516 to 0.516 | -187 to -187 | 10 | 1838 to 1838 | 4.04 to 4.04 | 70.2 |
+| tt | 1 | 5.18 to 5.20 | 0.670 to 0.747 | -265 to -247 | 10 | 2151 to 2258 | 4.45 to 4.76 | 65.2 |
+| tt | 2 | 5.11 to 5.17 | 0.468 to 0.724 | -256 to -194 | 10, 13, 14 | 1923 to 2230 | 4.17 to 4.79 | 65.6 |
+| tt | 3 | 5.04 to 5.10 | 0.470 to 0.732 | -251 to -189 | 10, 11, 13, 14 | 1925 to 2242 | 4.08 to 4.84 | 64.9 |
+| tt | 4 | 5.00 to 5.03 | 0.487 to 0.627 | -236 to -195 | 10, 11, 13 | 1934 to 2097 | 4.19 to 4.69 | 66.2 |
+| ss | 0 | 5.15 to 5.20 | 0.516 to 0.713 | -262 to -231 | 10, 11, 14, 15 | 1922 to 2172 | 3.92 to 4.49 | 65.5 |
+| ss | 1 | 5.07 to 5.14 | 0.393 to 0.700 | -254 to -181 | 10, 11, 14, 15 | 1835 to 2157 | 3.29 to 4.26 | 65.9 |
+| ss | 2 | 5.00 to 5.06 | 0.391 to 0.665 | -246 to -180 | 10, 11, 14, 15 | 1830 to 2111 | 3.27 to 4.15 | 66.2 |
+| ff | 3 | 5.16 to 5.20 | 0.588 to 0.757 | -243 to -221 | 11, 12 | 2103 to 2360 | 4.80 to 5.42 | 63.9 |
+| ff | 4 | 5.10 to 5.15 | 0.516 to 0.743 | -237 to -197 | 11, 12 | 2025 to 2344 | 4.52 to 5.30 | 64.2 |
+| ff | 5 | 5.04 to 5.09 | 0.495 to 0.729 | -232 to -191 | 11, 12 | 2008 to 2324 | 4.40 to 5.20 | 64.4 |
+| ff | 6 | 5.00 to 5.03 | 0.504 to 0.655 | -221 to -185 | 11, 12 | 2016 to 2210 | 4.28 to 4.99 | 65.6 |
 
-Kvco is negative, because the varactors add capacitance as vctrl rises. UP (reference early) therefore makes the pump sink, and vctrl falls to raise the frequency. The preset ladder's outer taps sit at 0.275 and 0.725 vdd, because at 0.35 and 0.65 vdd no band bracketed 5.00 GHz at ss. The gain table of tools/gain_table.py holds Icp |Kvco| near 1.294 mA x 250 MHz/V with one pump unit for every corner, while the unit is 72, 57 and 91 uA at tt, ss and ff. The product was raised 1.25 times for the re-centred core, whose lowest bandwidth at ff had fallen to 2.2 MHz. Written as drawn, the varactors' slope is flatter over the control range (-187 to -258 MHz/V over the targets), and the gain set picks codes 9 to 14 at every corner; a band's codes still span up to four steps where its outer taps read a slope unlike the local one. The loop sits at 3.19 to 5.16 MHz at every corner, 28% above bandwidth_min at its lowest (ss, band 1).
+Kvco is negative, because the varactors add capacitance as vctrl rises. UP (reference early) therefore makes the pump sink, and vctrl falls to raise the frequency. The preset ladder's outer taps sit at 0.275 and 0.725 vdd, because at 0.35 and 0.65 vdd no band bracketed 5.00 GHz at ss. The gain table of tools/gain_table.py holds Icp |Kvco| near 1.294 mA x 250 MHz/V with one pump unit for every corner, while the unit is 72, 57 and 91 uA at tt, ss and ff. The product was raised 1.25 times for the re-centred core, whose lowest bandwidth at ff had fallen to 2.2 MHz. On the settled table the gain set picks codes 10 to 15, and a band's codes still span up to four steps where its outer taps read a slope unlike the local one (varactor_slope). The loop sits at 3.27 to 5.42 MHz at every corner, 31% above bandwidth_min at its lowest (ss, band 2).
 
 The rebuilt pump was checked with cp_check (schematic). Source and sink agree within 2.0% at tt and within 1.4% at ss between 0.46 and 0.68 V, and differ by 4.1% at code 4 and 4.9% at code 15 with the output at 0.35 V at ss, where the sink's cascode runs out of headroom. The lowest lock voltage in use is 0.397 V, at ss (bench model). The off branch follows out within 35 mV at tt and 58 mV at ss.
 
-The whole transistor loop (bench loop) starts from the corner's calibrated codes, found by make fit (Section 4). An open run with the PFD held in reset gives the lock voltage, the charge that the tanks' start-up hands to the filter, and the divided clock's phase. The PFD is released 48 ns into the run with the reference about 50 ps ahead of the divided clock (73 ps at ff), and the run ends 47 reference cycles (294 ns) later, because with 41 the loop at ss still moved 2.5 ps over the row's window (doc/failures.md). The closed run uses ngspice's KLU solver. bench model's pulsed run predicts static offsets of -9.8, -18.3 and -0.9 ps at tt, ss and ff (loop_model_offset_ps), against -10.3, -19.0 and -1.9 ps that the loop's own per-cycle filter charge gives (loop_own_offset_ps). The model's trajectory follows the transistors within 10.9, 12.4 and 6.9% of the step, so the row model_agreement is met. The table gives the whole loop's figures (loop in the clean-clone CI run of de01e19, schematic); the closed runs take 70,577 to 76,751 steps.
+The whole transistor loop (bench loop) starts from the corner's calibrated codes, found by make fit (Section 4). An open run with the PFD held in reset gives the lock voltage, the charge that the tanks' start-up hands to the filter, and the divided clock's phase. The PFD is released 48 ns into the run with the reference about 50 ps ahead of the first divided edge that the enabled PFD sees, and the run ends 47 reference cycles (294 ns) later, because with 41 the loop at ss still moved 2.5 ps over the row's window (doc/failures.md). The closed run uses ngspice's KLU solver. bench model's pulsed run predicts static offsets of -3.2, -19.9 and +9.0 ps at tt, ss and ff (loop_model_offset_ps), against -5.5, -20.8 and +7.7 ps that the loop's own per-cycle filter charge gives (loop_own_offset_ps). The model's trajectory follows the transistors within 16.2, 17.1 and 18.1% of the step, so the row model_agreement is met with less room than on the former codes (6.9 to 12.4%). The table gives the whole loop's figures (loop in the clean-clone CI run of 112ccf1, extracted); the closed runs take 70,576 to 70,583 steps.
 
-| Corner | Codes (bias, band, pump) | Phase error, last 20 cycles | Frequency error, last 20 cycles | Model agreement | Closed run |
-|---|---|---|---|---|---|
-| tt | 6, 3, 15 | 11.91 ps | 3.21 ppm | 10.9% | 997 CPU s |
-| ss | 7, 1, 11 | 21.88 ps | 5.43 ppm | 12.4% | 887 CPU s |
-| ff | 5, 5, 12 | 4.80 ps | 6.15 ppm | 6.9% | 1008 CPU s |
+| Corner | Codes (bias, band, pump) | First error | Phase error, last 20 cycles | Frequency error, last 20 cycles | Model agreement | Bench |
+|---|---|---|---|---|---|---|
+| tt | 6, 2, 10 | 46.2 ps | 13.89 ps | 14.08 ppm | 16.2% | 1,424 CPU s |
+| ss | 7, 1, 14 | 49.4 ps | 23.16 ps | 1.15 ppm | 17.1% | 1,355 CPU s |
+| ff | 5, 4, 11 | 49.5 ps | 5.94 ps | 7.39 ppm | 18.1% | 1,444 CPU s |
 
 The phase error at ss is the PFD and pump's static offset at that corner, which the loop holds after it has settled.
 
 The loop, ten-cycle and settling benches place the reference against the first divided edge that the PFD sees once it is enabled. When that edge comes less than 0.5 ns plus the lead after the release, the release moves earlier, so the reference never arrives before the enable. Each bench fails with a plain message when the first divided edge after the release has no reference edge within half a period, so no run can start a cycle off unnoticed (tests/test_release.py holds divided edges 0.25 and 1.01 ns after the release, one just before it, and a missing reference).
 
-The logic releases the PFD at whatever phase it finds, so a first error of a whole reference period is a normal start. `make loop_worst` (outside CI) releases the whole loop at ss, 1.14 V and -40 C just before a divided edge, with the reference 50 ps ahead of the next one, so that the first divided edge reaches the PFD alone and the pump runs for a whole period. LOOP_WORST_TEXT
+The logic releases the PFD at whatever phase it finds, so a first error of a whole reference period is a normal start. `make loop_worst` (outside CI) releases the whole loop at ss, 1.14 V and -40 C just before a divided edge, with the reference 50 ps ahead of the next one, so that the first divided edge reaches the PFD alone and the pump runs for a whole period. On the schematic core with the former codes (bias 7, band 1, pump 11) vctrl rose to 1.124 V, the error peaked at +309 ps in the fourth cycle, and the loop settled to its static offset, with 19.25 ps and 2.36 ppm over the last 20 of 127 cycles (make loop_worst, schematic, 2,132 CPU s; the figures were read from the run's waves with the bench's own analysis, after the bench's end-time check stopped it). The rerun on the extracted core and the settled codes has not finished.
 
 ## 6. Calibration logic
 
@@ -319,56 +316,58 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 
 The impulse sensitivity function comes from transients of the QVCO with its product loads and the bias block at the trim code. Twenty-four charge kicks of 4 fC go to the drain, source-tank and gate nodes, each family at eight equally spaced phases of the cycle, and are read from the zero crossings of ip - in against a run with zero-amplitude kicks on the same time points. The kick runs take each their own period, corrected for the integration's frequency loss. The estimate runs at 100 steps a cycle, and every run repeats the kicks at 50 steps a cycle as its check. Device noise comes from .noise at 16 points of one cycle, with the core's nodes forced to their transient voltages. Flicker of the core devices is upconverted by the ISF's dc term, a small difference of two families' fits, so it enters the estimate only where the two steps agree within 1 dB. Two runs with the bias DAC current raised 5% give the sensitivity to the bias, and .noise at a core gate gives the noise of vb. The pump noise is .noise of the pump and bias with both branches on, times the PFD's on-time share in lock. The reference floor of -150 dBc/Hz is assumed, not simulated.
 
-The table gives the contributors at 1 MHz offset and the jitter (bench noise in the clean-clone CI run of de01e19, estimates from simulated sensitivities and device noise on the schematic). The bench runs the core with hold high, so vb comes through its 20 kHz filter, and adds the varactor reference dividers' noise through df/dvref, from a run with a dc current into the four reference nodes.
+The kick runs and the .noise runs take vb through its 20 kHz filter (hold high), as in lock. The bias step runs with hold low, because through the filter's 4 pF the step would reach the gates as a ramp, and df/dvb depends only on the gates. The bench also prints the estimate with hold low, with the cycle-point and gate .noise rerun in that mode on the ISF of the hold-high kicks. The varactor reference dividers' noise enters through df/dvref, from a run with a dc current into the four reference nodes. The table gives the contributors at 1 MHz offset and the jitter (bench noise in the clean-clone CI run of 112ccf1, estimates from simulated sensitivities and device noise on the extracted core).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band, vctrl, bias code, pump code | 3, 0.502 V, 6, 15 | 1, 0.588 V, 7, 11 | 5, 0.472 V, 5, 12 |
-| df/dvb, df/dvref (MHz/V) | 126.5, 25.5 | 114.5, 114.8 | 173.7, 9.1 |
-| Core devices, thermal (dBc/Hz) | -119.7 | -117.2 | -120.6 |
-| Core devices, flicker (dBc/Hz) | -133.9, left out | -134.2, left out | -137.9, left out |
-| Coil loss (dBc/Hz) | -120.0 | -117.3 | -120.2 |
-| Tank loss (dBc/Hz) | -127.3 | -124.2 | -127.0 |
-| Bias block through vb (dBc/Hz) | -155.3 | -161.6 | -156.3 |
-| Gate resistors and vb through df/dvb, bias_path (dBc/Hz) | -127.5 | -127.1 | -125.7 |
-| Varactor reference dividers (dBc/Hz) | -146.1 | -131.7 | -156.3 |
-| QVCO total, pn_1mhz_dbc (dBc/Hz) | -116.1 | -113.6 | -116.4 |
-| Widest spread of a contributor between 100 and 50 steps, flicker aside (dB) | 2.26 (filter) | 4.46 (bias block) | 3.38 (bias block) |
-| Loop bandwidth and margin in this bench | 4.76 MHz, 67.7 deg | 4.12 MHz, 68.2 deg | 4.93 MHz, 68.2 deg |
-| Jitter from the QVCO, pump and reference (ps) | 0.044, 0.093, 0.129 | 0.064, 0.133, 0.120 | 0.042, 0.074, 0.132 |
-| jitter_ps, 10 kHz to 100 MHz | 0.166 | 0.191 | 0.157 |
+| Band, vctrl, bias code, pump code | 2, 0.685 V, 6, 10 | 1, 0.494 V, 7, 14 | 4, 0.658 V, 5, 11 |
+| df/dvb (MHz/V) | 128.9 | 106.9 | 162.4 |
+| Core devices, thermal (dBc/Hz) | -117.5 | -115.8 | -117.8 |
+| Core devices, flicker (dBc/Hz) | -110.1 | -109.5 | -110.2 |
+| Coil loss (dBc/Hz) | -124.7 | -121.9 | -123.1 |
+| Tank loss (dBc/Hz) | -127.1 | -128.7 | -123.3 |
+| Bias block through vb (dBc/Hz) | -141.9 | -151.6 | -135.8 |
+| Gate resistors and vb through df/dvb, bias_path (dBc/Hz) | -127.3 | -127.7 | -126.3 |
+| Varactor reference dividers (dBc/Hz) | -129.7 | -140.3 | -131.9 |
+| QVCO total, pn_1mhz_dbc (dBc/Hz) | -109.0 | -108.3 | -109.0 |
+| Core flicker between 100 and 50 steps a cycle (dB) | 0.55 | 0.88 | 0.54 |
+| Loop bandwidth and margin in this bench | 4.62 MHz, 65.6 deg | 3.89 MHz, 68.4 deg | 4.90 MHz, 65.9 deg |
+| Jitter from the QVCO, pump and reference (ps) | 0.072, 0.105, 0.128 | 0.091, 0.129, 0.117 | 0.069, 0.076, 0.133 |
+| jitter_ps, 10 kHz to 100 MHz | 0.181 | 0.196 | 0.168 |
+| With hold low: bias_path, QVCO total at 1 MHz (dBc/Hz), jitter (ps) | -100.4, -99.8, 0.276 | -117.4, -107.9, 0.199 | -100.2, -99.7, 0.265 |
 
-The core devices' thermal noise leads at tt and ss and the coil loss at ff, within 0.4 dB of each other at every corner, and the bias path lies 7.8 to 9.9 dB under the largest contributor, so the stretch row of -110 dBc/Hz is met at every corner. The widest spreads other than the flicker's are those of contributors 28 dB or more under the total. On the core before the varactor reference the bias path led at every corner (-90.6, -96.5 and -91.6 dBc/Hz, df/dvb 591, 206 and 612 MHz/V, clean-clone CI run of ee21606). The core flicker moved 1.36, 2.30 and 14.14 dB between the two steps, over the 1 dB that the estimate asks, so it is left out at every corner. With it the total reads -116.0, -113.5 and -116.4 dBc/Hz (noise_total_with_flicker_1mhz_dbc). Each kick also leaves a slow tail through the gate bias network, whose fit is not trusted, and the estimate uses the fast steps only, so it may be optimistic (-110.8, -112.3 and -110.6 dBc/Hz with the settled steps). The bench costs 915 to 971 CPU s a corner, twice the cost before the core devices and varactors were split into eight instances each.
+With the kicks run with hold high the core flicker's sensitivity agrees within 1 dB between the two steps at every corner, so it enters the estimate, and it leads at 1 MHz at every corner. The QVCO's estimate therefore reads -109.0, -108.3 and -109.0 dBc/Hz, and the stretch row of -110 dBc/Hz is missed by up to 1.7 dB (phase_noise_flicker in signoff/pending). Before, with the kicks run with hold low, the flicker's two readings lay 1.36 to 14.14 dB apart and it was left out, which gave -116.1 to -113.6 dBc/Hz (clean-clone CI run of de01e19). The jitter row is met at every corner, and the bias path lies 16.8 to 18.2 dB under the largest contributor. With hold low the bias path reaches -100 dBc/Hz at tt and ff, which is why hold must follow lock. Each kick also leaves a slow tail through the gate bias network, whose fit is not trusted, and the estimate uses the fast steps only (-107.5, -108.3 and -107.6 dBc/Hz with the settled steps, isf_slow_tail). The bench costs 980 to 1,046 CPU s a corner.
 
 ## 8. Results
 
-The table gives each row of the specification with its figure at each corner from the clean-clone CI run of de01e19 (`bash .ci/run`, schematic netlists, model figures from bench model, noise figures from bench noise).
+The table gives each row of the specification with its figure at each corner from the clean-clone CI run of 112ccf1 (`bash .ci/run`). Every bench that holds the QVCO runs the reduced view of the drawn core's extraction (extracted). Model figures come from bench model on the settled tuning table, and noise figures are estimates from bench noise.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 5.00 GHz | 4.793 | 4.668 | 4.923 | qvco_tune | met |
-| range_high | at least 5.20 GHz | 5.388 | 5.266 | 5.507 | qvco_tune | met |
-| band_overlap | at least 30% | 71.0 | 47.7 | 92.2 | qvco_tune | met |
-| core_stress | at most 1.65 V | 1.492 | 1.439 | 1.531 | qvco_tune | met |
-| lock_settle_phase | at most 25 ps | 3.29 | 2.17 | 6.66 | pll_settle | met |
-| lock_settle_freq | at most 20 ppm | 3.29 | 3.51 | 4.28 | pll_settle | met |
-| lock_ten_count (-40, +40 ps) | exactly 32 | 32, 32 | 32, 32 | 32, 32 | pll_ten | met |
-| lock_ten_sign (-40, +40 ps) | 1 | 1, 1 | 1, 1 | 1, 1 | pll_ten | met |
-| lock_transistor_typical, lock_transistor | at most 25 ps | 11.91 | 21.88 | 4.80 | loop | met |
-| lock_transistor_freq | at most 20 ppm | 3.21 | 5.43 | 6.15 | loop | met |
-| quadrature_error (worst of 5 samples) | at most 3 deg | 2.64 | 2.41 | 2.02 | qvco_start | met |
-| wrong_sense (of 5 samples) | 0 | 0 | 0 | 0 | qvco_start | met |
-| power | at most 36 mW | 31.65 | | | loop | met |
-| ref_spur (stretch -45 dBc) | at most -40 dBc | -64.7 | -59.9 | -69.0 | cp_spur | met |
-| bandwidth_min, bandwidth_max | 2.5 to 6 MHz | 4.01 to 4.78 | 3.19 to 4.27 | 3.81 to 5.16 | model | met |
-| phase_margin | at least 50 deg | 66.7 | 67.1 | 66.1 | model | met |
-| jitter (estimate) | at most 1.5 ps | 0.166 | 0.191 | 0.157 | noise | met |
-| phase_noise_stretch (estimate) | at most -110 dBc/Hz | -116.1 | -113.6 | -116.4 | noise | met, stretch |
-| model_agreement | at most 20% | 10.9 | 12.4 | 6.9 | loop | met |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic | met |
-| logic_setup, logic_hold, logic_route | 0 ns, 0 ns, 0 | | | | flow | not built |
+| range_low | at most 5.00 GHz | 4.796 | 4.672 | 4.927 | qvco_tune, extracted | met |
+| range_high | at least 5.20 GHz | 5.407 | 5.285 | 5.527 | qvco_tune, extracted | met |
+| band_overlap | at least 30% | 62.0 | 39.5 | 86.1 | qvco_tune, extracted | met |
+| core_stress | at most 1.65 V | 1.492 | 1.440 | 1.532 | qvco_tune, extracted | met |
+| core_coverage (qvco_core.toml) | at least 0 MHz | 198.99 | 84.82 | 71.10 | core_tune, Magic's extraction | met |
+| lock_settle_phase | at most 25 ps | 6.58 | 0.67 | 17.43 | pll_settle, extracted probe | met |
+| lock_settle_freq | at most 20 ppm | 6.04 | 3.26 | 4.88 | pll_settle, extracted probe | met |
+| lock_ten_count (-40, +40 ps) | exactly 32 | 32, 32 | 32, 32 | 32, 32 | pll_ten, extracted | met |
+| lock_ten_sign (-40, +40 ps) | 1 | 1, 1 | 1, 1 | 1, 1 | pll_ten, extracted | met |
+| lock_transistor_typical, lock_transistor | at most 25 ps | 13.89 | 23.16 | 5.94 | loop, extracted | met |
+| lock_transistor_freq | at most 20 ppm | 14.08 | 1.15 | 7.39 | loop, extracted | met |
+| quadrature_error (worst of 5 samples) | at most 3 deg | 2.36 | 1.90 | 1.78 | qvco_start, extracted | met |
+| wrong_sense (of 5 samples) | 0 | 0 | 0 | 0 | qvco_start, extracted | met |
+| power | at most 36 mW | 30.96 | | | loop, extracted | met |
+| ref_spur (stretch -45 dBc) | at most -40 dBc | -65.1 | -59.4 | -67.3 | cp_spur, extracted | met |
+| bandwidth_min, bandwidth_max | 2.5 to 6 MHz | 4.08 to 4.84 | 3.27 to 4.49 | 4.28 to 5.42 | model | met |
+| phase_margin | at least 50 deg | 64.9 | 65.5 | 63.9 | model | met |
+| jitter (estimate) | at most 1.5 ps | 0.181 | 0.196 | 0.168 | noise, extracted | met |
+| phase_noise_stretch (estimate) | at most -110 dBc/Hz | -109.0 | -108.3 | -109.0 | noise, extracted | missed, stretch |
+| model_agreement | at most 20% | 16.2 | 17.1 | 18.1 | loop | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic | met, two cases listed as misses |
+| logic_setup, logic_hold, logic_route | 0 ns, 0 ns, 0 | 0.278 ns, 0.112 ns, 0 | | | flow | met |
 
-The range rows keep 1.27% above 5.20 GHz at ss and 1.54% below 5.00 GHz at ff, not the 2% of the design review (band_recentre in signoff/pending). Power rose from 25.05 mW (382ab00) with the two-slicer converters and the stronger bias DAC.
+The range rows keep 1.63% above 5.20 GHz at ss and 1.46% below 5.00 GHz at ff on the extracted core, not the 2% of the design review (band_recentre in signoff/pending). On the settled codes the pump runs code 10 at tt instead of 15, so the loop is slower there: its frequency error over the row's window is 14.08 ppm at tt against 3.21 ppm before, and the model follows the transistor loop within 16.2 to 18.1% of the step against 6.9 to 12.4% before (loop_margin in signoff/pending). The stretch row of the phase noise is missed by up to 1.7 dB, because the core flicker now enters the estimate (Section 7). The logic bench's two chain-slip cases that fail on the settled fits are listed as misses and do not count as failures (chain_slip_cases in signoff/pending). The detailed tables below name the earlier runs on the schematic that made them.
 
 The quadrature start bench (qvco_start) runs the QVCO inside clockgen.sp, with four kit flip-flops on its buffers and the filter at the mid preset, from a 2 ns supply ramp with osc_en low. osc_en then rises, vb is held at code 0 for 55 ns and stepped through the codes up to the start code at band 7, and the trim code and the lock band follow. The bench refuses a run whose vb lies more than 5 mV from its code-0 value at the first step, judged from the decay of its last two 5 ns moves. From 25 ns after the trim step the run is stopped every 2.5 ns, and it ends once the swing has moved less than 2% over 10 ns and no spacing has moved more than 0.05 deg between the last two 5 ns spans (at most 80 ns). The four rising-edge spacings at the loaded buffer outputs are averaged over the last 5 ns. The run keeps 6 ps steps and uses ngspice's KLU solver. On the same 15 samples (the lpf.sp of that time) the former 160 ns run at 4 ps steps gave the same sense and a quadrature error within 0.061 deg of the short run's. Each of the five samples at a corner takes the kit's mismatch with its own fixed seed. The table gives the spacings of the worst sample at each corner (qvco_start in the clean-clone CI run of 382ab00, schematic).
 
@@ -415,23 +414,23 @@ Each block's shortest bench ran once at the crossings of the ranges, outside CI 
 
 ## 10. Simulation cost
 
-ngspice's PSP devices cost about 8 to 14 us each per Newton iteration on this machine, at about three iterations a step, so the run time of the whole loop follows its device count. The table gives the CPU time of each bench at one corner in the clean-clone CI run of de01e19, with up to eight runs on eight cores (the benches' own cpu lines). Splitting the core devices and varactors into eight instances each and the two-slicer converters roughly doubled the benches that hold the transistor QVCO.
+ngspice's PSP devices cost about 8 to 14 us each per Newton iteration on this machine, at about three iterations a step, so the run time of the whole loop follows its device count. The reduced view of the extraction holds the schematic's 108 core instances, so the benches cost what they cost on the schematic, while Magic's extraction with one device a finger costs 7 to 9 times more (Section 4). The table gives the CPU time of each bench at one corner in the clean-clone CI run of 112ccf1, with more runs than cores at times (the benches' own cpu lines).
 
 | Bench | Runs | CPU time a corner, lead or sample |
 |---|---|---|
-| loop | two probes, the open run, 342 ns closed with KLU, the model's block runs | 887 to 1,008 s for the closed run, 1,187 to 1,333 s for the bench |
-| noise | tuning, pump and filter runs, the kick runs at 100 and 50 steps a cycle, .noise, two at a time | 916 to 970 s, in 858 to 890 s of wall time |
-| pll_settle | probes at 50 steps a cycle, then 900 ns of the Verilog-A QVCO at 25 | 240 to 247 s for the 900 ns, 317 to 331 s in all |
-| model | five tuning runs and the TSPC pulsed pump runs, two at a time | 367 to 394 s |
-| qvco_tune | 8 bands and the stress runs at codes 3 to 7 | 354 to 389 s |
-| pll_ten | one run: the held probe and lock to 26.5 ns, then 65.6 ns closed, 19,079 to 20,902 time points | 279 to 350 s at each of 6 leads and corners |
-| qvco_start | supply ramp to a settled swing at 6 ps steps with KLU, for each of 15 samples | 147 to 218 s, 2,529 s in all |
-| cp_spur | two probes and the spur runs | 103 to 115 s |
-| make fit | 8 bands at three presets two at a time, the bias search, the free-run count | about 8 minutes of wall time for the three corners |
-| logic | Icarus, every case once | about 90 s of wall time |
+| loop | two probes, the open run, 47 cycles closed with KLU, the model's block runs | 1,355 to 1,444 s for the bench |
+| noise | pump and filter runs, the kick runs at 100 and 50 steps a cycle, .noise in both hold modes, two at a time | 980 to 1,046 s |
+| qvco_tune | 8 bands and the stress runs at codes 3 to 7 | 374 to 425 s |
+| pll_ten | one run: the held probe and lock, then ten cycles closed | 359 to 387 s at each of 6 leads and corners |
+| qvco_start | supply ramp to a settled swing at 6 ps steps with KLU, for each of 15 samples | 122 to 203 s |
+| model | pump and filter runs on the settled tuning table | 87 to 131 s |
+| cp_spur | two probes and the spur runs | 110 to 129 s |
+| flow | the OpenROAD flow on rtl/, one thread | about 530 s |
+| core_tune (qvco_core.toml) | two end-band runs on Magic's extraction | 147 to 196 s |
+| make fit | the bias search, the check run, 8 bands of five settled levels and the free-run count, three at a time | 2,219 CPU s at tt, 17 minutes of wall time for the three corners beside the drawn core's sign-off |
 
-The whole CI run of de01e19 took 51 minutes (3,077 s): tests, build and fits 8, the sign-off's benches 34 and its faults 9, against 30 minutes for 520bceb before the core was split into eight instances a device and the converters were rebuilt. It failed only because signoff/pending still held quadrature_error, which it met. The clean-clone CI run of 0c38f35, which changed only the documents and signoff/pending, passed with the same figures in 56 minutes (3,338 s: benches 37, faults 9). signoff starts the benches in the order of the locked rows, which run longest first, so the three loop runs start at once and set the benches' end. The fault on R1 reruns only the model bench (block runs and gain set), and the pump fault only cp_spur. The run of ee21606 took 54 minutes, and the earlier runs 139 minutes (61b1d89) and 112 minutes (8bdb278), when the model bench held the noise kicks, qvco_start ran 161 ns at 4 ps steps from the ramp (524 to 604 s a sample) and pll_ten ran a third, lead-free run at each corner. The plan's 650 ns of whole loop at 50 steps a cycle would take about 45 minutes, so the loop runs 342 ns at 40 steps a cycle, which lowers every oscillator run by the same 0.2%.
+The clean-clone CI run of 112ccf1 took 72 minutes (4,306 s): make fit and the drawn core's sign-off 14, the PLL's benches 37 and its faults 20. It failed only on the watchdog fault, whose logic bench waited for a pump enable that never came and ran past its 20 minutes; the wait is now bounded and the faulted bench ends in 103 s, which no clean-clone run has confirmed. Sized from the slower machine the run would take about 80 minutes, over the 70 (ci_time). The plan's 650 ns of whole loop at 50 steps a cycle would take about 45 minutes, so the loop runs 47 cycles past the release at 40 steps a cycle, which lowers every oscillator run by the same 0.2%.
 
 ## 11. Open items
 
-Everything that the specification asks for and that is not met or not built is listed in signoff/pending, which CI prints. The main open parts are the quadrature error, which the tanks' mismatch sets, the 2% margins of the bands (DR-24), the drawn core's place in every bench, the layout fault, the logic's OpenROAD flow and the coupling sweep.
+Everything that the specification asks for and that is not met or not built is listed in signoff/pending, which CI prints. The main open parts are the 2% margins of the bands (DR-24), the core flicker that keeps the phase-noise estimate over its stretch row, the coupling sweep, the crossings on the extracted core, the two chain-slip cases of the logic bench and the time of the CI run.

@@ -125,6 +125,7 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | The no-band case ended in lock at tt with the new fits (logic). | A 0.95 scale left band 0 at 5.1196 GHz at the low tap, within a count of the target. | The case scales the models 1% below the fastest band and preset of the corner. |
 | The logic left band 3 at tt in the negative-slope case, where band 2 is nearest (logic). | The target lies 6.8 and 7.4 counts from the two bands, so the counters' readings can tie, and a tie keeps the band counted first. | The bench accepts a band whose count lies within two of the nearest band's distance, and the same for the file's codes. |
 | The first make fit on settled tuning failed its check run at tt: band 3's 85 ns run read 1.80 MHz above the table's low preset, against a 1.25 MHz limit (make fit, schematic). | The windows read the buffer output clk_i, whose edges at 10 ps steps scatter 2 ns windows by about 0.5 MHz. | The windows read the I tank's differential zero crossings, which scatter by about 0.05 MHz. |
+| In the clean-clone CI run of 112ccf1 the watchdog fault's logic bench ran past its 20 minutes, so the fault was not judged. | chain_slip_at_close waited on the pump enable's rising edge, which the faulted logic never gives. | The wait is bounded by the case's window limit and checked; the faulted bench ends in 103 s with 132 failures. |
 | hold_loop's first version gave +0.96 ps of phase excursion at the change-over (tt, schematic, outside CI). | The loop still crept by 0.017 ps a cycle 40 cycles after the release, and the baseline was the eight cycles before hold, so the creep added about 0.5 ps. | A second closed run on the same preset and reference keeps hold low, and every change-over figure is the difference of the two runs: +0.47 ps. |
 
 
