@@ -429,7 +429,7 @@ ngspice's PSP devices cost about 8 to 14 us each per Newton iteration on this ma
 | core_tune (qvco_core.toml) | two end-band runs on Magic's extraction | 147 to 196 s |
 | make fit | the bias search, the check run, 8 bands of five settled levels and the free-run count, three at a time | 2,219 CPU s at tt, 17 minutes of wall time for the three corners beside the drawn core's sign-off |
 
-The clean-clone CI run of 112ccf1 took 72 minutes (4,306 s): make fit and the drawn core's sign-off 14, the PLL's benches 37 and its faults 20. It failed only on the watchdog fault, whose logic bench waited for a pump enable that never came and ran past its 20 minutes; the wait is now bounded and the faulted bench ends in 103 s, which no clean-clone run has confirmed. Sized from the slower machine the run would take about 80 minutes, over the 70 (ci_time). The plan's 650 ns of whole loop at 50 steps a cycle would take about 45 minutes, so the loop runs 47 cycles past the release at 40 steps a cycle, which lowers every oscillator run by the same 0.2%.
+The clean-clone CI run of 112ccf1 took 72 minutes (4,306 s): make fit and the drawn core's sign-off 14, the PLL's benches 37 and its faults 20. It failed only on the watchdog fault, whose logic bench waited for a pump enable that never came and ran past its 20 minutes; the wait is now bounded and the faulted bench ends in 103 s, which no clean-clone run has confirmed. Sized from the slower machine the run would take about 95 minutes (72 x 74/56), over the 70 (ci_time). The plan's 650 ns of whole loop at 50 steps a cycle would take about 45 minutes, so the loop runs 47 cycles past the release at 40 steps a cycle, which lowers every oscillator run by the same 0.2%.
 
 ## 11. Open items
 
