@@ -28,21 +28,29 @@ test: build
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # ---------------------------------------------------------------- sign-off
-# The drawn core signs off on Magic's own extraction, and every other bench
-# that holds the QVCO runs the reduced view of it. The logic bench's fits are
+# The drawn core signs off on the reduced view of Magic's own extraction,
+# which every other bench that holds the QVCO runs too. The logic bench's fits are
 # rebuilt beside the core's sign-off, since the run holds the committed ones
 # equal to them, and the main run goes on after a failure of either, so that
 # one CI run shows every result.
 CORE_CONFIG := signoff/qvco_core.toml
+# the same cell without the reduced view, whose extraction is Magic's own
+MAGIC_CONFIG := bench/core_magic.toml
+
+# signoff gives each of the main run's three faults a third of its cores, and
+# each fault reruns its row at three corners, so nine let every fault run its
+# corners side by side. On eight cores the benches then run one job over the
+# core count.
+MAIN_CORES ?= 9
 
 signoff: build extracted
-	signoff run $(CORE_CONFIG) -j 2; status=$$?; signoff run $(CONFIG) && exit $$status
+	signoff run $(CORE_CONFIG) -j 2; status=$$?; signoff run $(CONFIG) -j $(MAIN_CORES) && exit $$status
 
 signoff_core: build
 	signoff run $(CORE_CONFIG) -j 2
 
 check: test extracted
-	$(MAKE) -k -j2 fit signoff_core; status=$$?; signoff run $(CONFIG) && exit $$status
+	$(MAKE) -k -j2 fit signoff_core; status=$$?; signoff run $(CONFIG) -j $(MAIN_CORES) && exit $$status
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -53,12 +61,13 @@ lock:
 loop pll_settle qvco_tune: build extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# The core's end bands on Magic's extraction and on the reduced view
+# The core's end bands on the reduced view that the sign-off judges, and on
+# Magic's own extraction
 core_tune: build extracted
 	signoff sim $(CORE_CONFIG) $@ --corner $(CORNER) -j 1 --out $(BUILD)/sim/core_tune/core_tune-$(CORNER)
 
-core_tune_reduced: build extracted
-	signoff sim bench/core_reduced.toml core_tune --corner $(CORNER) -j 1 --out $(BUILD)/sim/core_tune/reduced-$(CORNER)
+core_tune_magic: build extracted
+	signoff sim $(MAGIC_CONFIG) core_tune --corner $(CORNER) -j 1 --out $(BUILD)/sim/core_tune/magic-$(CORNER)
 
 pll_ten: build extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --at lead_ps=$(LEAD_PS)
@@ -158,14 +167,14 @@ noise: build extracted
 # The QVCO core in Magic, written as build/layout/qvco_core.mag and .gds, then
 # Magic's capacitance-only extraction of it and the reduced view that the
 # sign-off configuration simulates (build/reduced/qvco_core.spice).
-.PHONY: layout layout_png extracted core_tune core_tune_reduced signoff_core
+.PHONY: layout layout_png extracted core_tune core_tune_magic signoff_core
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/qvco_core.tcl
 	test -s $(BUILD)/layout/qvco_core.gds
 
 extracted: layout
-	signoff extract $(CORE_CONFIG) qvco_core --to $(BUILD)/extracted
+	signoff extract $(MAGIC_CONFIG) qvco_core --to $(BUILD)/extracted
 	$(PYTHON) tools/core_reduce.py --extracted $(BUILD)/extracted/qvco_core.spice \
 		--out $(BUILD)/reduced/qvco_core.spice
 

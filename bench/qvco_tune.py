@@ -47,6 +47,12 @@ FREE_RUN = 6e-9
 FREE_FROM = 2e-9
 SUPPLY_STEP = 0.01
 
+# The band, stress, free and small-signal runs are independent of each other,
+# and so are the three held runs once the band runs have named the lock band,
+# so each group goes this many ngspice runs (one thread each) at a time. The
+# bench is the last that the sign-off starts, when most cores are idle.
+RUNS_AT_ONCE = 4
+
 BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div_c2c", "div16_tspc",
           "bias", "clockgen"]
 PHASES = ["i", "q", "ib", "qb"]
@@ -255,8 +261,18 @@ def main():
     low = 1.0
     amp = np.zeros(8)
     lags, supply, charge = [], [], []
-    for band in range(8):
-        t, v, result = oscillate(f"band{band}", band, trim, vdd, BAND_RUN)
+    stress_codes = [code for code in TRIM_CODES if code != trim]
+    calls = [lambda band=band: oscillate(f"band{band}", band, trim, vdd, BAND_RUN)
+             for band in range(8)]
+    calls += [lambda code=code: oscillate(f"stress_c{code}", STRESS_BAND, code, vdd, STRESS_RUN,
+                                          control_source(vdd, CTRL_LOW))
+              for code in stress_codes]
+    calls += [lambda: free_run(vdd), lambda: small_signal(7, trim, vdd)]
+    done = spicerun.together(calls, RUNS_AT_ONCE)
+    band_runs, stress_runs = done[:8], done[8:8 + len(stress_codes)]
+    free_result, small = done[-2:]
+
+    for band, (t, v, result) in enumerate(band_runs):
         cpu += result.seconds
         steps += result.steps
         freq[band] = band_frequencies(t, v)
@@ -280,11 +296,7 @@ def main():
             charge.append(moved / (vctl[k + 1] - vctl[k]))
 
     # stress at the other codes that the trim can leave set
-    for code in TRIM_CODES:
-        if code == trim:
-            continue
-        t, v, result = oscillate(f"stress_c{code}", STRESS_BAND, code, vdd, STRESS_RUN,
-                                 control_source(vdd, CTRL_LOW))
+    for code, (t, v, result) in zip(stress_codes, stress_runs):
         cpu += result.seconds
         steps += result.steps
         found = stress(t, v, STRESS_FROM)
@@ -337,10 +349,13 @@ def main():
     near = int(np.argmin(np.abs(vctl - (lock_v if lock_v is not None else vdd / 2))))
     neighbour = trim + 1 if trim < 7 else trim - 1
     held = {}
-    for name, code, supply_step in (("held_trim", trim, 0.0), ("held_code", neighbour, 0.0),
-                                    ("held_supply", trim, SUPPLY_STEP)):
-        t, v, result = oscillate(name, pick, code, vdd, HELD_RUN,
-                                 control_source(vdd, vctl[near]), supply_step)
+    plan = (("held_trim", trim, 0.0), ("held_code", neighbour, 0.0),
+            ("held_supply", trim, SUPPLY_STEP))
+    held_runs = spicerun.together([
+        lambda name=name, code=code, supply_step=supply_step: oscillate(
+            name, pick, code, vdd, HELD_RUN, control_source(vdd, vctl[near]), supply_step)
+        for name, code, supply_step in plan], RUNS_AT_ONCE)
+    for (name, _, _), (t, v, result) in zip(plan, held_runs):
         cpu += result.seconds
         steps += result.steps
         diff = v["xclock.ip"] - v["xclock.in"]
@@ -359,7 +374,7 @@ def main():
           f"{f_supply / 1e9:.5f} GHz")
 
     # core off: whatever the divider does, the logic counts the converter output
-    result = free_run(vdd)
+    result = free_result
     cpu += result.seconds
     steps += result.steps
     t, d2c = result.waves["d2c"]
@@ -372,7 +387,6 @@ def main():
     tank_off = np.ptp((ip - vin)[t >= FREE_FROM]) / 2
 
     # small signal: control-line capacitance and the bottom-tank resonance
-    small = small_signal(7, trim, vdd)
     cctl = small["cctl"][1][0]
     f_ac, z_src = small["zsrc"]
     below = f_ac < 0.9 * figures["f_min_ghz"] * 1e9
