@@ -40,7 +40,8 @@ MAGIC_CONFIG := bench/core_magic.toml
 # signoff gives each of the main run's three faults a third of its cores, and
 # each fault reruns its row at three corners, so nine let every fault run its
 # corners side by side. On eight cores the benches then run one job over the
-# core count.
+# core count, which cost them about 3% more CPU time in the clean-clone CI run
+# of 975efd3 and took the faults from about 300 to 177 s.
 MAIN_CORES ?= 9
 
 signoff: build extracted
