@@ -182,6 +182,27 @@ extracted: layout
 layout_png: layout
 	$(PYTHON_EXE) tools/layout_png.py $(BUILD)/layout/qvco_core.gds doc/img/qvco_core_layout.png
 
+# ---------------------------------------------------------------- datasheet plots
+# Each picture from its own run folder. By default the tuning curves come from
+# the committed tables, the lock transient from the sign-off run's closed loop
+# at tt and the noise from make noise at tt.
+.PHONY: plots plot_tuning plot_lock plot_noise
+
+TUNING_DIR ?= tb/fit
+LOOP_RUN   ?= $(BUILD)/signoff/eurus_quadra/spec/loop/tt/loop
+NOISE_RUN  ?= $(BUILD)/sim/noise/noise-tt/spec/noise/tt
+
+plots: plot_tuning plot_lock plot_noise
+
+plot_tuning:
+	$(PYTHON) tools/plot_tuning.py $(TUNING_DIR) doc/img/tuning_curves.png
+
+plot_lock:
+	$(PYTHON) tools/plot_lock.py $(LOOP_RUN) doc/img/lock_transient.png
+
+plot_noise:
+	$(PYTHON) tools/plot_noise.py $(NOISE_RUN) doc/img/phase_noise.png
+
 FORCE:
 
 clean:

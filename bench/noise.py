@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 
 from model import jitter, loop as network, noise  # noqa: E402
 from model.noise_math import at_offset, isf_rms  # noqa: E402
-from tools import calibration, loop_blocks as blocks, spicerun  # noqa: E402
+from tools import calibration, loop_blocks as blocks, spectra, spicerun  # noqa: E402
 
 F_REF = 160e6
 RATIO = 32
@@ -69,6 +69,21 @@ def output_noise(model, found):
     parts["total"] = sum(parts.values())
     seconds = {name: jitter.integrate(offsets, psd, model.f_out) for name, psd in parts.items()}
     return parts, seconds
+
+
+# ----------------------------------------------------------------------------
+# Spectra
+# ----------------------------------------------------------------------------
+
+def write_spectra(path, corner, setting, found, parts):
+    """The QVCO's L(f) by contributor and the output's by source, in dBc/Hz."""
+    columns = {"qvco_total": found["qvco_dbc"]}
+    columns.update({f"qvco_{name}": value for name, value in sorted(found["qvco_parts_dbc"].items())})
+    columns.update({f"output_{name}": 10 * np.log10(np.maximum(psd / 2, 1e-30))
+                    for name, psd in parts.items()})
+    notes = [("corner", corner), ("band", setting.band), ("bias", setting.bias),
+             ("pump", setting.pump), ("flicker_in_qvco_total", int(found["flicker_converged"]))]
+    spectra.write(path, found["offset_hz"], columns, notes)
 
 
 # ----------------------------------------------------------------------------
@@ -166,6 +181,8 @@ def main():
         output = at_offset(offsets, 10 * np.log10(psd / 2), 1e6)
         print(f"noise_output_{name}_1mhz_dbc = {output:.1f}")
         print(f"noise_jitter_{name}_ps = {seconds[name] * 1e12:.3f}")
+
+    write_spectra(Path(os.environ["SIGNOFF_DIR"]) / spectra.NAME, corner, setting, found, parts)
 
     # the same loop with hold low, for the record
     low = found["hold_low"]
