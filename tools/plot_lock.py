@@ -140,10 +140,10 @@ def draw(run):
     upper.plot(1e9 * (run["edges"] - release), 1e12 * run["errors"], marker="o",
                markersize=3, linewidth=0.8)
     upper.axhline(0, color="grey", linewidth=0.6)
-    upper.set_ylabel("phase error (ps)")
+    upper.set_ylabel("divided - reference (ps)")
     upper.set_title(f"Whole loop after the release, {run['corner']}, {run['vdd']:.2f} V, "
                     f"{run['temperature']:.0f} C", fontsize=9)
-    lower.plot(1e9 * (run["t"] - release), run["vctrl"], linewidth=0.8)
+    lower.plot(1e9 * (run["t"] - release), run["vctrl"], linewidth=0.6)
     lower.set_ylabel("vctrl (V)")
     lower.set_xlabel("time after the release (ns)")
     for axis in (upper, lower):
