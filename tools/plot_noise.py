@@ -16,6 +16,7 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from model.noise import REFERENCE_FLOOR_DBC  # noqa: E402
 from tools import spectra  # noqa: E402
 
 QVCO = "qvco_"
@@ -23,6 +24,9 @@ OUTPUT = "output_"
 TOTAL = "total"
 FLICKER = "core_flicker"
 NOTES = ("corner", "band", "flicker_in_qvco_total")
+
+# The reference's noise is an assumed floor, not a simulated one
+LABELS = {"reference": f"reference (assumed {REFERENCE_FLOOR_DBC:.0f} dBc/Hz at 160 MHz)"}
 
 # Contributors below this never show on the datasheet's scale
 FLOOR_DBC = -200.0
@@ -56,7 +60,7 @@ def _panel(axis, offsets, group, title, flicker_kept=True):
         values = group[name]
         if name != TOTAL and values.max() < FLOOR_DBC:
             continue
-        label = name.replace("_", " ")
+        label = LABELS.get(name, name.replace("_", " "))
         style = {"color": "black", "linewidth": 1.8} if name == TOTAL else {"linewidth": 1.0}
         if name == FLICKER and not flicker_kept:
             label += " (not in total)"
