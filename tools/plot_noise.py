@@ -16,7 +16,7 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from model.noise import REFERENCE_FLOOR_DBC  # noqa: E402
+from model.noise import F_REF, REFERENCE_FLOOR_DBC  # noqa: E402
 from tools import spectra  # noqa: E402
 
 QVCO = "qvco_"
@@ -26,7 +26,8 @@ FLICKER = "core_flicker"
 NOTES = ("corner", "band", "flicker_in_qvco_total")
 
 # The reference's noise is an assumed floor, not a simulated one
-LABELS = {"reference": f"reference (assumed {REFERENCE_FLOOR_DBC:.0f} dBc/Hz at 160 MHz)"}
+LABELS = {"reference": f"reference (assumed {REFERENCE_FLOOR_DBC:.0f} dBc/Hz "
+                        f"at {F_REF / 1e6:.0f} MHz)"}
 
 # Contributors below this never show on the datasheet's scale
 FLOOR_DBC = -200.0
