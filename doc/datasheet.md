@@ -137,6 +137,10 @@ The core draws 5.6 to 6.3 mA at its trim code at tt, 5.4 to 6.0 mA at ss and 5.2
 
 The former fit read each band 3.0 to 4.5 ns after a kicked start, before the varactor reference and the self-bias had settled, and its bands lay about 40 MHz (0.8%) above the settled ones. It chose pump 15 at tt and band 5 at ff, where the settled table gives pump 10 and band 4 as the model does.
 
+The figure shows the settled frequency of every band against vctrl at the three corners, from make fit's transistor runs on the extracted core (tb/fit/tuning_*.toml, which the clean-clone CI run of RUNID rebuilt byte for byte), drawn by tools/plot_tuning.py (`make plot_tuning`). These tables read about 0.7% below the benches' own probes, because make fit reads them at its 20 steps a cycle (tuning_step in signoff/pending).
+
+![Settled tuning curves of the eight bands at tt, ss and ff](img/tuning_curves.png)
+
 qvco_tune runs the QVCO inside clockgen.sp, so its tanks carry both dividers, the TSPC chain, the dummy load and four buffers with their flip-flops. The table gives its figures for the record (qvco_tune in the clean-clone CI run of 112ccf1, extracted).
 
 | Figure | tt | ss | ff |
@@ -168,17 +172,17 @@ The core runs in every case, with 1.00 to 1.38 V of differential swing, and ever
 
 The core is drawn in Magic by layout/qvco_core.tcl (`make layout`) from the kit's device generators, with the kit's inverter for the bank's complements. The I core lies above and the Q core is its mirror below. The coupling and gm-enhancement capacitors lie in a band between them, placed so that every gate and source track is as long as its twin in the other core. Each row starts with the coil-node varactors at the left edge, next to the gate and source columns, and goes on through the bank switches, plate resistors and bank capacitors to the feedback capacitor and the device. The drain is a TopMetal1 strap over the bank capacitors, the feedback capacitor, the gate resistor and the device, and its left end is the coil port. The source resistor, the bypass capacitor and the 2.6 pF coupling capacitor follow the device, so that the device source stays short. The varactors on r and their rppd divider (xrh, xrl) sit at the right end of the row. The three plate dividers lie in the band below the varactors on r.
 
-The cell is 246.8 by 239.4 um (59,086 um2), shown in doc/img/qvco_core_layout.png, which `make layout_png` draws from the GDS with tools/layout_png.py. The drawn core is signed off on its own in signoff/qvco_core.toml, of kind analog, which includes the locked qvco_core.limits.toml. It is clean in the kit's KLayout DRC deck, matches the schematic in netgen with 15 ports, and its capacitance-only extraction holds 912 transistors, one a finger, and 1,691.8 fF of wiring. The bench core_tune runs that extraction with its coils and product loads on the decks of qvco_tune, band 0 held at 0.30 V and band 7 at vdd - 0.30 V, and prints cover_margin_mhz for the row core_coverage. The layout fault coupling_straight, a patch of layout/qvco_core.tcl that draws the I gates' quadrature capacitors straight instead of crossed, keeps DRC clean and fails LVS on the nets gip and gin.
+The cell is 246.8 by 239.4 um (59,086 um2), shown in doc/img/qvco_core_layout.png, which `make layout_png` draws from the GDS with tools/layout_png.py. The drawn core is signed off on its own in signoff/qvco_core.toml, of kind analog, which includes the locked qvco_core.limits.toml. It is clean in the kit's KLayout DRC deck, matches the schematic in netgen with 15 ports, and its capacitance-only extraction holds 912 transistors, one a finger, and 1,691.8 fF of wiring. The bench core_tune runs the reduced view of that extraction (below) with its coils and product loads on the decks of qvco_tune, band 0 held at 0.30 V and band 7 at vdd - 0.30 V, and prints cover_margin_mhz for the row core_coverage. signoff accepts the reduced view as the cell's extracted netlist once it matches the schematic and holds at least half of Magic's capacitance (it holds all of it), and bench/core_magic.toml runs the same bench on Magic's own netlist outside CI (`make core_tune_magic`). The layout fault coupling_straight, a patch of layout/qvco_core.tcl that draws the I gates' quadrature capacitors straight instead of crossed, keeps DRC clean and fails LVS on the nets gip and gin.
 
-Every other bench that holds the QVCO simulates a reduced view of the same extraction, which tools/core_reduce.py writes in the build (`make extracted`). It writes the fingers of each device as the schematic's instances, with m equal to the fingers in the group and the group's mean diffusion areas and perimeters, because ngspice's m multiplies areas too, and keeps every wiring capacitor of the extraction. The kit's capacitors and resistors keep their schematic names, and the script fails when a finger lies on another net or a count differs. The 912 fingers become 108 instances with the same capacitance at every node. spice/qvco_core.sp carries no wire estimates, and tools/spicerun.py refuses a deck that holds the core when the netlist that signoff gives it lacks the extracted view. The table compares the two views on core_tune's decks (signoff run of signoff/qvco_core.toml and make core_tune_reduced, extracted).
+Every bench that holds the QVCO, core_tune included, simulates a reduced view of the extraction, which tools/core_reduce.py writes in the build (`make extracted`). It writes the fingers of each device as the schematic's instances, with m equal to the fingers in the group and the group's mean diffusion areas and perimeters, because ngspice's m multiplies areas too, and keeps every wiring capacitor of the extraction. The kit's capacitors and resistors keep their schematic names, and the script fails when a finger lies on another net or a count differs. The 912 fingers become 108 instances with the same capacitance at every node. spice/qvco_core.sp carries no wire estimates, and tools/spicerun.py refuses a deck that holds the core when the netlist that signoff gives it lacks the extracted view. The table compares the two views on core_tune's decks (reduced view: signoff run of signoff/qvco_core.toml in the clean-clone CI run of RUNID; Magic's netlist: the same bench in the clean-clone CI run of 112ccf1, when the sign-off still ran it; both extracted).
 
 | Corner | Band 0 at 0.30 V (GHz) | Band 7 at vdd - 0.30 V (GHz) | cover_margin_mhz | CPU s, reduced view | CPU s, Magic's extraction |
 |---|---|---|---|---|---|
-| tt | 5.4071 | 4.8010 | 198.99 | 20 | 175 |
-| ss | 5.2848 | 4.6723 | 84.82 | 19 | 147 |
-| ff | 5.5268 | 4.9289 | 71.10 | 21 | 196 |
+| tt | 5.4072 | 4.8010 | 198.96 | 22 | 246 |
+| ss | 5.2848 | 4.6724 | 84.81 | 21 | 239 |
+| ff | 5.5268 | 4.9289 | 71.06 | 23 | 248 |
 
-Both views give these figures to five digits, and the reduced view costs what the schematic cost.
+The two views agree within 1.5 kHz in cover_margin_mhz (198.958, 84.814 and 71.058 MHz on the reduced view, 198.958, 84.813 and 71.058 MHz on Magic's), and the reduced view costs what the schematic cost. The CPU times are those of the loaded CI runs.
 
 The table compares the wiring capacitance of each node with the wire estimates that the schematic carried before the extraction replaced them, from the capacitance-only extraction (`signoff extract`). The column "all" adds the coupling to every other net to the capacitance to vss. In the schematic the coupling between two tank nodes of 1 fF or more stays between them, coupling to quiet nets (vss, vdd, vctrl, vb, the band and plate-bias lines) is counted to vss, and smaller couplings go to vss at both ends.
 
@@ -238,6 +242,10 @@ The whole transistor loop (bench loop) starts from the corner's calibrated codes
 | ff | 5, 4, 11 | 49.5 ps | 5.94 ps | 7.39 ppm | 18.1% | 1,444 CPU s |
 
 The phase error at ss is the PFD and pump's static offset at that corner, which the loop holds after it has settled.
+
+The figure shows the whole transistor loop at tt after its release: the phase error of each reference cycle (the divided edge against the reference edge, positive when the divided edge is late) and vctrl. It is drawn by tools/plot_lock.py (`make plot_lock`) from the closed run of bench loop in the clean-clone CI run of 975efd3 (extracted), whose 47 errors equal the bench's printed ones.
+
+![Lock transient of the whole transistor loop at tt](img/lock_transient.png)
 
 The loop, ten-cycle and settling benches place the reference against the first divided edge that the PFD sees once it is enabled. When that edge comes less than 0.5 ns plus the lead after the release, the release moves earlier, so the reference never arrives before the enable. Each bench fails with a plain message when the first divided edge after the release has no reference edge within half a period, so no run can start a cycle off unnoticed (tests/test_release.py holds divided edges 0.25 and 1.01 ns after the release, one just before it, and a missing reference).
 
@@ -337,6 +345,10 @@ The kick runs and the .noise runs take vb through its 20 kHz filter (hold high),
 | With hold low: bias_path, QVCO total at 1 MHz (dBc/Hz), jitter (ps) | -100.4, -99.8, 0.276 | -117.4, -107.9, 0.199 | -100.2, -99.7, 0.265 |
 
 With the kicks run with hold high the core flicker's sensitivity agrees within 1 dB between the two steps at every corner, so it enters the estimate, and it leads at 1 MHz at every corner. The QVCO's estimate therefore reads -109.0, -108.3 and -109.0 dBc/Hz, and the stretch row of -110 dBc/Hz is missed by up to 1.7 dB (phase_noise_flicker in signoff/pending). Before, with the kicks run with hold low, the flicker's two readings lay 1.36 to 14.14 dB apart and it was left out, which gave -116.1 to -113.6 dBc/Hz (clean-clone CI run of de01e19). The jitter row is met at every corner, and the bias path lies 16.8 to 18.2 dB under the largest contributor. With hold low the bias path reaches -100 dBc/Hz at tt and ff, which is why hold must follow lock. Each kick also leaves a slow tail through the gate bias network, whose fit is not trusted, and the estimate uses the fast steps only (-107.5, -108.3 and -107.6 dBc/Hz with the settled steps, isf_slow_tail). The bench costs 980 to 1,046 CPU s a corner.
+
+The figure shows the estimate at tt by source: the free-running QVCO by contributor, and the closed-loop output with the QVCO, the pump and the reference. The noise bench writes the spectra to spectra.txt in its run folder, and tools/plot_noise.py draws them (`make plot_noise`), here from `make noise CORNER=tt` on the code of 975efd3 with the spectra added, whose printed figures equal those of the CI run. The reference is an assumed floor of -150 dBc/Hz at 160 MHz, not a simulation.
+
+![Phase-noise estimate by source at tt](img/phase_noise.png)
 
 ## 8. Results
 
