@@ -12,7 +12,7 @@ comma   := ,
 VA_SOURCES := $(wildcard veriloga/*.va)
 VA_MODELS  := $(patsubst veriloga/%.va,$(BUILD)/osdi/%.osdi,$(VA_SOURCES))
 
-.PHONY: all build test signoff check loop pll_ten pll_settle qvco_tune model div_chain cp_check bias_check vb_changeover cp_spur crossings lock clean filter_sweep hold_loop loop_worst
+.PHONY: all build test signoff check loop pll_ten pll_settle qvco_tune model div_chain cp_check bias_check vb_changeover cp_spur crossings lock clean filter_sweep hold_loop loop_worst coupling_sweep
 
 all: build
 
@@ -162,6 +162,21 @@ frozen_low frozen_high: build
 noise: build extracted
 	NOISE_STEPS=$(NOISE_STEPS) signoff sim $(CONFIG) noise --corner $(CORNER) -j 1 \
 		--out $(BUILD)/sim/noise/noise-$(CORNER)$(if $(NOISE_STEPS),-$(subst $(comma),-,$(NOISE_STEPS)))
+
+# ---------------------------------------------------------------- coupling sweep, outside CI
+# The QVCO's start and noise estimate on the extracted core with its four
+# coupling capacitors redrawn for each m and the Q core's load coils 2%
+# larger. Five runs go side by side, each running one ngspice at a time.
+# The sweep gates nothing: the table lists every point, failed ones too, and
+# the target fails only when a point left no record.
+COUPLING_M    ?= 0.1,0.2,0.3,0.4,0.5,0.6
+COUPLING_JOBS ?= 5
+COUPLING_OUT  := $(BUILD)/sim/coupling/coupling-$(CORNER)
+
+coupling_sweep: build extracted
+	-signoff sim bench/coupling.toml coupling_noise coupling_start --corner $(CORNER) \
+		--at coupling_m=$(COUPLING_M) -j $(COUPLING_JOBS) --out $(COUPLING_OUT)
+	$(PYTHON) bench/coupling.py table $(COUPLING_OUT) $(COUPLING_M)
 
 # ---------------------------------------------------------------- layout
 # The QVCO core in Magic, written as build/layout/qvco_core.mag and .gds, then
