@@ -54,11 +54,25 @@ def coupling_ratio():
         raise coupling.CouplingError(f"coupling_m={text!r} is not a number") from None
 
 
+def coil_factor():
+    """Scale of the Q core's load coils, 1.02 unless --at q_coils=F sets it."""
+    text = os.environ.get("SIGNOFF_Q_COILS", "")
+    if not text:
+        return coupling.COIL_FACTOR
+    try:
+        factor = float(text)
+    except ValueError:
+        raise coupling.CouplingError(f"q_coils={text!r} is not a number") from None
+    if not 0.5 < factor < 2:
+        raise coupling.CouplingError(f"q_coils={factor} lies outside 0.5 to 2")
+    return factor
+
+
 def prepare(m):
     """Write the point's own cells and point the benches at them."""
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     qvco = (ROOT / "spice" / "qvco.sp").read_text()
-    text, sizing = coupling.point_netlist(cells, qvco, m)
+    text, sizing = coupling.point_netlist(cells, qvco, m, coil_factor())
     path = Path(os.environ["SIGNOFF_DIR"]) / NETLIST
     path.write_text(text)
     os.environ["SIGNOFF_NETLIST"] = str(path)
