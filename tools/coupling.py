@@ -234,6 +234,9 @@ COLUMNS = [
     ("start f (GHz)",    "start", "start_freq_ghz",            "{:.4f}"),
     ("noise f0 (GHz)",   "noise", "noise_f0_ghz",              "{:.4f}"),
     ("pn 1 MHz (dBc/Hz)", "noise", "pn_1mhz_dbc",              "{:.1f}"),
+    ("flicker in pn",    "noise", "noise_flicker_in_estimate", "{:.0f}"),
+    ("pn with flicker (dBc/Hz)", "noise", "noise_total_with_flicker_1mhz_dbc", "{:.1f}"),
+    ("step spread (dB)", "noise", "noise_step_spread_db",      "{:.2f}"),
     ("jitter (ps)",      "noise", "jitter_ps",                 "{:.3f}"),
 ]
 
