@@ -226,18 +226,18 @@ def read_records(folder):
 
 # heading, bench, figure, format
 COLUMNS = [
-    ("Cq (fF)",          None,    "cq_ff",                     "{:.1f}"),
-    ("quad. error (deg)", "start", "quad_error_deg",           "{:.3f}"),
-    ("tank I-Q (deg)",   "start", "tank_iq_spacing_deg",       "{:.2f}"),
-    ("buffer skew (ps)", "start", "qvco_start_delay_skew_ps",  "{:.2f}"),
-    ("wrong sense",      "start", "wrong_sense",               "{:.0f}"),
-    ("start f (GHz)",    "start", "start_freq_ghz",            "{:.4f}"),
-    ("noise f0 (GHz)",   "noise", "noise_f0_ghz",              "{:.4f}"),
-    ("pn 1 MHz (dBc/Hz)", "noise", "pn_1mhz_dbc",              "{:.1f}"),
-    ("flicker in pn",    "noise", "noise_flicker_in_estimate", "{:.0f}"),
+    ("Cq (fF)",                  None,    "cq_ff",                             "{:.1f}"),
+    ("quad. error (deg)",        "start", "quad_error_deg",                    "{:.3f}"),
+    ("tank I-Q (deg)",           "start", "tank_iq_spacing_deg",               "{:.2f}"),
+    ("buffer skew (ps)",         "start", "qvco_start_delay_skew_ps",          "{:.2f}"),
+    ("wrong sense",              "start", "wrong_sense",                       "{:.0f}"),
+    ("start f (GHz)",            "start", "start_freq_ghz",                    "{:.4f}"),
+    ("noise f0 (GHz)",           "noise", "noise_f0_ghz",                      "{:.4f}"),
+    ("pn 1 MHz (dBc/Hz)",        "noise", "pn_1mhz_dbc",                       "{:.1f}"),
+    ("flicker in pn",            "noise", "noise_flicker_in_estimate",         "{:.0f}"),
     ("pn with flicker (dBc/Hz)", "noise", "noise_total_with_flicker_1mhz_dbc", "{:.1f}"),
-    ("step spread (dB)", "noise", "noise_step_spread_db",      "{:.2f}"),
-    ("jitter (ps)",      "noise", "jitter_ps",                 "{:.3f}"),
+    ("step spread (dB)",         "noise", "noise_step_spread_db",              "{:.2f}"),
+    ("jitter (ps)",              "noise", "jitter_ps",                         "{:.3f}"),
 ]
 
 
