@@ -165,8 +165,9 @@ noise: build extracted
 
 # ---------------------------------------------------------------- coupling sweep, outside CI
 # The QVCO's start and noise estimate on the extracted core with its four
-# coupling capacitors redrawn for each m and the Q core's load coils 2%
-# larger. Five runs go side by side, each running one ngspice at a time.
+# coupling capacitors resized for each m in a copy of its netlist (the drawn
+# wiring kept) and the Q core's load coils 2% larger. Five runs go side by
+# side, each running one ngspice at a time.
 # The sweep gates nothing: the table lists every point, failed ones too, and
 # the target fails only when a point left no record.
 COUPLING_M    ?= 0.1,0.2,0.3,0.4,0.5,0.6
