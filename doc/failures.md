@@ -171,6 +171,7 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | On the re-centred core the quadrature error read 0.76 to 6.92 deg at tt, 0.41 to 7.74 at ss and 1.07 to 5.89 at ff over five samples (qvco_start outside CI, schematic). A converter with an AC-coupled self-biased slicer on each leg (34 ps at tt, 0.27 ps of skew sigma over 20 samples in a study deck of four converters with ideal quadrature inputs) cut the converters' skew from 0.76 to 2.13 ps to 0.30 to 0.98 ps on the same samples and gave 0.91 to 6.35, 1.16 to 6.95 and 0.48 to 5.25 deg (qvco_start outside CI, schematic). | Sample 5 puts the tanks alone 5 to 6 deg from quadrature (tank I to Q 94.9 to 95.9 deg at every corner), which no converter removes. The other four samples are under 3 deg with the two-slicer converter at tt and ss. | Not taken. The two-slicer converter, the third recorded attempt at quadrature_error after the self-biased driver and m = 0.5 above, adds 78 devices to the loop, about 4 mW, and its output spans only 0.22 to 0.92 V at ss and 5.6 GHz, since its slicer drives the flop with no driver stage. The tanks' mismatch, mostly the varactors', must fall first (row quadrature_error). |
 | With the first code step moved from 75 to 45 ns, qvco_start refused ss sample 1: vb lay 8.8 mV from its code-0 value at the step (short start run, ss). | At ss (1.14 V, 125 C) vb closes on its code-0 value with a time constant of about 9 ns, and 45 ns after the ramp it is still 8.6 mV short, against 2.4 to 3.3 mV at tt. | The first step is at 55 ns, where vb lies 0.6 to 1.0 mV from its final value at tt and 2.5 to 3.1 mV at ss. The check takes that distance from the decay of vb's last two 5 ns moves, which read within 0.4 mV of the long runs' vb at 74 ns for steps at 45 to 55 ns (five samples at tt and at ss), and refuses more than 5 mV. |
 | The noise bench failed on the first reduced view of the extraction. | model/noise.py finds the gate and reference resistors by their schematic names (xrgip, xrhip, xrlip), and the extraction names them by position. | tools/core_reduce.py gives the kit's capacitors and resistors their schematic names and fails when a count differs. |
+| With the Q core's load coils 2% larger (1% of resonance) the quadrature error read 30.1, 18.5, 12.4 and 8.6 deg at m = 0.3, 0.4, 0.5 and 0.6, and at m = 0.1 and 0.2 the cores did not settle in quadrature (make coupling_sweep at tt, extracted core with the coupling capacitors resized, run of 584134a). | Almost all of the error lies between the tanks, and at m = 0.4 it grows by about 18 deg for each 1% of resonance offset (0.84 deg with no offset, 9.87 deg at 0.5%), so the coupling pulls the two tanks far less than the plan's 1.0 deg at 1% assumes. | Open (tank_mismatch). quadrature_error is met because the coils are pi models with no mismatch. |
 | The settled tuning table reads every band 37 to 38 MHz (0.72 to 0.73%) below the QVCO probes of cp_spur at the same band, bias and control voltage, so the model and noise benches put the lock point 0.14 V below the voltage at which the whole transistor loop locks (0.685, 0.494 and 0.658 V against 0.826, 0.634 and 0.804 V in pll_ten at tt, ss and ff, clean-clone CI run of 975efd3, extracted). | make fit reads its windows with the 10 ps steps of its settling, about 20 a cycle, and the trapezoidal rule lowers an oscillator's frequency by about 0.86% at that step against 0.2% at the 40 steps a cycle of the loop benches. | Open (tuning_step). Reading the windows at 40 steps a cycle would raise the table by about 0.65%. On the committed tables raised by that much, the logic's rules and the model's gain set both move to band 3 and pump 13 at tt, pump 11 at ss and band 5 and pump 12 at ff (tools/calibration.choose, outside CI), so every bench's codes would change. At 5 ps steps throughout, make fit would cost about twice its CPU time. |
 
 
