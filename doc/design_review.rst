@@ -511,14 +511,16 @@ gives each finding, the repair and the run that covers it.
        fingers of each device as the schematic's instances with m equal to
        the fingers in the group and the group's mean diffusion areas and
        perimeters, every capacitor kept. Every configuration that
-       simulates the core names it as the core's extracted view, and
-       signoff/qvco_core.toml signs off Magic's own extraction.
+       simulates the core names it as the core's extracted view,
+       signoff/qvco_core.toml included, and bench/core_magic.toml runs
+       core_tune on Magic's own extraction outside CI.
      - signoff run on both configurations, tests/test_core_reduce.py,
        core_tune on both views.
      - covered: 912 fingers become 108 instances with the same 1,691.8 fF
-       node by node. Both views give the same end bands to five digits,
-       at 19 to 21 CPU s a corner against 147 to 196 s (core_tune,
-       extracted).
+       node by node. Both views give the same end bands to five digits
+       and cover_margin_mhz within 1.5 kHz, at 21 to 23 CPU s a corner
+       against 239 to 248 s (core_tune in the clean-clone CI runs of
+       162ee28 and 112ccf1, extracted).
    * - DR-36
      - The noise estimate drops the part of each kick's phase shift that
        comes through the self-bias.

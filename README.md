@@ -16,7 +16,7 @@ eurus-quadra is a 5.00 to 5.20 GHz quadrature LC PLL on IHP SG13G2 with the 1.2 
 
 ## Results
 
-The table gives the figure of each row at each corner from the clean-clone CI run of 112ccf1 (`bash .ci/run`, which runs `make check`, `signoff run signoff/qvco_core.toml` and `signoff run signoff/eurus_quadra.toml`). The QVCO core is drawn, and every bench that holds it simulates its capacitance-only extraction (marked extracted). The other blocks are simulated from their SPICE schematics in spice/ with estimated wire loads. Loop figures marked model come from the Python model in model/, fed by block runs and the settled tuning table at the same corner. Jitter and phase noise are estimates from simulated sensitivities and device noise (bench noise). A figure marked open is not met, and is listed in signoff/pending.
+The table gives the figure of each row at each corner from the clean-clone CI run of 162ee28 (`bash .ci/run`, which runs `make check`, `signoff run signoff/qvco_core.toml` and `signoff run signoff/eurus_quadra.toml`). The QVCO core is drawn, and every bench that holds it simulates its capacitance-only extraction (marked extracted). The other blocks are simulated from their SPICE schematics in spice/ with estimated wire loads. Loop figures marked model come from the Python model in model/, fed by block runs and the settled tuning table at the same corner. Jitter and phase noise are estimates from simulated sensitivities and device noise (bench noise). A figure marked open is not met, and is listed in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
@@ -24,7 +24,7 @@ The table gives the figure of each row at each corner from the clean-clone CI ru
 | Highest frequency of the highest band | at least 5.20 GHz | 5.407 | 5.285 | 5.527 | qvco_tune, extracted | met |
 | Band overlap | at least 30% of a step | 62.0 | 39.5 | 86.1 | qvco_tune, extracted | met |
 | Device stress on the tank nodes | at most 1.65 V | 1.492 | 1.440 | 1.532 | qvco_tune, extracted | met |
-| Drawn core covers 5.00 to 5.20 GHz (cover margin) | at least 0 MHz | 198.99 | 84.82 | 71.10 | core_tune, Magic's extraction | met |
+| Drawn core covers 5.00 to 5.20 GHz (cover margin) | at least 0 MHz | 198.96 | 84.81 | 71.06 | core_tune, extracted | met |
 | Whole transistor loop, phase error | at most 25 ps | 13.89 | 23.16 | 5.94 | loop, extracted | met |
 | Whole transistor loop, frequency error | at most 20 ppm | 14.08 | 1.15 | 7.39 | loop, extracted | met |
 | Settling run, phase error | at most 25 ps | 6.58 | 0.67 | 17.43 | pll_settle, extracted core probe and Verilog-A QVCO | met |
@@ -43,7 +43,7 @@ The table gives the figure of each row at each corner from the clean-clone CI ru
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus | met, two cases listed as misses |
 | Logic setup and hold slack, route violations | at least 0 ns, 0 ns, at most 0 | 0.278, 0.112, 0 | | | flow, OpenROAD, slow and fast corners | met |
 
-Every bench runs the codes that make fit finds on the extracted core from settled tuning runs by the logic's own rules, which equal the model's gain set at 5.12 GHz (bias 6, 7 and 5, band 2, 1 and 4, pump 10, 14 and 11 at tt, ss and ff). Every row is met except the stretch row of the phase noise: with the kicks run with hold high, as in lock, the core flicker's sensitivity converged and entered the estimate, where it leads at 1 MHz. The drawn core signs off on its own in signoff/qvco_core.toml (DRC clean, LVS matched, 59,086 um2), and the other benches run a reduced view of its extraction at the schematic's cost. The bands keep 1.63% above 5.20 GHz at ss and 1.46% below 5.00 GHz at ff on the extracted core, not the 2% margins that the design review asks for. The coupling sweep is not built. The clean-clone CI run of 112ccf1 took 72 minutes and failed only on the watchdog fault, whose logic bench ran past its time-out; the case's wait is now bounded, which no clean-clone run has confirmed (ci_time in signoff/pending). doc/datasheet.md gives every figure with its run.
+Every bench runs the codes that make fit finds on the extracted core from settled tuning runs by the logic's own rules, which equal the model's gain set at 5.12 GHz (bias 6, 7 and 5, band 2, 1 and 4, pump 10, 14 and 11 at tt, ss and ff). Every row is met except the stretch row of the phase noise: with the kicks run with hold high, as in lock, the core flicker's sensitivity converged and entered the estimate, where it leads at 1 MHz. The drawn core signs off on its own in signoff/qvco_core.toml (DRC clean, LVS matched, 59,086 um2), and every bench runs a reduced view of its extraction at the schematic's cost. The bands keep 1.63% above 5.20 GHz at ss and 1.46% below 5.00 GHz at ff on the extracted core, not the 2% margins that the design review asks for. The coupling sweep (`make coupling_sweep`, outside CI) shows 18.5 deg of quadrature error at m = 0.4 when one tank's resonance sits 1% low, so the quadrature row holds only while the coils match. The settled tuning table is read at 20 steps a cycle and lies about 0.7% below the benches' own oscillator readings (tuning_step). The clean-clone CI run of 162ee28 passed in 43.7 minutes on 8 cores, about 58 minutes when sized from the slower machine. doc/datasheet.md gives every figure with its run, with plots of the tuning curves, the lock transient and the phase noise by source in doc/img/.
 
 ## Use
 
@@ -69,4 +69,4 @@ The project needs these tools on the PATH: ngspice 45, OpenVAF, Icarus Verilog, 
 | layout/ | The QVCO core drawn in Magic Tcl from the kit's device generators (`make layout`, `make extracted`) |
 | flow/ | The calibration logic's OpenROAD flow script and constraints (`make flow`) |
 | signoff/ | The locked limits, the two configurations and the pending list |
-| doc/ | Datasheet, design review, design failures and the layout picture |
+| doc/ | Datasheet, design review, design failures, the layout picture and the plots (`make plots`) |
