@@ -168,7 +168,7 @@ The calibration chooses the bias and band codes once and does not repeat the sea
 | ff | 1.26 | -40, 125 | 2, 5, 5 | 5.1592, 5.0891, 5.0426 | 0.485 | 0.475 to 0.813 |
 | ff | 1.26 | 125, -40 | 3, 6, 4 | 5.2312, 5.1626, 5.0978 | 0.847 | 0.548 to 0.851 |
 
-The core runs in every case, with 1.00 to 1.38 V of differential swing, and every lock point at 5.12 GHz lies inside the control range. One band target does not: at ss and 1.14 V a band chosen at -40 C reaches 5.1823 GHz at 0.30 V at 125 C, 0.1 MHz short of the target halfway to band 0, so with frozen codes that target is out of reach (frozen_edge in signoff/pending). At tt, on the schematic of 51cebb7 with the transient operating point bounded (Section 10), both benches ran without a failure: start, trim and band 3, 6 and 3 at 1.14 V and 4, 7 and 3 at 1.26 V, with the lock points at 5.12 GHz at 0.440 and 0.505 V (1.14 V) and 0.486 and 0.558 V (1.26 V), inside the control range (make frozen at tt, schematic, outside CI, 833 and 1,172 CPU s). The benches cost 833 to 1,252 CPU s each, so the pair is a make target outside CI. They have not been repeated on the extracted core.
+The core runs in every case, with 1.00 to 1.38 V of differential swing, and every lock point at 5.12 GHz lies inside the control range. One band target does not: at ss and 1.14 V a band chosen at -40 C reaches 5.1823 GHz at 0.30 V at 125 C, 0.1 MHz short of the target halfway to band 0, so with frozen codes that target is out of reach (frozen_edge in signoff/pending). At tt, on the schematic of 51cebb7 with the transient operating point bounded (Section 10), both benches ran without a failure: start, trim and band 3, 6 and 3 at 1.14 V and 4, 7 and 3 at 1.26 V, with the lock points at 5.12 GHz at 0.440 and 0.505 V (1.14 V) and 0.486 and 0.558 V (1.26 V), inside the control range (make frozen at tt, schematic, outside CI, 833 and 1,172 CPU s). The benches cost 833 to 1,252 CPU s each, so the pair is a make target outside CI. At ss they were repeated on the extracted core with the settled codes (make frozen on the code of 162ee28, outside CI, 768 and 775 CPU s): the core starts and runs in every case at start, trim and band 4, 7 and 1 (1.14 V) and 3, 6 and 1 (1.26 V), every lock point at 5.12 GHz lies at 0.670 to 0.747 V, and the same band target as on the schematic is missed, now by 2.3 MHz (5.1961 GHz at 0.30 V against 5.1984 GHz). tt and ff have not been repeated on the extracted core.
 
 The core is drawn in Magic by layout/qvco_core.tcl (`make layout`) from the kit's device generators, with the kit's inverter for the bank's complements. The I core lies above and the Q core is its mirror below. The coupling and gm-enhancement capacitors lie in a band between them, placed so that every gate and source track is as long as its twin in the other core. Each row starts with the coil-node varactors at the left edge, next to the gate and source columns, and goes on through the bank switches, plate resistors and bank capacitors to the feedback capacitor and the device. The drain is a TopMetal1 strap over the bank capacitors, the feedback capacitor, the gate resistor and the device, and its left end is the coil port. The source resistor, the bypass capacitor and the 2.6 pF coupling capacitor follow the device, so that the device source stays short. The varactors on r and their rppd divider (xrh, xrl) sit at the right end of the row. The three plate dividers lie in the band below the varactors on r.
 
