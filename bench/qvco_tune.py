@@ -50,8 +50,8 @@ SUPPLY_STEP = 0.01
 # The band, stress, free and small-signal runs are independent of each other,
 # and so are the three held runs once the band runs have named the lock band,
 # so each group goes this many ngspice runs (one thread each) at a time. The
-# bench is among the last that the sign-off starts, and four runs at a time
-# there slowed the other benches' last runs by up to 2.2 times.
+# bench is among the last that the sign-off starts. At four runs at a time
+# the qvco_start samples beside it took up to 2.2 times as long as before.
 RUNS_AT_ONCE = 2
 
 BLOCKS = ["qvco_core", "coil", "qvco", "div2_cml", "buf_c2c", "div_c2c", "div16_tspc",
