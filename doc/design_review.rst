@@ -603,4 +603,6 @@ gives each finding, the repair and the run that covers it.
        for band 0 at vctrl 0 V (div_chain, schematic). The worst release at
        the cold slow crossing acquired on the schematic core (make
        loop_worst, figures read from the run's waves with the bench's own
-       analysis); the rerun on the extracted core has not finished.
+       analysis), and on the extracted core with the settled codes at
+       19.42 ps and 1.77 ppm over the last 20 of 127 cycles (make
+       loop_worst, extracted, outside CI).

@@ -262,7 +262,7 @@ The figure shows the whole transistor loop at tt after its release: the phase er
 
 The loop, ten-cycle and settling benches place the reference against the first divided edge that the PFD sees once it is enabled. When that edge comes less than 0.5 ns plus the lead after the release, the release moves earlier, so the reference never arrives before the enable. Each bench fails with a plain message when the first divided edge after the release has no reference edge within half a period, so no run can start a cycle off unnoticed (tests/test_release.py holds divided edges 0.25 and 1.01 ns after the release, one just before it, and a missing reference).
 
-The logic releases the PFD at whatever phase it finds, so a first error of a whole reference period is a normal start. `make loop_worst` (outside CI) releases the whole loop at ss, 1.14 V and -40 C just before a divided edge, with the reference 50 ps ahead of the next one, so that the first divided edge reaches the PFD alone and the pump runs for a whole period. On the schematic core with the former codes (bias 7, band 1, pump 11) vctrl rose to 1.124 V, the error peaked at +309 ps in the fourth cycle, and the loop settled to its static offset, with 19.25 ps and 2.36 ppm over the last 20 of 127 cycles (make loop_worst, schematic, 2,132 CPU s; the figures were read from the run's waves with the bench's own analysis, after the bench's end-time check stopped it). The rerun on the extracted core and the settled codes has not finished.
+The logic releases the PFD at whatever phase it finds, so a first error of a whole reference period is a normal start. `make loop_worst` (outside CI) releases the whole loop at ss, 1.14 V and -40 C just before a divided edge, with the reference 50 ps ahead of the next one, so that the first divided edge reaches the PFD alone and the pump runs for a whole period. On the schematic core with the former codes (bias 7, band 1, pump 11) vctrl rose to 1.124 V, the error peaked at +309 ps in the fourth cycle, and the loop settled to its static offset, with 19.25 ps and 2.36 ppm over the last 20 of 127 cycles (make loop_worst, schematic, 2,132 CPU s; the figures were read from the run's waves with the bench's own analysis, after the bench's end-time check stopped it). On the extracted core with the settled codes (bias 7, band 1, pump 14) the first divided edge came 249 ps after the release and the first reference edge 6.45 ns after it, vctrl moved between 0.518 and 1.127 V, the error peaked at +278 ps in the fourth cycle, and the loop settled to its static offset of about -19 ps, with 19.42 ps and 1.77 ppm over the last 20 of 127 cycles (make loop_worst on the code of 162ee28, extracted, outside CI, 2,271 CPU s).
 
 ## 6. Calibration logic
 
