@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
-from tools import coupling, spicerun  # noqa: E402
+from tools import calibration, coupling, spicerun  # noqa: E402
 
 import noise as noise_bench  # noqa: E402
 import qvco_start  # noqa: E402
@@ -95,6 +95,9 @@ def point(bench):
         with contextlib.redirect_stdout(Tee(sys.stdout, output)):
             record["sizing"] = prepare(m)
             if bench == "start":
+                codes = calibration.codes(corner)
+                calibration.announce("coupling_start", start=codes.start, bias=codes.bias,
+                                     band=codes.band)
                 qvco_start.start_up(vdd, corner)
             else:
                 noise_bench.main()
