@@ -184,7 +184,7 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | The clean-clone CI run of de01e19 failed with every row with a figure met but the flow's, and took 51 minutes against 30 for 520bceb. | signoff/pending still held quadrature_error, which the run met, and a pending row with nothing under it fails. The eight-instance core and the two-slicer converters about doubled the benches that hold the transistor QVCO (loop 887 to 1,008 CPU s for the closed run, against 575 to 632). | The row was removed. The time stays within the 70 minutes that leave room for the drawn core and the flow. |
 | A frozen-code growth run at tt, 1.26 V and -40 C ran for over 58 minutes without ending (make frozen, before the bound). | ngspice's default transient operating point runs for 1 us of simulated time at full accuracy when the DC operating point fails. | tools/spicerun.run_stepped bounds the transient operating point to 1 ns and, when it is needed, reruns with Newton and gmin stepping; a rerun that also needs it fails with no DC operating point. In make frozen at tt five runs at 1.26 V took the rerun and none hung. |
 | With cp_spur's lock point taken from the settled tuning table instead of its own band probe, ref_spur at ss moved from -59.41 to -60.86 dBc, with Kvco -231 against -292 MHz/V and 2.06 against 2.26 pF (make cp_spur at ss, extracted). | The table lies about 0.7% low (tuning_step), so the probe around the table's lock point sat 0.15 V below the loop's lock voltage. | Dropped: cp_spur keeps its own probes. |
-| The flow's detailed routing took 542 of its CPU s, and at 30% utilisation instead of 45% it still took about 75% as long per iteration (flow outside CI, first four iterations). | The routing violations (869 after the first iteration at 30%) do not come from congestion. | Dropped: the flow keeps its settings. |
+| The flow's detailed routing took 542 of its CPU s, and at 30% utilisation instead of 45% it still took about 75% as long per iteration (flow outside CI, first three iterations). | The routing violations (869 after the first iteration at 30%) do not come from congestion. | Dropped: the flow keeps its settings. |
 | make fit on settled tuning costs 1,345 to 1,487 CPU s a corner, against about 8.5 minutes of wall time for the three corners before. | Eight bands of five control levels, each held 22 ns at 10 ps steps, are 96,000 time points a corner. | Three runs a corner side by side. The whole CI run met its time in the clean-clone CI run of 162ee28 (10.3 minutes for make fit beside the core's sign-off). |
 | The clean-clone CI run of fca4163 took 56 minutes, about 74 when sized from the slower machine (x 74/56), over the 70. | The core's sign-off ran core_tune on Magic's netlist, one device a finger (about 245 CPU s a corner); for the benches' last 4 minutes only qvco_tune ran, its 17 runs one after another; the faults got 2 of the 8 cores each, so each fault ran its three corners in two rounds. | The core signs off on the reduced view of the same extraction (Magic's own in bench/core_magic.toml, outside CI), qvco_tune runs its independent runs side by side, and the main run takes nine job slots. The clean-clone CI run of 975efd3 took 53 minutes (make fit and the core 12, benches 38, faults 3): with qvco_tune at four runs at a time, the qvco_start samples that ran beside it took up to 2.2 times as long as in the run of 112ccf1, so qvco_tune now runs two at a time. The clean-clone CI run of 162ee28 took 43.7 minutes (make fit and the core 10.3, benches 30.8, faults 2.5), about 58 when sized from the slower machine. |
 
