@@ -145,10 +145,19 @@ flow:
 # bias at one end of the temperature range and runs them at the other, at both
 # supply ends side by side. Neither folder is the default one, which every
 # signoff run empties.
-.PHONY: qvco_start frozen frozen_low frozen_high
+.PHONY: qvco_start quadrature_tail frozen frozen_low frozen_high
 
 qvco_start: build extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 5 -j 2 --out $(BUILD)/sim/qvco_start/$@-$(CORNER)
+
+# The start runs on twenty mismatch samples at one corner (bench/quadrature.toml),
+# outside CI: 4,000 to 5,000 CPU s a corner. Each call rebuilds the extraction,
+# so run the corners one call after another.
+TAIL_JOBS ?= 4
+
+quadrature_tail: build extracted
+	signoff sim bench/quadrature.toml qvco_start --corner $(CORNER) -j $(TAIL_JOBS) \
+		--out $(BUILD)/sim/quadrature/tail-$(CORNER)
 
 frozen: build extracted
 	$(MAKE) -j2 frozen_low frozen_high

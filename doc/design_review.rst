@@ -606,3 +606,10 @@ gives each finding, the repair and the run that covers it.
        analysis), and on the extracted core with the settled codes at
        19.42 ps and 1.77 ppm over the last 20 of 127 cycles (make
        loop_worst, extracted, outside CI).
+   * - DR-44
+     - Five mismatch samples a corner hide a quadrature tail up to 4.90 deg.
+     - serious
+     - bench/quadrature.toml holds the start to 3 deg over 20 samples a
+       corner.
+     - make quadrature_tail, outside CI.
+     - open (quadrature_tail)

@@ -410,7 +410,7 @@ The table gives the worst sample of each corner, sample 1 at every corner (qvco_
 | ss, 1 to 5 | 2.41, 1.26, 2.34, 2.32, 1.48 | 91.81, 89.10, 91.14, 88.45, 89.95 | 0.57, 0.72, 0.78, 0.44, 0.83 |
 | ff, 1 to 5 | 2.02, 0.60, 1.09, 1.39, 0.79 | 91.41, 89.33, 90.35, 88.67, 89.64 | 0.31, 0.40, 0.55, 0.35, 0.63 |
 
-Two changes met the row. Written as eight instances each, the varactors and core devices no longer carry one finger's length error on all their fingers, and the tanks fell from up to 6.1 deg (sample 5 of the clean-clone CI run of 382ab00) to 1.8 deg. With the tanks alone so, the former converters then set the error: their 75 to 81 ps of delay and 0.2 to 3.6 ps of skew gave 0.81 to 8.04 deg at tt, and the two-slicer converter of Section 3 brought it to 0.87 to 2.52 deg there (qvco_start at tt on both, at the codes before make fit was rerun for the new converter, outside CI). The kit draws each device's mismatch in the order in which the deck places the devices, so any change of device count gives every seed a new draw, and five fixed seeds a corner give the row's figure for this netlist only (doc/failures.md).
+Two changes met the row. Written as eight instances each, the varactors and core devices no longer carry one finger's length error on all their fingers, and the tanks fell from up to 6.1 deg (sample 5 of the clean-clone CI run of 382ab00) to 1.8 deg. With the tanks alone so, the former converters then set the error: their 75 to 81 ps of delay and 0.2 to 3.6 ps of skew gave 0.81 to 8.04 deg at tt, and the two-slicer converter of Section 3 brought it to 0.87 to 2.52 deg there (qvco_start at tt on both, at the codes before make fit was rerun for the new converter, outside CI). The kit draws each device's mismatch in the order in which the deck places the devices, so any change of device count gives every seed a new draw, and five fixed seeds a corner give the row's figure for this netlist only (doc/failures.md). bench/quadrature.toml runs the same start on 20 samples a corner (rows quadrature_error_tail and wrong_sense_tail; `make quadrature_tail CORNER=tt`, one corner a call, outside CI, 4,000 to 5,000 CPU s a corner). On the extracted core the error exceeds 3 deg in 4 of 20 samples at tt (worst 4.43 deg), 5 at ss (4.90 deg) and 2 at ff (3.48 deg), with no start in the wrong sense, so that row fails (quadrature_tail in signoff/pending).
 
 The reference spur comes from the PFD, pump and filter in lock with real edges (bench cp_spur). The QVCO is probed with its product loads at the calibrated codes, and a second probe at the lock voltage gives the local Kvco and the QVCO's control-line capacitance, which then loads the filter. The reference reaches the PFD through 100 Ohm and a kit buffer and the divided clock comes from a TSPC /16. The bench finds the offset of zero net pump charge (static_offset_ps: -11.3 ps at tt, -20.6 ps at ss, -0.9 ps at ff in the clean-clone CI run of de01e19) and measures the control-line ripple there. A ripple A_k at harmonic k gives a sideband of 20 log10(|Kvco| A_k / (2 k f_ref)), and spur_dbc is the largest for k = 1 to 3.
 
