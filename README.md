@@ -43,7 +43,7 @@ The table gives the figure of each row at each corner from the clean-clone CI ru
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus | met, two cases listed as misses |
 | Logic setup and hold slack, route violations | at least 0 ns, 0 ns, at most 0 | 0.278, 0.112, 0 | | | flow, OpenROAD, slow and fast corners | met |
 
-Every bench runs the codes that make fit finds on the extracted core from settled tuning runs by the logic's own rules, which equal the model's gain set at 5.12 GHz (bias 6, 7 and 5, band 2, 1 and 4, pump 10, 14 and 11 at tt, ss and ff). Every row is met except the stretch row of the phase noise: with the kicks run with hold high, as in lock, the core flicker's sensitivity converged and entered the estimate, where it leads at 1 MHz. The drawn core signs off on its own in signoff/qvco_core.toml (DRC clean, LVS matched, 59,086 um2), and every bench runs a reduced view of its extraction at the schematic's cost. The bands keep 1.63% above 5.20 GHz at ss and 1.46% below 5.00 GHz at ff on the extracted core, not the 2% margins that the design review asks for. The coupling sweep (`make coupling_sweep`, outside CI) shows 18.5 deg of quadrature error at m = 0.4 when one tank's resonance sits 1% low, so the quadrature row holds only while the coils match. Over 20 mismatch samples a corner (`make quadrature_tail`, outside CI) the quadrature error exceeds 3 deg in 4, 5 and 2 samples at tt, ss and ff, up to 4.90 deg, so quadrature_error is met on its five samples a corner only and the 20-sample row fails (quadrature_tail in signoff/pending). The settled tuning table is read at 20 steps a cycle and lies about 0.7% below the benches' own oscillator readings (tuning_step). The clean-clone CI run of 162ee28 passed in 43.7 minutes on 8 cores, about 58 minutes when sized from the slower machine. doc/datasheet.md gives every figure with its run, with plots of the tuning curves, the lock transient and the phase noise by source in doc/img/.
+Every bench runs the codes that make fit finds on the extracted core from settled tuning runs by the logic's own rules, which equal the model's gain set at 5.12 GHz (bias 6, 7 and 5, band 2, 1 and 4, pump 10, 14 and 11 at tt, ss and ff). Every row is met except the stretch row of the phase noise: with the kicks run with hold high, as in lock, the core flicker's sensitivity converged and entered the estimate, where it leads at 1 MHz. The drawn core signs off on its own in signoff/qvco_core.toml (DRC clean, LVS matched, 59,086 um2), and every bench runs a reduced view of its extraction at the schematic's cost. The bands keep 1.63% above 5.20 GHz at ss and 1.46% below 5.00 GHz at ff on the extracted core, not the 2% margins that the design review asks for. The coupling sweep (`make coupling_sweep`, outside CI) shows 18.5 deg of quadrature error at m = 0.4 when one tank's resonance sits 1% low, so the quadrature row holds only while the coils match. Over 20 mismatch samples a corner (make quadrature_tail at tt on 98e47bb, and the same bench of the sign-off configuration at ss and ff on af4b1de, the same circuit; extracted, outside CI) the quadrature error exceeds 3 deg in 4, 5 and 2 samples at tt, ss and ff, up to 4.90 deg, so quadrature_error is met on its five samples a corner only and the 20-sample row fails (quadrature_tail in signoff/pending). The settled tuning table is read at 20 steps a cycle and lies about 0.7% below the benches' own oscillator readings (tuning_step). The clean-clone CI run of 162ee28 passed in 43.7 minutes on 8 cores, about 58 minutes when sized from the slower machine, and that of 98e47bb passed with the same figures in 54.8 minutes, about 72 when so sized, over the 70 (ci_time in signoff/pending). doc/datasheet.md gives every figure with its run, with plots of the tuning curves, the lock transient and the phase noise by source in doc/img/.
 
 ## Use
 

@@ -410,7 +410,7 @@ The table gives the worst sample of each corner, sample 1 at every corner (qvco_
 | ss, 1 to 5 | 2.41, 1.26, 2.34, 2.32, 1.48 | 91.81, 89.10, 91.14, 88.45, 89.95 | 0.57, 0.72, 0.78, 0.44, 0.83 |
 | ff, 1 to 5 | 2.02, 0.60, 1.09, 1.39, 0.79 | 91.41, 89.33, 90.35, 88.67, 89.64 | 0.31, 0.40, 0.55, 0.35, 0.63 |
 
-Two changes met the row. Written as eight instances each, the varactors and core devices no longer carry one finger's length error on all their fingers, and the tanks fell from up to 6.1 deg (sample 5 of the clean-clone CI run of 382ab00) to 1.8 deg. With the tanks alone so, the former converters then set the error: their 75 to 81 ps of delay and 0.2 to 3.6 ps of skew gave 0.81 to 8.04 deg at tt, and the two-slicer converter of Section 3 brought it to 0.87 to 2.52 deg there (qvco_start at tt on both, at the codes before make fit was rerun for the new converter, outside CI). The kit draws each device's mismatch in the order in which the deck places the devices, so any change of device count gives every seed a new draw, and five fixed seeds a corner give the row's figure for this netlist only (doc/failures.md). bench/quadrature.toml runs the same start on 20 samples a corner (rows quadrature_error_tail and wrong_sense_tail; `make quadrature_tail CORNER=tt`, one corner a call, outside CI, 4,000 to 5,000 CPU s a corner). On the extracted core the error exceeds 3 deg in 4 of 20 samples at tt (worst 4.43 deg), 5 at ss (4.90 deg) and 2 at ff (3.48 deg), with no start in the wrong sense, so that row fails (quadrature_tail in signoff/pending).
+Two changes met the row. Written as eight instances each, the varactors and core devices no longer carry one finger's length error on all their fingers, and the tanks fell from up to 6.1 deg (sample 5 of the clean-clone CI run of 382ab00) to 1.8 deg. With the tanks alone so, the former converters then set the error: their 75 to 81 ps of delay and 0.2 to 3.6 ps of skew gave 0.81 to 8.04 deg at tt, and the two-slicer converter of Section 3 brought it to 0.87 to 2.52 deg there (qvco_start at tt on both, at the codes before make fit was rerun for the new converter, outside CI). The kit draws each device's mismatch in the order in which the deck places the devices, so any change of device count gives every seed a new draw, and five fixed seeds a corner give the row's figure for this netlist only (doc/failures.md). bench/quadrature.toml runs the same start on 20 samples a corner (rows quadrature_error_tail and wrong_sense_tail; `make quadrature_tail CORNER=tt`, one corner a call, outside CI, 3,612 CPU s at tt on 98e47bb). On the extracted core the error exceeds 3 deg in 4 of 20 samples at tt (worst 4.43 deg), 5 at ss (4.90 deg) and 2 at ff (3.48 deg), with no start in the wrong sense (make quadrature_tail at tt on 98e47bb, and at ss and ff the same bench of the sign-off configuration on 20 samples on af4b1de, the same circuit; extracted, outside CI), so that row fails (quadrature_tail in signoff/pending).
 
 The reference spur comes from the PFD, pump and filter in lock with real edges (bench cp_spur). The QVCO is probed with its product loads at the calibrated codes, and a second probe at the lock voltage gives the local Kvco and the QVCO's control-line capacitance, which then loads the filter. The reference reaches the PFD through 100 Ohm and a kit buffer and the divided clock comes from a TSPC /16. The bench finds the offset of zero net pump charge (static_offset_ps: -11.3 ps at tt, -20.6 ps at ss, -0.9 ps at ff in the clean-clone CI run of de01e19) and measures the control-line ripple there. A ripple A_k at harmonic k gives a sideband of 20 log10(|Kvco| A_k / (2 k f_ref)), and spur_dbc is the largest for k = 1 to 3.
 
@@ -454,7 +454,7 @@ ngspice's PSP devices cost about 8 to 14 us each per Newton iteration on this ma
 | core_tune (qvco_core.toml) | two end-band runs on the reduced view | 21 to 23 s |
 | make fit | the bias search, the check run, 8 bands of five settled levels and the free-run count, three at a time | 1,370 to 1,535 CPU s, 10.3 minutes of wall time for the three corners beside the drawn core's sign-off |
 
-The clean-clone CI run of 0aaa7bd, whose code differs from 162ee28 only in a comment, passed in 42.5 minutes with the same figures. The clean-clone CI run of 162ee28 took 43.7 minutes (2,620 s) on 8 cores and passed: make fit and the drawn core's sign-off 10.3, the PLL's benches 30.8 and its faults 2.5. Sized from the slower machine (74 against 56 minutes for one tree) it would take about 58 minutes, under the 70. Three changes brought it down from the 56 minutes of fca4163. The drawn core signs off on the reduced view, qvco_tune runs its independent runs two at a time, and the main run takes nine job slots, so that signoff gives each of its three faults three cores and each fault reruns its three corners side by side. The benches' speed varies from run to run on this machine: the benches that started first, before any other change could act, ran 13 to 41% longer in the clean-clone CI run of 975efd3 (53 minutes in all, with qvco_tune at four runs at a time). The plan's 650 ns of whole loop at 50 steps a cycle would take about 45 minutes, so the loop runs 47 cycles past the release at 40 steps a cycle, which lowers every oscillator run by the same 0.2%.
+The clean-clone CI run of 98e47bb passed with the figures of 162ee28 in 54.8 minutes (3,290 s) on 8 cores: the tests, make fit and the drawn core's sign-off 13.5, the PLL's benches 37.9 and its faults 3.4. Sized from the slower machine it would take about 72 minutes, over the 70 (ci_time in signoff/pending); its benches took 7 minutes longer than those of 162ee28 on the same circuit. The clean-clone CI run of 0aaa7bd, whose code differs from 162ee28 only in a comment, passed in 42.5 minutes with the same figures. The clean-clone CI run of 162ee28 took 43.7 minutes (2,620 s) on 8 cores and passed: make fit and the drawn core's sign-off 10.3, the PLL's benches 30.8 and its faults 2.5. Sized from the slower machine (74 against 56 minutes for one tree) it would take about 58 minutes, under the 70. Three changes brought it down from the 56 minutes of fca4163. The drawn core signs off on the reduced view, qvco_tune runs its independent runs two at a time, and the main run takes nine job slots, so that signoff gives each of its three faults three cores and each fault reruns its three corners side by side. The benches' speed varies from run to run on this machine: the benches that started first, before any other change could act, ran 13 to 41% longer in the clean-clone CI run of 975efd3 (53 minutes in all, with qvco_tune at four runs at a time). The plan's 650 ns of whole loop at 50 steps a cycle would take about 45 minutes, so the loop runs 47 cycles past the release at 40 steps a cycle, which lowers every oscillator run by the same 0.2%.
 
 ## 11. Open items
 
