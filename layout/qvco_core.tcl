@@ -369,7 +369,7 @@ proc row {} {
     set x [expr {$x + $gap}]
 
     # source side
-    set x [expr {[rppd 1 1 $x s t] + $gap}]
+    set x [expr {[rppd 5 6 $x s t] + $gap}]
     set x [expr {[cmim 25.8 $x t s] + $gap}]
     set x [expr {[cmim 42 $x t r reversed] + $gap}]
 
@@ -489,12 +489,21 @@ foreach bit {0 1 2} {
 set origin [list i [list 0 $corey 1 1] q [list 0 -$corey 1 -1] b {0 0 1 1}]
 set verticals [dict create]
 
+# Every band track runs to the end of the longest, so that each source and
+# gate track has the length of its twin in the other core. The tanks follow
+# a source node's capacitance at about 0.2 deg for each fF of difference.
+set bandend 0.0
+dict for {key xs} $tracks {
+    if {[lindex $key 0] eq "b"} { set bandend [expr {max($bandend, [tcl::mathfunc::max {*}$xs])}] }
+}
+
 dict for {key xs} $tracks {
     lassign $key core y net
     frame {*}[dict get $origin $core]
     set w 0.4
     if {$core eq "b"} {
         set w 0.5
+        lappend xs $bandend
     } elseif {[regexp {^([gst])[iq][pn]$} $net all base]} {
         set w [dict get $wide $base]
         if {$base eq "s"} { lappend xs 0.0 }
@@ -509,7 +518,46 @@ dict for {key xs} $tracks {
     if {$x1 == 0.0} { pin $net metal3 0.2 $y }
 }
 
+# ---------------------------------------------------------------- band shields
+# A vss line runs between every I and Q track of the band and outside both
+# gate tracks, so each track sees one neighbour of its own core and one
+# shield, and the cross capacitance that is left is the same for I and Q.
+# With I and Q tracks side by side the tanks settled 0.7 deg from quadrature.
+set reach [dict create]
+dict for {key xs} $tracks {
+    lassign $key core y net
+    if {$core ne "b"} continue
+    lappend xs [dict get $column $net] $bandend
+    dict set reach $net [list [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
+}
+set outer 0.65
+set shields [list \
+    [list gip [expr {[dict get $band gip] + $outer}]] \
+    [list gin [expr {([dict get $band gin] + [dict get $band sqn]) / 2.0}] sqn] \
+    [list sqp [expr {([dict get $band sqp] + [dict get $band sip]) / 2.0}] sip] \
+    [list sin [expr {([dict get $band sin] + [dict get $band gqn]) / 2.0}] gqn] \
+    [list gqp [expr {[dict get $band gqp] - $outer}]]]
+set tie 0.0
+dict for {net span} $reach { set tie [expr {max($tie, [lindex $span 1] + 1.5)}] }
+
 frame 0 0 1 1
+set ties {}
+foreach shield $shields {
+    set y [lindex $shield 1]
+    set x1 $tie
+    foreach net [lreplace $shield 1 1] { set x1 [expr {min($x1, [lindex [dict get $reach $net] 0])}] }
+    rect metal3 $x1 [expr {$y - 0.15}] [expr {$tie + 0.15}] [expr {$y + 0.15}]
+    via 3 $tie $y
+    lappend ties $y
+}
+rect metal4 [expr {$tie - 0.15}] [expr {[tcl::mathfunc::min {*}$ties] - 0.15}] [expr {$tie + 0.15}] [expr {[tcl::mathfunc::max {*}$ties] + 0.15}]
+lappend drops [list vss $tie [tcl::mathfunc::min {*}$ties] [tcl::mathfunc::max {*}$ties]]
+
+# the tie reaches vss along the shield between gin and sqn
+set y [lindex $shields 1 1]
+rect metal3 $tie [expr {$y - 0.15}] [dict get $column vss] [expr {$y + 0.15}]
+via 3 [dict get $column vss] $y
+
 foreach item $lines {
     lassign $item net y
     dict lappend verticals $net $y

@@ -9,12 +9,13 @@
 * give a one-finger device more gate capacitance than a finger of a
 * multi-finger instance, and with pre_layout=1 add their own wiring
 * estimate, so the multi-finger form ran the bands 1 to 2.5% off the
-* extracted core. The core devices and the varactors are split into eight
-* instances each, because the kit draws its length and width mismatch once
-* an instance: one instance of 64 fingers carries one finger's length error
-* on all 64 (1.87% sigma of varactor capacitance, against 0.18% for 64
-* separate fingers, 20 seeds at tt), and eight give 0.66% at twice the run
-* time of one.
+* extracted core. The kit draws its length and width mismatch once an
+* instance: one instance of 64 fingers carries one finger's length error on
+* all 64 (1.87% sigma of varactor capacitance, against 0.18% for 64 separate
+* fingers, 20 seeds at tt), and eight give 0.66% at twice the run time of
+* one. The core devices and the varactors behind xcr are therefore eight
+* instances each, and the coil-node varactors, which set most of the tanks'
+* quadrature spread, sixteen.
 
 * ---------------------------------------------------------------- I core
 xmipa dip gip tip vss sg13_lv_nmos w=2u l=0.13u m=5 ad=0.41p pd=2.61u as=0.38p ps=2.38u pre_layout=0 $ 40 fingers, 40 x the vb replica; shared diffusions as drawn
@@ -43,8 +44,8 @@ xrgin vb  gin vss rppd w=0.5u l=6.5u b=0                 $ same
 * Each device source sits on a resistor to its coil node, bypassed at RF.
 * The rectified current lifts the source and closes a class-C bias loop,
 * because a fixed gate bias with grounded sources has no amplitude limit.
-xrsip tip sip vss rppd w=1u l=1u b=0                     $ about 330 ohm, sets the swing
-xrsin tin sin vss rppd w=1u l=1u b=0                     $ same
+xrsip tip sip vss rppd w=5u l=6u b=0                     $ about 330 ohm, sets the swing; 30 um2 for 0.4% matching
+xrsin tin sin vss rppd w=5u l=6u b=0                     $ same
 xcbip tip sip cap_cmim w=25.8u l=25.8u                   $ 1 pF bypass, 30 ohm at 5 GHz, RC of 0.33 ns
 xcbin tin sin cap_cmim w=25.8u l=25.8u                   $ same
 
@@ -71,8 +72,8 @@ xccqp sqn gqp cap_cmim w=12.9u l=12.9u                   $ as the I core
 xccqn sqp gqn cap_cmim w=12.9u l=12.9u                   $ as the I core
 xrgqp vb  gqp vss rppd w=0.5u l=6.5u b=0                 $ as the I core
 xrgqn vb  gqn vss rppd w=0.5u l=6.5u b=0                 $ as the I core
-xrsqp tqp sqp vss rppd w=1u l=1u b=0                     $ as the I core
-xrsqn tqn sqn vss rppd w=1u l=1u b=0                     $ as the I core
+xrsqp tqp sqp vss rppd w=5u l=6u b=0                     $ as the I core
+xrsqn tqn sqn vss rppd w=5u l=6u b=0                     $ as the I core
 xcbqp tqp sqp cap_cmim w=25.8u l=25.8u                   $ as the I core
 xcbqn tqn sqn cap_cmim w=25.8u l=25.8u                   $ as the I core
 
@@ -93,38 +94,70 @@ xcqqn sin gqn cap_cmim w=10.5u l=10.5u                   $ same
 * two DC levels spread the C-V step over the control range. Many small
 * fingers, because the rf model puts a fixed gate resistance on every
 * instance; one wide instance would have a Q near 5.
-xvsipa vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ 64 fingers of 2 um, best C range per loss
-xvsipb vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsipc vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsipd vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsipe vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsipf vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsipg vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsiph vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsina vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsinb vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsinc vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsind vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsine vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsinf vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsing vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsinh vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsqpa vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsqpb vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsqpc vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsqpd vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsqpe vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsqpf vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsqpg vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsqph vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsqna vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsqnb vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsqnc vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsqnd vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsqne vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsqnf vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsqng vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
-xvsqnh vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=8 rfmode=1 pre_layout=0                     $ same
+xvsipa vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ 64 fingers of 2 um as 16 instances, best C range per loss
+xvsipb vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsipc vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsipd vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsipe vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsipf vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsipg vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsiph vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsipi vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsipj vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsipk vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsipl vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsipm vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsipn vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsipo vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsipp vctrl sip vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsina vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsinb vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsinc vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsind vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsine vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsinf vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsing vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsinh vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsini vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsinj vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsink vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsinl vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsinm vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsinn vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsino vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsinp vctrl sin vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqpa vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqpb vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqpc vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqpd vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqpe vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqpf vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqpg vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqph vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqpi vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqpj vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqpk vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqpl vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqpm vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqpn vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqpo vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqpp vctrl sqp vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqna vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqnb vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqnc vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqnd vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqne vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqnf vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqng vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqnh vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqni vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqnj vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqnk vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqnl vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqnm vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqnn vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqno vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
+xvsqnp vctrl sqn vctrl vctrl sg13_lv_pmos w=2u l=0.15u m=4 rfmode=1 pre_layout=0                     $ same
 
 xcrip tip rip cap_cmim w=42u l=42u                       $ 2.6 pF, near 18 Cv, keeps 0.9 of the varactors' tuning
 xcrin tin rin cap_cmim w=42u l=42u                       $ same

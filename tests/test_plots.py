@@ -289,8 +289,8 @@ def test_tuning_curves_of_the_committed_tables():
     curves = plot_tuning.curves(found["tt"])
     assert [band for band, _, _ in curves] == list(range(tuning.BANDS))
     band, control, freq = curves[0]
-    assert control[0] == pytest.approx(0.32996)
-    assert freq[0] == pytest.approx(5.35371)
+    assert control[0] == pytest.approx(0.33001)
+    assert freq[0] == pytest.approx(5.34608)
 
 
 def test_tuning_curves_need_every_corner(tmp_path):
