@@ -53,8 +53,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     setting = pll_deck.Setting(corner, vdd)
 
-    vctrl, kvco = pll_deck.preset(setting, "hold_loop")
-    _, start, release, ref_delay = pll_deck.refine(setting, vctrl, kvco, PHASE_STEP)
+    vctrl, _ = pll_deck.preset(setting, "hold_loop")
+    _, start, release, ref_delay = pll_deck.refine(setting, vctrl, PHASE_STEP)
     t_hold, t_stop = times(release)
 
     # Both runs take the same preset and reference, so their difference is

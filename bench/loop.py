@@ -56,10 +56,10 @@ def model_blocks(setting, vctrl):
     return kvco_local, c_var, filter_, c_out, pump, offset
 
 
-def worst_run(setting, vctrl, kvco):
+def worst_run(setting, vctrl):
     """The whole loop released at the worst phase, for acquisition alone."""
     vdd = setting.vdd
-    vctrl, start, release, ref_delay = pll_deck.refine(setting, vctrl, kvco, PHASE_STEP, worst=True)
+    vctrl, start, release, ref_delay = pll_deck.refine(setting, vctrl, PHASE_STEP, worst=True)
     waves = ["v(ref)", "v(div_clk)", "v(vctrl)"]
     t_stop = release + WORST_CYCLES * pll_deck.PERIOD
     lines = with_klu(pll_deck.loop_deck("loop_worst", setting, start, ref_delay, release,
@@ -118,9 +118,9 @@ def main():
 
     vctrl, kvco = pll_deck.preset(setting)
     if worst:
-        worst_run(setting, vctrl, kvco)
+        worst_run(setting, vctrl)
         return
-    vctrl, start, release, ref_delay = pll_deck.refine(setting, vctrl, kvco, PHASE_STEP)
+    vctrl, start, release, ref_delay = pll_deck.refine(setting, vctrl, PHASE_STEP)
     t_stop = release + RUN_CYCLES * pll_deck.PERIOD
 
     # The block runs need only the lock point, so they go beside the closed

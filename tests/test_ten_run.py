@@ -16,57 +16,6 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 # ----------------------------------------------------------------------------
-# Lock voltage
-# ----------------------------------------------------------------------------
-
-def test_lock_voltage_moves_against_a_negative_slope():
-    lock = ten_run.lock_voltage(0.6, 5.15 * GHZ, -322e6, 1.2)
-    assert lock == pytest.approx(0.6 + 30e6 / 322e6, abs=1e-6)
-
-
-def test_lock_voltage_stays_inside_the_range():
-    assert ten_run.lock_voltage(0.6, 5.50 * GHZ, -322e6, 1.2) == pytest.approx(0.90)
-    assert ten_run.lock_voltage(0.6, 4.80 * GHZ, -322e6, 1.2) == pytest.approx(0.30)
-
-
-@pytest.mark.parametrize("kvco", [322e6, 0.0])
-def test_lock_voltage_refuses_an_upward_slope(kvco):
-    with pytest.raises(spicerun.BenchError):
-        ten_run.lock_voltage(0.6, 5.15 * GHZ, kvco, 1.2)
-
-
-# ----------------------------------------------------------------------------
-# Slope between the held levels
-# ----------------------------------------------------------------------------
-
-def test_held_slope_is_the_secant_in_either_order():
-    slope = ten_run.held_slope(0.47, 5.124 * GHZ, 0.50, 5.1175 * GHZ, -154e6)
-    assert slope == pytest.approx(-6.5e6 / 0.03, rel=1e-9)
-    swapped = ten_run.held_slope(0.50, 5.1175 * GHZ, 0.47, 5.124 * GHZ, -154e6)
-    assert swapped == pytest.approx(slope, rel=1e-9)
-
-
-def test_held_slope_keeps_the_probe_for_close_levels():
-    assert ten_run.held_slope(0.500, 5.12 * GHZ, 0.503, 5.119 * GHZ, -154e6) == -154e6
-
-
-def test_held_slope_keeps_the_probe_for_an_upward_secant():
-    assert ten_run.held_slope(0.47, 5.11 * GHZ, 0.50, 5.12 * GHZ, -154e6) == -154e6
-
-
-def test_second_correction_lands_on_the_target_on_a_linear_band():
-    # a band of -215 MHz/V through 5.12 GHz at 0.492 V, probed at -154 MHz/V
-    def band(v):
-        return pll_deck.F_TARGET - 215e6 * (v - 0.492)
-    first = 0.470
-    second = ten_run.lock_voltage(first, band(first), -154e6, 1.26)
-    slope = ten_run.held_slope(first, band(first), second, band(second), -154e6)
-    lock = ten_run.lock_voltage(second, band(second), slope, 1.26)
-    assert abs(second - 0.492) > 5e-3
-    assert lock == pytest.approx(0.492, abs=1e-6)
-
-
-# ----------------------------------------------------------------------------
 # Frequency at the release
 # ----------------------------------------------------------------------------
 

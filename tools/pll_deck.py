@@ -6,7 +6,8 @@ import math
 
 import numpy as np
 
-from tools import calibration, measure, spicerun
+from model.gainset import GainSetError, Tuning
+from tools import calibration, measure, spicerun, tuning
 
 # ----------------------------------------------------------------------------
 # Operating point
@@ -208,6 +209,43 @@ def probe(setting):
     return (f_low + f_high) / 2, (f_high - f_low) / SLOPE_STEP
 
 
+def band_tuning(setting):
+    """The calibrated band's tuning from the corner's committed table, which
+    make fit rebuilds and CI holds equal. Its levels each settle for 22 ns."""
+    try:
+        found = tuning.table(setting.corner)
+    except (tuning.TuningError, calibration.CodesError) as error:
+        raise spicerun.BenchError(str(error)) from None
+    if abs(found["vdd"] - setting.vdd) > 1e-4:
+        raise spicerun.BenchError(f"the tuning table was run at {found['vdd']:.4f} V, "
+                                  f"the bench at {setting.vdd:.4f} V")
+    figures = found["bands"][setting.band]
+    try:
+        return Tuning(setting.band, figures["control"], figures["freq"])
+    except GainSetError as error:
+        raise spicerun.BenchError(str(error)) from None
+
+
+def lock_on_band(band, level, f_level, vdd):
+    """Control voltage at which the band reaches the target, given the
+    frequency f_level seen at level: the tabled curve, moved to pass through
+    that point. A whole-PLL run sits some 0.2% below the table (the trap
+    steps of STEPS_PER_CYCLE), which moves the curve but barely bends it. The
+    slope at one level can be far from the slope across the step (-154
+    against some -215 MHz/V between vdd/2 and ff's lock point in the CI run
+    of acbf656), and one step then leaves the loop hundreds of ppm off."""
+    shift = f_level - band.frequency(level)
+    try:
+        lock = band.control_at(F_TARGET - shift)
+    except GainSetError:
+        raise spicerun.BenchError(f"band {band.band} moved by {shift / 1e6:.1f} MHz does not "
+                                  f"reach {F_TARGET / 1e9:.4f} GHz inside its table") from None
+    if not 0.30 <= lock <= vdd - 0.30:
+        raise spicerun.BenchError(f"band {band.band} reaches the target at {lock:.3f} V, "
+                                  "outside 0.30 V to vdd - 0.30 V")
+    return lock
+
+
 def preset(setting, bench="loop"):
     """Lock voltage and slope of the calibrated band, and the codes printed."""
     vdd = setting.vdd
@@ -215,11 +253,10 @@ def preset(setting, bench="loop"):
     f_mid, kvco = probe(setting)
     if kvco >= 0:
         raise spicerun.BenchError(f"band {setting.band} tunes upward ({kvco / 1e6:.0f} MHz/V)")
-    vctrl = min(max(vdd / 2 + (F_TARGET - f_mid) / kvco, 0.30), vdd - 0.30)
-    return vctrl, kvco
+    return lock_on_band(band_tuning(setting), vdd / 2, f_mid, vdd), kvco
 
 
-def refine(setting, vctrl, kvco, lead, worst=False):
+def refine(setting, vctrl, lead, worst=False):
     """Filter preset, release and reference start, from the loop held open.
 
     When the tanks start, the varactors hand charge to the small filter
@@ -250,10 +287,11 @@ def refine(setting, vctrl, kvco, lead, worst=False):
     window = (t >= PHASE_WINDOW[0]) & (t <= PHASE_WINDOW[1])
     f_run = measure.frequency(t, clock, vdd / 2, *PHASE_WINDOW)
     v_run = float(control[window].mean())
-    lock = min(max(v_run + (F_TARGET - f_run) / kvco, 0.30), vdd - 0.30)
+    band = band_tuning(setting)
+    lock = lock_on_band(band, v_run, f_run, vdd)
 
     # the closed run's oscillator runs at the lock frequency until the release
-    projected = edges[-1] * f_run / (f_run + kvco * (lock - v_run))
+    projected = edges[-1] * f_run / (f_run + band.frequency(lock) - band.frequency(v_run))
     if worst:
         release, reference = worst_placement(projected, PERIOD, lead)
     else:

@@ -13,24 +13,19 @@ from tools import measure, pll_deck, spicerun
 
 # The filter is held by a source until the release. The first two levels are
 # the band probe's (vdd/2 -+ 50 mV, same windows), then the hold moves to the
-# lock voltage from the probe's slope and is corrected twice from the
-# frequency held there. The probe's slope at vdd/2 can be far from the slope
-# at the lock voltage (-154 against some -215 MHz/V at ff, band 6, lock near
-# 0.50 V, in the CI run of acbf656, which left the loop some 370 ppm to pull
-# in), so the second correction takes the slope between the two held levels.
-# The oscillator's frequency still climbs for some ns after each step of the
+# lock voltage and is corrected twice from the frequency held there, each time
+# on the shape of the band's tabled curve (pll_deck.lock_on_band). A slope
+# between the two held levels read the settling of the large first step
+# instead: at tt, band 2, held 0.808 and 0.799 V, it read -103 against some
+# -200 MHz/V, and the loop was released 310 ppm low.
+# The oscillator's frequency still moves for some ns after each step of the
 # hold, so each held frequency is carried linearly to the release by the change
-# between its window's two halves; the slope takes the two windows' means,
-# whose 6.5 ns apart add some 60 ppm of that climb to a step of several MHz.
+# between its window's two halves.
 T_LOW = pll_deck.PROBE_SPLIT
 T_HIGH = pll_deck.PROBE_RUN
 LOCK_WINDOW = (14.5e-9, 18.5e-9)
 CHECK_WINDOW = (21.0e-9, 25.0e-9)
 T_RELEASE = 26.5e-9
-
-# a smaller change between the held levels leaves their slope to the windows'
-# noise, and the probe's slope stands
-SECANT_MIN_STEP = 5e-3
 
 # The reference runs from the start, for the buffer's delay, and is low
 # three quarters into its period when it is moved.
@@ -57,23 +52,6 @@ class Held:
 # ----------------------------------------------------------------------------
 # Arithmetic
 # ----------------------------------------------------------------------------
-
-def lock_voltage(level, f_level, kvco, vdd):
-    """Control voltage that would give the target, linear from level."""
-    if kvco >= 0:
-        raise spicerun.BenchError(f"the band tunes upward ({kvco / 1e6:.0f} MHz/V)")
-    lock = level + (pll_deck.F_TARGET - f_level) / kvco
-    return min(max(lock, 0.30), vdd - 0.30)
-
-
-def held_slope(v_first, f_first, v_second, f_second, kvco):
-    """Slope between two held levels, or kvco when they lie too close or the
-    slope has the wrong sign."""
-    if abs(v_second - v_first) < SECANT_MIN_STEP:
-        return kvco
-    slope = (f_second - f_first) / (v_second - v_first)
-    return slope if slope < 0 else kvco
-
 
 def frequency_at(t, v, level, window, t_target):
     """Frequency over window, moved linearly to t_target by the change
@@ -206,35 +184,36 @@ def locked_run(setting, lead, t_end, vectors, names):
     session = Session(f"ten_b{setting.band}", deck(setting, low), t_end, vectors)
     try:
         f_mid, kvco = probe(session, setting)
-        lock, moment = release(session, setting, lead, f_mid, kvco)
+        lock, moment = release(session, setting, lead, f_mid)
         waves = session.waves("waves.txt", vectors, names)
     finally:
         session.close()
     return Held(setting.band, kvco, lock, moment, waves, session.steps(), session.seconds)
 
 
-def release(session, setting, lead, f_mid, kvco):
+def release(session, setting, lead, f_mid):
     vdd = setting.vdd
     level = vdd / 2
+    band = pll_deck.band_tuning(setting)
 
     # lock voltage from the probe, then from the first held level
-    first = lock_voltage(level, f_mid, kvco, vdd)
+    first = pll_deck.lock_on_band(band, level, f_mid, vdd)
     session.alter([f"alter vhold dc = {first:.5f}"])
     session.run_to(LOCK_WINDOW[1])
     t, clock = session.waves("held.txt", ["v(clk_i)"], ["clk_i"])["clk_i"]
-    second = lock_voltage(first, frequency_at(t, clock, level, LOCK_WINDOW, T_RELEASE), kvco, vdd)
-    f_first = measure.frequency(t, clock, level, *LOCK_WINDOW)
+    second = pll_deck.lock_on_band(band, first,
+                                   frequency_at(t, clock, level, LOCK_WINDOW, T_RELEASE), vdd)
 
-    # and once more from the second, on the slope between the two
+    # and once more from the second
     session.alter([f"alter vhold dc = {second:.5f}"])
     session.run_to(CHECK_WINDOW[1])
     waves = session.waves("check.txt", ["v(clk_i)", "v(div_clk)", "v(ref)"],
                           ["clk_i", "div_clk", "ref"])
     t, clock = waves["clk_i"]
     f_second = measure.frequency(t, clock, level, *CHECK_WINDOW)
-    slope = held_slope(first, f_first, second, f_second, kvco)
-    lock = lock_voltage(second, frequency_at(t, clock, level, CHECK_WINDOW, T_RELEASE), slope, vdd)
-    f_lock = f_second + slope * (lock - second)
+    lock = pll_deck.lock_on_band(band, second,
+                                 frequency_at(t, clock, level, CHECK_WINDOW, T_RELEASE), vdd)
+    f_lock = f_second + band.frequency(lock) - band.frequency(second)
 
     # kit buffer delay from the pulse's start, on the second edge
     _, buffered = waves["ref"]
@@ -257,6 +236,6 @@ def release(session, setting, lead, f_mid, kvco):
                    f"alter @ven[pwl] = [ 0 0 {moment:.6e} 0 {rise:.6e} {vdd:.4f} ]",
                    f"alter @vgate[pwl] = [ 0 {vdd:.4f} {moment:.6e} {vdd:.4f} {rise:.6e} 0 ]"])
     session.finish()
-    print(f"pll_ten: held {first:.4f} V then {second:.4f} V, slope between them "
-          f"{slope / 1e6:.1f} MHz/V, lock {lock:.4f} V, release {1e9 * moment:.3f} ns")
+    print(f"pll_ten: held {first:.4f} V then {second:.4f} V, lock {lock:.4f} V, "
+          f"release {1e9 * moment:.3f} ns")
     return lock, moment

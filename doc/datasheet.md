@@ -414,7 +414,7 @@ Two changes met the row. Written as eight instances each, the varactors and core
 
 The reference spur comes from the PFD, pump and filter in lock with real edges (bench cp_spur). The QVCO is probed with its product loads at the calibrated codes, and a second probe at the lock voltage gives the local Kvco and the QVCO's control-line capacitance, which then loads the filter. The reference reaches the PFD through 100 Ohm and a kit buffer and the divided clock comes from a TSPC /16. The bench finds the offset of zero net pump charge (static_offset_ps: -11.3 ps at tt, -20.6 ps at ss, -0.9 ps at ff in the clean-clone CI run of de01e19) and measures the control-line ripple there. A ripple A_k at harmonic k gives a sideband of 20 log10(|Kvco| A_k / (2 k f_ref)), and spur_dbc is the largest for k = 1 to 3.
 
-The ten-cycle run (bench pll_ten) starts the whole transistor loop in lock with the reference 40 ps early or late, and runs ten reference cycles. It is a single ngspice run, which the bench stops and resumes in ngspice's pipe mode. Up to the release at 26.5 ns the PFD is held in reset, and a bench source holds the pump output and C1 through a switch that opens at the release. The hold first sits at vdd/2 - 50 mV and vdd/2 + 50 mV, which give the band's frequency and slope, then moves to the lock voltage from that slope at 12 ns, is corrected at 18.5 ns from the frequency held from 14.5 ns, and is corrected again at 25 ns from the frequency held from 21 ns and the slope between the two held levels. Each held frequency is carried linearly to the release, because the frequency still climbs for some ns after each step of the hold. The second correction serves ff, whose lock voltage (0.49 V) lies far from vdd/2, where the band's slope is -201 MHz/V against the probe's -154 MHz/V; with one correction the loop was released some 370 ppm off at ff and both leads moved vctrl down. At the last stop the reference is moved so that its edge reaches the PFD 40 ps before or after the first divided edge more than 1 ns past the release. Both rows run at both leads. The table gives the results of the clean-clone CI run of de01e19 (schematic).
+The ten-cycle run (bench pll_ten) starts the whole transistor loop in lock with the reference 40 ps early or late, and runs ten reference cycles. It is a single ngspice run, which the bench stops and resumes in ngspice's pipe mode. Up to the release at 26.5 ns the PFD is held in reset, and a bench source holds the pump output and C1 through a switch that opens at the release. The hold first sits at vdd/2 - 50 mV and vdd/2 + 50 mV, which give the band's frequency and slope, then moves to the lock voltage at 12 ns, is corrected at 18.5 ns from the frequency held from 14.5 ns, and is corrected again at 25 ns from the frequency held from 21 ns. Each of the three steps moves the band's curve from the corner's settled tuning table (tb/fit/tuning_<corner>.toml) through the frequency seen at the level held and takes the voltage at which it reaches 5.12 GHz (pll_deck.lock_on_band); the loop bench takes its preset and its open-run correction the same way. The band's slope changes along the control range (at ff -154 MHz/V at vdd/2 against some -215 MHz/V near a lock voltage of 0.49 V on an earlier core), and a slope between the two held levels read the settling of the first step instead (-103 against some -200 MHz/V at tt, band 2, which released the loop 310 ppm low; doc/failures.md). Each held frequency is carried linearly to the release, because the frequency still moves for some ns after each step of the hold. At the last stop the reference is moved so that its edge reaches the PFD 40 ps before or after the first divided edge more than 1 ns past the release. Both rows run at both leads. The table gives the results of the clean-clone CI run of de01e19 (schematic).
 
 | Corner | Band | Held levels, slope, lock | vctrl moved, reference late | vctrl moved, reference early | Error over ten cycles, reference late | Error over ten cycles, reference early |
 |---|---|---|---|---|---|---|

@@ -115,6 +115,7 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | With the rebuilt pump the ten-cycle run at ff with the reference 40 ps early moved vctrl by only -0.44 mV, against +3.63 mV 40 ps late (pll_ten, clean-clone CI run of ee21606). | The faster loop corrects the 40 ps within about five cycles (last error -2.6 ps), so the integral charge left on C1 is about 1 mV, while the held oscillator's drift shifts both leads by about +2 mV at ff. | Not mended. The sign is right at every corner and lead, but at ff with the reference early the margin is the drift's size. |
 | On the re-centred core the whole loop missed lock_transistor_freq at ss by 0.01 ppm (20.01 ppm, loop, clean-clone CI run of acbf656), and the settling run stopped at ss with ngspice's "timestep too small" at 103 ns (pll_settle, same run; at tt in the run before it). | The loop at ss settles to a static offset of -22.7 ps, so the 50 ps step is one of 72 ps from equilibrium, and over cycles 21 to 41 the error still moved 2.5 ps, though its last six cycles held within 0.1 ps. The settling run stopped exactly at a reference edge, the pulse source's breakpoint, and again at another edge when the step or the reference phase was moved, but it ran with the same deck and a clipped-sine reference. | The loop now runs 47 cycles past the release: 6.07 ppm and 23.12 ps at ss (loop outside CI, schematic). The settling run's reference is a clipped sine with the pulse's 10-90% time, whose edges hold no breakpoint; ss then settled to 1.34 ps and 3.4 ppm (pll_settle outside CI). |
 | At ff both leads of the ten-cycle run moved vctrl down (-2.99 and -13.90 mV), so lock_ten_sign failed with the reference late (pll_ten, clean-clone CI run of acbf656). | The held lock voltage came from the probe's slope at vdd/2 (-154 MHz/V), but near the lock voltage of 0.50 V the band's slope is about -215 MHz/V, so the loop was released some 1.9 MHz (370 ppm) off and pulled in that offset over the ten cycles on top of the correction. | The held run corrects the lock voltage a second time, from a second held level and the slope between the two (ff: held 0.470 and 0.513 V, -201 MHz/V, lock 0.491 V), and releases at 26.5 ns. Both leads then moved vctrl the right way at every corner (ff: +6.93 and -4.05 mV; pll_ten outside CI, schematic). |
+| On the core with the shielded band tracks and refitted codes, both leads of the ten-cycle run at tt moved vctrl down (-0.33 mV with the reference late, -20.80 mV early), so lock_ten_sign failed (clean-clone CI run of that tree, extracted). | The slope between the two held levels, 0.808 and 0.799 V, read -103 MHz/V: the first level's window still held the settling of the 0.2 V step from the probe, and the band's settled slope there is about -200 MHz/V. The lock voltage came out 0.8185 V, where the loop ran 5118.4 MHz, 310 ppm low. | Each correction now moves the band's curve from the corner's settled tuning table through the frequency held and takes the voltage at which it reaches 5.12 GHz (pll_deck.lock_on_band). Lock 0.8085 V at tt; the leads moved vctrl +8.46 and -11.46 mV at tt, +3.25 and -7.60 mV at ss, +6.59 and -4.71 mV at ff (pll_ten outside CI, extracted). |
 
 ## 7. Calibration logic and its fits
 
