@@ -151,7 +151,7 @@ qvco_start: build extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 5 -j 2 --out $(BUILD)/sim/qvco_start/$@-$(CORNER)
 
 # The start runs on twenty mismatch samples at one corner (bench/quadrature.toml),
-# outside CI: 3,612 CPU s at tt on 98e47bb. Each call rebuilds the extraction,
+# outside CI: 3,632 CPU s at tt on 9ee93d2. Each call rebuilds the extraction,
 # so run the corners one call after another.
 TAIL_JOBS ?= 4
 

@@ -612,4 +612,7 @@ gives each finding, the repair and the run that covers it.
      - bench/quadrature.toml holds the start to 3 deg over 20 samples a
        corner.
      - make quadrature_tail, outside CI.
-     - open (quadrature_tail)
+     - covered: at most 2.61, 2.62 and 2.03 deg over 20 samples at tt,
+       ss and ff, none in the wrong sense, with shielded band tracks,
+       matched source resistors and larger slicers (make quadrature_tail
+       on 9ee93d2, extracted).

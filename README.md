@@ -16,34 +16,35 @@ eurus-quadra is a 5.00 to 5.20 GHz quadrature LC PLL on IHP SG13G2 with the 1.2 
 
 ## Results
 
-The table gives the figure of each row at each corner from the clean-clone CI run of 162ee28 (`bash .ci/run`, which runs `make check`, `signoff run signoff/qvco_core.toml` and `signoff run signoff/eurus_quadra.toml`). The QVCO core is drawn, and every bench that holds it simulates its capacitance-only extraction (marked extracted). The other blocks are simulated from their SPICE schematics in spice/ with estimated wire loads. Loop figures marked model come from the Python model in model/, fed by block runs and the settled tuning table at the same corner. Jitter and phase noise are estimates from simulated sensitivities and device noise (bench noise). A figure marked open is not met, and is listed in signoff/pending.
+The table gives the figure of each row at each corner from the clean-clone CI run of 9ee93d2 (`bash .ci/run`, which runs `make check`, `signoff run signoff/qvco_core.toml` and `signoff run signoff/eurus_quadra.toml`), except the row of 20 mismatch samples, which comes from `make quadrature_tail` outside CI. The QVCO core is drawn, and every bench that holds it simulates its capacitance-only extraction (marked extracted). The other blocks are simulated from their SPICE schematics in spice/ with estimated wire loads. Loop figures marked model come from the Python model in model/, fed by block runs and the settled tuning table at the same corner. Jitter and phase noise are estimates from simulated sensitivities and device noise (bench noise). A figure marked open is not met, and is listed in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| Lowest frequency of the lowest band | at most 5.00 GHz | 4.796 | 4.672 | 4.927 | qvco_tune, extracted | met |
-| Highest frequency of the highest band | at least 5.20 GHz | 5.407 | 5.285 | 5.527 | qvco_tune, extracted | met |
-| Band overlap | at least 30% of a step | 62.0 | 39.5 | 86.1 | qvco_tune, extracted | met |
-| Device stress on the tank nodes | at most 1.65 V | 1.492 | 1.440 | 1.532 | qvco_tune, extracted | met |
-| Drawn core covers 5.00 to 5.20 GHz (cover margin) | at least 0 MHz | 198.96 | 84.81 | 71.06 | core_tune, extracted | met |
-| Whole transistor loop, phase error | at most 25 ps | 13.89 | 23.16 | 5.94 | loop, extracted | met |
-| Whole transistor loop, frequency error | at most 20 ppm | 14.08 | 1.15 | 7.39 | loop, extracted | met |
-| Settling run, phase error | at most 25 ps | 6.58 | 0.67 | 17.43 | pll_settle, extracted core probe and Verilog-A QVCO | met |
-| Settling run, frequency error | at most 20 ppm | 6.04 | 3.26 | 4.88 | pll_settle, extracted core probe and Verilog-A QVCO | met |
+| Lowest frequency of the lowest band | at most 5.00 GHz | 4.793 | 4.664 | 4.920 | qvco_tune, extracted | met |
+| Highest frequency of the highest band | at least 5.20 GHz | 5.399 | 5.274 | 5.517 | qvco_tune, extracted | met |
+| Band overlap | at least 30% of a step | 57.7 | 36.5 | 81.9 | qvco_tune, extracted | met |
+| Device stress on the tank nodes | at most 1.65 V | 1.436 | 1.384 | 1.486 | qvco_tune, extracted | met |
+| Drawn core covers 5.00 to 5.20 GHz (cover margin) | at least 0 MHz | 198.84 | 74.09 | 80.34 | core_tune, extracted | met |
+| Whole transistor loop, phase error | at most 25 ps | 10.67 | 23.14 | 4.38 | loop, extracted | met |
+| Whole transistor loop, frequency error | at most 20 ppm | 11.16 | 1.55 | 5.90 | loop, extracted | met |
+| Settling run, phase error | at most 25 ps | 6.33 | 0.72 | 16.04 | pll_settle, extracted core probe and Verilog-A QVCO | met |
+| Settling run, frequency error | at most 20 ppm | 0.39 | 3.40 | 6.47 | pll_settle, extracted core probe and Verilog-A QVCO | met |
 | Ten-cycle run, cycles per divided period (-40, +40 ps) | exactly 32 | 32, 32 | 32, 32 | 32, 32 | pll_ten, extracted | met |
 | Ten-cycle run, correction sign (-40, +40 ps) | right | 1, 1 | 1, 1 | 1, 1 | pll_ten, extracted | met |
-| Quadrature error, worst of 5 mismatch samples | at most 3 deg | 2.36 | 1.90 | 1.78 | qvco_start, extracted | met |
+| Quadrature error, worst of 5 mismatch samples | at most 3 deg | 2.61 | 2.62 | 1.96 | qvco_start, extracted | met |
 | Wrong quadrature sense, of 5 mismatch samples | 0 | 0 | 0 | 0 | qvco_start, extracted | met |
-| Reference spur | at most -40 dBc | -65.1 | -59.4 | -67.3 | cp_spur, extracted | met |
-| Bandwidth over the bands in use | 2.5 to 6 MHz | 4.08 to 4.84 | 3.27 to 4.49 | 4.28 to 5.42 | model | met |
-| Phase margin | at least 50 deg | 64.9 | 65.5 | 63.9 | model | met |
-| Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 0.181 | 0.196 | 0.168 | noise, extracted | met |
-| QVCO phase noise at 1 MHz (estimate, stretch) | at most -110 dBc/Hz | -109.0 | -108.3 | -109.0 | noise, extracted | open |
-| Model against the transistor loop | at most 20% | 16.2 | 17.1 | 18.1 | loop | met |
-| Power, buffers loaded | at most 36 mW | 30.96 | | | loop, extracted | met |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus | met, two cases listed as misses |
+| Quadrature error, worst of 20 mismatch samples | at most 3 deg | 2.61 | 2.62 | 2.03 | quadrature_tail, extracted, outside CI | met |
+| Reference spur | at most -40 dBc | -64.7 | -59.8 | -66.3 | cp_spur, extracted | met |
+| Bandwidth over the bands in use | 2.5 to 6 MHz | 3.90 to 5.08 | 3.23 to 4.38 | 4.03 to 5.18 | model | met |
+| Phase margin | at least 50 deg | 64.7 | 66.0 | 64.4 | model | met |
+| Integrated jitter, 10 kHz to 100 MHz (estimate) | at most 1.5 ps | 0.180 | 0.197 | 0.157 | noise, extracted | met |
+| QVCO phase noise at 1 MHz (estimate, stretch) | at most -110 dBc/Hz | -109.1 | -108.0 | -114.8 | noise, extracted | open |
+| Model against the transistor loop | at most 20% | 18.5 | 14.4 | 15.2 | loop | met |
+| Power, buffers loaded | at most 36 mW | 32.49 | | | loop, extracted | met |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus | met, one case listed as a miss |
 | Logic setup and hold slack, route violations | at least 0 ns, 0 ns, at most 0 | 0.278, 0.112, 0 | | | flow, OpenROAD, slow and fast corners | met |
 
-Every bench runs the codes that make fit finds on the extracted core from settled tuning runs by the logic's own rules, which equal the model's gain set at 5.12 GHz (bias 6, 7 and 5, band 2, 1 and 4, pump 10, 14 and 11 at tt, ss and ff). Every row is met except the stretch row of the phase noise: with the kicks run with hold high, as in lock, the core flicker's sensitivity converged and entered the estimate, where it leads at 1 MHz. The drawn core signs off on its own in signoff/qvco_core.toml (DRC clean, LVS matched, 59,086 um2), and every bench runs a reduced view of its extraction at the schematic's cost. The bands keep 1.63% above 5.20 GHz at ss and 1.46% below 5.00 GHz at ff on the extracted core, not the 2% margins that the design review asks for. The coupling sweep (`make coupling_sweep`, outside CI) shows 18.5 deg of quadrature error at m = 0.4 when one tank's resonance sits 1% low, so the quadrature row holds only while the coils match. Over 20 mismatch samples a corner (make quadrature_tail at tt on 98e47bb, and the same bench of the sign-off configuration at ss and ff on af4b1de, the same circuit; extracted, outside CI) the quadrature error exceeds 3 deg in 4, 5 and 2 samples at tt, ss and ff, up to 4.90 deg, so quadrature_error is met on its five samples a corner only and the 20-sample row fails (quadrature_tail in signoff/pending). The settled tuning table is read at 20 steps a cycle and lies about 0.7% below the benches' own oscillator readings (tuning_step). The clean-clone CI run of 162ee28 passed in 43.7 minutes on 8 cores, about 58 minutes when sized from the slower machine, and that of 98e47bb passed with the same figures in 54.8 minutes, about 72 when so sized, over the 70 (ci_time in signoff/pending). doc/datasheet.md gives every figure with its run, with plots of the tuning curves, the lock transient and the phase noise by source in doc/img/.
+Every bench runs the codes that make fit finds on the extracted core from settled tuning runs by the logic's own rules, which equal the model's gain set at 5.12 GHz (bias 6, 7 and 4, band 2, 1 and 4, pump 11, 15 and 12 at tt, ss and ff). Every row is met except the stretch row of the phase noise: with the kicks run with hold high, as in lock, the core flicker's sensitivity converged and entered the estimate, where it leads at 1 MHz. The drawn core signs off on its own in signoff/qvco_core.toml (DRC clean, LVS matched, 60,044 um2), and every bench runs a reduced view of its extraction at the schematic's cost. The bands keep 1.42% above 5.20 GHz at ss and 1.60% below 5.00 GHz at ff on the extracted core, not the 2% margins that the design review asks for. The coupling sweep (`make coupling_sweep`, outside CI, on an earlier drawing of the core) shows 18.5 deg of quadrature error at m = 0.4 when one tank's resonance sits 1% low, so the quadrature row holds only while the coils match. Over 20 mismatch samples a corner the quadrature error stays within 2.61, 2.62 and 2.03 deg at tt, ss and ff, none with the wrong sense (make quadrature_tail on 9ee93d2, extracted, outside CI): the I and Q band tracks are shielded and of one length, the source resistors and coil-node varactors are drawn for matching, and the converters' slicers are twice as large. The settled tuning table is read at 20 steps a cycle and lies about 0.7% below the benches' own oscillator readings (tuning_step). The clean-clone CI run of 9ee93d2 passed in 59.3 minutes on 8 cores, about 78 minutes when sized from the slower machine, over the 70 (ci_time in signoff/pending). doc/datasheet.md gives every figure with its run, with plots of the tuning curves, the lock transient and the phase noise by source in doc/img/.
 
 ## Use
 

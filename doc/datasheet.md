@@ -89,9 +89,9 @@ The feedback divider is the CML /2 on the I core, its own CML-to-CMOS converter 
 
 With the core off the /2 runs free, and div_clk reaches 319 MHz at ff (155 MHz at tt), which sets the divided clock's period in the logic's flow. With the core running div_clk stays under 173 MHz.
 
-The output buffers' CML-to-CMOS converter takes both legs of a resistor-loaded pair, each through its own AC-coupled slicer, an inverter biased at its own threshold by a 3 kOhm feedback resistor. The slicer on the p leg drives the output directly. The slicer on the n leg drives a dummy node loaded like the output, and a cross-coupled inverter pair of a twelfth of the slicer's width ties the two. The pair keeps the 8 um gates of the former converter, so the tanks see the same load. The pmos that sets the rising edge is drawn as eight 1.5 um devices, because the kit draws its 2 nm gate length error once a device whatever the width. Each converter holds 20 MOS devices against 7 before, which adds 78 devices to the whole loop, and the six converters draw about 3.5 mA more (div_chain, tt, on the converter's own branch before it joined the product).
+The output buffers' CML-to-CMOS converter takes both legs of a resistor-loaded pair, each through its own AC-coupled slicer, an inverter biased at its own threshold by a 3 kOhm feedback resistor. The slicer on the p leg drives the output directly. The slicer on the n leg drives a dummy node loaded like the output, and a cross-coupled inverter pair of a twenty-fourth of the slicer's width ties the two. The pair keeps the 8 um gates of the former converter, so the tanks see the same load. The rising edge moves with the p slicer's threshold, about 0.07 ps for each mV at its input, so that slicer's mismatch sets most of the skew between converters: its 24 um of pmos and 12 um of nmos are sixteen and four separate devices, because the kit draws its 2 nm gate length error once a device whatever the width, behind a 10 by 10 um cap_cmim (about 150 fF, near three times the slicer's input) that keeps the swing at the slicer. Each converter holds 31 MOS devices. On a study deck of four converters driven by ideal quadrature sines of 0.45 V a side at 5.12 GHz, each loaded by one sg13g2_dfrbpq_1 clock pin, with seeds 1 to 16 of the kit's mismatch (schematic, outside the benches), the skew sigma within a sample is 0.21, 0.23 and 0.17 ps at tt, ss and ff, against 0.35, 0.38 and 0.26 ps for the former slicer of half the size behind 55 fF on the same deck, and the four converters with their flops draw 8.97 mA at tt against 7.69 mA. Splitting the devices further, or a stronger tail, gained less than 0.02 ps there. The next table is that of the former slicer; Section 8 gives the converters' delay, duty cycle and skew in the clock generator over 20 samples a corner.
 
-The table gives four converters alone, driven by ideal quadrature sines of 0.45 V a side at 5.12 GHz through 100 Ohm, each output loaded by one sg13g2_dfrbpq_1 clock pin (a study deck of the converter outside the benches, schematic, run on the converter's own branch; the converter is unchanged since). Behind the /2 the input is a clipped sine of 0.5 V peak to peak below vdd at 2.56 GHz (2.8 GHz at ss). The skew sigma is the spread of the four delays within a sample, over 20 samples of the kit's mismatch (seeds 1 to 20). The same deck gave the former converter 77.5 ps, a skew sigma of 0.94 ps and a worst quadrature error of 5.69 deg.
+The table gives four converters alone, driven by ideal quadrature sines of 0.45 V a side at 5.12 GHz through 100 Ohm, each output loaded by one sg13g2_dfrbpq_1 clock pin (a study deck of the converter outside the benches, schematic, run on the converter with the former slicer of 12 um of pmos in eight devices and 6 um of nmos in one, behind 55 fF; not rerun on the present slicer). Behind the /2 the input is a clipped sine of 0.5 V peak to peak below vdd at 2.56 GHz (2.8 GHz at ss). The skew sigma is the spread of the four delays within a sample, over 20 samples of the kit's mismatch (seeds 1 to 20). The same deck gave the former converter 77.5 ps, a skew sigma of 0.94 ps and a worst quadrature error of 5.69 deg.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -106,7 +106,7 @@ The table gives four converters alone, driven by ideal quadrature sines of 0.45 
 | Quadrature error of the four outputs, mean and worst of 20 (deg) | 0.91, 1.75 | | |
 | Duty cycle over the 20 samples (%) | 51.3 to 51.9 | | |
 
-The output does not reach the rails, since the slicer drives the flip-flop itself and has no driver stage after it, and at ss and 5.6 GHz it swings only 0.22 to 0.92 V. The duty cycle at vdd/2 sits near 51.6% because the output's rise and fall differ. A chain of the /2, the converter and the /16 in the same deck divides by 32 at ss and 5.6 GHz with 0.35 V a side, as at tt and at ff and 5.6 GHz. In div_chain the converter delays the oscillator crossing by 33.6, 44.4 and 23.6 ps at tt, ss and ff with 51.6 to 51.8% duty, gives 50.0 to 50.7% duty behind the /2, and the chain divides by 32.001 at each corner.
+With the former slicer the output did not reach the rails, since the slicer drives the flip-flop itself and has no driver stage after it, and at ss and 5.6 GHz it swung only 0.22 to 0.92 V. The duty cycle at vdd/2 sat near 51.6% because the output's rise and fall differ. A chain of the /2, the converter and the /16 in the same deck divided by 32 at ss and 5.6 GHz with 0.35 V a side, as at tt and at ff and 5.6 GHz. In div_chain the converter with the former slicer delayed the oscillator crossing by 33.6, 44.4 and 23.6 ps at tt, ss and ff with 51.6 to 51.8% duty, gave 50.0 to 50.7% duty behind the /2, and the chain divided by 32.001 at each corner; div_chain was not rerun on the present slicer.
 
 ## 4. The QVCO at 1.2 V
 
@@ -121,39 +121,40 @@ The core keeps the published structure: two differential Colpitts cores of sg13_
 | Two fifths of the varactors sit on the coil-side node (0 V through the source coil), three fifths behind a 2.6 pF cap_cmim from the device source on a node held at 0.3 vdd by an rppd divider (1.5 kOhm Thevenin) | Two DC levels spread the C-V step over the control range. The device source's DC is the rectified core current times the source resistor, so varactors on it moved a band 14 to 21 MHz a bias code and carried the bias noise into the frequency. Behind 2.6 pF, about 18 times their capacitance, they keep about 0.9 of their tuning. With every varactor on the coil-side node the upper half of the control range was dead. The divider is low, because the node follows the device source's DC step at start-up and returns with the divider's resistance times its 2.9 pF: at 100 kOhm the loop at ff missed its rows (doc/failures.md). |
 | An off bank bit holds its plates at 0.6 vdd from an rppd divider on its inverted code | With the plates at vdd the off switches saw up to 1.9 V from gate to drain at ff. At 0.6 vdd the plates' junctions stay reverse biased over the swing. |
 | No capacitor from the source node to vss, and the drawn core's wiring in the schematic's estimates | The drawn wiring lowered the bands by 3 to 5.5%. Dropping the source capacitor gave the most core gain at band 7 of the changes tried (doc/failures.md). |
-| Every transistor of the core written as drawn: 2 um fingers repeated with the kit's multiplier, the drawn diffusion areas, pre_layout=0, in eight instances a device; wire estimates that keep the coupling between tank nodes, as plain capacitors | Written as multi-finger instances with the kit's pre-layout estimate, the schematic ran the bands 1 to 2.5% off the extracted core. Written as drawn, with the extraction's capacitors, it gives the extracted core's end bands at ff to four digits. The kit draws its length and width mismatch once an instance, so one instance of 64 varactor fingers carried one finger's error on all of them: 1.87% sigma of capacitance against 0.18% for separate fingers, and 0.66% in eight instances (20 seeds, AC at 5 GHz, outside CI). |
+| Every transistor of the core written as drawn: 2 um fingers repeated with the kit's multiplier, the drawn diffusion areas, pre_layout=0, in eight instances a device and the coil-node varactors in sixteen; wire estimates that keep the coupling between tank nodes, as plain capacitors | Written as multi-finger instances with the kit's pre-layout estimate, the schematic ran the bands 1 to 2.5% off the extracted core. Written as drawn, with the extraction's capacitors, it gives the extracted core's end bands at ff to four digits. The kit draws its length and width mismatch once an instance, so one instance of 64 varactor fingers carried one finger's error on all of them: 1.87% sigma of capacitance against 0.18% for separate fingers, and 0.66% in eight instances (20 seeds, AC at 5 GHz, outside CI). The coil-node varactors set most of the tanks' quadrature spread, so they are sixteen instances of four fingers. |
 | Bank units of 31, 58 and 113 fF with 8, 16 and 29 switch fingers, 1.81 nH load coils, and a bias DAC two code steps stronger | Written as drawn the varactors tune over a wider range, which left 122 to 177% of overlap, so the bank grew 1.6 times and the coil re-centres the wider span. The larger bank lowers the tank's impedance at band 7, and the bias DAC's first stage (36 uA) brings the start codes back down. |
+| Source resistors of 5 by 6 um, and vss shields between the I and Q band tracks, every band track of one length | The 1 by 1 um resistors matched to about 2%, which moved the tanks' phase apart; 30 um2 matches to about 0.4%. The adjacent I and Q band tracks carried 2.0 to 3.1 fF between them and set the drawn tanks 0.71 deg from quadrature without mismatch, against 0.21 deg with the shields (tt, extracted, outside CI). |
 | A 3-bit cap_cmim bank at the drains, a bias DAC and a pump code | The tuning must cover process and temperature at a fixed reference. |
 
 The core draws 5.6 to 6.3 mA at its trim code at tt, 5.4 to 6.0 mA at ss and 5.2 to 5.9 mA at ff over the bands (qvco_tune in the clean-clone CI run of de01e19), because the self-bias sets the current and not the bias code alone. Three codes of the bias DAC give about 1.36 times the core current, not the 1.9 times that the start-margin rule assumes, and this is open.
 
-`make fit` finds one set of codes a corner on the extracted core by the logic's own rules. The bias search runs at band 7 from a supply ramp with the bias from bias.sp. Each band is then tuned in one run (tools/tuning.py) that steps the control through five levels from 0.275 to 0.725 vdd and holds each for 22 ns, five time constants of the varactor reference node (1.5 kOhm on 2.9 pF), before a 2 ns window on the I tank's zero crossings. A check run holds band 3 at the low preset for 85 ns, five times the 16 ns of the tails' bias, and must read within one count of the gain set's window (1.25 MHz) of the table. The band is the one whose count lies nearest 5.12 GHz at the mid preset, and the pump code comes from the counts at the mid and side presets through lpf.sp's ladder and the gain table. make fit writes the tuning table, the logic bench's fits and the codes to tb/fit/ (tuning_{corner}.toml, qvco_fit_{corner}.svh, codes_{corner}.toml), generated files that CI rebuilds and compares with the committed ones, and it fails unless its band and pump codes at 5.12 GHz equal the model's gain set on the same table. The model and noise benches read the same table. Every bench that holds the QVCO or the loop reads the codes through tools/calibration.py and prints the codes it ran, and the logic bench checks that the logic reaches them on its fitted models. The table gives the codes (make fit, extracted).
+`make fit` finds one set of codes a corner on the extracted core by the logic's own rules. The bias search runs at band 7 from a supply ramp with the bias from bias.sp. Each band is then tuned in one run (tools/tuning.py) that steps the control through five levels from 0.275 to 0.725 vdd and holds each for 22 ns, five time constants of the varactor reference node (1.5 kOhm on 2.9 pF), before a 2 ns window on the I tank's zero crossings. A check run holds band 3 at the low preset for 85 ns, five times the 16 ns of the tails' bias, and must read within one count of the gain set's window (1.25 MHz) of the table. The band is the one whose count lies nearest 5.12 GHz at the mid preset, and the pump code comes from the counts at the mid and side presets through lpf.sp's ladder and the gain table. make fit writes the tuning table, the logic bench's fits and the codes to tb/fit/ (tuning_{corner}.toml, qvco_fit_{corner}.svh, codes_{corner}.toml), generated files that CI rebuilds and compares with the committed ones, and it fails unless its band and pump codes at 5.12 GHz equal the model's gain set on the same table. The model and noise benches read the same table. Every bench that holds the QVCO or the loop reads the codes through tools/calibration.py and prints the codes it ran, and the logic bench checks that the logic reaches them on its fitted models. The table gives the codes (make fit in the clean-clone CI run of 9ee93d2, extracted). On the core before the band-track shields, the larger source resistors and the sixteen coil-node varactors, each pump code was one lower and ff ran start 2 and trim 5.
 
 | Corner | Start code | Trim code | Lock band at 5.12 GHz | Pump code | Check run against the table (MHz) |
 |---|---|---|---|---|---|
-| tt | 3 | 6 | 2 | 10 | +0.46 |
-| ss | 4 | 7 | 1 | 14 | +0.22 |
-| ff | 2 | 5 | 4 | 11 | +0.53 |
+| tt | 3 | 6 | 2 | 11 | +0.45 |
+| ss | 4 | 7 | 1 | 15 | +0.18 |
+| ff | 1 | 4 | 4 | 12 | +0.49 |
 
-The former fit read each band 3.0 to 4.5 ns after a kicked start, before the varactor reference and the self-bias had settled, and its bands lay about 40 MHz (0.8%) above the settled ones. It chose pump 15 at tt and band 5 at ff, where the settled table gives pump 10 and band 4 as the model does.
+The former fit read each band 3.0 to 4.5 ns after a kicked start, before the varactor reference and the self-bias had settled, and its bands lay about 40 MHz (0.8%) above the settled ones. It chose pump 15 at tt and band 5 at ff, where the settled table of that core gave pump 10 and band 4 as the model did.
 
-The figure shows the settled frequency of every band against vctrl at the three corners, from make fit's transistor runs on the extracted core (tb/fit/tuning_*.toml, which the clean-clone CI run of 162ee28 rebuilt byte for byte), drawn by tools/plot_tuning.py (`make plot_tuning`). These tables read about 0.7% below the benches' own probes, because make fit reads them at its 20 steps a cycle (tuning_step in signoff/pending).
+The figure shows the settled frequency of every band against vctrl at the three corners, from make fit's transistor runs on the extracted core (tb/fit/tuning_*.toml, which the clean-clone CI run of 9ee93d2 rebuilt byte for byte), drawn by tools/plot_tuning.py (`make plot_tuning`). These tables read about 0.7% below the benches' own probes, because make fit reads them at its 20 steps a cycle (tuning_step in signoff/pending).
 
 ![Settled tuning curves of the eight bands at tt, ss and ff](img/tuning_curves.png)
 
-qvco_tune runs the QVCO inside clockgen.sp, so its tanks carry both dividers, the TSPC chain, the dummy load and four buffers with their flip-flops. The table gives its figures for the record (qvco_tune in the clean-clone CI run of 112ccf1, extracted).
+qvco_tune runs the QVCO inside clockgen.sp, so its tanks carry both dividers, the TSPC chain, the dummy load and four buffers with their flip-flops. The table gives its figures for the record (qvco_tune in the clean-clone CI run of 9ee93d2, extracted).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Kvco at the 5.12 GHz lock point (MHz/V) | -216.0 | -231.3 | -213.2 |
-| df/f for 1% of core current (ppm) | 156 | 136 | 173 |
-| stress_v, worst of abs(Vgs), abs(Vgd), abs(Vds) on the tank nodes (V) | 1.492 | 1.440 | 1.532 |
-| Gate to bulk and junctions, for the record (V) | 1.920 | 1.730 | 2.075 |
-| CPU time (s) | 398 | 374 | 425 |
+| Kvco at the 5.12 GHz lock point (MHz/V) | -207.6 | -222.0 | -212.3 |
+| df/f for 1% of core current (ppm) | 143 | 143 | 169 |
+| stress_v, worst of abs(Vgs), abs(Vgd), abs(Vds) on the tank nodes (V) | 1.436 | 1.384 | 1.486 |
+| Gate to bulk and junctions, for the record (V) | 1.919 | 1.711 | 2.087 |
+| CPU time (s) | 546 | 497 | 572 |
 
 The bias sensitivity on the schematic of de01e19 was 138 to 174 ppm, against 188 to 274 ppm for the core whose varactors took their DC from the device source (ee21606).
 
-stress_v is the peak of abs(Vgs), abs(Vgd) and abs(Vds) of every device on the tank nodes (the core, the varactors, the bank switches, both dividers' clock pairs and every converter input pair) at trim codes 3 to 7 and every band. With the off bank plates at 0.6 vdd it is set at every corner by the input pair of a CML-to-CMOS converter (xbuf_ib), at 1.440 to 1.532 V, the highest at code 7, band 0 at ff, and the row core_stress is met. The stronger bias DAC raised it from 1.355 to 1.411 V (382ab00). With the plates at vdd the bank switch xswq2 had reached 1.915 V at ff. The gate-to-bulk and junction peaks are printed apart (stress_gb_v, stress_junction_v), since the row names the oxide's three pairs.
+stress_v is the peak of abs(Vgs), abs(Vgd) and abs(Vds) of every device on the tank nodes (the core, the varactors, the bank switches, both dividers' clock pairs and every converter input pair) at trim codes 3 to 7 and every band. With the off bank plates at 0.6 vdd it is set at every corner by the input pair of a CML-to-CMOS converter (xbuf_ib, at ss xbuf_qb), at 1.384 to 1.486 V, the highest at code 7, band 0 at ff, and the row core_stress is met (qvco_tune in the clean-clone CI run of 9ee93d2). The stronger bias DAC raised it from 1.355 to 1.411 V (382ab00). With the plates at vdd the bank switch xswq2 had reached 1.915 V at ff. The gate-to-bulk and junction peaks are printed apart (stress_gb_v, stress_junction_v), since the row names the oxide's three pairs.
 
 The calibration chooses the bias and band codes once and does not repeat the search when the temperature changes. The frozen-code benches (`make frozen`, benches frozen_low and frozen_high of bench/qvco_start.toml) run the logic's bias search and a nearest-count band search at one end of the temperature range, then hold those codes at the other end with the filter input at 0.30 V, vdd/2 and vdd - 0.30 V. The table gives the chosen codes, the frequencies at the other temperature and the lock point at 5.12 GHz (make frozen at ss and ff on the core of de01e19, schematic, outside CI). The last column covers every target that the band search gives to the band, interpolated on the same tuning run.
 
@@ -172,9 +173,9 @@ The core runs in every case, with 1.00 to 1.38 V of differential swing, and ever
 
 The core is drawn in Magic by layout/qvco_core.tcl (`make layout`) from the kit's device generators, with the kit's inverter for the bank's complements. The I core lies above and the Q core is its mirror below. The coupling and gm-enhancement capacitors lie in a band between them, placed so that every gate and source track is as long as its twin in the other core. Each row starts with the coil-node varactors at the left edge, next to the gate and source columns, and goes on through the bank switches, plate resistors and bank capacitors to the feedback capacitor and the device. The drain is a TopMetal1 strap over the bank capacitors, the feedback capacitor, the gate resistor and the device, and its left end is the coil port. The source resistor, the bypass capacitor and the 2.6 pF coupling capacitor follow the device, so that the device source stays short. The varactors on r and their rppd divider (xrh, xrl) sit at the right end of the row. The three plate dividers lie in the band below the varactors on r.
 
-The cell is 246.8 by 239.4 um (59,086 um2), shown in doc/img/qvco_core_layout.png, which `make layout_png` draws from the GDS with tools/layout_png.py. The drawn core is signed off on its own in signoff/qvco_core.toml, of kind analog, which includes the locked qvco_core.limits.toml. It is clean in the kit's KLayout DRC deck, matches the schematic in netgen with 15 ports, and its capacitance-only extraction holds 912 transistors, one a finger, and 1,691.8 fF of wiring. The bench core_tune runs the reduced view of that extraction (below) with its coils and product loads on the decks of qvco_tune, band 0 held at 0.30 V and band 7 at vdd - 0.30 V, and prints cover_margin_mhz for the row core_coverage. signoff accepts the reduced view as the cell's extracted netlist once it matches the schematic and holds at least half of Magic's capacitance (it holds all of it), and bench/core_magic.toml runs the same bench on Magic's own netlist outside CI (`make core_tune_magic`). The layout fault coupling_straight, a patch of layout/qvco_core.tcl that draws the I gates' quadrature capacitors straight instead of crossed, keeps DRC clean and fails LVS on the nets gip and gin.
+The cell is 250.8 by 239.4 um (60,044 um2), shown in doc/img/qvco_core_layout.png, which `make layout_png` draws from the GDS with tools/layout_png.py. The drawn core is signed off on its own in signoff/qvco_core.toml, of kind analog, which includes the locked qvco_core.limits.toml. It is clean in the kit's KLayout DRC deck, matches the schematic in netgen with 15 ports, and its capacitance-only extraction holds 912 transistors, one a finger, and 1,807.4 fF of wiring. The bench core_tune runs the reduced view of that extraction (below) with its coils and product loads on the decks of qvco_tune, band 0 held at 0.30 V and band 7 at vdd - 0.30 V, and prints cover_margin_mhz for the row core_coverage. signoff accepts the reduced view as the cell's extracted netlist once it matches the schematic and holds at least half of Magic's capacitance (it holds all of it), and bench/core_magic.toml runs the same bench on Magic's own netlist outside CI (`make core_tune_magic`). The layout fault coupling_straight, a patch of layout/qvco_core.tcl that draws the I gates' quadrature capacitors straight instead of crossed, keeps DRC clean and fails LVS on the nets gip and gin.
 
-Every bench that holds the QVCO, core_tune included, simulates a reduced view of the extraction, which tools/core_reduce.py writes in the build (`make extracted`). It writes the fingers of each device as the schematic's instances, with m equal to the fingers in the group and the group's mean diffusion areas and perimeters, because ngspice's m multiplies areas too, and keeps every wiring capacitor of the extraction. The kit's capacitors and resistors keep their schematic names, and the script fails when a finger lies on another net or a count differs. The 912 fingers become 108 instances with the same capacitance at every node. spice/qvco_core.sp carries no wire estimates, and tools/spicerun.py refuses a deck that holds the core when the netlist that signoff gives it lacks the extracted view. The table compares the two views on core_tune's decks (reduced view: signoff run of signoff/qvco_core.toml in the clean-clone CI run of 162ee28; Magic's netlist: the same bench in the clean-clone CI run of 112ccf1, when the sign-off still ran it; both extracted).
+Every bench that holds the QVCO, core_tune included, simulates a reduced view of the extraction, which tools/core_reduce.py writes in the build (`make extracted`). It writes the fingers of each device as the schematic's instances, with m equal to the fingers in the group and the group's mean diffusion areas and perimeters, because ngspice's m multiplies areas too, and keeps every wiring capacitor of the extraction. The kit's capacitors and resistors keep their schematic names, and the script fails when a finger lies on another net or a count differs. The 912 fingers become 140 instances with the same capacitance at every node. spice/qvco_core.sp carries no wire estimates, and tools/spicerun.py refuses a deck that holds the core when the netlist that signoff gives it lacks the extracted view. The table compares the two views on core_tune's decks (reduced view: signoff run of signoff/qvco_core.toml in the clean-clone CI run of 162ee28; Magic's netlist: the same bench in the clean-clone CI run of 112ccf1, when the sign-off still ran it; both extracted).
 
 | Corner | Band 0 at 0.30 V (GHz) | Band 7 at vdd - 0.30 V (GHz) | cover_margin_mhz | CPU s, reduced view | CPU s, Magic's extraction |
 |---|---|---|---|---|---|
@@ -246,13 +247,13 @@ Kvco is negative, because the varactors add capacitance as vctrl rises. UP (refe
 
 The rebuilt pump was checked with cp_check (schematic). Source and sink agree within 2.0% at tt and within 1.4% at ss between 0.46 and 0.68 V, and differ by 4.1% at code 4 and 4.9% at code 15 with the output at 0.35 V at ss, where the sink's cascode runs out of headroom. The lowest lock voltage in use is 0.397 V, at ss (bench model). The off branch follows out within 35 mV at tt and 58 mV at ss.
 
-The whole transistor loop (bench loop) starts from the corner's calibrated codes, found by make fit (Section 4). An open run with the PFD held in reset gives the lock voltage, the charge that the tanks' start-up hands to the filter, and the divided clock's phase. The PFD is released 48 ns into the run with the reference about 50 ps ahead of the first divided edge that the enabled PFD sees, and the run ends 47 reference cycles (294 ns) later, because with 41 the loop at ss still moved 2.5 ps over the row's window (doc/failures.md). The closed run uses ngspice's KLU solver. bench model's pulsed run predicts static offsets of -3.2, -19.9 and +9.0 ps at tt, ss and ff (loop_model_offset_ps), against -5.5, -20.8 and +7.7 ps that the loop's own per-cycle filter charge gives (loop_own_offset_ps). The model's trajectory follows the transistors within 16.2, 17.1 and 18.1% of the step, so the row model_agreement is met with less room than on the former codes (6.9 to 12.4%). The table gives the whole loop's figures (loop in the clean-clone CI run of 112ccf1, extracted); the closed runs take 70,576 to 70,583 steps.
+The whole transistor loop (bench loop) starts from the corner's calibrated codes, found by make fit (Section 4). A probe at vdd/2 gives the band's frequency there, and the preset is the voltage at which the band's curve from the settled tuning table, moved through that frequency, reaches 5.12 GHz (pll_deck.lock_on_band). An open run with the PFD held in reset at the preset gives the frequency there, from which the same curve gives the lock voltage, the charge that the tanks' start-up hands to the filter, and the divided clock's phase; it sat within 1.3 MHz of 5.12 GHz at every corner. With the probe's slope alone the loop at ff was released about 210 ppm fast and model_agreement read 43.3% (doc/failures.md). The PFD is released 48 ns into the run with the reference about 50 ps ahead of the first divided edge that the enabled PFD sees, and the run ends 47 reference cycles (294 ns) later, because with 41 the loop at ss still moved 2.5 ps over the row's window (doc/failures.md). The closed run uses ngspice's KLU solver. bench model's pulsed run predicts static offsets of -4.1, -20.5 and +7.3 ps at tt, ss and ff (loop_model_offset_ps), against -6.3, -20.7 and +6.3 ps that the loop's own per-cycle filter charge gives (loop_own_offset_ps). The model's trajectory follows the transistors within 18.5, 14.4 and 15.2% of the step, so the row model_agreement is met with 1.5 points of room at tt. The table gives the whole loop's figures (loop in the clean-clone CI run of 9ee93d2, extracted); the closed runs take 70,577 to 70,583 steps.
 
 | Corner | Codes (bias, band, pump) | First error | Phase error, last 20 cycles | Frequency error, last 20 cycles | Model agreement | Bench |
 |---|---|---|---|---|---|---|
-| tt | 6, 2, 10 | 46.2 ps | 13.89 ps | 14.08 ppm | 16.2% | 1,424 CPU s |
-| ss | 7, 1, 14 | 49.4 ps | 23.16 ps | 1.15 ppm | 17.1% | 1,355 CPU s |
-| ff | 5, 4, 11 | 49.5 ps | 5.94 ps | 7.39 ppm | 18.1% | 1,444 CPU s |
+| tt | 6, 2, 11 | 48.6 ps | 10.67 ps | 11.16 ppm | 18.5% | 1,596 CPU s |
+| ss | 7, 1, 15 | 49.8 ps | 23.14 ps | 1.55 ppm | 14.4% | 1,508 CPU s |
+| ff | 4, 4, 12 | 49.0 ps | 4.38 ps | 5.90 ppm | 15.2% | 1,629 CPU s |
 
 The phase error at ss is the PFD and pump's static offset at that corner, which the loop holds after it has settled.
 
@@ -365,64 +366,73 @@ The figure shows the estimate at tt by source: the free-running QVCO by contribu
 
 ## 8. Results
 
-The table gives each row of the specification with its figure at each corner from the clean-clone CI run of 162ee28 (`bash .ci/run`), whose figures equal those of 112ccf1 in every row. Every bench that holds the QVCO runs the reduced view of the drawn core's extraction (extracted). Model figures come from bench model on the settled tuning table, and noise figures are estimates from bench noise.
+The table gives each row of the specification with its figure at each corner from the clean-clone CI run of 9ee93d2 (`bash .ci/run`), and the row of 20 samples a corner from make quadrature_tail outside CI. Every bench that holds the QVCO runs the reduced view of the drawn core's extraction (extracted). Model figures come from bench model on the settled tuning table, and noise figures are estimates from bench noise.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 5.00 GHz | 4.796 | 4.672 | 4.927 | qvco_tune, extracted | met |
-| range_high | at least 5.20 GHz | 5.407 | 5.285 | 5.527 | qvco_tune, extracted | met |
-| band_overlap | at least 30% | 62.0 | 39.5 | 86.1 | qvco_tune, extracted | met |
-| core_stress | at most 1.65 V | 1.492 | 1.440 | 1.532 | qvco_tune, extracted | met |
-| core_coverage (qvco_core.toml) | at least 0 MHz | 198.96 | 84.81 | 71.06 | core_tune, extracted (reduced view) | met |
-| lock_settle_phase | at most 25 ps | 6.58 | 0.67 | 17.43 | pll_settle, extracted probe | met |
-| lock_settle_freq | at most 20 ppm | 6.04 | 3.26 | 4.88 | pll_settle, extracted probe | met |
+| range_low | at most 5.00 GHz | 4.793 | 4.664 | 4.920 | qvco_tune, extracted | met |
+| range_high | at least 5.20 GHz | 5.399 | 5.274 | 5.517 | qvco_tune, extracted | met |
+| band_overlap | at least 30% | 57.7 | 36.5 | 81.9 | qvco_tune, extracted | met |
+| core_stress | at most 1.65 V | 1.436 | 1.384 | 1.486 | qvco_tune, extracted | met |
+| core_coverage (qvco_core.toml) | at least 0 MHz | 198.84 | 74.09 | 80.34 | core_tune, extracted (reduced view) | met |
+| lock_settle_phase | at most 25 ps | 6.33 | 0.72 | 16.04 | pll_settle, extracted probe | met |
+| lock_settle_freq | at most 20 ppm | 0.39 | 3.40 | 6.47 | pll_settle, extracted probe | met |
 | lock_ten_count (-40, +40 ps) | exactly 32 | 32, 32 | 32, 32 | 32, 32 | pll_ten, extracted | met |
 | lock_ten_sign (-40, +40 ps) | 1 | 1, 1 | 1, 1 | 1, 1 | pll_ten, extracted | met |
-| lock_transistor_typical, lock_transistor | at most 25 ps | 13.89 | 23.16 | 5.94 | loop, extracted | met |
-| lock_transistor_freq | at most 20 ppm | 14.08 | 1.15 | 7.39 | loop, extracted | met |
-| quadrature_error (worst of 5 samples) | at most 3 deg | 2.36 | 1.90 | 1.78 | qvco_start, extracted | met |
+| lock_transistor_typical, lock_transistor | at most 25 ps | 10.67 | 23.14 | 4.38 | loop, extracted | met |
+| lock_transistor_freq | at most 20 ppm | 11.16 | 1.55 | 5.90 | loop, extracted | met |
+| quadrature_error (worst of 5 samples) | at most 3 deg | 2.61 | 2.62 | 1.96 | qvco_start, extracted | met |
 | wrong_sense (of 5 samples) | 0 | 0 | 0 | 0 | qvco_start, extracted | met |
-| power | at most 36 mW | 30.96 | | | loop, extracted | met |
-| ref_spur (stretch -45 dBc) | at most -40 dBc | -65.1 | -59.4 | -67.3 | cp_spur, extracted | met |
-| bandwidth_min, bandwidth_max | 2.5 to 6 MHz | 4.08 to 4.84 | 3.27 to 4.49 | 4.28 to 5.42 | model | met |
-| phase_margin | at least 50 deg | 64.9 | 65.5 | 63.9 | model | met |
-| jitter (estimate) | at most 1.5 ps | 0.181 | 0.196 | 0.168 | noise, extracted | met |
-| phase_noise_stretch (estimate) | at most -110 dBc/Hz | -109.0 | -108.3 | -109.0 | noise, extracted | missed, stretch |
-| model_agreement | at most 20% | 16.2 | 17.1 | 18.1 | loop | met |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic | met, two cases listed as misses |
+| quadrature_error_tail (worst of 20 samples, bench/quadrature.toml) | at most 3 deg | 2.61 | 2.62 | 2.03 | quadrature_tail, extracted, outside CI | met |
+| power | at most 36 mW | 32.49 | | | loop, extracted | met |
+| ref_spur (stretch -45 dBc) | at most -40 dBc | -64.7 | -59.8 | -66.3 | cp_spur, extracted | met |
+| bandwidth_min, bandwidth_max | 2.5 to 6 MHz | 3.90 to 5.08 | 3.23 to 4.38 | 4.03 to 5.18 | model | met |
+| phase_margin | at least 50 deg | 64.7 | 66.0 | 64.4 | model | met |
+| jitter (estimate) | at most 1.5 ps | 0.180 | 0.197 | 0.157 | noise, extracted | met |
+| phase_noise_stretch (estimate) | at most -110 dBc/Hz | -109.1 | -108.0 | -114.8 | noise, extracted | missed, stretch |
+| model_agreement | at most 20% | 18.5 | 14.4 | 15.2 | loop | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | logic | met, one case listed as a miss |
 | logic_setup, logic_hold, logic_route | 0 ns, 0 ns, 0 | 0.278 ns, 0.112 ns, 0 | | | flow | met |
 
-The range rows keep 1.63% above 5.20 GHz at ss and 1.46% below 5.00 GHz at ff on the extracted core, not the 2% of the design review (band_recentre in signoff/pending). On the settled codes the pump runs code 10 at tt instead of 15, so the loop is slower there: its frequency error over the row's window is 14.08 ppm at tt against 3.21 ppm before, and the model follows the transistor loop within 16.2 to 18.1% of the step against 6.9 to 12.4% before (loop_margin in signoff/pending). The stretch row of the phase noise is missed by up to 1.7 dB, because the core flicker now enters the estimate (Section 7). The logic bench's two chain-slip cases that fail on the settled fits are listed as misses and do not count as failures (chain_slip_cases in signoff/pending). The detailed tables below name the earlier runs on the schematic that made them.
+The range rows keep 1.42% above 5.20 GHz at ss and 1.60% below 5.00 GHz at ff on the extracted core, not the 2% of the design review (band_recentre in signoff/pending). On the settled codes the pump runs code 11 at tt, so the loop is slower there than on the former pump 15: its frequency error over the row's window is 11.16 ppm at tt, and the model follows the transistor loop within 14.4 to 18.5% of the step (loop_margin in signoff/pending). The stretch row of the phase noise is missed by up to 2.0 dB, because the core flicker now enters the estimate (Section 7). Of the logic bench's two chain-slip cases listed as misses, chain_slip_at_close at tt fails and does not count as a failure, and chain_slip_in_lock at ss passes on these fits (chain_slip_cases in signoff/pending). The detailed tables below name the runs that made them.
 
 The quadrature start bench (qvco_start) runs the QVCO inside clockgen.sp, with four kit flip-flops on its buffers and the filter at the mid preset, from a 2 ns supply ramp with osc_en low. osc_en then rises, vb is held at code 0 for 55 ns and stepped through the codes up to the start code at band 7, and the trim code and the lock band follow. The bench refuses a run whose vb lies more than 5 mV from its code-0 value at the first step, judged from the decay of its last two 5 ns moves. From 25 ns after the trim step the run is stopped every 2.5 ns, and it ends once the swing has moved less than 2% over 10 ns and no spacing has moved more than 0.05 deg between the last two 5 ns spans (at most 80 ns). The four rising-edge spacings at the loaded buffer outputs are averaged over the last 5 ns. The run keeps 6 ps steps and uses ngspice's KLU solver. On the same 15 samples (the lpf.sp of that time) the former 160 ns run at 4 ps steps gave the same sense and a quadrature error within 0.061 deg of the short run's. Each of the five samples at a corner takes the kit's mismatch with its own fixed seed. The table gives the spacings of the worst sample at each corner (qvco_start in the clean-clone CI run of 382ab00, schematic).
 
 | Corner | quad_error_deg | I to Q | Q to Ib | Ib to Qb | Qb to I | Tank I to Q |
 |---|---|---|---|---|---|---|
-| tt | 2.64 | 91.36 | 87.68 | 92.64 | 88.32 | 91.69 |
-| ss | 2.41 | 91.25 | 87.71 | 92.41 | 88.64 | 91.81 |
-| ff | 2.02 | 91.18 | 88.25 | 92.02 | 88.56 | 91.41 |
+| tt | 2.61 | 91.17 | 87.51 | 92.61 | 88.71 | 91.44 |
+| ss | 2.62 | 91.32 | 87.38 | 92.27 | 89.03 | 91.29 |
+| ff | 1.96 | 90.73 | 88.46 | 91.96 | 88.85 | 91.14 |
 
-The table gives the worst sample of each corner, sample 1 at every corner (qvco_start in the clean-clone CI run of de01e19, schematic), and quadrature_error is met: the fifteen samples read 0.60 to 2.64 deg. No start came up with I lagging Q. The tanks alone sit 0.3 to 1.8 deg from quadrature, and the four converters add a skew of 0.31 to 0.83 ps between the fastest and the slowest of a sample (1 ps is 1.8 deg), with delays of 32.5 to 34.3 ps at tt, 42.9 to 44.4 ps at ss and 22.7 to 24.3 ps at ff from the tank crossings to the loaded outputs. The buffers' duty cycle lies between 51.6% and 52.3%.
+The table gives the worst sample of each corner, sample 2 at every corner (qvco_start in the clean-clone CI run of 9ee93d2, extracted), and quadrature_error is met: the fifteen samples read 0.39 to 2.62 deg. No start came up with I lagging Q. The tanks alone sit 0.0 to 1.4 deg from quadrature, and the four converters add a skew of 0.12 to 0.82 ps between the fastest and the slowest of a sample (1 ps is 1.8 deg), with delays of 42.5 to 43.9 ps at tt, 51.9 to 53.5 ps at ss and 33.5 to 34.7 ps at ff from the tank crossings to the loaded outputs. The buffers' duty cycle lies between 51.0% and 52.1%.
 
 | Corner, sample | quad_error_deg | Tank I to Q (deg) | Converter skew (ps) |
 |---|---|---|---|
-| tt, 1 to 5 | 2.64, 0.94, 1.69, 1.95, 1.18 | 91.69, 89.05, 90.77, 88.24, 89.90 | 0.52, 0.51, 0.70, 0.35, 0.70 |
-| ss, 1 to 5 | 2.41, 1.26, 2.34, 2.32, 1.48 | 91.81, 89.10, 91.14, 88.45, 89.95 | 0.57, 0.72, 0.78, 0.44, 0.83 |
-| ff, 1 to 5 | 2.02, 0.60, 1.09, 1.39, 0.79 | 91.41, 89.33, 90.35, 88.67, 89.64 | 0.31, 0.40, 0.55, 0.35, 0.63 |
+| tt, 1 to 5 | 1.09, 2.61, 0.39, 0.68, 1.66 | 89.79, 91.44, 90.06, 89.97, 89.12 | 0.70, 0.71, 0.20, 0.37, 0.45 |
+| ss, 1 to 5 | 1.37, 2.62, 0.44, 0.79, 1.69 | 89.85, 91.29, 89.58, 89.91, 89.07 | 0.82, 0.72, 0.15, 0.48, 0.45 |
+| ff, 1 to 5 | 0.80, 1.96, 0.63, 0.41, 0.94 | 89.68, 91.14, 89.48, 89.88, 89.68 | 0.61, 0.46, 0.12, 0.30, 0.36 |
 
-Two changes met the row. Written as eight instances each, the varactors and core devices no longer carry one finger's length error on all their fingers, and the tanks fell from up to 6.1 deg (sample 5 of the clean-clone CI run of 382ab00) to 1.8 deg. With the tanks alone so, the former converters then set the error: their 75 to 81 ps of delay and 0.2 to 3.6 ps of skew gave 0.81 to 8.04 deg at tt, and the two-slicer converter of Section 3 brought it to 0.87 to 2.52 deg there (qvco_start at tt on both, at the codes before make fit was rerun for the new converter, outside CI). The kit draws each device's mismatch in the order in which the deck places the devices, so any change of device count gives every seed a new draw, and five fixed seeds a corner give the row's figure for this netlist only (doc/failures.md). bench/quadrature.toml runs the same start on 20 samples a corner (rows quadrature_error_tail and wrong_sense_tail; `make quadrature_tail CORNER=tt`, one corner a call, outside CI, 3,612 CPU s at tt on 98e47bb). On the extracted core the error exceeds 3 deg in 4 of 20 samples at tt (worst 4.43 deg), 5 at ss (4.90 deg) and 2 at ff (3.48 deg), with no start in the wrong sense (make quadrature_tail at tt on 98e47bb, and at ss and ff the same bench of the sign-off configuration on 20 samples on af4b1de, the same circuit; extracted, outside CI), so that row fails (quadrature_tail in signoff/pending).
+Two changes met the row. Written as eight instances each, the varactors and core devices no longer carry one finger's length error on all their fingers, and the tanks fell from up to 6.1 deg (sample 5 of the clean-clone CI run of 382ab00) to 1.8 deg. With the tanks alone so, the former converters then set the error: their 75 to 81 ps of delay and 0.2 to 3.6 ps of skew gave 0.81 to 8.04 deg at tt, and the two-slicer converter of Section 3 brought it to 0.87 to 2.52 deg there (qvco_start at tt on both, at the codes before make fit was rerun for the new converter, outside CI). The kit draws each device's mismatch in the order in which the deck places the devices, so any change of device count gives every seed a new draw, and five fixed seeds a corner give the row's figure for this netlist only (doc/failures.md). bench/quadrature.toml runs the same start on 20 samples a corner (rows quadrature_error_tail and wrong_sense_tail; `make quadrature_tail CORNER=tt`, one corner a call, outside CI, 3,632 CPU s at tt). On the core before the band-track shields those 20 samples exceeded 3 deg in 4 at tt (worst 4.43 deg), 5 at ss (4.90 deg) and 2 at ff (3.48 deg) (doc/failures.md). Four changes bring the tail within the row: vss shields between the I and Q band tracks with every band track of one length (the tanks without mismatch 89.79 deg apart at tt against 90.71, study runs of the start deck with the mismatch off, extracted), source resistors of 5 by 6 um, the coil-node varactors as sixteen instances, and the converters' slicers of Section 3. The table gives the 20 samples of each corner (make quadrature_tail on 9ee93d2, extracted, outside CI); no start came up with the wrong sense.
+
+| Corner | Samples 1 to 20 (deg) | Worst | Converter skew, delay, duty | CPU |
+|---|---|---|---|---|
+| tt | 1.09, 2.61, 0.39, 0.68, 1.66, 2.50, 0.85, 0.55, 1.38, 0.98, 0.61, 1.48, 1.82, 1.24, 1.19, 1.00, 1.04, 0.79, 1.85, 1.39 | 2.61 (sample 2) | 0.12 to 0.71 ps, 42.5 to 43.9 ps, 51.3 to 51.8% | 3,632 s |
+| ss | 1.36, 2.62, 0.44, 0.79, 1.69, 2.26, 1.32, 0.41, 1.74, 1.08, 0.64, 1.20, 2.14, 1.45, 0.89, 0.58, 0.61, 0.78, 1.40, 1.29 | 2.62 (sample 2) | 0.11 to 0.82 ps, 51.9 to 53.5 ps, 51.0 to 51.6% | 2,974 s |
+| ff | 0.80, 1.96, 0.63, 0.41, 0.94, 2.03, 0.75, 0.82, 1.18, 1.26, 0.71, 1.48, 1.82, 0.69, 1.01, 1.01, 0.63, 0.56, 1.66, 1.16 | 2.03 (sample 6) | 0.05 to 0.61 ps, 33.4 to 34.8 ps, 51.6 to 52.1% | 3,628 s |
+
+Samples 1 to 5 are those of quadrature_error in the CI run. The tanks alone lie within 1.82 deg of quadrature over the 60 samples.
 
 The reference spur comes from the PFD, pump and filter in lock with real edges (bench cp_spur). The QVCO is probed with its product loads at the calibrated codes, and a second probe at the lock voltage gives the local Kvco and the QVCO's control-line capacitance, which then loads the filter. The reference reaches the PFD through 100 Ohm and a kit buffer and the divided clock comes from a TSPC /16. The bench finds the offset of zero net pump charge (static_offset_ps: -11.3 ps at tt, -20.6 ps at ss, -0.9 ps at ff in the clean-clone CI run of de01e19) and measures the control-line ripple there. A ripple A_k at harmonic k gives a sideband of 20 log10(|Kvco| A_k / (2 k f_ref)), and spur_dbc is the largest for k = 1 to 3.
 
-The ten-cycle run (bench pll_ten) starts the whole transistor loop in lock with the reference 40 ps early or late, and runs ten reference cycles. It is a single ngspice run, which the bench stops and resumes in ngspice's pipe mode. Up to the release at 26.5 ns the PFD is held in reset, and a bench source holds the pump output and C1 through a switch that opens at the release. The hold first sits at vdd/2 - 50 mV and vdd/2 + 50 mV, which give the band's frequency and slope, then moves to the lock voltage at 12 ns, is corrected at 18.5 ns from the frequency held from 14.5 ns, and is corrected again at 25 ns from the frequency held from 21 ns. Each of the three steps moves the band's curve from the corner's settled tuning table (tb/fit/tuning_<corner>.toml) through the frequency seen at the level held and takes the voltage at which it reaches 5.12 GHz (pll_deck.lock_on_band); the loop bench takes its preset and its open-run correction the same way. The band's slope changes along the control range (at ff -154 MHz/V at vdd/2 against some -215 MHz/V near a lock voltage of 0.49 V on an earlier core), and a slope between the two held levels read the settling of the first step instead (-103 against some -200 MHz/V at tt, band 2, which released the loop 310 ppm low; doc/failures.md). Each held frequency is carried linearly to the release, because the frequency still moves for some ns after each step of the hold. At the last stop the reference is moved so that its edge reaches the PFD 40 ps before or after the first divided edge more than 1 ns past the release. Both rows run at both leads. The table gives the results of the clean-clone CI run of de01e19 (schematic).
+The ten-cycle run (bench pll_ten) starts the whole transistor loop in lock with the reference 40 ps early or late, and runs ten reference cycles. It is a single ngspice run, which the bench stops and resumes in ngspice's pipe mode. Up to the release at 26.5 ns the PFD is held in reset, and a bench source holds the pump output and C1 through a switch that opens at the release. The hold first sits at vdd/2 - 50 mV and vdd/2 + 50 mV, which give the band's frequency and slope, then moves to the lock voltage at 12 ns, is corrected at 18.5 ns from the frequency held from 14.5 ns, and is corrected again at 25 ns from the frequency held from 21 ns. Each of the three steps moves the band's curve from the corner's settled tuning table (tb/fit/tuning_<corner>.toml) through the frequency seen at the level held and takes the voltage at which it reaches 5.12 GHz (pll_deck.lock_on_band); the loop bench takes its preset and its open-run correction the same way. The band's slope changes along the control range (at ff -154 MHz/V at vdd/2 against some -215 MHz/V near a lock voltage of 0.49 V on an earlier core), and a slope between the two held levels read the settling of the first step instead (-103 against some -200 MHz/V at tt, band 2, which released the loop 310 ppm low; doc/failures.md). Each held frequency is carried linearly to the release, because the frequency still moves for some ns after each step of the hold. At the last stop the reference is moved so that its edge reaches the PFD 40 ps before or after the first divided edge more than 1 ns past the release. Both rows run at both leads. The table gives the results of the clean-clone CI run of 9ee93d2 (extracted).
 
-| Corner | Band | Held levels, slope, lock | vctrl moved, reference late | vctrl moved, reference early | Error over ten cycles, reference late | Error over ten cycles, reference early |
+| Corner | Band | Held levels, lock | vctrl moved, reference late | vctrl moved, reference early | Error over ten cycles, reference late | Error over ten cycles, reference early |
 |---|---|---|---|---|---|---|
-| tt | 3 | 0.512, 0.501 V, -251 MHz/V, 0.500 V | +4.25 mV | -6.46 mV | -40.0 to -10.8 ps | 40.0 to -11.3 ps |
-| ss | 1 | 0.587, 0.581 V, -215 MHz/V, 0.581 V | +3.64 mV | -10.20 mV | -40.0 to -19.9 ps | 40.0 to -15.2 ps |
-| ff | 5 | 0.484, 0.477 V, -290 MHz/V, 0.475 V | +3.95 mV | -4.09 mV | -40.0 to -1.0 ps | 40.0 to -3.1 ps |
+| tt | 2 | 0.816, 0.797 V, 0.809 V | +8.46 mV | -11.46 mV | -40.4 to -18.4 ps | 39.6 to -2.4 ps |
+| ss | 1 | 0.603, 0.596 V, 0.597 V | +3.25 mV | -7.60 mV | -40.0 to -20.9 ps | 40.0 to -21.7 ps |
+| ff | 4 | 0.776, 0.763 V, 0.774 V | +6.59 mV | -4.71 mV | -40.5 to 4.5 ps | 39.5 to 3.4 ps |
 
-Every divided period held 32 oscillator cycles at every corner and lead, and a reference that leads lowers vctrl, which raises the frequency (pll_ten in the clean-clone CI run of de01e19, schematic). The two held levels lie 6.4 to 11.1 mV apart, so the slope between them stands at every corner. At ff the ten reference cycles hold nine whole divided periods. A run costs 279 to 350 CPU s and 19,079 to 20,902 time points.
+Every divided period held 32 oscillator cycles at every corner and lead, and a reference that leads lowers vctrl, which raises the frequency (pll_ten in the clean-clone CI run of 9ee93d2, extracted). At tt and ff the ten reference cycles hold nine whole divided periods. A run costs 391 to 486 CPU s and 19,081 to 19,106 time points.
 
 The settling run (bench pll_settle) holds the Verilog-A QVCO fitted at each corner to a transistor probe at the trim code, a digital /32, and the transistor PFD, pump, filter and bias, and starts from the preset codes with the reference 105 ps ahead. The reference source is a clipped sine, vdd/2 (1 + tanh(k sin(2 pi f t))), with the 10-90% time of a 40 ps pulse edge, behind 100 Ohm and a kit buffer: the pulse's corners are breakpoints, and one that fell within a step of a divider event stopped ngspice (timestep too small) at ss, and at tt in an earlier run. The transistor probe keeps 50 steps a cycle, while the model and loop runs take 25, and the model's f0 is trimmed at the lock voltage to within 5 ppm, because trap lowers the model's frequency by about 0.55% at that step. In the clean-clone CI run of de01e19 it settled to 3.29, 2.17 and 6.66 ps and 3.29, 3.51 and 4.28 ppm at tt, ss and ff. The 900 ns run costs 263 to 271 CPU s.
 
@@ -454,8 +464,8 @@ ngspice's PSP devices cost about 8 to 14 us each per Newton iteration on this ma
 | core_tune (qvco_core.toml) | two end-band runs on the reduced view | 21 to 23 s |
 | make fit | the bias search, the check run, 8 bands of five settled levels and the free-run count, three at a time | 1,370 to 1,535 CPU s, 10.3 minutes of wall time for the three corners beside the drawn core's sign-off |
 
-The clean-clone CI run of 98e47bb passed with the figures of 162ee28 in 54.8 minutes (3,290 s) on 8 cores: the tests, make fit and the drawn core's sign-off 13.5, the PLL's benches 37.9 and its faults 3.4. Sized from the slower machine it would take about 72 minutes, over the 70 (ci_time in signoff/pending); its benches took 7 minutes longer than those of 162ee28 on the same circuit. The clean-clone CI run of 0aaa7bd, whose code differs from 162ee28 only in a comment, passed in 42.5 minutes with the same figures. The clean-clone CI run of 162ee28 took 43.7 minutes (2,620 s) on 8 cores and passed: make fit and the drawn core's sign-off 10.3, the PLL's benches 30.8 and its faults 2.5. Sized from the slower machine (74 against 56 minutes for one tree) it would take about 58 minutes, under the 70. Three changes brought it down from the 56 minutes of fca4163. The drawn core signs off on the reduced view, qvco_tune runs its independent runs two at a time, and the main run takes nine job slots, so that signoff gives each of its three faults three cores and each fault reruns its three corners side by side. The benches' speed varies from run to run on this machine: the benches that started first, before any other change could act, ran 13 to 41% longer in the clean-clone CI run of 975efd3 (53 minutes in all, with qvco_tune at four runs at a time). The plan's 650 ns of whole loop at 50 steps a cycle would take about 45 minutes, so the loop runs 47 cycles past the release at 40 steps a cycle, which lowers every oscillator run by the same 0.2%.
+The clean-clone CI run of 9ee93d2 passed in 59.3 minutes (3,557 s) on 8 cores: the tests, make fit and the drawn core's sign-off 15.1, the PLL's benches 41.2 and its faults 3.0. Sized from the slower machine it would take about 78 minutes, over the 70 (ci_time in signoff/pending). Its circuit adds the converters' larger slicers and the sixteen coil-node varactor instances; its closed loop runs took 1,121 to 1,206 CPU s. The clean-clone CI run of 98e47bb passed with the figures of 162ee28 in 54.8 minutes (3,290 s) on 8 cores: the tests, make fit and the drawn core's sign-off 13.5, the PLL's benches 37.9 and its faults 3.4. Sized from the slower machine it would take about 72 minutes, over the 70 (ci_time in signoff/pending); its benches took 7 minutes longer than those of 162ee28 on the same circuit. The clean-clone CI run of 0aaa7bd, whose code differs from 162ee28 only in a comment, passed in 42.5 minutes with the same figures. The clean-clone CI run of 162ee28 took 43.7 minutes (2,620 s) on 8 cores and passed: make fit and the drawn core's sign-off 10.3, the PLL's benches 30.8 and its faults 2.5. Sized from the slower machine (74 against 56 minutes for one tree) it would take about 58 minutes, under the 70. Three changes brought it down from the 56 minutes of fca4163. The drawn core signs off on the reduced view, qvco_tune runs its independent runs two at a time, and the main run takes nine job slots, so that signoff gives each of its three faults three cores and each fault reruns its three corners side by side. The benches' speed varies from run to run on this machine: the benches that started first, before any other change could act, ran 13 to 41% longer in the clean-clone CI run of 975efd3 (53 minutes in all, with qvco_tune at four runs at a time). The plan's 650 ns of whole loop at 50 steps a cycle would take about 45 minutes, so the loop runs 47 cycles past the release at 40 steps a cycle, which lowers every oscillator run by the same 0.2%.
 
 ## 11. Open items
 
-Everything that the specification asks for and that is not met or not built is listed in signoff/pending, which CI prints. The main open parts are the 2% margins of the bands (DR-24), the core flicker that keeps the phase-noise estimate over its stretch row, the quadrature error that a 1% tank offset gives in the coupling sweep, the tuning table's 20 steps a cycle, the crossings on the extracted core and the two chain-slip cases of the logic bench.
+Everything that the specification asks for and that is not met or not built is listed in signoff/pending, which CI prints. The main open parts are the 2% margins of the bands (DR-24), the core flicker that keeps the phase-noise estimate over its stretch row, the quadrature error that a 1% tank offset gives in the coupling sweep, the tuning table's 20 steps a cycle, the crossings on the extracted core, the chain-slip case of the logic bench listed as a miss, and the CI run's time.

@@ -31,7 +31,7 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | The quadrature error was set by one of five samples at every corner, whose tanks alone sat 5.4 to 6.1 deg from quadrature (qvco_start, clean-clone CI run of 382ab00). | The kit draws its length and width mismatch once an instance (dl 2 nm, dw 4 nm), so one varactor instance of 64 fingers carried one finger's length error on all 64. Over 20 seeds at tt and 0.6 V on the control node, one instance of 64 fingers gave 1.87% sigma of capacitance, 16 instances of four fingers 1.61%, and 64 separate fingers 0.18% (AC runs at 5 GHz, outside CI); the extraction has separate fingers. | The core devices and the varactors are written as eight instances each, for 0.66% at about twice the run time of one instance. |
 | With the tanks within 1.5 deg of quadrature, the quadrature error still read 0.81 to 8.04 deg at tt, four of five samples over 3 deg (qvco_start at tt, outside CI). | The former converters' 75 to 81 ps of delay carried 0.2 to 3.6 ps of skew between the four outputs of a sample. | The converter with a slicer on each leg (the third attempt of DR-30, on its own branch until now) went in: 2.64, 2.41 and 2.02 deg at tt, ss and ff, with 0.31 to 0.83 ps of skew (qvco_start, clean-clone CI run of de01e19), for 78 more devices and 31.65 mW in all at tt against 25.05 mW. |
 | Fourth attempt at the 2% range margins: with the devices written as drawn, a bank 1.6 times larger (31, 58 and 113 fF units, 8, 16 and 29 switch fingers) and 1.84 nH coils, the start codes at band 7 rose by two (4, 5 and 3 at tt, ss and ff), and with the bias DAC two code steps stronger the ss top fell to 5.234 GHz, because the ss trim code 7 then carried 1.56 times the current and the frequency falls with the core current (make fit and qvco_tune, schematic, outside CI). | The larger bank and the smaller coil lower the tank's impedance at band 7; the class-C core's frequency follows its current (99 ppm for 1% at ss). | The bias DAC's first stage is 1.5625 times wider (36 uA), which brought the start codes back to 2, 4 and 1 (3, 4 and 2 with the two-slicer converter), and 1.81 nH coils balance the ends: 1.27% above 5.20 GHz at ss and 1.54% below 5.00 GHz at ff (qvco_tune, clean-clone CI run of de01e19, schematic), and 1.63% and 1.47% on the extracted core (end bands, outside CI). Not 2%: band_recentre stays open with this fourth attempt. |
-| Over 20 mismatch samples a corner the quadrature error exceeds 3 deg in 4 samples at tt (worst 4.43 deg, sample 15), 5 at ss (4.90 deg) and 2 at ff (3.48 deg), where the five samples of quadrature_error read at most 2.36 deg (make quadrature_tail at tt on 98e47bb, and at ss and ff the same bench of the sign-off configuration on 20 samples on af4b1de, the same circuit; extracted, outside CI). | Without mismatch the drawn tanks sit 90.71 deg apart at tt, against 90.00 on the schematic: adjacent I and Q band tracks carry 2.0 to 3.1 fF between them, and the source nodes' wiring differs (about -0.22 deg a fF on one source node). With mismatch, the 1 by 1 um source resistors (about 2% matching), the coil-node varactors in eight instances and the dividers' clock pairs lead the tanks' spread, and the converters add 0.35 ps sigma of skew (1 ps is 1.85 deg). Study runs of the same deck with the mismatch switched off group by group, outside the benches. | Open (quadrature_tail). Attempt 1: vss shields between the I and Q band tracks with every track of one length (89.79 deg without mismatch at tt), source resistors of 5 by 6 um, the coil-node varactors in sixteen instances, and the converter's p slicer twice as large behind 150 fF (Section 2). It met the tail, at most 2.61, 2.62 and 2.03 deg over 20 samples at tt, ss and ff (make quadrature_tail on that tree, extracted), but its make fit raised every pump code by one and set the bias at ff to 4, and in a clean-clone CI run of that tree lock_ten_sign failed at tt with lead -40 ps (vctrl moved -0.33 mV, and -20.80 mV with lead +40 ps, so the released loop drifted), model_agreement read 43.3% at ff, and the run took 81 minutes on 8 cores. Not taken. |
+| Over 20 mismatch samples a corner the quadrature error exceeds 3 deg in 4 samples at tt (worst 4.43 deg, sample 15), 5 at ss (4.90 deg) and 2 at ff (3.48 deg), where the five samples of quadrature_error read at most 2.36 deg (make quadrature_tail at tt on 98e47bb, and at ss and ff the same bench of the sign-off configuration on 20 samples on af4b1de, the same circuit; extracted, outside CI). | Without mismatch the drawn tanks sit 90.71 deg apart at tt, against 90.00 on the schematic: adjacent I and Q band tracks carry 2.0 to 3.1 fF between them, and the source nodes' wiring differs (about -0.22 deg a fF on one source node). With mismatch, the 1 by 1 um source resistors (about 2% matching), the coil-node varactors in eight instances and the dividers' clock pairs lead the tanks' spread, and the converters add 0.35 ps sigma of skew (1 ps is 1.85 deg). Study runs of the same deck with the mismatch switched off group by group, outside the benches. | Attempt 1: vss shields between the I and Q band tracks with every track of one length (89.79 deg without mismatch at tt), source resistors of 5 by 6 um, the coil-node varactors in sixteen instances, and the converter's p slicer twice as large behind 150 fF (Section 2). It met the tail, at most 2.61, 2.62 and 2.03 deg over 20 samples at tt, ss and ff, none in the wrong sense (make quadrature_tail on 9ee93d2, extracted). Its make fit raised every pump code by one and set the bias at ff to 4, and its first clean-clone CI run failed lock_ten_sign at tt and model_agreement at ff (43.3%) and took 81 minutes, its fits partly beside another run: both failures came from the benches' lock estimates (Sections 5 and 6). With those mended the clean-clone CI run of 9ee93d2 passed every row, in 59.3 minutes (ci_time). |
 | Trials to make the tanks' phase less sensitive to their mismatch: a series resistor in each coupling path, the coupling taken from the device source instead of the coil node, and m = 0.45 (study runs of the coupling sweep's deck at tt, extracted). | At m = 0.4 the coupling turns 1% of resonance offset into about 18 deg. | Not taken. The series resistor cut the error 2.5 times at 1% offset but only by about a fifth for the devices' mismatch, and at 60 Ohm or more the core did not start. The other tap gave 42 deg at 1% offset. m = 0.45 with Cq + Cc held gave 0.80 times the error and lowered the bands 0.23%; the specification names m near 0.4. |
 | Splitting the dividers' clock pairs and the converters' input pairs into separate instances of fewer fingers lowered the tanks' frequency by 0.24% and 0.45% (study runs, tt, extracted). | Every kit instance adds its own overlap and junction capacitance, so more instances of the same width load the tank more. | Dropped. |
 
@@ -50,7 +50,7 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | A converter from a 2 um and 4 um slicer with single-finger inverters did not switch at all (div_chain exploration, ss, 1.14 V, -40 C). | The first inverter's threshold sat 0.1 V off the slicer's bias point. | The inverters use the slicer's fingers, so each threshold sits at the slicer's bias point. |
 | div_chain found no operating point at ss with fast passives (1.20 V, 27 C) for the bias block, chain, buffer and free-running /2, with source stepping, gmin stepping or a nodeset, while each part converged alone. | Not found. | A 1 GOhm shunt on every node of the chain's decks, 1.2 nA against the TSPC's nodes at 2.5 GHz. |
 
-| The converters' rising edges spread by 0.35 ps sigma at tt, 0.38 at ss and 0.26 at ff (four converters on ideal quadrature sines of 0.55 V a side at 5.15 GHz, each loaded by a toggling sg13g2_dfrbpq_1, 16 seeds, a study deck outside the benches). | The p leg's slicer: 5 mV at its input moves the rising edge by 0.36 ps, and its devices carry 0.29 of the 0.35 ps. The input pair and the cross tie carry about 0.08 ps each, the loads, tail and feedback resistors about 0.05 each. | Open. A slicer twice as large, its p leg as four nmos and sixteen pmos instances behind a 10 by 10 um coupling capacitor, gave 0.21, 0.23 and 0.17 ps, with 43 ps of delay at tt against 33, and the four converters with their flops drew 8.97 mA against 7.69 mA at tt; it is part of the attempt at quadrature_tail (Section 1), not taken. Splitting the devices further, a 27% stronger tail with lower loads, or other n to p ratios gained under 0.02 ps; a small first slicer before a second inverter gave 1.1 ps or more. |
+| The converters' rising edges spread by 0.35 ps sigma at tt, 0.38 at ss and 0.26 at ff (four converters on ideal quadrature sines of 0.55 V a side at 5.15 GHz, each loaded by a toggling sg13g2_dfrbpq_1, 16 seeds, a study deck outside the benches). | The p leg's slicer: 5 mV at its input moves the rising edge by 0.36 ps, and its devices carry 0.29 of the 0.35 ps. The input pair and the cross tie carry about 0.08 ps each, the loads, tail and feedback resistors about 0.05 each. | A slicer twice as large, its p leg as four nmos and sixteen pmos instances behind a 10 by 10 um coupling capacitor, gave 0.21, 0.23 and 0.17 ps, with 43 ps of delay at tt against 33, and the four converters with their flops drew 8.97 mA against 7.69 mA at tt; it is part of the change that met the 20-sample quadrature row (Section 1). Splitting the devices further, a 27% stronger tail with lower loads, or other n to p ratios gained under 0.02 ps; a small first slicer before a second inverter gave 1.1 ps or more. |
 
 ## 3. Charge pump and PFD
 
@@ -99,6 +99,7 @@ Each entry gives the failure as it was seen in simulation, its cause and the fix
 | The filter's phase margin fell to about 50 deg. | The varactors put about 2 pF on vctrl, where the plan had assumed 0.45 pF for C3. | C1 40 pF, R3 250 Ohm, no capacitor at vctrl, pump code 8. |
 | loop_worst stopped on the bench's own end-time check after a complete simulation. | The deck writes its stop time with four digits, and the check compared it with the full-precision one. | The check allows for the deck's digits. |
 | A bench whose cell was cp or pfd took the schematic core without its wiring, so its bands sat about 6% high, and pll_settle and cp_spur failed in an integration run of the drawn core. | signoff gives a bench the extracted view only of the cells that the bench names. | Every bench that holds the QVCO names qvco_core among its cells, and tools/spicerun.head refuses a deck that holds the core when the netlist lacks it or carries no wiring capacitors. |
+| On the core with the shielded band tracks and refitted codes, model_agreement read 43.3% at ff, and the loop's frequency error 18.18 ppm (clean-clone CI run of that tree, extracted). | The open run sat at 0.801 V, 35 mV above ff's lock point, and the lock voltage came from the probe's slope at vdd/2 (-192.5 MHz/V) against some -224 MHz/V across that step, so the loop was released at 0.766 V, about 1.1 MHz (210 ppm) fast. The transistor loop undershot to -5.6 ps and crept back, while the model starts in lock. | The preset and the open-run correction move the band's curve from the settled tuning table through the frequency seen (pll_deck.lock_on_band): the open run then sat within 1.3 MHz of 5.12 GHz at every corner, and the agreement read 18.5, 14.4 and 15.2% at tt, ss and ff, the frequency error 11.16, 1.55 and 5.90 ppm (loop outside CI, extracted). |
 
 
 ## 6. Whole loop, second pass
