@@ -44,7 +44,7 @@ The table gives the figure of each row at each corner from the clean-clone CI ru
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, Icarus | met, one case listed as a miss |
 | Logic setup and hold slack, route violations | at least 0 ns, 0 ns, at most 0 | 0.278, 0.112, 0 | | | flow, OpenROAD, slow and fast corners | met |
 
-Every bench runs the codes that make fit finds on the extracted core from settled tuning runs by the logic's own rules, which equal the model's gain set at 5.12 GHz (bias 6, 7 and 4, band 2, 1 and 4, pump 11, 15 and 12 at tt, ss and ff). Every row is met except the stretch row of the phase noise: with the kicks run with hold high, as in lock, the core flicker's sensitivity converged and entered the estimate, where it leads at 1 MHz. The drawn core signs off on its own in signoff/qvco_core.toml (DRC clean, LVS matched, 60,044 um2), and every bench runs a reduced view of its extraction at the schematic's cost. The bands keep 1.42% above 5.20 GHz at ss and 1.60% below 5.00 GHz at ff on the extracted core, not the 2% margins that the design review asks for. The coupling sweep (`make coupling_sweep`, outside CI, on an earlier drawing of the core) shows 18.5 deg of quadrature error at m = 0.4 when one tank's resonance sits 1% low, so the quadrature row holds only while the coils match. Over 20 mismatch samples a corner the quadrature error stays within 2.61, 2.62 and 2.03 deg at tt, ss and ff, none with the wrong sense (make quadrature_tail on 9ee93d2, extracted, outside CI): the I and Q band tracks are shielded and of one length, the source resistors and coil-node varactors are drawn for matching, and the converters' slicers are twice as large. The settled tuning table is read at 20 steps a cycle and lies about 0.7% below the benches' own oscillator readings (tuning_step). The clean-clone CI run of 9ee93d2 passed in 59.3 minutes on 8 cores, about 78 minutes when sized from the slower machine, over the 70 (ci_time in signoff/pending). doc/datasheet.md gives every figure with its run, with plots of the tuning curves, the lock transient and the phase noise by source in doc/img/.
+Every bench runs the codes that make fit finds on the extracted core from settled tuning runs by the logic's own rules, which equal the model's gain set at 5.12 GHz (bias 6, 7 and 4, band 2, 1 and 4, pump 11, 15 and 12 at tt, ss and ff). Every row is met except the stretch row of the phase noise: with the kicks run with hold high, as in lock, the core flicker's sensitivity converged and entered the estimate, where it leads at 1 MHz. The drawn core signs off on its own in signoff/qvco_core.toml (DRC clean, LVS matched, 60,044 um2), and every bench runs a reduced view of its extraction at the schematic's cost. The bands keep 1.42% above 5.20 GHz at ss and 1.60% below 5.00 GHz at ff on the extracted core, not the 2% margins that the design review asks for. The coupling sweep (`make coupling_sweep`, outside CI, on an earlier drawing of the core) shows 18.5 deg of quadrature error at m = 0.4 when one tank's resonance sits 1% low, so the quadrature row holds only while the coils match. Over 20 mismatch samples a corner the quadrature error stays within 2.61, 2.62 and 2.03 deg at tt, ss and ff, none with the wrong sense (make quadrature_tail on 9ee93d2, extracted, outside CI): the I and Q band tracks are shielded and of one length, the source resistors and coil-node varactors are drawn for matching, and the converters' slicers are twice as large. The settled tuning table is read at 20 steps a cycle and lies about 0.7% below the benches' own oscillator readings (tuning_step). The clean-clone CI run of 9ee93d2 passed in 59.3 minutes on 8 cores, and that of b6928ad, the same code with its documents, in 65.3 minutes with the same figures: about 78 and 86 minutes when sized from the slower machine, over the 70 (ci_time in signoff/pending). doc/datasheet.md gives every figure with its run, with plots of the tuning curves, the lock transient and the phase noise by source in doc/img/.
 
 ## Use
 

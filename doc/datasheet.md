@@ -464,7 +464,7 @@ ngspice's PSP devices cost about 8 to 14 us each per Newton iteration on this ma
 | core_tune (qvco_core.toml) | two end-band runs on the reduced view | 21 to 23 s |
 | make fit | the bias search, the check run, 8 bands of five settled levels and the free-run count, three at a time | 1,370 to 1,535 CPU s, 10.3 minutes of wall time for the three corners beside the drawn core's sign-off |
 
-The clean-clone CI run of 9ee93d2 passed in 59.3 minutes (3,557 s) on 8 cores: the tests, make fit and the drawn core's sign-off 15.1, the PLL's benches 41.2 and its faults 3.0. Sized from the slower machine it would take about 78 minutes, over the 70 (ci_time in signoff/pending). Its circuit adds the converters' larger slicers and the sixteen coil-node varactor instances; its closed loop runs took 1,121 to 1,206 CPU s. The clean-clone CI run of 98e47bb passed with the figures of 162ee28 in 54.8 minutes (3,290 s) on 8 cores: the tests, make fit and the drawn core's sign-off 13.5, the PLL's benches 37.9 and its faults 3.4. Sized from the slower machine it would take about 72 minutes, over the 70 (ci_time in signoff/pending); its benches took 7 minutes longer than those of 162ee28 on the same circuit. The clean-clone CI run of 0aaa7bd, whose code differs from 162ee28 only in a comment, passed in 42.5 minutes with the same figures. The clean-clone CI run of 162ee28 took 43.7 minutes (2,620 s) on 8 cores and passed: make fit and the drawn core's sign-off 10.3, the PLL's benches 30.8 and its faults 2.5. Sized from the slower machine (74 against 56 minutes for one tree) it would take about 58 minutes, under the 70. Three changes brought it down from the 56 minutes of fca4163. The drawn core signs off on the reduced view, qvco_tune runs its independent runs two at a time, and the main run takes nine job slots, so that signoff gives each of its three faults three cores and each fault reruns its three corners side by side. The benches' speed varies from run to run on this machine: the benches that started first, before any other change could act, ran 13 to 41% longer in the clean-clone CI run of 975efd3 (53 minutes in all, with qvco_tune at four runs at a time). The plan's 650 ns of whole loop at 50 steps a cycle would take about 45 minutes, so the loop runs 47 cycles past the release at 40 steps a cycle, which lowers every oscillator run by the same 0.2%.
+The clean-clone CI run of 9ee93d2 passed in 59.3 minutes (3,557 s) on 8 cores: the tests, make fit and the drawn core's sign-off 15.1, the PLL's benches 41.2 and its faults 3.0. Sized from the slower machine it would take about 78 minutes, over the 70 (ci_time in signoff/pending). Its circuit adds the converters' larger slicers and the sixteen coil-node varactor instances; its closed loop runs took 1,121 to 1,206 CPU s. The clean-clone CI run of b6928ad, the same code with its documents, passed with the same figures in 65.3 minutes (3,915 s; benches 47.0, faults 4.4), about 86 minutes sized. The clean-clone CI run of 98e47bb passed with the figures of 162ee28 in 54.8 minutes (3,290 s) on 8 cores: the tests, make fit and the drawn core's sign-off 13.5, the PLL's benches 37.9 and its faults 3.4. Sized from the slower machine it would take about 72 minutes, over the 70 (ci_time in signoff/pending); its benches took 7 minutes longer than those of 162ee28 on the same circuit. The clean-clone CI run of 0aaa7bd, whose code differs from 162ee28 only in a comment, passed in 42.5 minutes with the same figures. The clean-clone CI run of 162ee28 took 43.7 minutes (2,620 s) on 8 cores and passed: make fit and the drawn core's sign-off 10.3, the PLL's benches 30.8 and its faults 2.5. Sized from the slower machine (74 against 56 minutes for one tree) it would take about 58 minutes, under the 70. Three changes brought it down from the 56 minutes of fca4163. The drawn core signs off on the reduced view, qvco_tune runs its independent runs two at a time, and the main run takes nine job slots, so that signoff gives each of its three faults three cores and each fault reruns its three corners side by side. The benches' speed varies from run to run on this machine: the benches that started first, before any other change could act, ran 13 to 41% longer in the clean-clone CI run of 975efd3 (53 minutes in all, with qvco_tune at four runs at a time). The plan's 650 ns of whole loop at 50 steps a cycle would take about 45 minutes, so the loop runs 47 cycles past the release at 40 steps a cycle, which lowers every oscillator run by the same 0.2%.
 
 ## 11. Open items
 
