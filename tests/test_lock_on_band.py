@@ -8,8 +8,6 @@ import pytest
 from model.gainset import Tuning
 from tools import pll_deck, spicerun
 
-GHZ = 1e9
-
 
 def curved_band(band=2):
     # -150 MHz/V at 0.3 V, -250 MHz/V at 0.9 V; 5.12 GHz near 0.73 V
@@ -35,8 +33,9 @@ def test_lock_from_either_side(level):
 
 
 @pytest.mark.parametrize("shift, sign", [(-10e6, -1), (10e6, 1)])
-def test_a_run_below_the_table_locks_lower(shift, sign):
-    # a run that sees the band 10 MHz low needs a lower vctrl (the band falls)
+def test_a_shifted_run_moves_the_lock(shift, sign):
+    # a run that sees the band 10 MHz low needs a lower vctrl (the band
+    # falls), one that sees it 10 MHz high a higher one
     band = curved_band()
     nominal = band.control_at(pll_deck.F_TARGET)
     lock = pll_deck.lock_on_band(band, 0.6, curve(0.6) + shift, 1.2)

@@ -74,13 +74,9 @@ def tune(band, vdd):
     """Frequency and control-line capacitance of one band, from the corner's
     committed tuning table, which make fit rebuilds and CI holds equal."""
     try:
-        found = tuning.table(os.environ["SIGNOFF_CORNER"])
+        return tuning.band_of(os.environ["SIGNOFF_CORNER"], band, vdd)
     except (tuning.TuningError, calibration.CodesError) as error:
         raise spicerun.BenchError(str(error)) from None
-    if abs(found["vdd"] - vdd) > 1e-4:
-        raise spicerun.BenchError(f"the tuning table was run at {found['vdd']:.4f} V, "
-                                  f"the bench at {vdd:.4f} V")
-    return dict(found["bands"][band])
 
 
 def lock_point(figures, target, vdd):

@@ -213,16 +213,9 @@ def band_tuning(setting):
     """The calibrated band's tuning from the corner's committed table, which
     make fit rebuilds and CI holds equal. Its levels each settle for 22 ns."""
     try:
-        found = tuning.table(setting.corner)
-    except (tuning.TuningError, calibration.CodesError) as error:
-        raise spicerun.BenchError(str(error)) from None
-    if abs(found["vdd"] - setting.vdd) > 1e-4:
-        raise spicerun.BenchError(f"the tuning table was run at {found['vdd']:.4f} V, "
-                                  f"the bench at {setting.vdd:.4f} V")
-    figures = found["bands"][setting.band]
-    try:
+        figures = tuning.band_of(setting.corner, setting.band, setting.vdd)
         return Tuning(setting.band, figures["control"], figures["freq"])
-    except GainSetError as error:
+    except (tuning.TuningError, calibration.CodesError, GainSetError) as error:
         raise spicerun.BenchError(str(error)) from None
 
 
@@ -287,11 +280,11 @@ def refine(setting, vctrl, lead, worst=False):
     window = (t >= PHASE_WINDOW[0]) & (t <= PHASE_WINDOW[1])
     f_run = measure.frequency(t, clock, vdd / 2, *PHASE_WINDOW)
     v_run = float(control[window].mean())
-    band = band_tuning(setting)
-    lock = lock_on_band(band, v_run, f_run, vdd)
+    lock = lock_on_band(band_tuning(setting), v_run, f_run, vdd)
 
-    # the closed run's oscillator runs at the lock frequency until the release
-    projected = edges[-1] * f_run / (f_run + band.frequency(lock) - band.frequency(v_run))
+    # the closed run's oscillator runs at the target from the start to the
+    # release, since lock_on_band moves the band onto it
+    projected = edges[-1] * f_run / F_TARGET
     if worst:
         release, reference = worst_placement(projected, PERIOD, lead)
     else:

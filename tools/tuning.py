@@ -310,6 +310,16 @@ def table(corner):
     return found
 
 
+def band_of(corner, band, vdd):
+    """One band's figures from the committed table of a corner, which must
+    have been run at vdd."""
+    found = table(corner)
+    if abs(found["vdd"] - vdd) > 1e-4:
+        raise TuningError(f"the tuning table was run at {found['vdd']:.4f} V, "
+                          f"the bench at {vdd:.4f} V")
+    return dict(found["bands"][band])
+
+
 def presets(found):
     """Frequency (Hz) of every band at the low, mid and high preset."""
     return [[float(found["bands"][band]["freq"][k]) for k in PRESET_LEVELS]
